@@ -1,0 +1,186 @@
+import argparse
+import json
+import os
+import shlex
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import checks, constrain, delay, sheet
+from . import netlist as netlists
+from . import kit as kits
+from .cells import lookup, parse_cells
+from .context import Context, build_root
+from .corners import parse_corners
+from .errors import RunError, UsageError
+from .pool import Pool
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise UsageError(message)
+
+
+def _jobs(text: str) -> int:
+    try:
+        value = int(text)
+    except ValueError:
+        raise UsageError(f"malformed --jobs '{text}'") from None
+    if value < 1:
+        raise UsageError(f"--jobs must be at least 1, not {value}")
+    return value
+
+
+def _fraction(text: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise UsageError(f"malformed --pushout '{text}'") from None
+    if not 0.0 < value < 1.0:
+        raise UsageError(f"--pushout {value} is outside 0 to 1")
+    return value
+
+
+def _common(parser):
+    parser.add_argument("--jobs", default=str(os.cpu_count() or 1))
+    parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("--netlist", default="extracted")
+    parser.add_argument("--build", default="build")
+
+
+def parser() -> argparse.ArgumentParser:
+    top = Parser(prog="covet")
+    commands = top.add_subparsers(dest="command", parser_class=Parser)
+
+    run = commands.add_parser("constrain")
+    run.add_argument("--cells", required=True)
+    run.add_argument("--corner", default="tt")
+    run.add_argument("--vdd", default="1.8")
+    run.add_argument("--temp", default="25")
+    run.add_argument("--pushout", default="0.10")
+    _common(run)
+
+    check = commands.add_parser("check")
+    check.add_argument("--cells", required=True)
+    check.add_argument("--corner", default="tt")
+    check.add_argument("--vdd", default="1.8")
+    check.add_argument("--temp", default="25")
+    check.add_argument("--direct", action="store_true")
+    check.add_argument("--reference", action="store_true")
+    _common(check)
+
+    write = commands.add_parser("sheet")
+    write.add_argument("--cell", required=True)
+    write.add_argument("--out", default="build")
+    write.add_argument("--criterion", default="pushout")
+    _common(write)
+    return top
+
+
+def run_identity(argv) -> str:
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit, dirty = "no commit", ""
+    return f"{commit}{' with local changes' if dirty else ''}: covet {shlex.join(argv)}"
+
+
+def constrain_command(arguments, argv) -> int:
+    kit = kits.open_kit(arguments.kit)
+    cells = parse_cells(arguments.cells)
+    corners = parse_corners(arguments.corner, arguments.vdd, arguments.temp)
+    fraction = _fraction(arguments.pushout)
+    jobs = _jobs(arguments.jobs)
+    if arguments.netlist not in ("extracted", "plain"):
+        raise UsageError(f"unknown netlist kind {arguments.netlist}")
+
+    build = Path(arguments.build)
+    identity = run_identity(argv)
+    for cell in cells:
+        for corner in corners:
+            started = time.monotonic()
+            pool = Pool(build_root(build, arguments.netlist), jobs)
+            context = Context.open(kit, cell, corner, build, arguments.netlist, pool)
+
+            outcome = constrain.characterise(context, fraction)
+            lines = constrain.header_lines(context, fraction, outcome, identity)
+            constrain.write_csv(constrain.results_path(context), lines, outcome["points"])
+            constrain.write_probes(constrain.probes_path(constrain.results_path(context)), outcome["points"])
+
+            rows = delay.characterise(context)
+            delay.write_rows(sheet.delay_path(context.build, corner.name, cell.name),
+                             lines[:1] + [f"command: {identity}"], delay.DELAY_COLUMNS, rows)
+            capacitances = delay.capacitance(context)
+            delay.write_rows(sheet.capacitance_path(context.build, corner.name, cell.name),
+                             lines[:1] + [f"command: {identity}"], delay.CAPACITANCE_COLUMNS, capacitances)
+            print(f"{cell.name} {corner.name}: {time.monotonic() - started:.0f} s, "
+                  f"{pool.decks_run} decks run, {pool.cache_hits} cached, "
+                  f"model loading {100 * pool.load_share:.0f} % of simulator time", file=sys.stderr)
+    return 0
+
+
+def check_command(arguments, argv) -> int:
+    kit = kits.open_kit(arguments.kit)
+    cells = parse_cells(arguments.cells)
+    corners = parse_corners(arguments.corner, arguments.vdd, arguments.temp)
+    jobs = _jobs(arguments.jobs)
+    if arguments.netlist not in ("extracted", "plain"):
+        raise UsageError(f"unknown netlist kind {arguments.netlist}")
+    chosen = [name for name in ("direct", "reference") if getattr(arguments, name)]
+    if not chosen:
+        raise UsageError("no check chosen: give --direct or --reference")
+
+    build = Path(arguments.build)
+    failed = 0
+    for cell in cells:
+        for corner in corners:
+            pool = Pool(build_root(build, arguments.netlist), jobs, cache=False)
+            source = netlists.source_netlist(kit, cell.name, build, arguments.netlist)
+            context = Context.open(kit, cell, corner, build, arguments.netlist, pool, netlist_path=source)
+            for name in chosen:
+                report = getattr(checks, name)(context)
+                path = checks.write(report, checks.check_path(context.build, corner.name, cell.name, name))
+                print(f"{name} {cell.name} {corner.name}: {len(report['items']) - report['failed']} of "
+                      f"{len(report['items'])} items pass ({path})")
+                for item in report["items"]:
+                    if not item["ok"]:
+                        print(f"  miss: {json.dumps(item)}")
+                failed += report["failed"]
+    return 1 if failed else 0
+
+
+def sheet_command(arguments, argv) -> int:
+    kit = kits.open_kit(arguments.kit)
+    cell = lookup(arguments.cell)
+    if arguments.netlist not in ("extracted", "plain"):
+        raise UsageError(f"unknown netlist kind {arguments.netlist}")
+    if arguments.criterion not in constrain.CRITERIA:
+        raise UsageError(f"unknown criterion {arguments.criterion}")
+    written = sheet.write_sheets(kit, cell, Path(arguments.build), arguments.netlist, Path(arguments.out),
+                                 arguments.criterion, run_identity(argv))
+    for path in written:
+        print(path)
+    return 0
+
+
+def main(argv=None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    try:
+        arguments = parser().parse_args(argv)
+        if arguments.command == "constrain":
+            return constrain_command(arguments, argv)
+        if arguments.command == "check":
+            return check_command(arguments, argv)
+        if arguments.command == "sheet":
+            return sheet_command(arguments, argv)
+        raise UsageError("a command is needed: constrain, sheet or check")
+    except UsageError as error:
+        print(f"covet: {error}", file=sys.stderr)
+        return 2
+    except RunError as error:
+        print(f"covet: {error}", file=sys.stderr)
+        return 1

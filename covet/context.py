@@ -1,0 +1,107 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from . import kit as kits
+from . import netlist as netlists
+from .cells import Cell
+from .corners import Corner
+from .pool import Deck, Pool
+
+ENVIRONMENT = jinja2.Environment(
+    loader=jinja2.PackageLoader("covet", "decks"),
+    trim_blocks=True,
+    lstrip_blocks=True,
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+)
+
+CASES_PER_DECK = 20
+
+
+def build_root(build: Path, netlist: str) -> Path:
+    return Path(build) / "plain" if netlist == "plain" else Path(build)
+
+
+@dataclass
+class Context:
+    kit: kits.Kit
+    cell: Cell
+    corner: Corner
+    build: Path
+    netlist_kind: str
+    netlist: object
+    header: dict
+    grids: dict
+    pool: Pool
+    section: str = "tt"
+
+    @classmethod
+    def open(cls, kit, cell, corner, build, netlist_kind, pool, netlist_path=None):
+        root = build_root(build, netlist_kind)
+        prepared = netlists.prepare(kit, cell.name, build, netlist_kind)
+        if netlist_path is not None:
+            subckt, ports = netlists.subckt_ports(Path(netlist_path))
+            prepared = netlists.Netlist(Path(netlist_path), subckt, ports)
+        header = kits.library_header(kit, build)
+        grids = kits.cell_grids(kit, cell.name, build)
+        return cls(kit, cell, corner, root, netlist_kind, prepared, header, grids, pool)
+
+    @property
+    def vdd(self) -> float:
+        return self.corner.vdd
+
+    def full_ramp(self, slew: float) -> float:
+        lower = self.header["slew_lower_threshold_pct_rise"]
+        upper = self.header["slew_upper_threshold_pct_rise"]
+        derate = self.header.get("slew_derate_from_library", 1.0)
+        return slew * derate / ((upper - lower) / 100.0)
+
+    def files(self) -> list:
+        return [*kits.model_files(self.kit, self.section), self.netlist.path]
+
+    def render(self, template: str, kind: str, **data) -> str:
+        return ENVIRONMENT.get_template(template).render(
+            cell=self.cell.full_name,
+            corner=self.corner.name,
+            kind=kind,
+            models=self.kit.models,
+            section=self.section,
+            netlist=Path(self.netlist.path).resolve(),
+            temp=self.corner.temp,
+            vdd=self.vdd,
+            subckt=self.netlist.subckt,
+            ports=self.netlist.ports,
+            **data,
+        )
+
+    def decks(self, template: str, kind: str, cases: list, required, may_fail, **data) -> list:
+        """Deal cases over as many decks as the pool width allows, each
+        holding at least CASES_PER_DECK cases."""
+        count = max(1, min(self.pool.jobs, len(cases) // CASES_PER_DECK))
+        ordered = sorted(cases, key=lambda case: case["stop"], reverse=True)
+        groups = [ordered[index::count] for index in range(count)]
+        decks = []
+        for group in groups:
+            if not group:
+                continue
+            text = self.render(template, kind, cases=group, params=group[0]["params"], **data)
+            names = [case["name"] for case in group]
+            decks.append(Deck(
+                text=text,
+                files=self.files(),
+                required=[f"{measure}_{name}" for name in names for measure in required],
+                may_fail=[f"{measure}_{name}" for name in names for measure in may_fail],
+                label=f"{self.cell.name} {self.corner.name} {kind}",
+            ))
+        return decks
+
+    def run(self, template: str, kind: str, cases: list, required, may_fail, **data) -> dict:
+        if not cases:
+            return {}
+        decks = self.decks(template, kind, cases, required, may_fail, **data)
+        values = {}
+        for result in self.pool.run(decks):
+            values.update(result.values)
+        return values

@@ -1,0 +1,40 @@
+* covet constraint {{ cell }} {{ corner }}
+.lib "{{ models }}" {{ section }}
+.include "{{ netlist }}"
+.temp {{ temp }}
+.param vdd={{ vdd }}
+.param {% for name, value in params.items() %}{{ name }}={{ value }} {% endfor %}
+
+* supplies, wells in series so a supply sweep moves them too
+VVPWR VPWR 0 {vdd}
+VVGND VGND 0 0
+VVPB VPB VPWR 0
+VVNB VNB VGND 0
+
+* related pin: a settling edge, its return, then the related edge
+V{{ related }} {{ related }} 0 PWL(0 {r0*vdd} {ta} {r0*vdd} {ta+rf} {r1*vdd} {tb} {r1*vdd} {tb+rf} {r0*vdd} {tc} {r0*vdd} {tc+rc} {r1*vdd})
+
+* constrained pin: up to two edges at the constrained slew
+V{{ constrained }} {{ constrained }} 0 PWL(0 {d0*vdd} {t1-rd/2} {d0*vdd} {t1+rd/2} {d1*vdd} {t2-rd/2} {d1*vdd} {t2+rd/2} {d2*vdd})
+{% for pin, rail in tied.items() %}
+V{{ pin }} {{ pin }} {{ rail }} 0
+{% endfor %}
+
+X1 {{ ports | join(' ') }} {{ subckt }}
+CLOAD {{ output }} 0 {{ load }}
+
+.control
+rusage all
+{% for case in cases %}
+{% for name, value in case.params.items() %}
+alterparam {{ name }}={{ value }}
+{% endfor %}
+reset
+tran {{ case.step }} {{ case.stop }}
+meas tran vobs_{{ case.name }} find v({{ output }}) at={{ case.observe }}
+meas tran vmax_{{ case.name }} max v({{ output }}) from={{ case.start }} to={{ case.observe }}
+meas tran vmin_{{ case.name }} min v({{ output }}) from={{ case.start }} to={{ case.observe }}
+meas tran tx_{{ case.name }} when v({{ output }})={{ half }} cross=1 td={{ case.start }}
+{% endfor %}
+.endc
+.end

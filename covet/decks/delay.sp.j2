@@ -1,0 +1,44 @@
+* covet delay {{ cell }} {{ corner }}
+.lib "{{ models }}" {{ section }}
+.include "{{ netlist }}"
+.temp {{ temp }}
+.param vdd={{ vdd }}
+.param {% for name, value in params.items() %}{{ name }}={{ value }} {% endfor %}
+
+VVPWR VPWR 0 {vdd}
+VVGND VGND 0 0
+VVPB VPB VPWR 0
+VVNB VNB VGND 0
+
+* related pin: a settling edge, then the edges of the two measured captures
+V{{ related }} {{ related }} 0 PWL(0 {r0*vdd} {e0} {r0*vdd} {e0+rc} {r1*vdd} {f0} {r1*vdd} {f0+rc} {r0*vdd} {e1} {r0*vdd} {e1+rc} {r1*vdd} {f1} {r1*vdd} {f1+rc} {r0*vdd} {e2} {r0*vdd} {e2+rc} {r1*vdd})
+
+* data pin: moves halfway through each phase before a measured capture
+V{{ data }} {{ data }} 0 PWL(0 {a0*vdd} {u1} {a0*vdd} {u1+rf} {a1*vdd} {u2} {a1*vdd} {u2+rf} {a0*vdd})
+{% for pin, rail in tied.items() %}
+V{{ pin }} {{ pin }} {{ rail }} 0
+{% endfor %}
+
+X1 {{ ports | join(' ') }} {{ subckt }}
+CLOAD {{ output }} 0 {cload}
+
+.control
+rusage all
+{% for case in cases %}
+{% for name, value in case.params.items() %}
+alterparam {{ name }}={{ value }}
+{% endfor %}
+reset
+tran {{ case.step }} {{ case.stop }}
+meas tran vpre1_{{ case.name }} find v({{ output }}) at={{ case.first }}
+meas tran vpre2_{{ case.name }} find v({{ output }}) at={{ case.second }}
+meas tran vend_{{ case.name }} find v({{ output }}) at={{ case.stop }}
+meas tran rmid_{{ case.name }} when v({{ output }})={{ mid }} rise=1 td={{ case.first }}
+meas tran rlow_{{ case.name }} when v({{ output }})={{ low }} rise=1 td={{ case.first }}
+meas tran rhigh_{{ case.name }} when v({{ output }})={{ high }} rise=1 td={{ case.first }}
+meas tran fmid_{{ case.name }} when v({{ output }})={{ mid }} fall=1 td={{ case.second }}
+meas tran fhigh_{{ case.name }} when v({{ output }})={{ high }} fall=1 td={{ case.second }}
+meas tran flow_{{ case.name }} when v({{ output }})={{ low }} fall=1 td={{ case.second }}
+{% endfor %}
+.endc
+.end

@@ -1,0 +1,197 @@
+import csv
+import io
+import itertools
+import math
+from pathlib import Path
+
+from .errors import RunError
+
+TEMPLATE = "delay.sp.j2"
+CAPACITANCE_TEMPLATE = "capacitance.sp.j2"
+REQUIRED = ("vpre1", "vpre2", "vend")
+MAY_FAIL = ("rmid", "rlow", "rhigh", "fmid", "fhigh", "flow")
+
+SETTLED = 0.01
+DOUBLINGS = 6
+GUESS = 1e-9
+STEPS_PER_SCALE = 100.0
+CAPACITANCE_SLEW = 0.05e-9
+
+
+def _format(params: dict) -> dict:
+    return {name: f"{value:.6e}" if isinstance(value, float) else str(value) for name, value in params.items()}
+
+
+def delay_case(context, name: str, slew: float, load: float, phase: float, scale: float) -> dict:
+    ramp = context.full_ramp(slew)
+    fast = context.full_ramp(min(context.grids["delay"]["index_1"]) * 1e-9)
+    first_edge = scale
+    first_fall = first_edge + ramp + phase
+    rise_edge = first_fall + ramp + phase
+    second_fall = rise_edge + ramp + phase
+    fall_edge = second_fall + ramp + phase
+    stop = fall_edge + ramp + phase
+    params = {
+        "r0": 0, "r1": 1, "a0": 0, "a1": 1,
+        "e0": first_edge, "f0": first_fall, "e1": rise_edge, "f1": second_fall, "e2": fall_edge,
+        "rc": ramp, "rf": fast,
+        "u1": first_fall + ramp + phase / 2, "u2": second_fall + ramp + phase / 2,
+        "cload": load,
+    }
+    return {
+        "name": name, "params": _format(params),
+        "first": f"{rise_edge:.6e}", "second": f"{fall_edge:.6e}", "stop": f"{stop:.6e}",
+        "step": f"{scale / STEPS_PER_SCALE:.6e}",
+        "rise_reference": rise_edge + ramp / 2, "fall_reference": fall_edge + ramp / 2,
+    }
+
+
+def _thresholds(context) -> dict:
+    header = context.header
+    vdd = context.vdd
+    return {
+        "mid": f"{vdd * header['output_threshold_pct_rise'] / 100:.6g}",
+        "low": f"{vdd * header['slew_lower_threshold_pct_rise'] / 100:.6g}",
+        "high": f"{vdd * header['slew_upper_threshold_pct_rise'] / 100:.6g}",
+    }
+
+
+def _settled(values: dict, name: str, vdd: float) -> bool:
+    return (values[f"vpre1_{name}"] <= SETTLED * vdd
+            and values[f"vpre2_{name}"] >= (1 - SETTLED) * vdd
+            and values[f"vend_{name}"] <= SETTLED * vdd)
+
+
+def _entry(values: dict, case: dict, name: str) -> dict:
+    keys = ("rmid", "rlow", "rhigh", "fmid", "fhigh", "flow")
+    found = {key: values.get(f"{key}_{name}") for key in keys}
+    absent = [key for key, value in found.items() if value is None]
+    if absent:
+        raise RunError(f"delay case {name} settled but lacks crossing {absent[0]}")
+    return {
+        "cell_rise": found["rmid"] - case["rise_reference"],
+        "cell_fall": found["fmid"] - case["fall_reference"],
+        "rise_transition": found["rhigh"] - found["rlow"],
+        "fall_transition": found["flow"] - found["fhigh"],
+    }
+
+
+def time_scale(context, arc) -> float:
+    """The relaxed clock-to-output delay at the smallest slew and load, found
+    by doubling a guessed scale until the output settles well inside it."""
+    slew = min(context.grids["delay"]["index_1"]) * 1e-9
+    load = min(context.grids["delay"]["index_2"]) * 1e-12
+    scale = GUESS
+    for attempt in range(DOUBLINGS + 1):
+        case = delay_case(context, f"c{attempt}", slew, load, 4 * scale, scale)
+        values = _run(context, arc, [case])
+        if _settled(values, case["name"], context.vdd):
+            entry = _entry(values, case, case["name"])
+            if max(entry["cell_rise"], entry["cell_fall"]) < scale / 2:
+                return max(entry["cell_rise"], entry["cell_fall"])
+        scale *= 2
+    raise RunError(f"{context.cell.name} {arc.related} to {arc.pin} never settled within {scale:.3g} s")
+
+
+def _run(context, arc, cases: list) -> dict:
+    tied = {pin: "VGND" for pin in context.cell.inputs if pin not in (arc.related, arc.data)}
+    return context.run(
+        TEMPLATE, "delay", cases, REQUIRED, MAY_FAIL,
+        related=arc.related, data=arc.data, output=arc.pin, tied=tied, **_thresholds(context),
+    )
+
+
+def characterise(context) -> list:
+    names = itertools.count()
+    rows = []
+    for arc in context.cell.delays:
+        scale = time_scale(context, arc)
+        slews = context.grids["delay"]["index_1"]
+        loads = context.grids["delay"]["index_2"]
+        pending = [(i, j, 4 * scale + 4 * context.full_ramp(slews[i] * 1e-9))
+                   for i in range(len(slews)) for j in range(len(loads))]
+
+        for attempt in range(DOUBLINGS + 1):
+            cases = [delay_case(context, f"c{next(names)}", slews[i] * 1e-9, loads[j] * 1e-12, phase, scale)
+                     for i, j, phase in pending]
+            values = _run(context, arc, cases)
+            retry = []
+            for (i, j, phase), case in zip(pending, cases):
+                if _settled(values, case["name"], context.vdd):
+                    entry = _entry(values, case, case["name"])
+                    rows.append({"pin": arc.pin, "related_pin": arc.related, "timing_type": arc.timing_type,
+                                 "input_slew_ns": slews[i], "load_pf": loads[j],
+                                 **{key: value * 1e9 for key, value in entry.items()},
+                                 "phase_ns": phase * 1e9})
+                else:
+                    retry.append((i, j, 2 * phase))
+            pending = retry
+            if not pending:
+                break
+        if pending:
+            i, j, phase = pending[0]
+            raise RunError(f"{arc.related} to {arc.pin} at slew {slews[i]} ns and load {loads[j]} pF "
+                           f"never settled within a phase of {phase:.3g} s")
+    return rows
+
+
+def capacitance(context) -> list:
+    names = itertools.count()
+    ramp = context.full_ramp(CAPACITANCE_SLEW)
+    scale = time_scale(context, context.cell.delays[0])
+    window = ramp + 4 * scale
+    rows = []
+    for pin in context.cell.inputs:
+        t1 = scale
+        t2 = t1 + ramp + window
+        stop = t2 + ramp + window
+        case = {
+            "name": f"c{next(names)}",
+            "params": _format({"t1": t1, "t2": t2, "ramp": ramp}),
+            "stop": f"{stop:.6e}", "step": f"{scale / STEPS_PER_SCALE:.6e}",
+            "rise_from": f"{t1:.6e}", "rise_to": f"{t1 + window:.6e}",
+            "fall_from": f"{t2:.6e}", "fall_to": f"{t2 + window:.6e}",
+        }
+        tied = {other: "VGND" for other in context.cell.inputs if other != pin}
+        values = context.run(
+            CAPACITANCE_TEMPLATE, "capacitance", [case], ("qrise", "qfall", "vtop"), (),
+            pin=pin, tied=tied, outputs=context.cell.outputs,
+            load=f"{min(context.grids['delay']['index_2']) * 1e-12:.6e}",
+        )
+        name = case["name"]
+        if abs(values[f"vtop_{name}"] - context.vdd) > SETTLED * context.vdd:
+            raise RunError(f"{pin} did not reach VDD in the capacitance deck")
+        rise = abs(values[f"qrise_{name}"]) / context.vdd
+        fall = abs(values[f"qfall_{name}"]) / context.vdd
+        if not (math.isfinite(rise) and math.isfinite(fall)):
+            raise RunError(f"{pin} capacitance is not finite")
+        rows.append({"pin": pin, "rise_capacitance_pf": rise * 1e12, "fall_capacitance_pf": fall * 1e12})
+    return rows
+
+
+DELAY_COLUMNS = ("pin", "related_pin", "timing_type", "input_slew_ns", "load_pf",
+                 "cell_rise", "cell_fall", "rise_transition", "fall_transition", "phase_ns")
+CAPACITANCE_COLUMNS = ("pin", "rise_capacitance_pf", "fall_capacitance_pf")
+
+
+def write_rows(path: Path, lines: list, columns: tuple, rows: list) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    buffer = io.StringIO()
+    for line in lines:
+        buffer.write(f"# {line}\n")
+    writer = csv.DictWriter(buffer, fieldnames=columns, lineterminator="\n")
+    writer.writeheader()
+    for row in rows:
+        writer.writerow({key: (f"{value:.7g}" if isinstance(value, float) else value) for key, value in row.items()})
+    path.write_text(buffer.getvalue())
+    return path
+
+
+def read_rows(path: Path, columns: tuple) -> list:
+    if not path.exists():
+        raise RunError(f"missing results {path}")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows or set(columns) - set(rows[0]):
+        raise RunError(f"results {path} lack columns")
+    return rows

@@ -1,0 +1,161 @@
+import math
+from pathlib import Path
+
+from . import constrain, delay
+from . import kit as kits
+from .context import build_root
+from .corners import parse_corner_name
+from .errors import RunError
+from .liberty import write_liberty
+
+
+
+def delay_path(root: Path, corner: str, cell: str) -> Path:
+    return Path(root) / "results" / "delay" / corner / f"{cell}.csv"
+
+
+def capacitance_path(root: Path, corner: str, cell: str) -> Path:
+    return Path(root) / "results" / "capacitance" / corner / f"{cell}.csv"
+
+
+def liberty_path(out: Path, corner: str, cell) -> Path:
+    return Path(out) / "lib" / corner / f"{cell.full_name}.lib"
+
+
+def corners_built(root: Path, cell) -> list:
+    found = sorted((Path(root) / "results" / "constrain").glob(f"*/{cell.name}.csv"))
+    if not found:
+        raise RunError(f"no constraint results for {cell.name} under {Path(root) / 'results' / 'constrain'}")
+    return [path.parent.name for path in found]
+
+
+def _number(text: str, where: str) -> float:
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise RunError(f"unreadable value '{text}' in {where}") from None
+    if not math.isfinite(value):
+        raise RunError(f"non-finite value in {where}")
+    return value
+
+
+def _grid(rows, row_key, column_key, value_key, where) -> tuple:
+    row_index = sorted({_number(row[row_key], where) for row in rows})
+    column_index = sorted({_number(row[column_key], where) for row in rows})
+    table = [[math.nan] * len(column_index) for _ in row_index]
+    for row in rows:
+        i = row_index.index(_number(row[row_key], where))
+        j = column_index.index(_number(row[column_key], where))
+        if not math.isnan(table[i][j]):
+            raise RunError(f"repeated entry in {where}")
+        table[i][j] = _number(row[value_key], where)
+    if any(math.isnan(value) for line in table for value in line):
+        raise RunError(f"incomplete table in {where}")
+    return row_index, column_index, table
+
+
+def constraint_groups(rows: list, criterion: str, fraction: float, arcs, where: str) -> dict:
+    column = "pass_fail_ns" if criterion == "pass-fail" else "pushout_ns"
+    groups = {}
+    for arc in arcs:
+        for kind, timing_type in arc.timing_types.items():
+            selected = [row for row in rows if row["pin"] == arc.pin and row["related_pin"] == arc.related
+                        and row["timing_type"] == timing_type]
+            group = {"related_pin": arc.related, "timing_type": timing_type}
+            if arc.when:
+                group["when"] = arc.when
+                group["sdf_cond"] = arc.sdf_cond
+            if criterion == "pushout":
+                group["violation_delay_degrade_pct"] = round(100 * fraction, 6)
+            for table in ("rise_constraint", "fall_constraint"):
+                chosen = [row for row in selected if row["table"] == table]
+                if not chosen:
+                    raise RunError(f"{where} has no {timing_type} {table} for {arc.pin}")
+                index_1, index_2, values = _grid(chosen, "related_slew_ns", "constrained_slew_ns", column,
+                                                 f"{where} {timing_type} {table}")
+                if "index_1" in group and (group["index_1"] != index_1 or group["index_2"] != index_2):
+                    raise RunError(f"{where} {timing_type} tables have different grids")
+                group["index_1"], group["index_2"] = index_1, index_2
+                group[table] = values
+            groups.setdefault(arc.pin, []).append(group)
+    return groups
+
+
+def delay_groups(rows: list, arcs, where: str) -> dict:
+    groups = {}
+    for arc in arcs:
+        selected = [row for row in rows if row["pin"] == arc.pin and row["related_pin"] == arc.related
+                    and row["timing_type"] == arc.timing_type]
+        if not selected:
+            raise RunError(f"{where} has no {arc.related} to {arc.pin} delays")
+        group = {"related_pin": arc.related, "timing_type": arc.timing_type, "timing_sense": arc.timing_sense}
+        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            index_1, index_2, values = _grid(selected, "input_slew_ns", "load_pf", table, f"{where} {table}")
+            group["index_1"], group["index_2"], group[table] = index_1, index_2, values
+        groups.setdefault(arc.pin, []).append(group)
+    return groups
+
+
+def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity: str) -> dict:
+    corner = parse_corner_name(corner_name)
+    where = f"{cell.name} {corner_name}"
+    comments, rows = constrain.read_csv(constrain.results_path_for(root, corner_name, cell.name))
+    fractions = [constrain.FRACTION.search(line) for line in comments if line.startswith("pushout:")]
+    if not fractions or fractions[0] is None:
+        raise RunError(f"constraint results of {where} do not state f")
+    fraction = float(fractions[0].group(1))
+
+    constraints = constraint_groups(rows, criterion, fraction, cell.constraints, where)
+    delays = delay_groups(delay.read_rows(delay_path(root, corner_name, cell.name), delay.DELAY_COLUMNS),
+                          cell.delays, where)
+    capacitances = {row["pin"]: row for row in
+                    delay.read_rows(capacitance_path(root, corner_name, cell.name), delay.CAPACITANCE_COLUMNS)}
+
+    pins = []
+    for name in cell.inputs:
+        if name not in capacitances:
+            raise RunError(f"{where} has no capacitance for {name}")
+        rise = _number(capacitances[name]["rise_capacitance_pf"], where)
+        fall = _number(capacitances[name]["fall_capacitance_pf"], where)
+        pin = {"name": name, "direction": "input", "capacitance": (rise + fall) / 2,
+               "rise_capacitance": rise, "fall_capacitance": fall, "timing": constraints.get(name, [])}
+        if name in cell.clocks:
+            pin["clock"] = True
+        pins.append(pin)
+    for name in cell.outputs:
+        pins.append({"name": name, "direction": "output", "function": cell.functions[name],
+                     "timing": delays.get(name, [])})
+
+    measured = [line for line in comments if line.startswith(("command", "load on"))]
+    comment = [
+        f"{cell.full_name} at {corner_name}, characterised by covet on the "
+        f"{'kit plain' if 'netlist plain' in comments[0] else 'Magic-extracted'} netlist",
+        f"constraints from the {criterion} criterion"
+        + (f", f = {fraction:g}" if criterion == "pushout" else ""),
+        *[line for line in comments if line.startswith(("pass-fail:", "pushout:", "observation:", "resolution:"))],
+        *measured,
+        "grid points added to the kit's index vectors: none",
+        f"written by: {identity}",
+    ]
+    return {
+        "library": f"covet_{cell.full_name}_{corner_name}",
+        "header": kits.library_header(kit, root if root.name != "plain" else root.parent),
+        "comment": comment,
+        "corner": {"name": corner_name, "process": 1.0, "vdd": corner.vdd, "temp": corner.temp},
+        "cell": {
+            "name": cell.full_name,
+            "area": kits.cell_area(kit, cell.name),
+            "state": cell.state,
+            "pg_pins": [["VPWR", "primary_power"], ["VGND", "primary_ground"], ["VPB", "nwell"], ["VNB", "pwell"]],
+            "pins": pins,
+        },
+    }
+
+
+def write_sheets(kit, cell, build: Path, netlist: str, out: Path, criterion: str, identity: str) -> list:
+    root = build_root(build, netlist)
+    written = []
+    for corner_name in corners_built(root, cell):
+        model = cell_model(kit, cell, root, corner_name, criterion, identity)
+        written.append(write_liberty(model, liberty_path(out, corner_name, cell)))
+    return written
