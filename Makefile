@@ -4,6 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 STEP := .ci/step
 SAMPLE := --cells dfxtp_1 --corner tt --vdd 1.8 --temp 25
+RUN ?= of make test at commit $(shell git rev-parse --short=12 HEAD 2>/dev/null || echo unknown) on $(shell date -u +%Y-%m-%d)
 
 .PHONY: install run test pytest sample plain check signoff pending clean
 
@@ -26,8 +27,11 @@ test: install
 	$(STEP) check $(MAKE) --no-print-directory check
 	$(STEP) signoff-covet signoff run signoff/covet.toml
 	$(STEP) signoff-plain signoff run signoff/plain.toml
+	$(STEP) report $(BIN)/python -m covet.report kit --run "$(RUN)" --out build/reports/kit_comparison.md
+	cat build/reports/kit_comparison.md
 	$(STEP) pending $(BIN)/python -m covet.pending signoff/pending
-	cat build/ci/steps.tsv
+	$(BIN)/python -m covet.report ci-time --run "$(RUN)" --out build/reports/ci_time.md
+	cat build/reports/ci_time.md
 
 sample: install
 	rm -rf build/cache build/runs build/results build/lib
@@ -41,6 +45,7 @@ plain: install
 
 check: install
 	$(BIN)/covet check $(SAMPLE) --jobs $(JOBS) --direct --reference
+	$(BIN)/covet check $(SAMPLE) --jobs $(JOBS) --direct --reference --netlist plain
 
 clean:
 	rm -rf build

@@ -1,9 +1,14 @@
 import json
 import math
+import re
 from pathlib import Path
+
+from liberty.parser import parse_liberty
 
 from . import constrain, criteria, delay
 from .errors import RunError
+from .liberty import CONSTRAINT_TYPES
+from .sheet import liberty_path
 
 DIRECT_OFFSET = 2e-12
 COINCIDENCE = 1e-16
@@ -58,8 +63,62 @@ def _clear_of_probes(offset: float, probes: list, outward: float) -> tuple:
     return offset, moved
 
 
+CRITERION = re.compile(r"constraints from the (\S+) criterion")
+
+
+def liberty_constraints(path: Path, cell: str) -> tuple:
+    """The criterion and the constraint tables of one cell in a written Liberty."""
+    if not path.exists():
+        raise RunError(f"missing Liberty {path}")
+    text = path.read_text()
+    stated = CRITERION.search(text)
+    if stated is None or stated.group(1) not in constrain.CRITERIA:
+        raise RunError(f"{path} does not state its criterion")
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise RunError(f"{path} does not parse: {error}") from None
+    cells = [group for group in library.get_groups("cell") if group.args and str(group.args[0]).strip('"') == cell]
+    if len(cells) != 1:
+        raise RunError(f"{path} does not hold cell {cell} once")
+
+    tables = {}
+    for pin in cells[0].get_groups("pin"):
+        pin_name = str(pin.args[0]).strip('"')
+        for timing in pin.get_groups("timing"):
+            timing_type = str(timing["timing_type"]).strip('"')
+            if timing_type not in CONSTRAINT_TYPES:
+                continue
+            related = str(timing["related_pin"]).strip('"')
+            for group in timing.groups:
+                index_1 = [float(value) for value in group.get_array("index_1")[0]]
+                index_2 = [float(value) for value in group.get_array("index_2")[0]]
+                values = [[float(value) for value in row] for row in group.get_array("values")]
+                key = (pin_name, related, timing_type, group.group_name)
+                if key in tables:
+                    raise RunError(f"{path} holds {key} twice")
+                tables[key] = (index_1, index_2, values)
+    return stated.group(1), tables
+
+
+def _tabled(tables: dict, point, where: str) -> float:
+    key = (point.arc.pin, point.arc.related, point.arc.timing_types[point.kind], f"{point.edge}_constraint")
+    if key not in tables:
+        raise RunError(f"{where} has no {' '.join(key)} table")
+    index_1, index_2, values = tables[key]
+    try:
+        row = next(i for i, value in enumerate(index_1) if abs(value * 1e-9 - point.related_slew) < 1e-15)
+        column = next(j for j, value in enumerate(index_2) if abs(value * 1e-9 - point.constrained_slew) < 1e-15)
+    except StopIteration:
+        raise RunError(f"{where} {' '.join(key)} lacks the point at slews {point.related_slew}, "
+                       f"{point.constrained_slew}") from None
+    return values[row][column] * 1e-9
+
+
 def direct(context) -> dict:
-    """Fresh transients at each tabled value plus and minus 2 ps, for both criteria."""
+    """Fresh transients at each constraint plus and minus 2 ps, for both criteria. The
+    criterion that the Liberty was written from is read from the Liberty itself, so
+    the check judges the model and not only the results it came from."""
     results = constrain.results_path(context)
     comments, rows = constrain.read_csv(results)
     fraction = _fraction(comments)
@@ -68,7 +127,11 @@ def direct(context) -> dict:
         raise RunError(f"missing search probes {probes_file}")
     probes = json.loads(probes_file.read_text())
 
+    liberty = liberty_path(context.build, context.corner.name, context.cell)
+    written, tables = liberty_constraints(liberty, context.cell.full_name)
     points = result_points(context, rows)
+    for point in points:
+        point.values[written] = _tabled(tables, point, str(liberty))
     judge = constrain.Judge(context, fraction)
     constrain.reference_round(judge, points)
 
@@ -90,11 +153,13 @@ def direct(context) -> dict:
     for (point, key, criterion, value, offset, expected, moved), (seen, expectation) in zip(plan, outcomes):
         passed = criteria.judge(seen, expectation, fraction)[criterion]
         items.append({
-            "point": key, "criterion": criterion, "value_ps": value * 1e12, "offset_ps": offset * 1e12,
+            "point": key, "criterion": criterion, "source": "liberty" if criterion == written else "results",
+            "value_ps": value * 1e12, "offset_ps": offset * 1e12,
             "must": "pass" if expected else "fail", "result": "pass" if passed else "fail",
             "ok": passed == expected, "moved_off_probe": moved,
         })
-    return {"check": "direct", "netlist": str(context.netlist.path), "bound_ps": DIRECT_OFFSET * 1e12,
+    return {"check": "direct", "netlist": str(context.netlist.path), "liberty": str(liberty),
+            "liberty_criterion": written, "bound_ps": DIRECT_OFFSET * 1e12,
             "items": items, "failed": sum(1 for item in items if not item["ok"]),
             "transients": judge.transients}
 

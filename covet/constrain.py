@@ -84,7 +84,8 @@ def timeline(context, point: Point, offset: float, scale: float, reference: floa
         edge_one = related - offset
         edge_two = None
     else:
-        lead = max(related_ramp / 2 + data_ramp / 2 + settle, data_ramp - offset)
+        # the data holds the captured value for a settle time before the late edge starts
+        lead = max(related_ramp / 2 + data_ramp / 2 + settle, data_ramp - offset + settle)
         related = max(earliest_related, data_free + data_ramp / 2 + lead)
         edge_one = related - lead
         edge_two = related + offset
@@ -92,7 +93,7 @@ def timeline(context, point: Point, offset: float, scale: float, reference: floa
     observe = related + 4.0 * reference
     stop = observe + scale / 5.0
     if edge_two is None:
-        edge_two = stop + 2.0 * data_ramp
+        edge_two = max(stop, edge_one) + 2.0 * data_ramp
 
     params = {
         "r0": low, "r1": high,
@@ -259,6 +260,8 @@ def interpolate_bilinear(rows, columns, table, row, column) -> float:
     table = np.asarray(table, dtype=float)
     if table.shape != (len(rows), len(columns)) or len(rows) < 2 or len(columns) < 2:
         raise ValueError("table shape does not match its index vectors")
+    if not (np.all(np.isfinite(rows)) and np.all(np.isfinite(columns))):
+        raise ValueError("index vectors must be finite")
     if np.any(np.diff(rows) <= 0) or np.any(np.diff(columns) <= 0):
         raise ValueError("index vectors must increase")
     if not np.all(np.isfinite(table)) or not (math.isfinite(row) and math.isfinite(column)):

@@ -80,7 +80,7 @@ class Context:
         """Deal cases over as many decks as the pool width allows, each
         holding at least CASES_PER_DECK cases."""
         count = max(1, min(self.pool.jobs, len(cases) // CASES_PER_DECK))
-        ordered = sorted(cases, key=lambda case: case["stop"], reverse=True)
+        ordered = sorted(cases, key=lambda case: float(case["stop"]), reverse=True)
         groups = [ordered[index::count] for index in range(count)]
         decks = []
         for group in groups:

@@ -40,8 +40,8 @@ def delay_case(context, name: str, slew: float, load: float, phase: float, scale
     }
     return {
         "name": name, "params": _format(params),
-        "first": f"{rise_edge:.6e}", "second": f"{fall_edge:.6e}", "stop": f"{stop:.6e}",
-        "step": f"{scale / STEPS_PER_SCALE:.6e}",
+        "first": f"{rise_edge:.6e}", "second": f"{fall_edge:.6e}", "end": f"{stop:.6e}",
+        "stop": f"{stop + 2 * scale / STEPS_PER_SCALE:.6e}", "step": f"{scale / STEPS_PER_SCALE:.6e}",
         "rise_reference": rise_edge + ramp / 2, "fall_reference": fall_edge + ramp / 2,
     }
 

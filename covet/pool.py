@@ -18,7 +18,8 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 MEASURE = re.compile(r"^\s*([a-z][a-z0-9]*(?:_[a-z0-9]+)*_c\d+)\s*=\s*(\S+)(.*)$")
 LOOKS_LIKE_MEASURE = re.compile(r"^\s*[a-z][a-z0-9_]*_c\d+\s*=")
 QUALIFIER = re.compile(r"^(\s+(targ|trig|at|from|to)=\s*\S+)*\s*$")
-ERROR = re.compile(r"error|fatal|abort|too small|singular|not converge", re.IGNORECASE)
+# warnings count too: ngspice 45 drops a malformed element with only a warning
+ERROR = re.compile(r"error|warning|fatal|abort|too small|singular|not converge|ignored", re.IGNORECASE)
 MEASURE_FAILED = re.compile(r"^\s*Error: measure\s+(\S+)\s")
 MEASURE_FAILED_ECHO = re.compile(r"^\s*meas\S*\s+\S+\s+(\S+)\s.*failed!\s*$")
 LOAD_TIME = re.compile(r"^\s*Netlist loading time\s*=\s*(\S+)")

@@ -32,7 +32,7 @@ reset
 tran {{ case.step }} {{ case.stop }}
 meas tran vpre1_{{ case.name }} find v({{ output }}) at={{ case.first }}
 meas tran vpre2_{{ case.name }} find v({{ output }}) at={{ case.second }}
-meas tran vend_{{ case.name }} find v({{ output }}) at={{ case.stop }}
+meas tran vend_{{ case.name }} find v({{ output }}) at={{ case.end }}
 meas tran rmid_{{ case.name }} when v({{ output }})={{ mid }} rise=1 td={{ case.first }}
 meas tran rlow_{{ case.name }} when v({{ output }})={{ low }} rise=1 td={{ case.first }}
 meas tran rhigh_{{ case.name }} when v({{ output }})={{ high }} rise=1 td={{ case.first }}

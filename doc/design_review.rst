@@ -1,0 +1,175 @@
+Design review
+=============
+
+The plan was worked through by reviewers who had only the requirements and the plan. Each finding
+below is a case that failed on the plan as written, with the fix that the design now carries. Rows
+whose covering part is not built yet stand on ``signoff/pending`` as ``own:build:review/N`` until that
+part and its test exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - dfxtp_1 setup probed at the fail end: Q never crosses 50 %, ngspice 45 prints a failed
+       measure and exits 0, and a pool that treats every error line as fatal never finishes a round.
+     - high
+     - Every case prints measurements that always exist. The template lists the crossing measures
+       that may fail, and the pool accepts the failure of those and of nothing else.
+     - ``tests/test_pool.py`` on the recorded log of a fail-end probe
+   * - 2
+     - Arcs where a correct capture moves no output (latch hold, clock gate holding GCLK low, enable
+       flop keeping Q, removal) leave D0, the bracket ends and the observation time undefined.
+       Latch setup D0 comes out negative, and GCLK has fallen again by the observation time.
+     - high
+     - D0 of each arc and slew pair comes from a relaxed case that always moves the output. Latch
+       setup also records D to Q from the data edge, and the clock gate holds CLK high for at
+       least 5 D0. Where no move is due, pushout bounds the excursion from the rail.
+     - pending, with the cells that have such arcs
+   * - 3
+     - An inverter chain swept with ``dc VPWR`` leaves VPB and the input-high level at the deck
+       value. At VPWR = 0.2 V the inv_1 threshold reads 0.62 VDD instead of 0.38 VDD.
+     - high
+     - One supply source, with VPB and VNB sources in series with VPWR and VGND, and inputs tied to
+       VPWR. The constraint, delay and capacitance decks already follow this rule.
+     - pending, with the chain deck
+   * - 4
+     - A 101-stage register judged per stage: the mean does not grow with N and the fit check cannot
+       fail.
+     - high
+     - Tap N is correct only when every stage up to N is correct.
+     - pending, with the flip-flop chain deck
+   * - 5
+     - The sigma reference from sw_mm_vth0 over the square root of the area gives 10.7 mV for the
+       inv_1 nfet_01v8, where the kit's whole expression gives 32.2 mV.
+     - high
+     - The reference evaluates the kit's whole delvto expression with its size factors, and each
+       sample deck holds 100 devices of each type.
+     - pending, with the sigma check
+   * - 6
+     - SDF with ``INSTANCE *`` makes OpenSTA warn, annotate nothing and crash. A lone posedge
+       SETUPHOLD is reported as not annotated.
+     - high
+     - SDF is written per instance, for a one-instance wrapper and for the shift register, with
+       posedge and negedge entries for every arc.
+     - pending, with the SDF writer
+   * - 7
+     - ``covet sheet --out build/`` wrote OUT/CELL/CORNER.lib while signoff read
+       build/lib/CORNER/\*.lib, so signoff found no Liberty.
+     - medium
+     - One path rule, OUT/lib/CORNER/CELL.lib, with the cell's full name.
+     - ``signoff run signoff/covet.toml`` in CI on the sheet's own output
+   * - 8
+     - A seed set with setseed in the control block draws a new sample at each reset, so a voltage
+       bisection mixes dies.
+     - high
+     - ``.option seed=N`` in the deck and no seed in the control block.
+     - pending, with the Monte Carlo deck
+   * - 9
+     - A cache key from the first line of ``ngspice --version``, which is only asterisks, returns old
+       results after an ngspice upgrade, and checks would compare stale against stale.
+     - medium
+     - The key covers the deck text, the .spiceinit text, every model and netlist file the deck
+       reads, the whole version output and the binary's digest. Checks bypass the cache.
+     - ``tests/test_pool.py`` (a changed version string misses)
+   * - 10
+     - On 2 cores one deck per cell and corner per round leaves a core idle, and the faults repeating
+       whole runs take CI past 60 minutes.
+     - high
+     - Rounds are split over --jobs decks of at least 20 cases, later table points start warm from
+       the solved corners, and a fault rebuilds only what its check reads.
+     - CI logs the time of each step, and ``reports/ci_time.md`` gives the measured run
+   * - 11
+     - dfxtp_1 V_DDmin at 200 samples and three temperatures is tens of core-hours, and 40 minutes even
+       for 10 plus 10 samples in CI.
+     - high
+     - CI runs the inv_1 fit check. The dfxtp_1 fit and check run in the release run.
+     - pending, with the release run
+   * - 12
+     - The kit's three points per axis interpolate poorly: a parabola through dfxtp_1's own values
+       departs from linear interpolation by 18 to 27 ps at 1.0 ns.
+     - high
+     - The constraint grid gains points where the off-grid check misses, up to 7 per axis.
+     - pending, with the off-grid check. ``tests/test_interpolation.py`` covers the interpolation
+   * - 13
+     - The fit with c fixed and taps from N = 1 drives b to its bound and misses 10 mV for about 40 %
+       of dfxtp_1 seeds.
+     - medium
+     - Fit taps N >= 5 with b in (0, 5), and a sample count from the measured spread.
+     - pending, with the fit
+   * - 14
+     - Doubling the length of the special_nfet_01v8 of the master transmission gate stops ngspice,
+       because the model has no bin at L = 0.30 um. That is a crash and not a catch.
+     - high
+     - The fault is planted on the pfet_01v8_hvt of the same gate, named by its nets.
+     - pending, with that fault
+   * - 15
+     - With the characterisation netlist named in signoff, the direct check would read the
+       characteriser's own copy, so a fault in that copy would go unseen.
+     - medium
+     - The extraction writes the source netlist, covet/netlist.py prepares a copy from it, and the
+       checks include the source.
+     - ``covet check --direct`` reads build/extracted. The planted fault that proves it is pending
+   * - 16
+     - The comparison on plain netlists, the specification's own proof, was to run outside CI with
+       its miss listed under a key that CI does not treat as accuracy.
+     - high
+     - ``signoff/plain.toml`` runs in CI with its locked limits and fails CI when missed.
+     - ``signoff run signoff/plain.toml`` in CI
+   * - 17
+     - No command wrote a plain-netlist Liberty, so plain.toml would have judged the extracted model.
+     - high
+     - ``--netlist plain`` writes its results under build/plain.
+     - ``tests/test_pool.py`` (the two builds include different netlist files)
+   * - 18
+     - Magic orders ports differently from the kit. A positional instance line connected the check
+       deck's CLK to Q on the extracted dfxtp_1.
+     - medium
+     - Every template writes its instance line from the ``.subckt`` line of the file it includes.
+     - ``tests/test_pool.py`` (a port-permuted copy measures the same)
+   * - 19
+     - Two extractions list the same capacitors in different orders, so every cache key changes after a
+       re-extraction.
+     - medium
+     - Capacitors are sorted by node pair and renumbered, and extraction reruns only when the GDS,
+       the magicrc or the Magic version changes.
+     - ``tests/test_extract.py`` (two extractions are byte-identical)
+   * - 20
+     - SCE and DE are constrained with D = !SCD and D = !Q, and each condition covers two data
+       polarities. A search at the faster polarity writes a constraint too small for the other.
+     - high
+     - Every SCE and DE edge is searched at both data polarities for setup and hold, the larger
+       value is written, and the direct check runs on both.
+     - pending, with sdfxtp_1 and edfxtp_1
+   * - 21
+     - The flip-flop chain is loaded with one alternating pattern, so each stage is tested for one
+       captured value only and the failures of the other are never seen.
+     - high
+     - Each VPWR step runs the pattern and its complement, and a tap is correct only when both pass,
+       in the systematic, fit and check runs alike.
+     - pending, with the flip-flop chain deck
+   * - 22
+     - Recovery and removal measured for the falling edge of RESET_B give a table set by the
+       observation time, not by the cell.
+     - high
+     - recovery_rising and removal_rising carry rise_constraint only, and neither Verilog nor SDF
+       holds a check on the asserting edge.
+     - pending, with dfrtp_4
+   * - 23
+     - The flip-flop chain has no settling rule, so at -40 C in subthreshold a register that would
+       capture is judged failed, and V_DDmin measures the clock period.
+     - high
+     - Clock phases and the wait scale with the relaxed delay at each VDD and temperature, and
+       doubling them must move V_DDmin by no more than the 2 mV resolution.
+     - pending, with the flip-flop chain deck
+   * - 24
+     - A pending row naming an accuracy check with a reason that starts with 'tool:' let CI pass with
+       the missed model still in the library.
+     - high
+     - The pending check fails on every row that names an accuracy check, whatever its reason.
+     - ``tests/test_pending.py``

@@ -1,0 +1,161 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from covet import checks
+from covet.cells import lookup
+from covet.checks import _clear_of_probes, _tabled, liberty_constraints
+from covet.constrain import Point
+from covet.errors import RunError
+from covet.liberty import write_liberty
+
+MODEL = Path(__file__).parent / "cases" / "liberty" / "dfxtp_small.json"
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+PS = 1e-12
+NS = 1e-9
+CRITERION_LINE = "constraints from the pushout criterion, f = 0.1"
+
+
+def header():
+    ramps = [0.01, 0.1, 1.0]
+    levels = [0.0, 0.5, 1.0]
+    result = {
+        "delay_model": "table_lookup", "time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1mA",
+        "leakage_power_unit": "1nW", "pulling_resistance_unit": "1kohm",
+        "capacitive_load_unit": [1.0, "pf"], "slew_derate_from_library": 1.0, "default_max_transition": 1.5,
+        "normalized_driver_waveform": {
+            "template": "driver_waveform_template", "driver_waveform_name": "ramp",
+            "index_1": ramps, "index_2": levels, "values": [[t * v / 0.6 for v in levels] for t in ramps],
+        },
+        "templates": {
+            "vio_3_3_1": {"variable_1": "related_pin_transition", "variable_2": "constrained_pin_transition",
+                          "index_1": [1, 2, 3], "index_2": [1, 2, 3]},
+            "del_1_7_7": {"variable_1": "input_net_transition",
+                          "variable_2": "total_output_net_capacitance",
+                          "index_1": list(range(1, 8)), "index_2": list(range(1, 8))},
+            "driver_waveform_template": {"variable_1": "input_net_transition",
+                                         "variable_2": "normalized_voltage",
+                                         "index_1": [1, 2], "index_2": [1, 2]},
+        },
+    }
+    for kind, level in (("input", 50), ("output", 50), ("slew_lower", 20), ("slew_upper", 80)):
+        for edge in ("rise", "fall"):
+            result[f"{kind}_threshold_pct_{edge}"] = level
+    return result
+
+
+def model(comment):
+    result = json.loads(MODEL.read_text())
+    result["header"] = header()
+    result["comment"] = comment
+    return result
+
+
+def constraint_timings(result):
+    pin = next(p for p in result["cell"]["pins"] if p["name"] == "D")
+    return {timing["timing_type"]: timing for timing in pin["timing"]}
+
+
+# probes
+
+def test_offset_on_probe_moves_outward():
+    value = 123.4 * PS
+    for sign in (+1, -1):
+        offset = value + sign * 2 * PS
+        moved, was_moved = _clear_of_probes(offset, [value - 5 * PS, offset], sign * checks.NUDGE)
+        assert was_moved
+        assert moved == pytest.approx(offset + sign * 0.1 * PS, abs=1e-18)
+
+
+def test_offset_near_probe_stays():
+    offset = 50 * PS
+    assert _clear_of_probes(offset, [offset + 0.05 * PS, offset - 0.05 * PS], checks.NUDGE) == (offset, False)
+
+
+def test_offset_moves_past_two_probes():
+    offset = -7 * PS
+    probes = [offset, offset - checks.NUDGE]
+    moved, was_moved = _clear_of_probes(offset, probes, -checks.NUDGE)
+    assert was_moved
+    assert moved == pytest.approx(offset - 0.2 * PS, abs=1e-18)
+
+
+# constraint tables read back from a written liberty
+
+def test_liberty_round_trip(tmp_path):
+    written = model(["synthetic tables", CRITERION_LINE])
+    path = write_liberty(written, tmp_path / "small.lib")
+    criterion, tables = liberty_constraints(path, CELL)
+
+    assert criterion == "pushout"
+    expected = {}
+    for timing_type, timing in constraint_timings(written).items():
+        for table in ("rise_constraint", "fall_constraint"):
+            expected[("D", "CLK", timing_type, table)] = (timing["index_1"], timing["index_2"], timing[table])
+    assert set(tables) == set(expected)
+    for key, (index_1, index_2, values) in expected.items():
+        assert tables[key][0] == pytest.approx(index_1)
+        assert tables[key][1] == pytest.approx(index_2)
+        assert tables[key][2] == [pytest.approx(row) for row in values]
+
+
+def test_missing_liberty(tmp_path):
+    with pytest.raises(RunError, match="missing"):
+        liberty_constraints(tmp_path / "absent.lib", CELL)
+
+
+def test_liberty_without_criterion(tmp_path):
+    path = write_liberty(model(["synthetic tables"]), tmp_path / "small.lib")
+    with pytest.raises(RunError, match="criterion"):
+        liberty_constraints(path, CELL)
+
+
+def test_garbled_liberty(tmp_path):
+    path = write_liberty(model([CRITERION_LINE]), tmp_path / "small.lib")
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2].replace("{", "(", 3))
+    with pytest.raises(RunError, match="parse"):
+        liberty_constraints(path, CELL)
+
+
+def test_liberty_without_cell(tmp_path):
+    path = write_liberty(model([CRITERION_LINE]), tmp_path / "small.lib")
+    with pytest.raises(RunError, match="dfxtp_2"):
+        liberty_constraints(path, "sky130_fd_sc_hd__dfxtp_2")
+
+
+# tabled value of one point
+
+SLEWS = [0.01, 0.5, 1.5]
+SETUP_RISE = [[0.11, 0.12, 0.13], [0.21, 0.22, 0.23], [0.31, 0.32, 0.33]]
+TABLES = {("D", "CLK", "setup_rising", "rise_constraint"): (SLEWS, SLEWS, SETUP_RISE)}
+
+
+def point(kind, edge, related, constrained):
+    return Point(lookup("dfxtp_1").constraints[0], kind, edge, 0, 0, related * NS, constrained * NS)
+
+
+def test_tabled_row_is_related_slew():
+    assert _tabled(TABLES, point("setup", "rise", 0.01, 1.5), "small.lib") == pytest.approx(0.13 * NS)
+    assert _tabled(TABLES, point("setup", "rise", 1.5, 0.01), "small.lib") == pytest.approx(0.31 * NS)
+    assert _tabled(TABLES, point("setup", "rise", 0.5, 0.5), "small.lib") == pytest.approx(0.22 * NS)
+
+
+def test_tabled_off_grid():
+    with pytest.raises(RunError):
+        _tabled(TABLES, point("setup", "rise", 0.3, 0.5), "small.lib")
+    with pytest.raises(RunError):
+        _tabled(TABLES, point("setup", "rise", 0.5, 1.0), "small.lib")
+
+
+def test_tabled_missing_timing_type():
+    with pytest.raises(RunError):
+        _tabled(TABLES, point("hold", "rise", 0.5, 0.5), "small.lib")
+    with pytest.raises(RunError):
+        _tabled(TABLES, point("setup", "fall", 0.5, 0.5), "small.lib")
+
+
+def test_check_bounds():
+    assert checks.REFERENCE_TOLERANCE == 0.01
+    assert checks.DIRECT_OFFSET == 2 * PS

@@ -1,0 +1,124 @@
+import math
+
+import pytest
+
+from covet.errors import RunError
+from covet.search import Search, bisect
+
+PS = 1e-12
+
+
+def above(boundary):
+    return lambda offset: offset >= boundary
+
+
+def below(boundary):
+    return lambda offset: offset < boundary
+
+
+def oracle_judge(oracles, calls=None):
+    def judge(requests):
+        if calls is not None:
+            calls.append([(search.name, offset) for search, offset in requests])
+        return [oracles[search.name](offset) for search, offset in requests]
+    return judge
+
+
+def solve(boundary, oracle=None):
+    search = Search("D/setup_rising/rise_constraint[0,0] pushout", 100 * PS, -100 * PS)
+    bisect([search], oracle_judge({search.name: oracle or above(boundary)}))
+    return search
+
+
+# boundaries
+
+@pytest.mark.parametrize("boundary", [37.3 * PS, 0.0, -12.06 * PS, -99.9 * PS, 100 * PS, 100.2 * PS])
+def test_boundary_on_safe_side(boundary):
+    search = solve(boundary)
+    assert search.closed
+    assert boundary <= search.value < boundary + 0.5 * PS
+    assert search.widened == (1 if boundary > 100 * PS else 0)
+
+
+def test_failing_pass_end_moves_out():
+    search = solve(260 * PS)
+    assert search.widened == 1
+    assert 260 * PS <= search.value < 260.5 * PS
+
+
+def test_passing_fail_end_moves_out():
+    search = solve(-180.2 * PS)
+    assert search.widened == 1
+    assert -180.2 * PS <= search.value < -179.7 * PS
+
+
+def test_widening_runs_out():
+    # four widenings reach 100 + 200 * (1 + 2 + 4 + 8) = 3100 ps
+    assert solve(3000 * PS).widened == 4
+    with pytest.raises(RunError, match=r"D/setup_rising/rise_constraint\[0,0\] pushout"):
+        solve(5000 * PS)
+
+
+def test_inverted_sense():
+    with pytest.raises(RunError, match=r"rise_constraint\[0,0\] pushout.*inverted"):
+        solve(0.0, oracle=below(0.0))
+
+
+@pytest.mark.parametrize("passing, failing", [(0.0, 0.0), (-10 * PS, 10 * PS)])
+def test_ends_out_of_order(passing, failing):
+    with pytest.raises(RunError, match="hold"):
+        Search("hold", passing, failing)
+
+
+# lockstep
+
+def test_lockstep_rounds():
+    early = Search("early", 150 * PS, -50 * PS)
+    late = Search("late", 150 * PS, -50 * PS)
+    calls = []
+    rounds = bisect([early, late], oracle_judge({"early": above(-31.4 * PS), "late": above(88.8 * PS)}, calls))
+
+    # one round for both ends, then 200 ps / 2**9 = 0.39 ps is the first width under 0.5 ps
+    assert math.ceil(math.log2(200 / 0.5)) == 9
+    assert rounds == 1 + 9
+    assert len(calls) == rounds
+
+    assert sorted(calls[0]) == sorted([("early", 150 * PS), ("early", -50 * PS),
+                                       ("late", 150 * PS), ("late", -50 * PS)])
+    for call in calls[1:]:
+        assert sorted(name for name, _ in call) == ["early", "late"]
+
+    assert -31.4 * PS <= early.value < -30.9 * PS
+    assert 88.8 * PS <= late.value < 89.3 * PS
+    assert early.transients == late.transients == 2 + 9
+
+
+def test_closed_search_asks_nothing():
+    quick = Search("quick", 0.3 * PS, 0.0)
+    slow = Search("slow", 100 * PS, 0.0)
+    calls = []
+    bisect([quick, slow], oracle_judge({"quick": above(0.1 * PS), "slow": above(50.05 * PS)}, calls))
+    assert quick.closed and slow.closed
+    assert [name for name, _ in calls[0]] == ["quick", "quick", "slow", "slow"]
+    assert all(name == "slow" for call in calls[1:] for name, _ in call)
+
+
+def test_report_counts_open_searches():
+    searches = [Search("a", 1 * PS, 0.0), Search("b", 60 * PS, 0.0)]
+    seen = []
+    rounds = bisect(searches, oracle_judge({"a": above(0.7 * PS), "b": above(3 * PS)}),
+                    lambda done, open_count: seen.append((done, open_count)))
+    assert rounds == 8
+    assert seen[:2] == [(1, 2), (2, 1)]
+    assert seen[-1] == (8, 0)
+
+
+@pytest.mark.parametrize("extra", [-1, 1])
+def test_wrong_verdict_count(extra):
+    search = Search("count", 10 * PS, -10 * PS)
+
+    def judge(requests):
+        return [True] * (len(requests) + extra)
+
+    with pytest.raises(RunError, match="verdicts"):
+        bisect([search], judge)

@@ -1,0 +1,185 @@
+import csv
+import shutil
+import subprocess
+
+import pytest
+
+from covet import constrain, criteria, delay, sheet
+from covet.cells import lookup
+from covet.errors import RunError
+from covet.kit import open_kit
+from covet.liberty import write_liberty
+
+CELL = lookup("dfxtp_1")
+CORNER = "tt_n40C_1v60"
+SLEWS = ["0.01", "0.5", "1.5"]
+BASE = {("setup_rising", "rise_constraint"): 0.1, ("setup_rising", "fall_constraint"): 0.2,
+        ("hold_rising", "rise_constraint"): -0.3, ("hold_rising", "fall_constraint"): -0.4}
+PASS_FAIL_SHIFT = -0.05
+
+
+def pushout(timing_type, table, i, j):
+    return BASE[(timing_type, table)] + 0.01 * i + 0.001 * j
+
+
+def constraint_rows():
+    rows = []
+    for (timing_type, table) in BASE:
+        for i, related in enumerate(SLEWS):
+            for j, constrained in enumerate(SLEWS):
+                value = pushout(timing_type, table, i, j)
+                rows.append({
+                    "pin": "D", "related_pin": "CLK", "timing_type": timing_type, "table": table,
+                    "related_slew_ns": related, "constrained_slew_ns": constrained,
+                    "pass_fail_ns": f"{value + PASS_FAIL_SHIFT:.7f}", "pushout_ns": f"{value:.7f}",
+                    "reference_delay_ns": "0.3000000", "transients_pass_fail": "9",
+                    "transients_pushout": "8", "widenings_pass_fail": "0", "widenings_pushout": "0",
+                })
+
+    # reversed so the grid has to sort its rows
+    return rows[::-1]
+
+
+# grid
+
+def grid_rows(entries):
+    return [{"x": x, "y": y, "v": v} for x, y, v in entries]
+
+
+def test_grid_any_order():
+    rows = grid_rows([("2", "20", "6"), ("1", "10", "1"), ("2", "10", "4"), ("1", "30", "3"),
+                      ("2", "30", "5"), ("1", "20", "2")])
+    assert sheet._grid(rows, "x", "y", "v", "test") == ([1, 2], [10, 20, 30], [[1, 2, 3], [4, 6, 5]])
+
+
+def test_grid_repeated_entry():
+    rows = grid_rows([("1", "10", "1"), ("1", "20", "2"), ("2", "10", "3"), ("2", "20", "4"),
+                      ("2.0", "20", "5")])
+    with pytest.raises(RunError, match="repeated"):
+        sheet._grid(rows, "x", "y", "v", "test")
+
+
+def test_grid_missing_entry():
+    rows = grid_rows([("1", "10", "1"), ("1", "20", "2"), ("2", "10", "3")])
+    with pytest.raises(RunError, match="incomplete"):
+        sheet._grid(rows, "x", "y", "v", "test")
+
+
+@pytest.mark.parametrize("value", ["", "abc", "nan", "inf", "-inf"])
+def test_grid_bad_value(value):
+    rows = grid_rows([("1", "10", "1"), ("1", "20", value), ("2", "10", "3"), ("2", "20", "4")])
+    with pytest.raises(RunError):
+        sheet._grid(rows, "x", "y", "v", "test")
+
+
+# constraint groups
+
+def test_constraint_groups_pushout():
+    groups = sheet.constraint_groups(constraint_rows(), "pushout", 0.1, CELL.constraints, "test")
+    setup, hold = groups["D"]
+    assert (setup["timing_type"], hold["timing_type"]) == ("setup_rising", "hold_rising")
+    for group in (setup, hold):
+        assert group["related_pin"] == "CLK"
+        assert group["index_1"] == group["index_2"] == [0.01, 0.5, 1.5]
+        assert group["violation_delay_degrade_pct"] == pytest.approx(10.0)
+        for table in ("rise_constraint", "fall_constraint"):
+            expected = [[pushout(group["timing_type"], table, i, j) for j in range(3)] for i in range(3)]
+            assert group[table] == [pytest.approx(row) for row in expected]
+
+    # row is the related slew, column the constrained slew
+    assert setup["rise_constraint"][0][2] == pytest.approx(0.102)
+    assert setup["rise_constraint"][2][0] == pytest.approx(0.120)
+    assert hold["fall_constraint"][1][2] == pytest.approx(-0.388)
+
+
+def test_constraint_groups_pass_fail():
+    groups = sheet.constraint_groups(constraint_rows(), "pass-fail", 0.1, CELL.constraints, "test")
+    setup, hold = groups["D"]
+    assert "violation_delay_degrade_pct" not in setup
+    assert "violation_delay_degrade_pct" not in hold
+    assert setup["rise_constraint"][0][2] == pytest.approx(0.102 + PASS_FAIL_SHIFT)
+    assert hold["rise_constraint"][2][1] == pytest.approx(-0.279 + PASS_FAIL_SHIFT)
+
+
+def test_constraint_groups_missing_table():
+    rows = [row for row in constraint_rows()
+            if (row["timing_type"], row["table"]) != ("hold_rising", "fall_constraint")]
+    with pytest.raises(RunError):
+        sheet.constraint_groups(rows, "pushout", 0.1, CELL.constraints, "test")
+
+
+# cell model from a build folder
+
+def write_results(root):
+    path = constrain.results_path_for(root, CORNER, CELL.name)
+    path.parent.mkdir(parents=True)
+    with path.open("w", newline="") as stream:
+        for line in (f"cell {CELL.full_name} corner {CORNER} netlist extracted",
+                     f"pass-fail: {criteria.RULES['pass-fail']}",
+                     f"pushout: {criteria.RULES['pushout']}, f = 0.1",
+                     f"observation: {criteria.RULES['observation']}",
+                     "load on the output: 0.0005 pF"):
+            stream.write(f"# {line}\n")
+        writer = csv.DictWriter(stream, fieldnames=constrain.COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(constraint_rows())
+
+    delays = []
+    for i, slew in enumerate((0.01, 0.7)):
+        for j, load in enumerate((0.0005, 0.005, 0.05)):
+            delays.append({"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+                           "input_slew_ns": slew, "load_pf": load,
+                           "cell_rise": 0.3 + 0.01 * i + 0.001 * j, "cell_fall": 0.35 + 0.01 * i + 0.001 * j,
+                           "rise_transition": 0.05 + 0.01 * i + 0.001 * j,
+                           "fall_transition": 0.04 + 0.01 * i + 0.001 * j, "phase_ns": 2.4})
+    delay.write_rows(sheet.delay_path(root, CORNER, CELL.name), ["synthetic delays"], delay.DELAY_COLUMNS, delays)
+
+    capacitances = [{"pin": "CLK", "rise_capacitance_pf": 0.0017, "fall_capacitance_pf": 0.0019},
+                    {"pin": "D", "rise_capacitance_pf": 0.0021, "fall_capacitance_pf": 0.0026}]
+    delay.write_rows(sheet.capacitance_path(root, CORNER, CELL.name), [], delay.CAPACITANCE_COLUMNS,
+                     capacitances)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return open_kit()
+
+
+def test_cell_model(tmp_path, kit):
+    root = tmp_path / "build"
+    write_results(root)
+    model = sheet.cell_model(kit, CELL, root, CORNER, "pushout", "test")
+
+    pins = {pin["name"]: pin for pin in model["cell"]["pins"]}
+    assert pins["CLK"]["capacitance"] == pytest.approx(0.0018)
+    assert pins["D"]["capacitance"] == pytest.approx(0.00235)
+    assert pins["D"]["rise_capacitance"] == pytest.approx(0.0021)
+    assert pins["CLK"]["clock"] is True
+    assert "clock" not in pins["D"]
+    assert pins["Q"]["function"] == "IQ"
+    assert pins["Q"]["timing"][0]["cell_fall"][1][2] == pytest.approx(0.362)
+    assert pins["D"]["timing"][0]["rise_constraint"][0][2] == pytest.approx(0.102)
+
+    assert model["corner"]["vdd"] == pytest.approx(1.6)
+    assert model["corner"]["temp"] == pytest.approx(-40.0)
+    assert "constraints from the pushout criterion, f = 0.1" in model["comment"]
+    assert any("Magic-extracted" in line for line in model["comment"])
+
+    sheet.delay_path(root, CORNER, CELL.name).unlink()
+    with pytest.raises(RunError):
+        sheet.cell_model(kit, CELL, root, CORNER, "pushout", "test")
+
+
+def test_opensta_reads_cell_model(tmp_path, kit):
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    root = tmp_path / "build"
+    write_results(root)
+    path = write_liberty(sheet.cell_model(kit, CELL, root, CORNER, "pushout", "test"), tmp_path / "cell.lib")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {{{path}}}\n")
+
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "warning" not in output.lower(), output
+    assert "error" not in output.lower(), output
