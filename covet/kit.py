@@ -3,7 +3,7 @@ import json
 import os
 import re
 from dataclasses import dataclass, fields
-from functools import cache
+from functools import lru_cache
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -264,27 +264,6 @@ def cell_grids(kit: Kit, cell: str, build) -> dict:
     return grids
 
 
-def kit_tables(kit: Kit, cell: str) -> dict:
-    """Shipped table values of one cell, for comparison with measured results only.
-
-    Keys are (pin, related_pin, timing_type, table kind), each holding index_1,
-    index_2 (None for one-dimensional tables) and values. Arcs that the kit splits
-    by timing_sense share a key, and the first of them is kept.
-    """
-    tables = {}
-    for pin, timing in _timings(_cell_group(kit, cell)):
-        for table in timing.groups:
-            key = (
-                _plain(pin.args[0]),
-                _plain(timing.get("related_pin")),
-                _plain(timing.get("timing_type")),
-                table.group_name,
-            )
-            if table.get("values") is not None:
-                tables.setdefault(key, _table(table))
-    return tables
-
-
 # layout
 
 def cell_area(kit: Kit, cell: str) -> float:
@@ -346,17 +325,8 @@ def _follow(path: Path, section, files: list, seen: set):
         raise UsageError(f"section {section} is not in {path}")
 
 
-def model_files(kit: Kit, section: str = "tt") -> list:
+@lru_cache(maxsize=None)
+def model_files(kit: Kit, section: str = "tt") -> tuple:
     files = []
     _follow(kit.models, section.lower(), files, set())
-    return files
-
-
-@cache
-def models_digest(kit: Kit, section: str = "tt") -> str:
-    # the section name goes in too: tt and tt_mm read the same files and differ
-    # only in parameters set inside the section
-    digest = hashlib.sha256(f"section {section.lower()}\n".encode())
-    for path in model_files(kit, section):
-        digest.update(f"{file_digest(path)} {os.path.relpath(path, kit.root)}\n".encode())
-    return digest.hexdigest()
+    return tuple(files)

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from joblib import Memory, Parallel, delayed
 
+from . import kit as kits
 from .errors import RunError
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -62,13 +63,12 @@ def simulator_identity() -> str:
 
 @lru_cache(maxsize=None)
 def _file_digest(path: str, size: int, mtime: float) -> str:
-    with open(path, "rb") as handle:
-        return hashlib.sha256(handle.read()).hexdigest()
+    return kits.file_digest(path)
 
 
 def file_digest(path) -> str:
     status = os.stat(path)
-    return _file_digest(str(path), status.st_size, status.st_mtime)
+    return _file_digest(str(path), status.st_size, status.st_mtime_ns)
 
 
 def deck_key(deck: Deck, identity: str | None = None) -> str:

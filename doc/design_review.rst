@@ -4,7 +4,8 @@ Design review
 The plan was worked through by reviewers who had only the requirements and the plan. Each finding
 below is a case that failed on the plan as written, with the fix that the design now carries. Rows
 whose covering part is not built yet stand on ``signoff/pending`` as ``own:build:review/N`` until that
-part and its test exist.
+part and its test exist. Rows 20 to 24 come from a second reading of the plan, in which nothing was
+simulated. Each of them holds by reasoning on the plan.
 
 .. list-table::
    :header-rows: 1
@@ -107,14 +108,14 @@ part and its test exist.
        because the model has no bin at L = 0.30 um. That is a crash and not a catch.
      - high
      - The fault is planted on the pfet_01v8_hvt of the same gate, named by its nets.
-     - pending, with that fault
+     - fault ``doubled_transmission_gate_length`` in ``signoff/covet.toml``
    * - 15
      - With the characterisation netlist named in signoff, the direct check would read the
        characteriser's own copy, so a fault in that copy would go unseen.
      - medium
      - The extraction writes the source netlist, covet/netlist.py prepares a copy from it, and the
        checks include the source.
-     - ``covet check --direct`` reads build/extracted. The planted fault that proves it is pending
+     - fault ``doubled_transmission_gate_length``, caught by ``covet check --direct``
    * - 16
      - The comparison on plain netlists, the specification's own proof, was to run outside CI with
        its miss listed under a key that CI does not treat as accuracy.

@@ -12,10 +12,8 @@ from covet.kit import (
     cell_grids,
     file_digest,
     full_name,
-    kit_tables,
     library_header,
     model_files,
-    models_digest,
     open_kit,
 )
 
@@ -131,17 +129,6 @@ def test_cell_area(kit):
     assert cell_area(kit, "inv_1") < cell_area(kit, "inv_4")
 
 
-def test_kit_tables_for_comparison(kit, tmp_path):
-    tables = kit_tables(kit, "dfxtp_1")
-    setup = tables[("D", "CLK", "setup_rising", "rise_constraint")]
-    assert setup["index_1"] == SETUP_INDEX
-    assert len(setup["values"]) == 3 and all(len(row) == 3 for row in setup["values"])
-    delay = tables[("Q", "CLK", "rising_edge", "cell_rise")]
-    assert delay["index_1"] == cell_grids(kit, "dfxtp_1", tmp_path)["delay"]["index_1"]
-    pulse = tables[("CLK", "CLK", "min_pulse_width", "rise_constraint")]
-    assert pulse["index_2"] is None and len(pulse["values"]) == 3
-
-
 # device models
 
 def test_model_files(kit):
@@ -177,6 +164,7 @@ def test_nested_lib_and_include(tmp_path):
     assert files == ["top.lib", "inner/a.spice", "b.spice", "inner/more.lib", "inner/c.spice"]
 
     (tmp_path / "b.spice").unlink()
+    model_files.cache_clear()
     with pytest.raises(UsageError, match="b.spice"):
         model_files(kit, "slow")
 
@@ -185,8 +173,3 @@ def test_digests(kit, tmp_path):
     path = tmp_path / "some.txt"
     path.write_bytes(b"covet\n")
     assert file_digest(path) == hashlib.sha256(b"covet\n").hexdigest()
-
-    digest = models_digest(kit, "tt")
-    assert len(digest) == 64 and int(digest, 16) >= 0
-    assert models_digest(kit, "tt") is digest
-    assert models_digest(kit, "tt_mm") != digest
