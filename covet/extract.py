@@ -11,8 +11,6 @@ from pathlib import Path
 from covet.errors import RunError, UsageError
 from covet.kit import Kit, file_digest, full_name, save_json, update_text
 
-MAGIC_TIMEOUT = 600
-
 SCRIPT = """\
 gds read {{{gds}}}
 load {cell}
@@ -34,10 +32,9 @@ NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnum])?[a
 def magic_version() -> str:
     try:
         result = subprocess.run(
-            ["magic", "--version"], capture_output=True, text=True,
-            stdin=subprocess.DEVNULL, timeout=60,
+            ["magic", "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL,
         )
-    except (OSError, subprocess.TimeoutExpired) as error:
+    except OSError as error:
         raise RunError(f"magic --version did not run: {error}") from error
     version = result.stdout.strip()
     if result.returncode != 0 or not version:
@@ -68,9 +65,9 @@ def run_magic(kit: Kit, name: str, work: Path) -> str:
         with open(work / "magic.log", "w") as log:
             result = subprocess.run(
                 command, cwd=work, env=environment, stdin=subprocess.DEVNULL,
-                stdout=log, stderr=subprocess.STDOUT, timeout=MAGIC_TIMEOUT,
+                stdout=log, stderr=subprocess.STDOUT,
             )
-    except (OSError, subprocess.TimeoutExpired) as error:
+    except OSError as error:
         raise RunError(f"magic did not finish for {name} in {work}: {error}") from error
     if result.returncode != 0 or not output.is_file():
         raise RunError(f"magic failed for {name} (status {result.returncode}); see magic.log in {work}")

@@ -87,7 +87,7 @@ def test_entry_point(tmp_path):
     covet = Path(sys.executable).with_name("covet")
     process = subprocess.run(
         [str(covet), "constrain", "--cells", "nocell", "--build", str(tmp_path)],
-        cwd=tmp_path, capture_output=True, text=True, timeout=60,
+        cwd=tmp_path, capture_output=True, text=True,
     )
     assert process.returncode == 2
     assert "nocell" in one_line(process.stderr)

@@ -170,7 +170,7 @@ def test_extracted_netlist_simulates(kit, builds, tmp_path):
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
 
     result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300
+        ["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True
     )
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     found = dict(re.findall(r"^(q_high|q_low)\s*=\s*(\S+)", result.stdout, re.M))

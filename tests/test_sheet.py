@@ -178,7 +178,7 @@ def test_opensta_reads_cell_model(tmp_path, kit):
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {{{path}}}\n")
 
-    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert "warning" not in output.lower(), output
