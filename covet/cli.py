@@ -42,6 +42,19 @@ def _fraction(text: str) -> float:
     return value
 
 
+def _corners(parser):
+    parser.add_argument("--cells", required=True)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--vdd", default="1.8")
+    parser.add_argument("--temp", default="25")
+
+
+def _netlist(arguments) -> str:
+    if arguments.netlist not in ("extracted", "plain"):
+        raise UsageError(f"unknown netlist kind {arguments.netlist}")
+    return arguments.netlist
+
+
 def _common(parser):
     parser.add_argument("--jobs", default=str(os.cpu_count() or 1))
     parser.add_argument("--kit", default="sky130A")
@@ -54,18 +67,12 @@ def parser() -> argparse.ArgumentParser:
     commands = top.add_subparsers(dest="command", parser_class=Parser)
 
     run = commands.add_parser("constrain")
-    run.add_argument("--cells", required=True)
-    run.add_argument("--corner", default="tt")
-    run.add_argument("--vdd", default="1.8")
-    run.add_argument("--temp", default="25")
+    _corners(run)
     run.add_argument("--pushout", default="0.10")
     _common(run)
 
     check = commands.add_parser("check")
-    check.add_argument("--cells", required=True)
-    check.add_argument("--corner", default="tt")
-    check.add_argument("--vdd", default="1.8")
-    check.add_argument("--temp", default="25")
+    _corners(check)
     check.add_argument("--direct", action="store_true")
     check.add_argument("--reference", action="store_true")
     _common(check)
@@ -95,8 +102,7 @@ def constrain_command(arguments, argv) -> int:
     corners = parse_corners(arguments.corner, arguments.vdd, arguments.temp)
     fraction = _fraction(arguments.pushout)
     jobs = _jobs(arguments.jobs)
-    if arguments.netlist not in ("extracted", "plain"):
-        raise UsageError(f"unknown netlist kind {arguments.netlist}")
+    _netlist(arguments)
 
     build = Path(arguments.build)
     identity = run_identity(argv)
@@ -128,8 +134,7 @@ def check_command(arguments, argv) -> int:
     cells = parse_cells(arguments.cells)
     corners = parse_corners(arguments.corner, arguments.vdd, arguments.temp)
     jobs = _jobs(arguments.jobs)
-    if arguments.netlist not in ("extracted", "plain"):
-        raise UsageError(f"unknown netlist kind {arguments.netlist}")
+    _netlist(arguments)
     chosen = [name for name in ("direct", "reference") if getattr(arguments, name)]
     if not chosen:
         raise UsageError("no check chosen: give --direct or --reference")
@@ -156,8 +161,7 @@ def check_command(arguments, argv) -> int:
 def sheet_command(arguments, argv) -> int:
     kit = kits.open_kit(arguments.kit)
     cell = lookup(arguments.cell)
-    if arguments.netlist not in ("extracted", "plain"):
-        raise UsageError(f"unknown netlist kind {arguments.netlist}")
+    _netlist(arguments)
     if arguments.criterion not in constrain.CRITERIA:
         raise UsageError(f"unknown criterion {arguments.criterion}")
     written = sheet.write_sheets(kit, cell, Path(arguments.build), arguments.netlist, Path(arguments.out),

@@ -4,8 +4,8 @@ Design review
 The plan was worked through by reviewers who had only the requirements and the plan. Each finding
 below is a case that failed on the plan as written, with the fix that the design now carries. Rows
 whose covering part is not built yet stand on ``signoff/pending`` as ``own:build:review/N`` until that
-part and its test exist. Rows 20 to 24 come from a second reading of the plan, in which nothing was
-simulated. Each of them holds by reasoning on the plan.
+part and its test exist. Rows 20 to 24 come from a second reading of the plan. Row 20 was then
+shown by one short simulation, and the others hold by reasoning on the plan.
 
 .. list-table::
    :header-rows: 1
@@ -143,6 +143,10 @@ simulated. Each of them holds by reasoning on the plan.
    * - 20
      - SCE and DE are constrained with D = !SCD and D = !Q, and each condition covers two data
        polarities. A search at the faster polarity writes a constraint too small for the other.
+       On the extracted sdfxtp_1 at tt_025C_1v80 with 10 ps slews, SCE rising needs 148 ps of
+       setup with D = 0, SCD = 1 and 276 ps with D = 1, SCD = 0 (pushout, f = 0.10), from a
+       one-off search with this project's constraint deck and bisection at commit 09e2576, run
+       from a script that is not kept in the repository.
      - high
      - Every SCE and DE edge is searched at both data polarities for setup and hold, the larger
        value is written, and the direct check runs on both.
