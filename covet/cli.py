@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import checks, constrain, delay, sheet
+from . import checks, constrain, delay, results, sheet
 from . import netlist as netlists
 from . import kit as kits
 from .cells import lookup, parse_cells
@@ -118,10 +118,10 @@ def constrain_command(arguments, argv) -> int:
             constrain.write_probes(constrain.probes_path(constrain.results_path(context)), outcome["points"])
 
             rows = delay.characterise(context)
-            delay.write_rows(sheet.delay_path(context.build, corner.name, cell.name),
+            results.write_rows(results.delay_path(context.build, corner.name, cell.name),
                              lines[:1] + [f"command: {identity}"], delay.DELAY_COLUMNS, rows)
             capacitances = delay.capacitance(context)
-            delay.write_rows(sheet.capacitance_path(context.build, corner.name, cell.name),
+            results.write_rows(results.capacitance_path(context.build, corner.name, cell.name),
                              lines[:1] + [f"command: {identity}"], delay.CAPACITANCE_COLUMNS, capacitances)
             print(f"{cell.name} {corner.name}: {time.monotonic() - started:.0f} s, "
                   f"{pool.decks_run} decks run, {pool.cache_hits} cached, "

@@ -1,5 +1,3 @@
-import csv
-import io
 import json
 import itertools
 import math
@@ -10,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import criteria
+from . import criteria, results
+from .context import format_params
 from .errors import RunError
 from .search import RESOLUTION, Search, bisect
 
@@ -108,10 +107,6 @@ def timeline(context, point: Point, offset: float, scale: float, reference: floa
     return params, window, expected
 
 
-def _format(params: dict) -> dict:
-    return {name: f"{value:.6e}" if isinstance(value, float) else str(value) for name, value in params.items()}
-
-
 class Judge:
     """Turns requested offsets into cases, runs them, and judges both criteria."""
 
@@ -125,7 +120,7 @@ class Judge:
         params, window, expected = timeline(self.context, point, offset, scale, reference, steps)
         name = f"c{next(self.count)}"
         case = {
-            "name": name, "params": _format(params), "stop": f"{window['stop']:.6e}",
+            "name": name, "params": format_params(params), "stop": f"{window['stop']:.6e}",
             "step": f"{window['step']:.6e}", "start": f"{window['start']:.6e}",
             "observe": f"{window['observe']:.6e}",
         }
@@ -348,25 +343,21 @@ def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
 
 
 def write_csv(path: Path, lines: list, points: list) -> Path:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    buffer = io.StringIO()
-    for line in lines:
-        buffer.write(f"# {line}\n")
-    writer = csv.writer(buffer, lineterminator="\n")
-    writer.writerow(COLUMNS)
+    rows = []
     for point in points:
-        writer.writerow([
-            point.arc.pin, point.arc.related, point.arc.timing_types[point.kind],
-            f"{point.edge}_constraint",
-            f"{point.related_slew * 1e9:.6g}", f"{point.constrained_slew * 1e9:.6g}",
-            f"{point.searches['pass-fail'].value * 1e9:.7f}",
-            f"{point.searches['pushout'].value * 1e9:.7f}",
-            f"{point.reference * 1e9:.7f}",
-            point.searches["pass-fail"].transients, point.searches["pushout"].transients,
-            point.searches["pass-fail"].widened, point.searches["pushout"].widened,
-        ])
-    path.write_text(buffer.getvalue())
-    return path
+        rows.append({
+            "pin": point.arc.pin, "related_pin": point.arc.related,
+            "timing_type": point.arc.timing_types[point.kind], "table": f"{point.edge}_constraint",
+            "related_slew_ns": point.related_slew * 1e9, "constrained_slew_ns": point.constrained_slew * 1e9,
+            "pass_fail_ns": point.searches["pass-fail"].value * 1e9,
+            "pushout_ns": point.searches["pushout"].value * 1e9,
+            "reference_delay_ns": point.reference * 1e9,
+            "transients_pass_fail": point.searches["pass-fail"].transients,
+            "transients_pushout": point.searches["pushout"].transients,
+            "widenings_pass_fail": point.searches["pass-fail"].widened,
+            "widenings_pushout": point.searches["pushout"].widened,
+        })
+    return results.write_rows(path, lines, COLUMNS, rows)
 
 
 def point_key(pin: str, timing_type: str, table: str, row: int, column: int) -> str:
@@ -391,20 +382,9 @@ def probes_path(csv_path: Path) -> Path:
     return csv_path.with_suffix(".probes.json")
 
 
-def results_path_for(root: Path, corner: str, cell: str) -> Path:
-    return Path(root) / "results" / "constrain" / corner / f"{cell}.csv"
-
-
 def results_path(context) -> Path:
-    return results_path_for(context.build, context.corner.name, context.cell.name)
+    return results.constrain_path(context.build, context.corner.name, context.cell.name)
 
 
 def read_csv(path: Path) -> tuple:
-    if not path.exists():
-        raise RunError(f"missing constraint results {path}")
-    lines = path.read_text().splitlines()
-    comments = [line[2:] for line in lines if line.startswith("# ")]
-    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
-    if not rows or set(COLUMNS) - set(rows[0]):
-        raise RunError(f"constraint results {path} lack columns")
-    return comments, rows
+    return results.read_rows(path, COLUMNS)

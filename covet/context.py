@@ -20,6 +20,10 @@ ENVIRONMENT = jinja2.Environment(
 CASES_PER_DECK = 20
 
 
+def format_params(params: dict) -> dict:
+    return {name: f"{value:.6e}" if isinstance(value, float) else str(value) for name, value in params.items()}
+
+
 def build_root(build: Path, netlist: str) -> Path:
     return Path(build) / "plain" if netlist == "plain" else Path(build)
 

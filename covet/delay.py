@@ -1,9 +1,7 @@
-import csv
-import io
 import itertools
 import math
-from pathlib import Path
 
+from .context import format_params
 from .errors import RunError
 
 TEMPLATE = "delay.sp.j2"
@@ -16,10 +14,6 @@ DOUBLINGS = 6
 GUESS = 1e-9
 STEPS_PER_SCALE = 100.0
 CAPACITANCE_SLEW = 0.05e-9
-
-
-def _format(params: dict) -> dict:
-    return {name: f"{value:.6e}" if isinstance(value, float) else str(value) for name, value in params.items()}
 
 
 def delay_case(context, name: str, slew: float, load: float, phase: float, scale: float) -> dict:
@@ -39,7 +33,7 @@ def delay_case(context, name: str, slew: float, load: float, phase: float, scale
         "cload": load,
     }
     return {
-        "name": name, "params": _format(params),
+        "name": name, "params": format_params(params),
         "first": f"{rise_edge:.6e}", "second": f"{fall_edge:.6e}", "end": f"{stop:.6e}",
         "stop": f"{stop + 2 * scale / STEPS_PER_SCALE:.6e}", "step": f"{scale / STEPS_PER_SCALE:.6e}",
         "rise_reference": rise_edge + ramp / 2, "fall_reference": fall_edge + ramp / 2,
@@ -147,7 +141,7 @@ def capacitance(context) -> list:
         stop = t2 + ramp + window
         case = {
             "name": f"c{next(names)}",
-            "params": _format({"t1": t1, "t2": t2, "ramp": ramp}),
+            "params": format_params({"t1": t1, "t2": t2, "ramp": ramp}),
             "stop": f"{stop:.6e}", "step": f"{scale / STEPS_PER_SCALE:.6e}",
             "rise_from": f"{t1:.6e}", "rise_to": f"{t1 + window:.6e}",
             "fall_from": f"{t2:.6e}", "fall_to": f"{t2 + window:.6e}",
@@ -172,26 +166,3 @@ def capacitance(context) -> list:
 DELAY_COLUMNS = ("pin", "related_pin", "timing_type", "input_slew_ns", "load_pf",
                  "cell_rise", "cell_fall", "rise_transition", "fall_transition", "phase_ns")
 CAPACITANCE_COLUMNS = ("pin", "rise_capacitance_pf", "fall_capacitance_pf")
-
-
-def write_rows(path: Path, lines: list, columns: tuple, rows: list) -> Path:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    buffer = io.StringIO()
-    for line in lines:
-        buffer.write(f"# {line}\n")
-    writer = csv.DictWriter(buffer, fieldnames=columns, lineterminator="\n")
-    writer.writeheader()
-    for row in rows:
-        writer.writerow({key: (f"{value:.7g}" if isinstance(value, float) else value) for key, value in row.items()})
-    path.write_text(buffer.getvalue())
-    return path
-
-
-def read_rows(path: Path, columns: tuple) -> list:
-    if not path.exists():
-        raise RunError(f"missing results {path}")
-    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
-    rows = list(csv.DictReader(lines))
-    if not rows or set(columns) - set(rows[0]):
-        raise RunError(f"results {path} lack columns")
-    return rows

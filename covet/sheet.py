@@ -1,21 +1,13 @@
 import math
 from pathlib import Path
 
-from . import constrain, delay
+from . import constrain, delay, results
 from . import kit as kits
 from .context import build_root
 from .corners import parse_corner_name
 from .errors import RunError
 from .liberty import write_liberty
 
-
-
-def delay_path(root: Path, corner: str, cell: str) -> Path:
-    return Path(root) / "results" / "delay" / corner / f"{cell}.csv"
-
-
-def capacitance_path(root: Path, corner: str, cell: str) -> Path:
-    return Path(root) / "results" / "capacitance" / corner / f"{cell}.csv"
 
 
 def liberty_path(out: Path, corner: str, cell) -> Path:
@@ -99,17 +91,18 @@ def delay_groups(rows: list, arcs, where: str) -> dict:
 def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity: str) -> dict:
     corner = parse_corner_name(corner_name)
     where = f"{cell.name} {corner_name}"
-    comments, rows = constrain.read_csv(constrain.results_path_for(root, corner_name, cell.name))
+    comments, rows = constrain.read_csv(results.constrain_path(root, corner_name, cell.name))
     fractions = [constrain.FRACTION.search(line) for line in comments if line.startswith("pushout:")]
     if not fractions or fractions[0] is None:
         raise RunError(f"constraint results of {where} do not state f")
     fraction = float(fractions[0].group(1))
 
     constraints = constraint_groups(rows, criterion, fraction, cell.constraints, where)
-    delays = delay_groups(delay.read_rows(delay_path(root, corner_name, cell.name), delay.DELAY_COLUMNS),
-                          cell.delays, where)
-    capacitances = {row["pin"]: row for row in
-                    delay.read_rows(capacitance_path(root, corner_name, cell.name), delay.CAPACITANCE_COLUMNS)}
+    _, delay_rows = results.read_rows(results.delay_path(root, corner_name, cell.name), delay.DELAY_COLUMNS)
+    delays = delay_groups(delay_rows, cell.delays, where)
+    _, capacitance_rows = results.read_rows(results.capacitance_path(root, corner_name, cell.name),
+                                            delay.CAPACITANCE_COLUMNS)
+    capacitances = {row["pin"]: row for row in capacitance_rows}
 
     pins = []
     for name in cell.inputs:

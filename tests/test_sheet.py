@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from covet import constrain, criteria, delay, sheet
+from covet import constrain, criteria, delay, results, sheet
 from covet.cells import lookup
 from covet.errors import RunError
 from covet.kit import open_kit
@@ -111,7 +111,7 @@ def test_constraint_groups_missing_table():
 # cell model from a build folder
 
 def write_results(root):
-    path = constrain.results_path_for(root, CORNER, CELL.name)
+    path = results.constrain_path(root, CORNER, CELL.name)
     path.parent.mkdir(parents=True)
     with path.open("w", newline="") as stream:
         for line in (f"cell {CELL.full_name} corner {CORNER} netlist extracted",
@@ -132,11 +132,11 @@ def write_results(root):
                            "cell_rise": 0.3 + 0.01 * i + 0.001 * j, "cell_fall": 0.35 + 0.01 * i + 0.001 * j,
                            "rise_transition": 0.05 + 0.01 * i + 0.001 * j,
                            "fall_transition": 0.04 + 0.01 * i + 0.001 * j, "phase_ns": 2.4})
-    delay.write_rows(sheet.delay_path(root, CORNER, CELL.name), ["synthetic delays"], delay.DELAY_COLUMNS, delays)
+    results.write_rows(results.delay_path(root, CORNER, CELL.name), ["synthetic delays"], delay.DELAY_COLUMNS, delays)
 
     capacitances = [{"pin": "CLK", "rise_capacitance_pf": 0.0017, "fall_capacitance_pf": 0.0019},
                     {"pin": "D", "rise_capacitance_pf": 0.0021, "fall_capacitance_pf": 0.0026}]
-    delay.write_rows(sheet.capacitance_path(root, CORNER, CELL.name), [], delay.CAPACITANCE_COLUMNS,
+    results.write_rows(results.capacitance_path(root, CORNER, CELL.name), [], delay.CAPACITANCE_COLUMNS,
                      capacitances)
 
 
@@ -165,7 +165,7 @@ def test_cell_model(tmp_path, kit):
     assert "constraints from the pushout criterion, f = 0.1" in model["comment"]
     assert any("Magic-extracted" in line for line in model["comment"])
 
-    sheet.delay_path(root, CORNER, CELL.name).unlink()
+    results.delay_path(root, CORNER, CELL.name).unlink()
     with pytest.raises(RunError):
         sheet.cell_model(kit, CELL, root, CORNER, "pushout", "test")
 

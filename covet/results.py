@@ -1,0 +1,45 @@
+import csv
+import io
+from pathlib import Path
+
+from .errors import RunError
+
+
+def constrain_path(root: Path, corner: str, cell: str) -> Path:
+    return Path(root) / "results" / "constrain" / corner / f"{cell}.csv"
+
+
+def delay_path(root: Path, corner: str, cell: str) -> Path:
+    return Path(root) / "results" / "delay" / corner / f"{cell}.csv"
+
+
+def capacitance_path(root: Path, corner: str, cell: str) -> Path:
+    return Path(root) / "results" / "capacitance" / corner / f"{cell}.csv"
+
+
+def write_rows(path: Path, lines: list, columns: tuple, rows: list) -> Path:
+    """A results file: comment lines, then one CSV row per dict, floats at 7 digits."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    buffer = io.StringIO()
+    for line in lines:
+        buffer.write(f"# {line}\n")
+    writer = csv.DictWriter(buffer, fieldnames=columns, lineterminator="\n")
+    writer.writeheader()
+    for row in rows:
+        writer.writerow({key: (f"{value:.7g}" if isinstance(value, float) else value) for key, value in row.items()})
+    path.write_text(buffer.getvalue())
+    return path
+
+
+def read_rows(path: Path, columns: tuple) -> tuple:
+    """Comment lines and rows of a results file, which must hold every column."""
+    path = Path(path)
+    if not path.exists():
+        raise RunError(f"missing results {path}")
+    lines = path.read_text().splitlines()
+    comments = [line[2:] for line in lines if line.startswith("# ")]
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    if not rows or set(columns) - set(rows[0]):
+        raise RunError(f"results {path} lack columns")
+    return comments, rows
