@@ -117,10 +117,10 @@ def constrain_command(arguments, argv) -> int:
             constrain.write_csv(constrain.results_path(context), lines, outcome["points"])
             constrain.write_probes(constrain.probes_path(constrain.results_path(context)), outcome["points"])
 
-            rows = delay.characterise(context)
+            rows, scale = delay.characterise(context)
             results.write_rows(results.delay_path(context.build, corner.name, cell.name),
                              lines[:1] + [f"command: {identity}"], delay.DELAY_COLUMNS, rows)
-            capacitances = delay.capacitance(context)
+            capacitances = delay.capacitance(context, scale)
             results.write_rows(results.capacitance_path(context.build, corner.name, cell.name),
                              lines[:1] + [f"command: {identity}"], delay.CAPACITANCE_COLUMNS, capacitances)
             print(f"{cell.name} {corner.name}: {time.monotonic() - started:.0f} s, "

@@ -95,11 +95,14 @@ def _run(context, arc, cases: list) -> dict:
     )
 
 
-def characterise(context) -> list:
+def characterise(context) -> tuple:
+    """Output-arc tables, and the largest time scale found, which the capacitance deck reuses."""
     names = itertools.count()
     rows = []
+    scales = []
     for arc in context.cell.delays:
         scale = time_scale(context, arc)
+        scales.append(scale)
         slews = context.grids["delay"]["index_1"]
         loads = context.grids["delay"]["index_2"]
         pending = [(i, j, 4 * scale + 4 * context.full_ramp(slews[i] * 1e-9))
@@ -126,13 +129,12 @@ def characterise(context) -> list:
             i, j, phase = pending[0]
             raise RunError(f"{arc.related} to {arc.pin} at slew {slews[i]} ns and load {loads[j]} pF "
                            f"never settled within a phase of {phase:.3g} s")
-    return rows
+    return rows, max(scales)
 
 
-def capacitance(context) -> list:
+def capacitance(context, scale: float) -> list:
     names = itertools.count()
     ramp = context.full_ramp(CAPACITANCE_SLEW)
-    scale = time_scale(context, context.cell.delays[0])
     window = ramp + 4 * scale
     rows = []
     for pin in context.cell.inputs:

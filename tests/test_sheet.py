@@ -183,3 +183,13 @@ def test_opensta_reads_cell_model(tmp_path, kit):
     assert run.returncode == 0, output
     assert "warning" not in output.lower(), output
     assert "error" not in output.lower(), output
+
+
+def test_added_points_named():
+    grids = {"constraint": {"index_1": [0.01, 0.5, 1.5], "index_2": [0.01, 0.5, 1.5]},
+             "delay": {"index_1": [0.01, 1.5], "index_2": [0.0005, 0.16]}}
+    setup = {"timing_type": "setup_rising", "rise_constraint": [], "index_1": [0.01, 0.5, 1.0, 1.5],
+             "index_2": [0.01, 0.5, 1.5]}
+    output = {"timing_type": "rising_edge", "cell_rise": [], "index_1": [0.01, 1.5], "index_2": [0.0005, 0.16]}
+    assert sheet.added_points(grids, [setup, output]) == "setup_rising index_1 1"
+    assert sheet.added_points(grids, [output]) == ""
