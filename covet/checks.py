@@ -20,14 +20,6 @@ def check_path(root: Path, corner: str, cell: str, name: str) -> Path:
     return Path(root) / "checks" / corner / f"{cell}.{name}.json"
 
 
-def _fraction(comments: list) -> float:
-    for line in comments:
-        match = constrain.FRACTION.search(line) if line.startswith("pushout:") else None
-        if match:
-            return float(match.group(1))
-    raise RunError("constraint results do not state f")
-
-
 def result_points(context, rows: list) -> list:
     """Points rebuilt from a results file, with the tabled value of each criterion."""
     related_index = context.grids["constraint"]["index_1"]
@@ -121,7 +113,7 @@ def direct(context) -> dict:
     the check judges the model and not only the results it came from."""
     results = constrain.results_path(context)
     comments, rows = constrain.read_csv(results)
-    fraction = _fraction(comments)
+    fraction = constrain.stated_fraction(comments, str(results))
     probes_file = constrain.probes_path(results)
     if not probes_file.exists():
         raise RunError(f"missing search probes {probes_file}")

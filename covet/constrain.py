@@ -386,5 +386,14 @@ def results_path(context) -> Path:
     return results.constrain_path(context.build, context.corner.name, context.cell.name)
 
 
+def stated_fraction(comments: list, where: str) -> float:
+    """The pushout fraction f that a results file states in its header."""
+    for line in comments:
+        match = FRACTION.search(line) if line.startswith("pushout:") else None
+        if match:
+            return float(match.group(1))
+    raise RunError(f"constraint results of {where} do not state f")
+
+
 def read_csv(path: Path) -> tuple:
     return results.read_rows(path, COLUMNS)

@@ -56,9 +56,7 @@ def ngspice() -> str:
 def simulator_identity() -> str:
     binary = ngspice()
     version = subprocess.run([binary, "--version"], capture_output=True, text=True).stdout
-    with open(binary, "rb") as handle:
-        digest = hashlib.sha256(handle.read()).hexdigest()
-    return version + "\n" + digest
+    return version + "\n" + kits.file_digest(binary)
 
 
 @lru_cache(maxsize=None)

@@ -9,7 +9,6 @@ from .errors import RunError
 from .liberty import write_liberty
 
 
-
 def liberty_path(out: Path, corner: str, cell) -> Path:
     return Path(out) / "lib" / corner / f"{cell.full_name}.lib"
 
@@ -105,10 +104,7 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
     corner = parse_corner_name(corner_name)
     where = f"{cell.name} {corner_name}"
     comments, rows = constrain.read_csv(results.constrain_path(root, corner_name, cell.name))
-    fractions = [constrain.FRACTION.search(line) for line in comments if line.startswith("pushout:")]
-    if not fractions or fractions[0] is None:
-        raise RunError(f"constraint results of {where} do not state f")
-    fraction = float(fractions[0].group(1))
+    fraction = constrain.stated_fraction(comments, where)
 
     constraints = constraint_groups(rows, criterion, fraction, cell.constraints, where)
     _, delay_rows = results.read_rows(results.delay_path(root, corner_name, cell.name), delay.DELAY_COLUMNS)

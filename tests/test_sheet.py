@@ -193,3 +193,12 @@ def test_added_points_named():
     output = {"timing_type": "rising_edge", "cell_rise": [], "index_1": [0.01, 1.5], "index_2": [0.0005, 0.16]}
     assert sheet.added_points(grids, [setup, output]) == "setup_rising index_1 1"
     assert sheet.added_points(grids, [output]) == ""
+
+
+def test_stated_fraction():
+    comments = ["cell x", "pushout: delay within (1 + f) D0, f = 0.25", "resolution: 0.5 ps"]
+    assert constrain.stated_fraction(comments, "here") == pytest.approx(0.25)
+    with pytest.raises(RunError, match="here"):
+        constrain.stated_fraction(["pushout: no fraction given"], "here")
+    with pytest.raises(RunError):
+        constrain.stated_fraction([], "here")
