@@ -41,7 +41,16 @@ def parse_corners(process: str, vdd: str, temp: str) -> list[Corner]:
     for value in temperatures:
         if not -55.0 <= value <= 150.0:
             raise UsageError(f"--temp value {value} is outside -55 to 150 C")
-    return [Corner(process, supply, temperature) for supply in supplies for temperature in temperatures]
+    corners = [Corner(process, supply, temperature) for supply in supplies for temperature in temperatures]
+
+    # a corner is known by its name alone later on, so a value the name cannot carry is refused
+    for corner in corners:
+        named = parse_corner_name(corner.name)
+        if abs(named.vdd - corner.vdd) > 1e-9:
+            raise UsageError(f"--vdd value {corner.vdd:g} is not a whole number of 10 mV")
+        if abs(named.temp - corner.temp) > 1e-9:
+            raise UsageError(f"--temp value {corner.temp:g} is not a whole number of degrees")
+    return corners
 
 
 def parse_corner_name(name: str) -> Corner:
