@@ -3,7 +3,8 @@ VENV := .venv
 BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 STEP := .ci/step
-SAMPLE := --cells dfxtp_1 --corner tt --vdd 1.8 --temp 25
+SAMPLE := --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25
+PLAIN := --cells dfxtp_1 --corner tt --vdd 1.8 --temp 25
 RUN ?= of make test at commit $(shell git rev-parse --short=12 HEAD 2>/dev/null || echo unknown) on $(shell date -u +%Y-%m-%d)
 
 .PHONY: install run test pytest sample plain check signoff pending clean
@@ -16,7 +17,7 @@ $(BIN)/covet: pyproject.toml
 install: $(BIN)/covet
 
 run: install
-	$(BIN)/covet constrain $(SAMPLE) --jobs $(JOBS)
+	$(BIN)/covet constrain $(PLAIN) --jobs $(JOBS)
 	$(BIN)/covet sheet --cell dfxtp_1 --out build/
 
 test: install
@@ -40,12 +41,12 @@ sample: install
 
 plain: install
 	rm -rf build/plain
-	$(BIN)/covet constrain $(SAMPLE) --jobs $(JOBS) --netlist plain
+	$(BIN)/covet constrain $(PLAIN) --jobs $(JOBS) --netlist plain
 	$(BIN)/covet sheet --cell dfxtp_1 --netlist plain --out build/plain/
 
 check: install
 	$(BIN)/covet check $(SAMPLE) --jobs $(JOBS) --direct --reference
-	$(BIN)/covet check $(SAMPLE) --jobs $(JOBS) --direct --reference --netlist plain
+	$(BIN)/covet check $(PLAIN) --jobs $(JOBS) --direct --reference --netlist plain
 
 clean:
 	rm -rf build

@@ -40,7 +40,8 @@ def result_points(context, rows: list) -> list:
             position = (related_index.index(related_slew), constrained_index.index(constrained_slew))
         except ValueError:
             raise RunError(f"results row at slews {related_slew}, {constrained_slew} is off the grid") from None
-        point = constrain.Point(arc, kind, edge, *position, related_slew * 1e-9, constrained_slew * 1e-9)
+        point = constrain.Point(arc, kind, edge, *position, related_slew * 1e-9, constrained_slew * 1e-9,
+                                context=context)
         point.values = {"pass-fail": float(row["pass_fail_ns"]) * 1e-9, "pushout": float(row["pushout_ns"]) * 1e-9}
         point.tabled_reference = float(row["reference_delay_ns"]) * 1e-9
         points.append(point)
@@ -107,31 +108,27 @@ def _tabled(tables: dict, point, where: str) -> float:
     return values[row][column] * 1e-9
 
 
-def direct(context) -> dict:
+def direct(context, keys: list | None = None) -> dict:
     """Fresh transients at each constraint plus and minus 2 ps, for both criteria. The
     criterion that the Liberty was written from is read from the Liberty itself, so
     the check judges the model and not only the results it came from."""
     results = constrain.results_path(context)
     comments, rows = constrain.read_csv(results)
     fraction = constrain.stated_fraction(comments, str(results))
-    probes_file = constrain.probes_path(results)
-    if not probes_file.exists():
-        raise RunError(f"missing search probes {probes_file}")
-    probes = json.loads(probes_file.read_text())
+    probes = constrain.read_probes(constrain.probes_path(results))
 
     liberty = liberty_path(context.build, context.corner.name, context.cell)
     written, tables = liberty_constraints(liberty, context.cell.full_name)
-    points = result_points(context, rows)
+    points = constrain.select(result_points(context, rows), keys)
     for point in points:
         point.values[written] = _tabled(tables, point, str(liberty))
-    judge = constrain.Judge(context, fraction)
+    judge = constrain.Judge(context.pool, fraction)
     constrain.reference_round(judge, points)
 
     requests = []
     plan = []
     for point in points:
-        key = constrain.point_key(point.arc.pin, point.arc.timing_types[point.kind], f"{point.edge}_constraint",
-                                  point.row, point.column)
+        key = point.key
         if key not in probes:
             raise RunError(f"no search probes recorded for {key}")
         for criterion, value in point.values.items():
@@ -140,9 +137,9 @@ def direct(context) -> dict:
                 plan.append((point, key, criterion, value, offset, expected, moved))
                 requests.append((point, offset, point.reference, point.reference, constrain.STEPS_PER_D0))
 
-    outcomes = constrain._by_arc(judge, requests)
+    outcomes = judge.simulate(requests)
     items = []
-    for (point, key, criterion, value, offset, expected, moved), (seen, expectation) in zip(plan, outcomes):
+    for (point, key, criterion, value, offset, expected, moved), (seen, expectation, _) in zip(plan, outcomes):
         passed = criteria.judge(seen, expectation, fraction)[criterion]
         items.append({
             "point": key, "criterion": criterion, "source": "liberty" if criterion == written else "results",

@@ -69,12 +69,14 @@ def parser() -> argparse.ArgumentParser:
     run = commands.add_parser("constrain")
     _corners(run)
     run.add_argument("--pushout", default="0.10")
+    run.add_argument("--points")
     _common(run)
 
     check = commands.add_parser("check")
     _corners(check)
     check.add_argument("--direct", action="store_true")
     check.add_argument("--reference", action="store_true")
+    check.add_argument("--points")
     _common(check)
 
     write = commands.add_parser("sheet")
@@ -96,6 +98,15 @@ def run_identity(argv) -> str:
     return f"{commit}{' with local changes' if dirty else ''}: covet {shlex.join(argv)}"
 
 
+def _points(text):
+    if text is None:
+        return None
+    keys = [item.strip() for item in text.split(",")]
+    if any(not key for key in keys):
+        raise UsageError(f"malformed --points list '{text}'")
+    return keys
+
+
 def constrain_command(arguments, argv) -> int:
     kit = kits.open_kit(arguments.kit)
     cells = parse_cells(arguments.cells)
@@ -106,26 +117,54 @@ def constrain_command(arguments, argv) -> int:
 
     build = Path(arguments.build)
     identity = run_identity(argv)
-    for cell in cells:
-        for corner in corners:
-            started = time.monotonic()
-            pool = Pool(build_root(build, arguments.netlist), jobs)
-            context = Context.open(kit, cell, corner, build, arguments.netlist, pool)
+    keys = _points(arguments.points)
+    if keys is not None:
+        for cell in cells:
+            constrain.check_keys(cell, keys)
+    pool = Pool(build_root(build, arguments.netlist), jobs)
+    contexts = [Context.open(kit, cell, corner, build, arguments.netlist, pool)
+                for cell in cells for corner in corners]
 
-            outcome = constrain.characterise(context, fraction)
-            lines = constrain.header_lines(context, fraction, outcome, identity)
-            constrain.write_csv(constrain.results_path(context), lines, outcome["points"])
-            constrain.write_probes(constrain.probes_path(constrain.results_path(context)), outcome["points"])
+    if keys is not None:
+        # a few points searched again in place, the rest of the results kept
+        earlier = {}
+        for context in contexts:
+            path = constrain.results_path(context)
+            earlier[id(context)] = (constrain.read_csv(path), constrain.read_probes(constrain.probes_path(path)))
+        outcome = constrain.characterise(contexts, fraction, keys)
+        for context in contexts:
+            (comments, rows), probes = earlier[id(context)]
+            path = constrain.results_path(context)
+            points = [point for point in outcome["points"] if point.context is context]
+            lines = [*comments, f"searched again: {', '.join(keys)}, transients "
+                                f"{sum(point.runs for point in points)}, command: {identity}"]
+            constrain.write_csv(path, lines, points, rows)
+            constrain.write_probes(constrain.probes_path(path), points, probes)
+        return 0
 
-            rows, scale = delay.characterise(context)
-            results.write_rows(results.delay_path(context.build, corner.name, cell.name),
-                             lines[:1] + [f"command: {identity}"], delay.DELAY_COLUMNS, rows)
-            capacitances = delay.capacitance(context, scale)
-            results.write_rows(results.capacitance_path(context.build, corner.name, cell.name),
-                             lines[:1] + [f"command: {identity}"], delay.CAPACITANCE_COLUMNS, capacitances)
-            print(f"{cell.name} {corner.name}: {time.monotonic() - started:.0f} s, "
-                  f"{pool.decks_run} decks run, {pool.cache_hits} cached, "
-                  f"model loading {100 * pool.load_share:.0f} % of simulator time", file=sys.stderr)
+    outcome = constrain.characterise(contexts, fraction)
+    for context in contexts:
+        path = constrain.results_path(context)
+        points = [point for point in outcome["points"] if point.context is context]
+        lines = constrain.header_lines(context, fraction, outcome, identity)
+        constrain.write_csv(path, lines, points)
+        constrain.write_probes(constrain.probes_path(path), points)
+
+    for context in contexts:
+        started = time.monotonic()
+        cell, corner = context.cell, context.corner
+        rows, scale = delay.characterise(context)
+        results.write_rows(results.delay_path(context.build, corner.name, cell.name),
+                           [f"cell {cell.full_name} corner {corner.name} netlist {context.netlist_kind}",
+                            f"command: {identity}"], delay.DELAY_COLUMNS, rows)
+        capacitances = delay.capacitance(context, scale)
+        results.write_rows(results.capacitance_path(context.build, corner.name, cell.name),
+                           [f"cell {cell.full_name} corner {corner.name} netlist {context.netlist_kind}",
+                            f"command: {identity}"], delay.CAPACITANCE_COLUMNS, capacitances)
+        print(f"{cell.name} {corner.name}: output arcs and capacitance in {time.monotonic() - started:.0f} s",
+              file=sys.stderr)
+    print(f"{pool.decks_run} decks run, {pool.cache_hits} cached, "
+          f"model loading {100 * pool.load_share:.0f} % of simulator time", file=sys.stderr)
     return 0
 
 
@@ -138,6 +177,12 @@ def check_command(arguments, argv) -> int:
     chosen = [name for name in ("direct", "reference") if getattr(arguments, name)]
     if not chosen:
         raise UsageError("no check chosen: give --direct or --reference")
+    keys = _points(arguments.points)
+    if keys is not None and chosen != ["direct"]:
+        raise UsageError("--points applies to --direct alone")
+    if keys is not None:
+        for cell in cells:
+            constrain.check_keys(cell, keys)
 
     build = Path(arguments.build)
     failed = 0
@@ -147,7 +192,7 @@ def check_command(arguments, argv) -> int:
             source = netlists.source_netlist(kit, cell.name, build, arguments.netlist)
             context = Context.open(kit, cell, corner, build, arguments.netlist, pool, netlist_path=source)
             for name in chosen:
-                report = getattr(checks, name)(context)
+                report = checks.direct(context, keys) if name == "direct" else checks.reference(context)
                 path = checks.write(report, checks.check_path(context.build, corner.name, cell.name, name))
                 print(f"{name} {cell.name} {corner.name}: {len(report['items']) - report['failed']} of "
                       f"{len(report['items'])} items pass ({path})")

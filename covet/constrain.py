@@ -8,22 +8,27 @@ from pathlib import Path
 
 import numpy as np
 
-from . import criteria, results
-from .context import format_params
-from .errors import RunError
+from . import criteria, guide, results
+from .context import FEWEST_CASES, format_params
+
+# a round holds at least this many cases while searches are open, see search.bisect
+FILL_CASES = 48
+from .errors import RunError, UsageError
 from .search import RESOLUTION, Search, bisect
 
 TEMPLATE = "constraint.sp.j2"
-REQUIRED = ("vobs", "vmax", "vmin")
-MAY_FAIL = ("tx",)
+REQUIRED = ("vobs", "vmax", "vmin", "vset")
+MAY_FAIL = ("tx", "tl")
 CRITERIA = ("pass-fail", "pushout")
 
 FRACTION = re.compile(r"f = ([0-9.eE+-]+)")
 
 GUESS = 1e-9
 GUESS_DOUBLINGS = 5
-WARM_MARGIN = 64e-12
 SETTLE = 4.0
+DATA_SHARE = 0.25
+CLOCK_SHARE = 0.1
+REFERENCE_SHARE = 0.25
 STEPS_PER_D0 = 50.0
 GUESS_STEPS = 200.0
 
@@ -40,7 +45,21 @@ class Point:
     related_slew: float
     constrained_slew: float
     reference: float = math.nan
+    context: object = None
     searches: dict = field(default_factory=dict)
+    evidence: dict = field(default_factory=dict)
+    relaxed_runs: int = 0
+    state: tuple | None = None
+
+    @property
+    def runs(self) -> int:
+        """Transients simulated for this point, the relaxed captures among them."""
+        return self.relaxed_runs + len(self.evidence)
+
+    @property
+    def key(self) -> str:
+        return point_key(self.arc.pin, self.arc.timing_types[self.kind], f"{self.edge}_constraint",
+                         self.row, self.column)
 
     @property
     def label(self) -> str:
@@ -60,8 +79,11 @@ def levels(kind: str, edge: str) -> tuple:
 
 def timeline(context, point: Point, offset: float, scale: float, reference: float,
              steps: float = STEPS_PER_D0) -> tuple:
-    """Case parameters for one offset, with every setting edge a few scales away
-    from the edges that matter."""
+    """Relaxed case parameters for one offset. A settling edge of the related pin
+    stores the old value, and every data edge starts a settling time after its
+    return. The state of the cell is read at the settled time, before the data
+    edge for setup and before the related edge for hold, when the data has held
+    the captured value for a settling time."""
     fast = context.full_ramp(min(context.grids["constraint"]["index_1"]) * 1e-9)
     related_ramp = context.full_ramp(point.related_slew)
     data_ramp = context.full_ramp(point.constrained_slew)
@@ -69,28 +91,27 @@ def timeline(context, point: Point, offset: float, scale: float, reference: floa
 
     start = scale
     fall = start + fast + settle
-    earliest_related = fall + fast + settle + related_ramp / 2
-    data_free = start + fast + settle
+    data_free = fall + fast + settle
+    earliest_related = data_free + related_ramp / 2
 
     (first, second, third), old, new = levels(point.kind, point.edge)
-    if point.arc.related_edge == "rise":
-        low, high = 0, 1
-    else:
-        low, high = 1, 0
+    low, high = (0, 1) if point.arc.related_edge == "rise" else (1, 0)
 
     if point.kind == "setup":
         related = max(earliest_related, data_free + data_ramp / 2 + offset)
         edge_one = related - offset
         edge_two = None
+        settled = data_free
     else:
         # the data holds the captured value for a settle time before the late edge starts
         lead = max(related_ramp / 2 + data_ramp / 2 + settle, data_ramp - offset + settle)
         related = max(earliest_related, data_free + data_ramp / 2 + lead)
         edge_one = related - lead
         edge_two = related + offset
+        settled = related - related_ramp / 2
 
     observe = related + 4.0 * reference
-    stop = observe + scale / 5.0
+    step, stop = _end(observe, scale, reference, steps)
     if edge_two is None:
         edge_two = max(stop, edge_one) + 2.0 * data_ramp
 
@@ -102,63 +123,146 @@ def timeline(context, point: Point, offset: float, scale: float, reference: floa
         "t1": edge_one, "t2": edge_two,
     }
     expected = criteria.Expectation(context.vdd, old, new, related, reference)
-    window = {"start": related - related_ramp / 2, "observe": observe, "stop": stop,
-              "step": min(scale, reference) / steps}
+    window = {"start": related - related_ramp / 2, "observe": observe, "stop": stop, "step": step,
+              "settled": settled}
     return params, window, expected
 
 
-class Judge:
-    """Turns requested offsets into cases, runs them, and judges both criteria."""
+def stored_timeline(context, point: Point, offset: float, reference: float,
+                    steps: float = STEPS_PER_D0) -> tuple:
+    """Case parameters for one offset from the state that the point's relaxed
+    case stored: the cell starts there, and the related and constrained edges
+    are the only edges, starting at least one D0 in."""
+    related_ramp = context.full_ramp(point.related_slew)
+    data_ramp = context.full_ramp(point.constrained_slew)
+    (first, second, third), old, new = levels(point.kind, point.edge)
+    low, high = (0, 1) if point.arc.related_edge == "rise" else (1, 0)
+    lead = reference
 
-    def __init__(self, context, fraction: float):
-        self.context = context
+    # the one data edge that moves: to the new value for setup, away from the
+    # captured value that the stored state already holds for hold
+    sign = -1.0 if point.kind == "setup" else 1.0
+    related = max(lead + related_ramp / 2, lead + data_ramp / 2 - sign * offset)
+    edge = related + sign * offset
+    before, after = (first, second) if point.kind == "setup" else (second, third)
+
+    observe = related + 4.0 * reference
+    step, stop = _end(observe, reference, reference, steps)
+    params = {
+        "r0": low, "r1": high, "tc": related - related_ramp / 2, "rc": related_ramp, "rd": data_ramp,
+        "d0": before, "d1": after, "d2": after, "t1": edge, "t2": max(stop, edge) + 2.0 * data_ramp,
+    }
+    expected = criteria.Expectation(context.vdd, old, new, related, reference)
+    window = {"start": related - related_ramp / 2, "observe": observe, "stop": stop, "step": step,
+              "settled": lead / 4}
+    return params, window, expected
+
+
+def _end(observe: float, scale: float, reference: float, steps: float) -> tuple:
+    # ngspice 45 has stopped with "Timestep too small" at an end time set to six digits
+    # (7.108333e-08), so the end is put on a whole number of print steps
+    step = min(scale, reference) / steps
+    return step, step * math.ceil((observe + scale / 5.0) / step)
+
+
+class Judge:
+    """Turns requested offsets into cases, runs them, and judges both criteria. The
+    cases of one round go to one pool call, a deck or more for each context and arc."""
+
+    def __init__(self, pool, fraction: float):
+        self.pool = pool
         self.fraction = fraction
         self.count = itertools.count()
         self.transients = 0
 
     def case(self, point: Point, offset: float, scale: float, reference: float, steps: float):
-        params, window, expected = timeline(self.context, point, offset, scale, reference, steps)
+        """A case from the point's stored state once it has one, else a relaxed case.
+        The state is read at the time scale D0, because the undriven nets of the
+        master and slave latches drift while they hold, so a state read after a
+        longer relaxed cycle is another state."""
+        if point.state is None:
+            params, window, expected = timeline(point.context, point, offset, scale, reference, steps)
+        else:
+            params, window, expected = stored_timeline(point.context, point, offset, reference, steps)
+            params.update({f"s{index}": value for index, value in enumerate(point.state)})
+            params["sq"] = expected.old * expected.vdd
         name = f"c{next(self.count)}"
         case = {
-            "name": name, "params": format_params(params), "stop": f"{window['stop']:.6e}",
+            "name": name, "params": format_params(params), "stop": f"{window['stop']:.9e}",
             "step": f"{window['step']:.6e}", "start": f"{window['start']:.6e}",
-            "observe": f"{window['observe']:.6e}",
+            "observe": f"{window['observe']:.6e}", "settled": f"{window['settled']:.6e}",
+            "direction": ("rise" if expected.new > expected.old else "fall") if expected.moves else "cross",
         }
         return case, expected
 
+    def deck_data(self, context, arc, stored: bool) -> dict:
+        return {
+            "related": arc.related, "constrained": arc.pin, "output": arc.output,
+            "tied": {pin: ("VPWR" if level else "VGND") for pin, level in arc.side.items()},
+            "load": f"{min(context.grids['delay']['index_2']) * 1e-12:.6e}", "half": context.vdd / 2,
+            "stored": stored, "nets": context.netlist.nets,
+        }
+
     def simulate(self, requests: list) -> list:
-        cases = []
-        expectations = []
-        for point, offset, scale, reference, steps in requests:
-            case, expected = self.case(point, offset, scale, reference, steps)
-            cases.append(case)
-            expectations.append(expected)
-        values = self.context.run(
-            TEMPLATE, "constraint", cases, REQUIRED, MAY_FAIL,
-            related=self.context_arc_pin("related", requests),
-            constrained=self.context_arc_pin("pin", requests),
-            output=requests[0][0].arc.output,
-            tied=self.tied(requests[0][0].arc),
-            load=self.load(), half=self.context.vdd / 2,
-        )
-        self.transients += len(cases)
-        return [(criteria.observation(values, case["name"]), expected)
-                for case, expected in zip(cases, expectations)]
+        """Observations of the requests, and for relaxed cases the state of every
+        net at the settled time, as (observation, expectation, state)."""
+        if not requests:
+            return []
+        groups = {}
+        for index, (point, *_) in enumerate(requests):
+            groups.setdefault((id(point.context), id(point.arc), point.state is not None), []).append(index)
 
-    def context_arc_pin(self, attribute: str, requests: list) -> str:
-        names = {getattr(point.arc, attribute) for point, *_ in requests}
-        if len(names) != 1:
-            raise RunError("one deck holds cases of different pins")
-        return names.pop()
+        built = []
+        expectations = [None] * len(requests)
+        names = [None] * len(requests)
+        for (_, _, stored), indices in groups.items():
+            cases = []
+            for index in indices:
+                case, expectations[index] = self.case(*requests[index])
+                names[index] = case["name"]
+                cases.append(case)
+            point = requests[indices[0]][0]
+            built.append((point.context, point.arc, stored, cases))
 
-    def tied(self, arc) -> dict:
-        return {pin: ("VPWR" if level else "VGND") for pin, level in arc.side.items()}
+        decks = []
+        counts = deck_counts([len(cases) for *_, cases in built], self.pool.jobs)
+        for (context, arc, stored, cases), count in zip(built, counts):
+            nets = context.netlist.nets
+            required = REQUIRED if stored else (*REQUIRED, *(f"s{index}" for index in range(len(nets))))
+            decks.extend(context.decks(TEMPLATE, "constraint", cases, required, MAY_FAIL, count=count,
+                                       **self.deck_data(context, arc, stored)))
+        values = {}
+        for result in self.pool.run(decks):
+            values.update(result.values)
+        self.transients += len(requests)
 
-    def load(self) -> str:
-        return f"{min(self.context.grids['delay']['index_2']) * 1e-12:.6e}"
+        outcomes = []
+        for (point, *_), name, expected in zip(requests, names, expectations):
+            state = None
+            if point.state is None:
+                state = tuple(values[f"s{index}_{name}"] for index in range(len(point.context.netlist.nets)))
+            outcomes.append((criteria.observation(values, name), expected, state))
+        return outcomes
 
 
-def reference_round(judge: Judge, points: list) -> None:
+def deck_counts(sizes: list, jobs: int) -> list:
+    """Decks for each group of cases in one round: one a group at least, and more
+    while free cores remain and each deck keeps FEWEST_CASES cases."""
+    total = sum(sizes)
+    wanted = max(len(sizes), min(jobs, total // FEWEST_CASES))
+    counts = [1] * len(sizes)
+    for _ in range(wanted - len(sizes)):
+        # the next deck goes to the group with the most cases per deck
+        share = [size / count if size // (count + 1) >= FEWEST_CASES else 0.0
+                 for size, count in zip(sizes, counts)]
+        best = max(range(len(sizes)), key=lambda index: share[index])
+        if share[best] == 0.0:
+            break
+        counts[best] += 1
+    return counts
+
+
+def reference_round(judge: Judge, points: list) -> int:
     """D0 of every point from a relaxed capture, with the time scale doubled
     until the relaxed delay is well inside it."""
     scale = GUESS
@@ -166,51 +270,67 @@ def reference_round(judge: Judge, points: list) -> None:
     for attempt in range(GUESS_DOUBLINGS + 1):
         requests = []
         for point in pending:
-            relaxed = 3.0 * scale + judge.context.full_ramp(point.related_slew) \
-                + judge.context.full_ramp(point.constrained_slew)
+            point.relaxed_runs += 1
+            relaxed = 3.0 * scale + point.context.full_ramp(point.related_slew) \
+                + point.context.full_ramp(point.constrained_slew)
             requests.append((point, relaxed, scale, scale, GUESS_STEPS))
-        outcomes = _by_arc(judge, requests)
+        outcomes = judge.simulate(requests)
 
         retry = []
-        for point, (seen, expected) in zip(pending, outcomes):
+        for point, (seen, expected, state) in zip(pending, outcomes):
+            criteria.check_start(seen, expected)
             measured = criteria.delay(seen, expected)
-            if measured is None or not criteria.pass_fail(seen, expected) or measured > scale / 2:
+            if (measured is None or not criteria.pass_fail(seen, expected) or seen.recrossed
+                    or measured > scale / 2):
                 retry.append(point)
             else:
                 point.reference = measured
         if not retry:
-            return
+            return attempt + 1
         pending = retry
         scale *= 2.0
     raise RunError(f"{pending[0].label}: the relaxed capture never settled within the time scale")
 
 
-def _by_arc(judge: Judge, requests: list) -> list:
-    """Runs requests grouped by arc, since one deck drives one pin pair."""
-    outcomes = [None] * len(requests)
-    groups = {}
-    for index, request in enumerate(requests):
-        groups.setdefault(id(request[0].arc), []).append(index)
-    for indices in groups.values():
-        results = judge.simulate([requests[index] for index in indices])
-        for index, result in zip(indices, results):
-            outcomes[index] = result
-    return outcomes
+def pass_end(point: Point) -> float:
+    return 3.0 * point.reference + point.context.full_ramp(point.related_slew) \
+        + point.context.full_ramp(point.constrained_slew)
 
 
-def pass_end(context, point: Point) -> float:
-    return 3.0 * point.reference + context.full_ramp(point.related_slew) \
-        + context.full_ramp(point.constrained_slew)
+def predicted_end(point: Point) -> float:
+    """Width of the first bracket. The data ramp moves a boundary more than the
+    clock ramp does, and neither by half its length."""
+    context = point.context
+    return (REFERENCE_SHARE * point.reference + DATA_SHARE * context.full_ramp(point.constrained_slew)
+            + CLOCK_SHARE * context.full_ramp(point.related_slew))
 
 
-def open_search(context, point: Point, criterion: str, centre: float | None) -> None:
-    if centre is None:
-        high = pass_end(context, point)
-        low = -high
-    else:
-        margin = max(WARM_MARGIN, point.reference / 8.0)
-        high, low = centre + margin, centre - margin
-    point.searches[criterion] = Search(f"{point.label} {criterion}", high, low)
+def open_searches(point: Point) -> None:
+    """The first bracket lies on the usual side of zero, setup ahead of the related
+    edge and hold behind it. Where that is wrong it widens, and after its widenings
+    it falls back to the cold bracket."""
+    width = predicted_end(point)
+    passing, failing = (width, 0.0) if point.kind == "setup" else (0.0, -width)
+    cold = pass_end(point)
+    for criterion in CRITERIA:
+        point.searches[criterion] = Search(f"{point.label} {criterion}", passing, failing, cold=(cold, -cold))
+
+
+def moved_samples(point: Point) -> list:
+    """(offset, delay) of every case at this point whose output passed pass-fail
+    and crossed once in the expected direction."""
+    samples = []
+    for offset, (seen, expected) in point.evidence.items():
+        measured = criteria.delay(seen, expected)
+        if measured is not None and criteria.pass_fail(seen, expected) and not seen.recrossed:
+            samples.append((offset, measured))
+    return samples
+
+
+def predict(point: Point, criterion: str, search: Search, fraction: float):
+    samples = moved_samples(point)
+    steer = guide.pushout_probes if criterion == "pushout" else guide.pass_fail_probes
+    return steer(samples, (1.0 + fraction) * point.reference, point.reference, search.failing, search.passing)
 
 
 def run_searches(judge: Judge, points: list, report) -> int:
@@ -226,10 +346,19 @@ def run_searches(judge: Judge, points: list, report) -> int:
         for search, offset in requests:
             point, _ = owner[id(search)]
             unique.setdefault((id(point), offset), (point, offset))
-        outcomes = _by_arc(judge, [(point, offset, point.reference, point.reference, STEPS_PER_D0)
-                                   for point, offset in unique.values()])
-        judged = {key: criteria.judge(seen, expected, judge.fraction)
-                  for key, (seen, expected) in zip(unique, outcomes)}
+
+        # an offset that the other criterion has judged already is not run again
+        fresh = [(point, offset) for point, offset in unique.values() if offset not in point.evidence]
+        outcomes = judge.simulate([(point, offset, point.reference, point.reference, STEPS_PER_D0)
+                                   for point, offset in fresh])
+        for (point, offset), (seen, expected, state) in zip(fresh, outcomes):
+            point.evidence[offset] = (seen, expected)
+            # the first round runs whole relaxed cycles at the time scale D0, and the state
+            # they leave serves every later case of the point
+            if point.state is None and state is not None:
+                point.state = state
+        judged = {key: criteria.judge(*point.evidence[offset], judge.fraction)
+                  for key, (point, offset) in unique.items()}
 
         # each transient also narrows the other criterion's bracket
         asked = {(id(search), offset) for search, offset in requests}
@@ -244,7 +373,11 @@ def run_searches(judge: Judge, points: list, report) -> int:
             answers.append(judged[(id(point), offset)][criterion])
         return answers
 
-    return bisect(searches, verdicts, report)
+    def steer(search):
+        point, criterion = owner[id(search)]
+        return predict(point, criterion, search, judge.fraction)
+
+    return bisect(searches, verdicts, report, predict=steer, fill=FILL_CASES)
 
 
 def interpolate_bilinear(rows, columns, table, row, column) -> float:
@@ -269,56 +402,71 @@ def interpolate_bilinear(rows, columns, table, row, column) -> float:
                  + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
 
 
-def characterise(context, fraction: float) -> dict:
-    started = time.monotonic()
-    judge = Judge(context, fraction)
+def table_points(context) -> list:
     related_index = context.grids["constraint"]["index_1"]
     constrained_index = context.grids["constraint"]["index_2"]
-
     points = []
     for arc in context.cell.constraints:
         for kind in arc.timing_types:
             for edge in ("rise", "fall"):
                 for row, related_slew in enumerate(related_index):
                     for column, constrained_slew in enumerate(constrained_index):
-                        points.append(Point(arc, kind, edge, row, column,
-                                            related_slew * 1e-9, constrained_slew * 1e-9))
+                        points.append(Point(arc, kind, edge, row, column, related_slew * 1e-9,
+                                            constrained_slew * 1e-9, context=context))
+    return points
+
+
+def check_keys(cell, keys: list) -> None:
+    """Refuses a point key that cannot name a table point of the cell, before any run."""
+    tables = {(arc.pin, timing_type, f"{edge}_constraint")
+              for arc in cell.constraints for timing_type in arc.timing_types.values() for edge in ("rise", "fall")}
+    for key in keys:
+        parts = key.split("/")
+        if len(parts) != 5 or tuple(parts[:3]) not in tables or not all(part.isdigit() for part in parts[3:]):
+            raise UsageError(f"unknown table point {key} of {cell.name}")
+
+
+def select(points: list, keys: list | None) -> list:
+    """The points named by keys (PIN/TIMING_TYPE/TABLE/ROW/COLUMN), or all of them."""
+    if keys is None:
+        return points
+    known = {point.key: point for point in points}
+    unknown = [key for key in keys if key not in known]
+    if unknown:
+        raise UsageError(f"unknown table point {unknown[0]}")
+    return [known[key] for key in dict.fromkeys(keys)]
+
+
+def characterise(contexts: list, fraction: float, keys: list | None = None) -> dict:
+    """Searches every table point of every context in one lockstep, so that the
+    cell-corners of one command share each round's pool call."""
+    pool = contexts[0].pool
+    started = time.monotonic()
+    seconds, load_seconds = pool.seconds, pool.load_seconds
+    judge = Judge(pool, fraction)
+    points = [point for context in contexts for point in select(table_points(context), keys)]
+    names = ", ".join(f"{context.cell.name} {context.corner.name}" for context in contexts)
 
     def report(rounds, open_count):
-        context.pool.report(open_count, f"{context.cell.name} {context.corner.name} round {rounds}: ")
+        pool.report(open_count, f"{names} round {rounds}: ")
 
-    reference_round(judge, points)
-    report(0, len(points) * len(CRITERIA))
+    rounds = reference_round(judge, points)
+    report(rounds, len(points) * len(CRITERIA))
+    for point in points:
+        open_searches(point)
+    rounds += run_searches(judge, points, lambda done, open_count: report(rounds + done, open_count))
 
-    last_row, last_column = len(related_index) - 1, len(constrained_index) - 1
-    corners = [p for p in points if p.row in (0, last_row) and p.column in (0, last_column)]
-    others = [p for p in points if p not in corners]
-
-    for point in corners:
-        for criterion in CRITERIA:
-            open_search(context, point, criterion, None)
-    rounds = run_searches(judge, corners, report)
-
-    for point in others:
-        group = [p for p in corners if p.arc is point.arc and p.kind == point.kind and p.edge == point.edge]
-        for criterion in CRITERIA:
-            table = np.full((2, 2), math.nan)
-            for solved in group:
-                table[0 if solved.row == 0 else 1, 0 if solved.column == 0 else 1] = \
-                    solved.searches[criterion].value
-            centre = interpolate_bilinear(
-                [related_index[0], related_index[-1]], [constrained_index[0], constrained_index[-1]],
-                table, related_index[point.row], constrained_index[point.column])
-            open_search(context, point, criterion, centre)
-    rounds += run_searches(judge, others, report)
-
+    wall = time.monotonic() - started
+    simulator = pool.seconds - seconds
     return {
         "points": points,
         "rounds": rounds,
         "transients": judge.transients,
-        "seconds": time.monotonic() - started,
-        "simulator_seconds": context.pool.seconds,
-        "load_share": context.pool.load_share,
+        "seconds": wall,
+        "simulator_seconds": simulator,
+        "load_share": (pool.load_seconds - load_seconds) / simulator if simulator > 0 else math.nan,
+        "busy_share": simulator / (wall * pool.jobs) if wall > 0 else math.nan,
+        "cells": names,
     }
 
 
@@ -328,6 +476,8 @@ COLUMNS = ("pin", "related_pin", "timing_type", "table", "related_slew_ns", "con
 
 
 def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
+    points = [point for point in outcome["points"] if point.context is context]
+    transients = sum(point.runs for point in points)
     return [
         f"cell {context.cell.full_name} corner {context.corner.name} netlist {context.netlist_kind}",
         f"pass-fail: {criteria.RULES['pass-fail']}",
@@ -335,14 +485,16 @@ def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
         f"observation: {criteria.RULES['observation']}",
         f"resolution: {RESOLUTION * 1e12:g} ps, the passing end of the final bracket",
         f"load on the output: {min(context.grids['delay']['index_2']):g} pF",
-        f"transients {outcome['transients']} in {outcome['rounds']} rounds, "
-        f"{outcome['simulator_seconds']:.0f} s of simulator time, "
-        f"of which model loading {100 * outcome['load_share']:.0f} %",
+        f"transients {transients} for {len(points)} table points ({transients / len(points):.1f} a point) "
+        f"in {outcome['rounds']} rounds",
+        f"search of {outcome['cells']} in one lockstep: {outcome['simulator_seconds']:.0f} s of simulator "
+        f"time, of which model loading {100 * outcome['load_share']:.0f} %, cores busy "
+        f"{100 * outcome['busy_share']:.0f} % of {outcome['seconds']:.0f} s on {context.pool.jobs}",
         f"command: {command}",
     ]
 
 
-def write_csv(path: Path, lines: list, points: list) -> Path:
+def result_rows(points: list) -> list:
     rows = []
     for point in points:
         rows.append({
@@ -357,6 +509,25 @@ def write_csv(path: Path, lines: list, points: list) -> Path:
             "widenings_pass_fail": point.searches["pass-fail"].widened,
             "widenings_pushout": point.searches["pushout"].widened,
         })
+    return rows
+
+
+def _row_key(row: dict) -> tuple:
+    text = lambda value: f"{value:.7g}" if isinstance(value, float) else str(value)
+    return tuple(text(row[column]) for column in ("pin", "related_pin", "timing_type", "table",
+                                                  "related_slew_ns", "constrained_slew_ns"))
+
+
+def write_csv(path: Path, lines: list, points: list, earlier: list | None = None) -> Path:
+    """The results of points, in place of the same points among earlier rows where given."""
+    rows = result_rows(points)
+    if earlier is not None:
+        fresh = {_row_key(row): row for row in rows}
+        known = {_row_key(row) for row in earlier}
+        missing = [key for key in fresh if key not in known]
+        if missing:
+            raise RunError(f"{path} has no row for {' '.join(missing[0])} to replace")
+        rows = [fresh.get(_row_key(row), row) for row in earlier]
     return results.write_rows(path, lines, COLUMNS, rows)
 
 
@@ -364,18 +535,30 @@ def point_key(pin: str, timing_type: str, table: str, row: int, column: int) -> 
     return f"{pin}/{timing_type}/{table}/{row}/{column}"
 
 
-def write_probes(path: Path, points: list) -> Path:
-    probes = {}
+def write_probes(path: Path, points: list, earlier: dict | None = None) -> Path:
+    probes = dict(earlier or {})
     for point in points:
         offsets = set()
         for search in point.searches.values():
             offsets.update(search.judged)
-        key = point_key(point.arc.pin, point.arc.timing_types[point.kind], f"{point.edge}_constraint",
-                        point.row, point.column)
-        probes[key] = sorted(offsets)
+        probes[point.key] = sorted(offsets)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(probes, indent=1) + "\n")
     return path
+
+
+def read_probes(path: Path) -> dict:
+    if not path.exists():
+        raise RunError(f"missing search probes {path}")
+    try:
+        probes = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise RunError(f"unreadable search probes {path}: {error}") from None
+    if not isinstance(probes, dict) or not all(
+            isinstance(offsets, list) and all(isinstance(x, (int, float)) for x in offsets)
+            for offsets in probes.values()):
+        raise RunError(f"unreadable search probes {path}")
+    return probes
 
 
 def probes_path(csv_path: Path) -> Path:

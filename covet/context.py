@@ -17,7 +17,7 @@ ENVIRONMENT = jinja2.Environment(
     keep_trailing_newline=True,
 )
 
-CASES_PER_DECK = 20
+FEWEST_CASES = 48
 
 
 def format_params(params: dict) -> dict:
@@ -47,7 +47,7 @@ class Context:
         prepared = netlists.prepare(kit, cell.name, build, netlist_kind)
         if netlist_path is not None:
             subckt, ports = netlists.subckt_ports(Path(netlist_path))
-            prepared = netlists.Netlist(Path(netlist_path), subckt, ports)
+            prepared = netlists.Netlist(Path(netlist_path), subckt, ports, netlists.internal_nets(netlist_path))
         header = kits.library_header(kit, build)
         grids = kits.cell_grids(kit, cell.name, build)
         return cls(kit, cell, corner, root, netlist_kind, prepared, header, grids, pool)
@@ -80,10 +80,11 @@ class Context:
             **data,
         )
 
-    def decks(self, template: str, kind: str, cases: list, required, may_fail, **data) -> list:
-        """Deal cases over as many decks as the pool width allows, each
-        holding at least CASES_PER_DECK cases."""
-        count = max(1, min(self.pool.jobs, len(cases) // CASES_PER_DECK))
+    def decks(self, template: str, kind: str, cases: list, required, may_fail, count=None, **data) -> list:
+        """Deal cases over count decks, by default as many as the pool width allows
+        with at least FEWEST_CASES cases each."""
+        if count is None:
+            count = max(1, min(self.pool.jobs, len(cases) // FEWEST_CASES))
         ordered = sorted(cases, key=lambda case: float(case["stop"]), reverse=True)
         groups = [ordered[index::count] for index in range(count)]
         decks = []

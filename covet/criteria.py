@@ -8,9 +8,10 @@ PUSHOUT = 0.10
 
 RULES = {
     "pass-fail": "output within 10 % of VDD of the correct rail at the observation time",
-    "pushout": "passes pass-fail, and the related-edge-to-output delay is at most (1 + f) times "
-               "the relaxed delay D0 of the same slew pair, or where no output move is due, "
-               "the output stays within f VDD of its rail until the observation time",
+    "pushout": "passes pass-fail, and the output crosses 50 % once, in the expected direction, at most "
+               "(1 + f) times the relaxed delay D0 of the same slew pair after the related edge, "
+               "or where no output move is due, the output stays within f VDD of its rail until "
+               "the observation time",
     "observation": "related edge (50 %) plus 4 D0",
 }
 
@@ -34,6 +35,17 @@ class Observation:
     highest: float
     lowest: float
     crossing: float | None
+    last: float | None = None
+    initial: float | None = None
+
+    @property
+    def recrossed(self) -> bool:
+        """The output crossed 50 % again after its first crossing in the expected direction."""
+        return self.crossing is not None and self.last is not None and self.last - self.crossing > SAME_CROSSING
+
+
+# two reports of the one crossing agree to the printed digits
+SAME_CROSSING = 1e-15
 
 
 def observation(values: dict, case: str) -> Observation:
@@ -44,10 +56,14 @@ def observation(values: dict, case: str) -> Observation:
     except KeyError as missing:
         raise RunError(f"case {case} lacks measurement {missing.args[0]}") from None
     crossing = values.get(f"tx_{case}")
-    for value in (final, highest, lowest, crossing):
+    last = values.get(f"tl_{case}")
+    initial = values.get(f"vset_{case}")
+    for value in (final, highest, lowest, crossing, last, initial):
         if value is not None and not math.isfinite(value):
             raise RunError(f"case {case} has a non-finite measurement")
-    return Observation(final, highest, lowest, crossing)
+    if crossing is not None and (last is None or last < crossing - SAME_CROSSING):
+        raise RunError(f"case {case} has a first crossing in the expected direction but no later last crossing")
+    return Observation(final, highest, lowest, crossing, last, initial)
 
 
 def pass_fail(seen: Observation, expected: Expectation) -> bool:
@@ -73,8 +89,21 @@ def pushout(seen: Observation, expected: Expectation, fraction: float = PUSHOUT)
     measured = delay(seen, expected)
     if measured is None:
         raise RunError("the output passed pass-fail but never crossed 50 % where a transition was due")
+    if seen.recrossed:
+        return False
     return measured <= (1.0 + fraction) * expected.reference_delay
 
 
+def check_start(seen: Observation, expected: Expectation) -> None:
+    """A case whose output does not hold its old value before the data and related edges
+    stored no state, and judges nothing."""
+    if seen.initial is None:
+        raise RunError("the case has no output value from before its edges")
+    if abs(seen.initial - expected.old * expected.vdd) > PASS_FAIL_BAND * expected.vdd:
+        raise RunError(f"the output held {seen.initial:.4g} V before the edges, not its old value "
+                       f"{expected.old * expected.vdd:g} V, so the stored state was not set")
+
+
 def judge(seen: Observation, expected: Expectation, fraction: float = PUSHOUT) -> dict:
+    check_start(seen, expected)
     return {"pass-fail": pass_fail(seen, expected), "pushout": pushout(seen, expected, fraction)}

@@ -14,6 +14,7 @@ DOUBLINGS = 6
 GUESS = 1e-9
 STEPS_PER_SCALE = 100.0
 CAPACITANCE_SLEW = 0.05e-9
+CASES_PER_DECK = 16
 
 
 def delay_case(context, name: str, slew: float, load: float, phase: float, scale: float) -> dict:
@@ -88,9 +89,12 @@ def time_scale(context, arc) -> float:
 
 
 def _run(context, arc, cases: list) -> dict:
+    # a delay case runs three captures, so a table is split over the cores at fewer cases
+    # a deck than a constraint round
     tied = {pin: "VGND" for pin in context.cell.inputs if pin not in (arc.related, arc.data)}
+    count = max(1, min(context.pool.jobs, len(cases) // CASES_PER_DECK))
     return context.run(
-        TEMPLATE, "delay", cases, REQUIRED, MAY_FAIL,
+        TEMPLATE, "delay", cases, REQUIRED, MAY_FAIL, count=count,
         related=arc.related, data=arc.data, output=arc.pin, tied=tied, **_thresholds(context),
     )
 

@@ -15,6 +15,7 @@ class Netlist:
     path: Path
     subckt: str
     ports: tuple
+    nets: tuple = ()
 
 
 def _plain_source(kit: Kit, cell: str, build) -> Path:
@@ -69,6 +70,54 @@ def subckt_ports(path) -> tuple:
     return words[0], tuple(ports)
 
 
+def internal_nets(path) -> tuple:
+    """Nets of the first .subckt that are not its ports, in sorted order. Device
+    lines give their terminals: X lines every word before the subcircuit name,
+    M lines four and R and C lines two."""
+    name, ports = subckt_ports(path)
+    lines = Path(path).read_text(errors="replace").splitlines()
+    inside = False
+    logical = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == name:
+            inside = True
+            continue
+        if not inside:
+            continue
+        if words[0].lower() == ".ends":
+            break
+        if words[0].startswith("+") and logical:
+            logical[-1] += words[0][1:].split() + words[1:]
+        else:
+            logical.append(words)
+
+    nets = set()
+    for words in logical:
+        kind = words[0][0].upper()
+        named = [index for index, word in enumerate(words) if "=" in word]
+        plain = words[:named[0]] if named else words
+        if named and any("=" not in word for word in words[named[0]:]):
+            raise RunError(f"{path} has a garbled device line: {' '.join(words)}")
+        if kind == "X":
+            terminals = plain[1:-1]
+        elif kind in "MRC":
+            count = 4 if kind == "M" else 2
+            terminals = plain[1:1 + count]
+            if len(terminals) != count:
+                raise RunError(f"{path} has a garbled device line: {' '.join(words)}")
+        elif words[0].startswith("."):
+            continue
+        else:
+            raise RunError(f"{path} holds a device line that covet does not read: {' '.join(words)}")
+        if not terminals or any(net != "0" and not PORT.fullmatch(net) for net in terminals):
+            raise RunError(f"{path} has a garbled device line: {' '.join(words)}")
+        nets.update(terminals)
+    return tuple(sorted(nets - set(ports) - {"0"}))
+
+
 def working_copy(text: str) -> str:
     return text
 
@@ -82,4 +131,4 @@ def prepare(kit: Kit, cell: str, build, netlist: str = "extracted") -> Netlist:
     subckt, ports = subckt_ports(source)
     if subckt != full_name(cell):
         raise RunError(f"{source} holds .subckt {subckt}, not {full_name(cell)}")
-    return Netlist(path=path, subckt=subckt, ports=ports)
+    return Netlist(path=path, subckt=subckt, ports=ports, nets=internal_nets(source))

@@ -2,10 +2,12 @@ import argparse
 import csv
 import json
 import math
+import re
 import statistics
 import sys
 from pathlib import Path
 
+from . import results
 from .errors import RunError
 
 CONFIGURATIONS = (("extracted", "covet", 10.0, 20.0), ("plain", "plain", 25.0, 50.0))
@@ -115,9 +117,163 @@ def ci_time(path: Path, run: str) -> str:
     return "\n".join(lines)
 
 
+OLD_HEADER = re.compile(r"^transients (\d+) in (\d+) rounds, ([0-9.]+) s of simulator time, "
+                        r"of which model loading ([0-9.]+) %$")
+NEW_HEADER = re.compile(r"^transients (\d+) for (\d+) table points \(([0-9.]+) a point\) in (\d+) rounds$")
+NEW_LOCKSTEP = re.compile(r"^search of .* in one lockstep: ([0-9.]+) s of simulator time, of which model "
+                          r"loading ([0-9.]+) %, cores busy ([0-9.]+) % of ([0-9.]+) s on (\d+)$")
+TIME_FIELDS = {"user": "User time (seconds)", "system": "System time (seconds)",
+               "elapsed": "Elapsed (wall clock) time (h:mm:ss or m:ss)"}
+MOVE_LIMIT_PS = 1.0
+
+
+def search_figures(comments: list, where: str) -> dict:
+    """Transients, rounds, simulator time and load share from a constraint results
+    header, in the format before or after the lockstep search."""
+    figures = {}
+    for line in comments:
+        old = OLD_HEADER.match(line)
+        if old:
+            figures.update(transients=int(old.group(1)), rounds=int(old.group(2)),
+                           simulator_s=float(old.group(3)), load_pct=float(old.group(4)))
+        new = NEW_HEADER.match(line)
+        if new:
+            figures.update(transients=int(new.group(1)), rounds=int(new.group(4)))
+        lockstep = NEW_LOCKSTEP.match(line)
+        if lockstep:
+            figures.update(simulator_s=float(lockstep.group(1)), load_pct=float(lockstep.group(2)),
+                           busy_pct=float(lockstep.group(3)))
+    if not {"transients", "rounds", "simulator_s", "load_pct"} <= set(figures):
+        raise RunError(f"{where} does not state its transients, rounds and simulator time")
+    return figures
+
+
+def command_time(path: Path) -> dict:
+    """CPU and wall seconds from the report of /usr/bin/time -v."""
+    if not path.exists():
+        raise RunError(f"missing {path}")
+    found = {}
+    for line in path.read_text().splitlines():
+        for key, label in TIME_FIELDS.items():
+            if line.strip().startswith(label + ":"):
+                text = line.split(": ", 1)[1].strip()
+                try:
+                    if key == "elapsed":
+                        parts = [float(part) for part in text.split(":")]
+                        value = sum(part * 60 ** power for power, part in enumerate(reversed(parts)))
+                    else:
+                        value = float(text)
+                except ValueError:
+                    raise RunError(f"{path}: unparsed line: {line.strip()}") from None
+                found[key] = value
+    if set(found) != set(TIME_FIELDS):
+        raise RunError(f"{path} lacks {sorted(set(TIME_FIELDS) - set(found))}")
+    return {"cpu": found["user"] + found["system"], "wall": found["elapsed"]}
+
+
+def point_moves(old_rows: list, new_rows: list, where: str) -> list:
+    """Both criteria of every table point, old and new, in ps."""
+    def key(row):
+        return (row["pin"], row["related_pin"], row["timing_type"], row["table"],
+                float(row["related_slew_ns"]), float(row["constrained_slew_ns"]))
+
+    old = {key(row): row for row in old_rows}
+    new = {key(row): row for row in new_rows}
+    if set(old) != set(new) or len(old) != len(old_rows) or len(new) != len(new_rows):
+        raise RunError(f"{where}: the old and new results do not hold the same table points")
+    moves = []
+    for point in sorted(old):
+        for column in ("pass_fail_ns", "pushout_ns"):
+            try:
+                before, after = float(old[point][column]) * 1e3, float(new[point][column]) * 1e3
+            except ValueError:
+                raise RunError(f"{where}: unreadable {column} at {point}") from None
+            if not (math.isfinite(before) and math.isfinite(after)):
+                raise RunError(f"{where}: non-finite {column} at {point}")
+            moves.append((point, column.removesuffix("_ns").replace("_", "-"), before, after))
+    return moves
+
+
+def search_cost(old_results: Path, new_results: Path, old_time: Path, new_time: Path, run: str,
+                commands: list, corners: list) -> str:
+    old_comments, old_rows = read_results(old_results)
+    new_comments, new_rows = read_results(new_results)
+    old, new = search_figures(old_comments, str(old_results)), search_figures(new_comments, str(new_results))
+    old_command, new_command = command_time(old_time), command_time(new_time)
+    moves = point_moves(old_rows, new_rows, f"{old_results} and {new_results}")
+    points = len(new_rows)
+    worst = max(abs(after - before) for _, _, before, after in moves)
+    moved = [move for move in moves if abs(move[3] - move[2]) > MOVE_LIMIT_PS]
+
+    lines = [
+        "# Search cost",
+        "",
+        f"Measured in the run {run}. The old search is the commit before the lockstep search, the new one "
+        "this commit. Both ran one after the other on the same machine with the same arguments:",
+        "",
+        *[f"    {command}" for command in commands],
+        "",
+        "CPU and wall time are those of the whole command as `/usr/bin/time -v` gave them, the output arcs "
+        "and capacitance included. Simulator time, transients, rounds and the load share are those of the "
+        "constraint search, read from the results headers. The old rounds leave out the round of relaxed "
+        "cases that measures D0, the new ones count it. This file is generated by "
+        "`python -m covet.report search-cost`.",
+        "",
+        "| figure | old | new | new / old |",
+        "|---|---|---|---|",
+        f"| transients | {old['transients']} | {new['transients']} | {new['transients'] / old['transients']:.2f} |",
+        f"| transients a table point | {old['transients'] / points:.1f} | {new['transients'] / points:.1f} | |",
+        f"| rounds | {old['rounds']} | {new['rounds']} | |",
+        f"| simulator time (s) | {old['simulator_s']:.0f} | {new['simulator_s']:.0f} | "
+        f"{new['simulator_s'] / old['simulator_s']:.2f} |",
+        f"| model loading share (%) | {old['load_pct']:.0f} | {new['load_pct']:.0f} | |",
+        f"| cores busy in the search (%) | not recorded | {new.get('busy_pct', math.nan):.0f} | |",
+        f"| CPU time of the command (s) | {old_command['cpu']:.0f} | {new_command['cpu']:.0f} | "
+        f"{new_command['cpu'] / old_command['cpu']:.2f} |",
+        f"| wall time of the command (s) | {old_command['wall']:.0f} | {new_command['wall']:.0f} | "
+        f"{new_command['wall'] / old_command['wall']:.2f} |",
+        "",
+        "## Corners",
+        "",
+        "| corner | transients a table point | rounds | simulator time (s) | model loading (%) | cores busy (%) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for name, path in corners:
+        comments, rows = read_results(path)
+        figures = search_figures(comments, str(path))
+        lines.append(f"| {name} | {figures['transients'] / len(rows):.1f} | {figures['rounds']} | "
+                     f"{figures['simulator_s']:.0f} | {figures['load_pct']:.0f} | "
+                     f"{figures.get('busy_pct', math.nan):.0f} |")
+    lines += [
+        "",
+        "## Table values",
+        "",
+        f"Every value of both criteria, old and new, in ps. The largest move is {worst:.2f} ps, and "
+        f"{len(moved)} of {len(moves)} values move by more than {MOVE_LIMIT_PS:g} ps.",
+        "",
+        "| timing type | table | related slew (ns) | constrained slew (ns) | criterion | old | new | move |",
+        "|---|---|---|---|---|---|---|---|",
+        *[f"| {point[2]} | {point[3]} | {point[4]:g} | {point[5]:g} | {criterion} | {before:.2f} | {after:.2f} "
+          f"| {after - before:+.2f} |" for point, criterion, before, after in moves],
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def read_results(path: Path) -> tuple:
+    from .constrain import COLUMNS
+    return results.read_rows(path, COLUMNS)
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m covet.report")
-    parser.add_argument("kind", choices=("kit", "ci-time"))
+    parser.add_argument("kind", choices=("kit", "ci-time", "search-cost"))
+    parser.add_argument("--old", help="old constraint results, for search-cost")
+    parser.add_argument("--new", help="new constraint results, for search-cost")
+    parser.add_argument("--old-time", help="/usr/bin/time -v report of the old command")
+    parser.add_argument("--new-time", help="/usr/bin/time -v report of the new command")
+    parser.add_argument("--command", action="append", default=[], help="a command of the run, as typed")
+    parser.add_argument("--also", action="append", default=[], help="CORNER=RESULTS of another corner")
     parser.add_argument("--build", default="build")
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--run", required=True)
@@ -126,6 +282,18 @@ def main(argv=None) -> int:
     try:
         if arguments.kind == "kit":
             text = kit_comparison(Path(arguments.build), arguments.corner, arguments.run)
+        elif arguments.kind == "search-cost":
+            missing = [name for name in ("old", "new", "old_time", "new_time") if getattr(arguments, name) is None]
+            if missing:
+                raise RunError(f"search-cost needs --{missing[0].replace('_', '-')}")
+            corners = [(arguments.corner, Path(arguments.new))]
+            for item in arguments.also:
+                name, _, path = item.partition("=")
+                if not name or not path:
+                    raise RunError(f"malformed --also '{item}'")
+                corners.append((name, Path(path)))
+            text = search_cost(Path(arguments.old), Path(arguments.new), Path(arguments.old_time),
+                               Path(arguments.new_time), arguments.run, arguments.command, corners)
         else:
             text = ci_time(Path(arguments.build) / "ci" / "steps.tsv", arguments.run)
     except RunError as error:

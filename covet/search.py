@@ -8,21 +8,30 @@ WIDENINGS = 4
 
 @dataclass
 class Search:
-    """Bisection of one offset, where a larger offset is easier."""
+    """Bisection of one offset, where a larger offset is easier. A model of the
+    boundary may steer the probes, but the bracket always holds a judged passing
+    and a judged failing end, and the passing end is the value."""
 
     name: str
     passing: float
     failing: float
+    cold: tuple | None = None
+    scan: tuple = ()
     resolution: float = RESOLUTION
     widenings: int = WIDENINGS
     judged: dict = field(default_factory=dict)
     widened: int = 0
+    fell_back: bool = False
     transients: int = 0
     step: float = 0.0
+    steered: bool = False
+    stalled: bool = False
 
     def __post_init__(self):
         if not self.passing > self.failing:
             raise RunError(f"{self.name}: pass end {self.passing} is not above fail end {self.failing}")
+        if self.cold is not None and not self.cold[0] > self.cold[1]:
+            raise RunError(f"{self.name}: cold pass end {self.cold[0]} is not above fail end {self.cold[1]}")
         self.step = self.passing - self.failing
 
     @property
@@ -30,8 +39,12 @@ class Search:
         return self.passing in self.judged and self.failing in self.judged
 
     @property
+    def width(self) -> float:
+        return self.passing - self.failing
+
+    @property
     def closed(self) -> bool:
-        return self.ends_known and self.passing - self.failing <= self.resolution
+        return self.ends_known and self.width <= self.resolution
 
     @property
     def value(self) -> float:
@@ -39,72 +52,133 @@ class Search:
             raise RunError(f"{self.name}: search is still open")
         return self.passing
 
-    def probes(self) -> list[float]:
+    def probes(self, steering: list | None = None) -> list[float]:
+        """Offsets to judge next: the ends and the first scan while the ends are
+        unknown, then the steering offsets that lie inside the bracket, or the
+        midpoint where there are none or the last steered round stalled."""
+        self.steered = False
         if self.closed:
             return []
         if not self.ends_known:
-            return [end for end in (self.passing, self.failing) if end not in self.judged]
-        return [0.5 * (self.passing + self.failing)]
+            first = [self.passing, self.failing, *(offset for offset in self.scan
+                                                   if self.failing < offset < self.passing)]
+            return [offset for offset in first if offset not in self.judged]
+
+        middle = 0.5 * (self.passing + self.failing)
+        if steering is None or self.stalled:
+            return [middle]
+        chosen = sorted({offset for offset in steering
+                         if self.failing < offset < self.passing and offset not in self.judged})
+        if not chosen:
+            return [middle]
+        self.steered = True
+        return chosen
+
+    def spread(self, count: int) -> list[float]:
+        """Up to count offsets splitting the bracket evenly, no closer together
+        than half the resolution."""
+        count = max(1, min(count, int(2 * self.width / self.resolution) - 1))
+        offsets = [self.failing + self.width * index / (count + 1) for index in range(1, count + 1)]
+        return [offset for offset in offsets if offset not in self.judged]
 
     def observe(self, offset: float, passed: bool) -> None:
-        if self.closed:
+        if self.closed or offset in self.judged:
             return
-
-        if not self.ends_known:
-            if offset in (self.passing, self.failing):
-                self.judged[offset] = passed
-                self.transients += 1
-                if self.ends_known:
-                    self._settle_ends()
+        if self.ends_known:
+            if not self.failing < offset < self.passing:
+                return
+        elif not self.failing <= offset <= self.passing:
             return
+        self.judged[offset] = passed
+        self.transients += 1
+        if self.ends_known:
+            self._settle()
 
-        if self.failing < offset < self.passing:
-            self.transients += 1
-            self.judged[offset] = passed
-            if passed:
-                self.passing = offset
+    def _settle(self) -> None:
+        while self.ends_known:
+            pass_ok = self.judged[self.passing]
+            fail_ok = not self.judged[self.failing]
+            if pass_ok and fail_ok:
+                self._tighten()
+                return
+            if not pass_ok and not fail_ok:
+                raise RunError(
+                    f"{self.name}: the pass end {self.passing:.4g} fails and the fail end "
+                    f"{self.failing:.4g} passes, so the sense is inverted"
+                )
+            if self.widened < self.widenings:
+                self._widen(pass_ok)
             else:
-                self.failing = offset
+                self._fall_back()
 
-    def _settle_ends(self) -> None:
-        pass_ok = self.judged[self.passing]
-        fail_ok = not self.judged[self.failing]
-        if pass_ok and fail_ok:
-            return
-        if not pass_ok and not fail_ok:
-            raise RunError(
-                f"{self.name}: the pass end {self.passing:.4g} fails and the fail end "
-                f"{self.failing:.4g} passes, so the sense is inverted"
-            )
-        if self.widened >= self.widenings:
-            raise RunError(f"{self.name}: no boundary found after {self.widened} widenings")
-        self.widened += 1
-
+    def _widen(self, pass_ok: bool) -> None:
         # the wrong end is known on the other side, so it becomes the near end
+        self.widened += 1
         if not pass_ok:
             self.failing = self.passing
             self.passing = self.passing + self.step
-            self.judged.setdefault(self.failing, False)
         else:
             self.passing = self.failing
             self.failing = self.failing - self.step
-            self.judged.setdefault(self.passing, True)
         self.step *= 2
 
+    def _fall_back(self) -> None:
+        if self.cold is None or self.fell_back:
+            raise RunError(f"{self.name}: no boundary found after {self.widened} widenings")
+        self.fell_back = True
+        self.passing, self.failing = self.cold
+        self.step = self.passing - self.failing
 
-def bisect(searches: list, judge, report=None) -> int:
+    def _tighten(self) -> None:
+        # whatever was judged inside the bracket narrows it, in ascending order
+        for offset in sorted(self.judged):
+            if self.failing < offset < self.passing:
+                if self.judged[offset]:
+                    self.passing = offset
+                else:
+                    self.failing = offset
+
+
+def bisect(searches: list, judge, report=None, predict=None, fill: int = 0) -> int:
     """Advance every search in lockstep. judge takes a list of (search, offset)
-    and returns one boolean per pair. Returns the number of rounds."""
+    and returns one boolean per pair. predict, where given, takes a search with
+    both ends judged and returns offsets to steer it or None. A round that would
+    hold fewer than fill offsets gives its unsteered searches evenly spaced
+    probes in place of their midpoints, because a round costs a model load
+    whatever it holds. Returns the number of rounds."""
     rounds = 0
     while True:
-        requests = [(search, offset) for search in searches for offset in search.probes()]
+        planned = {}
+        widths = {}
+        for search in searches:
+            predicted = None
+            if predict is not None and search.ends_known and not search.closed and not search.stalled:
+                predicted = predict(search)
+            widths[id(search)] = search.width if search.ends_known else None
+            planned[id(search)] = search.probes(predicted)
+
+        total = sum(len(offsets) for offsets in planned.values())
+        plain = [search for search in searches if search.ends_known and not search.closed and not search.steered]
+        if 0 < total < fill and plain:
+            each = 1 + (fill - total) // len(plain)
+            for search in plain:
+                planned[id(search)] = search.spread(each)
+
+        requests = [(search, offset) for search in searches for offset in planned[id(search)]]
         if not requests:
             return rounds
+
         verdicts = judge(requests)
         if len(verdicts) != len(requests):
             raise RunError("judge returned the wrong number of verdicts")
-        for (search, offset), passed in zip(requests, verdicts):
+        for (search, offset), passed in sorted(zip(requests, verdicts), key=lambda item: item[0][1]):
             search.observe(offset, passed)
+
+        # a steered round that did not halve the bracket is followed by a plain one
+        for search in searches:
+            before = widths[id(search)]
+            search.stalled = (search.steered and before is not None and search.ends_known
+                              and search.width > 0.5 * before)
         rounds += 1
         if report is not None:
             report(rounds, sum(1 for search in searches if not search.closed))

@@ -45,16 +45,31 @@ The setup offset is the related edge's 50 % time minus the data edge's 50 % time
 the data edge's 50 % time minus the related edge's. A larger offset is always easier, and the table
 value is the smallest passing offset.
 
-A case first sets the cell's state to the opposite of the value to capture with a settling clock
-edge. For setup, the data pin then moves once to the value to capture. For hold, it moves to the
-value to capture well ahead of the related edge and away from it at the offset. Every edge other
-than the related and the constrained one is at least 4 D0 away from them. The output carries the
-smallest load of the cell's delay index (0.0005 pF for dfxtp_1).
+A relaxed case first stores the old value with a settling edge of the related pin. Every data edge
+starts 4 time scales after that edge has returned, so the latch that the return reopens has settled,
+and every other edge is at least 4 D0 away from the related and the constrained edge. For setup, the
+data pin then moves once to the value to capture. For hold, it moves to the value to capture 4 time
+scales ahead of the related edge and away from it at the offset. The output carries the smallest
+load of the cell's delay index (0.0005 pF for dfxtp_1).
+
+The settling part of a relaxed case is the same for every offset of a point, so it is simulated once.
+The first cases of a point's search are whole relaxed cases at the time scale D0, and they also read
+the voltage of every net of the cell at the settled time: before the data edge for setup, and before
+the related edge for hold, when the data has held the captured value for 4 D0. Every later case of
+the point starts from that state with ``.ic`` on all those nets and on the output, and holds only the
+related edge and the one data edge that moves, each starting at least D0 in, so most of a relaxed
+case is not simulated again. The state is read at the time scale D0 and not in the longer relaxed
+cases that measure D0, because the undriven nets of the latches drift while they hold, and at low VDD
+a state read after a longer hold moves the constraints near the boundary. The direct check runs
+whole relaxed cases, so it also tests the stored state. Each case reads the output
+at the settled time and stops with an error unless it holds the old value within 10 % of VDD.
 
 The reference delay D0 of each arc, edge and slew pair is measured first, from a relaxed capture
 with the data edge 3 time scales plus both full ramps away from the related edge. The time scale
 starts at 1 ns and doubles until the relaxed delay lies within half of it. D0 sets the bracket ends,
 the observation time and the time step (D0 / 50), so it never depends on the case being judged.
+ngspice 45 has stopped with "Timestep too small" at an end time set to six digits, so every case
+ends on a whole number of time steps.
 
 .. list-table::
    :header-rows: 1
@@ -65,22 +80,64 @@ the observation time and the time step (D0 / 50), so it never depends on the cas
      - the output lies within 10 % of VDD of the correct rail at the observation time, the related
        edge plus 4 D0
    * - pushout
-     - it passes pass-fail, and its delay from the related edge is at most (1 + f) D0, with
-       f = 0.10 unless ``--pushout`` sets it. Where no output move is due, the output must stay
-       within f VDD of its rail until the observation time
+     - it passes pass-fail, the output crosses 50 % once, in the expected direction, and that
+       crossing is at most (1 + f) D0 after the related edge, with f = 0.10 unless ``--pushout``
+       sets it. Where no output move is due, the output must stay within f VDD of its rail until
+       the observation time
 
-A crossing that is absent where a transition was due fails pushout, and it is an error where
-pass-fail passed.
+The crossing is measured in the expected direction, and the last crossing in either direction is
+measured too. A glitch that crosses and comes back before the real transition fails pushout, because
+the output did not stay on its new side. A crossing that is absent where a transition was due fails
+pushout, and it is an error where pass-fail passed.
 
-All searches of one cell and corner advance in lockstep. The four corner points of a table start
-from the pass end 3 D0 plus both full ramps and the fail end at its negative. The other points start
-from the bilinear interpolation of the solved corners plus and minus the larger of 64 ps and D0 / 8.
-Round 0 judges both ends. An end that judges the wrong way becomes the near end of a bracket moved
-outward by the bracket's width, which doubles each time, at most 4 times. Both ends judged the wrong
-way mean an inverted sense. Either stops the search with an error naming the case. Each transient is
-judged under both criteria and narrows the other criterion's bracket when it falls inside. A bracket
-closes at 0.5 ps and the passing end is reported, so a value errs on the safe side by at most
-0.5 ps.
+Search
+~~~~~~
+
+All searches of one command advance in lockstep, for every cell and corner it names, so that the
+decks of one round go to the pool together. Every point starts in the first round, from a predicted
+bracket on the usual side of zero: for setup from 0 up to W, for hold from -W up to 0, with
+W = D0 / 4 + 0.25 times the data ramp + 0.1 times the clock ramp (full ramps). An end that judges the
+wrong way is moved outward by the bracket's width, which doubles each time, at most 4 times. The
+bracket then falls back to the cold one, the pass end 3 D0 plus both full ramps and the fail end at
+its negative, and what was judged inside it still narrows it. A cold bracket whose ends judge the
+wrong way stops the search with an error that names the case, and so do a pass end that fails and a
+fail end that passes.
+
+Each transient is judged under both criteria and narrows the other criterion's bracket when it
+falls inside it, and an offset judged once is never simulated again. Where the samples allow, a
+model of the delay steers the next probes, which always lie strictly inside the bracket:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Criterion
+     - Steering
+   * - pushout
+     - Near the boundary the excess of the delay over D0 grows about exponentially as the offset
+       shrinks, and with slow data edges closer to linearly. Between a sample above (1 + f) D0 and
+       one below it, the boundary is taken to lie between the interpolations on both scales, and
+       the two probes go just outside that range. Samples below it alone are extrapolated on the
+       log scale.
+   * - pass-fail
+     - Close to the boundary b the capture is metastable and the delay runs away as
+       -tau ln(x - b). Two passing samples whose delay exceeds D0 by 0.3 D0 or more place b with
+       tau = 0.15 D0. Within 1 ps, a pair just under the resolution apart is probed around it.
+
+A steered round that does not halve the bracket is followed by a plain midpoint. A round costs a
+model load per deck whatever it holds, so a round of fewer than 48 cases gives its unsteered searches
+evenly spaced probes in place of their midpoints, no closer than 0.25 ps. A bracket closes at
+0.5 ps and the passing end is reported, so a value errs on the safe side by at most 0.5 ps.
+
+The cases of a round go to one deck for each cell, corner and arc, and a deck is split further only
+while each part keeps 48 cases and a core is free, because a model load costs as much as about 40
+cases. One cell at one corner therefore keeps one core busy, and a command with two corners keeps
+two. The results header gives the transients, the rounds, the simulator time, the share of it spent
+loading models and the share of the cores kept busy.
+
+``covet constrain --points KEY,...`` searches the named points again (a key is
+``PIN/TIMING_TYPE/TABLE/ROW/COLUMN`` as in the probes file) and replaces their rows in the existing
+results, and ``covet check --direct --points`` checks only those points. The planted faults use
+them to remake only what their check reads.
 
 Output arcs and capacitance
 ---------------------------

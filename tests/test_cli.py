@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from covet.cli import main
+from covet.corners import parse_corner_name, parse_corners
 
 
 @pytest.fixture
@@ -37,6 +38,18 @@ def one_line(err):
     (["constrain", "--cells", "dfxtp_1", "--vdd", "1.8,,0.9"], "1.8,,0.9"),
     (["constrain", "--cells", "dfxtp_1", "--vdd", "1.8,abc"], "1.8,abc"),
     (["constrain", "--cells", "dfxtp_1", "--corner", "nocorner"], "nocorner"),
+    (["constrain", "--cells", "dfxtp_1", "--vdd", "1.801"], "1.801"),
+    (["constrain", "--cells", "dfxtp_1", "--vdd", "1.8,0.905"], "0.905"),
+    (["check", "--cells", "dfxtp_1", "--vdd", "1.795", "--direct"], "1.795"),
+    (["constrain", "--cells", "dfxtp_1", "--temp", "25.5"], "25.5"),
+    (["constrain", "--cells", "dfxtp_1", "--temp", "-40.2"], "-40.2"),
+    (["constrain", "--cells", "dfxtp_1", "--points", "D/setup_rising/rise_constraint/0/0,,"], "--points"),
+    (["constrain", "--cells", "dfxtp_1", "--points", "Q/setup_rising/rise_constraint/0/0"], "Q/setup_rising"),
+    (["constrain", "--cells", "dfxtp_1", "--points", "D/setup_falling/rise_constraint/0/0"], "setup_falling"),
+    (["constrain", "--cells", "dfxtp_1", "--points", "D/hold_rising/rise_constraint/x/0"], "x/0"),
+    (["check", "--cells", "dfxtp_1", "--direct", "--points", "D/hold_rising/rise/0/0"], "rise/0/0"),
+    (["check", "--cells", "dfxtp_1", "--reference", "--points", "D/hold_rising/rise_constraint/0/0"],
+     "--points"),
     (["constrain", "--cells", "dfxtp_1", "--pushout", "0"], "pushout"),
     (["constrain", "--cells", "dfxtp_1", "--pushout", "1.5"], "1.5"),
     (["constrain", "--cells", "dfxtp_1", "--netlist", "wrong"], "wrong"),
@@ -47,6 +60,8 @@ def one_line(err):
     (["constrain"], "--cells"),
     (["nocommand"], "nocommand"),
 ], ids=["cell", "cell in list", "not characterised", "kit", "empty vdd", "vdd", "corner",
+        "vdd 1.801", "vdd 0.905 in list", "check vdd 1.795", "temp 25.5", "temp -40.2",
+        "empty point", "point pin", "point timing type", "point row", "check point table", "points reference",
         "pushout 0", "pushout 1.5", "netlist", "no check", "check netlist", "sheet cell", "sheet kit",
         "no cells", "command"])
 def test_usage_error(run, tmp_path, argv, named):
@@ -55,6 +70,16 @@ def test_usage_error(run, tmp_path, argv, named):
     assert named in one_line(err)
     assert out == ""
     assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("vdd, temp, name", [
+    ("1.8", "25", "tt_025C_1v80"), ("0.9", "25", "tt_025C_0v90"), ("1.2", "-40", "tt_n40C_1v20"),
+    ("1.15", "125", "tt_125C_1v15"), ("0.07", "0", "tt_000C_0v07"),
+])
+def test_corner_values_survive_their_name(vdd, temp, name):
+    [corner] = parse_corners("tt", vdd, temp)
+    assert corner.name == name
+    assert parse_corner_name(name) == corner
 
 
 def test_not_characterised_yet(run):

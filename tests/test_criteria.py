@@ -155,3 +155,60 @@ def test_transition_without_crossing():
     assert criteria.pass_fail(seen, expected)
     with pytest.raises(RunError, match="50 %"):
         criteria.pushout(seen, expected)
+
+
+# crossings in the expected direction
+
+@pytest.mark.parametrize("new", [0, 1])
+def test_glitch_before_the_transition_fails_pushout(new):
+    # the output crosses 50 % early, comes back, then makes its real transition:
+    # the first crossing alone would read as a fast capture
+    expected = Expectation(VDD, 1 - new, new, RELATED, D0)
+    glitch = RELATED + 0.3 * D0
+    real = RELATED + 1.05 * D0
+    seen = Observation(new * VDD, VDD, 0.0, glitch, real)
+    assert seen.recrossed
+    assert criteria.pass_fail(seen, expected)
+    assert criteria.pushout(seen, expected) is False
+
+    # the same delay crossed once passes
+    clean = Observation(new * VDD, VDD, 0.0, real, real)
+    assert not clean.recrossed
+    assert criteria.pushout(clean, expected) is True
+
+
+def test_last_crossing_just_past_the_first():
+    first = RELATED + D0
+    assert not Observation(VDD, VDD, 0.0, first, first + 0.9 * criteria.SAME_CROSSING).recrossed
+    assert Observation(VDD, VDD, 0.0, first, first + 1.1 * criteria.SAME_CROSSING).recrossed
+
+
+@pytest.mark.parametrize("values, reason", [
+    ({"vobs_c0": VDD, "vmax_c0": VDD, "vmin_c0": 0.0, "tx_c0": 2.3e-9}, "last crossing"),
+    ({"vobs_c0": VDD, "vmax_c0": VDD, "vmin_c0": 0.0, "tx_c0": 2.3e-9, "tl_c0": 2.2e-9}, "last crossing"),
+], ids=["no last crossing", "last before first"])
+def test_garbled_crossings(values, reason):
+    with pytest.raises(RunError, match=reason):
+        observation(values, "c0")
+
+
+# the stored state before the edges
+
+@pytest.mark.parametrize("old", [0, 1])
+def test_start_band(old):
+    expected = Expectation(VDD, old, 1 - old, RELATED, D0)
+    rail = old * VDD
+    inward = 1 if old == 0 else -1
+    inside = Observation(1.0, VDD, 0.0, None, None, rail + inward * (0.10 * VDD - HAIR))
+    outside = Observation(1.0, VDD, 0.0, None, None, rail + inward * (0.10 * VDD + HAIR))
+    criteria.check_start(inside, expected)
+    with pytest.raises(RunError, match="stored state"):
+        criteria.check_start(outside, expected)
+    with pytest.raises(RunError, match="stored state"):
+        criteria.judge(outside, expected)
+
+
+def test_start_missing():
+    expected = Expectation(VDD, 0, 1, RELATED, D0)
+    with pytest.raises(RunError, match="before its edges"):
+        criteria.judge(Observation(VDD, VDD, 0.0, None), expected)

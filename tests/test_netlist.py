@@ -2,7 +2,7 @@ import pytest
 
 from covet.errors import RunError, UsageError
 from covet.kit import Kit, open_kit
-from covet.netlist import Netlist, prepare, source_netlist, subckt_ports
+from covet.netlist import Netlist, internal_nets, prepare, source_netlist, subckt_ports
 
 NAME = "sky130_fd_sc_hd__dfxtp_1"
 PORTS = {"CLK", "D", "Q", "VPWR", "VGND", "VPB", "VNB"}
@@ -98,3 +98,33 @@ def test_garbled_subckt(tmp_path, text):
     path.write_text(text)
     with pytest.raises(RunError, match="cell.sp"):
         subckt_ports(path)
+
+
+# nets the stored state covers
+
+INTERNAL = ("a_1017_47#", "a_1059_315#", "a_193_47#", "a_27_47#", "a_381_47#", "a_466_413#",
+            "a_561_413#", "a_592_47#", "a_634_159#", "a_891_413#", "a_975_413#")
+
+
+def test_internal_nets_of_both_sources(kit, build):
+    for kind in ("plain", "extracted"):
+        assert internal_nets(source_netlist(kit, "dfxtp_1", build, kind)) == INTERNAL
+
+
+def test_internal_nets_by_hand(tmp_path):
+    path = tmp_path / "cell.sp"
+    path.write_text(".subckt cell A Y VPWR VGND\n"
+                    "X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                    "X1 Y A n1 VPWR\n+ sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+                    "X2 n1 A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+                    "C0 Y n2 0.1f\nR0 n2 0 1k\n.ends\n")
+    assert internal_nets(path) == ("n1", "n2")
+
+
+@pytest.mark.parametrize("line", ["L0 Y n1 1n", "X0 Y A=1 VGND sky130_fd_pr__nfet_01v8", "C0 Y"],
+                         ids=["inductor", "garbled terminal", "one terminal"])
+def test_internal_nets_refuses_unread_lines(tmp_path, line):
+    path = tmp_path / "cell.sp"
+    path.write_text(f".subckt cell A Y VPWR VGND\n{line}\n.ends\n")
+    with pytest.raises(RunError):
+        internal_nets(path)

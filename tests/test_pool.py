@@ -14,7 +14,8 @@ from covet.kit import open_kit
 from covet.pool import Deck, Pool, deck_key, parse_log, simulator_identity
 
 LOG = Path(__file__).parent / "cases" / "pool" / "fail_end.log"
-REQUIRED = ["vobs_c5", "vmax_c5", "vmin_c5"]
+REQUIRED = ["vset_c5", "vobs_c5", "vmax_c5", "vmin_c5"]
+MAY_FAIL = ["tx_c5", "tl_c5"]
 
 RC = """\
 * rc step
@@ -53,15 +54,16 @@ def edited(tmp_path, change):
 
 
 def test_fail_end_log():
-    values, load_seconds = parse_log(LOG.read_text(), REQUIRED, ["tx_c5"], "fail_end")
-    assert values == {"vobs_c5": 7.587215e-09, "vmax_c5": 4.078780e-04, "vmin_c5": -1.016020e-03}
-    assert load_seconds == pytest.approx(6.80013)
+    values, load_seconds = parse_log(LOG.read_text(), REQUIRED, MAY_FAIL, "fail_end")
+    assert values == {"vset_c5": 2.233011e-08, "vobs_c5": 7.494331e-09, "vmax_c5": 4.079050e-04,
+                      "vmin_c5": -1.015971e-03}
+    assert load_seconds == pytest.approx(5.98301)
 
 
 def test_crossing_may_not_fail(tmp_path):
     folder = tmp_path / "runs" / "fail_end"
     with pytest.raises(RunError, match=re.escape(str(folder))) as error:
-        parse_log(LOG.read_text(), REQUIRED, [], folder)
+        parse_log(LOG.read_text(), REQUIRED, ["tl_c5"], folder)
     assert "tx_c5" in str(error.value)
 
 
@@ -80,7 +82,7 @@ def test_bad_log(tmp_path, change, reason):
     text = edited(tmp_path, change)
     folder = tmp_path / "runs" / "fail_end"
     with pytest.raises(RunError, match=re.escape(str(folder))) as error:
-        parse_log(text, REQUIRED, ["tx_c5"], folder)
+        parse_log(text, REQUIRED, MAY_FAIL, folder)
     assert reason in str(error.value)
 
 
@@ -113,15 +115,12 @@ def kit():
 
 
 def relaxed_case(context):
-    judge = constrain.Judge(context, criteria.PUSHOUT)
+    judge = constrain.Judge(context.pool, criteria.PUSHOUT)
     arc = context.cell.constraints[0]
-    point = constrain.Point(arc, "setup", "rise", 0, 0, 10e-12, 10e-12)
+    point = constrain.Point(arc, "setup", "rise", 0, 0, 10e-12, 10e-12, context=context)
     case, _ = judge.case(point, 500e-12, 0.3e-9, 0.3e-9, constrain.STEPS_PER_D0)
-    decks = context.decks(
-        constrain.TEMPLATE, "constraint", [case], constrain.REQUIRED, constrain.MAY_FAIL,
-        related=arc.related, constrained=arc.pin, output=arc.output, tied=judge.tied(arc),
-        load=judge.load(), half=context.vdd / 2,
-    )
+    decks = context.decks(constrain.TEMPLATE, "constraint", [case], constrain.REQUIRED, constrain.MAY_FAIL,
+                          **judge.deck_data(context, arc, False))
     assert len(decks) == 1
     return decks[0]
 
@@ -169,7 +168,8 @@ def test_port_order_does_not_matter(kit, build, tmp_path):
 
     first, second = pool.run([relaxed_case(original), relaxed_case(shuffled)])
     assert not first.cached and not second.cached
-    assert set(first.values) == {"vobs_c0", "vmax_c0", "vmin_c0", "tx_c0"}
+    states = {f"s{index}_c0" for index in range(len(original.netlist.nets))}
+    assert set(first.values) == {"vset_c0", "vobs_c0", "vmax_c0", "vmin_c0", "tx_c0", "tl_c0"} | states
     assert first.values["vobs_c0"] == pytest.approx(1.8, abs=0.01)
     assert second.values == first.values
 

@@ -70,3 +70,70 @@ def test_ci_time_garbled_line(tmp_path):
     path.write_text("pytest 40 0\n")
     with pytest.raises(RunError):
         report.ci_time(path, "test")
+
+
+# search cost
+
+OLD_LINE = "transients 763 in 26 rounds, 515 s of simulator time, of which model loading 48 %"
+NEW_LINES = ["transients 651 for 36 table points (18.1 a point) in 14 rounds",
+             "search of dfxtp_1 tt_025C_1v80 in one lockstep: 219 s of simulator time, of which model "
+             "loading 42 %, cores busy 49 % of 222 s on 2"]
+
+
+def test_search_figures_in_both_formats():
+    assert report.search_figures([OLD_LINE], "old") == {
+        "transients": 763, "rounds": 26, "simulator_s": 515.0, "load_pct": 48.0}
+    assert report.search_figures(NEW_LINES, "new") == {
+        "transients": 651, "rounds": 14, "simulator_s": 219.0, "load_pct": 42.0, "busy_pct": 49.0}
+
+
+@pytest.mark.parametrize("lines", [[], [NEW_LINES[0]], ["transients many in 26 rounds"]],
+                         ids=["none", "no lockstep line", "garbled"])
+def test_search_figures_missing(lines):
+    with pytest.raises(RunError, match="transients"):
+        report.search_figures(lines, "results")
+
+
+def test_command_time_by_hand(tmp_path):
+    path = tmp_path / "time.txt"
+    path.write_text("\tUser time (seconds): 657.36\n\tSystem time (seconds): 17.12\n"
+                    "\tElapsed (wall clock) time (h:mm:ss or m:ss): 1:09:40.34\n")
+    figures = report.command_time(path)
+    assert figures["cpu"] == pytest.approx(674.48)
+    assert figures["wall"] == pytest.approx(3600 + 9 * 60 + 40.34)
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("\tUser time (seconds): 1\n\tSystem time (seconds): 1\n", "lacks"),
+    ("\tUser time (seconds): x\n\tSystem time (seconds): 1\n"
+     "\tElapsed (wall clock) time (h:mm:ss or m:ss): 0:01\n", "unparsed"),
+], ids=["no elapsed", "garbled"])
+def test_command_time_bad(tmp_path, text, reason):
+    path = tmp_path / "time.txt"
+    path.write_text(text)
+    with pytest.raises(RunError, match=reason):
+        report.command_time(path)
+
+
+def result_row(pass_fail, pushout, slew="0.01"):
+    return {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "table": "rise_constraint",
+            "related_slew_ns": slew, "constrained_slew_ns": "0.01",
+            "pass_fail_ns": str(pass_fail), "pushout_ns": str(pushout)}
+
+
+def test_point_moves_in_ps():
+    old = [result_row(0.0414, 0.0730), result_row(-0.0200, 0.0100, slew="0.5")]
+    new = [result_row(0.0424, 0.0725), result_row(-0.0210, 0.0111, slew="0.5")]
+    moves = report.point_moves(old, new, "results")
+    assert [(criterion, round(after - before, 6)) for _, criterion, before, after in moves] == [
+        ("pass-fail", 1.0), ("pushout", -0.5), ("pass-fail", -1.0), ("pushout", 1.1)]
+    moved = [move for move in moves if abs(move[3] - move[2]) > report.MOVE_LIMIT_PS]
+    assert len(moved) == 1
+
+
+@pytest.mark.parametrize("new", [[result_row(0.04, 0.07)], [result_row(0.04, 0.07), result_row(0.04, "x", "0.5")]],
+                         ids=["missing point", "garbled value"])
+def test_point_moves_bad(new):
+    old = [result_row(0.04, 0.07), result_row(0.04, 0.07, slew="0.5")]
+    with pytest.raises(RunError):
+        report.point_moves(old, new, "results")

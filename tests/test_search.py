@@ -122,3 +122,95 @@ def test_wrong_verdict_count(extra):
 
     with pytest.raises(RunError, match="verdicts"):
         bisect([search], judge)
+
+
+# steering, scan and fallback
+
+def steered(boundary, steering, calls=None, **bracket):
+    search = Search("D/hold_rising/fall_constraint[1,2] pass-fail", **bracket)
+    bisect([search], oracle_judge({search.name: above(boundary)}, calls),
+           predict=lambda s: steering(s))
+    return search
+
+
+def test_straddling_pair_closes_in_one_round():
+    calls = []
+    boundary = 41.37 * PS
+    search = steered(boundary, lambda s: [boundary - 0.24 * PS, boundary + 0.24 * PS], calls,
+                     passing=300 * PS, failing=-300 * PS)
+    assert len(calls) == 2
+    assert boundary <= search.value < boundary + 0.5 * PS
+    assert search.transients == 4
+
+
+def test_stalled_steering_gives_way_to_the_midpoint():
+    # a steer that always lands just below the passing end never halves the bracket
+    calls = []
+    search = steered(-12.3 * PS, lambda s: [s.passing - 0.1 * PS], calls, passing=100 * PS, failing=-100 * PS)
+    assert -12.3 * PS <= search.value < -11.8 * PS
+    assert calls[1] == [(search.name, 99.9 * PS)]
+    assert calls[2] == [(search.name, pytest.approx(0.5 * (99.9 - 100) * PS))]
+    assert len(calls) < 40
+
+
+@pytest.mark.parametrize("wrong", [[1e-9], [-1e-9], [float("nan")], []])
+def test_steering_outside_the_bracket_bisects(wrong):
+    calls = []
+    search = steered(7.7 * PS, lambda s: wrong, calls, passing=100 * PS, failing=-100 * PS)
+    assert calls[1] == [(search.name, 0.0)]
+    assert 7.7 * PS <= search.value < 8.2 * PS
+
+
+def test_scan_joins_the_first_round():
+    calls = []
+    search = Search("scan", 100 * PS, -100 * PS, scan=(0.0, 50 * PS, 500 * PS))
+    bisect([search], oracle_judge({"scan": above(20 * PS)}, calls))
+    assert sorted(offset for _, offset in calls[0]) == [-100 * PS, 0.0, 50 * PS, 100 * PS]
+    assert 20 * PS <= search.value < 20.5 * PS
+    # the scan narrows the bracket to 0 .. 50 ps before any midpoint
+    assert calls[1] == [("scan", 25 * PS)]
+
+
+@pytest.mark.parametrize("boundary", [3000 * PS, -3000 * PS, 20000 * PS, -40000 * PS])
+def test_wrong_prediction_falls_back_to_cold(boundary):
+    search = Search("D/setup_rising/rise_constraint[2,2] pushout", 100 * PS, -100 * PS,
+                    widenings=2, cold=(50000 * PS, -50000 * PS))
+    bisect([search], oracle_judge({search.name: above(boundary)}))
+    assert search.fell_back is (abs(boundary) > 700 * PS)
+    assert boundary <= search.value < boundary + 0.5 * PS
+
+
+def test_cold_bracket_still_wrong_names_the_case():
+    search = Search("D/setup_rising/rise_constraint[2,2] pushout", 100 * PS, -100 * PS,
+                    widenings=1, cold=(1000 * PS, -1000 * PS))
+    with pytest.raises(RunError, match=r"rise_constraint\[2,2\] pushout.*widenings"):
+        bisect([search], oracle_judge({search.name: above(5000 * PS)}))
+
+
+def test_cold_bracket_out_of_order():
+    with pytest.raises(RunError, match="cold"):
+        Search("cold", 1 * PS, -1 * PS, cold=(-5 * PS, 5 * PS))
+
+
+def test_few_cases_are_spread():
+    # two open searches and a fill of 8 give each 1 + 6 // 2 = 4 evenly spaced probes
+    first = Search("first", 100 * PS, 0.0)
+    second = Search("second", 0.0, -80 * PS)
+    calls = []
+    bisect([first, second], oracle_judge({"first": above(33.3 * PS), "second": above(-61 * PS)}, calls), fill=8)
+    assert sorted(offset for name, offset in calls[1] if name == "first") == \
+        [pytest.approx(x * PS) for x in (20, 40, 60, 80)]
+    assert len([name for name, _ in calls[1] if name == "second"]) == 4
+    assert 33.3 * PS <= first.value < 33.8 * PS
+    assert -61 * PS <= second.value < -60.5 * PS
+    # five-way splits close the brackets in fewer rounds than halving
+    assert len(calls) <= 1 + math.ceil(math.log(200) / math.log(5))
+
+
+def test_spread_keeps_half_the_resolution_apart():
+    search = Search("narrow", 1.0 * PS, 0.0)
+    search.judged.update({1.0 * PS: True, 0.0: False})
+    offsets = search.spread(10)
+    assert len(offsets) == 3
+    assert all(b - a >= 0.25 * PS - 1e-18 for a, b in zip(offsets, offsets[1:]))
+

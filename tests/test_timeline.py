@@ -3,7 +3,7 @@ import types
 import pytest
 
 from covet.cells import lookup
-from covet.constrain import Point, levels, timeline
+from covet.constrain import Point, levels, stored_timeline, timeline
 from covet.context import Context
 
 NS = 1e-9
@@ -79,6 +79,7 @@ def test_edge_times(kind, edge, related_slew, constrained_slew):
 
         assert window["observe"] == pytest.approx(related + 4 * REFERENCE, abs=1e-18)
         assert window["stop"] > window["observe"] > window["start"]
+        assert window["stop"] / window["step"] == pytest.approx(round(window["stop"] / window["step"]), abs=1e-6)
         assert expected.reference_delay == REFERENCE
 
 
@@ -96,6 +97,28 @@ def test_hold_keeps_captured_value(edge, related_slew, constrained_slew):
             assert params["tc"] - prep_end >= 4 * SCALE - 1e-18
 
 
+@pytest.mark.parametrize("kind, edge, related_slew, constrained_slew", CASES)
+def test_data_waits_for_return_edge(kind, edge, related_slew, constrained_slew):
+    # the return of the settling edge reopens a latch, so no data edge may start
+    # until it has ended and a settling time has passed
+    context = stand_in()
+    for offset in OFFSETS:
+        params, window, _ = timeline(context, point(kind, edge, related_slew, constrained_slew),
+                                     offset * NS, SCALE, REFERENCE)
+        returned = params["tb"] + params["rf"]
+        for start in (params["t1"] - params["rd"] / 2, params["t2"] - params["rd"] / 2):
+            assert start - returned >= 4 * SCALE - 1e-18, f"offset {offset} ns"
+        assert params["tc"] - returned >= 4 * SCALE - 1e-18
+
+        # the state is read once settled: for setup before the data edge, for hold once the
+        # data has held the captured value for a settling time, before the related edge
+        if kind == "setup":
+            assert returned < window["settled"] <= min(params["t1"] - params["rd"] / 2, params["tc"]) + 1e-18
+        else:
+            assert window["settled"] == pytest.approx(params["tc"], abs=1e-18)
+            assert window["settled"] - (params["t1"] + params["rd"] / 2) >= 4 * SCALE - 1e-18
+
+
 @pytest.mark.parametrize("kind, edge, data, old, new", [
     ("setup", "rise", (0, 1, 1), 0, 1),
     ("setup", "fall", (1, 0, 0), 1, 0),
@@ -109,3 +132,41 @@ def test_levels(kind, edge, data, old, new):
     params, _, expected = timeline(stand_in(), point(kind, edge, 0.5, 0.5), 0.2 * NS, SCALE, REFERENCE)
     assert (params["d0"], params["d1"], params["d2"]) == data
     assert (expected.old, expected.new) == (old, new)
+
+
+# cases from a stored state
+
+def stored_sources(params):
+    p = params
+    related = [0, p["tc"], p["tc"] + p["rc"]]
+    constrained = [0, p["t1"] - p["rd"] / 2, p["t1"] + p["rd"] / 2, p["t2"] - p["rd"] / 2, p["t2"] + p["rd"] / 2]
+    return related, constrained
+
+
+@pytest.mark.parametrize("kind, edge, related_slew, constrained_slew", CASES)
+def test_stored_case_edges(kind, edge, related_slew, constrained_slew):
+    context = stand_in()
+    for offset in OFFSETS:
+        params, window, expected = stored_timeline(context, point(kind, edge, related_slew, constrained_slew),
+                                                   offset * NS, REFERENCE)
+        related_times, constrained_times = stored_sources(params)
+        assert all(b > a for a, b in zip(related_times, related_times[1:]))
+        assert all(b > a for a, b in zip(constrained_times, constrained_times[1:]))
+
+        # the related edge and the one constrained edge that moves start at least D0 in
+        related = params["tc"] + params["rc"] / 2
+        assert expected.related_time == pytest.approx(related, abs=1e-18)
+        assert params["tc"] >= REFERENCE - 1e-18
+        sign = -1 if kind == "setup" else 1
+        assert params["t1"] == pytest.approx(related + sign * offset * NS, abs=1e-18)
+        assert params["t1"] - params["rd"] / 2 >= REFERENCE - 1e-18
+        assert params["t2"] - params["rd"] / 2 > window["stop"]
+        assert params["d1"] == params["d2"] != params["d0"]
+
+        # setup moves the data to the value to capture; hold starts from the captured
+        # value, which the stored state holds, and moves away from it
+        assert params["d0"] == (expected.old if kind == "setup" else expected.new)
+
+        assert 0 < window["settled"] < params["tc"]
+        assert window["observe"] == pytest.approx(related + 4 * REFERENCE, abs=1e-18)
+        assert window["stop"] > window["observe"]

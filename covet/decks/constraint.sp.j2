@@ -1,4 +1,4 @@
-* covet constraint {{ cell }} {{ corner }}
+* covet constraint {{ cell }} {{ corner }}{{ ' stored' if stored else ' relaxed' }}
 .lib "{{ models }}" {{ section }}
 .include "{{ netlist }}"
 .temp {{ temp }}
@@ -11,8 +11,13 @@ VVGND VGND 0 0
 VVPB VPB VPWR 0
 VVNB VNB VGND 0
 
+{% if stored %}
+* related pin: the related edge alone, the state having been stored by a relaxed cycle
+V{{ related }} {{ related }} 0 PWL(0 {r0*vdd} {tc} {r0*vdd} {tc+rc} {r1*vdd})
+{% else %}
 * related pin: a settling edge, its return, then the related edge
 V{{ related }} {{ related }} 0 PWL(0 {r0*vdd} {ta} {r0*vdd} {ta+rf} {r1*vdd} {tb} {r1*vdd} {tb+rf} {r0*vdd} {tc} {r0*vdd} {tc+rc} {r1*vdd})
+{% endif %}
 
 * constrained pin: up to two edges at the constrained slew
 V{{ constrained }} {{ constrained }} 0 PWL(0 {d0*vdd} {t1-rd/2} {d0*vdd} {t1+rd/2} {d1*vdd} {t2-rd/2} {d1*vdd} {t2+rd/2} {d2*vdd})
@@ -22,6 +27,11 @@ V{{ pin }} {{ pin }} {{ rail }} 0
 
 X1 {{ ports | join(' ') }} {{ subckt }}
 CLOAD {{ output }} 0 {{ load }}
+{% if stored %}
+
+* every net of the cell and the output as the relaxed cycle left them
+.ic{% for net in nets %} v(x1.{{ net }})={s{{ loop.index0 }}}{% endfor %} v({{ output }})={sq}
+{% endif %}
 
 .control
 rusage all
@@ -31,10 +41,17 @@ alterparam {{ name }}={{ value }}
 {% endfor %}
 reset
 tran {{ case.step }} {{ case.stop }}
+meas tran vset_{{ case.name }} find v({{ output }}) at={{ case.settled }}
+{% if not stored %}
+{% for net in nets %}
+meas tran s{{ loop.index0 }}_{{ case.name }} find v(x1.{{ net }}) at={{ case.settled }}
+{% endfor %}
+{% endif %}
 meas tran vobs_{{ case.name }} find v({{ output }}) at={{ case.observe }}
 meas tran vmax_{{ case.name }} max v({{ output }}) from={{ case.start }} to={{ case.observe }}
 meas tran vmin_{{ case.name }} min v({{ output }}) from={{ case.start }} to={{ case.observe }}
-meas tran tx_{{ case.name }} when v({{ output }})={{ half }} cross=1 td={{ case.start }}
+meas tran tx_{{ case.name }} when v({{ output }})={{ half }} {{ case.direction }}=1 td={{ case.start }}
+meas tran tl_{{ case.name }} when v({{ output }})={{ half }} cross=LAST td={{ case.start }}
 {% endfor %}
 .endc
 .end

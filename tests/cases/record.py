@@ -32,21 +32,18 @@ def main() -> int:
     build = Path(tempfile.mkdtemp(prefix="covet-record-"))
     pool = Pool(build, 1, cache=False)
     context = Context.open(kit, lookup("dfxtp_1"), Corner("tt", 1.8, 25), build, "extracted", pool)
-    judge = constrain.Judge(context, criteria.PUSHOUT)
+    judge = constrain.Judge(pool, criteria.PUSHOUT)
 
     arc = context.cell.constraints[0]
-    point = constrain.Point(arc, "setup", "rise", 0, 0, 10e-12, 10e-12)
+    point = constrain.Point(arc, "setup", "rise", 0, 0, 10e-12, 10e-12, context=context)
     constrain.reference_round(judge, [point])
 
     folder = HERE / "criteria"
     folder.mkdir(exist_ok=True)
     for name, offset, verdict, story in SCENARIOS:
         case, expected = judge.case(point, offset, point.reference, point.reference, constrain.STEPS_PER_D0)
-        values = context.run(
-            constrain.TEMPLATE, "constraint", [case], constrain.REQUIRED, constrain.MAY_FAIL,
-            related=arc.related, constrained=arc.pin, output=arc.output, tied={},
-            load=judge.load(), half=context.vdd / 2,
-        )
+        values = context.run(constrain.TEMPLATE, "constraint", [case], constrain.REQUIRED, constrain.MAY_FAIL,
+                             **judge.deck_data(context, arc, True))
         record = {
             "generated_by": "tests/cases/record.py",
             "story": story,
@@ -61,8 +58,7 @@ def main() -> int:
     # a whole log of a fail-end probe, whose crossing measure fails
     case, _ = judge.case(point, -200e-12, point.reference, point.reference, constrain.STEPS_PER_D0)
     decks = context.decks(constrain.TEMPLATE, "constraint", [case], constrain.REQUIRED, constrain.MAY_FAIL,
-                          related=arc.related, constrained=arc.pin, output=arc.output, tied={},
-                          load=judge.load(), half=context.vdd / 2)
+                          **judge.deck_data(context, arc, True))
     run = build / "log"
     simulate(decks[0], run)
     logs = HERE / "pool"

@@ -1,0 +1,120 @@
+import json
+import types
+
+import pytest
+
+from covet import constrain
+from covet.cells import lookup
+from covet.errors import RunError, UsageError
+from covet.search import Search
+
+SLEWS = [0.01, 0.5, 1.5]
+
+
+def stand_in():
+    return types.SimpleNamespace(grids={"constraint": {"index_1": SLEWS, "index_2": SLEWS}},
+                                 cell=lookup("dfxtp_1"))
+
+
+def solved(points, pass_fail, pushout):
+    for point in points:
+        point.reference = 0.3e-9
+        for criterion, value in (("pass-fail", pass_fail), ("pushout", pushout)):
+            search = Search(criterion, value, value - 0.4e-12)
+            search.judged.update({value: True, value - 0.4e-12: False})
+            point.searches[criterion] = search
+    return points
+
+
+# table points and their keys
+
+def test_table_points_and_keys():
+    points = constrain.table_points(stand_in())
+    assert len(points) == 36
+    assert len({point.key for point in points}) == 36
+    assert points[0].key == "D/setup_rising/rise_constraint/0/0"
+    assert points[-1].key == "D/hold_rising/fall_constraint/2/2"
+
+
+def test_select_in_the_order_named():
+    points = constrain.table_points(stand_in())
+    keys = ["D/hold_rising/fall_constraint/1/2", "D/setup_rising/rise_constraint/0/0",
+            "D/hold_rising/fall_constraint/1/2"]
+    assert [point.key for point in constrain.select(points, keys)] == keys[:2]
+    assert constrain.select(points, None) == points
+
+
+@pytest.mark.parametrize("key", ["D/setup_rising/rise_constraint/3/0", "D/setup_rising/rise_constraint/0/-1"])
+def test_select_unknown(key):
+    with pytest.raises(UsageError, match="unknown table point"):
+        constrain.select(constrain.table_points(stand_in()), [key])
+
+
+# results written in place
+
+def test_points_searched_again_replace_their_rows(tmp_path):
+    points = constrain.table_points(stand_in())
+    path = tmp_path / "dfxtp_1.csv"
+    constrain.write_csv(path, ["first run"], solved(points, 50e-12, 80e-12))
+    _, earlier = constrain.read_csv(path)
+
+    again = constrain.select(constrain.table_points(stand_in()), ["D/hold_rising/rise_constraint/2/1"])
+    constrain.write_csv(path, ["first run", "searched again"], solved(again, -20e-12, -10e-12), earlier)
+    comments, rows = constrain.read_csv(path)
+    assert comments == ["first run", "searched again"]
+    assert len(rows) == 36
+    changed = [row for row in rows if row["pass_fail_ns"] != "0.05"]
+    assert [(row["timing_type"], row["table"], row["related_slew_ns"], row["constrained_slew_ns"],
+             row["pass_fail_ns"], row["pushout_ns"]) for row in changed] == [
+        ("hold_rising", "rise_constraint", "1.5", "0.5", "-0.02", "-0.01")]
+    assert [row["pin"] for row in rows] == [row["pin"] for row in earlier]
+
+
+def test_point_searched_again_needs_its_row(tmp_path):
+    points = constrain.table_points(stand_in())
+    path = tmp_path / "dfxtp_1.csv"
+    constrain.write_csv(path, ["first run"], solved(points[:9], 50e-12, 80e-12))
+    _, earlier = constrain.read_csv(path)
+    with pytest.raises(RunError, match="no row"):
+        constrain.write_csv(path, ["again"], solved(points[30:31], 1e-12, 2e-12), earlier)
+
+
+def test_probes_in_place(tmp_path):
+    points = solved(constrain.table_points(stand_in())[:2], 50e-12, 80e-12)
+    path = constrain.write_probes(tmp_path / "p.json", points[1:], {"D/setup_rising/rise_constraint/0/0": [1.0]})
+    probes = constrain.read_probes(path)
+    assert probes["D/setup_rising/rise_constraint/0/0"] == [1.0]
+    assert probes[points[1].key] == sorted([50e-12, 50e-12 - 0.4e-12, 80e-12, 80e-12 - 0.4e-12])
+
+
+@pytest.mark.parametrize("text", ["{", "[1, 2]", '{"k": ["x"]}', '{"k": 3}'],
+                         ids=["cut", "list", "text offset", "no list"])
+def test_probes_garbled(tmp_path, text):
+    path = tmp_path / "p.json"
+    path.write_text(text)
+    with pytest.raises(RunError, match="search probes"):
+        constrain.read_probes(path)
+
+
+def test_probes_missing(tmp_path):
+    with pytest.raises(RunError, match="missing search probes"):
+        constrain.read_probes(tmp_path / "p.json")
+
+
+# decks a round
+
+@pytest.mark.parametrize("sizes, jobs, counts", [
+    ([10], 2, [1]),
+    ([2 * constrain.FEWEST_CASES - 1], 2, [1]),
+    ([2 * constrain.FEWEST_CASES], 2, [2]),
+    ([4 * constrain.FEWEST_CASES], 2, [2]),
+    ([4 * constrain.FEWEST_CASES], 3, [3]),
+    ([10, 3], 2, [1, 1]),
+    ([3 * constrain.FEWEST_CASES, 5], 3, [2, 1]),
+    ([5, 3 * constrain.FEWEST_CASES], 3, [1, 2]),
+    ([3 * constrain.FEWEST_CASES, 2 * constrain.FEWEST_CASES], 3, [2, 1]),
+    ([2 * constrain.FEWEST_CASES, 3 * constrain.FEWEST_CASES], 3, [1, 2]),
+], ids=["few", "one short of a split", "just enough to split", "no more than jobs", "three jobs",
+        "two groups", "larger first", "larger second", "larger of two first", "larger of two second"])
+def test_deck_counts(sizes, jobs, counts):
+    assert constrain.deck_counts(sizes, jobs) == counts

@@ -29,16 +29,23 @@ pandas, lmfit, joblib, jinja2, liberty-parser, matplotlib and pytest.
 ## Sign-off
 
 `signoff` is the project's sign-off command and is required. CI runs `signoff run signoff/covet.toml`
-on the extracted library and `signoff run signoff/plain.toml` on the library characterised from the
-kit's plain netlists. Only a last line of `SIGNOFF PASS` is signed off. A last line of
+on the extracted library of the CI sample (dfxtp_1 at tt_025C_1v80 and tt_025C_0v90) and
+`signoff run signoff/plain.toml` on the library characterised from the kit's plain netlists at
+tt_025C_1v80. Only a last line of `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, the one list of unmet
 figures, which CI prints. CI fails when any row there names an accuracy check.
 
 ## Commands
 
-    covet constrain --cells dfxtp_1 --corner tt --vdd 1.8 --temp 25 [--pushout 0.10]
+    covet constrain --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 [--pushout 0.10] [--points KEY,...]
     covet sheet --cell dfxtp_1 --out build/ [--criterion pushout]
-    covet check --cells dfxtp_1 --corner tt --vdd 1.8 --temp 25 --direct --reference
+    covet check --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 --direct --reference [--points KEY,...]
+
+The searches of every cell and corner of one `constrain` command advance together. A corner is named
+as the kit names its files, so a `--vdd` or `--temp` value that the name cannot carry exactly (1.801 V,
+25.5 °C) is refused. `--points` takes table points as `PIN/TIMING_TYPE/TABLE/ROW/COLUMN`
+(`D/setup_rising/fall_constraint/0/0`): `constrain` searches them again and replaces their rows in the
+existing results, and `check --direct` checks only them.
 
 Every command takes `--jobs` (default: the number of cores), `--kit` (only sky130A exists),
 `--netlist` (`extracted`, the default, or `plain`) and `--build` (default `build/`; plain results go
