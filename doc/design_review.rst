@@ -5,7 +5,9 @@ The plan was worked through by reviewers who had only the requirements and the p
 below is a case that failed on the plan as written, with the fix that the design now carries. Rows
 whose covering part is not built yet stand on ``signoff/pending`` as ``own:build:review/N`` until that
 part and its test exist. Rows 20 to 24 come from a second reading of the plan. Row 20 was then
-shown by one short simulation, and the others hold by reasoning on the plan.
+shown by one short simulation, and the others hold by reasoning on the plan. Rows 25 to 29 come from
+the reading of the plan's changes after the first landing, which recomputed its budgets from the
+plan's own figures.
 
 .. list-table::
    :header-rows: 1
@@ -82,8 +84,8 @@ shown by one short simulation, and the others hold by reasoning on the plan.
      - On 2 cores one deck per cell and corner per round leaves a core idle, and the faults repeating
        whole runs take CI past 60 minutes.
      - high
-     - Rounds are split over --jobs decks of at least 20 cases, later table points start warm from
-       the solved corners, and a fault rebuilds only what its check reads.
+     - The search and the split of its rounds follow row 25, and a fault rebuilds only what its check
+       reads.
      - CI logs the time of each step, and ``reports/ci_time.md`` gives the measured run
    * - 11
      - dfxtp_1 V_DDmin at 200 samples and three temperatures is tens of core-hours, and 40 minutes even
@@ -178,3 +180,44 @@ shown by one short simulation, and the others hold by reasoning on the plan.
      - high
      - The pending check fails on every row that names an accuracy check, whatever its reason.
      - ``tests/test_pending.py``
+   * - 25
+     - Targets of 12 transients a point and a 20 % share of model loading: the cold corners need
+       about 17 rounds in sequence, so loading stays near 30 % however cheap the transients. A
+       predicted bracket a few ps wide at tt_n40C_0v90 runs out of its 4 widenings on a 15 %
+       misprediction and stops the cell.
+     - high
+     - The load share is recorded, not targeted. The target is half of the old search's simulator
+       time, measured side by side. A predicted bracket falls back to the cold one after its
+       widenings, and the old and new tables are compared point by point at 1 ps.
+     - ``reports/search_cost.md``, and ``tests/test_search.py`` (fall back to the cold bracket)
+   * - 26
+     - A cell centre that misses the off-grid bound because of one axis splits both axes, so the
+       kit's curvature asks for 9 points per axis and a 7 by 7 grid costs about 4900 transients for
+       dfxtp_1 with its checks.
+     - high
+     - A missing centre is followed by searches at its edge midpoints, and only the axis whose edge
+       midpoints miss is split. An arc that needs more than 7 points is left out and listed. The
+       direct check may run on a fixed subset in CI and on every point in the release run.
+     - pending, with the off-grid check
+   * - 27
+     - signoff/library.toml on the whole committed library at every landing: 54 cell-corners at
+       about 15 s each, on top of the CI sample, leave no room in 60 minutes on 2 cores.
+     - medium
+     - The run's time per cell and corner goes to ``reports/ci_time.md``, and CI keeps the run only
+       while the whole of CI stays within the budget.
+     - pending, with the release run
+   * - 28
+     - The release run copied cells to liberty/ before signoff judged them, and signoff pools a
+       corner's kit median over its cells, so a cell that misses could be masked by the others and
+       committed.
+     - high
+     - signoff runs on build/lib first, each cell's own medians come from report.json, a missing
+       cell is dropped and signoff runs again, and only passing cells are copied.
+     - pending, with the release run
+   * - 29
+     - An arc left out of a present cell has no valid pending row: signoff only notes a missing arc
+       and fails a row under which nothing fails, and an own row naming the check fails CI.
+     - medium
+     - Rows ``own:omitted:CELL/ARC/CORNER`` with the measured error, and a test that the arc is
+       absent from every written Liberty.
+     - pending, with the release run
