@@ -18,11 +18,12 @@ DECAY = 0.1
 
 # Near the pass-fail boundary b the capture goes metastable and the delay runs
 # away as -tau ln(x - b). A sample whose delay exceeds the relaxed one by
-# METASTABLE_EXCESS of it is taken to be in that regime, and tau is taken as
-# METASTABLE_TAU of the relaxed delay. A wrong tau costs probes, never accuracy,
-# because the bracket decides the value.
+# METASTABLE_EXCESS of it is taken to be in that regime, and tau is taken to lie
+# between the METASTABLE_TAU shares of the relaxed delay. A tau outside them costs
+# probes, never accuracy, because the bracket decides the value.
 METASTABLE_EXCESS = 0.3
-METASTABLE_TAU = 0.15
+METASTABLE_TAU = (0.1, 0.25)
+METASTABLE_REACH = 4.0
 
 
 def straddle(estimate: float, spread: float) -> list:
@@ -90,8 +91,8 @@ def pass_fail_probes(samples: list, limit: float, relaxed: float, failing: float
     """Offsets to judge next for the pass-fail boundary, from (offset, delay)
     samples of cases whose output moved once, with the passing end among them.
     Close to the boundary the delay runs away as -tau ln(x - b), with tau a
-    near-constant share of the relaxed delay, so two samples in that regime
-    place b."""
+    share of the relaxed delay in a known range, so two samples in that regime
+    place b within a range, whose ends are probed."""
     lowest = sorted((x, d) for x, d in samples if x >= passing)
     if not lowest or lowest[0][0] != passing:
         return None
@@ -101,10 +102,17 @@ def pass_fail_probes(samples: list, limit: float, relaxed: float, failing: float
     (x1, d1), (x2, d2) = regime[0], regime[1]
     if not d1 > d2:
         return None
-    ratio = math.exp((d1 - d2) / (METASTABLE_TAU * relaxed))
-    point = (ratio * x1 - x2) / (ratio - 1.0)
-    if not point < x1:
+
+    # a larger tau places b farther below the samples
+    points = []
+    for tau in METASTABLE_TAU:
+        ratio = math.exp((d1 - d2) / (tau * relaxed))
+        points.append((ratio * x1 - x2) / (ratio - 1.0))
+    low, high = min(points), max(points)
+    # a delay that hardly grows toward the boundary is no metastable run-away, and
+    # its fit lands far below the samples
+    if not high < x1 or x1 - low > METASTABLE_REACH * (x2 - x1):
         return None
-    if x1 - point <= 4 * STRADDLE:
-        return _inside(straddle(point, 0.0), failing, passing)
-    return _inside([point], failing, passing)
+    if high - low <= 2 * STRADDLE:
+        return _inside(straddle(0.5 * (low + high), 0.0), failing, passing)
+    return _inside([low, high], failing, passing)

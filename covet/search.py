@@ -16,7 +16,6 @@ class Search:
     passing: float
     failing: float
     cold: tuple | None = None
-    scan: tuple = ()
     resolution: float = RESOLUTION
     widenings: int = WIDENINGS
     judged: dict = field(default_factory=dict)
@@ -53,16 +52,14 @@ class Search:
         return self.passing
 
     def probes(self, steering: list | None = None) -> list[float]:
-        """Offsets to judge next: the ends and the first scan while the ends are
-        unknown, then the steering offsets that lie inside the bracket, or the
-        midpoint where there are none or the last steered round stalled."""
+        """Offsets to judge next: the ends while they are unknown, then the
+        steering offsets that lie inside the bracket, or the midpoint where
+        there are none or the last steered round stalled."""
         self.steered = False
         if self.closed:
             return []
         if not self.ends_known:
-            first = [self.passing, self.failing, *(offset for offset in self.scan
-                                                   if self.failing < offset < self.passing)]
-            return [offset for offset in first if offset not in self.judged]
+            return [end for end in (self.passing, self.failing) if end not in self.judged]
 
         middle = 0.5 * (self.passing + self.failing)
         if steering is None or self.stalled:

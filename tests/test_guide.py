@@ -10,7 +10,7 @@ LIMIT = 1.1 * D0
 DECAY = 27 * PS
 PUSHOUT = 73.0 * PS
 BOUNDARY = 41.2 * PS
-TAU = guide.METASTABLE_TAU * D0
+TAU = 0.15 * D0
 
 
 def exponential(x):
@@ -97,18 +97,48 @@ def test_probes_stay_inside_the_bracket():
 
 # pass-fail
 
-def test_two_metastable_samples_place_the_boundary():
+def boundary_for(x1, x2, d1, d2, share):
+    """b of d = c - tau ln(x - b) through two samples, tau = share D0, by hand."""
+    ratio = math.exp((d1 - d2) / (share * D0))
+    return (ratio * x1 - x2) / (ratio - 1)
+
+
+def test_two_metastable_samples_bracket_the_boundary():
+    # tau of the curve lies between the assumed shares, so the two probes straddle b
     x1, x2 = metastable_at(0.6 * D0), metastable_at(0.4 * D0)
     samples = [(x1, metastable(x1)), (x2, metastable(x2)), (90 * PS, exponential(90 * PS))]
-    [probe] = guide.pass_fail_probes(samples, LIMIT, D0, 30 * PS, x1)
-    assert probe == pytest.approx(BOUNDARY, abs=1e-16)
+    low, high = guide.pass_fail_probes(samples, LIMIT, D0, 30 * PS, x1)
+    assert low < BOUNDARY < high
+    shares = sorted(guide.METASTABLE_TAU)
+    assert low == pytest.approx(boundary_for(x1, x2, metastable(x1), metastable(x2), shares[-1]), abs=1e-16)
+    assert high == pytest.approx(boundary_for(x1, x2, metastable(x1), metastable(x2), shares[0]), abs=1e-16)
+
+
+@pytest.mark.parametrize("scale, steered", [(0.99, False), (1.01, True)])
+def test_metastable_reach_limit(scale, steered):
+    # a delay that grows too little toward b puts the far estimate just past or within
+    # METASTABLE_REACH times the spacing of the samples
+    share = max(guide.METASTABLE_TAU)
+    x1, x2 = 50 * PS, 51 * PS
+    d2 = D0 * (1 + 2 * guide.METASTABLE_EXCESS)
+    d1 = d2 + scale * share * D0 * math.log(1 + 1 / guide.METASTABLE_REACH)
+    probes = guide.pass_fail_probes([(x1, d1), (x2, d2)], LIMIT, D0, 0.0, x1)
+    assert (probes is not None) is steered
 
 
 def test_closing_pair_near_the_boundary():
-    x1, x2 = BOUNDARY + 0.5 * PS, BOUNDARY + 1.5 * PS
+    x1, x2 = BOUNDARY + 0.2 * PS, BOUNDARY + 0.5 * PS
     samples = [(x1, metastable(x1)), (x2, metastable(x2))]
-    low, high = guide.pass_fail_probes(samples, LIMIT, D0, 30 * PS, x1)
-    assert (low, high) == (pytest.approx(BOUNDARY - guide.STRADDLE), pytest.approx(BOUNDARY + guide.STRADDLE))
+    estimates = [boundary_for(x1, x2, metastable(x1), metastable(x2), share) for share in guide.METASTABLE_TAU]
+    assert max(estimates) - min(estimates) < 2 * guide.STRADDLE
+    centre = sum(estimates) / 2
+
+    # the upper probe of the pair would lie within a quarter of the resolution of the
+    # passing end, so only the lower one is judged
+    [low] = guide.pass_fail_probes(samples, LIMIT, D0, 30 * PS, x1)
+    assert low == pytest.approx(centre - guide.STRADDLE, abs=1e-16)
+    assert low < BOUNDARY
+    assert guide.pass_fail_probes(samples, LIMIT, D0, 30 * PS, x1) == [low]
 
 
 def test_pass_fail_needs_the_passing_end_among_the_samples():

@@ -124,7 +124,7 @@ def test_wrong_verdict_count(extra):
         bisect([search], judge)
 
 
-# steering, scan and fallback
+# steering and fallback
 
 def steered(boundary, steering, calls=None, **bracket):
     search = Search("D/hold_rising/fall_constraint[1,2] pass-fail", **bracket)
@@ -159,16 +159,6 @@ def test_steering_outside_the_bracket_bisects(wrong):
     search = steered(7.7 * PS, lambda s: wrong, calls, passing=100 * PS, failing=-100 * PS)
     assert calls[1] == [(search.name, 0.0)]
     assert 7.7 * PS <= search.value < 8.2 * PS
-
-
-def test_scan_joins_the_first_round():
-    calls = []
-    search = Search("scan", 100 * PS, -100 * PS, scan=(0.0, 50 * PS, 500 * PS))
-    bisect([search], oracle_judge({"scan": above(20 * PS)}, calls))
-    assert sorted(offset for _, offset in calls[0]) == [-100 * PS, 0.0, 50 * PS, 100 * PS]
-    assert 20 * PS <= search.value < 20.5 * PS
-    # the scan narrows the bracket to 0 .. 50 ps before any midpoint
-    assert calls[1] == [("scan", 25 * PS)]
 
 
 @pytest.mark.parametrize("boundary", [3000 * PS, -3000 * PS, 20000 * PS, -40000 * PS])
