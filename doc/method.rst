@@ -120,8 +120,10 @@ model of the delay steers the next probes, which always lie strictly inside the 
        log scale.
    * - pass-fail
      - Close to the boundary b the capture is metastable and the delay runs away as
-       -tau ln(x - b). Two passing samples whose delay exceeds D0 by 0.3 D0 or more place b with
-       tau = 0.15 D0. Within 1 ps, a pair just under the resolution apart is probed around it.
+       -tau ln(x - b). Two passing samples whose delay exceeds D0 by 0.3 D0 or more place b for
+       tau from 0.1 D0 to 0.25 D0, and the two probes go to the ends of that range. A range that
+       reaches more than 4 times the samples' spacing below them is no run-away and steers
+       nothing, and a range narrower than the resolution is probed by a pair just under it apart.
 
 A steered round that does not halve the bracket is followed by a plain midpoint. A round costs a
 model load per deck whatever it holds, so a round of fewer than 48 cases gives its unsteered searches
