@@ -9,10 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import criteria, guide, results
-from .context import FEWEST_CASES, format_params
-
-# a round holds at least this many cases while searches are open, see search.bisect
-FILL_CASES = 48
+from .context import format_params
 from .errors import RunError, UsageError
 from .search import RESOLUTION, Search, bisect
 
@@ -26,6 +23,21 @@ FRACTION = re.compile(r"f = ([0-9.eE+-]+)")
 GUESS = 1e-9
 GUESS_DOUBLINGS = 5
 SETTLE = 4.0
+
+# The time step D0 / 50 is 5 to 10 ps at tt_025C_1v80 but about 150 ps at tt_025C_0v90, where
+# the delay near the pushout boundary then falls short of the converged value and is not
+# monotone in the offset (tests/test_time_step.py). Where the step exceeds STEP_LIMIT, the deck
+# adds GRID_POINTS breakpoints from D0 / 4 before the first edge that moves (D0 / 2 before the
+# related edge at the latest) to 1.5 D0 after the related edge, each of which makes ngspice
+# restart with a short step.
+STEP_LIMIT = 20e-12
+GRID_POINTS = 300
+
+# A case is weighed in time steps, its length over its step plus about GRID_WEIGHT steps for
+# each grid point. A model load takes about as long as LOAD_WEIGHT time steps of dfxtp_1, so a
+# round is split into more decks only while each keeps that much work.
+GRID_WEIGHT = 5
+LOAD_WEIGHT = 25000
 DATA_SHARE = 0.25
 CLOCK_SHARE = 0.1
 REFERENCE_SHARE = 0.25
@@ -81,9 +93,8 @@ def timeline(context, point: Point, offset: float, scale: float, reference: floa
              steps: float = STEPS_PER_D0) -> tuple:
     """Relaxed case parameters for one offset. A settling edge of the related pin
     stores the old value, and every data edge starts a settling time after its
-    return. The state of the cell is read at the settled time, before the data
-    edge for setup and before the related edge for hold, when the data has held
-    the captured value for a settling time."""
+    return. The state of the cell is read at that moment, before any data edge,
+    which is the same for every offset of a point."""
     fast = context.full_ramp(min(context.grids["constraint"]["index_1"]) * 1e-9)
     related_ramp = context.full_ramp(point.related_slew)
     data_ramp = context.full_ramp(point.constrained_slew)
@@ -101,14 +112,12 @@ def timeline(context, point: Point, offset: float, scale: float, reference: floa
         related = max(earliest_related, data_free + data_ramp / 2 + offset)
         edge_one = related - offset
         edge_two = None
-        settled = data_free
     else:
         # the data holds the captured value for a settle time before the late edge starts
         lead = max(related_ramp / 2 + data_ramp / 2 + settle, data_ramp - offset + settle)
         related = max(earliest_related, data_free + data_ramp / 2 + lead)
         edge_one = related - lead
         edge_two = related + offset
-        settled = related - related_ramp / 2
 
     observe = related + 4.0 * reference
     step, stop = _end(observe, scale, reference, steps)
@@ -124,37 +133,26 @@ def timeline(context, point: Point, offset: float, scale: float, reference: floa
     }
     expected = criteria.Expectation(context.vdd, old, new, related, reference)
     window = {"start": related - related_ramp / 2, "observe": observe, "stop": stop, "step": step,
-              "settled": settled}
+              "settled": data_free}
     return params, window, expected
 
 
 def stored_timeline(context, point: Point, offset: float, reference: float,
                     steps: float = STEPS_PER_D0) -> tuple:
-    """Case parameters for one offset from the state that the point's relaxed
-    case stored: the cell starts there, and the related and constrained edges
-    are the only edges, starting at least one D0 in."""
-    related_ramp = context.full_ramp(point.related_slew)
-    data_ramp = context.full_ramp(point.constrained_slew)
-    (first, second, third), old, new = levels(point.kind, point.edge)
-    low, high = (0, 1) if point.arc.related_edge == "rise" else (1, 0)
-    lead = reference
-
-    # the one data edge that moves: to the new value for setup, away from the
-    # captured value that the stored state already holds for hold
-    sign = -1.0 if point.kind == "setup" else 1.0
-    related = max(lead + related_ramp / 2, lead + data_ramp / 2 - sign * offset)
-    edge = related + sign * offset
-    before, after = (first, second) if point.kind == "setup" else (second, third)
-
-    observe = related + 4.0 * reference
-    step, stop = _end(observe, reference, reference, steps)
-    params = {
-        "r0": low, "r1": high, "tc": related - related_ramp / 2, "rc": related_ramp, "rd": data_ramp,
-        "d0": before, "d1": after, "d2": after, "t1": edge, "t2": max(stop, edge) + 2.0 * data_ramp,
-    }
-    expected = criteria.Expectation(context.vdd, old, new, related, reference)
-    window = {"start": related - related_ramp / 2, "observe": observe, "stop": stop, "step": step,
-              "settled": lead / 4}
+    """Case parameters for one offset that start from the state a relaxed case of
+    the point stored: the relaxed case at the time scale D0, with its settling
+    edge left out and every later time moved up to one time step after the
+    stored moment, so that each net holds exactly as long as it would have."""
+    params, window, expected = timeline(context, point, offset, reference, reference, steps)
+    shift = window["settled"] - window["step"]
+    params = {name: value for name, value in params.items() if name not in ("ta", "tb", "rf")}
+    for name in ("tc", "t1", "t2"):
+        params[name] -= shift
+    related = expected.related_time - shift
+    step, stop = _end(related + 4.0 * reference, reference, reference, steps)
+    expected = criteria.Expectation(expected.vdd, expected.old, expected.new, related, reference)
+    window = {"start": window["start"] - shift, "observe": window["observe"] - shift, "stop": stop,
+              "step": step, "settled": step / 2}
     return params, window, expected
 
 
@@ -186,17 +184,26 @@ class Judge:
             params, window, expected = stored_timeline(point.context, point, offset, reference, steps)
             params.update({f"s{index}": value for index, value in enumerate(point.state)})
             params["sq"] = expected.old * expected.vdd
+        if refined(reference, steps):
+            # the window opens before the first edge that moves and closes 1.5 D0 after the
+            # related edge, and a stored case may open it no earlier than its first step
+            first = min(window["start"], params["t1"] - params["rd"] / 2, params["t2"] - params["rd"] / 2)
+            opening = max(min(first, expected.related_time - reference / 2) - reference / 4, window["step"])
+            params["wa"] = opening
+            params["wh"] = (expected.related_time + 1.5 * reference - opening) / GRID_POINTS
         name = f"c{next(self.count)}"
         case = {
             "name": name, "params": format_params(params), "stop": f"{window['stop']:.9e}",
             "step": f"{window['step']:.6e}", "start": f"{window['start']:.6e}",
             "observe": f"{window['observe']:.6e}", "settled": f"{window['settled']:.6e}",
             "direction": ("rise" if expected.new > expected.old else "fall") if expected.moves else "cross",
+            "weight": window["stop"] / window["step"] + (GRID_WEIGHT * GRID_POINTS if "wa" in params else 0),
         }
         return case, expected
 
-    def deck_data(self, context, arc, stored: bool) -> dict:
+    def deck_data(self, context, arc, stored: bool, grid: int = 0) -> dict:
         return {
+            "grid": grid,
             "related": arc.related, "constrained": arc.pin, "output": arc.output,
             "tied": {pin: ("VPWR" if level else "VGND") for pin, level in arc.side.items()},
             "load": f"{min(context.grids['delay']['index_2']) * 1e-12:.6e}", "half": context.vdd / 2,
@@ -210,27 +217,28 @@ class Judge:
             return []
         groups = {}
         for index, (point, *_) in enumerate(requests):
-            groups.setdefault((id(point.context), id(point.arc), point.state is not None), []).append(index)
+            key = (id(point.context), id(point.arc), point.state is not None, refined(*requests[index][3:]))
+            groups.setdefault(key, []).append(index)
 
         built = []
         expectations = [None] * len(requests)
         names = [None] * len(requests)
-        for (_, _, stored), indices in groups.items():
+        for (_, _, stored, fine), indices in groups.items():
             cases = []
             for index in indices:
                 case, expectations[index] = self.case(*requests[index])
                 names[index] = case["name"]
                 cases.append(case)
             point = requests[indices[0]][0]
-            built.append((point.context, point.arc, stored, cases))
+            built.append((point.context, point.arc, stored, fine, cases))
 
         decks = []
-        counts = deck_counts([len(cases) for *_, cases in built], self.pool.jobs)
-        for (context, arc, stored, cases), count in zip(built, counts):
+        counts = deck_counts([sum(case["weight"] for case in cases) for *_, cases in built], self.pool.jobs)
+        for (context, arc, stored, fine, cases), count in zip(built, counts):
             nets = context.netlist.nets
             required = REQUIRED if stored else (*REQUIRED, *(f"s{index}" for index in range(len(nets))))
             decks.extend(context.decks(TEMPLATE, "constraint", cases, required, MAY_FAIL, count=count,
-                                       **self.deck_data(context, arc, stored)))
+                                       **self.deck_data(context, arc, stored, GRID_POINTS if fine else 0)))
         values = {}
         for result in self.pool.run(decks):
             values.update(result.values)
@@ -245,17 +253,21 @@ class Judge:
         return outcomes
 
 
-def deck_counts(sizes: list, jobs: int) -> list:
+def refined(reference: float, steps: float) -> bool:
+    """Whether a case needs the finer window around its related edge."""
+    return reference / steps > STEP_LIMIT
+
+
+def deck_counts(weights: list, jobs: int) -> list:
     """Decks for each group of cases in one round: one a group at least, and more
-    while free cores remain and each deck keeps FEWEST_CASES cases."""
-    total = sum(sizes)
-    wanted = max(len(sizes), min(jobs, total // FEWEST_CASES))
-    counts = [1] * len(sizes)
-    for _ in range(wanted - len(sizes)):
-        # the next deck goes to the group with the most cases per deck
-        share = [size / count if size // (count + 1) >= FEWEST_CASES else 0.0
-                 for size, count in zip(sizes, counts)]
-        best = max(range(len(sizes)), key=lambda index: share[index])
+    while cores are free and each deck keeps time steps worth a model load."""
+    wanted = max(len(weights), min(jobs, int(sum(weights) // LOAD_WEIGHT)))
+    counts = [1] * len(weights)
+    for _ in range(wanted - len(weights)):
+        # the next deck goes to the group with the most steps per deck
+        share = [weight / count if weight / (count + 1) >= LOAD_WEIGHT else 0.0
+                 for weight, count in zip(weights, counts)]
+        best = max(range(len(weights)), key=lambda index: share[index])
         if share[best] == 0.0:
             break
         counts[best] += 1
@@ -329,8 +341,13 @@ def moved_samples(point: Point) -> list:
 
 def predict(point: Point, criterion: str, search: Search, fraction: float):
     samples = moved_samples(point)
-    steer = guide.pushout_probes if criterion == "pushout" else guide.pass_fail_probes
-    return steer(samples, (1.0 + fraction) * point.reference, point.reference, search.failing, search.passing)
+    limit = (1.0 + fraction) * point.reference
+    if criterion == "pushout":
+        return guide.pushout_probes(samples, limit, point.reference, search.failing, search.passing)
+    distances = {offset: abs(seen.final - expected.new * expected.vdd) / expected.vdd
+                 for offset, (seen, expected) in point.evidence.items()}
+    return (guide.observed_probes(distances, criteria.PASS_FAIL_BAND, search.failing, search.passing)
+            or guide.pass_fail_probes(samples, limit, point.reference, search.failing, search.passing))
 
 
 def run_searches(judge: Judge, points: list, report) -> int:
@@ -377,7 +394,7 @@ def run_searches(judge: Judge, points: list, report) -> int:
         point, criterion = owner[id(search)]
         return predict(point, criterion, search, judge.fraction)
 
-    return bisect(searches, verdicts, report, predict=steer, fill=FILL_CASES)
+    return bisect(searches, verdicts, report, predict=steer)
 
 
 def interpolate_bilinear(rows, columns, table, row, column) -> float:

@@ -25,6 +25,9 @@ METASTABLE_EXCESS = 0.3
 METASTABLE_TAU = (0.1, 0.25)
 METASTABLE_REACH = 4.0
 
+# an output this close to the old rail at the observation time has not started to move
+OBSERVED_MARGIN = 0.05
+
 
 def straddle(estimate: float, spread: float) -> list:
     spread = max(spread, STRADDLE)
@@ -85,6 +88,25 @@ def pushout_probes(samples: list, limit: float, relaxed: float, failing: float, 
         estimate = x0 - DECAY * relaxed * math.log(allowed / (d0 - relaxed))
         return _inside(straddle(estimate, 0.5 * (x0 - estimate)), failing, passing)
     return None
+
+
+def observed_probes(distances: dict, band: float, failing: float, passing: float):
+    """Offsets to judge next for the pass-fail boundary from the output at the
+    observation time, as distances from the correct rail in units of VDD at
+    judged offsets. Where the capture is slow rather than metastable (at low VDD),
+    the output at the observation time moves smoothly across the band, and the
+    boundary is interpolated between the bracket ends. A failing end whose output
+    has not left the old rail tells nothing."""
+    if failing not in distances or passing not in distances:
+        return None
+    far, near = distances[failing], distances[passing]
+    if not (band < far < 1.0 - OBSERVED_MARGIN and near <= band):
+        return None
+    estimate = _interpolate(failing, far, passing, near, band)
+    spread = INTERPOLATED * (passing - failing)
+    if 2 * spread <= 2 * STRADDLE:
+        return _inside(straddle(estimate, 0.0), failing, passing)
+    return _inside([estimate - spread, estimate + spread], failing, passing)
 
 
 def pass_fail_probes(samples: list, limit: float, relaxed: float, failing: float, passing: float):

@@ -71,13 +71,6 @@ class Search:
         self.steered = True
         return chosen
 
-    def spread(self, count: int) -> list[float]:
-        """Up to count offsets splitting the bracket evenly, no closer together
-        than half the resolution."""
-        count = max(1, min(count, int(2 * self.width / self.resolution) - 1))
-        offsets = [self.failing + self.width * index / (count + 1) for index in range(1, count + 1)]
-        return [offset for offset in offsets if offset not in self.judged]
-
     def observe(self, offset: float, passed: bool) -> None:
         if self.closed or offset in self.judged:
             return
@@ -136,13 +129,11 @@ class Search:
                     self.failing = offset
 
 
-def bisect(searches: list, judge, report=None, predict=None, fill: int = 0) -> int:
+def bisect(searches: list, judge, report=None, predict=None) -> int:
     """Advance every search in lockstep. judge takes a list of (search, offset)
     and returns one boolean per pair. predict, where given, takes a search with
-    both ends judged and returns offsets to steer it or None. A round that would
-    hold fewer than fill offsets gives its unsteered searches evenly spaced
-    probes in place of their midpoints, because a round costs a model load
-    whatever it holds. Returns the number of rounds."""
+    both ends judged and returns offsets to steer it or None. Returns the number
+    of rounds."""
     rounds = 0
     while True:
         planned = {}
@@ -153,13 +144,6 @@ def bisect(searches: list, judge, report=None, predict=None, fill: int = 0) -> i
                 predicted = predict(search)
             widths[id(search)] = search.width if search.ends_known else None
             planned[id(search)] = search.probes(predicted)
-
-        total = sum(len(offsets) for offsets in planned.values())
-        plain = [search for search in searches if search.ends_known and not search.closed and not search.steered]
-        if 0 < total < fill and plain:
-            each = 1 + (fill - total) // len(plain)
-            for search in plain:
-                planned[id(search)] = search.spread(each)
 
         requests = [(search, offset) for search in searches for offset in planned[id(search)]]
         if not requests:

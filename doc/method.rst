@@ -71,6 +71,14 @@ the observation time and the time step (D0 / 50), so it never depends on the cas
 ngspice 45 has stopped with "Timestep too small" at an end time set to six digits, so every case
 ends on a whole number of time steps.
 
+Where D0 / 50 exceeds 20 ps (at tt_025C_0v90 it is about 150 ps), that step leaves the delay near
+the pushout boundary short of the converged value and not monotone in the offset, so the direct
+check misses. Such a case carries 200 breakpoints from D0 / 2 before to 1.5 D0 after its related
+edge, in a source that drives nothing but a resistor. ngspice lands on each and restarts with a short
+step after it. ``tests/test_time_step.py`` runs one case at tt_025C_0v90 three ways and requires the
+delay with the breakpoints within 0.5 ps of a run at D0 / 400, and the plain one more than 5 ps
+short of it.
+
 .. list-table::
    :header-rows: 1
 
@@ -119,22 +127,25 @@ model of the delay steers the next probes, which always lie strictly inside the 
        the two probes go just outside that range. Samples below it alone are extrapolated on the
        log scale.
    * - pass-fail
-     - Close to the boundary b the capture is metastable and the delay runs away as
-       -tau ln(x - b). Two passing samples whose delay exceeds D0 by 0.3 D0 or more place b for
+     - Where the capture is slow rather than metastable (at low VDD), the output at the
+       observation time moves smoothly across the 10 % band, and the boundary is interpolated
+       between the bracket ends on it, once the failing end's output has left the old rail by
+       5 % of VDD. Otherwise, close to the boundary b the capture is metastable and the delay runs
+       away as -tau ln(x - b). Two passing samples whose delay exceeds D0 by 0.3 D0 or more place b for
        tau from 0.1 D0 to 0.25 D0, and the two probes go to the ends of that range. A range that
        reaches more than 4 times the samples' spacing below them is no run-away and steers
        nothing, and a range narrower than the resolution is probed by a pair just under it apart.
 
-A steered round that does not halve the bracket is followed by a plain midpoint. A round costs a
-model load per deck whatever it holds, so a round of fewer than 48 cases gives its unsteered searches
-evenly spaced probes in place of their midpoints, no closer than 0.25 ps. A bracket closes at
+A steered round that does not halve the bracket is followed by a plain midpoint. A bracket closes at
 0.5 ps and the passing end is reported, so a value errs on the safe side by at most 0.5 ps.
 
-The cases of a round go to one deck for each cell, corner and arc, and a deck is split further only
-while each part keeps 48 cases and a core is free, because a model load costs as much as about 40
-cases. One cell at one corner therefore keeps one core busy, and a command with two corners keeps
-two. The results header gives the transients, the rounds, the simulator time, the share of it spent
-loading models and the share of the cores kept busy.
+The cases of a round go to one deck for each cell, corner and arc. A case is weighed by its time
+steps, its length over its step plus 5 for each grid point, and a model load takes about as long as
+25000 steps of dfxtp_1. A round is split into more decks only while a core is free and each deck keeps
+that much work. At tt_025C_1v80 one cell at one corner therefore keeps one core busy and a command
+with two corners keeps two, while the costlier cases at tt_025C_0v90 are spread over every core. The
+results header gives the transients, the rounds, the simulator time, the share of it spent loading
+models and the share of the cores kept busy.
 
 ``covet constrain --points KEY,...`` searches the named points again (a key is
 ``PIN/TIMING_TYPE/TABLE/ROW/COLUMN`` as in the probes file) and replaces their rows in the existing

@@ -6,6 +6,7 @@ import pytest
 from covet import constrain
 from covet.cells import lookup
 from covet.errors import RunError, UsageError
+from covet.context import Context
 from covet.search import Search
 
 SLEWS = [0.01, 0.5, 1.5]
@@ -103,18 +104,36 @@ def test_probes_missing(tmp_path):
 
 # decks a round
 
-@pytest.mark.parametrize("sizes, jobs, counts", [
-    ([10], 2, [1]),
-    ([2 * constrain.FEWEST_CASES - 1], 2, [1]),
-    ([2 * constrain.FEWEST_CASES], 2, [2]),
-    ([4 * constrain.FEWEST_CASES], 2, [2]),
-    ([4 * constrain.FEWEST_CASES], 3, [3]),
-    ([10, 3], 2, [1, 1]),
-    ([3 * constrain.FEWEST_CASES, 5], 3, [2, 1]),
-    ([5, 3 * constrain.FEWEST_CASES], 3, [1, 2]),
-    ([3 * constrain.FEWEST_CASES, 2 * constrain.FEWEST_CASES], 3, [2, 1]),
-    ([2 * constrain.FEWEST_CASES, 3 * constrain.FEWEST_CASES], 3, [1, 2]),
-], ids=["few", "one short of a split", "just enough to split", "no more than jobs", "three jobs",
-        "two groups", "larger first", "larger second", "larger of two first", "larger of two second"])
-def test_deck_counts(sizes, jobs, counts):
-    assert constrain.deck_counts(sizes, jobs) == counts
+LOAD = constrain.LOAD_WEIGHT
+
+
+@pytest.mark.parametrize("weights, jobs, counts", [
+    ([0.5 * LOAD], 2, [1]),
+    ([2 * LOAD - 1], 2, [1]),
+    ([2 * LOAD], 2, [2]),
+    ([4 * LOAD], 2, [2]),
+    ([4 * LOAD], 3, [3]),
+    ([0.5 * LOAD, 0.2 * LOAD], 2, [1, 1]),
+    ([3 * LOAD, 0.2 * LOAD], 3, [2, 1]),
+    ([0.2 * LOAD, 3 * LOAD], 3, [1, 2]),
+    ([3 * LOAD, 2 * LOAD], 3, [2, 1]),
+    ([2 * LOAD, 3 * LOAD], 3, [1, 2]),
+], ids=["light", "just short of a split", "just enough to split", "no more than jobs", "three jobs",
+        "two groups", "heavier first", "heavier second", "heavier of two first", "heavier of two second"])
+def test_deck_counts(weights, jobs, counts):
+    assert constrain.deck_counts(weights, jobs) == counts
+
+
+def test_case_weight_counts_its_steps_and_grid():
+    context = types.SimpleNamespace(
+        header={"slew_lower_threshold_pct_rise": 20, "slew_upper_threshold_pct_rise": 80,
+                "slew_derate_from_library": 1.0},
+        grids={"constraint": {"index_1": SLEWS, "index_2": SLEWS},
+               "delay": {"index_1": [0.01, 1.5], "index_2": [0.0005, 0.2]}},
+        vdd=0.9, cell=lookup("dfxtp_1"))
+    context.full_ramp = types.MethodType(Context.full_ramp, context)
+    judge = constrain.Judge(types.SimpleNamespace(jobs=2), 0.1)
+    point = constrain.Point(context.cell.constraints[0], "setup", "rise", 0, 0, 10e-12, 10e-12, context=context)
+    for reference, grid in ((0.3e-9, 0), (7e-9, constrain.GRID_WEIGHT * constrain.GRID_POINTS)):
+        case, _ = judge.case(point, 100e-12, reference, reference, constrain.STEPS_PER_D0)
+        assert case["weight"] == pytest.approx(float(case["stop"]) / float(case["step"]) + grid, rel=1e-6)

@@ -162,3 +162,32 @@ def test_delay_rising_with_offset_is_refused():
     x1, x2 = metastable_at(0.6 * D0), metastable_at(0.4 * D0)
     samples = [(x1, metastable(x2)), (x2, metastable(x1))]
     assert guide.pass_fail_probes(samples, LIMIT, D0, 30 * PS, x1) is None
+
+
+# pass-fail from the output at the observation time
+
+def test_observed_interpolation_by_hand():
+    # the output has left the old rail at the failing end and sits inside the band at
+    # the passing end: the boundary is where the distance meets the band
+    failing, passing = -4110 * PS, -4100 * PS
+    distances = {failing: 0.48, passing: 0.0067}
+    estimate = failing + (0.10 - 0.48) * (passing - failing) / (0.0067 - 0.48)
+    low, high = guide.observed_probes(distances, 0.10, failing, passing)
+    spread = guide.INTERPOLATED * (passing - failing)
+    assert (low, high) == (pytest.approx(estimate - spread, abs=1e-16), pytest.approx(estimate + spread, abs=1e-16))
+
+
+@pytest.mark.parametrize("far, steered", [(1.0 - guide.OBSERVED_MARGIN * 1.01, True),
+                                          (1.0 - guide.OBSERVED_MARGIN * 0.99, False)])
+def test_observed_margin_limit(far, steered):
+    # a failing end whose output has hardly left the old rail steers nothing
+    distances = {0.0: far, 10 * PS: 0.05}
+    assert (guide.observed_probes(distances, 0.10, 0.0, 10 * PS) is not None) is steered
+
+
+@pytest.mark.parametrize("distances", [{0.0: 0.5}, {10 * PS: 0.05}, {0.0: 0.05, 10 * PS: 0.02},
+                                       {0.0: 0.5, 10 * PS: 0.2}],
+                         ids=["no passing end", "no failing end", "failing end inside the band",
+                              "passing end outside the band"])
+def test_observed_refuses(distances):
+    assert guide.observed_probes(distances, 0.10, 0.0, 10 * PS) is None

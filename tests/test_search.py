@@ -180,27 +180,3 @@ def test_cold_bracket_still_wrong_names_the_case():
 def test_cold_bracket_out_of_order():
     with pytest.raises(RunError, match="cold"):
         Search("cold", 1 * PS, -1 * PS, cold=(-5 * PS, 5 * PS))
-
-
-def test_few_cases_are_spread():
-    # two open searches and a fill of 8 give each 1 + 6 // 2 = 4 evenly spaced probes
-    first = Search("first", 100 * PS, 0.0)
-    second = Search("second", 0.0, -80 * PS)
-    calls = []
-    bisect([first, second], oracle_judge({"first": above(33.3 * PS), "second": above(-61 * PS)}, calls), fill=8)
-    assert sorted(offset for name, offset in calls[1] if name == "first") == \
-        [pytest.approx(x * PS) for x in (20, 40, 60, 80)]
-    assert len([name for name, _ in calls[1] if name == "second"]) == 4
-    assert 33.3 * PS <= first.value < 33.8 * PS
-    assert -61 * PS <= second.value < -60.5 * PS
-    # five-way splits close the brackets in fewer rounds than halving
-    assert len(calls) <= 1 + math.ceil(math.log(200) / math.log(5))
-
-
-def test_spread_keeps_half_the_resolution_apart():
-    search = Search("narrow", 1.0 * PS, 0.0)
-    search.judged.update({1.0 * PS: True, 0.0: False})
-    offsets = search.spread(10)
-    assert len(offsets) == 3
-    assert all(b - a >= 0.25 * PS - 1e-18 for a, b in zip(offsets, offsets[1:]))
-

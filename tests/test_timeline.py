@@ -110,13 +110,8 @@ def test_data_waits_for_return_edge(kind, edge, related_slew, constrained_slew):
             assert start - returned >= 4 * SCALE - 1e-18, f"offset {offset} ns"
         assert params["tc"] - returned >= 4 * SCALE - 1e-18
 
-        # the state is read once settled: for setup before the data edge, for hold once the
-        # data has held the captured value for a settling time, before the related edge
-        if kind == "setup":
-            assert returned < window["settled"] <= min(params["t1"] - params["rd"] / 2, params["tc"]) + 1e-18
-        else:
-            assert window["settled"] == pytest.approx(params["tc"], abs=1e-18)
-            assert window["settled"] - (params["t1"] + params["rd"] / 2) >= 4 * SCALE - 1e-18
+        # the state is read once settled, before any data edge
+        assert returned < window["settled"] <= min(params["t1"] - params["rd"] / 2, params["tc"]) + 1e-18
 
 
 @pytest.mark.parametrize("kind, edge, data, old, new", [
@@ -136,37 +131,42 @@ def test_levels(kind, edge, data, old, new):
 
 # cases from a stored state
 
-def stored_sources(params):
-    p = params
-    related = [0, p["tc"], p["tc"] + p["rc"]]
-    constrained = [0, p["t1"] - p["rd"] / 2, p["t1"] + p["rd"] / 2, p["t2"] - p["rd"] / 2, p["t2"] + p["rd"] / 2]
-    return related, constrained
-
-
 @pytest.mark.parametrize("kind, edge, related_slew, constrained_slew", CASES)
-def test_stored_case_edges(kind, edge, related_slew, constrained_slew):
+def test_stored_case_is_the_relaxed_case_moved_up(kind, edge, related_slew, constrained_slew):
+    # every edge after the stored moment keeps its distance from that moment, so every
+    # net holds exactly as long as in the relaxed case at the time scale D0
     context = stand_in()
     for offset in OFFSETS:
-        params, window, expected = stored_timeline(context, point(kind, edge, related_slew, constrained_slew),
-                                                   offset * NS, REFERENCE)
-        related_times, constrained_times = stored_sources(params)
+        relaxed, relaxed_window, relaxed_expected = timeline(
+            context, point(kind, edge, related_slew, constrained_slew), offset * NS, REFERENCE, REFERENCE)
+        stored, window, expected = stored_timeline(
+            context, point(kind, edge, related_slew, constrained_slew), offset * NS, REFERENCE)
+        shift = relaxed_window["settled"] - relaxed_window["step"]
+        for name in ("tc", "t1", "t2"):
+            assert stored[name] == pytest.approx(relaxed[name] - shift, abs=1e-18)
+        for name in ("r0", "r1", "rc", "rd", "d0", "d1", "d2"):
+            assert stored[name] == relaxed[name]
+        assert not {"ta", "tb", "rf"} & set(stored)
+
+        assert expected.related_time == pytest.approx(relaxed_expected.related_time - shift, abs=1e-18)
+        assert (expected.old, expected.new) == (relaxed_expected.old, relaxed_expected.new)
+        assert window["observe"] - expected.related_time == pytest.approx(4 * REFERENCE, abs=1e-18)
+        assert window["start"] == pytest.approx(stored["tc"], abs=1e-18)
+
+        # the edges begin after the stored moment, and the output is read for its old value before them
+        related_times = [0, stored["tc"], stored["tc"] + stored["rc"]]
+        data_times = [0, stored["t1"] - stored["rd"] / 2, stored["t1"] + stored["rd"] / 2,
+                      stored["t2"] - stored["rd"] / 2, stored["t2"] + stored["rd"] / 2]
         assert all(b > a for a, b in zip(related_times, related_times[1:]))
-        assert all(b > a for a, b in zip(constrained_times, constrained_times[1:]))
-
-        # the related edge and the one constrained edge that moves start at least D0 in
-        related = params["tc"] + params["rc"] / 2
-        assert expected.related_time == pytest.approx(related, abs=1e-18)
-        assert params["tc"] >= REFERENCE - 1e-18
-        sign = -1 if kind == "setup" else 1
-        assert params["t1"] == pytest.approx(related + sign * offset * NS, abs=1e-18)
-        assert params["t1"] - params["rd"] / 2 >= REFERENCE - 1e-18
-        assert params["t2"] - params["rd"] / 2 > window["stop"]
-        assert params["d1"] == params["d2"] != params["d0"]
-
-        # setup moves the data to the value to capture; hold starts from the captured
-        # value, which the stored state holds, and moves away from it
-        assert params["d0"] == (expected.old if kind == "setup" else expected.new)
-
-        assert 0 < window["settled"] < params["tc"]
-        assert window["observe"] == pytest.approx(related + 4 * REFERENCE, abs=1e-18)
+        assert all(b > a for a, b in zip(data_times, data_times[1:]))
+        assert 0 < window["settled"] < min(stored["tc"], stored["t1"] - stored["rd"] / 2)
         assert window["stop"] > window["observe"]
+        assert window["stop"] / window["step"] == pytest.approx(round(window["stop"] / window["step"]), abs=1e-6)
+
+
+# the finer window
+
+def test_refined_above_the_step_limit():
+    from covet.constrain import STEP_LIMIT, STEPS_PER_D0, refined
+    assert not refined(STEP_LIMIT * STEPS_PER_D0 * 0.99, STEPS_PER_D0)
+    assert refined(STEP_LIMIT * STEPS_PER_D0 * 1.01, STEPS_PER_D0)

@@ -25,6 +25,12 @@ V{{ constrained }} {{ constrained }} 0 PWL(0 {d0*vdd} {t1-rd/2} {d0*vdd} {t1+rd/
 V{{ pin }} {{ pin }} {{ rail }} 0
 {% endfor %}
 
+{% if grid %}
+* breakpoints that refine the time step around the related edge
+VGRID grid 0 PWL(0 0{% for index in range(grid) %} {wa+{{ index }}*wh} 0{% endfor %})
+RGRID grid 0 1k
+{% endif %}
+
 X1 {{ ports | join(' ') }} {{ subckt }}
 CLOAD {{ output }} 0 {{ load }}
 {% if stored %}
