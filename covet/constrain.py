@@ -185,9 +185,11 @@ class Judge:
             params.update({f"s{index}": value for index, value in enumerate(point.state)})
             params["sq"] = expected.old * expected.vdd
         if refined(reference, steps):
-            # the window opens before the first edge that moves and closes 1.5 D0 after the
-            # related edge, and a stored case may open it no earlier than its first step
-            first = min(window["start"], params["t1"] - params["rd"] / 2, params["t2"] - params["rd"] / 2)
+            # the window opens before the constrained edge (the late one for hold) or the
+            # related edge and closes 1.5 D0 after the related edge, and a stored case may
+            # open it no earlier than its first step
+            moving = params["t1"] if point.kind == "setup" else params["t2"]
+            first = min(window["start"], moving - params["rd"] / 2)
             opening = max(min(first, expected.related_time - reference / 2) - reference / 4, window["step"])
             params["wa"] = opening
             params["wh"] = (expected.related_time + 1.5 * reference - opening) / GRID_POINTS
