@@ -27,9 +27,9 @@ SETTLE = 4.0
 # The time step D0 / 50 is 5 to 10 ps at tt_025C_1v80 but about 150 ps at tt_025C_0v90, where
 # the delay near the pushout boundary then falls short of the converged value and is not
 # monotone in the offset (tests/test_time_step.py). Where the step exceeds STEP_LIMIT, the deck
-# adds GRID_POINTS breakpoints from D0 / 4 before the first edge that moves (D0 / 2 before the
-# related edge at the latest) to 1.5 D0 after the related edge, each of which makes ngspice
-# restart with a short step.
+# adds GRID_POINTS breakpoints from D0 / 4 before the constrained edge that moves or D0 / 2
+# before the related edge, whichever is earlier, to 1.5 D0 after the related edge. ngspice
+# restarts with a short step after each.
 STEP_LIMIT = 20e-12
 GRID_POINTS = 300
 
@@ -38,9 +38,12 @@ GRID_POINTS = 300
 # round is split into more decks only while each keeps that much work.
 GRID_WEIGHT = 5
 LOAD_WEIGHT = 25000
+
+# first bracket, see predicted_end
 DATA_SHARE = 0.25
 CLOCK_SHARE = 0.1
 REFERENCE_SHARE = 0.25
+
 STEPS_PER_D0 = 50.0
 GUESS_STEPS = 200.0
 

@@ -74,9 +74,9 @@ ends on a whole number of time steps.
 Where D0 / 50 exceeds 20 ps (at tt_025C_0v90 it is about 150 ps), that step leaves the delay near
 the pushout boundary short of the converged value and not monotone in the offset, so the direct
 check misses, and a case from a stored state parts from the relaxed case by mV within a D0. Such a
-case carries 300 breakpoints, evenly spaced from D0 / 4 before its first edge that moves (D0 / 2
-before the related edge at the latest) to 1.5 D0 after the related edge, in a source that drives
-nothing but a resistor. ngspice lands on each and restarts with a short step after it. ``tests/test_time_step.py`` runs one case at tt_025C_0v90 three ways and requires the
+case carries 300 breakpoints, evenly spaced from D0 / 4 before the constrained edge that moves (the
+late one for hold) or D0 / 2 before the related edge, whichever is earlier, to 1.5 D0 after the
+related edge, in a source that drives nothing but a resistor. ngspice lands on each and restarts with a short step after it. ``tests/test_time_step.py`` runs one case at tt_025C_0v90 three ways and requires the
 delay with the breakpoints within 0.5 ps of a run at D0 / 400, and the plain one more than 5 ps
 short of it.
 
