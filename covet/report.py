@@ -125,6 +125,8 @@ NEW_LOCKSTEP = re.compile(r"^search of .* in one lockstep: ([0-9.]+) s of simula
 TIME_FIELDS = {"user": "User time (seconds)", "system": "System time (seconds)",
                "elapsed": "Elapsed (wall clock) time (h:mm:ss or m:ss)"}
 MOVE_LIMIT_PS = 1.0
+TRANSIENT_TARGET = 12.0
+TIME_TARGET = 0.5
 
 
 def search_figures(comments: list, where: str) -> dict:
@@ -208,8 +210,7 @@ def search_cost(old_results: Path, new_results: Path, old_time: Path, new_time: 
     lines = [
         "# Search cost",
         "",
-        f"Measured in the run {run}. The old search is the commit before the lockstep search, the new one "
-        "this commit. Both ran one after the other on the same machine with the same arguments:",
+        f"Measured in the run {run}. Both ran one after the other with the same arguments:",
         "",
         *[f"    {command}" for command in commands],
         "",
@@ -232,6 +233,14 @@ def search_cost(old_results: Path, new_results: Path, old_time: Path, new_time: 
         f"{new_command['cpu'] / old_command['cpu']:.2f} |",
         f"| wall time of the command (s) | {old_command['wall']:.0f} | {new_command['wall']:.0f} | "
         f"{new_command['wall'] / old_command['wall']:.2f} |",
+        "",
+        "## Targets",
+        "",
+        f"At most {TRANSIENT_TARGET:g} transients a table point: {new['transients'] / points:.1f}, "
+        f"{'met' if new['transients'] / points <= TRANSIENT_TARGET else 'missed'}. At most "
+        f"{TIME_TARGET:g} of the old simulator time: {new['simulator_s'] / old['simulator_s']:.2f}, "
+        f"{'met' if new['simulator_s'] / old['simulator_s'] <= TIME_TARGET else 'missed'}. "
+        "Both stand on signoff/pending while missed.",
         "",
         "## Corners",
         "",

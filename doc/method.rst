@@ -52,17 +52,16 @@ data pin then moves once to the value to capture. For hold, it moves to the valu
 scales ahead of the related edge and away from it at the offset. The output carries the smallest
 load of the cell's delay index (0.0005 pF for dfxtp_1).
 
-The settling part of a relaxed case is the same for every offset of a point, so it is simulated once.
-The first cases of a point's search are whole relaxed cases at the time scale D0, and they also read
-the voltage of every net of the cell at the settled time: before the data edge for setup, and before
-the related edge for hold, when the data has held the captured value for 4 D0. Every later case of
-the point starts from that state with ``.ic`` on all those nets and on the output, and holds only the
-related edge and the one data edge that moves, each starting at least D0 in, so most of a relaxed
-case is not simulated again. The state is read at the time scale D0 and not in the longer relaxed
-cases that measure D0, because the undriven nets of the latches drift while they hold, and at low VDD
-a state read after a longer hold moves the constraints near the boundary. The direct check runs
-whole relaxed cases, so it also tests the stored state. Each case reads the output
-at the settled time and stops with an error unless it holds the old value within 10 % of VDD.
+Up to the moment its first data edge may start, a relaxed case is the same for every offset of a
+point, so that part is simulated once. The first cases of a point's search are whole relaxed cases at
+the time scale D0, and they also read the voltage of every net of the cell at that moment. Every
+later case of the point starts from that state with ``.ic`` on all those nets and on the output, and
+replays the rest of the relaxed case moved up to one time step after that moment, so every net holds
+exactly as long as in the relaxed case. The state is read at the time scale D0 and not in the longer
+relaxed cases that measure D0, because the undriven nets of the latches drift while they hold, and at
+low VDD a state read after a longer hold moves the constraints near the boundary. The direct check
+runs whole relaxed cases, so it also tests the stored state. Each case reads the output before its
+data edges and stops with an error unless it holds the old value within 10 % of VDD.
 
 The reference delay D0 of each arc, edge and slew pair is measured first, from a relaxed capture
 with the data edge 3 time scales plus both full ramps away from the related edge. The time scale
@@ -76,9 +75,10 @@ the pushout boundary short of the converged value and not monotone in the offset
 check misses, and a case from a stored state parts from the relaxed case by mV within a D0. Such a
 case carries 300 breakpoints, evenly spaced from D0 / 4 before the constrained edge that moves (the
 late one for hold) or D0 / 2 before the related edge, whichever is earlier, to 1.5 D0 after the
-related edge, in a source that drives nothing but a resistor. ngspice lands on each and restarts with a short step after it. ``tests/test_time_step.py`` runs one case at tt_025C_0v90 three ways and requires the
-delay with the breakpoints within 0.5 ps of a run at D0 / 400, and the plain one more than 5 ps
-short of it.
+related edge, in a source that drives nothing but a resistor. ngspice lands on each and restarts
+with a short step after it. ``tests/test_time_step.py`` runs one case at tt_025C_0v90 three ways and
+requires the delay with the breakpoints within 0.5 ps of a run at D0 / 400, and the plain one more
+than 5 ps short of it.
 
 .. list-table::
    :header-rows: 1
@@ -132,8 +132,8 @@ model of the delay steers the next probes, which always lie strictly inside the 
        observation time moves smoothly across the 10 % band, and the boundary is interpolated
        between the bracket ends on it, once the failing end's output has left the old rail by
        5 % of VDD. Otherwise, close to the boundary b the capture is metastable and the delay runs
-       away as -tau ln(x - b). Two passing samples whose delay exceeds D0 by 0.3 D0 or more place b for
-       tau from 0.1 D0 to 0.25 D0, and the two probes go to the ends of that range. A range that
+       away as -tau ln(x - b). Two passing samples whose delay exceeds D0 by 0.3 D0 or more place
+       b for tau from 0.1 D0 to 0.25 D0, and the two probes go to the ends of that range. A range that
        reaches more than 4 times the samples' spacing below them is no run-away and steers
        nothing, and a range narrower than the resolution is probed by a pair just under it apart.
 
@@ -142,8 +142,8 @@ A steered round that does not halve the bracket is followed by a plain midpoint.
 
 The cases of a round go to one deck for each cell, corner and arc. A case is weighed by its time
 steps, its length over its step plus 5 for each grid point, and a model load takes about as long as
-25000 steps of dfxtp_1. A round is split into more decks only while a core is free and each deck keeps
-that much work. At tt_025C_1v80 one cell at one corner therefore keeps one core busy and a command
+25000 steps of dfxtp_1. A round is split into more decks only while a core is free and each deck
+keeps that much work. At tt_025C_1v80 one cell at one corner therefore keeps one core busy and a command
 with two corners keeps two, while the costlier cases at tt_025C_0v90 are spread over every core. The
 results header gives the transients, the rounds, the simulator time, the share of it spent loading
 models and the share of the cores kept busy.
