@@ -121,6 +121,12 @@ def constrain_command(arguments, argv) -> int:
     if keys is not None:
         for cell in cells:
             constrain.check_keys(cell, keys)
+            for corner in corners:
+                # points searched again join tables of the fraction their header states
+                path = results.constrain_path(build_root(build, arguments.netlist), corner.name, cell.name)
+                stated = constrain.stated_fraction(constrain.read_csv(path)[0], str(path))
+                if abs(stated - fraction) > 1e-9:
+                    raise UsageError(f"--pushout {fraction:g} differs from f = {stated:g} in {path}")
     pool = Pool(build_root(build, arguments.netlist), jobs)
     contexts = [Context.open(kit, cell, corner, build, arguments.netlist, pool)
                 for cell in cells for corner in corners]

@@ -27,9 +27,9 @@ SETTLE = 4.0
 # The time step D0 / 50 is 5 to 10 ps at tt_025C_1v80 but about 150 ps at tt_025C_0v90, where
 # the delay near the pushout boundary then falls short of the converged value and is not
 # monotone in the offset (tests/test_time_step.py). Where the step exceeds STEP_LIMIT, the deck
-# adds GRID_POINTS breakpoints from D0 / 4 before the constrained edge that moves or D0 / 2
-# before the related edge, whichever is earlier, to 1.5 D0 after the related edge. ngspice
-# restarts with a short step after each.
+# adds GRID_POINTS breakpoints from D0 / 4 before the earliest of the moving constrained edge's
+# start, the related edge's start and D0 / 2 before the related edge, up to 1.5 D0 after the
+# related edge. ngspice restarts with a short step after each.
 STEP_LIMIT = 20e-12
 GRID_POINTS = 300
 
@@ -145,7 +145,7 @@ def stored_timeline(context, point: Point, offset: float, reference: float,
     """Case parameters for one offset that start from the state a relaxed case of
     the point stored: the relaxed case at the time scale D0, with its settling
     edge left out and every later time moved up to one time step after the
-    stored moment, so that each net holds exactly as long as it would have."""
+    stored moment, so that each net holds one time step longer than it would have."""
     params, window, expected = timeline(context, point, offset, reference, reference, steps)
     shift = window["settled"] - window["step"]
     params = {name: value for name, value in params.items() if name not in ("ta", "tb", "rf")}
@@ -188,9 +188,9 @@ class Judge:
             params.update({f"s{index}": value for index, value in enumerate(point.state)})
             params["sq"] = expected.old * expected.vdd
         if refined(reference, steps):
-            # the window opens before the constrained edge (the late one for hold) or the
-            # related edge and closes 1.5 D0 after the related edge, and a stored case may
-            # open it no earlier than its first step
+            # the window opens D0 / 4 before the moving constrained edge (the late one for
+            # hold), the related edge or D0 / 2 before it, whichever starts first, and a
+            # stored case may open it no earlier than its first step
             moving = params["t1"] if point.kind == "setup" else params["t2"]
             first = min(window["start"], moving - params["rd"] / 2)
             opening = max(min(first, expected.related_time - reference / 2) - reference / 4, window["step"])
@@ -323,9 +323,10 @@ def predicted_end(point: Point) -> float:
 
 
 def open_searches(point: Point) -> None:
-    """The first bracket lies on the usual side of zero, setup ahead of the related
-    edge and hold behind it. Where that is wrong it widens, and after its widenings
-    it falls back to the cold bracket."""
+    """The first bracket lies on the usual side of zero, a setup from 0 to W and a
+    hold from -W to 0, so that either data edge lies up to W ahead of the related
+    edge. Where that is wrong it widens, and after its widenings it falls back to
+    the cold bracket."""
     width = predicted_end(point)
     passing, failing = (width, 0.0) if point.kind == "setup" else (0.0, -width)
     cold = pass_end(point)

@@ -72,7 +72,17 @@ class Search:
         return chosen
 
     def observe(self, offset: float, passed: bool) -> None:
-        if self.closed or offset in self.judged:
+        if offset in self.judged:
+            return
+        # a failure above the passing end contradicts it, and the boundary then goes above
+        # the failure, to the safe side; a pass below the failing end is dropped for the same reason
+        contradicts = self.ends_known and not passed and offset > self.passing
+        if contradicts:
+            self.judged[offset] = passed
+            self.transients += 1
+            self._resolve(offset)
+            return
+        if self.closed:
             return
         if self.ends_known:
             if not self.failing < offset < self.passing:
@@ -83,6 +93,13 @@ class Search:
         self.transients += 1
         if self.ends_known:
             self._settle()
+
+    def _resolve(self, failure: float) -> None:
+        passes = [x for x, passed in self.judged.items() if passed and x > failure]
+        if not passes:
+            raise RunError(f"{self.name}: the failure at {failure:.4g} lies above every pass")
+        self.passing = min(passes)
+        self.failing = max(x for x, passed in self.judged.items() if not passed and x < self.passing)
 
     def _settle(self) -> None:
         while self.ends_known:
@@ -120,13 +137,15 @@ class Search:
         self.step = self.passing - self.failing
 
     def _tighten(self) -> None:
-        # whatever was judged inside the bracket narrows it, in ascending order
-        for offset in sorted(self.judged):
-            if self.failing < offset < self.passing:
-                if self.judged[offset]:
-                    self.passing = offset
-                else:
-                    self.failing = offset
+        # the highest failure inside the bracket first, then the lowest pass above it, so
+        # that verdicts out of order leave the value on the safe side
+        inside = {x: passed for x, passed in self.judged.items() if self.failing < x < self.passing}
+        failures = [x for x, passed in inside.items() if not passed]
+        if failures:
+            self.failing = max(failures)
+        passes = [x for x, passed in inside.items() if passed and x > self.failing]
+        if passes:
+            self.passing = min(passes)
 
 
 def bisect(searches: list, judge, report=None, predict=None) -> int:

@@ -28,8 +28,8 @@ Run pool
 A deck holds many cases. Each case sets its parameters with ``alterparam``, resets, runs its
 transient and prints its measurements as ``name_cN = value``, so the models are loaded once a deck.
 The pool runs ``ngspice -b`` in a folder of its own under ``build/runs`` with a .spiceinit that sets
-one thread, up to ``--jobs`` decks at once. A round of a search is split over at most ``--jobs``
-decks of at least 20 cases each.
+one thread, up to ``--jobs`` decks at once. How a round of the search is split into decks is given
+under Search below, and the output arcs go in decks of 16 cases.
 
 The cache key is the SHA-256 of the deck text, the .spiceinit text, the contents of every model and
 netlist file the deck reads, the whole output of ``ngspice --version`` and the digest of the ngspice
@@ -57,7 +57,7 @@ point, so that part is simulated once. The first cases of a point's search are w
 the time scale D0, and they also read the voltage of every net of the cell at that moment. Every
 later case of the point starts from that state with ``.ic`` on all those nets and on the output, and
 replays the rest of the relaxed case moved up to one time step after that moment, so every net holds
-exactly as long as in the relaxed case. The state is read at the time scale D0 and not in the longer
+one time step longer than in the relaxed case. The state is read at the time scale D0 and not in the longer
 relaxed cases that measure D0, because the undriven nets of the latches drift while they hold, and at
 low VDD a state read after a longer hold moves the constraints near the boundary. The direct check
 runs whole relaxed cases, so it also tests the stored state. Each case reads the output before its
@@ -73,9 +73,10 @@ ends on a whole number of time steps.
 Where D0 / 50 exceeds 20 ps (at tt_025C_0v90 it is about 150 ps), that step leaves the delay near
 the pushout boundary short of the converged value and not monotone in the offset, so the direct
 check misses, and a case from a stored state parts from the relaxed case by mV within a D0. Such a
-case carries 300 breakpoints, evenly spaced from D0 / 4 before the constrained edge that moves (the
-late one for hold) or D0 / 2 before the related edge, whichever is earlier, to 1.5 D0 after the
-related edge, in a source that drives nothing but a resistor. ngspice lands on each and restarts
+case carries 300 breakpoints in a source that drives nothing but a resistor. They are evenly
+spaced from D0 / 4 before the earliest of three moments (the start of the constrained edge that
+moves, the late one for hold, the start of the related edge, and D0 / 2 before the related edge)
+to one spacing short of 1.5 D0 after the related edge. ngspice lands on each and restarts
 with a short step after it. ``tests/test_time_step.py`` runs one case at tt_025C_0v90 three ways and
 requires the delay with the breakpoints within 0.5 ps of a run at D0 / 400, and the plain one more
 than 5 ps short of it.
@@ -108,9 +109,11 @@ bracket on the usual side of zero: for setup from 0 up to W, for hold from -W up
 W = D0 / 4 + 0.25 times the data ramp + 0.1 times the clock ramp (full ramps). An end that judges the
 wrong way is moved outward by the bracket's width, which doubles each time, at most 4 times. The
 bracket then falls back to the cold one, the pass end 3 D0 plus both full ramps and the fail end at
-its negative, and what was judged inside it still narrows it. A cold bracket whose ends judge the
-wrong way stops the search with an error that names the case, and so do a pass end that fails and a
-fail end that passes.
+its negative, and what was judged inside it still narrows it. Four widenings already reach beyond
+the cold ends, so with verdicts that are monotone in the offset the fall-back only confirms that no
+boundary lies within them. A cold bracket whose ends judge the wrong way stops the search with an
+error that names the point and criterion, and so do a pass end that fails and a fail end that
+passes.
 
 Each transient is judged under both criteria and narrows the other criterion's bracket when it
 falls inside it, and an offset judged once is never simulated again. Where the samples allow, a
@@ -138,9 +141,13 @@ model of the delay steers the next probes, which always lie strictly inside the 
        nothing, and a range narrower than the resolution is probed by a pair just under it apart.
 
 A steered round that does not halve the bracket is followed by a plain midpoint. A bracket closes at
-0.5 ps and the passing end is reported, so a value errs on the safe side by at most 0.5 ps.
+0.5 ps and the passing end is reported, so a value errs on the safe side by at most 0.5 ps. Where
+verdicts are not monotone (a failure above a pass), the highest failure bounds the boundary from
+below and the lowest pass above it from above, so the value stays on the safe side, and a failure
+above every pass stops the search.
 
-The cases of a round go to one deck for each cell, corner and arc. A case is weighed by its time
+The cases of a round go to one deck for each cell, corner and arc, with relaxed and stored cases
+and cases with and without the breakpoints in decks of their own. A case is weighed by its time
 steps, its length over its step plus 5 for each grid point, and a model load takes about as long as
 25000 steps of dfxtp_1. A round is split into more decks only while a core is free and each deck
 keeps that much work. At tt_025C_1v80 one cell at one corner therefore keeps one core busy and a command

@@ -117,3 +117,15 @@ def test_entry_point(tmp_path):
     assert process.returncode == 2
     assert "nocell" in one_line(process.stderr)
     assert process.stdout == ""
+
+
+def test_points_keep_the_stated_fraction(run, tmp_path):
+    from covet import constrain, results
+    path = results.constrain_path(tmp_path, "tt_025C_1v80", "dfxtp_1")
+    row = {column: "0" for column in constrain.COLUMNS}
+    results.write_rows(path, ["pushout: as stated, f = 0.1"], constrain.COLUMNS, [row])
+    status, out, err = run("constrain", "--cells", "dfxtp_1", "--pushout", "0.2",
+                           "--points", "D/setup_rising/rise_constraint/0/0")
+    assert status == 2
+    assert "f = 0.1" in one_line(err)
+    assert out == ""

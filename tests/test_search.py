@@ -180,3 +180,54 @@ def test_cold_bracket_still_wrong_names_the_case():
 def test_cold_bracket_out_of_order():
     with pytest.raises(RunError, match="cold"):
         Search("cold", 1 * PS, -1 * PS, cold=(-5 * PS, 5 * PS))
+
+
+# verdicts out of order
+
+def out_of_order(order):
+    # 4 ps passes and 6 ps fails, so the boundary cannot lie below 6 ps
+    search = Search("D/hold_rising/fall_constraint[1,1] pass-fail", 10 * PS, 0.0)
+    search.observe(10 * PS, True)
+    search.observe(0.0, False)
+    verdicts = {4 * PS: True, 6 * PS: False}
+    for offset in order:
+        search.observe(offset, verdicts[offset])
+    return search
+
+
+@pytest.mark.parametrize("order", [(4 * PS, 6 * PS), (6 * PS, 4 * PS)])
+def test_failure_above_a_pass_wins(order):
+    search = out_of_order(order)
+    assert search.failing == 6 * PS
+    assert search.passing == 10 * PS
+
+
+def test_failure_above_a_closed_bracket_reopens_it():
+    search = Search("D/setup_rising/rise_constraint[0,0] pass-fail", 10 * PS, 0.0)
+    search.observe(10 * PS, True)
+    search.observe(0.0, False)
+    search.observe(4 * PS, True)
+    search.observe(3.7 * PS, False)
+    assert search.closed and search.value == 4 * PS
+    search.observe(6 * PS, False)
+    assert not search.closed
+    assert (search.failing, search.passing) == (6 * PS, 10 * PS)
+
+
+def test_failure_above_every_pass_stops():
+    search = Search("D/setup_rising/rise_constraint[0,0] pass-fail", 10 * PS, 0.0)
+    search.observe(10 * PS, True)
+    search.observe(0.0, False)
+    search.judged[10 * PS] = False
+    with pytest.raises(RunError, match="above every pass"):
+        search.observe(12 * PS, False)
+
+
+def test_steered_pair_out_of_order_in_a_round():
+    # a steered round judges 4 ps and 6 ps together, and 6 ps fails
+    search = Search("D/setup_rising/fall_constraint[0,1] pushout", 10 * PS, 0.0)
+    verdict = {4 * PS: True, 6 * PS: False}
+    bisect([search], lambda requests: [verdict.get(offset, offset >= 6.2 * PS) for _, offset in requests],
+           predict=lambda found: [4 * PS, 6 * PS])
+    assert search.closed
+    assert 6 * PS < search.value <= 6.5 * PS
