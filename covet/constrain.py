@@ -160,10 +160,10 @@ def stored_timeline(context, point: Point, offset: float, reference: float,
 
 
 def _end(observe: float, scale: float, reference: float, steps: float) -> tuple:
-    # ngspice 45 has stopped with "Timestep too small" at an end time set to six digits
-    # (7.108333e-08), so the end is put on a whole number of print steps
+    # ngspice 45 stops with "Timestep too small" where the end time falls on the print-step
+    # grid that a case cruises on (tests/test_time_step.py), so the end is put half a step off it
     step = min(scale, reference) / steps
-    return step, step * math.ceil((observe + scale / 5.0) / step)
+    return step, step * (math.ceil((observe + scale / 5.0) / step) + 0.5)
 
 
 class Judge:

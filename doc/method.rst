@@ -67,8 +67,9 @@ The reference delay D0 of each arc, edge and slew pair is measured first, from a
 with the data edge 3 time scales plus both full ramps away from the related edge. The time scale
 starts at 1 ns and doubles until the relaxed delay lies within half of it. D0 sets the bracket ends,
 the observation time and the time step (D0 / 50), so it never depends on the case being judged.
-ngspice 45 has stopped with "Timestep too small" at an end time set to six digits, so every case
-ends on a whole number of time steps.
+ngspice 45 stops with "Timestep too small" where the end time falls on the print-step grid that a
+case cruises on, so every case ends half a time step off that grid (``tests/test_time_step.py`` runs
+one such case both ways).
 
 Where D0 / 50 exceeds 20 ps (at tt_025C_0v90 it is about 150 ps), that step leaves the delay near
 the pushout boundary short of the converged value and not monotone in the offset, so the direct

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from covet import constrain, criteria
@@ -5,6 +7,7 @@ from covet.cells import lookup
 from covet.context import Context
 from covet.corners import Corner
 from covet.kit import open_kit
+from covet.errors import RunError
 from covet.pool import Pool
 
 # D0 of setup_rising rise_constraint at 1.5 ns clock and 0.5 ns data slews, tt_025C_0v90, extracted
@@ -27,12 +30,20 @@ def delay(judge, point, steps, fine):
     return criteria.delay(seen, expected)
 
 
-def test_finer_window_at_low_vdd(tmp_path_factory):
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    return tmp_path_factory.mktemp("build")
+
+
+def open_context(build, vdd):
+    pool = Pool(build, 1, cache=False)
+    return Context.open(open_kit(), lookup("dfxtp_1"), Corner("tt", vdd, 25), build, "extracted", pool), pool
+
+
+def test_finer_window_at_low_vdd(build):
     # at D0 / 50, about 150 ps here, the delay near the pushout boundary falls short of a run
     # at D0 / 400; the breakpoints of the finer window bring it back
-    build = tmp_path_factory.mktemp("build")
-    pool = Pool(build, 1, cache=False)
-    context = Context.open(open_kit(), lookup("dfxtp_1"), Corner("tt", 0.9, 25), build, "extracted", pool)
+    context, pool = open_context(build, 0.9)
     point = constrain.Point(context.cell.constraints[0], "setup", "rise", 2, 1, 1.5e-9, 0.5e-9, context=context)
     judge = constrain.Judge(pool, criteria.PUSHOUT)
     assert constrain.refined(REFERENCE, constrain.STEPS_PER_D0)
@@ -42,3 +53,30 @@ def test_finer_window_at_low_vdd(tmp_path_factory):
     finest = delay(judge, point, 8 * constrain.STEPS_PER_D0, fine=False)
     assert abs(refined - finest) < 0.5e-12
     assert finest - coarse > 5e-12
+
+
+def run_relaxed(context, point, case):
+    required = (*constrain.REQUIRED, *(f"s{index}" for index in range(len(context.netlist.nets))))
+    return context.run(constrain.TEMPLATE, "constraint", [case], required, constrain.MAY_FAIL, count=1,
+                       **constrain.Judge(context.pool, criteria.PUSHOUT).deck_data(context, point.arc, False))
+
+
+def test_end_off_the_print_grid(build):
+    # a relaxed capture of the reference round (hold_rising rise_constraint, 0.75 ns clock and
+    # 0.3775 ns data slews, tt_025C_1v80) that stopped at every end time on its print grid
+    context, pool = open_context(build, 1.8)
+    point = constrain.Point(context.cell.constraints[0], "hold", "rise", 0, 0, 0.75e-9, 0.3775e-9, context=context)
+    scale = constrain.GUESS
+    relaxed = 3.0 * scale + context.full_ramp(point.related_slew) + context.full_ramp(point.constrained_slew)
+    judge = constrain.Judge(pool, criteria.PUSHOUT)
+    case, expected = judge.case(point, relaxed, scale, scale, constrain.GUESS_STEPS)
+    assert float(case["stop"]) / float(case["step"]) % 1.0 == pytest.approx(0.5, abs=1e-6)
+
+    seen = criteria.observation(run_relaxed(context, point, case), case["name"])
+    assert criteria.pass_fail(seen, expected)
+
+    on_grid = dict(case, stop=f"{float(case['stop']) - 0.5 * float(case['step']):.9e}")
+    with pytest.raises(RunError, match="ngspice exited") as failure:
+        run_relaxed(context, point, on_grid)
+    folder = Path(str(failure.value).split(" in ")[-1])
+    assert "Timestep too small" in (folder / "deck.out").read_text()

@@ -79,7 +79,7 @@ def test_edge_times(kind, edge, related_slew, constrained_slew):
 
         assert window["observe"] == pytest.approx(related + 4 * REFERENCE, abs=1e-18)
         assert window["stop"] > window["observe"] > window["start"]
-        assert window["stop"] / window["step"] == pytest.approx(round(window["stop"] / window["step"]), abs=1e-6)
+        assert window["stop"] / window["step"] % 1.0 == pytest.approx(0.5, abs=1e-6)
         assert expected.reference_delay == REFERENCE
 
 
@@ -161,7 +161,7 @@ def test_stored_case_is_the_relaxed_case_moved_up(kind, edge, related_slew, cons
         assert all(b > a for a, b in zip(data_times, data_times[1:]))
         assert 0 < window["settled"] < min(stored["tc"], stored["t1"] - stored["rd"] / 2)
         assert window["stop"] > window["observe"]
-        assert window["stop"] / window["step"] == pytest.approx(round(window["stop"] / window["step"]), abs=1e-6)
+        assert window["stop"] / window["step"] % 1.0 == pytest.approx(0.5, abs=1e-6)
 
 
 # the finer window
