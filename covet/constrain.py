@@ -123,10 +123,6 @@ def timeline(context, point: Point, offset: float, scale: float, reference: floa
         edge_two = related + offset
 
     observe = related + 4.0 * reference
-    step, stop = _end(observe, scale, reference, steps)
-    if edge_two is None:
-        edge_two = max(stop, edge_one) + 2.0 * data_ramp
-
     params = {
         "r0": low, "r1": high,
         "ta": start, "tb": fall, "tc": related - related_ramp / 2,
@@ -135,8 +131,9 @@ def timeline(context, point: Point, offset: float, scale: float, reference: floa
         "t1": edge_one, "t2": edge_two,
     }
     expected = criteria.Expectation(context.vdd, old, new, related, reference)
-    window = {"start": related - related_ramp / 2, "observe": observe, "stop": stop, "step": step,
-              "settled": data_free}
+    window = {"start": related - related_ramp / 2, "observe": observe, "end": observe + scale / 5.0,
+              "step": min(scale, reference) / steps, "settled": data_free}
+    place_end(params, window, point.kind, stored=False)
     return params, window, expected
 
 
@@ -152,18 +149,43 @@ def stored_timeline(context, point: Point, offset: float, reference: float,
     for name in ("tc", "t1", "t2"):
         params[name] -= shift
     related = expected.related_time - shift
-    step, stop = _end(related + 4.0 * reference, reference, reference, steps)
     expected = criteria.Expectation(expected.vdd, expected.old, expected.new, related, reference)
-    window = {"start": window["start"] - shift, "observe": window["observe"] - shift, "stop": stop,
-              "step": step, "settled": step / 2}
+    window = {"start": window["start"] - shift, "observe": window["observe"] - shift,
+              "end": window["end"] - shift, "step": window["step"], "settled": window["step"] / 2}
+    place_end(params, window, point.kind, stored=True)
     return params, window, expected
 
 
-def _end(observe: float, scale: float, reference: float, steps: float) -> tuple:
-    # ngspice 45 stops with "Timestep too small" where the end time falls on the print-step
-    # grid that a case cruises on (tests/test_time_step.py), so the end is put half a step off it
-    step = min(scale, reference) / steps
-    return step, step * (math.ceil((observe + scale / 5.0) / step) + 0.5)
+def corners(params: dict, kind: str, stored: bool) -> list:
+    """Times of the source corners that ngspice takes as breakpoints, the edge after the
+    end of a setup case aside."""
+    times = [params["tc"], params["tc"] + params["rc"], params["t1"] - params["rd"] / 2,
+             params["t1"] + params["rd"] / 2]
+    if not stored:
+        times += [params["ta"], params["ta"] + params["rf"], params["tb"], params["tb"] + params["rf"]]
+    if kind == "hold":
+        times += [params["t2"] - params["rd"] / 2, params["t2"] + params["rd"] / 2]
+    if "wa" in params:
+        times += [params["wa"] + index * params["wh"] for index in range(GRID_POINTS)]
+    return times
+
+
+def place_end(params: dict, window: dict, kind: str, stored: bool) -> None:
+    """The end of a case, a whole number of time steps after its last breakpoint, and
+    the edge of a setup case that returns the data after it."""
+    # after its last breakpoint a case cruises on a grid half a step off that breakpoint, and
+    # ngspice 45 stops with "Timestep too small" at an end on that grid (tests/test_time_step.py)
+    step = window["step"]
+    times = corners(params, kind, stored)
+    last = max((time for time in times if time < window["end"]), default=0.0)
+    while True:
+        window["stop"] = last + step * max(1, math.ceil((window["end"] - last) / step))
+        later = [time for time in times if last < time <= window["stop"]]
+        if not later:
+            break
+        last = max(later)
+    if kind == "setup":
+        params["t2"] = max(window["stop"], params["t1"]) + 2.0 * params["rd"]
 
 
 class Judge:
@@ -196,6 +218,7 @@ class Judge:
             opening = max(min(first, expected.related_time - reference / 2) - reference / 4, window["step"])
             params["wa"] = opening
             params["wh"] = (expected.related_time + 1.5 * reference - opening) / GRID_POINTS
+            place_end(params, window, point.kind, point.state is not None)
         name = f"c{next(self.count)}"
         case = {
             "name": name, "params": format_params(params), "stop": f"{window['stop']:.9e}",

@@ -67,9 +67,10 @@ The reference delay D0 of each arc, edge and slew pair is measured first, from a
 with the data edge 3 time scales plus both full ramps away from the related edge. The time scale
 starts at 1 ns and doubles until the relaxed delay lies within half of it. D0 sets the bracket ends,
 the observation time and the time step (D0 / 50), so it never depends on the case being judged.
-ngspice 45 stops with "Timestep too small" where the end time falls on the print-step grid that a
-case cruises on, so every case ends half a time step off that grid (``tests/test_time_step.py`` runs
-one such case both ways).
+After its last breakpoint a case cruises on a grid of time steps that lies half a step off that
+breakpoint, and ngspice 45 stops with "Timestep too small" where the end time falls on that grid. Every
+case therefore ends a whole number of time steps after its last breakpoint (``tests/test_time_step.py``
+runs two such cases both ways).
 
 Where D0 / 50 exceeds 20 ps (at tt_025C_0v90 it is about 150 ps), that step leaves the delay near
 the pushout boundary short of the converged value and not monotone in the offset, so the direct

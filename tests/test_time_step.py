@@ -61,16 +61,18 @@ def run_relaxed(context, point, case):
                        **constrain.Judge(context.pool, criteria.PUSHOUT).deck_data(context, point.arc, False))
 
 
-def test_end_off_the_print_grid(build):
-    # a relaxed capture of the reference round (hold_rising rise_constraint, 0.75 ns clock and
-    # 0.3775 ns data slews, tt_025C_1v80) that stopped at every end time on its print grid
+@pytest.mark.parametrize("constrained_slew", [0.3775e-9, 0.01e-9])
+def test_end_off_the_cruising_grid(build, constrained_slew):
+    # relaxed captures of the reference round (hold_rising rise_constraint at a 0.75 ns clock slew,
+    # tt_025C_1v80) that cruise on a grid half a step off their last breakpoint and stopped at every
+    # end time on it
     context, pool = open_context(build, 1.8)
-    point = constrain.Point(context.cell.constraints[0], "hold", "rise", 0, 0, 0.75e-9, 0.3775e-9, context=context)
+    point = constrain.Point(context.cell.constraints[0], "hold", "rise", 0, 0, 0.75e-9, constrained_slew,
+                            context=context)
     scale = constrain.GUESS
     relaxed = 3.0 * scale + context.full_ramp(point.related_slew) + context.full_ramp(point.constrained_slew)
     judge = constrain.Judge(pool, criteria.PUSHOUT)
     case, expected = judge.case(point, relaxed, scale, scale, constrain.GUESS_STEPS)
-    assert float(case["stop"]) / float(case["step"]) % 1.0 == pytest.approx(0.5, abs=1e-6)
 
     seen = criteria.observation(run_relaxed(context, point, case), case["name"])
     assert criteria.pass_fail(seen, expected)

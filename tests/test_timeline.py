@@ -79,8 +79,20 @@ def test_edge_times(kind, edge, related_slew, constrained_slew):
 
         assert window["observe"] == pytest.approx(related + 4 * REFERENCE, abs=1e-18)
         assert window["stop"] > window["observe"] > window["start"]
-        assert window["stop"] / window["step"] % 1.0 == pytest.approx(0.5, abs=1e-6)
+        assert_end_after_last_corner(params, window, kind, stored=False)
         assert expected.reference_delay == REFERENCE
+
+
+def assert_end_after_last_corner(params, window, kind, stored):
+    # a whole number of steps after the last breakpoint, and a setup case's return edge after the end
+    from covet.constrain import corners
+    last = max(time for time in corners(params, kind, stored) if time < window["stop"])
+    assert (window["stop"] - last) / window["step"] % 1.0 == pytest.approx(0.0, abs=1e-6) or \
+        (window["stop"] - last) / window["step"] % 1.0 == pytest.approx(1.0, abs=1e-6)
+    assert window["stop"] >= window["end"]
+    assert window["stop"] - last <= max(window["step"], window["end"] - last + window["step"]) + 1e-18
+    if kind == "setup":
+        assert params["t2"] - params["rd"] / 2 > window["stop"]
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -161,7 +173,7 @@ def test_stored_case_is_the_relaxed_case_moved_up(kind, edge, related_slew, cons
         assert all(b > a for a, b in zip(data_times, data_times[1:]))
         assert 0 < window["settled"] < min(stored["tc"], stored["t1"] - stored["rd"] / 2)
         assert window["stop"] > window["observe"]
-        assert window["stop"] / window["step"] % 1.0 == pytest.approx(0.5, abs=1e-6)
+        assert_end_after_last_corner(stored, window, kind, stored=True)
 
 
 # the finer window
