@@ -1,12 +1,14 @@
 import json
 import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import constrain, criteria, delay
+from . import constrain, criteria, delay, grid
 from .errors import RunError
+from .search import Search
 from .liberty import CONSTRAINT_TYPES
 from .sheet import liberty_path
 
@@ -151,6 +153,153 @@ def direct(context, keys: list | None = None) -> dict:
             "liberty_criterion": written, "bound_ps": DIRECT_OFFSET * 1e12,
             "items": items, "failed": sum(1 for item in items if not item["ok"]),
             "transients": judge.transients}
+
+
+# an off-grid search starts from the interpolated value, this many bounds to either side
+OFFGRID_BRACKET = 2.0
+
+
+@dataclass
+class OffgridPoint(constrain.Point):
+    """A point between grid values, named by its slews, with the value that the
+    written table interpolates there."""
+
+    interpolated: float = math.nan
+    cell: tuple = ()
+    place: str = "centre"
+
+    @property
+    def table(self) -> str:
+        return f"{self.arc.pin}/{self.arc.timing_types[self.kind]}/{self.edge}_constraint"
+
+    @property
+    def key(self) -> str:
+        return f"{self.table}/{self.related_slew * 1e9:g}/{self.constrained_slew * 1e9:g}"
+
+    @property
+    def label(self) -> str:
+        return f"{self.table}({self.related_slew * 1e9:g},{self.constrained_slew * 1e9:g})"
+
+
+def offgrid_points(context, tables: dict, place: str = "centre", cells: dict | None = None) -> list:
+    """Points at the centre of every cell of each constraint table, or, with place
+    index_1 or index_2, at the midpoints of the edges of the given cells that lie off
+    the grid in that axis alone."""
+    points = []
+    for arc in context.cell.constraints:
+        for kind, timing_type in arc.timing_types.items():
+            for edge in ("rise", "fall"):
+                key = (arc.pin, arc.related, timing_type, f"{edge}_constraint")
+                if key not in tables:
+                    raise RunError(f"the Liberty has no {' '.join(key)} table")
+                index_1, index_2, values = tables[key]
+                if place == "centre":
+                    chosen = [((i, j), row, column) for i, j, row, column in grid.centres(index_1, index_2)]
+                else:
+                    chosen = [((i, j), row, column) for i, j in (cells or {}).get(key, [])
+                              for row, column in grid.edge_midpoints(index_1, index_2, i, j)[place]]
+                for cell, row, column in chosen:
+                    point = OffgridPoint(arc, kind, edge, *cell, row * 1e-9, column * 1e-9, context=context,
+                                         cell=cell, place=place)
+                    point.interpolated = grid.interpolate_bilinear(index_1, index_2, values, row, column) * 1e-9
+                    points.append(point)
+    return points
+
+
+def search_offgrid(context, points: list, criterion: str, fraction: float) -> int:
+    """Fresh bisections of one criterion, each from a bracket around the interpolated
+    value that widens and then falls back to the cold bracket where it is wrong. A
+    point that two cells share is searched once."""
+    unique = {}
+    for point in points:
+        unique.setdefault(point.key, point)
+    searched = list(unique.values())
+
+    judge = constrain.Judge(context.pool, fraction)
+    constrain.reference_round(judge, searched)
+    for point in searched:
+        width = OFFGRID_BRACKET * grid.bound(point.interpolated)
+        cold = constrain.pass_end(point)
+        point.searches = {criterion: Search(f"{point.label} {criterion}", point.interpolated + width,
+                                            point.interpolated - width, cold=(cold, -cold))}
+    constrain.run_searches(judge, searched, None)
+    for point in points:
+        point.searches = unique[point.key].searches
+    return judge.transients
+
+
+def offgrid_item(point: OffgridPoint, criterion: str) -> dict:
+    searched = point.searches[criterion].value
+    excess = grid.excess(searched, point.interpolated)
+    return {
+        "table": point.table, "place": point.place, "cell": list(point.cell),
+        "related_slew_ns": round(point.related_slew * 1e9, 9),
+        "constrained_slew_ns": round(point.constrained_slew * 1e9, 9), "searched_ps": searched * 1e12, "interpolated_ps": point.interpolated * 1e12,
+        "error_ps": (point.interpolated - searched) * 1e12, "bound_ps": grid.bound(searched) * 1e12,
+        "excess": excess, "ok": excess <= 1.0,
+    }
+
+
+def offgrid(context, grow: bool = False) -> dict:
+    """Fresh searches at the centre of every cell of each constraint table of the
+    written Liberty, under the criterion it was written from, against bilinear
+    interpolation of that table. With grow, the edges of each cell whose centre
+    misses are searched too, and the report names the index values to add."""
+    results = constrain.results_path(context)
+    comments, _ = constrain.read_csv(results)
+    fraction = constrain.stated_fraction(comments, str(results))
+    liberty = liberty_path(context.build, context.corner.name, context.cell)
+    written, tables = liberty_constraints(liberty, context.cell.full_name)
+
+    points = offgrid_points(context, tables)
+    transients = search_offgrid(context, points, written, fraction)
+    items = [offgrid_item(point, written) for point in points]
+
+    additions = {axis: [] for axis in grid.AXES}
+    if grow:
+        missing = {}
+        for point in points:
+            if offgrid_item(point, written)["excess"] > 1.0:
+                key = (point.arc.pin, point.arc.related, point.arc.timing_types[point.kind],
+                       f"{point.edge}_constraint")
+                missing.setdefault(key, []).append(point.cell)
+        edges = {axis: offgrid_points(context, tables, axis, missing) for axis in grid.AXES}
+        searched = [point for axis in grid.AXES for point in edges[axis]]
+        if searched:
+            transients += search_offgrid(context, searched, written, fraction)
+        items.extend(offgrid_item(point, written) for point in searched)
+        additions = growth(tables, items)
+
+    worst = {}
+    for item in items:
+        if item["place"] == "centre":
+            worst.setdefault(item["table"], []).append(item)
+    return {"check": "offgrid", "netlist": str(context.netlist.path), "liberty": str(liberty),
+            "liberty_criterion": written, "bound_pct": 100 * grid.BOUND_SHARE,
+            "bound_ps": grid.BOUND_FLOOR * 1e12, "items": items,
+            "worst": {table: grid.worst(chosen) for table, chosen in sorted(worst.items())},
+            "points": sum(1 for item in items if item["place"] == "centre"),
+            "failed": sum(1 for item in items if item["place"] == "centre" and not item["ok"]),
+            "additions": additions, "transients": transients}
+
+
+def growth(tables: dict, items: list) -> dict:
+    """Index values to add: for each cell whose centre misses, the midpoint of its
+    interval on each axis that grid.split_axes chooses from its edge midpoints."""
+    additions = {axis: set() for axis in grid.AXES}
+    for item in items:
+        if item["place"] != "centre" or item["ok"]:
+            continue
+        edges = {axis: [other["excess"] for other in items
+                        if other["place"] == axis and other["table"] == item["table"]
+                        and other["cell"] == item["cell"]] for axis in grid.AXES}
+        if any(len(found) != 2 for found in edges.values()):
+            raise RunError(f"the edges of the cell at {item['related_slew_ns']:g}, "
+                           f"{item['constrained_slew_ns']:g} ns of {item['table']} were not all searched")
+        for axis in grid.split_axes({axis: max(found) for axis, found in edges.items()}):
+            value = item["related_slew_ns"] if axis == "index_1" else item["constrained_slew_ns"]
+            additions[axis].add(value)
+    return {axis: sorted(values) for axis, values in additions.items()}
 
 
 def reference(context) -> dict:

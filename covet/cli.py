@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import checks, constrain, delay, results, sheet
+from . import checks, constrain, delay, grid, results, sheet
 from . import netlist as netlists
 from . import kit as kits
 from .cells import lookup, parse_cells
@@ -76,6 +76,8 @@ def parser() -> argparse.ArgumentParser:
     _corners(check)
     check.add_argument("--direct", action="store_true")
     check.add_argument("--reference", action="store_true")
+    check.add_argument("--offgrid", action="store_true")
+    check.add_argument("--grow", action="store_true")
     check.add_argument("--points")
     _common(check)
 
@@ -180,9 +182,11 @@ def check_command(arguments, argv) -> int:
     corners = parse_corners(arguments.corner, arguments.vdd, arguments.temp)
     jobs = _jobs(arguments.jobs)
     _netlist(arguments)
-    chosen = [name for name in ("direct", "reference") if getattr(arguments, name)]
+    chosen = [name for name in ("direct", "reference", "offgrid") if getattr(arguments, name)]
     if not chosen:
-        raise UsageError("no check chosen: give --direct or --reference")
+        raise UsageError("no check chosen: give --direct, --reference or --offgrid")
+    if arguments.grow and "offgrid" not in chosen:
+        raise UsageError("--grow applies to --offgrid alone")
     keys = _points(arguments.points)
     if keys is not None and chosen != ["direct"]:
         raise UsageError("--points applies to --direct alone")
@@ -192,13 +196,23 @@ def check_command(arguments, argv) -> int:
 
     build = Path(arguments.build)
     failed = 0
+    additions = {}
+    indices = {}
     for cell in cells:
         for corner in corners:
             pool = Pool(build_root(build, arguments.netlist), jobs, cache=False)
             source = netlists.source_netlist(kit, cell.name, build, arguments.netlist)
             context = Context.open(kit, cell, corner, build, arguments.netlist, pool, netlist_path=source)
             for name in chosen:
-                report = checks.direct(context, keys) if name == "direct" else checks.reference(context)
+                if name == "direct":
+                    report = checks.direct(context, keys)
+                elif name == "reference":
+                    report = checks.reference(context)
+                else:
+                    report = checks.offgrid(context, grow=arguments.grow)
+                    for axis in grid.AXES:
+                        additions.setdefault(cell.name, {}).setdefault(axis, set()).update(report["additions"][axis])
+                        indices.setdefault(cell.name, {})[axis] = context.grids["constraint"][axis]
                 path = checks.write(report, checks.check_path(context.build, corner.name, cell.name, name))
                 print(f"{name} {cell.name} {corner.name}: {len(report['items']) - report['failed']} of "
                       f"{len(report['items'])} items pass ({path})")
@@ -206,6 +220,22 @@ def check_command(arguments, argv) -> int:
                     if not item["ok"]:
                         print(f"  miss: {json.dumps(item)}")
                 failed += report["failed"]
+
+    if arguments.grow:
+        for cell in cells:
+            extra = grid.added(cell.name)
+            found = additions.get(cell.name, {})
+            for axis in grid.AXES:
+                _, overflow = grid.extend(indices.get(cell.name, {}).get(axis, []), found.get(axis, []))
+                if overflow:
+                    raise RunError(f"the constraint {axis} of {cell.name} would exceed {grid.MOST_POINTS} points, "
+                                   "and leaving its arcs out is not built yet")
+            if any(found.get(axis) for axis in grid.AXES):
+                points = {axis: sorted({*extra[axis], *found.get(axis, ())}) for axis in grid.AXES}
+                path = grid.write(cell.name, points, run_identity(argv))
+                print(f"grid points added for {cell.name}: "
+                      + ", ".join(f"{axis} {value:g}" for axis in grid.AXES for value in sorted(found.get(axis, ())))
+                      + f" ({path})")
     return 1 if failed else 0
 
 

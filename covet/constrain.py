@@ -6,8 +6,6 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
-
 from . import criteria, guide, results
 from .context import format_params
 from .errors import RunError, UsageError
@@ -424,28 +422,6 @@ def run_searches(judge: Judge, points: list, report) -> int:
         return predict(point, criterion, search, judge.fraction)
 
     return bisect(searches, verdicts, report, predict=steer)
-
-
-def interpolate_bilinear(rows, columns, table, row, column) -> float:
-    """Bilinear interpolation on a rectilinear grid, holding the end slopes
-    outside it."""
-    rows = np.asarray(rows, dtype=float)
-    columns = np.asarray(columns, dtype=float)
-    table = np.asarray(table, dtype=float)
-    if table.shape != (len(rows), len(columns)) or len(rows) < 2 or len(columns) < 2:
-        raise ValueError("table shape does not match its index vectors")
-    if not (np.all(np.isfinite(rows)) and np.all(np.isfinite(columns))):
-        raise ValueError("index vectors must be finite")
-    if np.any(np.diff(rows) <= 0) or np.any(np.diff(columns) <= 0):
-        raise ValueError("index vectors must increase")
-    if not np.all(np.isfinite(table)) or not (math.isfinite(row) and math.isfinite(column)):
-        raise ValueError("table or point is not finite")
-    i = int(np.clip(np.searchsorted(rows, row) - 1, 0, len(rows) - 2))
-    j = int(np.clip(np.searchsorted(columns, column) - 1, 0, len(columns) - 2))
-    u = (row - rows[i]) / (rows[i + 1] - rows[i])
-    v = (column - columns[j]) / (columns[j + 1] - columns[j])
-    return float((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
-                 + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
 
 
 def table_points(context) -> list:

@@ -1,8 +1,10 @@
+import copy
 from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
 
+from . import grid
 from . import kit as kits
 from . import netlist as netlists
 from .cells import Cell
@@ -22,6 +24,16 @@ FEWEST_CASES = 48
 
 def format_params(params: dict) -> dict:
     return {name: f"{value:.6e}" if isinstance(value, float) else str(value) for name, value in params.items()}
+
+
+def with_additions(grids: dict, cell: str) -> dict:
+    """The kit's index vectors of a cell with the constraint points that the off-grid check added."""
+    grids = copy.deepcopy(grids)
+    if grids.get("constraint") is not None:
+        extra = grid.added(cell)
+        for axis in grid.AXES:
+            grids["constraint"][axis] = grid.merged(grids["constraint"][axis], extra[axis])
+    return grids
 
 
 def build_root(build: Path, netlist: str) -> Path:
@@ -49,7 +61,7 @@ class Context:
             subckt, ports = netlists.subckt_ports(Path(netlist_path))
             prepared = netlists.Netlist(Path(netlist_path), subckt, ports, netlists.internal_nets(netlist_path))
         header = kits.library_header(kit, build)
-        grids = kits.cell_grids(kit, cell.name, build)
+        grids = with_additions(kits.cell_grids(kit, cell.name, build), cell.name)
         return cls(kit, cell, corner, root, netlist_kind, prepared, header, grids, pool)
 
     @property

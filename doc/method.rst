@@ -181,6 +181,22 @@ offset that coincides with a probe of the search is moved outward by 0.1 ps and 
 report. ``covet check --reference`` compares the D0 of the setup points at the smallest slews with
 the output-arc deck at the same clock slew and load, rise and fall, within 1 %.
 
+``covet check --offgrid`` runs fresh searches on the source netlist at the centre of every cell of
+each constraint table of the written Liberty, so that every point lies off the grid in both axes and
+the last interval of each axis is tested. Each search uses the criterion that the Liberty states and
+starts from a bracket two bounds to either side of the value that bilinear interpolation of the table
+gives there, widening and falling back like any other search. A value misses where the interpolated
+one departs from it by more than the larger of 5 % of the searched value and 2 ps, and the worst error
+against its bound is reported for each table. The points come from the grid alone.
+
+With ``--grow``, the midpoints of the edges of each cell whose centre misses are searched as well.
+Each lies off the grid in one axis only. An axis whose edge midpoints miss gains the midpoint of the
+cell's interval, and where neither does, the axis with the larger error gains it. The added values hold
+for every constraint table of the cell and at every corner, so they are kept in
+``covet/grids/CELL.json`` and merged into the kit's index vectors whenever the cell is characterised,
+and the Liberty header lists them. An axis holds at most 7 points. Growth that would pass that
+stops with an error, because leaving the arc out is not built yet.
+
 Rules for parts not built yet
 -----------------------------
 

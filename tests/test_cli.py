@@ -55,6 +55,7 @@ def one_line(err):
     (["constrain", "--cells", "dfxtp_1", "--netlist", "wrong"], "wrong"),
     (["check", "--cells", "dfxtp_1"], "--direct"),
     (["check", "--cells", "dfxtp_1", "--netlist", "wrong", "--direct"], "wrong"),
+    (["check", "--cells", "dfxtp_1", "--direct", "--grow"], "--grow"),
     (["sheet", "--cell", "nocell"], "nocell"),
     (["sheet", "--cell", "dfxtp_1", "--kit", "nokit"], "nokit"),
     (["constrain"], "--cells"),
@@ -62,7 +63,7 @@ def one_line(err):
 ], ids=["cell", "cell in list", "not characterised", "kit", "empty vdd", "vdd", "corner",
         "vdd 1.801", "vdd 0.905 in list", "check vdd 1.795", "temp 25.5", "temp -40.2",
         "empty point", "point pin", "point timing type", "point row", "check point table", "points reference",
-        "pushout 0", "pushout 1.5", "netlist", "no check", "check netlist", "sheet cell", "sheet kit",
+        "pushout 0", "pushout 1.5", "netlist", "no check", "check netlist", "grow without offgrid", "sheet cell", "sheet kit",
         "no cells", "command"])
 def test_usage_error(run, tmp_path, argv, named):
     status, out, err = run(*argv)

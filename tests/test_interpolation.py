@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from covet.constrain import interpolate_bilinear
+from covet.grid import interpolate_bilinear
 
 ROWS = [0.0, 1.0, 3.0]
 COLUMNS = [0.0, 2.0, 3.0, 7.0]

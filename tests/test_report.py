@@ -137,3 +137,45 @@ def test_point_moves_bad(new):
     old = [result_row(0.04, 0.07), result_row(0.04, 0.07, slew="0.5")]
     with pytest.raises(RunError):
         report.point_moves(old, new, "results")
+
+
+# off-grid report
+
+def offgrid_file(tmp_path, **changes):
+    worst = {"table": "D/setup_rising/rise_constraint", "related_slew_ns": 1.0, "constrained_slew_ns": 0.255,
+             "searched_ps": 53.11, "interpolated_ps": 44.7, "error_ps": -8.41, "bound_ps": 2.66, "ok": False}
+    written = {"liberty": "build/lib/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib", "liberty_criterion": "pushout",
+               "bound_pct": 5.0, "bound_ps": 2.0, "items": [worst], "worst": {worst["table"]: worst},
+               "points": 16, "failed": 8, "additions": {"index_1": [1.0], "index_2": []}, "transients": 381}
+    written.update(changes)
+    path = tmp_path / "dfxtp_1.offgrid.json"
+    path.write_text(json.dumps(written))
+    return path
+
+
+def without(tmp_path, name):
+    path = offgrid_file(tmp_path)
+    written = json.loads(path.read_text())
+    del written[name]
+    path.write_text(json.dumps(written))
+    return path
+
+
+def test_offgrid_report_rows(tmp_path):
+    text = report.offgrid_report([offgrid_file(tmp_path)], "of a test")
+    assert "| build/lib/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib | pushout | 16 | 8 | 381 | index_1 1 |" in text
+    assert "| 1 | 0.255 | 53.11 | 44.70 | -8.41 | 2.66 | miss |" in text
+
+
+def test_offgrid_report_missing_or_garbled(tmp_path):
+    with pytest.raises(RunError, match="missing"):
+        report.offgrid_report([tmp_path / "absent.json"], "of a test")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{")
+    with pytest.raises(RunError, match="unreadable"):
+        report.offgrid_report([garbled], "of a test")
+    with pytest.raises(RunError, match="lacks worst"):
+        report.offgrid_report([without(tmp_path, "worst")], "of a test")
+    with pytest.raises(RunError, match="no off-grid"):
+        report.offgrid_report([], "of a test")
+

@@ -1,0 +1,142 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .errors import RunError
+
+# a value between grid points may depart from bilinear interpolation by the larger of these
+BOUND_SHARE = 0.05
+BOUND_FLOOR = 2e-12
+
+MOST_POINTS = 7
+AXES = ("index_1", "index_2")
+
+FOLDER = Path(__file__).parent / "grids"
+
+
+def interpolate_bilinear(rows, columns, table, row, column) -> float:
+    """Bilinear interpolation on a rectilinear grid, holding the end slopes
+    outside it."""
+    rows = np.asarray(rows, dtype=float)
+    columns = np.asarray(columns, dtype=float)
+    table = np.asarray(table, dtype=float)
+    if table.shape != (len(rows), len(columns)) or len(rows) < 2 or len(columns) < 2:
+        raise ValueError("table shape does not match its index vectors")
+    if not (np.all(np.isfinite(rows)) and np.all(np.isfinite(columns))):
+        raise ValueError("index vectors must be finite")
+    if np.any(np.diff(rows) <= 0) or np.any(np.diff(columns) <= 0):
+        raise ValueError("index vectors must increase")
+    if not np.all(np.isfinite(table)) or not (math.isfinite(row) and math.isfinite(column)):
+        raise ValueError("table or point is not finite")
+    i = int(np.clip(np.searchsorted(rows, row) - 1, 0, len(rows) - 2))
+    j = int(np.clip(np.searchsorted(columns, column) - 1, 0, len(columns) - 2))
+    u = (row - rows[i]) / (rows[i + 1] - rows[i])
+    v = (column - columns[j]) / (columns[j + 1] - columns[j])
+    return float((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
+                 + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
+
+
+def midpoints(index) -> list:
+    return [(low + high) / 2 for low, high in zip(index, index[1:])]
+
+
+def centres(index_1, index_2) -> list:
+    """(i, j, related slew, constrained slew) at the centre of every cell of a grid,
+    so that each lies off the grid in both axes."""
+    return [(i, j, row, column) for i, row in enumerate(midpoints(index_1))
+            for j, column in enumerate(midpoints(index_2))]
+
+
+def edge_midpoints(index_1, index_2, i: int, j: int) -> dict:
+    """Midpoints of the edges of cell (i, j), by the one axis in which each lies off the grid."""
+    row = (index_1[i] + index_1[i + 1]) / 2
+    column = (index_2[j] + index_2[j + 1]) / 2
+    return {"index_1": [(row, index_2[j]), (row, index_2[j + 1])],
+            "index_2": [(index_1[i], column), (index_1[i + 1], column)]}
+
+
+def bound(value: float) -> float:
+    return max(BOUND_SHARE * abs(value), BOUND_FLOOR)
+
+
+def excess(searched: float, interpolated: float) -> float:
+    """Error of the interpolated value in units of the bound; above 1 misses. Both
+    are taken in ps to 1e-6 ps, so that a value at the bound is not lost to rounding."""
+    if not (math.isfinite(searched) and math.isfinite(interpolated)):
+        raise RunError("a searched or interpolated value is not finite")
+    error = round(abs(interpolated - searched) * 1e12, 6)
+    return error / round(bound(searched) * 1e12, 6)
+
+
+def worst(items: list) -> dict:
+    """The item whose error is largest against its bound, the first of equals."""
+    if not items:
+        raise RunError("no off-grid items to judge")
+    chosen = items[0]
+    for item in items[1:]:
+        if item["excess"] > chosen["excess"]:
+            chosen = item
+    return chosen
+
+
+def split_axes(edge_excess: dict) -> list:
+    """Axes to split in a cell whose centre misses: those whose edge midpoints miss,
+    or the one with the larger error where neither does."""
+    if set(edge_excess) != set(AXES):
+        raise RunError("edge errors must be given for both axes")
+    missing = [axis for axis in AXES if edge_excess[axis] > 1.0]
+    if missing:
+        return missing
+    return [max(AXES, key=lambda axis: edge_excess[axis])]
+
+
+def grown(index: list, interval: int) -> list:
+    """The index with the midpoint of one interval added."""
+    if not 0 <= interval < len(index) - 1:
+        raise RunError(f"interval {interval} is outside an index of {len(index)} points")
+    return sorted([*index, (index[interval] + index[interval + 1]) / 2])
+
+
+def path(cell: str) -> Path:
+    return FOLDER / f"{cell}.json"
+
+
+def added(cell: str) -> dict:
+    """Constraint index values that the off-grid check added to the kit's grid of a cell."""
+    where = path(cell)
+    if not where.exists():
+        return {axis: [] for axis in AXES}
+    try:
+        stored = json.loads(where.read_text())
+        points = {axis: [float(value) for value in stored[axis]] for axis in AXES}
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise RunError(f"unreadable grid additions {where}: {error}") from None
+    if any(not math.isfinite(value) or value <= 0 for values in points.values() for value in values):
+        raise RunError(f"grid additions {where} hold a value that is no slew")
+    return points
+
+
+def extend(index: list, values: list) -> tuple:
+    """The index with values added, and whether it would then exceed MOST_POINTS,
+    in which case the index stays as it was."""
+    wanted = sorted({*index, *values})
+    if len(wanted) > MOST_POINTS:
+        return list(index), True
+    return wanted, False
+
+
+def merged(kit_index: list, extra: list) -> list:
+    values = sorted({*kit_index, *extra})
+    if len(values) > MOST_POINTS:
+        raise RunError(f"a constraint axis of {len(values)} points exceeds {MOST_POINTS}")
+    return values
+
+
+def write(cell: str, points: dict, command: str) -> Path:
+    where = path(cell)
+    where.parent.mkdir(parents=True, exist_ok=True)
+    stored = {"generated_by": command, **{axis: sorted(points[axis]) for axis in AXES}}
+    where.write_text(json.dumps(stored, indent=1) + "\n")
+    return where

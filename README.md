@@ -40,12 +40,16 @@ figures, which CI prints. CI fails when any row there names an accuracy check.
     covet constrain --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 [--pushout 0.10] [--points KEY,...]
     covet sheet --cell dfxtp_1 --out build/ [--criterion pushout]
     covet check --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 --direct --reference [--points KEY,...]
+    covet check --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 --offgrid [--grow]
 
 The searches of every cell and corner of one `constrain` command advance together. A corner is named
 as the kit names its files, so a `--vdd` or `--temp` value that the name cannot carry exactly (1.801 V,
 25.5 °C) is refused. `--points` takes table points as `PIN/TIMING_TYPE/TABLE/ROW/COLUMN`
 (`D/setup_rising/fall_constraint/0/0`): `constrain` searches them again and replaces their rows in the
-existing results, and `check --direct` checks only them.
+existing results, and `check --direct` checks only them. `check --offgrid` searches every constraint
+table again at the centre of each cell of its grid, and with `--grow` it also searches the edges of each
+cell that misses and adds the index values it needs to covet/grids/CELL.json, which every later
+`constrain` merges into the kit's index vectors. No such file is committed yet.
 
 Every command takes `--jobs` (default: the number of cores), `--kit` (only sky130A exists),
 `--netlist` (`extracted`, the default, or `plain`) and `--build` (default `build/`; plain results go
@@ -56,7 +60,7 @@ or check exits with status 1 and names the run folder, which is kept.
 |---|---|
 | `constrain` | build/results/constrain/CORNER/CELL.csv with both criteria side by side, the search probes beside it, and the output-arc and capacitance results under build/results/delay and build/results/capacitance |
 | `sheet` | OUT/lib/CORNER/FULL_CELL_NAME.lib from the results, without simulating |
-| `check` | build/checks/CORNER/CELL.direct.json and CELL.reference.json from fresh simulations of the source netlist |
+| `check` | build/checks/CORNER/CELL.direct.json, CELL.reference.json and CELL.offgrid.json from fresh simulations of the source netlist |
 
 ## Layout
 
