@@ -214,8 +214,9 @@ def check_command(arguments, argv) -> int:
                         additions.setdefault(cell.name, {}).setdefault(axis, set()).update(report["additions"][axis])
                         indices.setdefault(cell.name, {})[axis] = context.grids["constraint"][axis]
                 path = checks.write(report, checks.check_path(context.build, corner.name, cell.name, name))
-                print(f"{name} {cell.name} {corner.name}: {len(report['items']) - report['failed']} of "
-                      f"{len(report['items'])} items pass ({path})")
+                judged = report.get("points", len(report["items"]))
+                print(f"{name} {cell.name} {corner.name}: {judged - report['failed']} of {judged} "
+                      f"{'centres' if name == 'offgrid' else 'items'} pass ({path})")
                 for item in report["items"]:
                     if not item["ok"]:
                         print(f"  miss: {json.dumps(item)}")
