@@ -193,6 +193,8 @@ def offgrid_points(context, tables: dict, place: str = "centre", cells: dict | N
                 if key not in tables:
                     raise RunError(f"the Liberty has no {' '.join(key)} table")
                 index_1, index_2, values = tables[key]
+                if len(index_1) < 2 or len(index_2) < 2:
+                    raise RunError(f"the {' '.join(key)} table has no cell between grid points")
                 if place == "centre":
                     chosen = [((i, j), row, column) for i, j, row, column in grid.centres(index_1, index_2)]
                 else:
@@ -201,7 +203,10 @@ def offgrid_points(context, tables: dict, place: str = "centre", cells: dict | N
                 for cell, row, column in chosen:
                     point = OffgridPoint(arc, kind, edge, *cell, row * 1e-9, column * 1e-9, context=context,
                                          cell=cell, place=place)
-                    point.interpolated = grid.interpolate_bilinear(index_1, index_2, values, row, column) * 1e-9
+                    try:
+                        point.interpolated = grid.interpolate_bilinear(index_1, index_2, values, row, column) * 1e-9
+                    except ValueError as error:
+                        raise RunError(f"the {' '.join(key)} table cannot be interpolated: {error}") from None
                     points.append(point)
     return points
 
@@ -268,7 +273,7 @@ def offgrid(context, grow: bool = False) -> dict:
         if searched:
             transients += search_offgrid(context, searched, written, fraction)
         items.extend(offgrid_item(point, written) for point in searched)
-        additions = growth(tables, items)
+        additions = growth(items)
 
     worst = {}
     for item in items:
@@ -280,10 +285,10 @@ def offgrid(context, grow: bool = False) -> dict:
             "worst": {table: grid.worst(chosen) for table, chosen in sorted(worst.items())},
             "points": sum(1 for item in items if item["place"] == "centre"),
             "failed": sum(1 for item in items if item["place"] == "centre" and not item["ok"]),
-            "additions": additions, "transients": transients}
+            "grown": grow, "additions": additions, "transients": transients}
 
 
-def growth(tables: dict, items: list) -> dict:
+def growth(items: list) -> dict:
     """Index values to add: for each cell whose centre misses, the midpoint of its
     interval on each axis that grid.split_axes chooses from its edge midpoints."""
     additions = {axis: set() for axis in grid.AXES}

@@ -219,13 +219,14 @@ def check_command(arguments, argv) -> int:
                       f"{'centres' if name == 'offgrid' else 'items'} pass ({path})")
                 for item in report["items"]:
                     if not item["ok"]:
-                        print(f"  miss: {json.dumps(item)}")
+                        label = "miss" if item.get("place", "centre") == "centre" else "edge off its bound"
+                        print(f"  {label}: {json.dumps(item)}")
                 failed += report["failed"]
 
     if arguments.grow:
         for cell in cells:
             extra = grid.added(cell.name)
-            found = additions.get(cell.name, {})
+            found = {axis: set(values) - set(extra[axis]) for axis, values in additions.get(cell.name, {}).items()}
             for axis in grid.AXES:
                 _, overflow = grid.extend(indices.get(cell.name, {}).get(axis, []), found.get(axis, []))
                 if overflow:

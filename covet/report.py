@@ -275,7 +275,9 @@ def read_results(path: Path) -> tuple:
 
 
 OFFGRID_FIELDS = ("liberty", "liberty_criterion", "bound_pct", "bound_ps", "items", "worst", "points", "failed",
-                  "additions", "transients")
+                  "grown", "additions", "transients")
+WORST_FIELDS = ("related_slew_ns", "constrained_slew_ns", "searched_ps", "interpolated_ps", "error_ps", "bound_ps",
+                "ok")
 
 
 def offgrid_report(paths: list, run: str) -> str:
@@ -307,9 +309,15 @@ def offgrid_report(paths: list, run: str) -> str:
         absent = [name for name in OFFGRID_FIELDS if name not in report]
         if absent:
             raise RunError(f"{path} lacks {absent[0]}")
+        for table, item in report["worst"].items():
+            absent = [name for name in WORST_FIELDS if name not in item]
+            if absent:
+                raise RunError(f"{path} lacks {absent[0]} for {table}")
         reports.append(report)
         added = ", ".join(f"{axis} {value:g}" for axis in ("index_1", "index_2")
                           for value in report["additions"][axis]) or "none"
+        if not report["grown"]:
+            added = "edges not searched"
         lines.append(f"| {report['liberty']} | {report['liberty_criterion']} | {report['points']} | "
                      f"{report['failed']} | {report['transients']} | {added} |")
     lines += [

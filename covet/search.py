@@ -74,13 +74,13 @@ class Search:
     def observe(self, offset: float, passed: bool) -> None:
         if offset in self.judged:
             return
-        # a failure above the passing end contradicts it, and the boundary then goes above
-        # the failure, to the safe side; a pass below the failing end is dropped for the same reason
-        contradicts = self.ends_known and not passed and offset > self.passing
-        if contradicts:
+        # A failure above the passing end moves the boundary above it, whenever it comes.
+        # A pass below the failing end is dropped.
+        if not passed and offset > self.passing:
             self.judged[offset] = passed
             self.transients += 1
-            self._resolve(offset)
+            if self.ends_known:
+                self._settle()
             return
         if self.closed:
             return
@@ -106,6 +106,9 @@ class Search:
             pass_ok = self.judged[self.passing]
             fail_ok = not self.judged[self.failing]
             if pass_ok and fail_ok:
+                above = [x for x, passed in self.judged.items() if not passed and x > self.passing]
+                if above:
+                    self._resolve(max(above))
                 self._tighten()
                 return
             if not pass_ok and not fail_ok:

@@ -76,9 +76,9 @@ Where D0 / 50 exceeds 20 ps (at tt_025C_0v90 it is about 150 ps), that step leav
 the pushout boundary short of the converged value and not monotone in the offset, so the direct
 check misses, and a case from a stored state parts from the relaxed case by mV within a D0. Such a
 case carries 300 breakpoints in a source that drives nothing but a resistor. They are evenly
-spaced from D0 / 4 before the earliest of three moments (the start of the constrained edge that
-moves, the late one for hold, the start of the related edge, and D0 / 2 before the related edge)
-to one spacing short of 1.5 D0 after the related edge. ngspice lands on each and restarts
+spaced from D0 / 4 before the earliest of the moving constrained edge's start (the late edge for
+hold), the related edge's start and D0 / 2 before the related edge, to one spacing short of 1.5 D0
+after the related edge. ngspice lands on each and restarts
 with a short step after it. ``tests/test_time_step.py`` runs one case at tt_025C_0v90 three ways and
 requires the delay with the breakpoints within 0.5 ps of a run at D0 / 400, and the plain one more
 than 5 ps short of it.
@@ -145,8 +145,9 @@ model of the delay steers the next probes, which always lie strictly inside the 
 A steered round that does not halve the bracket is followed by a plain midpoint. A bracket closes at
 0.5 ps and the passing end is reported, so a value errs on the safe side by at most 0.5 ps. Where
 verdicts are not monotone (a failure above a pass), the highest failure bounds the boundary from
-below and the lowest pass above it from above, so the value stays on the safe side, and a failure
-above every pass stops the search.
+below and the lowest pass above it from above, so the value stays on the safe side. This holds for a
+failure that the other criterion's case brings in at any time, also one above the cold bracket, and a
+failure above every pass stops the search and with it the command.
 
 The cases of a round go to one deck for each cell, corner and arc, with relaxed and stored cases
 and cases with and without the breakpoints in decks of their own. A case is weighed by its time

@@ -73,16 +73,31 @@ def item(place, cell, excess, related=0.255, constrained=0.36, table="D/setup_ri
 def test_growth_splits_the_axis_whose_edges_miss():
     items = [item("centre", (0, 0), 1.4), item("index_1", (0, 0), 0.3), item("index_1", (0, 0), 0.5),
              item("index_2", (0, 0), 0.2), item("index_2", (0, 0), 1.01)]
-    assert checks.growth(TABLES, items) == {"index_1": [], "index_2": [0.36]}
+    assert checks.growth(items) == {"index_1": [], "index_2": [0.36]}
 
 
 def test_growth_leaves_a_passing_centre_alone():
     items = [item("centre", (0, 0), 1.0), item("index_1", (0, 0), 3.0), item("index_1", (0, 0), 3.0),
              item("index_2", (0, 0), 3.0), item("index_2", (0, 0), 3.0)]
-    assert checks.growth(TABLES, items) == {"index_1": [], "index_2": []}
+    assert checks.growth(items) == {"index_1": [], "index_2": []}
 
 
 def test_growth_without_edges_fails():
     items = [item("centre", (0, 0), 1.4), item("index_1", (0, 0), 0.3)]
     with pytest.raises(RunError, match="edges"):
-        checks.growth(TABLES, items)
+        checks.growth(items)
+
+
+def test_table_of_one_point_fails():
+    tables = dict(TABLES)
+    tables[("D", "CLK", "setup_rising", "rise_constraint")] = ([0.01], COLUMNS, [[0.1, 0.2, 0.3]])
+    with pytest.raises(RunError, match="no cell"):
+        checks.offgrid_points(context(), tables)
+
+
+def test_garbled_table_fails():
+    tables = dict(TABLES)
+    tables[("D", "CLK", "setup_rising", "rise_constraint")] = ([0.5, 0.01, 1.5], COLUMNS, TABLES[
+        ("D", "CLK", "setup_rising", "rise_constraint")][2])
+    with pytest.raises(RunError, match="cannot be interpolated"):
+        checks.offgrid_points(context(), tables)

@@ -146,7 +146,8 @@ def offgrid_file(tmp_path, **changes):
              "searched_ps": 53.11, "interpolated_ps": 44.7, "error_ps": -8.41, "bound_ps": 2.66, "ok": False}
     written = {"liberty": "build/lib/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib", "liberty_criterion": "pushout",
                "bound_pct": 5.0, "bound_ps": 2.0, "items": [worst], "worst": {worst["table"]: worst},
-               "points": 16, "failed": 8, "additions": {"index_1": [1.0], "index_2": []}, "transients": 381}
+               "points": 16, "failed": 8, "grown": True, "additions": {"index_1": [1.0], "index_2": []},
+               "transients": 381}
     written.update(changes)
     path = tmp_path / "dfxtp_1.offgrid.json"
     path.write_text(json.dumps(written))
@@ -179,3 +180,17 @@ def test_offgrid_report_missing_or_garbled(tmp_path):
     with pytest.raises(RunError, match="no off-grid"):
         report.offgrid_report([], "of a test")
 
+
+
+def test_offgrid_report_without_growth_says_so(tmp_path):
+    text = report.offgrid_report([offgrid_file(tmp_path, grown=False)], "of a test")
+    assert "| 16 | 8 | 381 | edges not searched |" in text
+
+
+def test_offgrid_report_garbled_worst(tmp_path):
+    path = offgrid_file(tmp_path)
+    written = json.loads(path.read_text())
+    del written["worst"]["D/setup_rising/rise_constraint"]["bound_ps"]
+    path.write_text(json.dumps(written))
+    with pytest.raises(RunError, match="lacks bound_ps"):
+        report.offgrid_report([path], "of a test")

@@ -218,7 +218,6 @@ def test_failure_above_every_pass_stops():
     search = Search("D/setup_rising/rise_constraint[0,0] pass-fail", 10 * PS, 0.0)
     search.observe(10 * PS, True)
     search.observe(0.0, False)
-    search.judged[10 * PS] = False
     with pytest.raises(RunError, match="above every pass"):
         search.observe(12 * PS, False)
 
@@ -231,3 +230,30 @@ def test_steered_pair_out_of_order_in_a_round():
            predict=lambda found: [4 * PS, 6 * PS])
     assert search.closed
     assert 6 * PS < search.value <= 6.5 * PS
+
+
+def test_failure_above_the_cold_pass_end_stops():
+    # widening upward judged failures above the cold pass end, which then passes
+    search = Search("D/setup_rising/rise_constraint[0,0] pass-fail", 10 * PS, 0.0, cold=(100 * PS, -100 * PS))
+    with pytest.raises(RunError, match="above every pass"):
+        bisect([search], oracle_judge({search.name: lambda offset: 100 * PS <= offset < 150 * PS}))
+
+
+def test_shared_failure_before_the_ends_are_judged_counts():
+    # the other criterion's failure above the passing end arrives before the ends
+    search = Search("D/hold_rising/rise_constraint[1,1] pushout", 10 * PS, 0.0)
+    search.observe(12 * PS, False)
+    search.observe(10 * PS, True)
+    with pytest.raises(RunError, match="above every pass"):
+        search.observe(0.0, False)
+
+
+def test_shared_failure_during_widening_bounds_the_value():
+    # the pass end fails and widens to 20 ps, and a failure at 14 ps comes in before 20 ps is judged
+    search = Search("D/setup_rising/fall_constraint[2,2] pushout", 10 * PS, 0.0)
+    search.observe(10 * PS, False)
+    search.observe(0.0, False)
+    assert (search.failing, search.passing) == (10 * PS, 20 * PS)
+    search.observe(14 * PS, False)
+    search.observe(20 * PS, True)
+    assert (search.failing, search.passing) == (14 * PS, 20 * PS)
