@@ -53,35 +53,34 @@ scales ahead of the related edge and away from it at the offset. The output carr
 load of the cell's delay index (0.0005 pF for dfxtp_1).
 
 Up to the moment its first data edge may start, a relaxed case is the same for every offset of a
-point, so that part is simulated once. The first cases of a point's search are whole relaxed cases at
-the time scale D0, and they also read the voltage of every net of the cell at that moment. Every
+point, so that part is simulated once. The first cases of a point's search are whole relaxed cases
+at the time scale D0, and they also read the voltage of every net of the cell at that moment. Every
 later case of the point starts from that state with ``.ic`` on all those nets and on the output, and
 replays the rest of the relaxed case moved up to one time step after that moment, so every net holds
-one time step longer than in the relaxed case. The state is read at the time scale D0 and not in the longer
-relaxed cases that measure D0, because the undriven nets of the latches drift while they hold, and at
-low VDD a state read after a longer hold moves the constraints near the boundary. The direct check
-runs whole relaxed cases, so it also tests the stored state. Each case reads the output before its
-data edges and stops with an error unless it holds the old value within 10 % of VDD.
+one time step longer than in the relaxed case. The state is read at the time scale D0 and not in the
+longer relaxed cases that measure D0, because the undriven nets of the latches drift while they
+hold, and at low VDD a state read after a longer hold moves the constraints near the boundary. The
+direct check runs whole relaxed cases, so it also tests the stored state. Each case reads the output
+before its data edges and stops with an error unless it holds the old value within 10 % of VDD.
 
 The reference delay D0 of each arc, edge and slew pair is measured first, from a relaxed capture
 with the data edge 3 time scales plus both full ramps away from the related edge. The time scale
 starts at 1 ns and doubles until the relaxed delay lies within half of it. D0 sets the bracket ends,
 the observation time and the time step (D0 / 50), so it never depends on the case being judged.
 After its last breakpoint a case cruises on a grid of time steps that lies half a step off that
-breakpoint, and ngspice 45 stops with "Timestep too small" where the end time falls on that grid. Every
-case therefore ends a whole number of time steps after its last breakpoint (``tests/test_time_step.py``
-runs two such cases both ways).
+breakpoint, and ngspice 45 stops with "Timestep too small" where the end time falls on that grid.
+Every case therefore ends a whole number of time steps after its last breakpoint
+(``tests/test_time_step.py`` runs two such cases both ways).
 
 Where D0 / 50 exceeds 20 ps (at tt_025C_0v90 it is about 150 ps), that step leaves the delay near
 the pushout boundary short of the converged value and not monotone in the offset, so the direct
 check misses, and a case from a stored state parts from the relaxed case by mV within a D0. Such a
-case carries 300 breakpoints in a source that drives nothing but a resistor. They are evenly
-spaced from D0 / 4 before the earliest of the moving constrained edge's start (the late edge for
-hold), the related edge's start and D0 / 2 before the related edge, to one spacing short of 1.5 D0
-after the related edge. ngspice lands on each and restarts
-with a short step after it. ``tests/test_time_step.py`` runs one case at tt_025C_0v90 three ways and
-requires the delay with the breakpoints within 0.5 ps of a run at D0 / 400, and the plain one more
-than 5 ps short of it.
+case carries 300 breakpoints in a source that drives nothing but a resistor. They are evenly spaced
+from D0 / 4 before the earliest of the moving constrained edge's start (the late edge for hold), the
+related edge's start and D0 / 2 before the related edge, to one spacing short of 1.5 D0 after the
+related edge. ngspice lands on each and restarts with a short step after it.
+``tests/test_time_step.py`` runs one case at tt_025C_0v90 three ways and requires the delay with the
+breakpoints within 0.5 ps of a run at D0 / 400, and the plain one more than 5 ps short of it.
 
 .. list-table::
    :header-rows: 1
@@ -149,11 +148,11 @@ below and the lowest pass above it from above, so the value stays on the safe si
 failure that the other criterion's case brings in at any time, also one above the cold bracket, and a
 failure above every pass stops the search and with it the command.
 
-The cases of a round go to one deck for each cell, corner and arc, with relaxed and stored cases
-and cases with and without the breakpoints in decks of their own. A case is weighed by its time
-steps, its length over its step plus 5 for each grid point, and a model load takes about as long as
-25000 steps of dfxtp_1. A round is split into more decks only while a core is free and each deck
-keeps that much work. At tt_025C_1v80 one cell at one corner therefore keeps one core busy and a command
+The cases of a round go to one deck for each cell, corner and arc, with relaxed and stored cases and
+cases with and without the breakpoints in decks of their own. A case is weighed by its time steps,
+its length over its step plus 5 for each grid point, and a model load takes about as long as 25000
+steps of dfxtp_1. A round is split into more decks only while a core is free and each deck keeps
+that much work. At tt_025C_1v80 one cell at one corner therefore keeps one core busy and a command
 with two corners keeps two, while the costlier cases at tt_025C_0v90 are spread over every core. The
 results header gives the transients, the rounds, the simulator time, the share of it spent loading
 models and the share of the cores kept busy.
@@ -192,11 +191,11 @@ against its bound is reported for each table. The points come from the grid alon
 
 With ``--grow``, the midpoints of the edges of each cell whose centre misses are searched as well.
 Each lies off the grid in one axis only. An axis whose edge midpoints miss gains the midpoint of the
-cell's interval, and where neither does, the axis with the larger error gains it. The added values hold
-for every constraint table of the cell and at every corner, so they are kept in
-``covet/grids/CELL.json`` and merged into the kit's index vectors whenever the cell is characterised,
-and the Liberty header lists them. An axis holds at most 7 points. Growth that would pass that
-stops with an error, because leaving the arc out is not built yet.
+cell's interval, and where neither does, the axis with the larger error gains it. The added values
+hold for every constraint table of the cell and at every corner, so they are kept in
+``covet/grids/CELL.json`` and merged into the kit's index vectors whenever the cell is
+characterised, and the Liberty header lists them. An axis holds at most 7 points. Growth that would
+pass that stops with an error, because leaving the arc out is not built yet.
 
 Rules for parts not built yet
 -----------------------------
