@@ -239,7 +239,8 @@ def offgrid_item(point: OffgridPoint, criterion: str) -> dict:
     return {
         "table": point.table, "place": point.place, "cell": list(point.cell),
         "related_slew_ns": round(point.related_slew * 1e9, 9),
-        "constrained_slew_ns": round(point.constrained_slew * 1e9, 9), "searched_ps": searched * 1e12, "interpolated_ps": point.interpolated * 1e12,
+        "constrained_slew_ns": round(point.constrained_slew * 1e9, 9), "searched_ps": searched * 1e12,
+        "interpolated_ps": point.interpolated * 1e12,
         "error_ps": (point.interpolated - searched) * 1e12, "bound_ps": grid.bound(searched) * 1e12,
         "excess": excess, "ok": excess <= 1.0,
     }
@@ -263,8 +264,8 @@ def offgrid(context, grow: bool = False) -> dict:
     additions = {axis: [] for axis in grid.AXES}
     if grow:
         missing = {}
-        for point in points:
-            if offgrid_item(point, written)["excess"] > 1.0:
+        for point, item in zip(points, items):
+            if not item["ok"]:
                 key = (point.arc.pin, point.arc.related, point.arc.timing_types[point.kind],
                        f"{point.edge}_constraint")
                 missing.setdefault(key, []).append(point.cell)

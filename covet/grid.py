@@ -128,9 +128,9 @@ def extend(index: list, values: list) -> tuple:
 
 
 def merged(kit_index: list, extra: list) -> list:
-    values = sorted({*kit_index, *extra})
-    if len(values) > MOST_POINTS:
-        raise RunError(f"a constraint axis of {len(values)} points exceeds {MOST_POINTS}")
+    values, overflow = extend(kit_index, extra)
+    if overflow:
+        raise RunError(f"a constraint axis of {len({*kit_index, *extra})} points exceeds {MOST_POINTS}")
     return values
 
 
