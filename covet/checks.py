@@ -6,7 +6,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import constrain, criteria, delay, grid
+from . import constrain, criteria, delay, grid, pulse
 from .errors import RunError
 from .search import Search
 from .liberty import CONSTRAINT_TYPES
@@ -16,6 +16,7 @@ DIRECT_OFFSET = 2e-12
 COINCIDENCE = 1e-16
 NUDGE = 0.1e-12
 REFERENCE_TOLERANCE = 0.01
+PRINTED = 1e-6
 
 
 def check_path(root: Path, corner: str, cell: str, name: str) -> Path:
@@ -86,9 +87,15 @@ def liberty_constraints(path: Path, cell: str) -> tuple:
                 continue
             related = str(timing["related_pin"]).strip('"')
             for group in timing.groups:
-                index_1 = [float(value) for value in group.get_array("index_1")[0]]
-                index_2 = [float(value) for value in group.get_array("index_2")[0]]
-                values = [[float(value) for value in row] for row in group.get_array("values")]
+                try:
+                    index_1 = [float(value) for value in group.get_array("index_1")[0]]
+                    index_2 = None
+                    if timing_type != "min_pulse_width":
+                        index_2 = [float(value) for value in group.get_array("index_2")[0]]
+                    values = [[float(value) for value in row] for row in group.get_array("values")]
+                except (KeyError, IndexError, TypeError, ValueError) as error:
+                    raise RunError(f"{path} {pin_name} {timing_type} {group.group_name} is unreadable: "
+                                   f"{error}") from None
                 key = (pin_name, related, timing_type, group.group_name)
                 if key in tables:
                     raise RunError(f"{path} holds {key} twice")
@@ -121,7 +128,8 @@ def direct(context, keys: list | None = None) -> dict:
 
     liberty = liberty_path(context.build, context.corner.name, context.cell)
     written, tables = liberty_constraints(liberty, context.cell.full_name)
-    points = constrain.select(result_points(context, rows), keys)
+    constraint_keys, pulse_keys = pulse.split_keys(keys)
+    points = constrain.select(result_points(context, rows), constraint_keys)
     for point in points:
         point.values[written] = _tabled(tables, point, str(liberty))
     judge = constrain.Judge(context.pool, fraction)
@@ -139,7 +147,18 @@ def direct(context, keys: list | None = None) -> dict:
                 plan.append((point, key, criterion, value, offset, expected, moved))
                 requests.append((point, offset, point.reference, point.reference, constrain.STEPS_PER_D0))
 
-    outcomes = judge.simulate(requests)
+    pulse_judge = pulse.Judge(context.pool, fraction)
+    pulse_plan = []
+    if keys is None or pulse_keys:
+        pulse_plan = pulse_cases(context, tables, written, str(liberty), pulse_judge, pulse_keys)
+    simulation = pulse_judge.simulation([request for *_, request in pulse_plan])
+    pulse_decks = next(simulation)
+    constraint_simulation = judge.simulation(requests)
+    constraint_decks = next(constraint_simulation)
+    results_run = context.pool.run([*constraint_decks, *pulse_decks]) if constraint_decks or pulse_decks else []
+    outcomes = constrain.finish(constraint_simulation, results_run[:len(constraint_decks)])
+    pulse_outcomes = constrain.finish(simulation, results_run[len(constraint_decks):])
+
     items = []
     for (point, key, criterion, value, offset, expected, moved), (seen, expectation, _) in zip(plan, outcomes):
         passed = criteria.judge(seen, expectation, fraction)[criterion]
@@ -149,10 +168,68 @@ def direct(context, keys: list | None = None) -> dict:
             "must": "pass" if expected else "fail", "result": "pass" if passed else "fail",
             "ok": passed == expected, "moved_off_probe": moved,
         })
+    for (point, criterion, source, value, width, expected, _), (seen, expectation) in zip(pulse_plan, pulse_outcomes):
+        passed = criteria.judge(seen, expectation, fraction)[criterion]
+        items.append({
+            "point": point.key, "criterion": criterion, "source": source,
+            "value_ps": value * 1e12, "offset_ps": width * 1e12,
+            "must": "pass" if expected else "fail", "result": "pass" if passed else "fail",
+            "ok": passed == expected, "moved_off_probe": False,
+        })
     return {"check": "direct", "netlist": str(context.netlist.path), "liberty": str(liberty),
             "liberty_criterion": written, "bound_ps": DIRECT_OFFSET * 1e12,
             "items": items, "failed": sum(1 for item in items if not item["ok"]),
             "transients": judge.transients}
+
+
+def pulse_cases(context, tables: dict, written: str, where: str, judge, keys: list | None = None) -> list:
+    """Pulse widths to simulate again, as (point, criterion, source, value, width,
+    must pass, request). Each searched width must pass and fail 2 ps short of it,
+    unless it is the floor. The Liberty's width must pass at both captured values
+    and fail 2 ps short at the value that set it."""
+    comments, rows = pulse.read_csv(pulse.results_path(context))
+    if constrain.stated_fraction(comments, f"{where} pulse widths") != judge.fraction:
+        raise RunError(f"{where}: the pulse widths were searched with another f than the constraints")
+    every = pulse.result_points(context, rows)
+    points = every
+    if keys is not None:
+        known = {point.key: point for point in every}
+        unknown = [key for key in keys if key not in known]
+        if unknown:
+            raise RunError(f"no pulse width {unknown[0]} in the results of {context.cell.name}")
+        points = [known[key] for key in dict.fromkeys(keys)]
+    pulse.reference_round(judge, points)
+
+    plan = []
+
+    def add(point, criterion, source, value, width, expected):
+        # a floor read back from 7 printed digits can lie a hair below the floor itself
+        if abs(width - point.floor) <= PRINTED * point.floor:
+            width = point.floor
+        request = (point, width, point.reference, point.reference, constrain.STEPS_PER_D0)
+        plan.append((point, criterion, source, value, width, expected, request))
+
+    for point in points:
+        for criterion in constrain.CRITERIA:
+            value = point.values[criterion]
+            add(point, criterion, "results", value, value, True)
+            if value - DIRECT_OFFSET > point.floor * (1 + PRINTED):
+                add(point, criterion, "results", value - DIRECT_OFFSET, value - DIRECT_OFFSET, False)
+
+        key = (point.pin, point.pin, "min_pulse_width", pulse.TABLES[point.level])
+        if key not in tables:
+            raise RunError(f"{where} has no {' '.join(key)} table")
+        index_1, _, values = tables[key]
+        rows_at = [i for i, slew in enumerate(index_1) if abs(slew * 1e-9 - point.slew) < 1e-15]
+        if len(rows_at) != 1:
+            raise RunError(f"{where} {' '.join(key)} lacks the clock slew {point.slew * 1e9:g} ns")
+        tabled = values[0][rows_at[0]] * 1e-9
+        add(point, written, "liberty", tabled, tabled, True)
+        other = next(other for other in every if other.key != point.key and other.pin == point.pin
+                     and other.level == point.level and other.row == point.row)
+        if point.values[written] >= other.values[written] and tabled - DIRECT_OFFSET > point.floor * (1 + PRINTED):
+            add(point, written, "liberty", tabled, tabled - DIRECT_OFFSET, False)
+    return plan
 
 
 # an off-grid search starts from the interpolated value, this many bounds to either side

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import checks, constrain, delay, grid, results, sheet
+from . import checks, constrain, delay, grid, pulse, results, sheet
 from . import netlist as netlists
 from . import kit as kits
 from .cells import lookup, parse_cells
@@ -15,6 +15,7 @@ from .context import Context, build_root
 from .corners import parse_corners
 from .errors import RunError, UsageError
 from .pool import Pool
+from .progress import Progress
 
 
 class Parser(argparse.ArgumentParser):
@@ -150,30 +151,44 @@ def constrain_command(arguments, argv) -> int:
             constrain.write_probes(constrain.probes_path(path), points, probes)
         return 0
 
-    outcome = constrain.characterise(contexts, fraction)
+    progress = Progress(pool, ", ".join(f"{context.cell.name} {context.corner.name}" for context in contexts))
+    pulse_points, pulse_judge, pulse_rounds = pulse.opened(contexts, fraction, progress)
+    outcome = constrain.characterise(contexts, fraction, parts=[pulse.part(pulse_judge, pulse_points)],
+                                     progress=progress)
+    widths = {"points": pulse_points, "rounds": pulse_rounds, "transients": pulse_judge.transients,
+              "lockstep": f"the {outcome['rounds']} rounds of the constraint search"}
     for context in contexts:
         path = constrain.results_path(context)
         points = [point for point in outcome["points"] if point.context is context]
         lines = constrain.header_lines(context, fraction, outcome, identity)
         constrain.write_csv(path, lines, points)
         constrain.write_probes(constrain.probes_path(path), points)
+        pulse.write_csv(pulse.results_path(context), pulse.header_lines(context, fraction, widths, identity),
+                        [point for point in pulse_points if point.context is context])
 
     for context in contexts:
         started = time.monotonic()
         cell, corner = context.cell, context.corner
-        rows, scale = delay.characterise(context)
+        progress = Progress(pool, f"{cell.name} {corner.name}")
+        rows, scale = delay.characterise(context, progress)
         results.write_rows(results.delay_path(context.build, corner.name, cell.name),
                            [f"cell {cell.full_name} corner {corner.name} netlist {context.netlist_kind}",
                             f"command: {identity}"], delay.DELAY_COLUMNS, rows)
-        capacitances = delay.capacitance(context, scale)
+        capacitances = delay.capacitance(context, scale, progress)
         results.write_rows(results.capacitance_path(context.build, corner.name, cell.name),
                            [f"cell {cell.full_name} corner {corner.name} netlist {context.netlist_kind}",
                             f"command: {identity}"], delay.CAPACITANCE_COLUMNS, capacitances)
         print(f"{cell.name} {corner.name}: output arcs and capacitance in {time.monotonic() - started:.0f} s",
               file=sys.stderr)
-    print(f"{pool.decks_run} decks run, {pool.cache_hits} cached, "
-          f"model loading {100 * pool.load_share:.0f} % of simulator time", file=sys.stderr)
+    print(summary(pool), file=sys.stderr)
     return 0
+
+
+def summary(pool) -> str:
+    if pool.decks_run:
+        return (f"{pool.decks_run} decks run, {pool.cache_hits} from the cache, "
+                f"model loading {100 * pool.load_share:.0f} % of simulator time")
+    return f"all {pool.cache_hits} decks came from the cache, so every figure comes from the runs that made them"
 
 
 def check_command(arguments, argv) -> int:
@@ -191,8 +206,10 @@ def check_command(arguments, argv) -> int:
     if keys is not None and chosen != ["direct"]:
         raise UsageError("--points applies to --direct alone")
     if keys is not None:
+        constraint_keys, pulse_keys = pulse.split_keys(keys)
         for cell in cells:
-            constrain.check_keys(cell, keys)
+            constrain.check_keys(cell, constraint_keys)
+            pulse.check_keys(cell, pulse_keys)
 
     build = Path(arguments.build)
     failed = 0

@@ -9,7 +9,8 @@ from pathlib import Path
 from . import criteria, guide, results
 from .context import format_params
 from .errors import RunError, UsageError
-from .search import RESOLUTION, Search, bisect
+from .progress import quiet
+from .search import RESOLUTION, Part, Search, drive, finish, lockstep
 
 TEMPLATE = "constraint.sp.j2"
 REQUIRED = ("vobs", "vmax", "vmin", "vset")
@@ -173,17 +174,21 @@ def place_end(params: dict, window: dict, kind: str, stored: bool) -> None:
     the edge of a setup case that returns the data after it."""
     # after its last breakpoint a case cruises on a grid half a step off that breakpoint, and
     # ngspice 45 stops with "Timestep too small" at an end on that grid (tests/test_time_step.py)
-    step = window["step"]
-    times = corners(params, kind, stored)
-    last = max((time for time in times if time < window["end"]), default=0.0)
-    while True:
-        window["stop"] = last + step * max(1, math.ceil((window["end"] - last) / step))
-        later = [time for time in times if last < time <= window["stop"]]
-        if not later:
-            break
-        last = max(later)
+    window["stop"] = stop_after(corners(params, kind, stored), window["end"], window["step"])
     if kind == "setup":
         params["t2"] = max(window["stop"], params["t1"]) + 2.0 * params["rd"]
+
+
+def stop_after(times: list, end: float, step: float) -> float:
+    """The first time from end on that lies a whole number of steps after the last
+    breakpoint before it."""
+    last = max((time for time in times if time < end), default=0.0)
+    while True:
+        stop = last + step * max(1, math.ceil((end - last) / step))
+        later = [time for time in times if last < time <= stop]
+        if not later:
+            return stop
+        last = max(later)
 
 
 class Judge:
@@ -237,9 +242,15 @@ class Judge:
         }
 
     def simulate(self, requests: list) -> list:
+        return drive(self.simulation(requests), self.pool)
+
+    def simulation(self, requests: list):
         """Observations of the requests, and for relaxed cases the state of every
-        net at the settled time, as (observation, expectation, state)."""
+        net at the settled time, as (observation, expectation, state). It yields
+        its decks and takes back their measurements, so that other searches can
+        share the pool call."""
         if not requests:
+            yield []
             return []
         groups = {}
         for index, (point, *_) in enumerate(requests):
@@ -265,9 +276,7 @@ class Judge:
             required = REQUIRED if stored else (*REQUIRED, *(f"s{index}" for index in range(len(nets))))
             decks.extend(context.decks(TEMPLATE, "constraint", cases, required, MAY_FAIL, count=count,
                                        **self.deck_data(context, arc, stored, GRID_POINTS if fine else 0)))
-        values = {}
-        for result in self.pool.run(decks):
-            values.update(result.values)
+        values = yield decks
         self.transients += len(requests)
 
         outcomes = []
@@ -300,7 +309,7 @@ def deck_counts(weights: list, jobs: int) -> list:
     return counts
 
 
-def reference_round(judge: Judge, points: list) -> int:
+def reference_round(judge: Judge, points: list, progress=quiet) -> int:
     """D0 of every point from a relaxed capture, with the time scale doubled
     until the relaxed delay is well inside it."""
     scale = GUESS
@@ -323,6 +332,7 @@ def reference_round(judge: Judge, points: list) -> int:
                 retry.append(point)
             else:
                 point.reference = measured
+        progress("reference delays", judge.transients, len(retry))
         if not retry:
             return attempt + 1
         pending = retry
@@ -377,7 +387,7 @@ def predict(point: Point, criterion: str, search: Search, fraction: float):
             or guide.pass_fail_probes(samples, limit, point.reference, search.failing, search.passing))
 
 
-def run_searches(judge: Judge, points: list, report) -> int:
+def run_searches(judge: Judge, points: list, report, parts: list | None = None) -> int:
     searches = []
     owner = {}
     for point in points:
@@ -393,8 +403,8 @@ def run_searches(judge: Judge, points: list, report) -> int:
 
         # an offset that the other criterion has judged already is not run again
         fresh = [(point, offset) for point, offset in unique.values() if offset not in point.evidence]
-        outcomes = judge.simulate([(point, offset, point.reference, point.reference, STEPS_PER_D0)
-                                   for point, offset in fresh])
+        outcomes = yield from judge.simulation([(point, offset, point.reference, point.reference, STEPS_PER_D0)
+                                                for point, offset in fresh])
         for (point, offset), (seen, expected, state) in zip(fresh, outcomes):
             point.evidence[offset] = (seen, expected)
             # the first round runs whole relaxed cycles at the time scale D0, and the state
@@ -421,7 +431,7 @@ def run_searches(judge: Judge, points: list, report) -> int:
         point, criterion = owner[id(search)]
         return predict(point, criterion, search, judge.fraction)
 
-    return bisect(searches, verdicts, report, predict=steer)
+    return lockstep([Part(searches, verdicts, steer), *(parts or [])], judge.pool, report)
 
 
 def table_points(context) -> list:
@@ -459,24 +469,27 @@ def select(points: list, keys: list | None) -> list:
     return [known[key] for key in dict.fromkeys(keys)]
 
 
-def characterise(contexts: list, fraction: float, keys: list | None = None) -> dict:
+def characterise(contexts: list, fraction: float, keys: list | None = None, parts: list | None = None,
+                 progress=quiet) -> dict:
     """Searches every table point of every context in one lockstep, so that the
-    cell-corners of one command share each round's pool call."""
+    cell-corners of one command, and other searches given as parts, share each
+    round's pool call."""
     pool = contexts[0].pool
     started = time.monotonic()
     seconds, load_seconds = pool.seconds, pool.load_seconds
+    decks, hits = pool.decks_run, pool.cache_hits
     judge = Judge(pool, fraction)
     points = [point for context in contexts for point in select(table_points(context), keys)]
     names = ", ".join(f"{context.cell.name} {context.corner.name}" for context in contexts)
 
     def report(rounds, open_count):
-        pool.report(open_count, f"{names} round {rounds}: ")
+        run = judge.transients + sum(part.count() for part in parts or [] if part.count is not None)
+        progress(f"search round {rounds}", run, open_count, "searches")
 
-    rounds = reference_round(judge, points)
-    report(rounds, len(points) * len(CRITERIA))
+    rounds = reference_round(judge, points, progress)
     for point in points:
         open_searches(point)
-    rounds += run_searches(judge, points, lambda done, open_count: report(rounds + done, open_count))
+    rounds += run_searches(judge, points, lambda done, open_count: report(rounds + done, open_count), parts)
 
     wall = time.monotonic() - started
     simulator = pool.seconds - seconds
@@ -489,6 +502,8 @@ def characterise(contexts: list, fraction: float, keys: list | None = None) -> d
         "load_share": (pool.load_seconds - load_seconds) / simulator if simulator > 0 else math.nan,
         "busy_share": simulator / (wall * pool.jobs) if wall > 0 else math.nan,
         "cells": names,
+        "shared": bool(parts),
+        "cached": pool.cache_hits - hits if pool.decks_run == decks else 0,
     }
 
 
@@ -509,9 +524,12 @@ def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
         f"load on the output: {min(context.grids['delay']['index_2']):g} pF",
         f"transients {transients} for {len(points)} table points ({transients / len(points):.1f} a point) "
         f"in {outcome['rounds']} rounds",
+        *(["every deck of the search came from the cache, so the times below are those of the runs "
+           "that made them"] if outcome.get("cached") else []),
         f"search of {outcome['cells']} in one lockstep: {outcome['simulator_seconds']:.0f} s of simulator "
         f"time, of which model loading {100 * outcome['load_share']:.0f} %, cores busy "
-        f"{100 * outcome['busy_share']:.0f} % of {outcome['seconds']:.0f} s on {context.pool.jobs}",
+        f"{100 * outcome['busy_share']:.0f} % of {outcome['seconds']:.0f} s on {context.pool.jobs}"
+        + (", the pulse-width searches sharing its rounds" if outcome.get("shared") else ""),
         f"command: {command}",
     ]
 

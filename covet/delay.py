@@ -3,6 +3,7 @@ import math
 
 from .context import format_params
 from .errors import RunError
+from .progress import quiet
 
 TEMPLATE = "delay.sp.j2"
 CAPACITANCE_TEMPLATE = "capacitance.sp.j2"
@@ -99,7 +100,7 @@ def _run(context, arc, cases: list) -> dict:
     )
 
 
-def characterise(context) -> tuple:
+def characterise(context, progress=quiet) -> tuple:
     """Output-arc tables, and the largest time scale found, which the capacitance deck reuses."""
     names = itertools.count()
     rows = []
@@ -126,6 +127,7 @@ def characterise(context) -> tuple:
                                  "phase_ns": phase * 1e9})
                 else:
                     retry.append((i, j, 2 * phase))
+            progress("output arcs", len(rows), len(retry))
             pending = retry
             if not pending:
                 break
@@ -136,7 +138,7 @@ def characterise(context) -> tuple:
     return rows, max(scales)
 
 
-def capacitance(context, scale: float) -> list:
+def capacitance(context, scale: float, progress=quiet) -> list:
     names = itertools.count()
     ramp = context.full_ramp(CAPACITANCE_SLEW)
     window = ramp + 4 * scale
@@ -166,6 +168,7 @@ def capacitance(context, scale: float) -> list:
         if not (math.isfinite(rise) and math.isfinite(fall)):
             raise RunError(f"{pin} capacitance is not finite")
         rows.append({"pin": pin, "rise_capacitance_pf": rise * 1e12, "fall_capacitance_pf": fall * 1e12})
+        progress("capacitance", len(rows), len(context.cell.inputs) - len(rows))
     return rows
 
 

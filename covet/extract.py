@@ -4,6 +4,8 @@ import re
 import shutil
 import struct
 import subprocess
+import sys
+import time
 from collections import defaultdict
 from functools import cache
 from pathlib import Path
@@ -160,10 +162,13 @@ def extract(kit: Kit, cell: str, build) -> Path:
     if not _in_gds(kit.gds, name):
         raise UsageError(f"cell {cell} is not in {kit.gds.name}")
     work = folder / "work" / cell
+    started = time.monotonic()
+    print(f"{cell} extraction: Magic running on {kit.gds.name}", file=sys.stderr, flush=True)
     text = run_magic(kit, name, work)
     if not re.search(rf"^\.subckt\s+{re.escape(name)}\s", text, re.M | re.I):
         raise RunError(f"magic wrote no .subckt {name}; see {work}")
 
     update_text(netlist, canonical_netlist(text))
     save_json(stamp_path, {**stamp, "netlist": file_digest(netlist)})
+    print(f"{cell} extraction: {netlist} written in {time.monotonic() - started:.0f} s", file=sys.stderr, flush=True)
     return netlist

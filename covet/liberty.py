@@ -39,7 +39,8 @@ STATE_KEYS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")
 STATE_OPTIONAL = ("clear", "preset", "clear_preset_var1", "clear_preset_var2")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 
-PIN_KEYS = {"name", "direction", "clock", "function", "timing", *CAPACITANCES}
+LIMITS = {"input": "max_transition", "output": "max_capacitance"}
+PIN_KEYS = {"name", "direction", "clock", "function", "timing", *CAPACITANCES, *LIMITS.values()}
 TIMING_KEYS = {
     "related_pin", "timing_type", "timing_sense", "when", "sdf_cond",
     "violation_delay_degrade_pct", "index_1", "index_2",
@@ -389,6 +390,16 @@ class _Library:
             for key in CAPACITANCES:
                 if direction != "output" or key in pin:
                     text.attribute(key, number(self.real(self.need(pin, key), key)))
+
+            limit = LIMITS.get(direction)
+            if limit is not None and pin.get(limit) is not None:
+                value = self.real(pin[limit], limit)
+                if value <= 0:
+                    self.fail(f"{limit} {value!r} is not positive")
+                text.attribute(limit, number(value))
+            wrong = [key for key in LIMITS.values() if key != limit and key in pin]
+            if wrong:
+                self.fail(f"{wrong[0]} does not belong on an {direction} pin")
 
             text.string("related_power_pin", self.power["primary_power"])
             text.string("related_ground_pin", self.power["primary_ground"])

@@ -17,6 +17,10 @@ def capacitance_path(root: Path, corner: str, cell: str) -> Path:
     return Path(root) / "results" / "capacitance" / corner / f"{cell}.csv"
 
 
+def pulse_path(root: Path, corner: str, cell: str) -> Path:
+    return Path(root) / "results" / "pulse" / corner / f"{cell}.csv"
+
+
 def write_rows(path: Path, lines: list, columns: tuple, rows: list) -> Path:
     """A results file: comment lines, then one CSV row per dict, floats at 7 digits."""
     path = Path(path)

@@ -185,3 +185,68 @@ def bisect(searches: list, judge, report=None, predict=None) -> int:
         rounds += 1
         if report is not None:
             report(rounds, sum(1 for search in searches if not search.closed))
+
+
+@dataclass
+class Part:
+    """Searches that share a lockstep with others. verdicts is a generator function
+    that takes (search, offset) requests, yields its decks, takes back their
+    measurements and returns one verdict a request. predict steers as in bisect,
+    and count gives the cases run so far."""
+
+    searches: list
+    verdicts: object
+    predict: object = None
+    count: object = None
+
+
+def lockstep(parts: list, pool, report=None) -> int:
+    """Bisects the searches of every part together, with one pool call a round."""
+    owner = {id(search): part for part in parts for search in part.searches}
+
+    def judge(requests):
+        split = {}
+        for index, (search, _) in enumerate(requests):
+            split.setdefault(id(owner[id(search)]), (owner[id(search)], []))[1].append(index)
+
+        running = []
+        decks = []
+        for part, indices in split.values():
+            simulation = part.verdicts([requests[index] for index in indices])
+            own = next(simulation)
+            running.append((simulation, indices, len(decks), len(own)))
+            decks.extend(own)
+        results = pool.run(decks) if decks else []
+
+        verdicts = [None] * len(requests)
+        for simulation, indices, first, count in running:
+            answers = finish(simulation, results[first:first + count])
+            if len(answers) != len(indices):
+                raise RunError("a search part returned the wrong number of verdicts")
+            for index, answer in zip(indices, answers):
+                verdicts[index] = answer
+        return verdicts
+
+    def predict(search):
+        steer = owner[id(search)].predict
+        return steer(search) if steer is not None else None
+
+    return bisect([search for part in parts for search in part.searches], judge, report, predict)
+
+
+def drive(simulation, pool):
+    """Runs the decks that a simulation yields and returns what it makes of them."""
+    decks = next(simulation)
+    return finish(simulation, pool.run(decks) if decks else [])
+
+
+def finish(simulation, results: list):
+    """Hands a simulation the measurements of its decks and returns its outcome."""
+    values = {}
+    for result in results:
+        values.update(result.values)
+    try:
+        simulation.send(values)
+    except StopIteration as stop:
+        return stop.value
+    raise RunError("a simulation asked for a second pool call")

@@ -1,12 +1,12 @@
 import math
 from pathlib import Path
 
-from . import constrain, delay, results
+from . import constrain, delay, pulse, results
 from . import kit as kits
 from .context import build_root
 from .corners import parse_corner_name
 from .errors import RunError
-from .liberty import write_liberty
+from .liberty import DELAY_TYPES, write_liberty
 
 
 def liberty_path(out: Path, corner: str, cell) -> Path:
@@ -87,6 +87,41 @@ def delay_groups(rows: list, arcs, where: str) -> dict:
     return groups
 
 
+def pulse_groups(rows: list, criterion: str, fraction: float, cell, where: str) -> dict:
+    """min_pulse_width of every clock pin, high pulses as rise_constraint and low
+    ones as fall_constraint, indexed by the clock's slew."""
+    groups = {}
+    for pin in cell.clocks:
+        tables = pulse.widths(rows, criterion, pin, where)
+        group = {"related_pin": pin, "timing_type": "min_pulse_width", "index_1": tables["rise_constraint"][0]}
+        if criterion == "pushout":
+            group["violation_delay_degrade_pct"] = round(100 * fraction, 6)
+        for table, (_, values) in tables.items():
+            group[table] = values
+        groups[pin] = [group]
+    return groups
+
+
+def limits(groups: list) -> tuple:
+    """The largest slew that some table of the cell indexes at each input pin, and
+    the largest load at each output pin."""
+    slews, loads = {}, {}
+
+    def note(found, pin, values):
+        found[pin] = max(found.get(pin, 0.0), max(values))
+
+    for pin, group in groups:
+        related = group["related_pin"]
+        if group["timing_type"] in DELAY_TYPES:
+            note(slews, related, group["index_1"])
+            note(loads, pin, group["index_2"])
+        else:
+            note(slews, related, group["index_1"])
+            if "index_2" in group:
+                note(slews, pin, group["index_2"])
+    return slews, loads
+
+
 def added_points(kit_grids: dict, groups: list) -> str:
     """Index values of the written tables that the kit's own vectors lack."""
     extra = []
@@ -94,7 +129,7 @@ def added_points(kit_grids: dict, groups: list) -> str:
         family = "constraint" if "rise_constraint" in group or "fall_constraint" in group else "delay"
         for axis in ("index_1", "index_2"):
             known = kit_grids[family][axis]
-            for value in group[axis]:
+            for value in group.get(axis, []):
                 if not any(abs(value - point) <= 1e-9 * max(1.0, abs(point)) for point in known):
                     extra.append(f"{group['timing_type']} {axis} {value:g}")
     return ", ".join(sorted(set(extra)))
@@ -112,6 +147,13 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
     _, capacitance_rows = results.read_rows(results.capacitance_path(root, corner_name, cell.name),
                                             delay.CAPACITANCE_COLUMNS)
     capacitances = {row["pin"]: row for row in capacitance_rows}
+    pulse_comments, pulse_rows = pulse.read_csv(results.pulse_path(root, corner_name, cell.name))
+    if constrain.stated_fraction(pulse_comments, f"{where} pulse widths") != fraction:
+        raise RunError(f"{where}: the pulse widths were searched with another f than the constraints")
+    for pin, groups in pulse_groups(pulse_rows, criterion, fraction, cell, f"{where} pulse widths").items():
+        constraints.setdefault(pin, []).extend(groups)
+    slews, loads = limits([(pin, group) for table in (constraints, delays)
+                           for pin, groups in table.items() for group in groups])
 
     pins = []
     for name in cell.inputs:
@@ -123,10 +165,14 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
                "rise_capacitance": rise, "fall_capacitance": fall, "timing": constraints.get(name, [])}
         if name in cell.clocks:
             pin["clock"] = True
+        if name in slews:
+            pin["max_transition"] = slews[name]
         pins.append(pin)
     for name in cell.outputs:
-        pins.append({"name": name, "direction": "output", "function": cell.functions[name],
-                     "timing": delays.get(name, [])})
+        pin = {"name": name, "direction": "output", "function": cell.functions[name], "timing": delays.get(name, [])}
+        if name in loads:
+            pin["max_capacitance"] = loads[name]
+        pins.append(pin)
 
     provenance = [line for line in comments if line.startswith(("command", "load on"))]
     kit_grids = kits.cell_grids(kit, cell.name, root)
@@ -139,6 +185,9 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
         f"constraints from the {criterion} criterion"
         + (f", f = {fraction:g}" if criterion == "pushout" else ""),
         *[line for line in comments if line.startswith(("pass-fail:", "pushout:", "observation:", "resolution:"))],
+        "min_pulse_width from the same criterion, the larger width of the two captured values",
+        *[line for line in pulse_comments if line.startswith(pulse.RULE_NAMES)],
+        "max_transition and max_capacitance: the largest slew and load that the cell's tables index at each pin",
         *provenance,
         f"grid points added to the kit's index vectors: {added or 'none'}",
         f"written by: {identity}",

@@ -172,13 +172,43 @@ not settled within 1 % of a rail before the next edge. The capacitance deck driv
 0.05 ns ramp from an ideal source and takes the charge delivered over the swing, rise and fall
 separately. The Liberty capacitance is the mean of the two.
 
+Pulse width
+-----------
+
+min_pulse_width of each clock pin is searched by bisection on the width of a clock pulse, at every
+clock slew of the constraint grid, under both criteria. The width is taken between the 50 % points of
+the pulse's two edges, which both have the tabled slew. A settling edge first stores the old value,
+the data moves to the new value with the fastest slew a settling time later, and the pulse starts a
+settling time after that. A high pulse starts with the capturing rising edge, so a short one closes
+the slave latch before it has settled. A low pulse ends with it, so a short one leaves the master
+latch too little time to take the data. The observation time is the pulse's last edge plus 4 D0, and
+D0 is the clock to Q delay of the same case with a pulse one time scale longer than its floor.
+
+Widths are searched between a floor and a first pass end of the floor plus 2 D0, which widens while it
+fails. The floor is one full ramp of the slew plus 0.5 ps, the narrowest pulse that reaches the rail.
+A floor that passes is the value, as it is for the kit's slow clock slews. Both captured values are
+searched, and the Liberty takes the larger width at each slew, high pulses as rise_constraint and low
+ones as fall_constraint of a min_pulse_width group related to the clock pin. The pulse searches share
+the rounds of the constraint search after their own reference and first-bracket rounds, and their
+results go to build/results/pulse/CORNER/CELL.csv.
+
+Pin limits
+----------
+
+Each input pin's max_transition is the largest slew that any table of the cell indexes at that pin,
+whether as related or as constrained pin, and each output pin's max_capacitance is the largest load of
+its delay tables. No limit is taken from the kit's Liberty, so a limit never lies outside what was
+simulated.
+
 Own checks
 ----------
 
 ``covet check --direct`` re-measures D0 and runs fresh transients on the source netlist at every
 table value plus 2 ps, which must pass, and minus 2 ps, which must fail, under both criteria. An
 offset that coincides with a probe of the search is moved outward by 0.1 ps and marked so in the
-report. ``covet check --reference`` compares the D0 of the setup points at the smallest slews with
+report. The direct check also simulates every searched pulse width, which must pass, and the same
+width less 2 ps, which must fail unless it lies below the floor. The Liberty's width at each slew must
+pass at both captured values and fail 2 ps short at the one that set it. ``covet check --reference`` compares the D0 of the setup points at the smallest slews with
 the output-arc deck at the same clock slew and load, rise and fall, within 1 %.
 
 ``covet check --offgrid`` runs fresh searches on the source netlist at the centre of every cell of

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from covet import checks
+from covet import checks, criteria, pulse, results
 from covet.cells import lookup
 from covet.checks import _clear_of_probes, _tabled, liberty_constraints
 from covet.constrain import Point
@@ -159,3 +159,136 @@ def test_tabled_missing_timing_type():
 def test_check_bounds():
     assert checks.REFERENCE_TOLERANCE == 0.01
     assert checks.DIRECT_OFFSET == 2 * PS
+
+
+# pulse widths simulated again
+
+class PulseContext:
+    cell = lookup("dfxtp_1")
+    grids = {"constraint": {"index_1": SLEWS, "index_2": SLEWS}, "delay": {"index_1": SLEWS, "index_2": [0.0005]}}
+    vdd = 1.8
+
+    def __init__(self, build):
+        self.build = build
+        self.corner = type("Corner", (), {"name": "tt_025C_1v80"})()
+
+    def full_ramp(self, slew):
+        return slew / 0.6
+
+
+class RelaxedJudge:
+    """Answers every relaxed case with a clean capture 0.1 ns after the clock."""
+
+    fraction = 0.1
+    transients = 0
+
+    def simulate(self, requests):
+        outcomes = []
+        for chosen, *_ in requests:
+            new = 1 if chosen.edge == "rise" else 0
+            expected = criteria.Expectation(1.8, 1 - new, new, 1e-9, 1e-9)
+            crossing = 1.1e-9
+            outcomes.append((criteria.Observation(1.8 * new, 1.8, 0.0, crossing, crossing, 1.8 * (1 - new)),
+                             expected))
+        return outcomes
+
+
+def pulse_rows(high_rise, high_fall, low_rise=0.09, low_fall=0.12):
+    rows = []
+    for level, table in pulse.TABLES.items():
+        for edge in ("rise", "fall"):
+            for row, slew in enumerate(SLEWS):
+                if row == 0:
+                    value = {("high", "rise"): high_rise, ("high", "fall"): high_fall,
+                             ("low", "rise"): low_rise, ("low", "fall"): low_fall}[(level, edge)]
+                else:
+                    value = float(f"{slew / 0.6 + 0.0005:.7g}")
+                rows.append({"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "table": table,
+                             "level": level, "output_edge": edge, "related_slew_ns": slew,
+                             "floor_ns": slew / 0.6 + 0.0005, "pass_fail_ns": value - 0.004, "pushout_ns": value,
+                             "reference_delay_ns": 0.3, "transients_pass_fail": 9, "transients_pushout": 9})
+    return rows
+
+
+def pulse_plan(tmp_path, rows, f="0.1", keys=None):
+    context = PulseContext(tmp_path)
+    results.write_rows(pulse.results_path(context), [f"pushout: delay within (1 + f) D0, f = {f}"],
+                       pulse.COLUMNS, rows)
+    tables = {}
+    for level, table in pulse.TABLES.items():
+        values = [max(row["pushout_ns"] for row in rows if row["level"] == level and row["related_slew_ns"] == slew)
+                  for slew in SLEWS]
+        tables[("CLK", "CLK", "min_pulse_width", table)] = (SLEWS, None, [values])
+    return checks.pulse_cases(context, tables, "pushout", "here", RelaxedJudge(), keys), tables
+
+
+def items(plan, row, level):
+    return [(chosen.edge, criterion, source, round(width / PS, 3), must)
+            for chosen, criterion, source, value, width, must, _ in plan if chosen.row == row and chosen.level == level]
+
+
+@pytest.mark.parametrize("larger", ["rise", "fall"])
+def test_pulse_cases_fail_short_of_the_larger_capture(tmp_path, larger):
+    high = (0.0966, 0.0526) if larger == "rise" else (0.0526, 0.0966)
+    plan, _ = pulse_plan(tmp_path, pulse_rows(*high))
+    found = items(plan, 0, "high")
+    liberty = [item for item in found if item[2] == "liberty"]
+    assert sorted(liberty) == sorted([("rise", "pushout", "liberty", 96.6, True),
+                                      ("fall", "pushout", "liberty", 96.6, True),
+                                      (larger, "pushout", "liberty", 94.6, False)])
+    results_items = [item for item in found if item[2] == "results"]
+    for edge, value in zip(("rise", "fall"), high):
+        ps = round(value * 1e3, 3)
+        assert (edge, "pushout", "results", ps, True) in results_items
+        assert (edge, "pushout", "results", round(ps - 2, 3), False) in results_items
+        assert (edge, "pass-fail", "results", round(ps - 4, 3), True) in results_items
+        assert (edge, "pass-fail", "results", round(ps - 6, 3), False) in results_items
+
+
+def test_pulse_cases_at_the_floor(tmp_path):
+    plan, _ = pulse_plan(tmp_path, pulse_rows(0.0966, 0.0526))
+    floor = 0.5e-9 / 0.6 + 0.5e-12
+    widths = [(width, must, source) for chosen, criterion, source, value, width, must, _ in plan
+              if chosen.row == 1 and criterion == "pushout"]
+    # the printed floor is read as the floor, and nothing is run below it
+    assert {width for width, must, source in widths} == {floor}
+    assert all(must for width, must, source in widths)
+
+
+def test_pulse_cases_just_past_the_floor(tmp_path):
+    floor_ns = 0.01 / 0.6 + 0.0005
+    above = pulse_rows(floor_ns + 0.00201, floor_ns)
+    plan, _ = pulse_plan(tmp_path, above)
+    assert ("rise", "pushout", "liberty", round((floor_ns + 0.00001) * 1e3, 3), False) in items(plan, 0, "high")
+    below = pulse_rows(floor_ns + 0.00199, floor_ns)
+    plan, _ = pulse_plan(tmp_path, below)
+    assert not [item for item in items(plan, 0, "high") if item[1] == "pushout" and not item[4]]
+
+
+def test_pulse_cases_refuse_bad_inputs(tmp_path):
+    with pytest.raises(RunError, match="another f"):
+        pulse_plan(tmp_path, pulse_rows(0.0966, 0.0526), f="0.2")
+    with pytest.raises(RunError, match="no pulse width"):
+        pulse_plan(tmp_path, pulse_rows(0.0966, 0.0526), keys=["CLK/min_pulse_width/rise_constraint/7/rise"])
+    plan, tables = pulse_plan(tmp_path, pulse_rows(0.0966, 0.0526), keys=["CLK/min_pulse_width/rise_constraint/0/rise"])
+    assert {chosen.key for chosen, *_ in plan} == {"CLK/min_pulse_width/rise_constraint/0/rise"}
+    context = PulseContext(tmp_path)
+    del tables[("CLK", "CLK", "min_pulse_width", "fall_constraint")]
+    with pytest.raises(RunError, match="no CLK CLK min_pulse_width fall_constraint"):
+        checks.pulse_cases(context, tables, "pushout", "here", RelaxedJudge())
+    pulse.results_path(context).unlink()
+    with pytest.raises(RunError, match="missing results"):
+        checks.pulse_cases(context, tables, "pushout", "here", RelaxedJudge())
+
+
+def test_liberty_reads_pulse_width_tables(tmp_path):
+    written = model([CRITERION_LINE])
+    clock = next(p for p in written["cell"]["pins"] if p["name"] == "CLK")
+    clock["timing"] = [{"related_pin": "CLK", "timing_type": "min_pulse_width", "index_1": SLEWS,
+                        "rise_constraint": [0.1, 0.8, 2.5], "fall_constraint": [0.2, 0.9, 2.6]}]
+    written["header"]["templates"]["constraint_3_0_1"] = {"variable_1": "related_pin_transition",
+                                                          "index_1": [1, 2, 3]}
+    path = write_liberty(written, tmp_path / "small.lib")
+    _, tables = liberty_constraints(path, CELL)
+    assert tables[("CLK", "CLK", "min_pulse_width", "fall_constraint")] == (
+        pytest.approx(SLEWS), None, [pytest.approx([0.2, 0.9, 2.6])])

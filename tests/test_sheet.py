@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from covet import constrain, criteria, delay, results, sheet
+from covet import constrain, criteria, delay, pulse, results, sheet
 from covet.cells import lookup
 from covet.errors import RunError
 from covet.kit import open_kit
@@ -138,6 +138,69 @@ def write_results(root):
                     {"pin": "D", "rise_capacitance_pf": 0.0021, "fall_capacitance_pf": 0.0026}]
     results.write_rows(results.capacitance_path(root, CORNER, CELL.name), [], delay.CAPACITANCE_COLUMNS,
                      capacitances)
+    results.write_rows(results.pulse_path(root, CORNER, CELL.name),
+                       ["synthetic pulse widths", f"pushout: {criteria.RULES['pushout']}, f = 0.1", *pulse.RULES],
+                       pulse.COLUMNS, pulse_rows())
+
+
+def pulse_width(level, edge, i):
+    # every entry differs, and the larger captured value swaps between the levels
+    base = {("high", "rise"): 0.09, ("high", "fall"): 0.05, ("low", "rise"): 0.08, ("low", "fall"): 0.12}
+    return base[(level, edge)] + 0.01 * i
+
+
+def pulse_rows():
+    rows = []
+    for level, table in pulse.TABLES.items():
+        for edge in ("rise", "fall"):
+            for i, slew in enumerate(SLEWS):
+                value = pulse_width(level, edge, i)
+                rows.append({"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "table": table,
+                             "level": level, "output_edge": edge, "related_slew_ns": slew, "floor_ns": 0.017,
+                             "pass_fail_ns": value - 0.005, "pushout_ns": value, "reference_delay_ns": 0.3,
+                             "transients_pass_fail": 10, "transients_pushout": 10})
+    return rows
+
+
+def test_pulse_groups_take_the_larger_capture():
+    for criterion, shift in (("pushout", 0.0), ("pass-fail", -0.005)):
+        [group] = sheet.pulse_groups(pulse_rows(), criterion, 0.1, CELL, "here")["CLK"]
+        assert group["timing_type"] == "min_pulse_width" and group["related_pin"] == "CLK"
+        assert group["index_1"] == [0.01, 0.5, 1.5]
+        assert group["rise_constraint"] == pytest.approx([0.09 + shift + 0.01 * i for i in range(3)])
+        assert group["fall_constraint"] == pytest.approx([0.12 + shift + 0.01 * i for i in range(3)])
+        assert ("violation_delay_degrade_pct" in group) == (criterion == "pushout")
+
+
+def test_pulse_groups_refuse_a_missing_capture():
+    rows = [row for row in pulse_rows() if not (row["level"] == "low" and row["output_edge"] == "fall"
+                                                and row["related_slew_ns"] == "0.5")]
+    with pytest.raises(RunError, match="lacks the low pulse"):
+        sheet.pulse_groups(rows, "pushout", 0.1, CELL, "here")
+    rows = pulse_rows()
+    rows[3]["pushout_ns"] = "nan"
+    with pytest.raises(RunError, match="non-finite"):
+        sheet.pulse_groups(rows, "pushout", 0.1, CELL, "here")
+    rows = pulse_rows()
+    rows[0]["output_edge"] = "up"
+    with pytest.raises(RunError, match="output edge"):
+        sheet.pulse_groups(rows, "pushout", 0.1, CELL, "here")
+    with pytest.raises(RunError, match="no high pulse"):
+        sheet.pulse_groups([row for row in pulse_rows() if row["level"] == "low"], "pushout", 0.1, CELL, "here")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_limits_take_the_largest_index(order):
+    setup = {"related_pin": "CLK", "timing_type": "setup_rising", "index_1": [0.01, 0.7], "index_2": [0.01, 0.9]}
+    output = {"related_pin": "CLK", "timing_type": "rising_edge", "index_1": [0.01, 1.2],
+              "index_2": [0.0005, 0.16]}
+    other = {"related_pin": "CLK", "timing_type": "rising_edge", "index_1": [0.01, 0.4],
+             "index_2": [0.0005, 0.31]}
+    width = {"related_pin": "CLK", "timing_type": "min_pulse_width", "index_1": [0.01, 0.5]}
+    groups = [("D", setup), ("Q", output), ("Q", other), ("CLK", width)][::order]
+    slews, loads = sheet.limits(groups)
+    assert slews == {"CLK": pytest.approx(1.2), "D": pytest.approx(0.9)}
+    assert loads == {"Q": pytest.approx(0.31)}
 
 
 @pytest.fixture(scope="module")
@@ -160,6 +223,13 @@ def test_cell_model(tmp_path, kit):
     assert pins["Q"]["timing"][0]["cell_fall"][1][2] == pytest.approx(0.362)
     assert pins["D"]["timing"][0]["rise_constraint"][0][2] == pytest.approx(0.102)
 
+    widths = [group for group in pins["CLK"]["timing"] if group["timing_type"] == "min_pulse_width"]
+    assert widths[0]["fall_constraint"][2] == pytest.approx(0.14)
+    assert pins["CLK"]["max_transition"] == pytest.approx(1.5)
+    assert pins["D"]["max_transition"] == pytest.approx(1.5)
+    assert pins["Q"]["max_capacitance"] == pytest.approx(0.05)
+    assert "max_transition" not in pins["Q"]
+
     assert model["corner"]["vdd"] == pytest.approx(1.6)
     assert model["corner"]["temp"] == pytest.approx(-40.0)
     assert "constraints from the pushout criterion, f = 0.1" in model["comment"]
@@ -167,6 +237,18 @@ def test_cell_model(tmp_path, kit):
 
     results.delay_path(root, CORNER, CELL.name).unlink()
     with pytest.raises(RunError):
+        sheet.cell_model(kit, CELL, root, CORNER, "pushout", "test")
+
+
+def test_cell_model_needs_pulse_widths(tmp_path, kit):
+    root = tmp_path / "build"
+    write_results(root)
+    path = results.pulse_path(root, CORNER, CELL.name)
+    path.write_text(path.read_text().replace("f = 0.1", "f = 0.2"))
+    with pytest.raises(RunError, match="another f"):
+        sheet.cell_model(kit, CELL, root, CORNER, "pushout", "test")
+    path.unlink()
+    with pytest.raises(RunError, match="missing results"):
         sheet.cell_model(kit, CELL, root, CORNER, "pushout", "test")
 
 
@@ -183,6 +265,30 @@ def test_opensta_reads_cell_model(tmp_path, kit):
     assert run.returncode == 0, output
     assert "warning" not in output.lower(), output
     assert "error" not in output.lower(), output
+
+
+def test_opensta_checks_pulse_width_and_limits(tmp_path, kit):
+    # read beside the kit's own library, so that OpenSTA compares the two cells' arcs
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    root = tmp_path / "build"
+    write_results(root)
+    path = write_liberty(sheet.cell_model(kit, CELL, root, CORNER, "pushout", "test"), tmp_path / "cell.lib")
+    shipped = kit.root / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    design = tmp_path / "one.v"
+    design.write_text(f"module one (clk, d, q);\n  input clk, d;\n  output q;\n"
+                      f"  {CELL.full_name} r (.CLK(clk), .D(d), .Q(q));\nendmodule\n")
+    script = tmp_path / "check.tcl"
+    script.write_text(f"read_liberty {{{shipped}}}\nread_liberty {{{path}}}\nread_verilog {{{design}}}\n"
+                      "link_design one\ncreate_clock -name clk -period 0.1 [get_ports clk]\n"
+                      "set_load 0.2 [get_ports q]\n"
+                      "report_check_types -min_pulse_width -max_capacitance -verbose\n")
+
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "warning" not in output.lower(), output
+    assert "required pulse width (low)" in output, output
+    assert "max capacitance    0.05" in output, output
 
 
 def test_added_points_named():

@@ -1,0 +1,447 @@
+import itertools
+import math
+from dataclasses import dataclass, field
+
+from . import criteria, results
+from .constrain import CRITERIA, GRID_POINTS, GRID_WEIGHT, STEPS_PER_D0, deck_counts, refined, stop_after
+from .context import format_params
+from .errors import RunError, UsageError
+from .progress import quiet
+from .search import RESOLUTION, Part, Search, drive, lockstep
+
+TEMPLATE = "pulse.sp.j2"
+REQUIRED = ("vobs", "vmax", "vmin", "vset")
+MAY_FAIL = ("tx", "tl")
+
+# a high pulse is written as rise_constraint, a low one as fall_constraint
+TABLES = {"high": "rise_constraint", "low": "fall_constraint"}
+CLOCK_LEVELS = {"high": (0, 1, 0, 1, 0), "low": (0, 1, 1, 0, 1)}
+
+GUESS = 1e-9
+GUESS_DOUBLINGS = 5
+GUESS_STEPS = 200.0
+SETTLE = 4.0
+
+# first pass end, the floor plus this many D0
+PASS_SHARE = 2.0
+
+COLUMNS = ("pin", "related_pin", "timing_type", "table", "level", "output_edge", "related_slew_ns",
+           "floor_ns", "pass_fail_ns", "pushout_ns", "reference_delay_ns",
+           "transients_pass_fail", "transients_pushout")
+
+RULES = [
+    "width: between the 50 % points of the pulse's two clock edges, both at the tabled slew",
+    "floor: one full ramp of that slew plus 0.5 ps at the rail, and a floor that passes is the value",
+    "capture: a rising clock edge, which starts a high pulse and ends a low one",
+    "pulse observation: the pulse's last edge (50 %) plus 4 D0",
+]
+RULE_NAMES = ("width:", "floor:", "capture:", "pulse observation:")
+
+
+@dataclass
+class PulsePoint:
+    """One clock slew, pulse level and captured value. The Liberty takes the larger
+    width of the two captured values."""
+
+    context: object
+    arc: object
+    level: str
+    edge: str
+    row: int
+    slew: float
+    reference: float = math.nan
+    searches: dict = field(default_factory=dict)
+    values: dict = field(default_factory=dict)
+    evidence: dict = field(default_factory=dict)
+    relaxed_runs: int = 0
+
+    @property
+    def pin(self) -> str:
+        return self.arc.related
+
+    @property
+    def floor(self) -> float:
+        # the pulse holds the rail for one resolution step, because ngspice refuses a
+        # PWL source whose time points repeat
+        return self.context.full_ramp(self.slew) + RESOLUTION
+
+    @property
+    def runs(self) -> int:
+        return self.relaxed_runs + len(self.evidence)
+
+    @property
+    def key(self) -> str:
+        return f"{self.pin}/min_pulse_width/{TABLES[self.level]}/{self.row}/{self.edge}"
+
+    @property
+    def label(self) -> str:
+        return f"{self.pin}/min_pulse_width/{self.level}[{self.row}] capturing {1 if self.edge == 'rise' else 0}"
+
+    def value(self, criterion: str) -> float:
+        if criterion in self.values:
+            return self.values[criterion]
+        return self.searches[criterion].value
+
+
+def clock_arc(cell, pin: str):
+    """The constraint arc whose data the pulse captures, with its side pins."""
+    arcs = [arc for arc in cell.constraints if arc.related == pin and "setup" in arc.timing_types]
+    if not arcs:
+        raise RunError(f"{cell.name} has no setup arc against {pin} to capture through")
+    if arcs[0].related_edge != "rise":
+        raise RunError(f"pulse width of {cell.name} {pin}, which captures on its fall, is not built")
+    return arcs[0]
+
+
+def table_points(context) -> list:
+    points = []
+    for pin in context.cell.clocks:
+        arc = clock_arc(context.cell, pin)
+        for level in TABLES:
+            for edge in ("rise", "fall"):
+                for row, slew in enumerate(context.grids["constraint"]["index_1"]):
+                    points.append(PulsePoint(context, arc, level, edge, row, slew * 1e-9))
+    return points
+
+
+def timeline(point: PulsePoint, width: float, scale: float, reference: float, steps: float = STEPS_PER_D0):
+    """Case parameters for one pulse width. A settling edge stores the old value,
+    the data moves to the new one a settling time later, and the pulse starts a
+    settling time after that."""
+    context = point.context
+    if width < point.floor * (1 - 1e-9):
+        raise RunError(f"{point.label}: width {width:.4g} is below its floor {point.floor:.4g}")
+    fast = context.full_ramp(min(context.grids["constraint"]["index_1"]) * 1e-9)
+    ramp = context.full_ramp(point.slew)
+    settle = SETTLE * scale
+    old, new = (0, 1) if point.edge == "rise" else (1, 0)
+
+    start = scale
+    if point.level == "high":
+        back = start + fast + settle
+        data = back + fast + settle + fast / 2
+    else:
+        data = start + fast + settle + fast / 2
+        back = data
+    first = data + fast / 2 + settle
+    second = first + width
+    related = (first if point.level == "high" else second) + ramp / 2
+    last = second + ramp / 2
+    observe = last + 4.0 * reference
+
+    params = {f"c{index}": level for index, level in enumerate(CLOCK_LEVELS[point.level])}
+    params.update({"ta": start, "tb": back, "tc": first, "td": second, "rf": fast, "rc": ramp, "rd": fast,
+                   "d0": old, "d1": new, "t1": data})
+    expected = criteria.Expectation(context.vdd, old, new, related, reference)
+    step = min(scale, reference) / steps
+    window = {"start": first, "observe": observe, "end": observe + scale / 5.0, "step": step,
+              "settled": data - fast / 2}
+    if refined(reference, steps):
+        opening = max(min(first, related - reference / 2) - reference / 4, step)
+        params["wa"] = opening
+        params["wh"] = (last + 1.5 * reference - opening) / GRID_POINTS
+    window["stop"] = stop_after(corners(params), window["end"], step)
+    return params, window, expected
+
+
+def corners(params: dict) -> list:
+    times = [params["ta"], params["ta"] + params["rf"], params["tb"], params["tb"] + params["rf"],
+             params["tc"], params["tc"] + params["rc"], params["td"], params["td"] + params["rc"],
+             params["t1"] - params["rd"] / 2, params["t1"] + params["rd"] / 2]
+    if "wa" in params:
+        times += [params["wa"] + index * params["wh"] for index in range(GRID_POINTS)]
+    return times
+
+
+class Judge:
+    """Runs requested pulse widths, a deck or more for each context and grid kind a round."""
+
+    def __init__(self, pool, fraction: float):
+        self.pool = pool
+        self.fraction = fraction
+        self.count = itertools.count()
+        self.transients = 0
+
+    def case(self, point: PulsePoint, width: float, scale: float, reference: float, steps: float):
+        params, window, expected = timeline(point, width, scale, reference, steps)
+        case = {
+            "name": f"c{next(self.count)}", "params": format_params(params), "stop": f"{window['stop']:.9e}",
+            "step": f"{window['step']:.6e}", "start": f"{window['start']:.6e}",
+            "observe": f"{window['observe']:.6e}", "settled": f"{window['settled']:.6e}",
+            "direction": "rise" if expected.new > expected.old else "fall",
+            "weight": window["stop"] / window["step"] + (GRID_WEIGHT * GRID_POINTS if "wa" in params else 0),
+        }
+        return case, expected
+
+    def deck_data(self, context, arc, grid: int) -> dict:
+        return {
+            "grid": grid, "clock": arc.related, "data": arc.pin, "output": arc.output,
+            "tied": {pin: ("VPWR" if level else "VGND") for pin, level in arc.side.items()},
+            "load": f"{min(context.grids['delay']['index_2']) * 1e-12:.6e}", "half": context.vdd / 2,
+        }
+
+    def simulate(self, requests: list) -> list:
+        return drive(self.simulation(requests), self.pool)
+
+    def simulation(self, requests: list):
+        """(observation, expectation) of each (point, width, scale, reference, steps),
+        yielding the decks and taking back their measurements."""
+        if not requests:
+            yield []
+            return []
+        groups = {}
+        for index, request in enumerate(requests):
+            point = request[0]
+            key = (id(point.context), id(point.arc), refined(*request[3:]))
+            groups.setdefault(key, []).append(index)
+
+        built = []
+        expectations = [None] * len(requests)
+        names = [None] * len(requests)
+        for (_, _, fine), indices in groups.items():
+            cases = []
+            for index in indices:
+                case, expectations[index] = self.case(*requests[index])
+                names[index] = case["name"]
+                cases.append(case)
+            point = requests[indices[0]][0]
+            built.append((point.context, point.arc, fine, cases))
+
+        decks = []
+        counts = deck_counts([sum(case["weight"] for case in cases) for *_, cases in built], self.pool.jobs)
+        for (context, arc, fine, cases), count in zip(built, counts):
+            decks.extend(context.decks(TEMPLATE, "pulse", cases, REQUIRED, MAY_FAIL, count=count,
+                                       **self.deck_data(context, arc, GRID_POINTS if fine else 0)))
+        values = yield decks
+        self.transients += len(requests)
+        return [(criteria.observation(values, name), expected) for name, expected in zip(names, expectations)]
+
+
+def reference_round(judge: Judge, points: list, progress=quiet) -> int:
+    """D0 of every point from a pulse as long as the time scale, doubled until the
+    relaxed delay lies well inside it."""
+    scale = GUESS
+    pending = list(points)
+    for attempt in range(GUESS_DOUBLINGS + 1):
+        requests = []
+        for point in pending:
+            point.relaxed_runs += 1
+            requests.append((point, point.floor + scale, scale, scale, GUESS_STEPS))
+        outcomes = judge.simulate(requests)
+
+        retry = []
+        for point, (seen, expected) in zip(pending, outcomes):
+            criteria.check_start(seen, expected)
+            measured = criteria.delay(seen, expected)
+            if (measured is None or not criteria.pass_fail(seen, expected) or seen.recrossed
+                    or measured > scale / 2):
+                retry.append(point)
+            else:
+                point.reference = measured
+        progress("pulse width reference delays", judge.transients, len(retry))
+        if not retry:
+            return attempt + 1
+        pending = retry
+        scale *= 2.0
+    raise RunError(f"{pending[0].label}: the relaxed capture never settled within the time scale")
+
+
+def _requests(points_and_widths) -> list:
+    return [(point, width, point.reference, point.reference, STEPS_PER_D0) for point, width in points_and_widths]
+
+
+def open_searches(judge: Judge, points: list) -> None:
+    """Judges the floor and the first pass end of every point in one round. A
+    criterion whose floor passes takes the floor as its value, and the others
+    search between the two."""
+    pairs = []
+    for point in points:
+        ends = (point.floor, point.floor + PASS_SHARE * point.reference)
+        pairs.extend((point, width) for width in ends)
+    outcomes = judge.simulate(_requests(pairs))
+    for (point, width), outcome in zip(pairs, outcomes):
+        point.evidence[width] = outcome
+
+    for point in points:
+        floor, passing = point.floor, point.floor + PASS_SHARE * point.reference
+        verdicts = {width: criteria.judge(*point.evidence[width], judge.fraction) for width in (floor, passing)}
+        for criterion in CRITERIA:
+            if verdicts[floor][criterion]:
+                if not verdicts[passing][criterion]:
+                    raise RunError(f"{point.label} {criterion}: the floor passes and a wider pulse "
+                                   f"{passing:.4g} fails")
+                point.values[criterion] = floor
+                continue
+            search = Search(f"{point.label} {criterion}", passing, floor)
+            search.observe(floor, False)
+            search.observe(passing, verdicts[passing][criterion])
+            point.searches[criterion] = search
+
+
+def part(judge: Judge, points: list) -> Part:
+    """The open searches of the points, to bisect in a lockstep."""
+    searches = []
+    owner = {}
+    for point in points:
+        for criterion, search in point.searches.items():
+            searches.append(search)
+            owner[id(search)] = (point, criterion)
+
+    def verdicts(requests):
+        unique = {}
+        for search, width in requests:
+            point, _ = owner[id(search)]
+            unique.setdefault((id(point), width), (point, width))
+        fresh = [(point, width) for point, width in unique.values() if width not in point.evidence]
+        outcomes = yield from judge.simulation(_requests(fresh))
+        for (point, width), outcome in zip(fresh, outcomes):
+            point.evidence[width] = outcome
+        judged = {key: criteria.judge(*point.evidence[width], judge.fraction)
+                  for key, (point, width) in unique.items()}
+
+        # each transient also narrows the other criterion's bracket
+        asked = {(id(search), width) for search, width in requests}
+        for key, (point, width) in unique.items():
+            for criterion, search in point.searches.items():
+                if (id(search), width) not in asked:
+                    search.observe(width, judged[key][criterion])
+        return [judged[(id(owner[id(search)][0]), width)][owner[id(search)][1]] for search, width in requests]
+
+    return Part(searches, verdicts, count=lambda: judge.transients)
+
+
+def opened(contexts: list, fraction: float, progress=quiet) -> tuple:
+    """The pulse points of every context with D0 known and the first bracket judged,
+    their judge, and the rounds taken."""
+    judge = Judge(contexts[0].pool, fraction)
+    points = [point for context in contexts for point in table_points(context)]
+    rounds = reference_round(judge, points, progress)
+    open_searches(judge, points)
+    progress("pulse width first brackets", judge.transients,
+             sum(1 for point in points for search in point.searches.values() if not search.closed), "searches")
+    return points, judge, rounds + 1
+
+
+def characterise(contexts: list, fraction: float, report=None) -> dict:
+    """The pulse widths of every context in a lockstep of their own."""
+    points, judge, rounds = opened(contexts, fraction)
+    shared = lockstep([part(judge, points)], contexts[0].pool, report)
+    return {"points": points, "rounds": rounds, "lockstep": f"{shared} rounds of bisection",
+            "transients": judge.transients}
+
+
+def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
+    points = [point for point in outcome["points"] if point.context is context]
+    transients = sum(point.runs for point in points)
+    return [
+        f"cell {context.cell.full_name} corner {context.corner.name} netlist {context.netlist_kind}",
+        f"pass-fail: {criteria.RULES['pass-fail']}",
+        f"pushout: {criteria.RULES['pushout']}, f = {fraction:g}",
+        *RULES,
+        f"resolution: {RESOLUTION * 1e12:g} ps, the passing end of the final bracket",
+        f"load on the output: {min(context.grids['delay']['index_2']):g} pF",
+        f"transients {transients} for {len(points)} pulse points ({transients / len(points):.1f} a point), "
+        f"{outcome['rounds']} rounds of their own before {outcome['lockstep']}",
+        f"command: {command}",
+    ]
+
+
+def result_rows(points: list) -> list:
+    rows = []
+    for point in points:
+        rows.append({
+            "pin": point.pin, "related_pin": point.pin, "timing_type": "min_pulse_width",
+            "table": TABLES[point.level], "level": point.level, "output_edge": point.edge,
+            "related_slew_ns": point.slew * 1e9, "floor_ns": point.floor * 1e9,
+            "pass_fail_ns": point.value("pass-fail") * 1e9, "pushout_ns": point.value("pushout") * 1e9,
+            "reference_delay_ns": point.reference * 1e9,
+            "transients_pass_fail": point.searches["pass-fail"].transients if "pass-fail" in point.searches else 0,
+            "transients_pushout": point.searches["pushout"].transients if "pushout" in point.searches else 0,
+        })
+    return rows
+
+
+def results_path(context):
+    return results.pulse_path(context.build, context.corner.name, context.cell.name)
+
+
+def write_csv(path, lines: list, points: list):
+    return results.write_rows(path, lines, COLUMNS, result_rows(points))
+
+
+def read_csv(path) -> tuple:
+    return results.read_rows(path, COLUMNS)
+
+
+def widths(rows: list, criterion: str, pin: str, where: str) -> dict:
+    """The written table of each pulse level: per clock slew, the larger width of
+    the two captured values."""
+    column = "pass_fail_ns" if criterion == "pass-fail" else "pushout_ns"
+    tables = {}
+    for level, table in TABLES.items():
+        chosen = [row for row in rows if row["pin"] == pin and row["level"] == level]
+        if not chosen:
+            raise RunError(f"{where} has no {level} pulse of {pin}")
+        found = {}
+        for row in chosen:
+            try:
+                slew = float(row["related_slew_ns"])
+                value = float(row[column])
+            except (TypeError, ValueError):
+                raise RunError(f"unreadable pulse row in {where}") from None
+            if not math.isfinite(value) or not math.isfinite(slew):
+                raise RunError(f"non-finite pulse row in {where}")
+            if row["output_edge"] not in ("rise", "fall"):
+                raise RunError(f"pulse row with output edge {row['output_edge']!r} in {where}")
+            if (slew, row["output_edge"]) in found:
+                raise RunError(f"repeated pulse row in {where}")
+            found[(slew, row["output_edge"])] = value
+        slews = sorted({slew for slew, _ in found})
+        missing = [(slew, edge) for slew in slews for edge in ("rise", "fall") if (slew, edge) not in found]
+        if missing:
+            raise RunError(f"{where} lacks the {level} pulse at {missing[0][0]:g} ns capturing "
+                           f"{1 if missing[0][1] == 'rise' else 0}")
+        tables[table] = (slews, [max(found[(slew, "rise")], found[(slew, "fall")]) for slew in slews])
+    if tables["rise_constraint"][0] != tables["fall_constraint"][0]:
+        raise RunError(f"{where} pulse levels have different slews")
+    return tables
+
+
+def result_points(context, rows: list) -> list:
+    """Points rebuilt from a pulse results file, with the value of each criterion."""
+    points = []
+    index = context.grids["constraint"]["index_1"]
+    for row in rows:
+        if row["level"] not in TABLES or row["output_edge"] not in ("rise", "fall") or row["pin"] not in context.cell.clocks:
+            raise RunError(f"pulse row {row['pin']} {row['level']} {row['output_edge']} is not one of {context.cell.name}")
+        try:
+            slew = float(row["related_slew_ns"])
+            values = {"pass-fail": float(row["pass_fail_ns"]) * 1e-9, "pushout": float(row["pushout_ns"]) * 1e-9}
+        except (TypeError, ValueError):
+            raise RunError(f"unreadable pulse row of {context.cell.name}") from None
+        rows_at = [i for i, value in enumerate(index) if abs(value - slew) < 1e-9 * max(1.0, slew)]
+        if len(rows_at) != 1:
+            raise RunError(f"pulse row at clock slew {slew} ns is off the grid")
+        point = PulsePoint(context, clock_arc(context.cell, row["pin"]), row["level"], row["output_edge"],
+                           rows_at[0], index[rows_at[0]] * 1e-9)
+        point.values = values
+        points.append(point)
+    return points
+
+
+def split_keys(keys: list | None) -> tuple:
+    """Constraint point keys and pulse width keys (PIN/min_pulse_width/TABLE/ROW/EDGE),
+    each None where no keys were given at all."""
+    if keys is None:
+        return None, None
+    widths = [key for key in keys if key.split("/")[1:2] == ["min_pulse_width"]]
+    return [key for key in keys if key not in widths], widths
+
+
+def check_keys(cell, keys: list) -> None:
+    """Refuses a pulse width key that cannot name a pulse point of the cell."""
+    for key in keys:
+        parts = key.split("/")
+        if (len(parts) != 5 or parts[0] not in cell.clocks or parts[1] != "min_pulse_width"
+                or parts[2] not in TABLES.values() or not parts[3].isdigit() or parts[4] not in ("rise", "fall")):
+            raise UsageError(f"unknown pulse width {key} of {cell.name}")
