@@ -1,7 +1,9 @@
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
-JOBS ?= $(shell nproc)
+# nproc also obeys OMP_NUM_THREADS and OMP_THREAD_LIMIT, so they are cleared to leave the affinity
+# mask alone, as covet's own --jobs default does
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 STEP := .ci/step
 SAMPLE := --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25
 PLAIN := --cells dfxtp_1 --corner tt --vdd 1.8 --temp 25
@@ -18,7 +20,7 @@ install: $(BIN)/covet
 
 run: install
 	$(BIN)/covet constrain $(PLAIN) --jobs $(JOBS)
-	$(BIN)/covet sheet --cell dfxtp_1 --out build/
+	$(BIN)/covet sheet --cells dfxtp_1 --out build/
 
 test: install
 	rm -rf build/ci && mkdir -p build/ci
@@ -37,12 +39,12 @@ test: install
 sample: install
 	rm -rf build/cache build/runs build/results build/lib
 	$(BIN)/covet constrain $(SAMPLE) --jobs $(JOBS)
-	$(BIN)/covet sheet --cell dfxtp_1 --out build/
+	$(BIN)/covet sheet --cells dfxtp_1 --out build/
 
 plain: install
 	rm -rf build/plain
 	$(BIN)/covet constrain $(PLAIN) --jobs $(JOBS) --netlist plain
-	$(BIN)/covet sheet --cell dfxtp_1 --netlist plain --out build/plain/
+	$(BIN)/covet sheet --cells dfxtp_1 --netlist plain --out build/plain/
 
 check: install
 	$(BIN)/covet check $(SAMPLE) --jobs $(JOBS) --direct --reference

@@ -79,4 +79,7 @@ def parse_cells(text: str) -> list[Cell]:
     names = [item.strip() for item in text.split(",")]
     if not text.strip() or any(not item for item in names):
         raise UsageError(f"malformed cell list '{text}'")
-    return [lookup(item) for item in names]
+    cells = [lookup(item) for item in names]
+    if len({cell.name for cell in cells}) != len(cells):
+        raise UsageError(f"repeated cell in list '{text}'")
+    return cells

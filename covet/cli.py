@@ -1,23 +1,40 @@
 import argparse
+import functools
 import json
 import os
 import shlex
 import subprocess
 import sys
+import textwrap
 import time
 from pathlib import Path
 
 from . import checks, constrain, delay, grid, results, sheet
 from . import netlist as netlists
 from . import kit as kits
-from .cells import lookup, parse_cells
+from .cells import PREFIX, parse_cells
 from .context import Context, build_root
-from .corners import parse_corners
+from .corners import PROCESSES, parse_corners
 from .errors import RunError, UsageError
 from .pool import Pool
 
 
+class HelpFormatter(argparse.HelpFormatter):
+    # wrap help text at spaces alone, so that pass-fail, option names and paths stay whole
+    def _split_lines(self, text, width):
+        return textwrap.wrap(" ".join(text.split()), width, break_on_hyphens=False, break_long_words=False)
+
+    def _fill_text(self, text, width, indent):
+        return textwrap.fill(" ".join(text.split()), width, initial_indent=indent, subsequent_indent=indent,
+                             break_on_hyphens=False, break_long_words=False)
+
+
 class Parser(argparse.ArgumentParser):
+    def __init__(self, *args, **kwargs):
+        kwargs.setdefault("allow_abbrev", False)
+        kwargs.setdefault("formatter_class", HelpFormatter)
+        super().__init__(*args, **kwargs)
+
     def error(self, message):
         raise UsageError(message)
 
@@ -42,49 +59,94 @@ def _fraction(text: str) -> float:
     return value
 
 
+def _cells(parser, meaning):
+    parser.add_argument("--cells", "--cell", dest="cells", required=True, metavar="CELL[,CELL...]",
+                        help=f"{meaning}, each by its short or full name (dfxtp_1 or {PREFIX}dfxtp_1) (required)")
+
+
 def _corners(parser):
-    parser.add_argument("--cells", required=True)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--vdd", default="1.8")
-    parser.add_argument("--temp", default="25")
+    parser.add_argument("--corner", default="tt", metavar="PROCESS",
+                        help=f"process corner, {', '.join(PROCESSES)} only (default: %(default)s)")
+    parser.add_argument("--vdd", default="1.8", metavar="V[,V...]",
+                        help="supply voltages in V, whole 10 mV steps from 0.01 to 1.95 (default: %(default)s)")
+    parser.add_argument("--temp", default="25", metavar="T[,T...]",
+                        help="temperatures in degrees C, whole degrees from -55 to 150 (default: %(default)s)")
 
 
 def _netlist(arguments) -> str:
     if arguments.netlist not in ("extracted", "plain"):
-        raise UsageError(f"unknown netlist kind {arguments.netlist}")
+        raise UsageError(f"unknown netlist kind {arguments.netlist}: use extracted or plain")
     return arguments.netlist
 
 
 def _common(parser):
-    parser.add_argument("--jobs", default=str(os.cpu_count() or 1))
-    parser.add_argument("--kit", default="sky130A")
-    parser.add_argument("--netlist", default="extracted")
-    parser.add_argument("--build", default="build")
+    # taskset and cgroup cpusets narrow the affinity mask, which cpu_count ignores
+    parser.add_argument("--jobs", default=str(len(os.sched_getaffinity(0))), metavar="N",
+                        help="decks simulated at once, each ngspice on one thread (default: %(default)s, "
+                             "the cores this process may run on)")
+    parser.add_argument("--kit", default=kits.KIT,
+                        help=f"kit under $PDK_ROOT, {kits.KIT} only (default: %(default)s)")
+    parser.add_argument("--netlist", default="extracted", metavar="KIND",
+                        help="extracted (Magic extraction of the kit's GDS) or plain (the kit's SPICE netlist) "
+                             "(default: %(default)s)")
+    parser.add_argument("--build", default="build", metavar="BUILD",
+                        help="folder of results, caches and run folders, those of the plain netlist in "
+                             "BUILD/plain (default: %(default)s)")
 
 
 def parser() -> argparse.ArgumentParser:
-    top = Parser(prog="covet")
-    commands = top.add_subparsers(dest="command", parser_class=Parser)
+    criteria = " and ".join(constrain.CRITERIA)
+    top = Parser(prog="covet", description="Setup and hold characterisation of the sky130_fd_sc_hd sequential "
+                                           "cells with ngspice, written as Liberty.")
+    commands = top.add_subparsers(dest="command", parser_class=Parser, metavar="COMMAND")
 
-    run = commands.add_parser("constrain")
+    run = commands.add_parser(
+        "constrain", help="search setup and hold, measure output arcs and capacitance",
+        description=f"Search setup and hold at every constraint table point under both criteria, {criteria}, "
+                    "then measure the output arcs and the input capacitances. Results go under "
+                    "BUILD/results.")
+    _cells(run, "cells to characterise")
     _corners(run)
-    run.add_argument("--pushout", default="0.10")
-    run.add_argument("--points")
+    run.add_argument("--pushout", default="0.10", metavar="F",
+                     help="fraction f of the pushout criterion, above 0 and below 1 (default: %(default)s)")
+    run.add_argument("--points", metavar="KEY[,KEY...]",
+                     help="table points PIN/TIMING_TYPE/TABLE/ROW/COLUMN to search again, replacing their "
+                          "rows in the existing results (default: every point, searched afresh)")
     _common(run)
 
-    check = commands.add_parser("check")
+    check = commands.add_parser(
+        "check", help="check results and Liberty against fresh simulations",
+        description="Check the results and the written Liberty against fresh simulations of the source "
+                    "netlist. Each check writes its report under BUILD/checks and prints every miss.")
+    _cells(check, "cells to check")
     _corners(check)
-    check.add_argument("--direct", action="store_true")
-    check.add_argument("--reference", action="store_true")
-    check.add_argument("--offgrid", action="store_true")
-    check.add_argument("--grow", action="store_true")
-    check.add_argument("--points")
+    check.add_argument("--direct", action="store_true",
+                       help=f"transients 2 ps either side of each tabled value, under both criteria, {criteria} "
+                            "(default: off)")
+    check.add_argument("--reference", action="store_true",
+                       help="D0 of the setup points at the smallest slews against the output-arc deck "
+                            "(default: off)")
+    check.add_argument("--offgrid", action="store_true",
+                       help="searches at the centre of every grid cell under the criterion the Liberty "
+                            "states, against interpolation of its table (default: off)")
+    check.add_argument("--grow", action="store_true",
+                       help="with --offgrid, also search the edges of each cell that misses and add the "
+                            "index values it needs to covet/grids/CELL.json (default: off)")
+    check.add_argument("--points", metavar="KEY[,KEY...]",
+                       help="table points PIN/TIMING_TYPE/TABLE/ROW/COLUMN for --direct to check "
+                            "(default: every point)")
     _common(check)
 
-    write = commands.add_parser("sheet")
-    write.add_argument("--cell", required=True)
-    write.add_argument("--out", default="build")
-    write.add_argument("--criterion", default="pushout")
+    write = commands.add_parser(
+        "sheet", help="write Liberty from the results",
+        description="Write the Liberty of each cell at every corner that has results under BUILD, "
+                    "without simulating.")
+    _cells(write, "cells to write")
+    write.add_argument("--out", default="build", metavar="OUT",
+                       help="folder that receives OUT/lib/CORNER/FULL_CELL_NAME.lib (default: %(default)s)")
+    write.add_argument("--criterion", default="pushout", metavar="NAME",
+                       help=f"criterion of the constraint tables, {' or '.join(constrain.CRITERIA)} "
+                            "(default: %(default)s)")
     _common(write)
     return top
 
@@ -100,6 +162,19 @@ def run_identity(argv) -> str:
     return f"{commit}{' with local changes' if dirty else ''}: covet {shlex.join(argv)}"
 
 
+def _file_errors(command):
+    # a file or folder that cannot be made, read or written fails the run with one line naming it
+    @functools.wraps(command)
+    def checked(arguments, argv):
+        try:
+            return command(arguments, argv)
+        except OSError as error:
+            if error.filename is None:
+                raise RunError(str(error)) from error
+            raise RunError(f"{error.filename}: {error.strerror}") from error
+    return checked
+
+
 def _points(text):
     if text is None:
         return None
@@ -109,6 +184,7 @@ def _points(text):
     return keys
 
 
+@_file_errors
 def constrain_command(arguments, argv) -> int:
     kit = kits.open_kit(arguments.kit)
     cells = parse_cells(arguments.cells)
@@ -176,6 +252,7 @@ def constrain_command(arguments, argv) -> int:
     return 0
 
 
+@_file_errors
 def check_command(arguments, argv) -> int:
     kit = kits.open_kit(arguments.kit)
     cells = parse_cells(arguments.cells)
@@ -241,16 +318,18 @@ def check_command(arguments, argv) -> int:
     return 1 if failed else 0
 
 
+@_file_errors
 def sheet_command(arguments, argv) -> int:
     kit = kits.open_kit(arguments.kit)
-    cell = lookup(arguments.cell)
+    cells = parse_cells(arguments.cells)
     _netlist(arguments)
     if arguments.criterion not in constrain.CRITERIA:
-        raise UsageError(f"unknown criterion {arguments.criterion}")
-    written = sheet.write_sheets(kit, cell, Path(arguments.build), arguments.netlist, Path(arguments.out),
-                                 arguments.criterion, run_identity(argv))
-    for path in written:
-        print(path)
+        raise UsageError(f"unknown criterion {arguments.criterion}: use {' or '.join(constrain.CRITERIA)}")
+    for cell in cells:
+        written = sheet.write_sheets(kit, cell, Path(arguments.build), arguments.netlist, Path(arguments.out),
+                                     arguments.criterion, run_identity(argv))
+        for path in written:
+            print(path)
     return 0
 
 

@@ -1,10 +1,15 @@
+import argparse
+import dataclasses
+import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from covet.cli import main
+from covet import cells, checks, constrain, results
+from covet.cli import main, parser
 from covet.corners import parse_corner_name, parse_corners
 
 
@@ -56,15 +61,25 @@ def one_line(err):
     (["check", "--cells", "dfxtp_1"], "--direct"),
     (["check", "--cells", "dfxtp_1", "--netlist", "wrong", "--direct"], "wrong"),
     (["check", "--cells", "dfxtp_1", "--direct", "--grow"], "--grow"),
+    (["sheet", "--cells", "nocell"], "nocell"),
     (["sheet", "--cell", "nocell"], "nocell"),
-    (["sheet", "--cell", "dfxtp_1", "--kit", "nokit"], "nokit"),
+    (["sheet", "--cells", "dfxtp_1", "--kit", "nokit"], "nokit"),
+    (["sheet", "--cells", "dfxtp_1", "--criterion", "nocriterion"], "nocriterion"),
+    (["sheet", "--cells", ","], "','"),
+    (["constrain", "--cells", "dfxtp_1,sky130_fd_sc_hd__dfxtp_1", "--pushout", "5"], "repeated"),
+    (["constrain", "--cells", "dfxtp_1", "--jobs", "x"], "--jobs"),
+    (["check", "--cells", "dfxtp_1", "--direct", "--jobs", "0"], "--jobs"),
+    (["constrain", "--cells", "dfxtp_1", "--vdd", "2.5"], "2.5"),
+    (["constrain", "--cells", "dfxtp_1", "--temp", "200"], "200"),
     (["constrain"], "--cells"),
+    (["sheet"], "--cells"),
     (["nocommand"], "nocommand"),
 ], ids=["cell", "cell in list", "not characterised", "kit", "empty vdd", "vdd", "corner",
         "vdd 1.801", "vdd 0.905 in list", "check vdd 1.795", "temp 25.5", "temp -40.2",
         "empty point", "point pin", "point timing type", "point row", "check point table", "points reference",
-        "pushout 0", "pushout 1.5", "netlist", "no check", "check netlist", "grow without offgrid", "sheet cell", "sheet kit",
-        "no cells", "command"])
+        "pushout 0", "pushout 1.5", "netlist", "no check", "check netlist", "grow without offgrid", "sheet cell",
+        "sheet cell alias", "sheet kit", "criterion", "empty cell list", "repeated cell", "jobs", "jobs 0",
+        "vdd 2.5", "temp 200", "no cells", "sheet no cells", "command"])
 def test_usage_error(run, tmp_path, argv, named):
     status, out, err = run(*argv)
     assert status == 2
@@ -98,7 +113,7 @@ def test_no_command(tmp_path, monkeypatch, capsys):
 # run errors
 
 def test_sheet_without_results(run, tmp_path):
-    status, out, err = run("sheet", "--cell", "dfxtp_1", "--out", str(tmp_path))
+    status, out, err = run("sheet", "--cells", "dfxtp_1", "--out", str(tmp_path))
     assert status == 1
     line = one_line(err)
     assert "no constraint results for dfxtp_1" in line
@@ -130,3 +145,199 @@ def test_points_keep_the_stated_fraction(run, tmp_path):
     assert status == 2
     assert "f = 0.1" in one_line(err)
     assert out == ""
+
+
+# option names
+
+COMMANDS = ("constrain", "check", "sheet")
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.mark.parametrize("argv, named", [
+    (["constrain", "--cells", "dfxtp_1", "--cel", "dfxtp_1"], "--cel"),
+    (["sheet", "--cel", "dfxtp_1"], "--cells"),
+    (["constrain", "--cells", "dfxtp_1", "--jo", "1"], "--jo"),
+    (["check", "--cells", "dfxtp_1", "--direct", "--job", "1"], "--job"),
+    (["sheet", "--cells", "dfxtp_1", "--job=1"], "--job=1"),
+    (["constrain", "--cells", "dfxtp_1", "--push", "0.2"], "--push"),
+    (["sheet", "--cells", "dfxtp_1", "--crit", "pass-fail"], "--crit"),
+    (["con", "--cells", "dfxtp_1"], "con"),
+], ids=["cel", "cel alone", "jo", "job", "job=", "push", "crit", "command"])
+def test_abbreviation_refused(run, tmp_path, argv, named):
+    # the made-up kit stops an abbreviation that gets through before it can simulate
+    status, out, err = run(*argv, "--kit", "nokit")
+    assert status == 2
+    assert named in one_line(err)
+    assert out == ""
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("command", COMMANDS)
+@pytest.mark.parametrize("option", ["--cells", "--cell"])
+def test_cells_on_every_command(command, option):
+    arguments = parser().parse_args([command, option, "dfxtp_1,sky130_fd_sc_hd__dfxtp_2"])
+    assert arguments.cells == "dfxtp_1,sky130_fd_sc_hd__dfxtp_2"
+
+
+# help
+
+def subcommands():
+    [action] = [action for action in parser()._actions if isinstance(action, argparse._SubParsersAction)]
+    return action.choices
+
+
+def help_text(command, capsys):
+    with pytest.raises(SystemExit) as stop:
+        main([command, "--help"] if command else ["--help"])
+    assert stop.value.code == 0
+    out, err = capsys.readouterr()
+    assert err == ""
+    return " ".join(out.split())
+
+
+def test_help_names_the_commands(monkeypatch, capsys):
+    monkeypatch.setenv("COLUMNS", "80")
+    text = help_text(None, capsys)
+    assert all(command in text for command in COMMANDS)
+
+
+@pytest.mark.parametrize("command", COMMANDS)
+def test_help_names_every_default(command, monkeypatch, capsys):
+    monkeypatch.setenv("COLUMNS", "80")
+    text = help_text(command, capsys)
+    assert all(criterion in text for criterion in constrain.CRITERIA)
+
+    options = [action for action in subcommands()[command]._actions if not isinstance(action, argparse._HelpAction)]
+    assert {"--cells", "--cell", "--jobs", "--kit", "--netlist", "--build"} <= {
+        name for action in options for name in action.option_strings}
+    for action in options:
+        shown = " ".join((action.help % {"default": action.default}).split())
+        assert shown in text
+        if action.required:
+            assert "(required)" in shown
+        elif action.default in (None, False):
+            assert "(default: " in shown
+        else:
+            assert f"(default: {action.default}" in shown
+
+
+def test_help_of_sheet_names_the_criteria(monkeypatch, capsys):
+    monkeypatch.setenv("COLUMNS", "60")
+    assert "pass-fail or pushout (default: pushout)" in help_text("sheet", capsys)
+
+
+# jobs
+
+def test_default_jobs_follow_affinity():
+    cores = str(len(os.sched_getaffinity(0)))
+    for command in COMMANDS:
+        assert parser().parse_args([command, "--cells", "dfxtp_1"]).jobs == cores
+
+
+def test_default_jobs_under_taskset(tmp_path):
+    assert shutil.which("taskset"), "taskset is not on PATH"
+    core = min(os.sched_getaffinity(0))
+    process = subprocess.run(
+        ["taskset", "-c", str(core), sys.executable, "-m", "covet", "sheet", "--help"],
+        cwd=tmp_path, capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(ROOT)},
+    )
+    assert process.returncode == 0, process.stderr
+    assert "(default: 1, the cores this process may run on)" in " ".join(process.stdout.split())
+
+
+# sheet of several cells
+
+def test_sheet_writes_each_listed_cell(tmp_path, monkeypatch, capsys):
+    from test_sheet import CORNER, write_results
+
+    # a second cell of the kit with the arcs of dfxtp_1, so that the list has two entries
+    monkeypatch.setitem(cells.CATALOGUE, "dfxtp_2", dataclasses.replace(cells.CATALOGUE["dfxtp_1"], name="dfxtp_2"))
+    monkeypatch.chdir(tmp_path)
+    build = tmp_path / "build"
+    write_results(build)
+    for path in (results.constrain_path, results.delay_path, results.capacitance_path):
+        shutil.copy(path(build, CORNER, "dfxtp_1"), path(build, CORNER, "dfxtp_2"))
+
+    status = main(["sheet", "--cells", "dfxtp_1,dfxtp_2", "--build", str(build), "--out", str(tmp_path / "out")])
+    out, err = capsys.readouterr()
+    assert status == 0, err
+    written = [tmp_path / "out" / "lib" / CORNER / f"sky130_fd_sc_hd__{name}.lib" for name in ("dfxtp_1", "dfxtp_2")]
+    assert out.split() == [str(path) for path in written]
+    assert all(path.is_file() for path in written)
+
+
+# exit status of failed runs
+
+def test_unwritable_build(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    blocker = tmp_path / "file"
+    blocker.write_text("")
+    status = main(["constrain", "--cells", "dfxtp_1", "--netlist", "plain", "--jobs", "1",
+                   "--build", str(blocker / "build")])
+    out, err = capsys.readouterr()
+    assert status == 1
+    assert str(blocker / "build") in one_line(err)
+    assert out == ""
+
+
+def test_unwritable_out(tmp_path, monkeypatch, capsys):
+    from test_sheet import write_results
+
+    monkeypatch.chdir(tmp_path)
+    write_results(tmp_path / "build")
+    blocker = tmp_path / "file"
+    blocker.write_text("")
+    status = main(["sheet", "--cells", "dfxtp_1", "--build", str(tmp_path / "build"), "--out", str(blocker)])
+    out, err = capsys.readouterr()
+    assert status == 1
+    assert str(blocker / "lib") in one_line(err)
+    assert out == ""
+
+
+def test_check_miss(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    item = {"point": "D/setup_rising/rise_constraint/0/0", "criterion": "pushout", "ok": False}
+    monkeypatch.setattr(checks, "direct", lambda context, keys: {"items": [item], "failed": 1})
+    status = main(["check", "--cells", "dfxtp_1", "--netlist", "plain", "--direct", "--jobs", "1",
+                   "--build", str(tmp_path)])
+    out, err = capsys.readouterr()
+    assert status == 1
+    assert err == ""
+    summary, miss = out.splitlines()
+    assert "0 of 1 items pass" in summary
+    assert miss.startswith("  miss: ") and item["point"] in miss
+    assert (tmp_path / "plain" / "checks" / "tt_025C_1v80" / "dfxtp_1.direct.json").is_file()
+
+
+def covet_process(tmp_path, search_path, *argv):
+    # a process of its own, so that the simulator identity cached in this one does not apply
+    return subprocess.run(
+        [sys.executable, "-m", "covet", *argv, "--build", str(tmp_path / "build")],
+        cwd=tmp_path, capture_output=True, text=True,
+        env={**os.environ, "PATH": str(search_path), "PYTHONPATH": str(ROOT)},
+    )
+
+
+def test_ngspice_failure_keeps_its_folder(tmp_path):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text('#!/bin/sh\nif [ "$1" = --version ]; then echo ngspice-45; exit 0; fi\nexit 3\n')
+    fake.chmod(0o755)
+    process = covet_process(tmp_path, tools, "constrain", "--cells", "dfxtp_1", "--netlist", "plain", "--jobs", "1")
+    assert process.returncode == 1
+    assert "Traceback" not in process.stderr
+    line = process.stderr.splitlines()[-1]
+    assert line.startswith("covet: ngspice exited with 3 in ")
+    folder = Path(line.rsplit(" in ", 1)[1])
+    assert (folder / "deck.sp").is_file()
+    assert process.stdout == ""
+
+
+def test_missing_ngspice(tmp_path):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    process = covet_process(tmp_path, tools, "constrain", "--cells", "dfxtp_1", "--netlist", "plain", "--jobs", "1")
+    assert process.returncode == 1
+    assert "ngspice is not on PATH" in one_line(process.stderr)
+    assert process.stdout == ""

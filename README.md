@@ -37,30 +37,75 @@ figures, which CI prints. CI fails when any row there names an accuracy check.
 
 ## Commands
 
+`make install` installs the package into `.venv`, as every target that runs covet does first, so the
+command is `.venv/bin/covet`, or `covet` once the environment is activated with
+`source .venv/bin/activate`. `.venv/bin/python -m covet` runs the same command and is the form that
+signoff/covet.toml uses.
+
     covet constrain --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 [--pushout 0.10] [--points KEY,...]
-    covet sheet --cell dfxtp_1 --out build/ [--criterion pushout]
+    covet sheet --cells dfxtp_1 --out build/ [--criterion pushout]
     covet check --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 --direct --reference [--points KEY,...]
     covet check --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 --offgrid [--grow]
 
-The searches of every cell and corner of one `constrain` command advance together. A corner is named
-as the kit names its files, so a `--vdd` or `--temp` value that the name cannot carry exactly (1.801 V,
-25.5 °C) is refused. `--points` takes table points as `PIN/TIMING_TYPE/TABLE/ROW/COLUMN`
-(`D/setup_rising/fall_constraint/0/0`): `constrain` searches them again and replaces their rows in the
-existing results, and `check --direct` checks only them. `check --offgrid` searches every constraint
-table again at the centre of each cell of its grid, and with `--grow` it also searches the edges of each
-cell that misses and adds the index values it needs to covet/grids/CELL.json, which every later
-`constrain` merges into the kit's index vectors. No such file is committed yet.
+The searches of every cell and corner of one `constrain` command advance together. `sheet` writes
+the Liberty of every listed cell at every corner that has constraint results in the build folder.
+`--points` takes table points as `PIN/TIMING_TYPE/TABLE/ROW/COLUMN` (`D/setup_rising/fall_constraint/0/0`).
+`constrain` searches them again and replaces their rows in the existing results, and `check --direct`
+checks only them. `check --offgrid` searches every constraint table again at the centre of each cell
+of its grid, and with `--grow` it also searches the edges of each cell that misses and adds the index
+values it needs to covet/grids/CELL.json, which every later `constrain` merges into the kit's index
+vectors. No such file is committed yet.
 
-Every command takes `--jobs` (default: the number of cores), `--kit` (only sky130A exists),
-`--netlist` (`extracted`, the default, or `plain`) and `--build` (default `build/`; plain results go
-under `build/plain/`). A bad argument exits with status 2 and one line naming it. A failed simulation
-or check exits with status 1 and names the run folder, which is kept.
+| option | commands | meaning | default |
+|---|---|---|---|
+| `--cells CELL,...` | all | cells by short or full name (`dfxtp_1` or `sky130_fd_sc_hd__dfxtp_1`), `--cell` being the same option | required |
+| `--corner PROCESS` | constrain, check | process corner, `tt` only | `tt` |
+| `--vdd V,...` | constrain, check | supply voltages in V | `1.8` |
+| `--temp T,...` | constrain, check | temperatures in °C | `25` |
+| `--pushout F` | constrain | fraction f of the pushout criterion, above 0 and below 1 | `0.10` |
+| `--points KEY,...` | constrain, check `--direct` | table points to search again or to check | every point |
+| `--direct`, `--reference`, `--offgrid` | check | the checks to run, at least one | off |
+| `--grow` | check `--offgrid` | searches of the edges and growth of the grid | off |
+| `--out OUT` | sheet | folder that receives OUT/lib/CORNER/FULL_CELL_NAME.lib | `build` |
+| `--criterion NAME` | sheet | criterion of the constraint tables, `pass-fail` or `pushout` | `pushout` |
+| `--jobs N` | all | decks simulated at once, each ngspice on one thread | the cores in the process's CPU affinity (`taskset`) |
+| `--kit KIT` | all | kit under `$PDK_ROOT`, `sky130A` only | `sky130A` |
+| `--netlist KIND` | all | `extracted` (Magic) or `plain` (the kit's SPICE netlist) | `extracted` |
+| `--build BUILD` | all | results, caches and run folders, those of the plain netlist under BUILD/plain | `build` |
+
+Option names must be given in full, so `--cel` or `--job` is refused. `covet COMMAND --help` lists the
+same options. Under `taskset -c 0,1` the default of `--jobs` is 2 whatever the machine's core count,
+and the Makefile's `JOBS` default counts the same cores.
 
 | command | writes |
 |---|---|
-| `constrain` | build/results/constrain/CORNER/CELL.csv with both criteria side by side, the search probes beside it, and the output-arc and capacitance results under build/results/delay and build/results/capacitance |
+| `constrain` | BUILD/results/constrain/CORNER/CELL.csv with both criteria side by side, the search probes beside it, and the output-arc and capacitance results under BUILD/results/delay and BUILD/results/capacitance |
 | `sheet` | OUT/lib/CORNER/FULL_CELL_NAME.lib from the results, without simulating |
-| `check` | build/checks/CORNER/CELL.direct.json, CELL.reference.json and CELL.offgrid.json from fresh simulations of the source netlist |
+| `check` | BUILD/checks/CORNER/CELL.direct.json, CELL.reference.json and CELL.offgrid.json from fresh simulations of the source netlist |
+
+`check --direct` and `check --offgrid` read the Liberty from BUILD/lib (BUILD/plain/lib for the plain
+netlist), which is where `sheet` writes it when `--out` names the same folder.
+
+### Corners
+
+Only the typical process corner `tt` is supported, and every deck loads section `tt` of the kit's
+combined model library. A corner is named as the kit names its Liberty files (`tt_025C_1v80`,
+`tt_n40C_1v60`), and its results are filed under that name. `--vdd` therefore takes values from
+0.01 V to 1.95 V in whole steps of 10 mV and `--temp` takes whole degrees from -55 °C to 150 °C. A
+value that the name cannot carry exactly (1.801 V, 25.5 °C) is refused. Every pair of a listed supply
+and a listed temperature is a corner. The index vectors, thresholds and units of every corner come from
+the kit's tt_025C_1v80 Liberty.
+
+### Exit status
+
+| status | cause | output |
+|---|---|---|
+| 0 | success, or `--help` | |
+| 1 | a `check` item that misses | Every chosen check still runs and writes its report. Stdout gives the pass count of each check and one line for each item that misses. |
+| 1 | a failed run, where ngspice exits non-zero or prints an error, a required measurement is missing, a search finds no boundary, results are missing or unreadable (`sheet` or `check` before `constrain`), ngspice or Magic is not on `PATH`, or a file or folder cannot be made or written | One line on stderr names the run folder, file, search or tool. The run folder of a failed deck is kept under BUILD/runs (BUILD/plain/runs for the plain netlist). |
+| 2 | a bad argument, such as an unknown or abbreviated option, a malformed or out-of-range value, an unknown cell or one not characterised yet, an unknown kit, `PDK_ROOT` unset or a kit file missing | One line on stderr names it, and nothing is simulated. |
+| 130 | SIGINT (Ctrl-C) | one line on stderr |
+| 143 | SIGTERM | one line on stderr |
 
 ## Layout
 
