@@ -47,11 +47,15 @@ signoff/covet.toml uses.
     covet check --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 --direct --reference [--points KEY,...]
     covet check --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 --offgrid [--grow]
 
-The searches of every cell and corner of one `constrain` command advance together. `sheet` writes
+The searches of every cell and corner of one `constrain` command advance together, and the
+min_pulse_width searches of the clock pins share their rounds. Progress goes to stderr, one line a
+step naming its phase (extraction, reference delays, pulse width, search round, output arcs,
+capacitance) with the cases run and those still open. `sheet` writes
 the Liberty of every listed cell at every corner that has constraint results in the build folder.
 `--points` takes table points as `PIN/TIMING_TYPE/TABLE/ROW/COLUMN` (`D/setup_rising/fall_constraint/0/0`).
 `constrain` searches them again and replaces their rows in the existing results, and `check --direct`
-checks only them. `check --offgrid` searches every constraint table again at the centre of each cell
+checks only them. `check --direct` also takes pulse widths as `PIN/min_pulse_width/TABLE/ROW/EDGE`,
+EDGE being the output's edge (`CLK/min_pulse_width/rise_constraint/0/rise`). `check --offgrid` searches every constraint table again at the centre of each cell
 of its grid, and with `--grow` it also searches the edges of each cell that misses and adds the index
 values it needs to covet/grids/CELL.json, which every later `constrain` merges into the kit's index
 vectors. No such file is committed yet.
@@ -79,7 +83,7 @@ and the Makefile's `JOBS` default counts the same cores.
 
 | command | writes |
 |---|---|
-| `constrain` | BUILD/results/constrain/CORNER/CELL.csv with both criteria side by side, the search probes beside it, and the output-arc and capacitance results under BUILD/results/delay and BUILD/results/capacitance |
+| `constrain` | BUILD/results/constrain/CORNER/CELL.csv with both criteria side by side, the search probes beside it, the pulse widths under BUILD/results/pulse, and the output-arc and capacitance results under BUILD/results/delay and BUILD/results/capacitance |
 | `sheet` | OUT/lib/CORNER/FULL_CELL_NAME.lib from the results, without simulating |
 | `check` | BUILD/checks/CORNER/CELL.direct.json, CELL.reference.json and CELL.offgrid.json from fresh simulations of the source netlist |
 
