@@ -14,6 +14,7 @@ from .cells import lookup, parse_cells
 from .context import Context, build_root
 from .corners import parse_corners
 from .errors import RunError, UsageError
+from .interrupt import Interrupted, release, stop_descendants, trap
 from .pool import Pool
 
 
@@ -256,6 +257,7 @@ def sheet_command(arguments, argv) -> int:
 
 def main(argv=None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
+    previous = trap()
     try:
         arguments = parser().parse_args(argv)
         if arguments.command == "constrain":
@@ -271,3 +273,12 @@ def main(argv=None) -> int:
     except RunError as error:
         print(f"covet: {error}", file=sys.stderr)
         return 1
+    except Interrupted as interruption:
+        # loky can start workers again while it shuts down
+        running = stop_descendants()
+        outcome = f"processes {' '.join(map(str, running))} still running" if running else \
+            "workers and ngspice runs stopped"
+        print(f"covet: interrupted by {interruption}, {outcome}", file=sys.stderr)
+        return interruption.status
+    finally:
+        release(previous)

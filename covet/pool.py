@@ -6,13 +6,14 @@ import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
-from functools import lru_cache
+from functools import lru_cache, partial
 from pathlib import Path
 
 from joblib import Memory, Parallel, delayed
 
 from . import kit as kits
 from .errors import RunError
+from .interrupt import die_with_parent
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -134,7 +135,7 @@ def simulate(deck: Deck, folder: Path) -> Result:
     start = time.monotonic()
     process = subprocess.run(
         [ngspice(), "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-        env={**os.environ, "OMP_NUM_THREADS": "1"},
+        env={**os.environ, "OMP_NUM_THREADS": "1"}, preexec_fn=partial(die_with_parent, os.getpid()),
     )
     seconds = time.monotonic() - start
     log = process.stdout + "\n" + process.stderr

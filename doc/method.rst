@@ -38,6 +38,12 @@ listed as may-fail, lacks a required measurement, or prints a measurement line t
 raises an error naming its folder. It is not cached and its folder is kept. The own checks bypass the
 cache.
 
+SIGINT or SIGTERM stops the run. Every process below covet, loky workers and ngspice runs alike, is
+first stopped and then killed before covet exits with status 130 or 143 and one line naming the
+signal, so no result of the interrupted round can reach the cache afterwards. The resource trackers
+of loky and multiprocessing are spared and leave by themselves. Each ngspice run also asks the kernel
+to kill it when its worker dies.
+
 Constraint search
 -----------------
 

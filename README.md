@@ -55,6 +55,7 @@ Every command takes `--jobs` (default: the number of cores), `--kit` (only sky13
 `--netlist` (`extracted`, the default, or `plain`) and `--build` (default `build/`; plain results go
 under `build/plain/`). A bad argument exits with status 2 and one line naming it. A failed simulation
 or check exits with status 1 and names the run folder, which is kept.
+SIGINT and SIGTERM stop the workers and their ngspice runs, and covet exits with status 130 or 143.
 
 | command | writes |
 |---|---|
