@@ -55,10 +55,11 @@ the Liberty of every listed cell at every corner that has constraint results in 
 `--points` takes table points as `PIN/TIMING_TYPE/TABLE/ROW/COLUMN` (`D/setup_rising/fall_constraint/0/0`).
 `constrain` searches them again and replaces their rows in the existing results, and `check --direct`
 checks only them. `check --direct` also takes pulse widths as `PIN/min_pulse_width/TABLE/ROW/EDGE`,
-EDGE being the output's edge (`CLK/min_pulse_width/rise_constraint/0/rise`). `check --offgrid` searches every constraint table again at the centre of each cell
-of its grid, and with `--grow` it also searches the edges of each cell that misses and adds the index
-values it needs to covet/grids/CELL.json, which every later `constrain` merges into the kit's index
-vectors. No such file is committed yet.
+EDGE being the output's edge (`CLK/min_pulse_width/rise_constraint/0/rise`). `check --offgrid`
+searches every constraint table again at the centre of each cell of its grid, and with `--grow` it
+also searches the edges of each cell that misses and adds the index values it needs to
+covet/grids/CELL.json, which every later `constrain` merges into the kit's index vectors. No such
+file is committed yet.
 
 | option | commands | meaning | default |
 |---|---|---|---|
@@ -108,8 +109,8 @@ the kit's tt_025C_1v80 Liberty.
 | 1 | a `check` item that misses | Every chosen check still runs and writes its report. Stdout gives the pass count of each check and one line for each item that misses. |
 | 1 | a failed run, where ngspice exits non-zero or prints an error, a required measurement is missing, a search finds no boundary, results are missing or unreadable (`sheet` or `check` before `constrain`), ngspice or Magic is not on `PATH`, or a file or folder cannot be made or written | One line on stderr names the run folder, file, search or tool. The run folder of a failed deck is kept under BUILD/runs (BUILD/plain/runs for the plain netlist). |
 | 2 | a bad argument, such as an unknown or abbreviated option, a malformed or out-of-range value, an unknown cell or one not characterised yet, an unknown kit, `PDK_ROOT` unset or a kit file missing | One line on stderr names it, and nothing is simulated. |
-| 130 | SIGINT (Ctrl-C) | one line on stderr |
-| 143 | SIGTERM | one line on stderr |
+| 130 | SIGINT (Ctrl-C) | One line on stderr. Every worker and ngspice run of the command is stopped before covet exits. |
+| 143 | SIGTERM | the same as for SIGINT |
 
 ## Layout
 
