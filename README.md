@@ -25,6 +25,10 @@ pandas, lmfit, joblib, jinja2, liberty-parser, matplotlib and pytest.
     make test    # tests, the CI sample, the own checks, both signoff runs and the pending list
 
 `make test` is what CI runs, through `.ci/run`, which also installs the Debian packages it needs.
+`make run` took 296 s on 2 cores in a fresh clone at commit c5fc0ed (2026-12-20, `taskset -c 4,5`, so
+`--jobs 2`), the Magic extraction included. The searches take most of it and the output arcs and
+capacitance about a minute. A second `make run` in the same folder took 4 s, every deck coming from
+the cache, and it says so in its last line and in the results headers.
 
 ## Sign-off
 
