@@ -9,6 +9,12 @@ SPECIFIED = ("dfxtp_1", "dfrtp_4", "sdfxtp_1", "edfxtp_1", "dlxtp_1", "dlclkp_1"
 
 @dataclass(frozen=True)
 class ConstraintArc:
+    """A constrained pin against a clock edge. side holds the levels of the other
+    inputs during its cases. clear names an asynchronous pin that clears the state
+    while low, whose release (rise) alone is constrained: recovery as the setup of
+    the release, removal as its hold, where the clock must then leave the output
+    cleared."""
+
     pin: str
     related: str
     related_edge: str
@@ -17,15 +23,22 @@ class ConstraintArc:
     side: dict = field(default_factory=dict)
     when: str | None = None
     sdf_cond: str | None = None
+    edges: tuple = ("rise", "fall")
+    clear: bool = False
 
 
 @dataclass(frozen=True)
 class DelayArc:
+    """An output arc. tables names the Liberty tables it carries, and side holds
+    the levels of inputs that are neither related nor data."""
+
     pin: str
     related: str
     timing_type: str
     timing_sense: str
     data: str
+    tables: tuple = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    side: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -39,6 +52,10 @@ class Cell:
     constraints: tuple
     delays: tuple
     power: tuple = ("VPWR", "VGND", "VPB", "VNB")
+    # level of each input that a deck does not drive, where it is not 0
+    idle: dict = field(default_factory=dict)
+    # asynchronous pins with the pulse level that acts, searched for min_pulse_width
+    pulses: dict = field(default_factory=dict)
 
     @property
     def full_name(self) -> str:
@@ -62,6 +79,35 @@ CATALOGUE = {
         delays=(
             DelayArc(pin="Q", related="CLK", timing_type="rising_edge", timing_sense="non_unate", data="D"),
         ),
+    ),
+    "dfrtp_4": Cell(
+        name="dfrtp_4",
+        inputs=("CLK", "D", "RESET_B"),
+        outputs=("Q",),
+        clocks=("CLK",),
+        state={"kind": "ff", "names": ["IQ", "IQ_N"], "clocked_on": "CLK", "next_state": "D",
+               "clear": "!RESET_B"},
+        functions={"Q": "IQ"},
+        constraints=(
+            ConstraintArc(
+                pin="D", related="CLK", related_edge="rise",
+                timing_types={"setup": "setup_rising", "hold": "hold_rising"}, output="Q",
+                side={"RESET_B": 1},
+            ),
+            ConstraintArc(
+                pin="RESET_B", related="CLK", related_edge="rise",
+                timing_types={"setup": "recovery_rising", "hold": "removal_rising"}, output="Q",
+                side={"D": 1}, edges=("rise",), clear=True,
+            ),
+        ),
+        delays=(
+            DelayArc(pin="Q", related="CLK", timing_type="rising_edge", timing_sense="non_unate", data="D",
+                     side={"RESET_B": 1}),
+            DelayArc(pin="Q", related="RESET_B", timing_type="clear", timing_sense="positive_unate", data="D",
+                     tables=("cell_fall", "fall_transition")),
+        ),
+        idle={"RESET_B": 1},
+        pulses={"RESET_B": "low"},
     ),
 }
 
