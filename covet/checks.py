@@ -225,9 +225,9 @@ def pulse_cases(context, tables: dict, written: str, where: str, judge, keys: li
             raise RunError(f"{where} {' '.join(key)} lacks the clock slew {point.slew * 1e9:g} ns")
         tabled = values[0][rows_at[0]] * 1e-9
         add(point, written, "liberty", tabled, tabled, True)
-        other = next(other for other in every if other.key != point.key and other.pin == point.pin
-                     and other.level == point.level and other.row == point.row)
-        if point.values[written] >= other.values[written] and tabled - DIRECT_OFFSET > point.floor * (1 + PRINTED):
+        others = [other.values[written] for other in every if other.key != point.key and other.pin == point.pin
+                  and other.level == point.level and other.row == point.row]
+        if point.values[written] >= max(others, default=-math.inf) and tabled - DIRECT_OFFSET > point.floor * (1 + PRINTED):
             add(point, written, "liberty", tabled, tabled - DIRECT_OFFSET, False)
     return plan
 
@@ -265,7 +265,7 @@ def offgrid_points(context, tables: dict, place: str = "centre", cells: dict | N
     points = []
     for arc in context.cell.constraints:
         for kind, timing_type in arc.timing_types.items():
-            for edge in ("rise", "fall"):
+            for edge in arc.edges:
                 key = (arc.pin, arc.related, timing_type, f"{edge}_constraint")
                 if key not in tables:
                     raise RunError(f"the Liberty has no {' '.join(key)} table")

@@ -91,6 +91,18 @@ def levels(kind: str, edge: str) -> tuple:
     return (1 - captured, captured, 1 - captured), 1 - captured, captured
 
 
+def point_levels(point: Point) -> tuple:
+    """levels() of the point's arc. A clear pin is released (rises) before the clock
+    for recovery, and the clock then captures the data held at its side level. For
+    removal the pin is still asserted at the clock and released after it, so the
+    output must stay cleared."""
+    if not point.arc.clear:
+        return levels(point.kind, point.edge)
+    if point.kind == "setup":
+        return (0, 1, 1), 0, point.arc.side[point.context.cell.state["next_state"]]
+    return (0, 0, 1), 0, 0
+
+
 def timeline(context, point: Point, offset: float, scale: float, reference: float,
              steps: float = STEPS_PER_D0) -> tuple:
     """Relaxed case parameters for one offset. A settling edge of the related pin
@@ -107,7 +119,7 @@ def timeline(context, point: Point, offset: float, scale: float, reference: floa
     data_free = fall + fast + settle
     earliest_related = data_free + related_ramp / 2
 
-    (first, second, third), old, new = levels(point.kind, point.edge)
+    (first, second, third), old, new = point_levels(point)
     low, high = (0, 1) if point.arc.related_edge == "rise" else (1, 0)
 
     if point.kind == "setup":
@@ -320,7 +332,7 @@ def reference_round(judge: Judge, points: list, progress=quiet) -> int:
             point.relaxed_runs += 1
             relaxed = 3.0 * scale + point.context.full_ramp(point.related_slew) \
                 + point.context.full_ramp(point.constrained_slew)
-            requests.append((point, relaxed, scale, scale, GUESS_STEPS))
+            requests.append((reference_twin(point), relaxed, scale, scale, GUESS_STEPS))
         outcomes = judge.simulate(requests)
 
         retry = []
@@ -340,6 +352,20 @@ def reference_round(judge: Judge, points: list, progress=quiet) -> int:
     raise RunError(f"{pending[0].label}: the relaxed capture never settled within the time scale")
 
 
+def reference_twin(point: Point) -> Point:
+    """The point whose relaxed case gives D0. Where a correct capture moves no
+    output (removal), D0 comes from the setup side of the same arc and slews, which
+    captures the data and moves it."""
+    _, old, new = point_levels(point)
+    if old != new:
+        return point
+    twin = Point(point.arc, "setup", point.edge, point.row, point.column, point.related_slew,
+                 point.constrained_slew, context=point.context)
+    if len(set(point_levels(twin)[1:])) != 2:
+        raise RunError(f"{point.label}: no relaxed case of its arc moves the output")
+    return twin
+
+
 def pass_end(point: Point) -> float:
     return 3.0 * point.reference + point.context.full_ramp(point.related_slew) \
         + point.context.full_ramp(point.constrained_slew)
@@ -356,10 +382,11 @@ def predicted_end(point: Point) -> float:
 def open_searches(point: Point) -> None:
     """The first bracket lies on the usual side of zero, a setup from 0 to W and a
     hold from -W to 0, so that either data edge lies up to W ahead of the related
-    edge. Where that is wrong it widens, and after its widenings it falls back to
+    edge. A clear pin's release comes before the clock for recovery and after it for
+    removal, so both start from 0 to W. Where that is wrong it widens, and after its widenings it falls back to
     the cold bracket."""
     width = predicted_end(point)
-    passing, failing = (width, 0.0) if point.kind == "setup" else (0.0, -width)
+    passing, failing = (width, 0.0) if point.kind == "setup" or point.arc.clear else (0.0, -width)
     cold = pass_end(point)
     for criterion in CRITERIA:
         point.searches[criterion] = Search(f"{point.label} {criterion}", passing, failing, cold=(cold, -cold))
@@ -440,7 +467,7 @@ def table_points(context) -> list:
     points = []
     for arc in context.cell.constraints:
         for kind in arc.timing_types:
-            for edge in ("rise", "fall"):
+            for edge in arc.edges:
                 for row, related_slew in enumerate(related_index):
                     for column, constrained_slew in enumerate(constrained_index):
                         points.append(Point(arc, kind, edge, row, column, related_slew * 1e-9,
@@ -451,7 +478,7 @@ def table_points(context) -> list:
 def check_keys(cell, keys: list) -> None:
     """Refuses a point key that cannot name a table point of the cell, before any run."""
     tables = {(arc.pin, timing_type, f"{edge}_constraint")
-              for arc in cell.constraints for timing_type in arc.timing_types.values() for edge in ("rise", "fall")}
+              for arc in cell.constraints for timing_type in arc.timing_types.values() for edge in arc.edges}
     for key in keys:
         parts = key.split("/")
         if len(parts) != 5 or tuple(parts[:3]) not in tables or not all(part.isdigit() for part in parts[3:]):

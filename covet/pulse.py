@@ -16,6 +16,7 @@ MAY_FAIL = ("tx", "tl")
 # a high pulse is written as rise_constraint, a low one as fall_constraint
 TABLES = {"high": "rise_constraint", "low": "fall_constraint"}
 CLOCK_LEVELS = {"high": (0, 1, 0, 1, 0), "low": (0, 1, 1, 0, 1)}
+CLEAR_LEVELS = (1, 1, 1, 0, 1)
 
 GUESS = 1e-9
 GUESS_DOUBLINGS = 5
@@ -54,10 +55,11 @@ class PulsePoint:
     values: dict = field(default_factory=dict)
     evidence: dict = field(default_factory=dict)
     relaxed_runs: int = 0
+    cleared: str | None = None
 
     @property
     def pin(self) -> str:
-        return self.arc.related
+        return self.cleared or self.arc.related
 
     @property
     def floor(self) -> float:
@@ -75,7 +77,8 @@ class PulsePoint:
 
     @property
     def label(self) -> str:
-        return f"{self.pin}/min_pulse_width/{self.level}[{self.row}] capturing {1 if self.edge == 'rise' else 0}"
+        action = "clearing" if self.cleared else f"capturing {1 if self.edge == 'rise' else 0}"
+        return f"{self.pin}/min_pulse_width/{self.level}[{self.row}] {action}"
 
     def value(self, criterion: str) -> float:
         if criterion in self.values:
@@ -93,14 +96,27 @@ def clock_arc(cell, pin: str):
     return arcs[0]
 
 
+def captures(cell, pin: str) -> tuple:
+    """Pulse levels and output edges searched at a pin: both of each for a clock, and
+    for a clear pin its asserted level and the output's fall."""
+    if pin in cell.clocks:
+        return tuple(TABLES), ("rise", "fall")
+    if pin in cell.pulses:
+        return (cell.pulses[pin],), ("fall",)
+    raise RunError(f"{pin} of {cell.name} has no pulse width")
+
+
 def table_points(context) -> list:
     points = []
-    for pin in context.cell.clocks:
-        arc = clock_arc(context.cell, pin)
-        for level in TABLES:
-            for edge in ("rise", "fall"):
+    cell = context.cell
+    for pin in (*cell.clocks, *cell.pulses):
+        arc = clock_arc(cell, cell.clocks[0] if pin in cell.pulses else pin)
+        levels, edges = captures(cell, pin)
+        for level in levels:
+            for edge in edges:
                 for row, slew in enumerate(context.grids["constraint"]["index_1"]):
-                    points.append(PulsePoint(context, arc, level, edge, row, slew * 1e-9))
+                    points.append(PulsePoint(context, arc, level, edge, row, slew * 1e-9,
+                                             cleared=pin if pin in cell.pulses else None))
     return points
 
 
@@ -117,25 +133,35 @@ def timeline(point: PulsePoint, width: float, scale: float, reference: float, st
     old, new = (0, 1) if point.edge == "rise" else (1, 0)
 
     start = scale
-    if point.level == "high":
+    levels = CLOCK_LEVELS[point.level]
+    if point.cleared:
+        # the clock captures a 1, and the pulse that follows clears it
+        old, new = 1, 0
+        data = start + fast / 2
+        start, back = start / 3, start / 2
+        levels = CLEAR_LEVELS
+        moving = (0, 1)
+    elif point.level == "high":
         back = start + fast + settle
         data = back + fast + settle + fast / 2
+        moving = (old, new)
     else:
         data = start + fast + settle + fast / 2
         back = data
+        moving = (old, new)
     first = data + fast / 2 + settle
     second = first + width
-    related = (first if point.level == "high" else second) + ramp / 2
+    related = (second if point.level == "low" and not point.cleared else first) + ramp / 2
     last = second + ramp / 2
     observe = last + 4.0 * reference
 
-    params = {f"c{index}": level for index, level in enumerate(CLOCK_LEVELS[point.level])}
+    params = {f"c{index}": level for index, level in enumerate(levels)}
     params.update({"ta": start, "tb": back, "tc": first, "td": second, "rf": fast, "rc": ramp, "rd": fast,
-                   "d0": old, "d1": new, "t1": data})
+                   "d0": moving[0], "d1": moving[1], "t1": data})
     expected = criteria.Expectation(context.vdd, old, new, related, reference)
     step = min(scale, reference) / steps
     window = {"start": first, "observe": observe, "end": observe + scale / 5.0, "step": step,
-              "settled": data - fast / 2}
+              "settled": first if point.cleared else data - fast / 2}
     if refined(reference, steps):
         opening = max(min(first, related - reference / 2) - reference / 4, step)
         params["wa"] = opening
@@ -173,10 +199,17 @@ class Judge:
         }
         return case, expected
 
-    def deck_data(self, context, arc, grid: int) -> dict:
+    def deck_data(self, context, arc, grid: int, cleared: str | None = None) -> dict:
+        """The pulsed pin drives the template's clock source. A clear pulse drives the
+        clock through the data source, for the one capture of a 1 before it."""
+        tied = {pin: level for pin, level in arc.side.items() if pin != cleared}
+        pulsed, single = arc.related, arc.pin
+        if cleared:
+            pulsed, single = cleared, arc.related
+            tied[arc.pin] = 1
         return {
-            "grid": grid, "clock": arc.related, "data": arc.pin, "output": arc.output,
-            "tied": {pin: ("VPWR" if level else "VGND") for pin, level in arc.side.items()},
+            "grid": grid, "clock": pulsed, "data": single, "output": arc.output,
+            "tied": {pin: ("VPWR" if level else "VGND") for pin, level in tied.items()},
             "load": f"{min(context.grids['delay']['index_2']) * 1e-12:.6e}", "half": context.vdd / 2,
         }
 
@@ -192,26 +225,26 @@ class Judge:
         groups = {}
         for index, request in enumerate(requests):
             point = request[0]
-            key = (id(point.context), id(point.arc), refined(*request[3:]))
+            key = (id(point.context), id(point.arc), point.cleared, refined(*request[3:]))
             groups.setdefault(key, []).append(index)
 
         built = []
         expectations = [None] * len(requests)
         names = [None] * len(requests)
-        for (_, _, fine), indices in groups.items():
+        for (_, _, cleared, fine), indices in groups.items():
             cases = []
             for index in indices:
                 case, expectations[index] = self.case(*requests[index])
                 names[index] = case["name"]
                 cases.append(case)
             point = requests[indices[0]][0]
-            built.append((point.context, point.arc, fine, cases))
+            built.append((point.context, point.arc, cleared, fine, cases))
 
         decks = []
         counts = deck_counts([sum(case["weight"] for case in cases) for *_, cases in built], self.pool.jobs)
-        for (context, arc, fine, cases), count in zip(built, counts):
+        for (context, arc, cleared, fine, cases), count in zip(built, counts):
             decks.extend(context.decks(TEMPLATE, "pulse", cases, REQUIRED, MAY_FAIL, count=count,
-                                       **self.deck_data(context, arc, GRID_POINTS if fine else 0)))
+                                       **self.deck_data(context, arc, GRID_POINTS if fine else 0, cleared)))
         values = yield decks
         self.transients += len(requests)
         return [(criteria.observation(values, name), expected) for name, expected in zip(names, expectations)]
@@ -373,12 +406,13 @@ def read_csv(path) -> tuple:
     return results.read_rows(path, COLUMNS)
 
 
-def widths(rows: list, criterion: str, pin: str, where: str) -> dict:
-    """The written table of each pulse level: per clock slew, the larger width of
-    the two captured values."""
+def widths(rows: list, criterion: str, pin: str, where: str, levels=tuple(TABLES), edges=("rise", "fall")) -> dict:
+    """The written table of each pulse level: per slew, the larger width of the
+    captured values."""
     column = "pass_fail_ns" if criterion == "pass-fail" else "pushout_ns"
     tables = {}
-    for level, table in TABLES.items():
+    for level in levels:
+        table = TABLES[level]
         chosen = [row for row in rows if row["pin"] == pin and row["level"] == level]
         if not chosen:
             raise RunError(f"{where} has no {level} pulse of {pin}")
@@ -391,19 +425,19 @@ def widths(rows: list, criterion: str, pin: str, where: str) -> dict:
                 raise RunError(f"unreadable pulse row in {where}") from None
             if not math.isfinite(value) or not math.isfinite(slew):
                 raise RunError(f"non-finite pulse row in {where}")
-            if row["output_edge"] not in ("rise", "fall"):
+            if row["output_edge"] not in edges:
                 raise RunError(f"pulse row with output edge {row['output_edge']!r} in {where}")
             if (slew, row["output_edge"]) in found:
                 raise RunError(f"repeated pulse row in {where}")
             found[(slew, row["output_edge"])] = value
         slews = sorted({slew for slew, _ in found})
-        missing = [(slew, edge) for slew in slews for edge in ("rise", "fall") if (slew, edge) not in found]
+        missing = [(slew, edge) for slew in slews for edge in edges if (slew, edge) not in found]
         if missing:
-            raise RunError(f"{where} lacks the {level} pulse at {missing[0][0]:g} ns capturing "
-                           f"{1 if missing[0][1] == 'rise' else 0}")
-        tables[table] = (slews, [max(found[(slew, "rise")], found[(slew, "fall")]) for slew in slews])
-    if tables["rise_constraint"][0] != tables["fall_constraint"][0]:
-        raise RunError(f"{where} pulse levels have different slews")
+            raise RunError(f"{where} lacks the {level} pulse of {pin} at {missing[0][0]:g} ns with the output's "
+                           f"{missing[0][1]}")
+        tables[table] = (slews, [max(found[(slew, edge)] for edge in edges) for slew in slews])
+    if len({tuple(slews) for slews, _ in tables.values()}) > 1:
+        raise RunError(f"{where} pulse levels of {pin} have different slews")
     return tables
 
 
@@ -412,7 +446,9 @@ def result_points(context, rows: list) -> list:
     points = []
     index = context.grids["constraint"]["index_1"]
     for row in rows:
-        if row["level"] not in TABLES or row["output_edge"] not in ("rise", "fall") or row["pin"] not in context.cell.clocks:
+        pins = (*context.cell.clocks, *context.cell.pulses)
+        levels, edges = captures(context.cell, row["pin"]) if row["pin"] in pins else ((), ())
+        if row["level"] not in levels or row["output_edge"] not in edges:
             raise RunError(f"pulse row {row['pin']} {row['level']} {row['output_edge']} is not one of {context.cell.name}")
         try:
             slew = float(row["related_slew_ns"])
@@ -422,8 +458,10 @@ def result_points(context, rows: list) -> list:
         rows_at = [i for i, value in enumerate(index) if abs(value - slew) < 1e-9 * max(1.0, slew)]
         if len(rows_at) != 1:
             raise RunError(f"pulse row at clock slew {slew} ns is off the grid")
-        point = PulsePoint(context, clock_arc(context.cell, row["pin"]), row["level"], row["output_edge"],
-                           rows_at[0], index[rows_at[0]] * 1e-9)
+        cleared = row["pin"] if row["pin"] in context.cell.pulses else None
+        clock = context.cell.clocks[0] if cleared else row["pin"]
+        point = PulsePoint(context, clock_arc(context.cell, clock), row["level"], row["output_edge"],
+                           rows_at[0], index[rows_at[0]] * 1e-9, cleared=cleared)
         point.values = values
         points.append(point)
     return points
@@ -442,6 +480,6 @@ def check_keys(cell, keys: list) -> None:
     """Refuses a pulse width key that cannot name a pulse point of the cell."""
     for key in keys:
         parts = key.split("/")
-        if (len(parts) != 5 or parts[0] not in cell.clocks or parts[1] != "min_pulse_width"
+        if (len(parts) != 5 or parts[0] not in (*cell.clocks, *cell.pulses) or parts[1] != "min_pulse_width"
                 or parts[2] not in TABLES.values() or not parts[3].isdigit() or parts[4] not in ("rise", "fall")):
             raise UsageError(f"unknown pulse width {key} of {cell.name}")

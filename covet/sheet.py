@@ -58,7 +58,7 @@ def constraint_groups(rows: list, criterion: str, fraction: float, arcs, where: 
                 group["sdf_cond"] = arc.sdf_cond
             if criterion == "pushout":
                 group["violation_delay_degrade_pct"] = round(100 * fraction, 6)
-            for table in ("rise_constraint", "fall_constraint"):
+            for table in (f"{edge}_constraint" for edge in arc.edges):
                 chosen = [row for row in selected if row["table"] == table]
                 if not chosen:
                     raise RunError(f"{where} has no {timing_type} {table} for {arc.pin}")
@@ -68,6 +68,9 @@ def constraint_groups(rows: list, criterion: str, fraction: float, arcs, where: 
                     raise RunError(f"{where} {timing_type} tables have different grids")
                 group["index_1"], group["index_2"] = index_1, index_2
                 group[table] = values
+            strays = {row["table"] for row in selected} - {f"{edge}_constraint" for edge in arc.edges}
+            if strays:
+                raise RunError(f"{where} has {timing_type} {sorted(strays)[0]} for {arc.pin}, which its arc lacks")
             groups.setdefault(arc.pin, []).append(group)
     return groups
 
@@ -88,12 +91,12 @@ def delay_groups(rows: list, arcs, where: str) -> dict:
 
 
 def pulse_groups(rows: list, criterion: str, fraction: float, cell, where: str) -> dict:
-    """min_pulse_width of every clock pin, high pulses as rise_constraint and low
-    ones as fall_constraint, indexed by the clock's slew."""
+    """min_pulse_width of every clock pin and clear pin, high pulses as
+    rise_constraint and low ones as fall_constraint, indexed by the pin's slew."""
     groups = {}
-    for pin in cell.clocks:
-        tables = pulse.widths(rows, criterion, pin, where)
-        group = {"related_pin": pin, "timing_type": "min_pulse_width", "index_1": tables["rise_constraint"][0]}
+    for pin in (*cell.clocks, *cell.pulses):
+        tables = pulse.widths(rows, criterion, pin, where, *pulse.captures(cell, pin))
+        group = {"related_pin": pin, "timing_type": "min_pulse_width", "index_1": next(iter(tables.values()))[0]}
         if criterion == "pushout":
             group["violation_delay_degrade_pct"] = round(100 * fraction, 6)
         for table, (_, values) in tables.items():

@@ -198,6 +198,24 @@ ones as fall_constraint of a min_pulse_width group related to the clock pin. The
 the rounds of the constraint search after their own reference and first-bracket rounds, and their
 results go to build/results/pulse/CORNER/CELL.csv.
 
+A clear pin (RESET_B of dfrtp_4) gets a min_pulse_width for its asserted level, as fall_constraint
+related to the pin itself. The clock first captures a 1 with the pin released, and the low pulse
+must then clear the output. D0 is the pin's clear delay with a pulse one time scale longer than its
+floor, and the pushout criterion measures the output's fall from the pulse's first edge.
+
+Recovery and removal
+--------------------
+
+Recovery and removal of a clear pin apply to its release (rise) alone, so recovery_rising and
+removal_rising carry rise_constraint alone. Both are searched like setup and hold against the
+clock's rising edge, with the data held at 1. Recovery is the setup of the release: the pin is
+asserted through the settling cycle, which stores the cleared state, and is released the offset
+before the clock, which must then capture the 1. Removal is the hold of the release: the pin is still
+asserted at the clock and released the offset after it, and the output must stay cleared, so the
+pushout criterion bounds its excursion to f VDD. A removal case moves no output, so its D0 comes from
+the relaxed recovery case of the same slews. Both first brackets run from 0 to the predicted width,
+because a release that must come after the clock is the usual removal.
+
 Pin limits
 ----------
 
@@ -242,9 +260,7 @@ SCE of sdfxtp_1 and DE of edfxtp_1 are constrained under a condition that covers
 (D = !SCD, D = !Q). Every edge of these pins is searched at both polarities for setup and hold, the
 larger value is written, and the direct check runs on both.
 
-Recovery and removal of RESET_B on dfrtp_4 apply to the release only. recovery_rising and
-removal_rising carry rise_constraint alone, and the Verilog and SDF writers hold no check on the
-asserting edge.
+The Verilog and SDF writers hold no recovery or removal check on the asserting edge of a clear pin.
 
 The flip-flop chain for minimum operating voltage runs the alternating pattern and its complement at
 every VPWR step, and a tap is correct only when both pass, in the systematic, fit and check runs
