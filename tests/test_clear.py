@@ -174,3 +174,34 @@ def test_clear_pulse_group():
         bad = clear_rows([0.2, 0.9, 2.6])
         bad[0]["output_edge"] = "rise"
         sheet.pulse_groups(bad, "pushout", 0.1, CELL.__class__(**{**CELL.__dict__, "clocks": ()}), "here")
+
+
+# recorded release cases
+
+RELEASE = __import__("pathlib").Path(__file__).parent / "cases" / "release"
+
+
+def recorded():
+    return sorted(RELEASE.glob("*.json"))
+
+
+def test_recorded_release_cases_exist():
+    assert {path.stem for path in recorded()} == {f"{timing_type}_{name}" for timing_type in
+                                                  ("recovery_rising", "removal_rising") for name in ("late", "early")}
+
+
+@pytest.mark.parametrize("path", recorded(), ids=lambda path: path.stem)
+def test_recorded_release_case(path):
+    import json
+
+    from covet import criteria
+
+    record = json.loads(path.read_text())
+    expected = criteria.Expectation(**record["expected"])
+    values = {f"{name}_c0": value for name, value in record["values"].items()}
+    seen = criteria.observation(values, "c0")
+    assert criteria.judge(seen, expected, criteria.PUSHOUT) == record["verdict"], record["story"]
+    if path.stem.startswith("removal"):
+        # the output stays cleared, or rises where the release came too soon
+        assert not expected.moves
+        assert (seen.final < 0.1 * expected.vdd) == record["verdict"]["pass-fail"]
