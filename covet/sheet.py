@@ -6,7 +6,7 @@ from . import kit as kits
 from .context import build_root
 from .corners import parse_corner_name
 from .errors import RunError
-from .liberty import DELAY_TYPES, write_liberty
+from .liberty import DELAY_TABLES, DELAY_TYPES, write_liberty
 
 
 def liberty_path(out: Path, corner: str, cell) -> Path:
@@ -58,7 +58,7 @@ def constraint_groups(rows: list, criterion: str, fraction: float, arcs, where: 
                 group["sdf_cond"] = arc.sdf_cond
             if criterion == "pushout":
                 group["violation_delay_degrade_pct"] = round(100 * fraction, 6)
-            for table in ("rise_constraint", "fall_constraint"):
+            for table in (f"{edge}_constraint" for edge in arc.edges):
                 chosen = [row for row in selected if row["table"] == table]
                 if not chosen:
                     raise RunError(f"{where} has no {timing_type} {table} for {arc.pin}")
@@ -79,9 +79,20 @@ def delay_groups(rows: list, arcs, where: str) -> dict:
                     and row["timing_type"] == arc.timing_type]
         if not selected:
             raise RunError(f"{where} has no {arc.related} to {arc.pin} delays")
+        unknown = [table for table in arc.tables if table not in DELAY_TABLES]
+        if unknown:
+            raise RunError(f"{where}: {arc.related} to {arc.pin} names an unknown table {unknown[0]}")
         group = {"related_pin": arc.related, "timing_type": arc.timing_type, "timing_sense": arc.timing_sense}
-        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            index_1, index_2, values = _grid(selected, "input_slew_ns", "load_pf", table, f"{where} {table}")
+        for table in DELAY_TABLES:
+            filled = [row for row in selected if str(row.get(table) or "").strip()]
+            label = f"{where} {arc.related} to {arc.pin} {table}"
+            if table not in arc.tables:
+                if filled:
+                    raise RunError(f"{label} is present, but the {arc.timing_type} arc carries no such table")
+                continue
+            if not filled:
+                raise RunError(f"{label} is missing")
+            index_1, index_2, values = _grid(selected, "input_slew_ns", "load_pf", table, label)
             group["index_1"], group["index_2"], group[table] = index_1, index_2, values
         groups.setdefault(arc.pin, []).append(group)
     return groups

@@ -178,6 +178,19 @@ not settled within 1 % of a rail before the next edge. The capacitance deck driv
 0.05 ns ramp from an ideal source and takes the charge delivered over the swing, rise and fall
 separately. The Liberty capacitance is the mean of the two.
 
+An input that a deck does not drive is held at the side level of the arc where the catalogue gives
+one, otherwise at the idle level of the cell, and otherwise at 0. RESET_B of dfrtp_4 idles at 1, so
+its clock to Q arc and the capacitances of CLK and D are measured out of reset.
+
+The clear arc of dfrtp_4 (RESET_B to Q, positive_unate) carries cell_fall and fall_transition only, on
+the same 7 by 7 grid indexed by the RESET_B slew and the Q load. Its deck first stores 1 with a
+clock capture of D = 1 while RESET_B is high, the clock at the fastest slew of the grid, and then
+lets RESET_B fall at the tabled slew. cell_fall runs from the 50 % point of RESET_B to that of Q, and
+fall_transition between the slew thresholds. Q must lie within 1 % of VDD when RESET_B starts to fall
+and within 1 % of ground a phase after its ramp, and the phases double as in the delay deck. In the
+results file the tables that an arc does not carry are left empty, and ``covet sheet`` stops with an
+error where such a table holds a value or a carried one is missing.
+
 Pulse width
 -----------
 

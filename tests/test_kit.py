@@ -3,6 +3,7 @@ import json
 import os
 
 import pytest
+from liberty.parser import parse_liberty
 
 from covet import kit as kit_module
 from covet.errors import UsageError
@@ -115,6 +116,21 @@ def test_recovery_and_latch_grids(kit, tmp_path):
     assert cell_grids(kit, "dfrtp_4", tmp_path)["constraint"]["index_1"] == SETUP_INDEX
     assert cell_grids(kit, "dlxtp_1", tmp_path)["constraint"]["index_2"] == SETUP_INDEX
     assert cell_grids(kit, "inv_1", tmp_path)["constraint"] is None
+
+
+def test_dfrtp_4_delay_grid_is_its_own(kit, tmp_path):
+    # the clear arc on Q has no cell_rise, so the grid comes from the clock arc
+    grids = cell_grids(kit, "dfrtp_4", tmp_path)["delay"]
+    library = parse_liberty(kit.liberty.read_text())
+    [cell] = [group for group in library.get_groups("cell") if group.args[0] == "sky130_fd_sc_hd__dfrtp_4"]
+    [pin] = [group for group in cell.get_groups("pin") if group.args[0] == "Q"]
+    tables = [table for timing in pin.get_groups("timing") for table in timing.get_groups("cell_fall")]
+    assert len(tables) == 2
+    for table in tables:
+        assert grids["index_1"] == [float(value) for value in table.get_array("index_1")[0]]
+        assert grids["index_2"] == [float(value) for value in table.get_array("index_2")[0]]
+    assert len(grids["index_1"]) == len(grids["index_2"]) == 7
+    assert grids["index_2"] != cell_grids(kit, "dfxtp_1", tmp_path)["delay"]["index_2"]
 
 
 def test_missing_cell(kit, tmp_path):

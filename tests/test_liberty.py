@@ -263,3 +263,46 @@ def test_opensta_reads_without_warning(tmp_path):
     assert run.returncode == 0, output
     assert "warning" not in output.lower(), output
     assert "error" not in output.lower(), output
+
+
+# clear arc
+
+def cleared_model():
+    model = small_model()
+    model["cell"]["state"]["clear"] = "!RESET_B"
+    pins = model["cell"]["pins"]
+    pins.insert(-1, {"name": "RESET_B", "direction": "input", "capacitance": 0.0035,
+                     "rise_capacitance": 0.0034, "fall_capacitance": 0.0036, "timing": []})
+    capture = timing_of(model, "Q", "rising_edge")
+    pin_of(model, "Q")["timing"].append({
+        "related_pin": "RESET_B", "timing_type": "clear", "timing_sense": "positive_unate",
+        "index_1": capture["index_1"], "index_2": capture["index_2"],
+        "cell_fall": [[0.25 + v for v in row] for row in capture["cell_fall"]],
+        "fall_transition": [[0.02 + v for v in row] for row in capture["fall_transition"]],
+    })
+    return model
+
+
+def test_clear_arc_and_state(tmp_path):
+    cell = parse_liberty(render_liberty(cleared_model())).get_group("cell")
+    assert text(cell.get_groups("ff")[0]["clear"]) == "!RESET_B"
+    clear = parsed_timing(cell, "Q", "clear")
+    assert text(clear["related_pin"]) == "RESET_B"
+    assert text(clear["timing_sense"]) == "positive_unate"
+    assert sorted(group.group_name for group in clear.groups) == ["cell_fall", "fall_transition"]
+    assert cell.get_group("pin", "RESET_B")["capacitance"] == pytest.approx(0.0035)
+
+    path = write_liberty(cleared_model(), tmp_path / "cleared.lib")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {{{path}}}\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and "warning" not in output.lower(), output
+
+
+@pytest.mark.parametrize("dropped", ["fall_transition", "cell_fall"])
+def test_clear_arc_needs_both_fall_tables(dropped):
+    model = cleared_model()
+    del timing_of(model, "Q", "clear")[dropped]
+    with pytest.raises(ValueError, match="pin Q, clear: cell_fall and fall_transition come as a pair"):
+        render_liberty(model)

@@ -1,8 +1,10 @@
 import csv
+import dataclasses
 import shutil
 import subprocess
 
 import pytest
+from liberty.parser import parse_liberty
 
 from covet import constrain, criteria, delay, pulse, results, sheet
 from covet.cells import lookup
@@ -308,3 +310,165 @@ def test_stated_fraction():
         constrain.stated_fraction(["pushout: no fraction given"], "here")
     with pytest.raises(RunError):
         constrain.stated_fraction([], "here")
+
+
+# delay groups of arcs with some of the tables
+
+DFRTP = lookup("dfrtp_4")
+DELAY_SLEWS = (0.01, 0.7)
+DELAY_LOADS = (0.0005, 0.005, 0.05)
+
+
+def dfrtp_delay_rows():
+    rows = []
+    for i, slew in enumerate(DELAY_SLEWS):
+        for j, load in enumerate(DELAY_LOADS):
+            step = 0.01 * i + 0.001 * j
+            rows.append({"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+                         "input_slew_ns": slew, "load_pf": load,
+                         "cell_rise": 0.4 + step, "cell_fall": 0.45 + step,
+                         "rise_transition": 0.06 + step, "fall_transition": 0.05 + step, "phase_ns": 2.4})
+            rows.append({"pin": "Q", "related_pin": "RESET_B", "timing_type": "clear",
+                         "input_slew_ns": slew, "load_pf": load,
+                         "cell_fall": 0.25 + step, "fall_transition": 0.04 + step, "phase_ns": 2.4})
+    return rows
+
+
+def as_read(rows, tmp_path):
+    path = results.write_rows(tmp_path / "delay.csv", ["synthetic delays"], delay.DELAY_COLUMNS, rows)
+    return results.read_rows(path, delay.DELAY_COLUMNS)[1]
+
+
+def test_delay_groups_with_partial_tables(tmp_path):
+    capture, clear = sheet.delay_groups(as_read(dfrtp_delay_rows(), tmp_path), DFRTP.delays, "test")["Q"]
+    assert (capture["related_pin"], capture["timing_type"], capture["timing_sense"]) == (
+        "CLK", "rising_edge", "non_unate")
+    assert (clear["related_pin"], clear["timing_type"], clear["timing_sense"]) == (
+        "RESET_B", "clear", "positive_unate")
+    assert all(table in capture for table in delay.TABLES)
+    assert "cell_rise" not in clear and "rise_transition" not in clear
+    assert clear["index_1"] == list(DELAY_SLEWS) and clear["index_2"] == list(DELAY_LOADS)
+    assert clear["cell_fall"][1][2] == pytest.approx(0.262)
+    assert clear["fall_transition"][0][1] == pytest.approx(0.041)
+
+
+def test_delay_groups_refuse_a_missing_table(tmp_path):
+    rows = dfrtp_delay_rows()
+    for row in rows:
+        if row["timing_type"] == "clear":
+            del row["fall_transition"]
+    with pytest.raises(RunError, match="RESET_B to Q fall_transition is missing"):
+        sheet.delay_groups(as_read(rows, tmp_path), DFRTP.delays, "test")
+
+
+def test_delay_groups_refuse_a_table_the_arc_does_not_carry(tmp_path):
+    rows = dfrtp_delay_rows()
+    rows[1]["cell_rise"] = 0.3
+    with pytest.raises(RunError, match="RESET_B to Q cell_rise is present"):
+        sheet.delay_groups(as_read(rows, tmp_path), DFRTP.delays, "test")
+
+
+def test_delay_groups_refuse_a_partly_filled_table(tmp_path):
+    rows = dfrtp_delay_rows()
+    del rows[3]["cell_fall"]
+    with pytest.raises(RunError, match="RESET_B to Q cell_fall"):
+        sheet.delay_groups(as_read(rows, tmp_path), DFRTP.delays, "test")
+
+
+def test_delay_groups_refuse_an_unknown_table(tmp_path):
+    capture, clear = DFRTP.delays
+    arcs = (capture, dataclasses.replace(clear, tables=("cell_fall", "fall_transtion")))
+    with pytest.raises(RunError, match="fall_transtion"):
+        sheet.delay_groups(as_read(dfrtp_delay_rows(), tmp_path), arcs, "test")
+
+
+# synthetic dfrtp_4 model
+
+def dfrtp_constraint_rows():
+    rows = []
+    tables = {("D", "setup_rising"): ("rise", "fall"), ("D", "hold_rising"): ("rise", "fall"),
+              ("RESET_B", "recovery_rising"): ("rise",), ("RESET_B", "removal_rising"): ("rise",)}
+    for number, ((pin, timing_type), edges) in enumerate(tables.items()):
+        for edge in edges:
+            for i, related in enumerate(SLEWS):
+                for j, constrained in enumerate(SLEWS):
+                    value = 0.1 * (number - 1.5) + 0.01 * i + 0.001 * j
+                    rows.append({
+                        "pin": pin, "related_pin": "CLK", "timing_type": timing_type, "table": f"{edge}_constraint",
+                        "related_slew_ns": related, "constrained_slew_ns": constrained,
+                        "pass_fail_ns": f"{value - 0.02:.7f}", "pushout_ns": f"{value:.7f}",
+                        "reference_delay_ns": "0.4000000", "transients_pass_fail": "9",
+                        "transients_pushout": "8", "widenings_pass_fail": "0", "widenings_pushout": "0",
+                    })
+    return rows
+
+
+def write_dfrtp_results(root):
+    path = results.constrain_path(root, CORNER, DFRTP.name)
+    results.write_rows(path, [f"cell {DFRTP.full_name} corner {CORNER} netlist extracted",
+                              f"pushout: {criteria.RULES['pushout']}, f = 0.1", "load on the output: 0.0005 pF"],
+                       constrain.COLUMNS, dfrtp_constraint_rows())
+    results.write_rows(results.delay_path(root, CORNER, DFRTP.name), ["synthetic delays"], delay.DELAY_COLUMNS,
+                       dfrtp_delay_rows())
+    capacitances = [{"pin": "CLK", "rise_capacitance_pf": 0.0017, "fall_capacitance_pf": 0.0019},
+                    {"pin": "D", "rise_capacitance_pf": 0.0021, "fall_capacitance_pf": 0.0026},
+                    {"pin": "RESET_B", "rise_capacitance_pf": 0.0034, "fall_capacitance_pf": 0.0036}]
+    results.write_rows(results.capacitance_path(root, CORNER, DFRTP.name), [], delay.CAPACITANCE_COLUMNS,
+                       capacitances)
+    results.write_rows(results.pulse_path(root, CORNER, DFRTP.name),
+                       ["synthetic pulse widths", f"pushout: {criteria.RULES['pushout']}, f = 0.1", *pulse.RULES],
+                       pulse.COLUMNS, pulse_rows())
+
+
+def test_dfrtp_model_reads_back(tmp_path, kit):
+    root = tmp_path / "build"
+    write_dfrtp_results(root)
+    path = write_liberty(sheet.cell_model(kit, DFRTP, root, CORNER, "pushout", "test"), tmp_path / "cell.lib")
+    [cell] = parse_liberty(path.read_text()).get_groups("cell")
+
+    [state] = cell.get_groups("ff")
+    assert str(state["clear"]).strip('"') == "!RESET_B"
+    assert str(state["clocked_on"]).strip('"') == "CLK"
+
+    pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+    assert float(pins["RESET_B"]["capacitance"]) == pytest.approx(0.0035)
+    assert float(pins["RESET_B"]["rise_capacitance"]) == pytest.approx(0.0034)
+    assert float(pins["RESET_B"]["max_transition"]) == pytest.approx(1.5)
+
+    timings = {str(timing["timing_type"]).strip('"'): timing for timing in pins["Q"].get_groups("timing")}
+    assert set(timings) == {"rising_edge", "clear"}
+    clear = timings["clear"]
+    assert str(clear["related_pin"]).strip('"') == "RESET_B"
+    assert str(clear["timing_sense"]).strip('"') == "positive_unate"
+    assert sorted(group.group_name for group in clear.groups) == ["cell_fall", "fall_transition"]
+    [cell_fall] = clear.get_groups("cell_fall")
+    assert [float(value) for value in cell_fall.get_array("index_2")[0]] == pytest.approx(DELAY_LOADS)
+    assert float(cell_fall.get_array("values")[1][2]) == pytest.approx(0.262)
+    assert len(timings["rising_edge"].groups) == 4
+
+    recovery = [timing for timing in pins["RESET_B"].get_groups("timing")
+                if str(timing["timing_type"]).strip('"') == "recovery_rising"]
+    assert [group.group_name for group in recovery[0].groups] == ["rise_constraint"]
+
+
+def test_opensta_reads_dfrtp_model(tmp_path, kit):
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    root = tmp_path / "build"
+    write_dfrtp_results(root)
+    path = write_liberty(sheet.cell_model(kit, DFRTP, root, CORNER, "pushout", "test"), tmp_path / "cell.lib")
+    design = tmp_path / "one.v"
+    design.write_text(f"module one (clk, d, reset_b, q);\n  input clk, d, reset_b;\n  output q;\n"
+                      f"  {DFRTP.full_name} r (.CLK(clk), .D(d), .RESET_B(reset_b), .Q(q));\nendmodule\n")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {{{path}}}\nread_verilog {{{design}}}\nlink_design one\n"
+                      "set_input_transition 0.01 [get_ports reset_b]\nset_load 0.0005 [get_ports q]\n"
+                      "report_dcalc -from r/RESET_B -to r/Q -digits 5\n")
+
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "warning" not in output.lower(), output
+    assert "error" not in output.lower(), output
+    assert "Arc sense: positive_unate" in output, output
+    assert "RESET_B v -> Q v" in output and "RESET_B ^" not in output, output
+    assert "Delay = 0.25000" in output and "Slew = 0.04000" in output, output

@@ -10,7 +10,7 @@ VVGND VGND 0 0
 VVPB VPB VPWR 0
 VVNB VNB VGND 0
 
-* the driven pin rises and falls from an ideal source; the others hold their levels
+* the driven pin rises and falls from an ideal source, the others hold their idle levels
 VIN {{ pin }} 0 PWL(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)
 {% for other, rail in tied.items() %}
 V{{ other }} {{ other }} {{ rail }} 0

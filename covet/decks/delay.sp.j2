@@ -15,6 +15,10 @@ V{{ related }} {{ related }} 0 PWL(0 {r0*vdd} {e0} {r0*vdd} {e0+rc} {r1*vdd} {f0
 
 * data pin: moves halfway through each phase before a measured capture
 V{{ data }} {{ data }} 0 PWL(0 {a0*vdd} {u1} {a0*vdd} {u1+rf} {a1*vdd} {u2} {a1*vdd} {u2+rf} {a0*vdd})
+{% if tied %}
+
+* other inputs: side level of the arc, else idle level of the cell
+{% endif %}
 {% for pin, rail in tied.items() %}
 V{{ pin }} {{ pin }} {{ rail }} 0
 {% endfor %}
