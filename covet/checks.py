@@ -387,18 +387,25 @@ def growth(items: list) -> dict:
 
 def reference(context) -> dict:
     """D0 of the constraint results against the output-arc deck at the same
-    clock slew and load, for both output edges."""
+    clock slew and load, for both output edges. Only the setup of the clock's
+    data arc is compared, because a recovery point (the setup of a clear pin)
+    times the release of the clear and not the data."""
+    arcs = [arc for arc in context.cell.delays if delay.BENCHES.get(arc.timing_type) is delay.CAPTURE]
+    if not arcs:
+        raise RunError(f"{context.cell.name} has no clock to output arc to compare with")
+    arc = arcs[0]
     comments, rows = constrain.read_csv(constrain.results_path(context))
     points = result_points(context, rows)
     slew = min(context.grids["delay"]["index_1"]) * 1e-9
     chosen = {}
     for point in points:
-        if point.kind == "setup" and point.column == 0 and abs(point.related_slew - slew) < 1e-15:
+        if (point.kind == "setup" and not point.arc.clear and point.arc.pin == arc.data
+                and point.arc.related == arc.related and point.column == 0
+                and abs(point.related_slew - slew) < 1e-15):
             chosen[point.edge] = point
     if set(chosen) != {"rise", "fall"}:
-        raise RunError("the constraint results lack the setup points at the smallest slews")
+        raise RunError(f"the constraint results lack the {arc.data} setup points at the smallest slews")
 
-    arc = next(arc for arc in context.cell.delays if arc.related == chosen["rise"].arc.related)
     scale = max(point.tabled_reference for point in chosen.values())
     load = min(context.grids["delay"]["index_2"]) * 1e-12
     case = delay.delay_case(context, "c0", slew, load, 4 * scale, scale)

@@ -227,8 +227,10 @@ table value plus 2 ps, which must pass, and minus 2 ps, which must fail, under b
 offset that coincides with a probe of the search is moved outward by 0.1 ps and marked so in the
 report. The direct check also simulates every searched pulse width, which must pass, and the same
 width less 2 ps, which must fail unless it lies below the floor. The Liberty's width at each slew must
-pass at both captured values and fail 2 ps short at the one that set it. ``covet check --reference`` compares the D0 of the setup points at the smallest slews with
-the output-arc deck at the same clock slew and load, rise and fall, within 1 %.
+pass at both captured values and fail 2 ps short at the one that set it.
+``covet check --reference`` compares the D0 of the data pin's setup points at the smallest slews
+with the clock to output deck at the same clock slew and load, rise and fall, within 1 %. Recovery
+points are left out, because their D0 follows the release of the clear.
 
 ``covet check --offgrid`` runs fresh searches on the source netlist at the centre of every cell of
 each constraint table of the written Liberty, so that every point lies off the grid in both axes and

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from covet import checks, criteria, pulse, results
+from covet import checks, constrain, criteria, pulse, results
 from covet.cells import lookup
 from covet.checks import _clear_of_probes, _tabled, liberty_constraints
 from covet.constrain import Point
@@ -292,3 +292,84 @@ def test_liberty_reads_pulse_width_tables(tmp_path):
     _, tables = liberty_constraints(path, CELL)
     assert tables[("CLK", "CLK", "min_pulse_width", "fall_constraint")] == (
         pytest.approx(SLEWS), None, [pytest.approx([0.2, 0.9, 2.6])])
+
+
+# reference check: D0 against the output-arc deck
+
+DECK_D0 = {"rise": 0.42 * NS, "fall": 0.47 * NS}
+DELAY_GRID = {"index_1": [0.01, 0.05, 1.5], "index_2": [0.0005, 0.01, 0.5]}
+
+
+class ReferenceContext:
+    header = {"slew_lower_threshold_pct_rise": 20, "slew_upper_threshold_pct_rise": 80,
+              "output_threshold_pct_rise": 50, "input_threshold_pct_rise": 50, "slew_derate_from_library": 1.0}
+    grids = {"constraint": {"index_1": SLEWS, "index_2": SLEWS}, "delay": DELAY_GRID}
+    vdd = 1.8
+    pool = type("Pool", (), {"jobs": 2})()
+
+    def __init__(self, build, cell):
+        self.build = build
+        self.cell = lookup(cell)
+        self.corner = type("Corner", (), {"name": "tt_025C_1v80"})()
+        self.held = []
+
+    def full_ramp(self, slew):
+        return slew / 0.6
+
+    def run(self, template, kind, cases, required, may_fail, count=None, **data):
+        self.held.append(data["tied"])
+        [case] = cases
+        rise = case["rise_reference"] + DECK_D0["rise"]
+        fall = case["fall_reference"] + DECK_D0["fall"]
+        return {"vpre1_c0": 0.0, "vpre2_c0": 1.8, "vend_c0": 0.0,
+                "rmid_c0": rise, "rlow_c0": rise - 0.05 * NS, "rhigh_c0": rise + 0.05 * NS,
+                "fmid_c0": fall, "fhigh_c0": fall - 0.04 * NS, "flow_c0": fall + 0.04 * NS}
+
+
+def reference_row(pin, timing_type, edge, d0):
+    return {"pin": pin, "related_pin": "CLK", "timing_type": timing_type, "table": f"{edge}_constraint",
+            "related_slew_ns": 0.01, "constrained_slew_ns": 0.01, "pass_fail_ns": 0.05, "pushout_ns": 0.07,
+            "reference_delay_ns": f"{d0 / NS:.9f}", "transients_pass_fail": 9, "transients_pushout": 9,
+            "widenings_pass_fail": 0, "widenings_pushout": 0}
+
+
+def reference_report(tmp_path, cell, rows):
+    context = ReferenceContext(tmp_path, cell)
+    results.write_rows(results.constrain_path(tmp_path, context.corner.name, context.cell.name),
+                       ["pushout: delay within (1 + f) D0, f = 0.1"], constrain.COLUMNS, rows)
+    return checks.reference(context), context
+
+
+def test_reference_of_dfxtp_1(tmp_path):
+    rows = [reference_row("D", "setup_rising", edge, DECK_D0[edge]) for edge in ("rise", "fall")]
+    report, context = reference_report(tmp_path, "dfxtp_1", rows)
+    assert report["failed"] == 0
+    assert [item["d0_ps"] for item in report["items"]] == pytest.approx([420, 470])
+    assert context.held == [{}]
+
+
+def test_reference_of_dfrtp_4_skips_recovery(tmp_path):
+    # the recovery point comes last and its D0 is far off, so picking it would fail the rise item
+    rows = [reference_row("D", "setup_rising", edge, DECK_D0[edge]) for edge in ("rise", "fall")]
+    rows.append(reference_row("RESET_B", "recovery_rising", "rise", 0.9 * NS))
+    report, context = reference_report(tmp_path, "dfrtp_4", rows)
+    assert report["failed"] == 0
+    assert [item["d0_ps"] for item in report["items"]] == pytest.approx([420, 470])
+    assert context.held == [{"RESET_B": "VPWR"}]
+
+
+@pytest.mark.parametrize("share, ok", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_reference_tolerance(tmp_path, share, ok):
+    rows = [reference_row("D", "setup_rising", "rise", DECK_D0["rise"] * share),
+            reference_row("D", "setup_rising", "fall", DECK_D0["fall"])]
+    report, _ = reference_report(tmp_path, "dfrtp_4", rows)
+    assert report["items"][0]["ok"] is ok
+    assert report["items"][1]["ok"]
+    assert report["failed"] == (0 if ok else 1)
+
+
+def test_reference_needs_both_data_setup_points(tmp_path):
+    rows = [reference_row("D", "setup_rising", "rise", DECK_D0["rise"]),
+            reference_row("RESET_B", "recovery_rising", "rise", DECK_D0["fall"])]
+    with pytest.raises(RunError, match="D setup points"):
+        reference_report(tmp_path, "dfrtp_4", rows)
