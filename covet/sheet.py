@@ -6,7 +6,7 @@ from . import kit as kits
 from .context import build_root
 from .corners import parse_corner_name
 from .errors import RunError
-from .liberty import DELAY_TYPES, write_liberty
+from .liberty import DELAY_TABLES, DELAY_TYPES, write_liberty
 
 
 def liberty_path(out: Path, corner: str, cell) -> Path:
@@ -82,9 +82,20 @@ def delay_groups(rows: list, arcs, where: str) -> dict:
                     and row["timing_type"] == arc.timing_type]
         if not selected:
             raise RunError(f"{where} has no {arc.related} to {arc.pin} delays")
+        unknown = [table for table in arc.tables if table not in DELAY_TABLES]
+        if unknown:
+            raise RunError(f"{where}: {arc.related} to {arc.pin} names an unknown table {unknown[0]}")
         group = {"related_pin": arc.related, "timing_type": arc.timing_type, "timing_sense": arc.timing_sense}
-        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            index_1, index_2, values = _grid(selected, "input_slew_ns", "load_pf", table, f"{where} {table}")
+        for table in DELAY_TABLES:
+            filled = [row for row in selected if str(row.get(table) or "").strip()]
+            label = f"{where} {arc.related} to {arc.pin} {table}"
+            if table not in arc.tables:
+                if filled:
+                    raise RunError(f"{label} is present, but the {arc.timing_type} arc carries no such table")
+                continue
+            if not filled:
+                raise RunError(f"{label} is missing")
+            index_1, index_2, values = _grid(selected, "input_slew_ns", "load_pf", table, label)
             group["index_1"], group["index_2"], group[table] = index_1, index_2, values
         groups.setdefault(arc.pin, []).append(group)
     return groups
