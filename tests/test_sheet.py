@@ -417,7 +417,15 @@ def write_dfrtp_results(root):
                        capacitances)
     results.write_rows(results.pulse_path(root, CORNER, DFRTP.name),
                        ["synthetic pulse widths", f"pushout: {criteria.RULES['pushout']}, f = 0.1", *pulse.RULES],
-                       pulse.COLUMNS, pulse_rows())
+                       pulse.COLUMNS, [*pulse_rows(), *clear_pulse_rows()])
+
+
+def clear_pulse_rows():
+    return [{"pin": "RESET_B", "related_pin": "RESET_B", "timing_type": "min_pulse_width",
+             "table": "fall_constraint", "level": "low", "output_edge": "fall", "related_slew_ns": slew,
+             "floor_ns": 0.017, "pass_fail_ns": 0.3 + 0.1 * i, "pushout_ns": 0.31 + 0.1 * i,
+             "reference_delay_ns": 0.28, "transients_pass_fail": 9, "transients_pushout": 9}
+            for i, slew in enumerate(SLEWS)]
 
 
 def test_dfrtp_model_reads_back(tmp_path, kit):
@@ -449,6 +457,11 @@ def test_dfrtp_model_reads_back(tmp_path, kit):
     recovery = [timing for timing in pins["RESET_B"].get_groups("timing")
                 if str(timing["timing_type"]).strip('"') == "recovery_rising"]
     assert [group.group_name for group in recovery[0].groups] == ["rise_constraint"]
+    [width] = [timing for timing in pins["RESET_B"].get_groups("timing")
+               if str(timing["timing_type"]).strip('"') == "min_pulse_width"]
+    assert str(width["related_pin"]).strip('"') == "RESET_B"
+    assert [group.group_name for group in width.groups] == ["fall_constraint"]
+    assert float(width.get_groups("fall_constraint")[0].get_array("values")[0][2]) == pytest.approx(0.51)
 
 
 def test_opensta_reads_dfrtp_model(tmp_path, kit):
