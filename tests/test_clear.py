@@ -178,7 +178,7 @@ def test_clear_pulse_group():
 
 # recorded release cases
 
-RELEASE = __import__("pathlib").Path(__file__).parent / "cases" / "release"
+RELEASE = __import__("pathlib").Path(__file__).parent / "cases" / "recovery"
 
 
 def recorded():

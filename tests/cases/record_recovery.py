@@ -1,4 +1,4 @@
-# usage, from the project root: python tests/cases/record_release.py
+# usage, from the project root: python tests/cases/record_recovery.py
 import json
 import re
 import shutil
@@ -40,7 +40,7 @@ def main() -> int:
     outcome = constrain.characterise([context], criteria.PUSHOUT, KEYS)
     judge = constrain.Judge(pool, criteria.PUSHOUT)
 
-    folder = HERE / "release"
+    folder = HERE / "recovery"
     folder.mkdir(exist_ok=True)
     for point in outcome["points"]:
         values = {criterion: search.value for criterion, search in point.searches.items()}
@@ -53,7 +53,7 @@ def main() -> int:
             measured = context.run(constrain.TEMPLATE, "constraint", [case], required, constrain.MAY_FAIL,
                                    **judge.deck_data(context, point.arc, stored))
             record = {
-                "generated_by": "tests/cases/record_release.py",
+                "generated_by": "tests/cases/record_recovery.py",
                 "story": f"{point.arc.timing_types[point.kind]}, {STORIES[(point.kind, name)]}, {story}",
                 "offset_ps": offset * 1e12,
                 "searched_ps": {criterion: value * 1e12 for criterion, value in values.items()},
