@@ -10,7 +10,7 @@ from . import constrain, criteria, delay, grid, pulse
 from .errors import RunError
 from .search import Search
 from .liberty import CONSTRAINT_TYPES
-from .sheet import liberty_path
+from .sheet import liberty_path, omitted_arcs
 
 DIRECT_OFFSET = 2e-12
 COINCIDENCE = 1e-16
@@ -130,8 +130,11 @@ def direct(context, keys: list | None = None) -> dict:
     written, tables = liberty_constraints(liberty, context.cell.full_name)
     constraint_keys, pulse_keys = pulse.split_keys(keys)
     points = constrain.select(result_points(context, rows), constraint_keys)
+    # an arc left out of the Liberty is checked at its results alone
+    left_out = omitted_arcs(context.cell, context.corner.name)
     for point in points:
-        point.values[written] = _tabled(tables, point, str(liberty))
+        if point.arc.timing_types[point.kind] not in left_out:
+            point.values[written] = _tabled(tables, point, str(liberty))
     judge = constrain.Judge(context.pool, fraction)
     constrain.reference_round(judge, points)
 
@@ -163,7 +166,9 @@ def direct(context, keys: list | None = None) -> dict:
     for (point, key, criterion, value, offset, expected, moved), (seen, expectation, _) in zip(plan, outcomes):
         passed = criteria.judge(seen, expectation, fraction)[criterion]
         items.append({
-            "point": key, "criterion": criterion, "source": "liberty" if criterion == written else "results",
+            "point": key, "criterion": criterion,
+            "source": "liberty" if criterion == written and point.arc.timing_types[point.kind] not in left_out
+            else "results",
             "value_ps": value * 1e12, "offset_ps": offset * 1e12,
             "must": "pass" if expected else "fail", "result": "pass" if passed else "fail",
             "ok": passed == expected, "moved_off_probe": moved,
@@ -177,7 +182,7 @@ def direct(context, keys: list | None = None) -> dict:
             "ok": passed == expected, "moved_off_probe": False,
         })
     return {"check": "direct", "netlist": str(context.netlist.path), "liberty": str(liberty),
-            "liberty_criterion": written, "bound_ps": DIRECT_OFFSET * 1e12,
+            "liberty_criterion": written, "bound_ps": DIRECT_OFFSET * 1e12, "omitted": sorted(left_out),
             "items": items, "failed": sum(1 for item in items if not item["ok"]),
             "transients": judge.transients}
 
@@ -263,8 +268,11 @@ def offgrid_points(context, tables: dict, place: str = "centre", cells: dict | N
     index_1 or index_2, at the midpoints of the edges of the given cells that lie off
     the grid in that axis alone."""
     points = []
+    left_out = omitted_arcs(context.cell, context.corner.name)
     for arc in context.cell.constraints:
         for kind, timing_type in arc.timing_types.items():
+            if timing_type in left_out:
+                continue
             for edge in arc.edges:
                 key = (arc.pin, arc.related, timing_type, f"{edge}_constraint")
                 if key not in tables:

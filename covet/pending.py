@@ -21,6 +21,24 @@ def read_rows(path: Path) -> list:
     return rows
 
 
+OMITTED = "own:omitted:"
+
+
+def omitted(rows: list) -> dict:
+    """Arcs left out of the written libraries, as {(cell, corner): {timing type}},
+    from rows own:omitted:CELL/TIMING_TYPE/CORNER."""
+    found = {}
+    for number, key, _ in rows:
+        if not key.startswith(OMITTED):
+            continue
+        parts = key[len(OMITTED):].split("/")
+        if len(parts) != 3 or not all(parts) or "*" in key:
+            raise ValueError(f"row {number}: {key} is not own:omitted:CELL/TIMING_TYPE/CORNER")
+        cell, timing_type, corner = parts
+        found.setdefault((cell, corner), set()).add(timing_type)
+    return found
+
+
 def accuracy_rows(rows: list) -> list:
     """Rows that name an accuracy check, whatever their reason says."""
     return [row for row in rows if row[1].split(":")[1] in ACCURACY]

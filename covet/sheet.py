@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from . import constrain, delay, pulse, results
+from . import constrain, delay, pending, pulse, results
 from . import kit as kits
 from .context import build_root
 from .corners import parse_corner_name
@@ -149,7 +149,20 @@ def added_points(kit_grids: dict, groups: list) -> str:
     return ", ".join(sorted(set(extra)))
 
 
-def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity: str) -> dict:
+PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
+
+
+def omitted_arcs(cell, corner: str, path: Path = PENDING) -> set:
+    """Timing types of the cell that signoff/pending leaves out at the corner."""
+    try:
+        rows = pending.read_rows(Path(path))
+        return pending.omitted(rows).get((cell.name, corner), set())
+    except ValueError as error:
+        raise RunError(f"the pending list cannot be read: {error}") from None
+
+
+def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity: str,
+               omitted: set | frozenset = frozenset()) -> dict:
     corner = parse_corner_name(corner_name)
     where = f"{cell.name} {corner_name}"
     comments, rows = constrain.read_csv(results.constrain_path(root, corner_name, cell.name))
@@ -166,6 +179,12 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
         raise RunError(f"{where}: the pulse widths were searched with another f than the constraints")
     for pin, groups in pulse_groups(pulse_rows, criterion, fraction, cell, f"{where} pulse widths").items():
         constraints.setdefault(pin, []).extend(groups)
+    known = {group["timing_type"] for table in (constraints, delays) for groups in table.values() for group in groups}
+    if set(omitted) - known:
+        raise RunError(f"{where}: the pending list leaves out {sorted(set(omitted) - known)[0]}, which the cell lacks")
+    for table in (constraints, delays):
+        for pin in list(table):
+            table[pin] = [group for group in table[pin] if group["timing_type"] not in omitted]
     slews, loads = limits([(pin, group) for table in (constraints, delays)
                            for pin, groups in table.items() for group in groups])
 
@@ -204,6 +223,7 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
         "max_transition and max_capacitance: the largest slew and load that the cell's tables index at each pin",
         *provenance,
         f"grid points added to the kit's index vectors: {added or 'none'}",
+        f"arcs left out, each standing on signoff/pending with its error: {', '.join(sorted(omitted)) or 'none'}",
         f"written by: {identity}",
     ]
     return {
@@ -225,6 +245,6 @@ def write_sheets(kit, cell, build: Path, netlist: str, out: Path, criterion: str
     root = build_root(build, netlist)
     written = []
     for corner_name in corners_built(root, cell):
-        model = cell_model(kit, cell, root, corner_name, criterion, identity)
+        model = cell_model(kit, cell, root, corner_name, criterion, identity, omitted_arcs(cell, corner_name))
         written.append(write_liberty(model, liberty_path(out, corner_name, cell)))
     return written

@@ -485,3 +485,53 @@ def test_opensta_reads_dfrtp_model(tmp_path, kit):
     assert "Arc sense: positive_unate" in output, output
     assert "RESET_B v -> Q v" in output and "RESET_B ^" not in output, output
     assert "Delay = 0.25000" in output and "Slew = 0.04000" in output, output
+
+
+# arcs left out by the pending list
+
+def test_omitted_rows_are_read(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# arcs\nown:omitted:dfrtp_4/removal_rising/tt_025C_1v80   signoff's arcs: 17 ps short\n"
+                    "own:build:arc/dfrtp_4/D   not built\n")
+    assert sheet.omitted_arcs(DFRTP, "tt_025C_1v80", path) == {"removal_rising"}
+    assert sheet.omitted_arcs(DFRTP, "tt_025C_0v90", path) == set()
+    assert sheet.omitted_arcs(CELL, "tt_025C_1v80", path) == set()
+
+
+@pytest.mark.parametrize("key", ["own:omitted:dfrtp_4/removal_rising", "own:omitted:dfrtp_4//tt_025C_1v80",
+                                 "own:omitted:*/removal_rising/tt_025C_1v80"])
+def test_garbled_omitted_rows_fail(tmp_path, key):
+    path = tmp_path / "pending"
+    path.write_text(f"{key}   reason\n")
+    with pytest.raises(RunError, match="pending list"):
+        sheet.omitted_arcs(DFRTP, "tt_025C_1v80", path)
+    with pytest.raises(RunError, match="pending list"):
+        sheet.omitted_arcs(DFRTP, "tt_025C_1v80", tmp_path / "absent")
+
+
+def test_omitted_arc_is_left_out(tmp_path, kit):
+    root = tmp_path / "build"
+    write_dfrtp_results(root)
+    model = sheet.cell_model(kit, DFRTP, root, CORNER, "pushout", "test", {"removal_rising"})
+    types = {group["timing_type"] for pin in model["cell"]["pins"] for group in pin["timing"]}
+    assert "removal_rising" not in types and "recovery_rising" in types
+    assert any(line.endswith("signoff/pending with its error: removal_rising") for line in model["comment"])
+    with pytest.raises(RunError, match="which the cell lacks"):
+        sheet.cell_model(kit, DFRTP, root, CORNER, "pushout", "test", {"removal_falling"})
+
+
+def test_committed_libraries_lack_every_omitted_arc():
+    from liberty.parser import parse_liberty
+
+    from covet import pending
+
+    root = sheet.PENDING.parents[1]
+    for (cell, corner), arcs in pending.omitted(pending.read_rows(sheet.PENDING)).items():
+        for path in (root / "liberty" / corner / f"sky130_fd_sc_hd__{cell}.lib",
+                     root / "liberty" / "plain" / corner / f"sky130_fd_sc_hd__{cell}.lib"):
+            if not path.exists():
+                continue
+            [group] = parse_liberty(path.read_text()).get_groups("cell")
+            written = {str(timing["timing_type"]).strip('"') for pin in group.get_groups("pin")
+                       for timing in pin.get_groups("timing")}
+            assert not written & arcs, f"{path} holds {sorted(written & arcs)}"
