@@ -10,7 +10,7 @@ from . import constrain, criteria, delay, grid, pulse
 from .errors import RunError
 from .search import Search
 from .liberty import CONSTRAINT_TYPES
-from .sheet import liberty_path
+from .sheet import liberty_path, omitted_arcs
 
 DIRECT_OFFSET = 2e-12
 COINCIDENCE = 1e-16
@@ -130,8 +130,11 @@ def direct(context, keys: list | None = None) -> dict:
     written, tables = liberty_constraints(liberty, context.cell.full_name)
     constraint_keys, pulse_keys = pulse.split_keys(keys)
     points = constrain.select(result_points(context, rows), constraint_keys)
+    # an arc left out of the Liberty is checked at its results alone
+    left_out = omitted_arcs(context.cell, context.corner.name)
     for point in points:
-        point.values[written] = _tabled(tables, point, str(liberty))
+        if point.arc.timing_types[point.kind] not in left_out:
+            point.values[written] = _tabled(tables, point, str(liberty))
     judge = constrain.Judge(context.pool, fraction)
     constrain.reference_round(judge, points)
 
@@ -163,7 +166,9 @@ def direct(context, keys: list | None = None) -> dict:
     for (point, key, criterion, value, offset, expected, moved), (seen, expectation, _) in zip(plan, outcomes):
         passed = criteria.judge(seen, expectation, fraction)[criterion]
         items.append({
-            "point": key, "criterion": criterion, "source": "liberty" if criterion == written else "results",
+            "point": key, "criterion": criterion,
+            "source": "liberty" if criterion == written and point.arc.timing_types[point.kind] not in left_out
+            else "results",
             "value_ps": value * 1e12, "offset_ps": offset * 1e12,
             "must": "pass" if expected else "fail", "result": "pass" if passed else "fail",
             "ok": passed == expected, "moved_off_probe": moved,
@@ -177,7 +182,7 @@ def direct(context, keys: list | None = None) -> dict:
             "ok": passed == expected, "moved_off_probe": False,
         })
     return {"check": "direct", "netlist": str(context.netlist.path), "liberty": str(liberty),
-            "liberty_criterion": written, "bound_ps": DIRECT_OFFSET * 1e12,
+            "liberty_criterion": written, "bound_ps": DIRECT_OFFSET * 1e12, "omitted": sorted(left_out),
             "items": items, "failed": sum(1 for item in items if not item["ok"]),
             "transients": judge.transients}
 
@@ -225,9 +230,9 @@ def pulse_cases(context, tables: dict, written: str, where: str, judge, keys: li
             raise RunError(f"{where} {' '.join(key)} lacks the clock slew {point.slew * 1e9:g} ns")
         tabled = values[0][rows_at[0]] * 1e-9
         add(point, written, "liberty", tabled, tabled, True)
-        other = next(other for other in every if other.key != point.key and other.pin == point.pin
-                     and other.level == point.level and other.row == point.row)
-        if point.values[written] >= other.values[written] and tabled - DIRECT_OFFSET > point.floor * (1 + PRINTED):
+        others = [other.values[written] for other in every if other.key != point.key and other.pin == point.pin
+                  and other.level == point.level and other.row == point.row]
+        if point.values[written] >= max(others, default=-math.inf) and tabled - DIRECT_OFFSET > point.floor * (1 + PRINTED):
             add(point, written, "liberty", tabled, tabled - DIRECT_OFFSET, False)
     return plan
 
@@ -263,9 +268,12 @@ def offgrid_points(context, tables: dict, place: str = "centre", cells: dict | N
     index_1 or index_2, at the midpoints of the edges of the given cells that lie off
     the grid in that axis alone."""
     points = []
+    left_out = omitted_arcs(context.cell, context.corner.name)
     for arc in context.cell.constraints:
         for kind, timing_type in arc.timing_types.items():
-            for edge in ("rise", "fall"):
+            if timing_type in left_out:
+                continue
+            for edge in arc.edges:
                 key = (arc.pin, arc.related, timing_type, f"{edge}_constraint")
                 if key not in tables:
                     raise RunError(f"the Liberty has no {' '.join(key)} table")
@@ -387,18 +395,25 @@ def growth(items: list) -> dict:
 
 def reference(context) -> dict:
     """D0 of the constraint results against the output-arc deck at the same
-    clock slew and load, for both output edges."""
+    clock slew and load, for both output edges. Only the setup of the clock's
+    data arc is compared, because a recovery point (the setup of a clear pin)
+    times the release of the clear and not the data."""
+    arcs = [arc for arc in context.cell.delays if delay.BENCHES.get(arc.timing_type) is delay.CAPTURE]
+    if not arcs:
+        raise RunError(f"{context.cell.name} has no clock to output arc to compare with")
+    arc = arcs[0]
     comments, rows = constrain.read_csv(constrain.results_path(context))
     points = result_points(context, rows)
     slew = min(context.grids["delay"]["index_1"]) * 1e-9
     chosen = {}
     for point in points:
-        if point.kind == "setup" and point.column == 0 and abs(point.related_slew - slew) < 1e-15:
+        if (point.kind == "setup" and not point.arc.clear and point.arc.pin == arc.data
+                and point.arc.related == arc.related and point.column == 0
+                and abs(point.related_slew - slew) < 1e-15):
             chosen[point.edge] = point
     if set(chosen) != {"rise", "fall"}:
-        raise RunError("the constraint results lack the setup points at the smallest slews")
+        raise RunError(f"the constraint results lack the {arc.data} setup points at the smallest slews")
 
-    arc = next(arc for arc in context.cell.delays if arc.related == chosen["rise"].arc.related)
     scale = max(point.tabled_reference for point in chosen.values())
     load = min(context.grids["delay"]["index_2"]) * 1e-12
     case = delay.delay_case(context, "c0", slew, load, 4 * scale, scale)

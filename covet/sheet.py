@@ -1,12 +1,12 @@
 import math
 from pathlib import Path
 
-from . import constrain, delay, pulse, results
+from . import constrain, delay, pending, pulse, results
 from . import kit as kits
 from .context import build_root
 from .corners import parse_corner_name
 from .errors import RunError
-from .liberty import DELAY_TYPES, write_liberty
+from .liberty import DELAY_TABLES, DELAY_TYPES, write_liberty
 
 
 def liberty_path(out: Path, corner: str, cell) -> Path:
@@ -58,7 +58,7 @@ def constraint_groups(rows: list, criterion: str, fraction: float, arcs, where: 
                 group["sdf_cond"] = arc.sdf_cond
             if criterion == "pushout":
                 group["violation_delay_degrade_pct"] = round(100 * fraction, 6)
-            for table in ("rise_constraint", "fall_constraint"):
+            for table in (f"{edge}_constraint" for edge in arc.edges):
                 chosen = [row for row in selected if row["table"] == table]
                 if not chosen:
                     raise RunError(f"{where} has no {timing_type} {table} for {arc.pin}")
@@ -68,6 +68,9 @@ def constraint_groups(rows: list, criterion: str, fraction: float, arcs, where: 
                     raise RunError(f"{where} {timing_type} tables have different grids")
                 group["index_1"], group["index_2"] = index_1, index_2
                 group[table] = values
+            strays = {row["table"] for row in selected} - {f"{edge}_constraint" for edge in arc.edges}
+            if strays:
+                raise RunError(f"{where} has {timing_type} {sorted(strays)[0]} for {arc.pin}, which its arc lacks")
             groups.setdefault(arc.pin, []).append(group)
     return groups
 
@@ -79,21 +82,32 @@ def delay_groups(rows: list, arcs, where: str) -> dict:
                     and row["timing_type"] == arc.timing_type]
         if not selected:
             raise RunError(f"{where} has no {arc.related} to {arc.pin} delays")
+        unknown = [table for table in arc.tables if table not in DELAY_TABLES]
+        if unknown:
+            raise RunError(f"{where}: {arc.related} to {arc.pin} names an unknown table {unknown[0]}")
         group = {"related_pin": arc.related, "timing_type": arc.timing_type, "timing_sense": arc.timing_sense}
-        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            index_1, index_2, values = _grid(selected, "input_slew_ns", "load_pf", table, f"{where} {table}")
+        for table in DELAY_TABLES:
+            filled = [row for row in selected if str(row.get(table) or "").strip()]
+            label = f"{where} {arc.related} to {arc.pin} {table}"
+            if table not in arc.tables:
+                if filled:
+                    raise RunError(f"{label} is present, but the {arc.timing_type} arc carries no such table")
+                continue
+            if not filled:
+                raise RunError(f"{label} is missing")
+            index_1, index_2, values = _grid(selected, "input_slew_ns", "load_pf", table, label)
             group["index_1"], group["index_2"], group[table] = index_1, index_2, values
         groups.setdefault(arc.pin, []).append(group)
     return groups
 
 
 def pulse_groups(rows: list, criterion: str, fraction: float, cell, where: str) -> dict:
-    """min_pulse_width of every clock pin, high pulses as rise_constraint and low
-    ones as fall_constraint, indexed by the clock's slew."""
+    """min_pulse_width of every clock pin and clear pin, high pulses as
+    rise_constraint and low ones as fall_constraint, indexed by the pin's slew."""
     groups = {}
-    for pin in cell.clocks:
-        tables = pulse.widths(rows, criterion, pin, where)
-        group = {"related_pin": pin, "timing_type": "min_pulse_width", "index_1": tables["rise_constraint"][0]}
+    for pin in (*cell.clocks, *cell.pulses):
+        tables = pulse.widths(rows, criterion, pin, where, *pulse.captures(cell, pin))
+        group = {"related_pin": pin, "timing_type": "min_pulse_width", "index_1": next(iter(tables.values()))[0]}
         if criterion == "pushout":
             group["violation_delay_degrade_pct"] = round(100 * fraction, 6)
         for table, (_, values) in tables.items():
@@ -135,7 +149,20 @@ def added_points(kit_grids: dict, groups: list) -> str:
     return ", ".join(sorted(set(extra)))
 
 
-def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity: str) -> dict:
+PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
+
+
+def omitted_arcs(cell, corner: str, path: Path = PENDING) -> set:
+    """Timing types of the cell that signoff/pending leaves out at the corner."""
+    try:
+        rows = pending.read_rows(Path(path))
+        return pending.omitted(rows).get((cell.name, corner), set())
+    except ValueError as error:
+        raise RunError(f"the pending list cannot be read: {error}") from None
+
+
+def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity: str,
+               omitted: set | frozenset = frozenset()) -> dict:
     corner = parse_corner_name(corner_name)
     where = f"{cell.name} {corner_name}"
     comments, rows = constrain.read_csv(results.constrain_path(root, corner_name, cell.name))
@@ -152,6 +179,12 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
         raise RunError(f"{where}: the pulse widths were searched with another f than the constraints")
     for pin, groups in pulse_groups(pulse_rows, criterion, fraction, cell, f"{where} pulse widths").items():
         constraints.setdefault(pin, []).extend(groups)
+    known = {group["timing_type"] for table in (constraints, delays) for groups in table.values() for group in groups}
+    if set(omitted) - known:
+        raise RunError(f"{where}: the pending list leaves out {sorted(set(omitted) - known)[0]}, which the cell lacks")
+    for table in (constraints, delays):
+        for pin in list(table):
+            table[pin] = [group for group in table[pin] if group["timing_type"] not in omitted]
     slews, loads = limits([(pin, group) for table in (constraints, delays)
                            for pin, groups in table.items() for group in groups])
 
@@ -190,6 +223,7 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
         "max_transition and max_capacitance: the largest slew and load that the cell's tables index at each pin",
         *provenance,
         f"grid points added to the kit's index vectors: {added or 'none'}",
+        f"arcs left out, each standing on signoff/pending with its error: {', '.join(sorted(omitted)) or 'none'}",
         f"written by: {identity}",
     ]
     return {
@@ -211,6 +245,6 @@ def write_sheets(kit, cell, build: Path, netlist: str, out: Path, criterion: str
     root = build_root(build, netlist)
     written = []
     for corner_name in corners_built(root, cell):
-        model = cell_model(kit, cell, root, corner_name, criterion, identity)
+        model = cell_model(kit, cell, root, corner_name, criterion, identity, omitted_arcs(cell, corner_name))
         written.append(write_liberty(model, liberty_path(out, corner_name, cell)))
     return written

@@ -178,6 +178,19 @@ not settled within 1 % of a rail before the next edge. The capacitance deck driv
 0.05 ns ramp from an ideal source and takes the charge delivered over the swing, rise and fall
 separately. The Liberty capacitance is the mean of the two.
 
+An input that a deck does not drive is held at the side level of the arc where the catalogue gives
+one, otherwise at the idle level of the cell, and otherwise at 0. RESET_B of dfrtp_4 idles at 1, so
+its clock to Q arc and the capacitances of CLK and D are measured out of reset.
+
+The clear arc of dfrtp_4 (RESET_B to Q, positive_unate) carries cell_fall and fall_transition only, on
+the same 7 by 7 grid indexed by the RESET_B slew and the Q load. Its deck first stores 1 with a
+clock capture of D = 1 while RESET_B is high, the clock at the fastest slew of the grid, and then
+lets RESET_B fall at the tabled slew. cell_fall runs from the 50 % point of RESET_B to that of Q, and
+fall_transition between the slew thresholds. Q must lie within 1 % of VDD when RESET_B starts to fall
+and within 1 % of ground a phase after its ramp, and the phases double as in the delay deck. In the
+results file the tables that an arc does not carry are left empty, and ``covet sheet`` stops with an
+error where such a table holds a value or a carried one is missing.
+
 Pulse width
 -----------
 
@@ -198,6 +211,24 @@ ones as fall_constraint of a min_pulse_width group related to the clock pin. The
 the rounds of the constraint search after their own reference and first-bracket rounds, and their
 results go to build/results/pulse/CORNER/CELL.csv.
 
+A clear pin (RESET_B of dfrtp_4) gets a min_pulse_width for its asserted level, as fall_constraint
+related to the pin itself. The clock first captures a 1 with the pin released, and the low pulse
+must then clear the output. D0 is the pin's clear delay with a pulse one time scale longer than its
+floor, and the pushout criterion measures the output's fall from the pulse's first edge.
+
+Recovery and removal
+--------------------
+
+Recovery and removal of a clear pin apply to its release (rise) alone, so recovery_rising and
+removal_rising carry rise_constraint alone. Both are searched like setup and hold against the
+clock's rising edge, with the data held at 1. Recovery is the setup of the release: the pin is
+asserted through the settling cycle, which stores the cleared state, and is released the offset
+before the clock, which must then capture the 1. Removal is the hold of the release: the pin is still
+asserted at the clock and released the offset after it, and the output must stay cleared, so the
+pushout criterion bounds its excursion to f VDD. A removal case moves no output, so its D0 comes from
+the relaxed recovery case of the same slews. Both first brackets run from 0 to the predicted width,
+because a release that must come after the clock is the usual removal.
+
 Pin limits
 ----------
 
@@ -214,8 +245,10 @@ table value plus 2 ps, which must pass, and minus 2 ps, which must fail, under b
 offset that coincides with a probe of the search is moved outward by 0.1 ps and marked so in the
 report. The direct check also simulates every searched pulse width, which must pass, and the same
 width less 2 ps, which must fail unless it lies below the floor. The Liberty's width at each slew must
-pass at both captured values and fail 2 ps short at the one that set it. ``covet check --reference`` compares the D0 of the setup points at the smallest slews with
-the output-arc deck at the same clock slew and load, rise and fall, within 1 %.
+pass at both captured values and fail 2 ps short at the one that set it.
+``covet check --reference`` compares the D0 of the data pin's setup points at the smallest slews
+with the clock to output deck at the same clock slew and load, rise and fall, within 1 %. Recovery
+points are left out, because their D0 follows the release of the clear.
 
 ``covet check --offgrid`` runs fresh searches on the source netlist at the centre of every cell of
 each constraint table of the written Liberty, so that every point lies off the grid in both axes and
@@ -242,9 +275,7 @@ SCE of sdfxtp_1 and DE of edfxtp_1 are constrained under a condition that covers
 (D = !SCD, D = !Q). Every edge of these pins is searched at both polarities for setup and hold, the
 larger value is written, and the direct check runs on both.
 
-Recovery and removal of RESET_B on dfrtp_4 apply to the release only. recovery_rising and
-removal_rising carry rise_constraint alone, and the Verilog and SDF writers hold no check on the
-asserting edge.
+The Verilog and SDF writers hold no recovery or removal check on the asserting edge of a clear pin.
 
 The flip-flop chain for minimum operating voltage runs the alternating pattern and its complement at
 every VPWR step, and a tap is correct only when both pass, in the systematic, fit and check runs
