@@ -33,7 +33,9 @@ plan's own figures.
      - D0 of each arc and slew pair comes from a relaxed case that always moves the output. Latch
        setup also records D to Q from the data edge, and the clock gate holds CLK high for at
        least 5 D0. Where no move is due, pushout bounds the excursion from the rail.
-     - pending, with the cells that have such arcs
+     - removal of dfrtp_4: ``tests/test_clear.py`` (D0 from the recovery case of the same slews,
+       and the recorded removal cases judged by their excursion); pending for the latch, the clock
+       gate and edfxtp_1
    * - 3
      - An inverter chain swept with ``dc VPWR`` leaves VPB and the input-high level at the deck
        value. At VPWR = 0.2 V the inv_1 threshold reads 0.62 VDD instead of 0.38 VDD.
@@ -166,7 +168,8 @@ plan's own figures.
      - high
      - recovery_rising and removal_rising carry rise_constraint only, and neither Verilog nor SDF
        holds a check on the asserting edge.
-     - pending, with dfrtp_4
+     - ``tests/test_clear.py`` for the Liberty (recovery and removal searched and written for the
+       release alone); the Verilog and SDF writers are not built yet
    * - 23
      - The flip-flop chain has no settling rule, so at -40 C in subthreshold a register that would
        capture is judged failed, and V_DDmin measures the clock period.
@@ -220,4 +223,5 @@ plan's own figures.
      - medium
      - Rows ``own:omitted:CELL/ARC/CORNER`` with the measured error, and a test that the arc is
        absent from every written Liberty.
-     - pending, with the release run
+     - ``tests/test_sheet.py``: the rows are read and garbled ones fail, ``covet sheet`` leaves the
+       arc out, and no committed library holds an omitted arc

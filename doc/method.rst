@@ -266,6 +266,15 @@ hold for every constraint table of the cell and at every corner, so they are kep
 characterised, and the Liberty header lists them. An axis holds at most 7 points. Growth that would
 pass that stops with an error, because leaving the arc out is not built yet.
 
+Arcs left out
+-------------
+
+An arc whose model misses a check at a corner is left out of the written library and stands on
+``signoff/pending`` as ``own:omitted:CELL/TIMING_TYPE/CORNER`` with its measured error, until it
+passes. ``covet sheet`` reads those rows and writes the cell without the arc, naming it in the Liberty
+header, and the direct check then judges that arc's searched values from the results alone. A row
+that names a timing type the cell lacks, or that cannot be read, stops the sheet with an error.
+
 Rules for parts not built yet
 -----------------------------
 

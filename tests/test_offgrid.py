@@ -22,7 +22,7 @@ TABLES = {
 
 
 def context():
-    return SimpleNamespace(cell=lookup("dfxtp_1"))
+    return SimpleNamespace(cell=lookup("dfxtp_1"), corner=SimpleNamespace(name="tt_025C_1v80"))
 
 
 def by_table(points):
