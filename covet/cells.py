@@ -25,6 +25,11 @@ class ConstraintArc:
     sdf_cond: str | None = None
     edges: tuple = ("rise", "fall")
     clear: bool = False
+    # a side pin held at the complement of the output's old value, so that the arc is
+    # searched at both old values, and the constrained pin's level while the settling
+    # capture stores that value
+    opposite: str | None = None
+    settle: int | None = None
 
 
 @dataclass(frozen=True)
@@ -108,6 +113,31 @@ CATALOGUE = {
         ),
         idle={"RESET_B": 1},
         pulses={"RESET_B": "low"},
+    ),
+    "edfxtp_1": Cell(
+        name="edfxtp_1",
+        inputs=("CLK", "D", "DE"),
+        outputs=("Q",),
+        clocks=("CLK",),
+        state={"kind": "ff", "names": ["IQ", "IQ_N"], "clocked_on": "CLK", "next_state": "(D&DE) | (IQ&!DE)"},
+        functions={"Q": "IQ"},
+        constraints=(
+            ConstraintArc(
+                pin="D", related="CLK", related_edge="rise",
+                timing_types={"setup": "setup_rising", "hold": "hold_rising"}, output="Q",
+                side={"DE": 1}, when="DE", sdf_cond="DE",
+            ),
+            ConstraintArc(
+                pin="DE", related="CLK", related_edge="rise",
+                timing_types={"setup": "setup_rising", "hold": "hold_rising"}, output="Q",
+                opposite="D", settle=1,
+            ),
+        ),
+        delays=(
+            DelayArc(pin="Q", related="CLK", timing_type="rising_edge", timing_sense="non_unate", data="D",
+                     side={"DE": 1}),
+        ),
+        idle={"DE": 1},
     ),
 }
 

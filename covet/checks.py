@@ -43,8 +43,11 @@ def result_points(context, rows: list) -> list:
             position = (related_index.index(related_slew), constrained_index.index(constrained_slew))
         except ValueError:
             raise RunError(f"results row at slews {related_slew}, {constrained_slew} is off the grid") from None
+        polarity = row.get("polarity") or None
+        if (polarity is None) != (arc.opposite is None) or polarity not in (None, "0", "1"):
+            raise RunError(f"results row {row['pin']} {row['timing_type']} has old output value {polarity!r}")
         point = constrain.Point(arc, kind, edge, *position, related_slew * 1e-9, constrained_slew * 1e-9,
-                                context=context)
+                                context=context, polarity=None if polarity is None else int(polarity))
         point.values = {"pass-fail": float(row["pass_fail_ns"]) * 1e-9, "pushout": float(row["pushout_ns"]) * 1e-9}
         point.tabled_reference = float(row["reference_delay_ns"]) * 1e-9
         points.append(point)
@@ -138,6 +141,9 @@ def direct(context, keys: list | None = None) -> dict:
     judge = constrain.Judge(context.pool, fraction)
     constrain.reference_round(judge, points)
 
+    # the table of an arc searched at both old output values holds the larger, which
+    # must fail 2 ps short only at the old value that set it
+    searched = {point.key: dict(point.values) for point in result_points(context, rows)}
     requests = []
     plan = []
     for point in points:
@@ -145,9 +151,17 @@ def direct(context, keys: list | None = None) -> dict:
         if key not in probes:
             raise RunError(f"no search probes recorded for {key}")
         for criterion, value in point.values.items():
-            for sign, expected in ((+1, True), (-1, False)):
+            signs = ((+1, True), (-1, False))
+            own = searched[key][criterion]
+            if point.polarity is not None and criterion == written and own < value:
+                signs = ((+1, True),)
+                for sign, expected in ((+1, True), (-1, False)):
+                    offset, moved = _clear_of_probes(own + sign * DIRECT_OFFSET, probes[key], sign * NUDGE)
+                    plan.append((point, key, criterion, own, offset, expected, moved, "results"))
+                    requests.append((point, offset, point.reference, point.reference, constrain.STEPS_PER_D0))
+            for sign, expected in signs:
                 offset, moved = _clear_of_probes(value + sign * DIRECT_OFFSET, probes[key], sign * NUDGE)
-                plan.append((point, key, criterion, value, offset, expected, moved))
+                plan.append((point, key, criterion, value, offset, expected, moved, None))
                 requests.append((point, offset, point.reference, point.reference, constrain.STEPS_PER_D0))
 
     pulse_judge = pulse.Judge(context.pool, fraction)
@@ -163,12 +177,12 @@ def direct(context, keys: list | None = None) -> dict:
     pulse_outcomes = constrain.finish(simulation, results_run[len(constraint_decks):])
 
     items = []
-    for (point, key, criterion, value, offset, expected, moved), (seen, expectation, _) in zip(plan, outcomes):
+    for (point, key, criterion, value, offset, expected, moved, source), (seen, expectation, _) in zip(plan, outcomes):
         passed = criteria.judge(seen, expectation, fraction)[criterion]
         items.append({
             "point": key, "criterion": criterion,
-            "source": "liberty" if criterion == written and point.arc.timing_types[point.kind] not in left_out
-            else "results",
+            "source": source or ("liberty" if criterion == written and point.arc.timing_types[point.kind]
+                                 not in left_out else "results"),
             "value_ps": value * 1e12, "offset_ps": offset * 1e12,
             "must": "pass" if expected else "fail", "result": "pass" if passed else "fail",
             "ok": passed == expected, "moved_off_probe": moved,

@@ -64,6 +64,7 @@ class Point:
     evidence: dict = field(default_factory=dict)
     relaxed_runs: int = 0
     state: tuple | None = None
+    polarity: int | None = None
 
     @property
     def runs(self) -> int:
@@ -73,12 +74,12 @@ class Point:
     @property
     def key(self) -> str:
         return point_key(self.arc.pin, self.arc.timing_types[self.kind], f"{self.edge}_constraint",
-                         self.row, self.column)
+                         self.row, self.column, self.polarity)
 
     @property
     def label(self) -> str:
         return (f"{self.arc.pin}/{self.arc.timing_types[self.kind]}/{self.edge}_constraint"
-                f"[{self.row},{self.column}]")
+                f"[{self.row},{self.column}]" + ("" if self.polarity is None else f" from Q = {self.polarity}"))
 
 
 def levels(kind: str, edge: str) -> tuple:
@@ -92,10 +93,17 @@ def levels(kind: str, edge: str) -> tuple:
 
 
 def point_levels(point: Point) -> tuple:
-    """levels() of the point's arc. A clear pin is released (rises) before the clock
+    """levels() of the point's arc, with the output's old value and the value it
+    must take. A clear pin is released (rises) before the clock
     for recovery, and the clock then captures the data held at its side level. For
     removal the pin is still asserted at the clock and released after it, so the
     output must stay cleared."""
+    if point.arc.opposite:
+        # the opposite pin holds the complement of the old value, so the output moves
+        # where the constrained pin enables the capture at the clock edge
+        pattern, _, _ = levels(point.kind, point.edge)
+        old = point.polarity
+        return pattern, old, 1 - old if pattern[1] else old
     if not point.arc.clear:
         return levels(point.kind, point.edge)
     if point.kind == "setup":
@@ -141,6 +149,10 @@ def timeline(context, point: Point, offset: float, scale: float, reference: floa
         "d0": first, "d1": second, "d2": third,
         "t1": edge_one, "t2": edge_two,
     }
+    if point.arc.opposite:
+        # the settling capture stores the old value through the enabled pin, and both
+        # pins then take their case levels half a settling time later
+        params.update({"ds": point.arc.settle, "tz": fall + fast + settle / 2, "q0": old, "q1": 1 - old})
     expected = criteria.Expectation(context.vdd, old, new, related, reference)
     window = {"start": related - related_ramp / 2, "observe": observe, "end": observe + scale / 5.0,
               "step": min(scale, reference) / steps, "settled": data_free}
@@ -156,7 +168,7 @@ def stored_timeline(context, point: Point, offset: float, reference: float,
     stored moment, so that each net holds one time step longer than it would have."""
     params, window, expected = timeline(context, point, offset, reference, reference, steps)
     shift = window["settled"] - window["step"]
-    params = {name: value for name, value in params.items() if name not in ("ta", "tb", "rf")}
+    params = {name: value for name, value in params.items() if name not in ("ta", "tb", "rf", "ds", "tz", "q0")}
     for name in ("tc", "t1", "t2"):
         params[name] -= shift
     related = expected.related_time - shift
@@ -174,6 +186,8 @@ def corners(params: dict, kind: str, stored: bool) -> list:
              params["t1"] + params["rd"] / 2]
     if not stored:
         times += [params["ta"], params["ta"] + params["rf"], params["tb"], params["tb"] + params["rf"]]
+        if "tz" in params:
+            times += [params["tz"], params["tz"] + params["rf"]]
     if kind == "hold":
         times += [params["t2"] - params["rd"] / 2, params["t2"] + params["rd"] / 2]
     if "wa" in params:
@@ -250,7 +264,7 @@ class Judge:
             "related": arc.related, "constrained": arc.pin, "output": arc.output,
             "tied": {pin: ("VPWR" if level else "VGND") for pin, level in arc.side.items()},
             "load": f"{min(context.grids['delay']['index_2']) * 1e-12:.6e}", "half": context.vdd / 2,
-            "stored": stored, "nets": context.netlist.nets,
+            "stored": stored, "nets": context.netlist.nets, "opposite": arc.opposite,
         }
 
     def simulate(self, requests: list) -> list:
@@ -359,8 +373,8 @@ def reference_twin(point: Point) -> Point:
     _, old, new = point_levels(point)
     if old != new:
         return point
-    twin = Point(point.arc, "setup", point.edge, point.row, point.column, point.related_slew,
-                 point.constrained_slew, context=point.context)
+    twin = Point(point.arc, "setup", "rise" if point.arc.opposite else point.edge, point.row, point.column,
+                 point.related_slew, point.constrained_slew, context=point.context, polarity=point.polarity)
     if len(set(point_levels(twin)[1:])) != 2:
         raise RunError(f"{point.label}: no relaxed case of its arc moves the output")
     return twin
@@ -470,8 +484,9 @@ def table_points(context) -> list:
             for edge in arc.edges:
                 for row, related_slew in enumerate(related_index):
                     for column, constrained_slew in enumerate(constrained_index):
-                        points.append(Point(arc, kind, edge, row, column, related_slew * 1e-9,
-                                            constrained_slew * 1e-9, context=context))
+                        for polarity in ((0, 1) if arc.opposite else (None,)):
+                            points.append(Point(arc, kind, edge, row, column, related_slew * 1e-9,
+                                                constrained_slew * 1e-9, context=context, polarity=polarity))
     return points
 
 
@@ -479,9 +494,13 @@ def check_keys(cell, keys: list) -> None:
     """Refuses a point key that cannot name a table point of the cell, before any run."""
     tables = {(arc.pin, timing_type, f"{edge}_constraint")
               for arc in cell.constraints for timing_type in arc.timing_types.values() for edge in arc.edges}
+    both = {(arc.pin, timing_type) for arc in cell.constraints if arc.opposite
+            for timing_type in arc.timing_types.values()}
     for key in keys:
         parts = key.split("/")
-        if len(parts) != 5 or tuple(parts[:3]) not in tables or not all(part.isdigit() for part in parts[3:]):
+        size = 6 if tuple(parts[:2]) in both else 5
+        if (len(parts) != size or tuple(parts[:3]) not in tables or not all(part.isdigit() for part in parts[3:])
+                or (size == 6 and parts[5] not in ("0", "1"))):
             raise UsageError(f"unknown table point {key} of {cell.name}")
 
 
@@ -536,7 +555,7 @@ def characterise(contexts: list, fraction: float, keys: list | None = None, part
 
 COLUMNS = ("pin", "related_pin", "timing_type", "table", "related_slew_ns", "constrained_slew_ns",
            "pass_fail_ns", "pushout_ns", "reference_delay_ns",
-           "transients_pass_fail", "transients_pushout", "widenings_pass_fail", "widenings_pushout")
+           "transients_pass_fail", "transients_pushout", "widenings_pass_fail", "widenings_pushout", "polarity")
 
 
 def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
@@ -575,6 +594,7 @@ def result_rows(points: list) -> list:
             "transients_pushout": point.searches["pushout"].transients,
             "widenings_pass_fail": point.searches["pass-fail"].widened,
             "widenings_pushout": point.searches["pushout"].widened,
+            "polarity": "" if point.polarity is None else point.polarity,
         })
     return rows
 
@@ -582,7 +602,7 @@ def result_rows(points: list) -> list:
 def _row_key(row: dict) -> tuple:
     text = lambda value: f"{value:.7g}" if isinstance(value, float) else str(value)
     return tuple(text(row[column]) for column in ("pin", "related_pin", "timing_type", "table",
-                                                  "related_slew_ns", "constrained_slew_ns"))
+                                                  "related_slew_ns", "constrained_slew_ns", "polarity"))
 
 
 def write_csv(path: Path, lines: list, points: list, earlier: list | None = None) -> Path:
@@ -598,8 +618,8 @@ def write_csv(path: Path, lines: list, points: list, earlier: list | None = None
     return results.write_rows(path, lines, COLUMNS, rows)
 
 
-def point_key(pin: str, timing_type: str, table: str, row: int, column: int) -> str:
-    return f"{pin}/{timing_type}/{table}/{row}/{column}"
+def point_key(pin: str, timing_type: str, table: str, row: int, column: int, polarity: int | None = None) -> str:
+    return f"{pin}/{timing_type}/{table}/{row}/{column}" + ("" if polarity is None else f"/{polarity}")
 
 
 def write_probes(path: Path, points: list, earlier: dict | None = None) -> Path:

@@ -62,6 +62,8 @@ def constraint_groups(rows: list, criterion: str, fraction: float, arcs, where: 
                 chosen = [row for row in selected if row["table"] == table]
                 if not chosen:
                     raise RunError(f"{where} has no {timing_type} {table} for {arc.pin}")
+                if arc.opposite:
+                    chosen = larger_polarity(chosen, column, f"{where} {timing_type} {table}")
                 index_1, index_2, values = _grid(chosen, "related_slew_ns", "constrained_slew_ns", column,
                                                  f"{where} {timing_type} {table}")
                 if "index_1" in group and (group["index_1"] != index_1 or group["index_2"] != index_2):
@@ -73,6 +75,24 @@ def constraint_groups(rows: list, criterion: str, fraction: float, arcs, where: 
                 raise RunError(f"{where} has {timing_type} {sorted(strays)[0]} for {arc.pin}, which its arc lacks")
             groups.setdefault(arc.pin, []).append(group)
     return groups
+
+
+def larger_polarity(rows: list, column: str, where: str) -> list:
+    """One row a slew pair, with the larger value of the two old output values."""
+    pairs = {}
+    for row in rows:
+        if row.get("polarity") not in ("0", "1"):
+            raise RunError(f"{where} has a row without an old output value of 0 or 1")
+        pairs.setdefault((row["related_slew_ns"], row["constrained_slew_ns"]), {})
+        if row["polarity"] in pairs[(row["related_slew_ns"], row["constrained_slew_ns"])]:
+            raise RunError(f"repeated entry in {where}")
+        pairs[(row["related_slew_ns"], row["constrained_slew_ns"])][row["polarity"]] = row
+    chosen = []
+    for key, both in pairs.items():
+        if set(both) != {"0", "1"}:
+            raise RunError(f"{where} lacks the old output value {({'0', '1'} - set(both)).pop()} at slews {key[0]}, {key[1]}")
+        chosen.append(max(both.values(), key=lambda row: _number(row[column], where)))
+    return chosen
 
 
 def delay_groups(rows: list, arcs, where: str) -> dict:

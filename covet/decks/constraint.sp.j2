@@ -19,8 +19,19 @@ V{{ related }} {{ related }} 0 PWL(0 {r0*vdd} {tc} {r0*vdd} {tc+rc} {r1*vdd})
 V{{ related }} {{ related }} 0 PWL(0 {r0*vdd} {ta} {r0*vdd} {ta+rf} {r1*vdd} {tb} {r1*vdd} {tb+rf} {r0*vdd} {tc} {r0*vdd} {tc+rc} {r1*vdd})
 {% endif %}
 
+{% if opposite and not stored %}
+* constrained pin: its settling level, then up to two edges at the constrained slew
+V{{ constrained }} {{ constrained }} 0 PWL(0 {ds*vdd} {tz} {ds*vdd} {tz+rf} {d0*vdd} {t1-rd/2} {d0*vdd} {t1+rd/2} {d1*vdd} {t2-rd/2} {d1*vdd} {t2+rd/2} {d2*vdd})
+
+* the old value while the settling edge stores it, then its complement
+V{{ opposite }} {{ opposite }} 0 PWL(0 {q0*vdd} {tz} {q0*vdd} {tz+rf} {q1*vdd})
+{% else %}
 * constrained pin: up to two edges at the constrained slew
 V{{ constrained }} {{ constrained }} 0 PWL(0 {d0*vdd} {t1-rd/2} {d0*vdd} {t1+rd/2} {d1*vdd} {t2-rd/2} {d1*vdd} {t2+rd/2} {d2*vdd})
+{% if opposite %}
+V{{ opposite }} {{ opposite }} 0 {q1*vdd}
+{% endif %}
+{% endif %}
 {% for pin, rail in tied.items() %}
 V{{ pin }} {{ pin }} {{ rail }} 0
 {% endfor %}
