@@ -34,8 +34,8 @@ plan's own figures.
        setup also records D to Q from the data edge, and the clock gate holds CLK high for at
        least 5 D0. Where no move is due, pushout bounds the excursion from the rail.
      - removal of dfrtp_4: ``tests/test_clear.py`` (D0 from the recovery case of the same slews,
-       and the recorded removal cases judged by their excursion); pending for the latch, the clock
-       gate and edfxtp_1
+       and the recorded removal cases judged by their excursion); DE of edfxtp_1 keeping Q:
+       ``tests/test_enable.py``; pending for the latch and the clock gate
    * - 3
      - An inverter chain swept with ``dc VPWR`` leaves VPB and the input-high level at the deck
        value. At VPWR = 0.2 V the inv_1 threshold reads 0.62 VDD instead of 0.38 VDD.
@@ -154,7 +154,8 @@ plan's own figures.
      - high
      - Every SCE and DE edge is searched at both data polarities for setup and hold, the larger
        value is written, and the direct check runs on both.
-     - pending, with sdfxtp_1 and edfxtp_1
+     - DE of edfxtp_1: ``tests/test_enable.py`` (levels at both old values, the larger written);
+       pending for SCE of sdfxtp_1
    * - 21
      - The flip-flop chain is loaded with one alternating pattern, so each stage is tested for one
        captured value only and the failures of the other are never seen.

@@ -229,6 +229,19 @@ pushout criterion bounds its excursion to f VDD. A removal case moves no output,
 the relaxed recovery case of the same slews. Both first brackets run from 0 to the predicted width,
 because a release that must come after the clock is the usual removal.
 
+Enable pins
+-----------
+
+DE of edfxtp_1 is searched with D held at the complement of Q's old value, so that a capture through
+the enabled mux moves Q and a capture of Q keeps it. Every table point is searched from both old
+values, and both are kept in the results with their old value. The settling capture stores the old
+value with DE at 1 and D at that value, and both pins take their case levels half a settling time
+later, before the state is read. A case whose DE level at the clock edge is 0 must keep Q, so its
+pushout criterion bounds the excursion, and its D0 comes from the relaxed DE setup rise of the same
+slews and old value. The Liberty takes the larger value of the two old values at each slew pair, and
+the direct check runs on both, with the Liberty's value failing 2 ps short only at the old value that
+set it. D of edfxtp_1 is constrained when DE, with DE held at 1.
+
 Pin limits
 ----------
 
@@ -280,9 +293,9 @@ Rules for parts not built yet
 
 These parts stand on ``signoff/pending`` and are built to the rules below.
 
-SCE of sdfxtp_1 and DE of edfxtp_1 are constrained under a condition that covers two data polarities
-(D = !SCD, D = !Q). Every edge of these pins is searched at both polarities for setup and hold, the
-larger value is written, and the direct check runs on both.
+SCE of sdfxtp_1 is constrained under a condition that covers two data polarities (D = !SCD). Every
+edge is searched at both polarities for setup and hold, the larger value is written, and the direct
+check runs on both, as for DE of edfxtp_1.
 
 The Verilog and SDF writers hold no recovery or removal check on the asserting edge of a clear pin.
 

@@ -51,9 +51,10 @@ signoff/covet.toml uses.
     covet check --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 --direct --reference [--points KEY,...]
     covet check --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 --offgrid [--grow]
 
-dfxtp_1 and dfrtp_4 are in the catalogue (covet/cells.py). dfrtp_4 adds recovery and removal of
-RESET_B, the clear arc from RESET_B to Q and the min_pulse_width of RESET_B, and its library waits for
-the release run. The searches of every cell and corner of one `constrain` command advance together, and the
+dfxtp_1, dfrtp_4 and edfxtp_1 are in the catalogue (covet/cells.py). dfrtp_4 adds recovery and
+removal of RESET_B, the clear arc from RESET_B to Q and the min_pulse_width of RESET_B. edfxtp_1 adds
+D when DE, and DE searched from both old values of Q with D at their complement, whose larger value
+is written. Their libraries come from the release run. The searches of every cell and corner of one `constrain` command advance together, and the
 min_pulse_width searches of the clock pins share their rounds. Progress goes to stderr, one line a
 step naming its phase (extraction, reference delays, pulse width, search round, output arcs,
 capacitance) with the cases run and those still open. `sheet` writes
