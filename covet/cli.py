@@ -150,6 +150,17 @@ def parser() -> argparse.ArgumentParser:
                        help=f"criterion of the constraint tables, {' or '.join(constrain.CRITERIA)} "
                             "(default: %(default)s)")
     _common(write)
+
+    netlist = commands.add_parser(
+        "extract", help="extract the cells' netlists from the kit's layout",
+        description="Extract each cell from the kit's GDS with Magic into BUILD/extracted/FULL_CELL_NAME.sp, "
+                    "the netlist that the other commands and signoff simulate. A netlist whose inputs are "
+                    "unchanged is kept.")
+    _cells(netlist, "cells to extract")
+    netlist.add_argument("--kit", default=kits.KIT,
+                         help=f"kit under $PDK_ROOT, {kits.KIT} only (default: %(default)s)")
+    netlist.add_argument("--build", default="build", metavar="BUILD",
+                         help="folder that receives BUILD/extracted (default: %(default)s)")
     return top
 
 
@@ -351,6 +362,15 @@ def sheet_command(arguments, argv) -> int:
     return 0
 
 
+@_file_errors
+def extract_command(arguments, argv) -> int:
+    kit = kits.open_kit(arguments.kit)
+    cells = parse_cells(arguments.cells)
+    for cell in cells:
+        print(netlists.source_netlist(kit, cell.name, Path(arguments.build)))
+    return 0
+
+
 def main(argv=None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
     previous = trap()
@@ -362,7 +382,9 @@ def main(argv=None) -> int:
             return check_command(arguments, argv)
         if arguments.command == "sheet":
             return sheet_command(arguments, argv)
-        raise UsageError("a command is needed: constrain, sheet or check")
+        if arguments.command == "extract":
+            return extract_command(arguments, argv)
+        raise UsageError("a command is needed: constrain, sheet, check or extract")
     except UsageError as error:
         print(f"covet: {error}", file=sys.stderr)
         return 2

@@ -74,12 +74,17 @@ def one_line(err):
     (["constrain"], "--cells"),
     (["sheet"], "--cells"),
     (["nocommand"], "nocommand"),
+    (["extract", "--cells", "nocell"], "nocell"),
+    (["extract", "--cells", "dlxtp_1"], "dlxtp_1"),
+    (["extract", "--cells", "dfxtp_1", "--jobs", "2"], "--jobs"),
+    (["extract"], "--cells"),
 ], ids=["cell", "cell in list", "not characterised", "kit", "empty vdd", "vdd", "corner",
         "vdd 1.801", "vdd 0.905 in list", "check vdd 1.795", "temp 25.5", "temp -40.2",
         "empty point", "point pin", "point timing type", "point row", "check point table", "points reference",
         "pushout 0", "pushout 1.5", "netlist", "no check", "check netlist", "grow without offgrid", "sheet cell",
         "sheet cell alias", "sheet kit", "criterion", "empty cell list", "repeated cell", "jobs", "jobs 0",
-        "vdd 2.5", "temp 200", "no cells", "sheet no cells", "command"])
+        "vdd 2.5", "temp 200", "no cells", "sheet no cells", "command", "extract cell",
+        "extract not characterised", "extract jobs", "extract no cells"])
 def test_usage_error(run, tmp_path, argv, named):
     status, out, err = run(*argv)
     assert status == 2
@@ -264,6 +269,35 @@ def test_sheet_writes_each_listed_cell(tmp_path, monkeypatch, capsys):
     written = [tmp_path / "out" / "lib" / CORNER / f"sky130_fd_sc_hd__{name}.lib" for name in ("dfxtp_1", "dfxtp_2")]
     assert out.split() == [str(path) for path in written]
     assert all(path.is_file() for path in written)
+
+
+# extract
+
+def test_extract_writes_each_listed_cell(tmp_path, monkeypatch, capsys):
+    from covet import cli
+
+    monkeypatch.chdir(tmp_path)
+    made = []
+
+    def source_netlist(kit, cell, build, netlist="extracted"):
+        made.append((cell, build, netlist))
+        return build / "extracted" / f"{cells.PREFIX}{cell}.sp"
+
+    monkeypatch.setitem(cells.CATALOGUE, "dfxtp_2", dataclasses.replace(cells.CATALOGUE["dfxtp_1"], name="dfxtp_2"))
+    monkeypatch.setattr(cli.netlists, "source_netlist", source_netlist)
+    status = main(["extract", "--cells", "dfxtp_1,sky130_fd_sc_hd__dfxtp_2", "--build", str(tmp_path)])
+    out, err = capsys.readouterr()
+    assert status == 0, err
+    assert made == [("dfxtp_1", tmp_path, "extracted"), ("dfxtp_2", tmp_path, "extracted")]
+    assert out.split() == [str(tmp_path / "extracted" / f"{cells.PREFIX}{name}.sp") for name in ("dfxtp_1", "dfxtp_2")]
+
+
+def test_help_of_extract_names_every_default(monkeypatch, capsys):
+    monkeypatch.setenv("COLUMNS", "80")
+    text = help_text("extract", capsys)
+    for action in subcommands()["extract"]._actions:
+        if not isinstance(action, argparse._HelpAction):
+            assert " ".join((action.help % {"default": action.default}).split()) in text
 
 
 # exit status of failed runs
