@@ -9,7 +9,7 @@ SAMPLE := --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25
 PLAIN := --cells dfxtp_1 --corner tt --vdd 1.8 --temp 25
 RUN ?= of make test at commit $(shell git rev-parse --short=12 HEAD 2>/dev/null || echo unknown) on $(shell date -u +%Y-%m-%d)
 
-.PHONY: install run test pytest sample plain check signoff pending clean
+.PHONY: install run test pytest sample plain check signoff pending library clean
 
 $(BIN)/covet: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -30,10 +30,12 @@ test: install
 	$(STEP) check $(MAKE) --no-print-directory check
 	$(STEP) signoff-covet signoff run signoff/covet.toml
 	$(STEP) signoff-plain signoff run signoff/plain.toml
+	$(STEP) extract sh -c 'cells=$$($(BIN)/python -m covet.release --committed-cells) && $(BIN)/covet extract --cells "$$cells"'
+	$(STEP) signoff-library signoff run signoff/library.toml
 	$(STEP) report $(BIN)/python -m covet.report kit --run "$(RUN)" --out build/reports/kit_comparison.md
 	cat build/reports/kit_comparison.md
 	$(STEP) pending $(BIN)/python -m covet.pending signoff/pending
-	$(BIN)/python -m covet.report ci-time --run "$(RUN)" --out build/reports/ci_time.md
+	$(BIN)/python -m covet.report ci-time --run "$(RUN)" --library signoff/library.toml --out build/reports/ci_time.md
 	cat build/reports/ci_time.md
 
 sample: install
@@ -49,6 +51,10 @@ plain: install
 check: install
 	$(BIN)/covet check $(SAMPLE) --jobs $(JOBS) --direct --reference
 	$(BIN)/covet check $(PLAIN) --jobs $(JOBS) --direct --reference --netlist plain
+
+library: install
+	rm -rf build/cache build/runs build/results build/lib
+	$(BIN)/python -m covet.release --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -10,6 +10,7 @@ from pathlib import Path
 from . import results
 from .errors import RunError
 
+LIBRARY_STEP = "signoff-library"
 CONFIGURATIONS = (("extracted", "covet", 10.0, 20.0), ("plain", "plain", 25.0, 50.0))
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -20,8 +21,8 @@ def relative_error_pct(own: float, kit: float) -> float:
     return 100.0 * abs(own - kit) / abs(kit)
 
 
-def table_medians(path: Path) -> dict:
-    """Median relative error of each table of signoff's reference file."""
+def reference_errors(path: Path) -> dict:
+    """Relative error of every entry of signoff's reference file, by cell, arc, timing type and table."""
     if not path.exists():
         raise RunError(f"missing {path}")
     with open(path, newline="") as handle:
@@ -33,11 +34,16 @@ def table_medians(path: Path) -> dict:
     for row in rows:
         try:
             own, kit = float(row["own_ps"]), float(row["kit_ps"])
-        except ValueError:
+        except (TypeError, ValueError):
             raise RunError(f"unreadable entry in {path}: {row}") from None
         key = (row["cell"], row["arc"], row["timing_type"], row["table"])
         errors.setdefault(key, []).append(relative_error_pct(own, kit))
-    return {key: (statistics.median(values), len(values)) for key, values in errors.items()}
+    return errors
+
+
+def table_medians(path: Path) -> dict:
+    """Median relative error of each table of signoff's reference file."""
+    return {key: (statistics.median(values), len(values)) for key, values in reference_errors(path).items()}
 
 
 def figures(folder: Path) -> dict:
@@ -89,7 +95,7 @@ def kit_comparison(root: Path, corner: str, run: str) -> str:
     return "\n".join(lines)
 
 
-def ci_time(path: Path, run: str) -> str:
+def ci_time(path: Path, run: str, library: Path | None = None) -> str:
     if not path.exists():
         raise RunError(f"missing {path}")
     rows = []
@@ -114,6 +120,16 @@ def ci_time(path: Path, run: str) -> str:
         f"| all steps of make test | {total} | |",
         "",
     ]
+    if library is not None:
+        from .release import committed_pairs, read_configuration
+        steps = [seconds for name, seconds, _ in rows if name == LIBRARY_STEP]
+        if len(steps) != 1:
+            raise RunError(f"{path} holds {len(steps)} steps {LIBRARY_STEP}, not one")
+        pairs = committed_pairs(read_configuration(library))
+        if not pairs:
+            raise RunError(f"{library} has no committed lib")
+        lines += [f"The step {LIBRARY_STEP} ran `signoff run {library}` on the committed library, {pairs} cells "
+                  f"and corners, which is {steps[0] / pairs:.1f} s for each.", ""]
     return "\n".join(lines)
 
 
@@ -349,6 +365,7 @@ def main(argv=None) -> int:
     parser.add_argument("--also", action="append", default=[], help="CORNER=RESULTS of another corner")
     parser.add_argument("--build", default="build")
     parser.add_argument("--corner", default="tt_025C_1v80")
+    parser.add_argument("--library", help="signoff configuration of the library, for ci-time")
     parser.add_argument("--run", required=True)
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
@@ -370,7 +387,8 @@ def main(argv=None) -> int:
         elif arguments.kind == "offgrid":
             text = offgrid_report(arguments.reports, arguments.run)
         else:
-            text = ci_time(Path(arguments.build) / "ci" / "steps.tsv", arguments.run)
+            text = ci_time(Path(arguments.build) / "ci" / "steps.tsv", arguments.run,
+                           Path(arguments.library) if arguments.library else None)
     except RunError as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

@@ -205,19 +205,23 @@ plan's own figures.
      - medium
      - The run's time per cell and corner goes to ``reports/ci_time.md``, and CI keeps the run only
        while the whole of CI stays within the budget.
-     - pending, with the release run
+     - the ``signoff-library`` step of ``make test``, timed per cell and corner by
+       ``python -m covet.report ci-time --library``, ``tests/test_report.py``
    * - 28
      - The release run copied cells to liberty/ before signoff judged them, and signoff pools a
        corner's kit median over its cells, so a cell that misses could be masked by the others and
        committed.
      - high
-     - signoff runs on build/lib first, each cell's own medians come from report.json, a missing
-       cell is dropped and signoff runs again, and only passing cells are copied.
-     - pending, with the release run
+     - signoff runs on build/lib first, each cell's own medians come from the reference file beside
+       its report.json, a missing cell is dropped and signoff runs again, and only passing cells are
+       copied.
+     - ``python -m covet.release`` (``make library``), ``tests/test_release.py`` on a synthetic
+       report with a cell that the pooled median hides
    * - 29
      - An arc left out of a present cell has no valid pending row: signoff only notes a missing arc
        and fails a row under which nothing fails, and an own row naming the check fails CI.
      - medium
      - Rows ``own:omitted:CELL/ARC/CORNER`` with the measured error, and a test that the arc is
        absent from every written Liberty.
-     - pending, with the release run
+     - ``tests/test_release.py``, which drops an arc through the loop and checks every
+       ``own:omitted`` row against liberty/

@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import pytest
 
@@ -63,6 +64,41 @@ def test_ci_time_sums_steps(tmp_path):
     (tmp_path / "ci" / "steps.tsv").write_text("pytest\t40\t0\nsample\t300\t0\n")
     text = report.ci_time(tmp_path / "ci" / "steps.tsv", "test")
     assert "| all steps of make test | 340 |" in text
+
+
+def library_project(root):
+    (root / "signoff").mkdir()
+    (root / "signoff" / "library.limits.toml").write_text(
+        'kind = "models"\nkit = "sky130hd"\n'
+        '[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n'
+        '[[corner]]\nname = "tt_025C_0v90"\nprocess = "tt"\nvdd = 0.9\ntemp = 25\n')
+    (root / "signoff" / "library.toml").write_text(
+        'include = "signoff/library.limits.toml"\n[vars]\nlib = "liberty"\n'
+        '[[corner]]\nname = "tt_025C_1v80"\nlib = ["$lib/tt_025C_1v80/*.lib"]\n'
+        '[[corner]]\nname = "tt_025C_0v90"\nlib = ["$lib/tt_025C_0v90/*.lib"]\n'
+        '[library]\ncells = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4"]\n')
+    for corner in ("tt_025C_1v80", "tt_025C_0v90"):
+        (root / "liberty" / corner).mkdir(parents=True)
+        (root / "liberty" / corner / "sky130_fd_sc_hd__dfxtp_1.lib").write_text("")
+    return Path("signoff/library.toml")
+
+
+def test_ci_time_of_the_library_per_cell_and_corner(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    library = library_project(tmp_path)
+    path = tmp_path / "steps.tsv"
+    path.write_text("pytest\t40\t0\nsignoff-library\t19\t0\n")
+    text = report.ci_time(path, "test", library)
+    assert "on the committed library, 2 cells and corners, which is 9.5 s for each" in text
+
+
+def test_ci_time_of_the_library_needs_its_step(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    library = library_project(tmp_path)
+    path = tmp_path / "steps.tsv"
+    path.write_text("pytest\t40\t0\n")
+    with pytest.raises(RunError, match="signoff-library"):
+        report.ci_time(path, "test", library)
 
 
 def test_ci_time_garbled_line(tmp_path):

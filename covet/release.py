@@ -1,0 +1,754 @@
+import argparse
+import json
+import os
+import re
+import shlex
+import shutil
+import statistics
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from datetime import datetime, timezone
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from . import report
+from .cells import CATALOGUE, PREFIX
+from .corners import Corner
+from .errors import RunError, UsageError
+from .liberty import DELAY_TYPES
+
+CONFIGURATION = Path("signoff/library.toml")
+PENDING = Path("signoff/pending")
+REPORT = Path("reports/library.md")
+BUILD = Path("build")
+VARIABLE = "lib"
+PASSES = 4
+HEADING = "# left out by the release run (python -m covet.release rewrites these rows)"
+VERDICTS = ("PASS", "OPEN")
+
+# signoff's item kind against the timing types of the Liberty groups it judges
+KINDS = {
+    "delay": lambda kind: kind in DELAY_TYPES,
+    "slew": lambda kind: kind in DELAY_TYPES,
+    "setup": lambda kind: kind.startswith("setup_"),
+    "hold": lambda kind: kind.startswith("hold_"),
+    "recovery": lambda kind: kind.startswith("recovery_"),
+    "removal": lambda kind: kind.startswith("removal_"),
+    "pulse": lambda kind: kind == "min_pulse_width",
+}
+
+TOKENS = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|(?P<header>(?P<name>\w+)\s*\((?P<argument>[^()]*)\)\s*\{)|[{}]', re.S)
+ATTRIBUTE = r'^\s*{}\s*:\s*"?([^";]*)"?\s*;'
+
+
+@dataclass(frozen=True)
+class ReleaseCorner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    release: Path
+    committed: Path
+
+    @property
+    def options(self) -> list:
+        return ["--corner", self.process, "--vdd", f"{self.vdd:g}", "--temp", f"{self.temp:g}"]
+
+
+@dataclass
+class Configuration:
+    path: Path
+    name: str
+    cells: list
+    corners: list
+    limits: dict
+    goals: list
+    value: str
+
+
+@dataclass(frozen=True)
+class Miss:
+    name: str
+    cell: str
+    corner: str
+    arc: str | None
+    reason: str
+
+    @property
+    def key(self) -> str:
+        if self.arc is None:
+            return f"{self.name}:liberty:{PREFIX}{self.cell}/{self.corner}/present"
+        return f"own:omitted:{self.cell}/{self.arc}/{self.corner}"
+
+
+@dataclass
+class Entry:
+    cell: str
+    corner: str
+    seconds: float = 0.0
+    transients: float | None = None
+    cached: bool = False
+    direct: dict = field(default_factory=dict)
+    reference: dict = field(default_factory=dict)
+
+
+# configuration
+
+def _load(path: Path, seen: set) -> list:
+    if path in seen:
+        raise RunError(f"{path} includes itself")
+    seen.add(path)
+    if not path.is_file():
+        raise RunError(f"missing {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise RunError(f"unreadable {path}: {error}") from None
+    includes = data.get("include", [])
+    loaded = []
+    for include in [includes] if isinstance(includes, str) else includes:
+        loaded += _load(Path(include), seen)
+    return [*loaded, data]
+
+
+def _expand(text: str, variables: dict) -> str:
+    return re.sub(r"\$(\w+)|\$\{(\w+)\}",
+                  lambda match: variables.get(match.group(1) or match.group(2), match.group()), text)
+
+
+def _lib_folder(pattern: str, corner: str, where: Path) -> Path:
+    path = Path(pattern)
+    if "*" not in path.name or any(char in str(path.parent) for char in "*$?["):
+        raise RunError(f"{where}: the lib of corner {corner} is not a folder of libs: {pattern}")
+    return path.parent
+
+
+def read_configuration(path=CONFIGURATION, build=BUILD) -> Configuration:
+    """The corners that have a lib, the cells and the bounds of a signoff configuration and its includes,
+    read from the project's root as signoff reads them."""
+    path = Path(path)
+    files = _load(path, set())
+    own = files[-1]
+    variables = own.get("vars", {})
+    if VARIABLE not in variables:
+        raise RunError(f"{path} has no [vars] entry {VARIABLE}")
+
+    merged, limits, goals = {}, {}, []
+    for data in files:
+        for corner in data.get("corner", []):
+            merged.setdefault(corner.get("name"), {}).update(corner)
+        limits.update(data.get("limits", {}))
+        goals += data.get("goal", [])
+
+    release_value = str(Path(build) / "lib")
+    corners = []
+    for entry in own.get("corner", []):
+        if "lib" not in entry:
+            continue
+        name = entry.get("name")
+        if not isinstance(name, str):
+            raise RunError(f"{path}: a corner with a lib has no name")
+        values = merged[name]
+        if not all(key in values for key in ("process", "vdd", "temp")):
+            raise RunError(f"{path}: corner {name} lacks its process, vdd or temp")
+        named = Corner(values["process"], float(values["vdd"]), float(values["temp"])).name
+        if named != name:
+            raise RunError(f"{path}: corner {name} holds the values of {named}")
+        libs = [entry["lib"]] if isinstance(entry["lib"], str) else entry["lib"]
+        if len(libs) != 1:
+            raise RunError(f"{path}: corner {name} lists {len(libs)} libs, and the release run fills one folder")
+        release = _lib_folder(_expand(libs[0], {**variables, VARIABLE: release_value}), name, path)
+        committed = _lib_folder(_expand(libs[0], variables), name, path)
+        if release != Path(build) / "lib" / name:
+            raise RunError(f"{path}: corner {name} takes its lib from {release}, not from where covet sheet "
+                           f"writes it ({Path(build) / 'lib' / name})")
+        corners.append(ReleaseCorner(name, values["process"], float(values["vdd"]), float(values["temp"]),
+                                     release, committed))
+
+    name = own.get("name", path.stem)
+    if "$" in name:
+        raise RunError(f"{path}: the release run needs a fixed name, not {name}")
+    cells = own.get("library", {}).get("cells", [])
+    return Configuration(path, name, cells, corners, limits, goals, release_value)
+
+
+def built_cells(configuration: Configuration) -> list:
+    """Short names of the configuration's cells that covet can characterise."""
+    return [cell.removeprefix(PREFIX) for cell in configuration.cells if cell.removeprefix(PREFIX) in CATALOGUE]
+
+
+def committed_cells(configuration: Configuration) -> list:
+    """Short names of the configuration's cells that have a committed lib at some corner."""
+    return [cell.removeprefix(PREFIX) for cell in configuration.cells
+            if any((corner.committed / f"{PREFIX}{cell.removeprefix(PREFIX)}.lib").is_file()
+                   for corner in configuration.corners)]
+
+
+def committed_pairs(configuration: Configuration) -> int:
+    return sum((corner.committed / f"{PREFIX}{cell.removeprefix(PREFIX)}.lib").is_file()
+               for cell in configuration.cells for corner in configuration.corners)
+
+
+# signoff's report
+
+def read_report(folder: Path) -> dict:
+    path = Path(folder) / "report.json"
+    if not path.exists():
+        raise RunError(f"missing {path}")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise RunError(f"unreadable {path}: {error}") from None
+    if not isinstance(data, dict) or {"verdict", "figures", "checks", "inputs"} - set(data):
+        raise RunError(f"{path} lacks its verdict, figures, checks or inputs")
+    if not isinstance(data["checks"], dict) or not isinstance(data["figures"], dict):
+        raise RunError(f"{path} holds garbled checks or figures")
+    for name, check in data["checks"].items():
+        if not isinstance(check, dict) or "status" not in check or not isinstance(check.get("items"), list):
+            raise RunError(f"{path}: check {name} lacks its status or items")
+        for item in check["items"]:
+            if not isinstance(item, dict) or not isinstance(item.get("name"), str) or "status" not in item:
+                raise RunError(f"{path}: an item of check {name} lacks its name or status")
+    return data
+
+
+def cell_medians(path: Path) -> dict:
+    """Each cell's median error against the kit, of its delays and slews and of its constraints,
+    as (median in %, entries)."""
+    groups = {}
+    for (cell, _, _, table), errors in report.reference_errors(Path(path)).items():
+        group = "delays" if table in report.DELAY_TABLES else "constraints"
+        groups.setdefault(cell, {}).setdefault(group, []).extend(errors)
+    return {cell: {group: (statistics.median(errors), len(errors)) for group, errors in found.items()}
+            for cell, found in groups.items()}
+
+
+def present(configuration: Configuration, cells: list) -> dict:
+    return {corner.name: [cell for cell in cells if (corner.release / f"{PREFIX}{cell}.lib").is_file()]
+            for corner in configuration.corners}
+
+
+def check_inputs(data: dict, configuration: Configuration, libs: dict) -> None:
+    """The libs that signoff read must be exactly those of the release folders."""
+    read = {Path(name) for name in data["inputs"] if name.endswith(".lib")}
+    expected = {corner.release / f"{PREFIX}{cell}.lib" for corner in configuration.corners
+                for cell in libs[corner.name]}
+    folders = {corner.release for corner in configuration.corners}
+    outside = sorted(str(path) for path in read if path.parent not in folders)
+    unread = sorted(str(path) for path in expected - read)
+    if outside or unread:
+        raise RunError(f"signoff read {', '.join(outside) or 'every release lib'} but not "
+                       f"{', '.join(unread) or 'another'}; is -D {VARIABLE}={configuration.value} in effect?")
+
+
+def judge(data: dict, folder: Path, configuration: Configuration, libs: dict) -> tuple:
+    """Misses of the cells in the release folders, each cell's kit medians, and the failed
+    items that name no cell there."""
+    corners = {corner.name: corner for corner in configuration.corners}
+    misses, unplaced = [], []
+    for check, result in data["checks"].items():
+        failed = [item for item in result["items"] if item["status"] == "fail" and "pending" not in item]
+        if result["status"] == "fail" and not failed:
+            unplaced.append(f"{check} (no item)")
+        for item in failed:
+            parts = item["name"].split("/")
+            cell = parts[0].removeprefix(PREFIX)
+            if len(parts) < 3 or parts[1] not in corners or cell not in libs[parts[1]]:
+                unplaced.append(f"{check} {item['name']}")
+                continue
+            corner = corners[parts[1]]
+            reason = f"{check} {'/'.join(parts[2:])}: {item.get('text', '')}"
+            arcs = []
+            if check == "arcs" and parts[2] in KINDS and len(parts) >= 4:
+                related, _, pin = parts[3].partition("-")
+                arcs = [arc for arc in timing_groups(corner.release / f"{PREFIX}{cell}.lib")
+                        if arc[0] == pin and arc[1] == related and KINDS[parts[2]](arc[2])]
+            misses += [Miss(configuration.name, cell, corner.name, arc_name(arc), reason) for arc in arcs] or \
+                [Miss(configuration.name, cell, corner.name, None, reason)]
+
+    medians = {}
+    for corner in configuration.corners:
+        figures = [name for name in data["figures"]
+                   if re.fullmatch(rf"kit_median_error_{corner.name}_(extracted|plain)_pct", name)]
+        if not figures:
+            continue
+        kind = figures[0].rsplit("_", 2)[1]
+        bound = configuration.limits.get(f"reference_{kind}_pct")
+        if bound is None:
+            raise RunError(f"{configuration.path} and its includes set no reference_{kind}_pct")
+        goals = [goal["max"] for goal in configuration.goals
+                 if goal.get("figure") == f"kit_median_error_{corner.name}_constraints_pct" and "max" in goal]
+        found = cell_medians(Path(folder) / "models" / f"reference.{corner.name}.csv")
+        for cell in libs[corner.name]:
+            if PREFIX + cell not in found:
+                raise RunError(f"signoff compared {corner.name} with the kit but its reference file has no "
+                               f"entry of {PREFIX + cell}")
+            medians[(cell, corner.name)] = found[PREFIX + cell]
+            for group, label, limit in (("delays", "delays and slews", bound),
+                                        ("constraints", "constraints", min(goals, default=None))):
+                if group in found[PREFIX + cell] and limit is not None:
+                    median, count = found[PREFIX + cell][group]
+                    if median > limit:
+                        misses.append(Miss(configuration.name, cell, corner.name, None,
+                                           f"kit median of {label} {median:.2f} % over {count} entries, "
+                                           f"bound {limit:g} %"))
+    return misses, medians, unplaced
+
+
+# pending rows
+
+def merge(misses: list) -> list:
+    """One miss a key, a cell's arcs folded into the cell where the whole cell is left out."""
+    whole = {(miss.cell, miss.corner) for miss in misses if miss.arc is None}
+    reasons = {}
+    for miss in misses:
+        target = Miss(miss.name, miss.cell, miss.corner, None, "") if (miss.cell, miss.corner) in whole else miss
+        key = (target.name, target.cell, target.corner, target.arc)
+        if miss.reason not in reasons.setdefault(key, []):
+            reasons[key].append(miss.reason)
+    return [Miss(*key, "; ".join(found)) for key, found in reasons.items()]
+
+
+def strip_block(text: str) -> str:
+    lines = text.splitlines()
+    kept, inside = [], False
+    for line in lines:
+        if line == HEADING:
+            inside = True
+            while kept and not kept[-1].strip():
+                kept.pop()
+            continue
+        if inside and (not line.strip() or line.startswith("#")):
+            inside = False
+        if not inside:
+            kept.append(line)
+    return "\n".join(kept).rstrip() + "\n"
+
+
+def pending_text(base: str, misses: list) -> str:
+    text = strip_block(base)
+    if not misses:
+        return text
+    rows = sorted((miss.key, " ".join(miss.reason.split())) for miss in misses)
+    width = max(len(key) for key, _ in rows) + 2
+    return text + "\n" + HEADING + "\n" + "".join(f"{key:<{width}}{reason}\n" for key, reason in rows)
+
+
+# liberty
+
+def timing_groups(path: Path) -> list:
+    """(pin, related pin, timing type, first offset, last offset) of each timing group of a Liberty
+    file, the offsets spanning whole lines."""
+    if not Path(path).is_file():
+        raise RunError(f"missing {path}")
+    text = Path(path).read_text()
+    stack, groups = [], []
+    for match in TOKENS.finditer(text):
+        if match.group("header"):
+            stack.append((match.group("name"), match.group("argument").strip().strip('"'), match.start()))
+        elif match.group() == "{":
+            stack.append(("", "", match.start()))
+        elif match.group() == "}":
+            if not stack:
+                raise RunError(f"{path}: unbalanced braces at offset {match.start()}")
+            name, _, start = stack.pop()
+            if name != "timing":
+                continue
+            pins = [argument for group, argument, _ in stack if group == "pin"]
+            body = text[start:match.end()]
+            related = re.search(ATTRIBUTE.format("related_pin"), body, re.M)
+            kind = re.search(ATTRIBUTE.format("timing_type"), body, re.M)
+            if not pins or related is None or kind is None:
+                raise RunError(f"{path}: a timing group at offset {start} lacks its pin, related_pin or timing_type")
+            first = text.rfind("\n", 0, start) + 1
+            last = text.find("\n", match.end())
+            groups.append((pins[-1], related.group(1), kind.group(1), first, len(text) if last < 0 else last + 1))
+    if stack:
+        raise RunError(f"{path}: unbalanced braces")
+    return groups
+
+
+def arc_name(group: tuple) -> str:
+    return f"{group[1]}-{group[0]}/{group[2]}"
+
+
+def liberty_arcs(path: Path) -> set:
+    """Arc names of every timing group, as the Liberty parser reads them."""
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except Exception as error:
+        raise RunError(f"{path} does not parse: {error}") from None
+    arcs = set()
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                arcs.add(f"{str(timing['related_pin']).strip(chr(34))}-{str(pin.args[0]).strip(chr(34))}/"
+                         f"{str(timing['timing_type']).strip(chr(34))}")
+    return arcs
+
+
+def drop_arc(path: Path, arc: str) -> None:
+    """Removes every timing group of the arc from a Liberty file and says so in its header."""
+    text = Path(path).read_text()
+    spans = [group[3:] for group in timing_groups(path) if arc_name(group) == arc]
+    if not spans:
+        raise RunError(f"{path} has no arc {arc}")
+    for first, last in sorted(spans, reverse=True):
+        text = text[:first] + text[last:]
+    end = text.find("*/")
+    if end >= 0:
+        line = text.rfind("\n", 0, end) + 1
+        indent = re.match(r"[ \t]*", text[text.rfind("\n", 0, line - 1) + 1:]).group()
+        text = text[:line] + f"{indent}left out by the release run: {arc}\n" + text[line:]
+    Path(path).write_text(text)
+    if arc in liberty_arcs(path):
+        raise RunError(f"{path} still holds {arc}")
+
+
+def apply(configuration: Configuration, miss: Miss) -> None:
+    corner = next(corner for corner in configuration.corners if corner.name == miss.corner)
+    path = corner.release / f"{PREFIX}{miss.cell}.lib"
+    if miss.arc is None:
+        path.unlink(missing_ok=True)
+    elif path.is_file():
+        drop_arc(path, miss.arc)
+
+
+# the loop
+
+def settle(configuration: Configuration, cells: list, signoff, folder: Path, pending: Path, base: str,
+           misses: list, passes: int = PASSES) -> tuple:
+    """Runs signoff, leaves out what misses and runs it again until no new miss comes, at most
+    passes times. Returns the misses, each pass's verdict, time and new misses, and the kit medians."""
+    history, medians = [], {}
+    misses = merge(misses)
+    for number in range(1, passes + 1):
+        pending.write_text(pending_text(base, misses))
+        libs = present(configuration, cells)
+        # signoff cannot run on a corner whose lib folder is empty, and only an edit of the
+        # configuration can drop the corner, so the run stops there
+        empty = [corner.name for corner in configuration.corners
+                 if not libs[corner.name] and not any(corner.release.glob("*.lib"))]
+        if empty:
+            raise RunError(f"no cell is left at {', '.join(empty)}: drop the corner's lib from "
+                           f"{configuration.path} and list it as {configuration.name}:liberty:CORNER/present")
+        started = time.monotonic()
+        data = signoff()
+        seconds = time.monotonic() - started
+        check_inputs(data, configuration, libs)
+        found, figures, unplaced = judge(data, folder, configuration, libs)
+        medians.update(figures)
+        known = {miss.key for miss in misses}
+        again = sorted({miss.key for miss in found} & known)
+        if again:
+            raise RunError(f"signoff pass {number} still finds {again[0]}, which was left out")
+        new = merge(found)
+        history.append((number, data["verdict"], seconds, new))
+        if not new:
+            if unplaced:
+                raise RunError(f"signoff pass {number} failed on {', '.join(unplaced)}, which names no cell "
+                               "of the release folders")
+            if data["verdict"] not in VERDICTS:
+                raise RunError(f"signoff pass {number} ended {data['verdict']} with nothing left to leave out")
+            return misses, history, medians
+        for miss in new:
+            apply(configuration, miss)
+        misses = merge(misses + new)
+    raise RunError(f"signoff still found misses after {passes} passes")
+
+
+# own checks
+
+def own_misses(configuration: Configuration, cell: str, corner: ReleaseCorner, direct: dict,
+               reference: dict) -> list:
+    misses = []
+    path = corner.release / f"{PREFIX}{cell}.lib"
+    for item in direct["items"]:
+        if item["ok"]:
+            continue
+        pin, kind = item["point"].split("/")[:2]
+        reason = (f"direct {item['point']} {item['criterion']}: {item['value_ps']:.1f} ps must {item['must']} "
+                  f"at {item['offset_ps']:.1f} ps and did not")
+        arcs = [group for group in timing_groups(path) if group[0] == pin and group[2] == kind]
+        misses += [Miss(configuration.name, cell, corner.name, arc_name(arc), reason) for arc in arcs] or \
+            [Miss(configuration.name, cell, corner.name, None, reason)]
+    for item in reference["items"]:
+        if not item["ok"]:
+            misses.append(Miss(configuration.name, cell, corner.name, None,
+                               f"reference {item['edge']}: D0 {item['d0_ps']:.1f} ps against "
+                               f"{item['delay_deck_ps']:.1f} ps of the output-arc deck, {item['error_pct']:.2f} % "
+                               f"(bound {reference['tolerance_pct']:g} %)"))
+    return misses
+
+
+def read_check(path: Path) -> dict:
+    if not path.exists():
+        raise RunError(f"missing {path}")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise RunError(f"unreadable {path}: {error}") from None
+    if not isinstance(data.get("items"), list) or "failed" not in data:
+        raise RunError(f"{path} lacks its items")
+    return data
+
+
+def direct_summary(data: dict) -> dict:
+    widest = max((abs(item["offset_ps"] - item["value_ps"]) for item in data["items"]), default=float("nan"))
+    return {"items": len(data["items"]), "failed": data["failed"], "widest_ps": widest}
+
+
+def search_figures(path: Path) -> tuple:
+    comments, rows = report.read_results(path)
+    for line in comments:
+        match = report.NEW_HEADER.match(line)
+        if match:
+            return int(match.group(1)) / int(match.group(2)), any("came from the cache" in text for text in comments)
+    raise RunError(f"{path} does not state its transients a point")
+
+
+# commands
+
+def covet(arguments: list, allowed=(0,)) -> int:
+    shown = shlex.join(["covet", *arguments])
+    print(f"release: {shown}", flush=True)
+    try:
+        status = subprocess.run([sys.executable, "-m", "covet", *arguments], stdin=subprocess.DEVNULL).returncode
+    except OSError as error:
+        raise RunError(f"{shown} did not run: {error}") from None
+    if status not in allowed:
+        raise RunError(f"{shown} exited with status {status}")
+    return status
+
+
+def run_signoff(configuration: Configuration, folder: Path) -> dict:
+    command = ["signoff", "run", str(configuration.path), "-D", f"{VARIABLE}={configuration.value}"]
+    (Path(folder) / "report.json").unlink(missing_ok=True)
+    print(f"release: {shlex.join(command)}", flush=True)
+    try:
+        status = subprocess.run(command, stdin=subprocess.DEVNULL).returncode
+    except OSError as error:
+        raise RunError(f"{shlex.join(command)} did not run: {error}") from None
+    if status not in (0, 1):
+        raise RunError(f"{shlex.join(command)} exited with status {status}")
+    return read_report(folder)
+
+
+def characterise(configuration: Configuration, cell: str, corner: ReleaseCorner, jobs: int) -> tuple:
+    options = ["--cells", cell, *corner.options, "--jobs", str(jobs)]
+    started = time.monotonic()
+    covet(["constrain", *options])
+    covet(["sheet", "--cells", cell, "--out", f"{BUILD}/"])
+    paths = {name: BUILD / "checks" / corner.name / f"{cell}.{name}.json" for name in ("direct", "reference")}
+    for path in paths.values():
+        path.unlink(missing_ok=True)
+    status = covet(["check", *options, "--direct", "--reference"], allowed=(0, 1))
+    direct, reference = read_check(paths["direct"]), read_check(paths["reference"])
+    if (status == 1) != bool(direct["failed"] or reference["failed"]):
+        raise RunError(f"covet check of {cell} at {corner.name} exited with status {status} and its reports "
+                       f"hold {direct['failed'] + reference['failed']} misses")
+
+    entry = Entry(cell, corner.name, seconds=time.monotonic() - started)
+    entry.transients, entry.cached = search_figures(BUILD / "results" / "constrain" / corner.name / f"{cell}.csv")
+    entry.direct = direct_summary(direct)
+    entry.reference = {"worst_pct": max(item["error_pct"] for item in reference["items"]),
+                       "bound_pct": reference["tolerance_pct"]}
+    return entry, own_misses(configuration, cell, corner, direct, reference)
+
+
+def copy_libs(configuration: Configuration, cells: list, misses: list) -> list:
+    dropped = {(miss.cell, miss.corner) for miss in misses if miss.arc is None}
+    copied = []
+    for corner in configuration.corners:
+        corner.committed.mkdir(parents=True, exist_ok=True)
+        for cell in cells:
+            source = corner.release / f"{PREFIX}{cell}.lib"
+            target = corner.committed / f"{PREFIX}{cell}.lib"
+            if (cell, corner.name) in dropped:
+                target.unlink(missing_ok=True)
+            elif not source.is_file():
+                raise RunError(f"missing {source}, which passed")
+            else:
+                shutil.copyfile(source, target)
+                copied.append(target)
+    return copied
+
+
+def identity(argv: list) -> str:
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit, dirty = "no commit", ""
+    return (f"`python -m covet.release{' ' + shlex.join(argv) if argv else ''}` at commit {commit}"
+            f"{' with local changes' if dirty else ''} on {datetime.now(timezone.utc):%Y-%m-%d}, "
+            f"{len(os.sched_getaffinity(0))} cores")
+
+
+# report
+
+def _figure(value, digits=2) -> str:
+    return "n/a" if value is None else f"{value:.{digits}f}"
+
+
+def library_report(run: str, configuration: Configuration, entries: list, misses: list, history: list,
+                   medians: dict, seconds: float) -> str:
+    dropped = {(miss.cell, miss.corner) for miss in misses if miss.arc is None}
+    omitted = {}
+    for miss in misses:
+        if miss.arc is not None:
+            omitted.setdefault((miss.cell, miss.corner), []).append(miss.arc)
+    lines = [
+        "# Library",
+        "",
+        f"Figures of the release run {run}. Each cell of {configuration.path} that covet characterises was "
+        f"characterised at every corner that has a lib there, checked with `covet check --direct --reference`, "
+        f"and judged by `signoff run {configuration.path} -D {VARIABLE}={configuration.value}`. A cell or arc "
+        "that missed was left out and listed in signoff/pending, and signoff ran again until nothing new "
+        "missed. The passing libs were then copied to the committed folders. This file is generated by "
+        "`python -m covet.release`.",
+        "",
+        "The kit medians are each cell's median relative error against the kit's tables at the same index "
+        "points, read from signoff's reference file of the corner, where the kit ships that corner. A passing "
+        "direct item shows that the tabled value lies within its offset of the boundary, so the widest offset "
+        "bounds the direct check's error. The off-grid check is not run by the release run, which stands on "
+        "signoff/pending as own:build:check/offgrid. The time is that of `covet constrain`, `covet sheet` and "
+        "`covet check` for the cell and corner.",
+        "",
+        "| cell | corner | kit median, delays and slews (%) | kit median, constraints (%) | direct items passing "
+        "| direct widest offset (ps) | reference worst error (%) | off-grid | transients a point | time (s) "
+        "| outcome |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for entry in entries:
+        found = medians.get((entry.cell, entry.corner))
+        if found is None:
+            delays = constraints = "not compared"
+        else:
+            delays = _figure(found.get("delays", (None,))[0])
+            constraints = _figure(found.get("constraints", (None,))[0])
+        if (entry.cell, entry.corner) in dropped:
+            outcome = "left out"
+        elif (entry.cell, entry.corner) in omitted:
+            outcome = "copied without " + ", ".join(omitted[(entry.cell, entry.corner)])
+        else:
+            outcome = "copied"
+        direct = entry.direct
+        lines.append(
+            f"| {entry.cell} | {entry.corner} | {delays} | {constraints} | "
+            f"{direct['items'] - direct['failed']} of {direct['items']} | {_figure(direct['widest_ps'], 1)} | "
+            f"{_figure(entry.reference['worst_pct'])} | not run | {entry.transients:.1f}"
+            f"{' (cached)' if entry.cached else ''} | {entry.seconds:.0f} | {outcome} |")
+    lines += [
+        "",
+        "## Left out",
+        "",
+    ]
+    if misses:
+        lines += ["| row | measured error |", "|---|---|",
+                  *[f"| {miss.key} | {miss.reason} |" for miss in sorted(misses, key=lambda miss: miss.key)]]
+    else:
+        lines.append("Nothing was left out.")
+    lines += [
+        "",
+        "## Signoff passes",
+        "",
+        "| pass | verdict | time (s) | left out after it |",
+        "|---|---|---|---|",
+        *[f"| {number} | {verdict} | {spent:.0f} | {', '.join(miss.key for miss in new) or 'nothing'} |"
+          for number, verdict, spent, new in history],
+        "",
+        f"The whole run took {seconds:.0f} s.",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def release(argv: list, jobs: int, passes: int, configuration_path: Path) -> int:
+    started = time.monotonic()
+    run = identity(argv)
+    configuration = read_configuration(configuration_path)
+    cells = built_cells(configuration)
+    if not cells or not configuration.corners:
+        raise RunError(f"{configuration.path} names no cell that covet characterises at a corner with a lib")
+    for corner in configuration.corners:
+        for path in corner.release.glob("*.lib"):
+            path.unlink()
+
+    original = PENDING.read_text() if PENDING.exists() else ""
+    try:
+        entries, misses = [], []
+        for cell in cells:
+            for corner in configuration.corners:
+                entry, found = characterise(configuration, cell, corner, jobs)
+                entries.append(entry)
+                misses += found
+        misses = merge(misses)
+        for miss in misses:
+            apply(configuration, miss)
+
+        folder = BUILD / "signoff" / configuration.name
+        misses, history, medians = settle(configuration, cells, lambda: run_signoff(configuration, folder), folder,
+                                          PENDING, original, misses, passes)
+    except BaseException:
+        PENDING.write_text(original)
+        raise
+
+    copied = copy_libs(configuration, cells, misses)
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    REPORT.write_text(library_report(run, configuration, entries, misses, history, medians,
+                                     time.monotonic() - started))
+    for path in copied:
+        print(f"release: {path}")
+    for miss in misses:
+        print(f"release: left out {miss.key}  {miss.reason}")
+    print(f"release: {REPORT} written, {len(copied)} libs copied, {len(misses)} rows left out")
+    return 0
+
+
+def main(argv=None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    parser = argparse.ArgumentParser(prog="python -m covet.release", allow_abbrev=False,
+                                     description="Characterise, check and sign off every cell of the library "
+                                                 "configuration, and copy the passing libs to the committed "
+                                                 "folders.")
+    parser.add_argument("--jobs", default=str(len(os.sched_getaffinity(0))),
+                        help="decks simulated at once (default: %(default)s, the cores this process may run on)")
+    parser.add_argument("--passes", default=str(PASSES),
+                        help="most signoff runs before the set must be stable (default: %(default)s)")
+    parser.add_argument("--configuration", default=str(CONFIGURATION),
+                        help="signoff configuration of the library (default: %(default)s)")
+    parser.add_argument("--committed-cells", action="store_true",
+                        help="print the cells that have a committed lib, comma-separated, and stop "
+                             "(default: off)")
+    arguments = parser.parse_args(argv)
+    try:
+        try:
+            jobs, passes = int(arguments.jobs), int(arguments.passes)
+        except ValueError:
+            raise UsageError(f"malformed --jobs '{arguments.jobs}' or --passes '{arguments.passes}'") from None
+        if jobs < 1 or passes < 1:
+            raise UsageError("--jobs and --passes must be at least 1")
+        if arguments.committed_cells:
+            cells = committed_cells(read_configuration(arguments.configuration))
+            if not cells:
+                raise RunError(f"no cell of {arguments.configuration} has a committed lib")
+            print(",".join(cells))
+            return 0
+        return release(argv, jobs, passes, Path(arguments.configuration))
+    except UsageError as error:
+        print(f"release: {error}", file=sys.stderr)
+        return 2
+    except RunError as error:
+        print(f"release: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

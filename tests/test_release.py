@@ -1,0 +1,378 @@
+import dataclasses
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from covet import cells, pending, release
+from covet.errors import RunError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "release"
+FIRST, SECOND = "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfxtp_2"
+CORNERS = ("tt_025C_1v80", "tt_025C_0v90")
+
+CONFIGURATION = """\
+include = "signoff/library.limits.toml"
+
+[vars]
+lib = "liberty"
+
+[[corner]]
+name = "tt_025C_1v80"
+lib = ["$lib/tt_025C_1v80/*.lib"]
+
+[[corner]]
+name = "tt_025C_0v90"
+lib = ["$lib/tt_025C_0v90/*.lib"]
+
+[library]
+cells = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfxtp_2", "sky130_fd_sc_hd__dfrtp_4"]
+netlist = "build/extracted/{cell}.sp"
+"""
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A project root with the library's limits, a configuration of two built cells and their libs."""
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setitem(cells.CATALOGUE, "dfxtp_2", dataclasses.replace(cells.CATALOGUE["dfxtp_1"], name="dfxtp_2"))
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "library.limits.toml", tmp_path / "signoff")
+    (tmp_path / "signoff" / "library.toml").write_text(CONFIGURATION)
+    (tmp_path / "signoff" / "pending").write_text(
+        "# cells of the specification without a library\n"
+        "library:liberty:sky130_fd_sc_hd__dfrtp_4/*/present   cell not in the catalogue yet\n"
+        "library:liberty:tt_125C_1v80/present                 corner not characterised yet\n")
+    for corner in CORNERS:
+        text = (ROOT / "liberty" / corner / f"{FIRST}.lib").read_text()
+        folder = tmp_path / "build" / "lib" / corner
+        folder.mkdir(parents=True)
+        (folder / f"{FIRST}.lib").write_text(text)
+        (folder / f"{SECOND}.lib").write_text(text.replace(FIRST, SECOND))
+    return tmp_path
+
+
+class FakeSignoff:
+    """Writes a report.json as signoff would for the libs present: the case's items of the cells and
+    arcs still there, a present item where a cell is gone, standing on a pending row when one matches,
+    and the items named in failing as failed."""
+
+    def __init__(self, failing=(), pending_path=Path("signoff/pending")):
+        self.failing = set(failing)
+        self.pending_path = pending_path
+        self.passes = 0
+        self.folder = Path("build/signoff/library")
+
+    def __call__(self):
+        self.passes += 1
+        data = json.loads((CASES / "report.json").read_text())
+        rows = {key: reason for _, key, reason in pending.read_rows(self.pending_path)}
+        kept = {}
+        for check, result in data["checks"].items():
+            items = []
+            for item in result["items"]:
+                parts = item["name"].split("/")
+                if parts[0] in (FIRST, SECOND):
+                    path = Path("build/lib") / parts[1] / f"{parts[0]}.lib"
+                    if not path.is_file():
+                        continue
+                    if check == "arcs" and len(parts) >= 4 and parts[2] in release.KINDS:
+                        judged = [arc.split("/")[1] for arc in release.liberty_arcs(path)
+                                  if arc.split("/")[0] == parts[3]]
+                        if not any(release.KINDS[parts[2]](kind) for kind in judged):
+                            continue
+                if item["name"] in self.failing:
+                    item = {**item, "status": "fail"}
+                items.append(item)
+            kept[check] = items
+        for cell in (FIRST, SECOND):
+            for corner in CORNERS:
+                if not (Path("build/lib") / corner / f"{cell}.lib").is_file():
+                    item = {"name": f"{cell}/{corner}/present", "status": "fail",
+                            "text": f"{cell} is not in the lib of corner {corner}", "may_stand": True}
+                    key = f"library:liberty:{cell}/{corner}/present"
+                    if key in rows:
+                        item["pending"] = rows[key]
+                    kept["liberty"].append(item)
+        for check, items in kept.items():
+            data["checks"][check]["items"] = items
+        failed = [item for items in kept.values() for item in items
+                  if item["status"] == "fail" and "pending" not in item]
+        data["verdict"] = "FAIL" if failed else "OPEN"
+        data["inputs"] = {str(path): "0" * 64 for path in sorted(Path("build/lib").glob("*/*.lib"))}
+
+        models = self.folder / "models"
+        models.mkdir(parents=True, exist_ok=True)
+        lines = (CASES / "models" / "reference.tt_025C_1v80.csv").read_text().splitlines()
+        there = [line for line in lines[1:]
+                 if (Path("build/lib/tt_025C_1v80") / f"{line.split(',')[0]}.lib").is_file()]
+        (models / "reference.tt_025C_1v80.csv").write_text("\n".join([lines[0], *there]) + "\n")
+        (self.folder / "report.json").write_text(json.dumps(data))
+        return release.read_report(self.folder)
+
+
+def settle(project, fake, passes=release.PASSES, misses=()):
+    configuration = release.read_configuration()
+    base = Path("signoff/pending").read_text()
+    return release.settle(configuration, ["dfxtp_1", "dfxtp_2"], fake, fake.folder, Path("signoff/pending"), base,
+                          list(misses), passes)
+
+
+# configuration
+
+def test_corners_come_from_the_configuration(project):
+    configuration = release.read_configuration()
+    assert [corner.name for corner in configuration.corners] == list(CORNERS)
+    first, second = configuration.corners
+    assert (first.vdd, first.temp, second.vdd, second.temp) == (1.8, 25.0, 0.9, 25.0)
+    assert first.release == Path("build/lib/tt_025C_1v80")
+    assert first.committed == Path("liberty/tt_025C_1v80")
+    assert second.options == ["--corner", "tt", "--vdd", "0.9", "--temp", "25"]
+    assert configuration.value == "build/lib"
+    assert configuration.limits["reference_extracted_pct"] == 10
+
+
+def test_a_corner_gains_its_lib_in_the_configuration(project):
+    path = Path("signoff/library.toml")
+    path.write_text(path.read_text() + '\n[[corner]]\nname = "tt_n40C_1v20"\nlib = ["$lib/tt_n40C_1v20/*.lib"]\n')
+    configuration = release.read_configuration()
+    assert [corner.name for corner in configuration.corners] == [*CORNERS, "tt_n40C_1v20"]
+    assert (configuration.corners[-1].vdd, configuration.corners[-1].temp) == (1.2, -40.0)
+
+
+def test_the_project_configuration_fills_build_lib(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    configuration = release.read_configuration()
+    assert configuration.corners
+    for corner in configuration.corners:
+        assert corner.release == Path("build/lib") / corner.name
+        assert corner.committed == Path("liberty") / corner.name
+
+
+@pytest.mark.parametrize("edit, named", [
+    (('name = "tt_025C_0v90"\nlib', 'name = "tt_025C_0v91"\nlib'), "tt_025C_0v91"),
+    (('lib = ["$lib/tt_025C_0v90/*.lib"]', 'lib = ["$lib/tt_025C_0v90/*.lib", "other/*.lib"]'), "2 libs"),
+    (('lib = ["$lib/tt_025C_0v90/*.lib"]', 'lib = ["$lib/elsewhere/*.lib"]'), "elsewhere"),
+    (('[vars]\nlib = "liberty"', '[vars]\nfolder = "liberty"'), "[vars]"),
+    (('include = "signoff/library.limits.toml"', 'include = "signoff/absent.toml"'), "absent"),
+], ids=["unknown corner", "two libs", "other folder", "no variable", "missing include"])
+def test_configuration_refused(project, edit, named):
+    path = Path("signoff/library.toml")
+    path.write_text(path.read_text().replace(*edit))
+    with pytest.raises(RunError, match=named.replace("[", r"\[").replace("]", r"\]")):
+        release.read_configuration()
+
+
+def test_built_cells_are_those_of_the_catalogue(project):
+    assert release.built_cells(release.read_configuration()) == ["dfxtp_1", "dfxtp_2"]
+
+
+def test_committed_cells(project):
+    configuration = release.read_configuration()
+    assert release.committed_cells(configuration) == []
+    Path("liberty/tt_025C_0v90").mkdir(parents=True)
+    Path(f"liberty/tt_025C_0v90/{SECOND}.lib").write_text("")
+    assert release.committed_cells(configuration) == ["dfxtp_2"]
+    assert release.committed_pairs(configuration) == 1
+
+
+# medians
+
+def test_cell_medians_of_the_case():
+    medians = release.cell_medians(CASES / "models" / "reference.tt_025C_1v80.csv")
+    assert medians[FIRST]["delays"] == (pytest.approx(4.0), 5)
+    assert medians[FIRST]["constraints"] == (pytest.approx(12.0), 3)
+    assert medians[SECOND]["delays"] == (pytest.approx(13.0), 5)
+    assert medians[SECOND]["constraints"] == (pytest.approx(5.0), 3)
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_unequal_medians_in_both_orders(tmp_path, order):
+    lines = (CASES / "models" / "reference.tt_025C_1v80.csv").read_text().splitlines()
+    rows = lines[1:] if order == "as written" else lines[:0:-1]
+    path = tmp_path / "reference.csv"
+    path.write_text("\n".join([lines[0], *rows]) + "\n")
+    medians = release.cell_medians(path)
+    assert medians[FIRST]["delays"][0] < medians[SECOND]["delays"][0]
+    assert medians[FIRST]["constraints"][0] > medians[SECOND]["constraints"][0]
+    assert (medians[FIRST]["delays"][0], medians[SECOND]["delays"][0]) == (pytest.approx(4.0), pytest.approx(13.0))
+
+
+def test_a_pooled_median_does_not_hide_a_cell(project):
+    configuration = release.read_configuration()
+    data = release.read_report(CASES)
+    assert data["figures"]["kit_median_error_tt_025C_1v80_extracted_pct"] < 10
+    libs = release.present(configuration, ["dfxtp_1", "dfxtp_2"])
+    misses, medians, unplaced = release.judge(data, CASES, configuration, libs)
+    assert unplaced == []
+    assert [(miss.cell, miss.corner, miss.arc) for miss in misses] == [("dfxtp_2", "tt_025C_1v80", None)]
+    assert "kit median of delays and slews 13.00 % over 5 entries, bound 10 %" == misses[0].reason
+    assert set(medians) == {("dfxtp_1", "tt_025C_1v80"), ("dfxtp_2", "tt_025C_1v80")}
+
+
+# report.json
+
+def test_missing_report(tmp_path):
+    with pytest.raises(RunError, match="missing"):
+        release.read_report(tmp_path)
+
+
+@pytest.mark.parametrize("text", [
+    '{"verdict": "PASS", "figures": {}, "checks": {',
+    '{"verdict": "PASS", "figures": {}, "inputs": {}}',
+    '{"verdict": "PASS", "figures": {}, "inputs": {}, "checks": {"arcs": {"status": "pass"}}}',
+    '{"verdict": "PASS", "figures": {}, "inputs": {}, "checks": {"arcs": {"status": "pass", "items": [{"status": "fail"}]}}}',
+    '[]',
+], ids=["truncated", "no checks", "no items", "item without name", "list"])
+def test_garbled_report(tmp_path, text):
+    (tmp_path / "report.json").write_text(text)
+    with pytest.raises(RunError):
+        release.read_report(tmp_path)
+
+
+def test_a_compared_corner_needs_its_reference_file(project, tmp_path):
+    shutil.copy(CASES / "report.json", tmp_path / "report.json")
+    configuration = release.read_configuration()
+    with pytest.raises(RunError, match="reference.tt_025C_1v80.csv"):
+        release.judge(release.read_report(tmp_path), tmp_path, configuration,
+                      release.present(configuration, ["dfxtp_1", "dfxtp_2"]))
+
+
+def test_signoff_must_read_the_release_libs(project):
+    configuration = release.read_configuration()
+    data = release.read_report(CASES)
+    data["inputs"] = {name.replace("build/lib", "liberty"): digest for name, digest in data["inputs"].items()}
+    with pytest.raises(RunError, match=f"-D lib=build/lib"):
+        release.check_inputs(data, configuration, release.present(configuration, ["dfxtp_1", "dfxtp_2"]))
+
+
+# the loop
+
+def test_a_cell_over_its_median_is_dropped_and_signoff_runs_again(project):
+    fake = FakeSignoff()
+    misses, history, medians = settle(project, fake)
+    assert fake.passes == 2
+    assert [verdict for _, verdict, _, _ in history] == ["OPEN", "OPEN"]
+    assert [miss.key for miss in misses] == [f"library:liberty:{SECOND}/tt_025C_1v80/present"]
+    assert not Path(f"build/lib/tt_025C_1v80/{SECOND}.lib").exists()
+    assert Path(f"build/lib/tt_025C_0v90/{SECOND}.lib").exists()
+    rows = {key: reason for _, key, reason in pending.read_rows(Path("signoff/pending"))}
+    assert rows[f"library:liberty:{SECOND}/tt_025C_1v80/present"].startswith("kit median of delays and slews 13.00 %")
+    assert rows["library:liberty:tt_125C_1v80/present"] == "corner not characterised yet"
+
+
+def test_an_arc_that_misses_is_left_out_and_signoff_runs_again(project):
+    item = f"{FIRST}/tt_025C_0v90/setup/CLK-D/rise"
+    fake = FakeSignoff(failing=[item])
+    misses, history, _ = settle(project, fake)
+    assert fake.passes == 2
+    keys = [miss.key for miss in misses]
+    assert "own:omitted:dfxtp_1/CLK-D/setup_rising/tt_025C_0v90" in keys
+    arcs = release.liberty_arcs(Path(f"build/lib/tt_025C_0v90/{FIRST}.lib"))
+    assert "CLK-D/setup_rising" not in arcs
+    assert {"CLK-D/hold_rising", "CLK-Q/rising_edge", "CLK-CLK/min_pulse_width"} <= arcs
+    assert "CLK-D/setup_rising" in release.liberty_arcs(Path(f"build/lib/tt_025C_1v80/{FIRST}.lib"))
+    rows = {key: reason for _, key, reason in pending.read_rows(Path("signoff/pending"))}
+    assert rows["own:omitted:dfxtp_1/CLK-D/setup_rising/tt_025C_0v90"].startswith(
+        "arcs setup/CLK-D/rise: the table gives 183.6 ps")
+    assert history[-1][3] == []
+
+
+def test_the_passes_are_bounded(project):
+    with pytest.raises(RunError, match="after 1 passes"):
+        settle(project, FakeSignoff(), passes=1)
+
+
+def test_a_failure_of_no_cell_fails_the_run(project):
+    with pytest.raises(RunError, match="tt_025C_1v80/opensta"):
+        settle(project, FakeSignoff(failing=["tt_025C_1v80/opensta"]))
+
+
+def test_a_corner_left_empty_stops_the_run(project):
+    misses = [release.Miss("library", cell, "tt_025C_0v90", None, "direct check missed at two points")
+              for cell in ("dfxtp_1", "dfxtp_2")]
+    for path in Path("build/lib/tt_025C_0v90").glob("*.lib"):
+        path.unlink()
+    with pytest.raises(RunError, match="no cell is left at tt_025C_0v90"):
+        settle(project, FakeSignoff(), misses=misses)
+
+
+# pending rows
+
+def test_pending_rows_of_a_dropped_cell_and_arc(project):
+    base = Path("signoff/pending").read_text()
+    misses = [
+        release.Miss("library", "dfxtp_2", "tt_025C_1v80", None, "kit median of delays and slews 13.00 %"),
+        release.Miss("library", "dfxtp_1", "tt_025C_0v90", "CLK-D/setup_rising", "arcs setup/CLK-D/rise: the table"
+                     " gives 183.6 ps; the cell works at 250 ps"),
+    ]
+    text = release.pending_text(base, misses)
+    assert text.startswith(base)
+    path = project / "written"
+    path.write_text(text)
+    rows = {key: reason for _, key, reason in pending.read_rows(path)}
+    assert rows[f"library:liberty:{SECOND}/tt_025C_1v80/present"] == "kit median of delays and slews 13.00 %"
+    assert rows["own:omitted:dfxtp_1/CLK-D/setup_rising/tt_025C_0v90"].endswith("works at 250 ps")
+    assert pending.accuracy_rows(pending.read_rows(path)) == []
+
+    # a later run rewrites its own rows and keeps the others
+    again = release.pending_text(text, misses[1:])
+    assert again == release.pending_text(base, misses[1:])
+    assert release.pending_text(again, []) == base
+
+
+def test_a_cell_left_out_takes_its_arcs(project):
+    misses = release.merge([
+        release.Miss("library", "dfxtp_1", "tt_025C_0v90", "CLK-D/setup_rising", "arcs setup: late"),
+        release.Miss("library", "dfxtp_1", "tt_025C_0v90", None, "capacitance: low"),
+        release.Miss("library", "dfxtp_1", "tt_025C_1v80", "CLK-D/setup_rising", "arcs setup: late"),
+    ])
+    assert sorted((miss.corner, miss.arc, miss.reason) for miss in misses) == [
+        ("tt_025C_0v90", None, "arcs setup: late; capacitance: low"),
+        ("tt_025C_1v80", "CLK-D/setup_rising", "arcs setup: late"),
+    ]
+
+
+# own checks
+
+def test_own_check_misses(project):
+    configuration = release.read_configuration()
+    corner = configuration.corners[0]
+    direct = {"items": [
+        {"point": "D/hold_rising/fall_constraint/0/0", "criterion": "pushout", "value_ps": -126.5,
+         "offset_ps": -128.5, "must": "fail", "ok": False},
+        {"point": "D/setup_rising/rise_constraint/0/0", "criterion": "pushout", "value_ps": 183.6,
+         "offset_ps": 185.6, "must": "pass", "ok": True},
+    ], "failed": 1}
+    reference = {"tolerance_pct": 1.0, "items": [
+        {"edge": "rise", "d0_ps": 300.0, "delay_deck_ps": 310.0, "error_pct": 3.2, "ok": False},
+        {"edge": "fall", "d0_ps": 280.0, "delay_deck_ps": 280.5, "error_pct": 0.2, "ok": True},
+    ]}
+    misses = release.own_misses(configuration, "dfxtp_1", corner, direct, reference)
+    assert [(miss.arc, miss.reason.split(":")[0]) for miss in misses] == [
+        ("CLK-D/hold_rising", "direct D/hold_rising/fall_constraint/0/0 pushout"), (None, "reference rise")]
+    assert release.direct_summary(direct)["widest_ps"] == pytest.approx(2.0)
+
+
+# liberty
+
+def test_drop_arc_keeps_the_other_arcs(tmp_path):
+    path = tmp_path / f"{FIRST}.lib"
+    shutil.copy(ROOT / "liberty" / "tt_025C_1v80" / f"{FIRST}.lib", path)
+    before = release.liberty_arcs(path)
+    release.drop_arc(path, "CLK-CLK/min_pulse_width")
+    assert release.liberty_arcs(path) == before - {"CLK-CLK/min_pulse_width"}
+    assert "left out by the release run: CLK-CLK/min_pulse_width" in path.read_text()
+    with pytest.raises(RunError, match="no arc"):
+        release.drop_arc(path, "CLK-CLK/min_pulse_width")
+
+
+def test_omitted_arcs_are_absent_from_the_committed_library():
+    rows = [key for _, key, _ in pending.read_rows(ROOT / "signoff" / "pending") if key.startswith("own:omitted:")]
+    for key in rows:
+        cell, *arc, corner = key.split(":", 2)[2].split("/")
+        path = ROOT / "liberty" / corner / f"{cells.PREFIX}{cell}.lib"
+        if path.exists():
+            assert "/".join(arc) not in release.liberty_arcs(path), key

@@ -24,6 +24,10 @@ pandas, lmfit, joblib, jinja2, liberty-parser, matplotlib and pytest.
     make run     # characterise dfxtp_1 at tt_025C_1v80 and write build/lib/tt_025C_1v80/*.lib
     make test    # tests, the CI sample, the own checks, both signoff runs and the pending list
 
+A third command makes a release of the library:
+
+    make library # characterise every cell of signoff/library.toml, sign it off and copy the passing libs to liberty/
+
 `make test` is what CI runs, through `.ci/run`, which also installs the Debian packages it needs.
 `make run` took 296 s on 2 cores in a fresh clone at commit c5fc0ed (2026-12-20, `taskset -c 4,5`, so
 `--jobs 2`), the Magic extraction included. The searches take most of it and the output arcs and
@@ -35,9 +39,63 @@ the cache, and it says so in its last line and in the results headers.
 `signoff` is the project's sign-off command and is required. CI runs `signoff run signoff/covet.toml`
 on the extracted library of the CI sample (dfxtp_1 at tt_025C_1v80 and tt_025C_0v90) and
 `signoff run signoff/plain.toml` on the library characterised from the kit's plain netlists at
-tt_025C_1v80. Only a last line of `SIGNOFF PASS` is signed off. A last line of
-`SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, the one list of unmet
-figures, which CI prints. CI fails when any row there names an accuracy check.
+tt_025C_1v80. It then extracts every cell that has a committed lib and runs
+`signoff run signoff/library.toml` on the committed library in liberty/, so every committed cell is
+simulated again at every landing without being characterised again. Only a last line of
+`SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on
+`signoff/pending`, the one list of unmet figures, which CI prints. CI fails when any row there names an
+accuracy check. The time of the library run, in total and per cell and corner, is given in
+`reports/ci_time.md`.
+
+signoff/library.toml takes its lib folders from the `[vars]` entry `lib`, which is `liberty` unless
+`-D lib=build/lib` is given. Cells and corners of the specification that have no committed lib stand
+on signoff/pending as `library:liberty:CELL/CORNER/present` or `library:liberty:CORNER/present`.
+
+### Release run
+
+`make library` clears the caches and results as the CI sample does and runs `python -m covet.release`.
+The cells are those of signoff/library.toml that covet/cells.py catalogues, and the corners are those
+that have a lib entry there, so a corner joins the release once its lib is added. For each cell and
+corner the run calls `covet constrain`, `covet sheet --out build/` and `covet check --direct
+--reference`, then runs `signoff run signoff/library.toml -D lib=build/lib` on build/lib. signoff pools
+the kit median of a corner over all its cells, so the run computes each cell's own medians from the
+reference file that signoff writes beside its report.json (build/signoff/library/models). The items of
+report.json give only table_ps against ngspice_ps, not the kit's values. What misses is left out of
+build/lib and listed on signoff/pending, and signoff runs again until no new miss comes, at most 4
+times in all (`--passes`). Only then are the passing libs copied to liberty/CORNER/, where the lib of a cell left out is
+removed.
+
+| miss | left out | row on signoff/pending |
+|---|---|---|
+| a failed arcs item of a delay, slew, setup, hold, recovery, removal or pulse width | the arc's timing group | `own:omitted:CELL/RELATED-PIN/TIMING_TYPE/CORNER` |
+| any other failed item of the cell | the cell at that corner | `library:liberty:FULL_CELL_NAME/CORNER/present` |
+| a cell's kit median of delays and slews above `reference_extracted_pct`, or of constraints above the corner's goal | the cell at that corner | `library:liberty:FULL_CELL_NAME/CORNER/present` |
+| a `check --direct` item | the arc's timing group | `own:omitted:CELL/RELATED-PIN/TIMING_TYPE/CORNER` |
+| a `check --reference` item | the cell at that corner | `library:liberty:FULL_CELL_NAME/CORNER/present` |
+
+Each row gives the measured error as its reason, and the rows are kept under their own heading at
+the end of signoff/pending, which every release run rewrites. A Liberty file that lost an arc says so
+in its header. A failed item that names no cell of build/lib, a verdict other than PASS or OPEN with
+nothing left to leave out, a corner left with no cell, or a failed covet command stops the run with
+exit status 1 and one line naming it, and a bad argument with status 2. signoff/pending is then
+restored and liberty/ is not touched.
+A corner whose cells all miss must have its lib entry dropped from signoff/library.toml by hand.
+
+| file | written by the release run |
+|---|---|
+| build/lib/CORNER/FULL_CELL_NAME.lib | every characterised cell, less what was left out |
+| liberty/CORNER/FULL_CELL_NAME.lib | the passing libs, committed |
+| signoff/pending | the rows of what was left out |
+| reports/library.md | per cell and corner the kit medians, the direct and reference checks, transients a point and time, and each signoff pass, naming the commit and command |
+
+| option of `python -m covet.release` | meaning | default |
+|---|---|---|
+| `--jobs N` | decks simulated at once, passed to every covet command | the cores in the CPU affinity |
+| `--passes N` | most signoff runs before the set must be stable | `4` |
+| `--configuration FILE` | signoff configuration of the library | `signoff/library.toml` |
+| `--committed-cells` | print the cells that have a committed lib, comma-separated, and stop (used by CI) | off |
+
+The off-grid check is not part of the release run yet, and reports/library.md says so.
 
 ## Commands
 
@@ -50,6 +108,7 @@ signoff/covet.toml uses.
     covet sheet --cells dfxtp_1 --out build/ [--criterion pushout]
     covet check --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 --direct --reference [--points KEY,...]
     covet check --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 --offgrid [--grow]
+    covet extract --cells dfxtp_1
 
 The searches of every cell and corner of one `constrain` command advance together, and the
 min_pulse_width searches of the clock pins share their rounds. Progress goes to stderr, one line a
@@ -63,7 +122,8 @@ EDGE being the output's edge (`CLK/min_pulse_width/rise_constraint/0/rise`). `ch
 searches every constraint table again at the centre of each cell of its grid, and with `--grow` it
 also searches the edges of each cell that misses and adds the index values it needs to
 covet/grids/CELL.json, which every later `constrain` merges into the kit's index vectors. No such
-file is committed yet.
+file is committed yet. `extract` runs Magic on the kit's GDS for each listed cell, as the other commands
+do on their first use, and is what a signoff run needs before it can read build/extracted.
 
 | option | commands | meaning | default |
 |---|---|---|---|
@@ -77,9 +137,9 @@ file is committed yet.
 | `--grow` | check `--offgrid` | searches of the edges and growth of the grid | off |
 | `--out OUT` | sheet | folder that receives OUT/lib/CORNER/FULL_CELL_NAME.lib | `build` |
 | `--criterion NAME` | sheet | criterion of the constraint tables, `pass-fail` or `pushout` | `pushout` |
-| `--jobs N` | all | decks simulated at once, each ngspice on one thread | the cores in the process's CPU affinity (`taskset`) |
+| `--jobs N` | all but extract | decks simulated at once, each ngspice on one thread | the cores in the process's CPU affinity (`taskset`) |
 | `--kit KIT` | all | kit under `$PDK_ROOT`, `sky130A` only | `sky130A` |
-| `--netlist KIND` | all | `extracted` (Magic) or `plain` (the kit's SPICE netlist) | `extracted` |
+| `--netlist KIND` | all but extract | `extracted` (Magic) or `plain` (the kit's SPICE netlist) | `extracted` |
 | `--build BUILD` | all | results, caches and run folders, those of the plain netlist under BUILD/plain | `build` |
 
 Option names must be given in full, so `--cel` or `--job` is refused. `covet COMMAND --help` lists the
@@ -91,6 +151,7 @@ and the Makefile's `JOBS` default counts the same cores.
 | `constrain` | BUILD/results/constrain/CORNER/CELL.csv with both criteria side by side, the search probes beside it, the pulse widths under BUILD/results/pulse, and the output-arc and capacitance results under BUILD/results/delay and BUILD/results/capacitance |
 | `sheet` | OUT/lib/CORNER/FULL_CELL_NAME.lib from the results, without simulating |
 | `check` | BUILD/checks/CORNER/CELL.direct.json, CELL.reference.json and CELL.offgrid.json from fresh simulations of the source netlist |
+| `extract` | BUILD/extracted/FULL_CELL_NAME.sp, kept while the GDS, the Magic set-up and Magic's version are unchanged |
 
 `check --direct` and `check --offgrid` read the Liberty from BUILD/lib (BUILD/plain/lib for the plain
 netlist), which is where `sheet` writes it when `--out` names the same folder.
@@ -123,6 +184,6 @@ the kit's tt_025C_1v80 Liberty.
 | covet/ | the package; deck templates in covet/decks |
 | signoff/ | signoff configurations, the locked limits files and the pending list |
 | tests/ | pytest; tests/cases holds inputs the project writes, tests/faults the planted faults |
-| liberty/ | committed Liberty samples, generated by the CI sample of `make test` (the commands are in each file) |
+| liberty/ | committed Liberty, generated by `make library` or the CI sample of `make test` (the commands are in each file) |
 | reports/ | short reports of measured figures, each naming its run |
 | doc/ | method and design review |
