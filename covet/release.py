@@ -258,7 +258,7 @@ def judge(data: dict, folder: Path, configuration: Configuration, libs: dict) ->
             parts = item["name"].split("/")
             cell = parts[0].removeprefix(PREFIX)
             if len(parts) < 3 or parts[1] not in corners or cell not in libs[parts[1]]:
-                unplaced.append(f"{check} {item['name']}")
+                unplaced.append(f"{check} {item['name']} ({item.get('text', 'no text')})")
                 continue
             corner = corners[parts[1]]
             reason = f"{check} {'/'.join(parts[2:])}: {item.get('text', '')}"

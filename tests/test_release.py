@@ -57,10 +57,11 @@ def project(tmp_path, monkeypatch):
 class FakeSignoff:
     """Writes a report.json as signoff would for the libs present: the case's items of the cells and
     arcs still there, a present item where a cell is gone, standing on a pending row when one matches,
-    and the items named in failing as failed."""
+    the items named in failing as failed, and the extra liberty items."""
 
-    def __init__(self, failing=(), pending_path=Path("signoff/pending")):
+    def __init__(self, failing=(), extra=(), pending_path=Path("signoff/pending")):
         self.failing = set(failing)
+        self.extra = list(extra)
         self.pending_path = pending_path
         self.passes = 0
         self.folder = Path("build/signoff/library")
@@ -96,6 +97,7 @@ class FakeSignoff:
                     if key in rows:
                         item["pending"] = rows[key]
                     kept["liberty"].append(item)
+        kept["liberty"] += self.extra
         for check, items in kept.items():
             data["checks"][check]["items"] = items
         failed = [item for items in kept.values() for item in items
@@ -288,6 +290,13 @@ def test_the_passes_are_bounded(project):
 def test_a_failure_of_no_cell_fails_the_run(project):
     with pytest.raises(RunError, match="tt_025C_1v80/opensta"):
         settle(project, FakeSignoff(failing=["tt_025C_1v80/opensta"]))
+
+
+def test_a_stale_pending_row_fails_the_run(project):
+    row = {"name": f"pending/{FIRST}/tt_025C_1v80/present", "status": "fail",
+           "text": f"nothing fails under the pending row library:liberty:{FIRST}/tt_025C_1v80/present: remove the row"}
+    with pytest.raises(RunError, match="remove the row"):
+        settle(project, FakeSignoff(extra=[row]))
 
 
 def test_a_corner_left_empty_stops_the_run(project):

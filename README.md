@@ -75,7 +75,8 @@ removed.
 
 Each row gives the measured error as its reason, and the rows are kept under their own heading at
 the end of signoff/pending, which every release run rewrites. A Liberty file that lost an arc says so
-in its header. A failed item that names no cell of build/lib, a verdict other than PASS or OPEN with
+in its header. A failed item that names no cell of build/lib (such as a pending row under which
+nothing fails any more, once a cell of the catalogue passes), a verdict other than PASS or OPEN with
 nothing left to leave out, a corner left with no cell, or a failed covet command stops the run with
 exit status 1 and one line naming it, and a bad argument with status 2. signoff/pending is then
 restored and liberty/ is not touched.
