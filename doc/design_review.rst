@@ -154,7 +154,8 @@ plan's own figures.
      - high
      - Every SCE and DE edge is searched at both data polarities for setup and hold, the larger
        value is written, and the direct check runs on both.
-     - DE of edfxtp_1: ``tests/test_enable.py`` (levels at both old values, the larger written);
+     - DE of edfxtp_1: ``tests/test_enable.py`` (levels at both old values, the larger written, and
+       recorded cases from each old value);
        pending for SCE of sdfxtp_1
    * - 21
      - The flip-flop chain is loaded with one alternating pattern, so each stage is tested for one

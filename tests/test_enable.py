@@ -133,3 +133,34 @@ def test_enable_deck_renders_the_opposite_pin(tmp_path):
     assert "VDE DE 0 PWL(0 {ds*vdd} {tz}" in relaxed
     stored = template.render(stored=True, **common)
     assert "VD D 0 {q1*vdd}" in stored and "{tz}" not in stored
+
+
+# recorded cases from both old values
+
+RECORDED = __import__("pathlib").Path(__file__).parent / "cases" / "enable"
+
+
+def recorded():
+    return sorted(RECORDED.glob("*.json"))
+
+
+def test_recorded_enable_cases_exist():
+    assert {path.stem for path in recorded()} == {f"from_{old}_{name}" for old in (0, 1) for name in ("late", "early")}
+
+
+@pytest.mark.parametrize("path", recorded(), ids=lambda path: path.stem)
+def test_recorded_enable_case(path):
+    import json
+
+    from covet import criteria
+
+    record = json.loads(path.read_text())
+    expected = criteria.Expectation(**record["expected"])
+    values = {f"{name}_c0": value for name, value in record["values"].items()}
+    seen = criteria.observation(values, "c0")
+    assert criteria.judge(seen, expected, criteria.PUSHOUT) == record["verdict"], record["story"]
+    # the late case takes D, the complement of the old value, and the early one keeps Q
+    old = int(path.stem.split("_")[1])
+    assert (expected.old, expected.new) == (old, 1 - old)
+    final = round(seen.final / expected.vdd)
+    assert final == (1 - old if path.stem.endswith("late") else old)

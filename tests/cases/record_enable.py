@@ -1,0 +1,66 @@
+# usage, from the project root: python tests/cases/record_enable.py
+import json
+import re
+import shutil
+import sys
+import tempfile
+from pathlib import Path
+
+from covet import constrain, criteria
+from covet import kit as kits
+from covet.cells import lookup
+from covet.context import Context
+from covet.corners import Corner
+from covet.pool import Pool
+
+HERE = Path(__file__).resolve().parent
+
+KEYS = ["DE/setup_rising/rise_constraint/0/0/0", "DE/setup_rising/rise_constraint/0/0/1"]
+
+# offsets placed from the boundaries that a search of the same point finds first
+SCENARIOS = [
+    ("late", lambda values: values["pushout"] + 3e-12, {"pass-fail": True, "pushout": True},
+     "3 ps past the pushout value: Q takes D in time"),
+    ("early", lambda values: values["pass-fail"] - 3e-12, {"pass-fail": False, "pushout": False},
+     "3 ps short of the pass-fail value: the mux still feeds Q back and Q keeps its old value"),
+]
+
+
+def main() -> int:
+    kit = kits.open_kit()
+    build = Path(tempfile.mkdtemp(prefix="covet-record-"))
+    pool = Pool(build, 1, cache=False)
+    context = Context.open(kit, lookup("edfxtp_1"), Corner("tt", 1.8, 25), build, "extracted", pool)
+    outcome = constrain.characterise([context], criteria.PUSHOUT, KEYS)
+    judge = constrain.Judge(pool, criteria.PUSHOUT)
+
+    folder = HERE / "enable"
+    folder.mkdir(exist_ok=True)
+    for point in outcome["points"]:
+        values = {criterion: search.value for criterion, search in point.searches.items()}
+        for name, place, verdict, story in SCENARIOS:
+            offset = place(values)
+            case, expected = judge.case(point, offset, point.reference, point.reference, constrain.STEPS_PER_D0)
+            stored = point.state is not None
+            required = constrain.REQUIRED if stored else (
+                *constrain.REQUIRED, *(f"s{index}" for index in range(len(context.netlist.nets))))
+            measured = context.run(constrain.TEMPLATE, "constraint", [case], required, constrain.MAY_FAIL,
+                                   **judge.deck_data(context, point.arc, stored))
+            record = {
+                "generated_by": "tests/cases/record_enable.py",
+                "story": f"DE rising before CLK with Q = {point.polarity} and D = {1 - point.polarity}, {story}",
+                "offset_ps": offset * 1e12,
+                "searched_ps": {criterion: value * 1e12 for criterion, value in values.items()},
+                "expected": {"vdd": expected.vdd, "old": expected.old, "new": expected.new,
+                             "related_time": expected.related_time, "reference_delay": expected.reference_delay},
+                "values": {key.rsplit("_", 1)[0]: value for key, value in measured.items()
+                           if not re.match(r"s\d+_", key)},
+                "verdict": verdict,
+            }
+            (folder / f"from_{point.polarity}_{name}.json").write_text(json.dumps(record, indent=1) + "\n")
+    shutil.rmtree(build, ignore_errors=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
