@@ -395,3 +395,12 @@ def test_named_corners(project):
     for names in (["tt_n40C_1v80"], []):
         with pytest.raises(UsageError, match="--corners"):
             release.named_corners(configuration, names)
+
+
+def test_table_lines():
+    tables = {"tt_025C_1v80": {("sky130_fd_sc_hd__dfrtp_4", "CLK-Q", "rising_edge", "cell_rise"): (2.0612, 49),
+                               ("sky130_fd_sc_hd__dfrtp_4", "RESET_B-Q", "clear", "cell_fall"): (0.8411, 49)}}
+    lines = release.table_lines(tables)
+    assert lines[2] == "| tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | CLK-Q | rising_edge | cell_rise | 49 | 2.06 |"
+    assert lines[3].endswith("| clear | cell_fall | 49 | 0.84 |")
+    assert release.table_lines({}) == ["No corner of this release was compared with the kit."]
