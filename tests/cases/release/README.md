@@ -1,7 +1,7 @@
 # Release run cases
 
-`report.json` and `models/reference.tt_025C_1v80.csv` are synthetic. They were written by hand in the
-structure of the files that signoff 1.6c wrote into build/signoff/library for
+`report.json` and `models/reference.tt_025C_1v80.csv` are synthetic. They follow the structure of the
+files that signoff 1.6c wrote into build/signoff/library for
 `signoff run signoff/library.toml` on the committed library, with fewer items and a second cell,
 sky130_fd_sc_hd__dfxtp_2, added to the first. Every kit value is 100 ps, so each entry's relative
 error can be read off its own value.
