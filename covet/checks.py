@@ -8,6 +8,7 @@ from liberty.parser import parse_liberty
 
 from . import constrain, criteria, delay, grid, pulse
 from .errors import RunError
+from .judge import STEPS_PER_D0, Judge, reference_round
 from .search import Search
 from .liberty import CONSTRAINT_TYPES
 from .sheet import liberty_path
@@ -135,8 +136,11 @@ def direct(context, keys: list | None = None) -> dict:
     points = constrain.select(result_points(context, rows), constraint_keys)
     for point in points:
         point.values[written] = _tabled(tables, point, str(liberty))
-    judge = constrain.Judge(context.pool, fraction)
-    constrain.reference_round(judge, points)
+    judge = Judge(context.pool, fraction)
+    every_width, widths = [], []
+    if keys is None or pulse_keys:
+        every_width, widths = pulse_selection(context, fraction, str(liberty), pulse_keys)
+    reference_round(judge, [*points, *widths])
 
     # the table of an arc searched at both old output values holds the larger, which
     # must fail 2 ps short only at the old value that set it
@@ -155,23 +159,15 @@ def direct(context, keys: list | None = None) -> dict:
                 for sign, expected in ((+1, True), (-1, False)):
                     offset, moved = _clear_of_probes(own + sign * DIRECT_OFFSET, probes[key], sign * NUDGE)
                     plan.append((point, key, criterion, own, offset, expected, moved, "results"))
-                    requests.append((point, offset, point.reference, point.reference, constrain.STEPS_PER_D0))
+                    requests.append((point, offset, point.reference, point.reference, STEPS_PER_D0))
             for sign, expected in signs:
                 offset, moved = _clear_of_probes(value + sign * DIRECT_OFFSET, probes[key], sign * NUDGE)
                 plan.append((point, key, criterion, value, offset, expected, moved, None))
-                requests.append((point, offset, point.reference, point.reference, constrain.STEPS_PER_D0))
+                requests.append((point, offset, point.reference, point.reference, STEPS_PER_D0))
 
-    pulse_judge = pulse.Judge(context.pool, fraction)
-    pulse_plan = []
-    if keys is None or pulse_keys:
-        pulse_plan = pulse_cases(context, tables, written, str(liberty), pulse_judge, pulse_keys)
-    simulation = pulse_judge.simulation([request for *_, request in pulse_plan])
-    pulse_decks = next(simulation)
-    constraint_simulation = judge.simulation(requests)
-    constraint_decks = next(constraint_simulation)
-    results_run = context.pool.run([*constraint_decks, *pulse_decks]) if constraint_decks or pulse_decks else []
-    outcomes = constrain.finish(constraint_simulation, results_run[:len(constraint_decks)])
-    pulse_outcomes = constrain.finish(simulation, results_run[len(constraint_decks):])
+    pulse_plan = pulse_cases(context, tables, written, str(liberty), every_width, widths)
+    every_outcome = judge.simulate([*requests, *(request for *_, request in pulse_plan)])
+    outcomes, pulse_outcomes = every_outcome[:len(requests)], every_outcome[len(requests):]
 
     items = []
     for (point, key, criterion, value, offset, expected, moved, source), (seen, expectation, _) in zip(plan, outcomes):
@@ -183,7 +179,7 @@ def direct(context, keys: list | None = None) -> dict:
             "must": "pass" if expected else "fail", "result": "pass" if passed else "fail",
             "ok": passed == expected, "moved_off_probe": moved,
         })
-    for (point, criterion, source, value, width, expected, _), (seen, expectation) in zip(pulse_plan, pulse_outcomes):
+    for (point, criterion, source, value, width, expected, _), (seen, expectation, _) in zip(pulse_plan, pulse_outcomes):
         passed = criteria.judge(seen, expectation, fraction)[criterion]
         items.append({
             "point": point.key, "criterion": criterion, "source": source,
@@ -197,13 +193,10 @@ def direct(context, keys: list | None = None) -> dict:
             "transients": judge.transients}
 
 
-def pulse_cases(context, tables: dict, written: str, where: str, judge, keys: list | None = None) -> list:
-    """Pulse widths to simulate again, as (point, criterion, source, value, width,
-    must pass, request). Each searched width must pass and fail 2 ps short of it,
-    unless it is the floor. The Liberty's width must pass at both captured values
-    and fail 2 ps short at the value that set it."""
+def pulse_selection(context, fraction: float, where: str, keys: list | None = None) -> tuple:
+    """Every pulse point of the results, and those that keys name (all where None)."""
     comments, rows = pulse.read_csv(pulse.results_path(context))
-    if constrain.stated_fraction(comments, f"{where} pulse widths") != judge.fraction:
+    if constrain.stated_fraction(comments, f"{where} pulse widths") != fraction:
         raise RunError(f"{where}: the pulse widths were searched with another f than the constraints")
     every = pulse.result_points(context, rows)
     points = every
@@ -213,15 +206,21 @@ def pulse_cases(context, tables: dict, written: str, where: str, judge, keys: li
         if unknown:
             raise RunError(f"no pulse width {unknown[0]} in the results of {context.cell.name}")
         points = [known[key] for key in dict.fromkeys(keys)]
-    pulse.reference_round(judge, points)
+    return every, points
 
+
+def pulse_cases(context, tables: dict, written: str, where: str, every: list, points: list) -> list:
+    """Pulse widths to simulate again, as (point, criterion, source, value, width,
+    must pass, request), for points whose D0 is known. Each searched width must pass
+    and fail 2 ps short of it, unless it is the floor. The Liberty's width must pass
+    at both captured values and fail 2 ps short at the value that set it."""
     plan = []
 
     def add(point, criterion, source, value, width, expected):
         # a floor read back from 7 printed digits can lie a hair below the floor itself
         if abs(width - point.floor) <= PRINTED * point.floor:
             width = point.floor
-        request = (point, width, point.reference, point.reference, constrain.STEPS_PER_D0)
+        request = (point, width, point.reference, point.reference, STEPS_PER_D0)
         plan.append((point, criterion, source, value, width, expected, request))
 
     for point in points:
@@ -312,8 +311,8 @@ def search_offgrid(context, points: list, criterion: str, fraction: float) -> in
         unique.setdefault(point.key, point)
     searched = list(unique.values())
 
-    judge = constrain.Judge(context.pool, fraction)
-    constrain.reference_round(judge, searched)
+    judge = Judge(context.pool, fraction)
+    reference_round(judge, searched)
     for point in searched:
         width = OFFGRID_BRACKET * grid.bound(point.interpolated)
         cold = constrain.pass_end(point)

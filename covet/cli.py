@@ -240,10 +240,10 @@ def constrain_command(arguments, argv) -> int:
         return 0
 
     progress = Progress(pool, ", ".join(f"{context.cell.name} {context.corner.name}" for context in contexts))
-    pulse_points, pulse_judge, pulse_rounds = pulse.opened(contexts, fraction, progress)
-    outcome = constrain.characterise(contexts, fraction, parts=[pulse.part(pulse_judge, pulse_points)],
-                                     progress=progress)
-    widths = {"points": pulse_points, "rounds": pulse_rounds, "transients": pulse_judge.transients,
+    pulses = pulse.Widths(contexts)
+    outcome = constrain.characterise(contexts, fraction, companions=(pulses,), progress=progress)
+    pulse_points = pulses.points
+    widths = {"points": pulse_points, "rounds": 1, "reference": "the relaxed cases of the constraint search",
               "lockstep": f"the {outcome['rounds']} rounds of the constraint search"}
     for context in contexts:
         path = constrain.results_path(context)

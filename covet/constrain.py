@@ -1,5 +1,4 @@
 import json
-import itertools
 import math
 import re
 import time
@@ -7,44 +6,30 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import criteria, guide, results
-from .context import format_params
 from .errors import RunError, UsageError
+from .judge import (CRITERIA, GRID_POINTS, STEPS_PER_D0, Judge, Searches, reference_round, refined,
+                    stop_after)
 from .progress import quiet
-from .search import RESOLUTION, Part, Search, drive, finish, lockstep
+from .search import RESOLUTION, Search, lockstep
 
 TEMPLATE = "constraint.sp.j2"
 REQUIRED = ("vobs", "vmax", "vmin", "vset")
-MAY_FAIL = ("tx", "tl")
-CRITERIA = ("pass-fail", "pushout")
 
 FRACTION = re.compile(r"f = ([0-9.eE+-]+)")
 
-GUESS = 1e-9
-GUESS_DOUBLINGS = 5
 SETTLE = 4.0
-
-# The time step D0 / 50 is 5 to 10 ps at tt_025C_1v80 but about 150 ps at tt_025C_0v90, where
-# the delay near the pushout boundary then falls short of the converged value and is not
-# monotone in the offset (tests/test_time_step.py). Where the step exceeds STEP_LIMIT, the deck
-# adds GRID_POINTS breakpoints from D0 / 4 before the earliest of the moving constrained edge's
-# start, the related edge's start and D0 / 2 before the related edge, up to 1.5 D0 after the
-# related edge. ngspice restarts with a short step after each.
-STEP_LIMIT = 20e-12
-GRID_POINTS = 300
-
-# A case is weighed in time steps, its length over its step plus about GRID_WEIGHT steps for
-# each grid point. A model load takes about as long as LOAD_WEIGHT time steps of dfxtp_1, so a
-# round is split into more decks only while each keeps that much work.
-GRID_WEIGHT = 5
-LOAD_WEIGHT = 25000
 
 # first bracket, see predicted_end
 DATA_SHARE = 0.25
 CLOCK_SHARE = 0.1
 REFERENCE_SHARE = 0.25
 
-STEPS_PER_D0 = 50.0
-GUESS_STEPS = 200.0
+# An interior point of a table is searched once the first row and column are solved, from
+# the sum of its row's and column's moves from the table's first point. That prediction
+# missed the tables of dfxtp_1, dfrtp_4 and edfxtp_1 by up to 2 % of the two full ramps
+# (0.8 % for dfxtp_1), so the bracket reaches WAVE_SHARE of them to either side of it.
+WAVE_SHARE = 0.01
+WAVE_FLOOR = 4e-12
 
 
 @dataclass
@@ -62,14 +47,13 @@ class Point:
     context: object = None
     searches: dict = field(default_factory=dict)
     evidence: dict = field(default_factory=dict)
-    relaxed_runs: int = 0
     state: tuple | None = None
     polarity: int | None = None
 
     @property
     def runs(self) -> int:
-        """Transients simulated for this point, the relaxed captures among them."""
-        return self.relaxed_runs + len(self.evidence)
+        """Transients simulated for this point's searches, its shared relaxed case aside."""
+        return len(self.evidence)
 
     @property
     def key(self) -> str:
@@ -80,6 +64,61 @@ class Point:
     def label(self) -> str:
         return (f"{self.arc.pin}/{self.arc.timing_types[self.kind]}/{self.edge}_constraint"
                 f"[{self.row},{self.column}]" + ("" if self.polarity is None else f" from Q = {self.polarity}"))
+
+    @property
+    def table(self) -> tuple:
+        return (id(self.context), id(self.arc), self.kind, self.edge, self.polarity)
+
+    def deck_group(self, scale: float, reference: float, steps: float) -> tuple:
+        return ("constraint", id(self.context), id(self.arc), self.state is not None, refined(reference, steps))
+
+    def timing(self, offset: float, scale: float, reference: float, steps: float) -> tuple:
+        """A case from the point's stored state once it has one, else a relaxed case.
+        The state is read at the time scale D0, because the undriven nets of the
+        master and slave latches drift while they hold, so a state read after a
+        longer relaxed cycle is another state."""
+        if self.state is None:
+            params, window, expected = timeline(self.context, self, offset, scale, reference, steps)
+        else:
+            params, window, expected = stored_timeline(self.context, self, offset, reference, steps)
+            params.update({f"s{index}": value for index, value in enumerate(self.state)})
+            params["sq"] = expected.old * expected.vdd
+        if refined(reference, steps):
+            # the window opens D0 / 4 before the moving constrained edge (the late one for
+            # hold), the related edge or D0 / 2 before it, whichever starts first, and a
+            # stored case may open it no earlier than its first step
+            moving = params["t1"] if self.kind == "setup" else params["t2"]
+            first = min(window["start"], moving - params["rd"] / 2)
+            opening = max(min(first, expected.related_time - reference / 2) - reference / 4, window["step"])
+            params["wa"] = opening
+            params["wh"] = (expected.related_time + 1.5 * reference - opening) / GRID_POINTS
+            place_end(params, window, self.kind, self.state is not None)
+        return params, window, expected
+
+    def deck(self, fine: bool) -> tuple:
+        context, arc, stored = self.context, self.arc, self.state is not None
+        nets = context.netlist.nets
+        required = REQUIRED if stored else (*REQUIRED, *(f"s{index}" for index in range(len(nets))))
+        data = {
+            "grid": GRID_POINTS if fine else 0,
+            "related": arc.related, "constrained": arc.pin, "output": arc.output,
+            "tied": {pin: ("VPWR" if level else "VGND") for pin, level in arc.side.items()},
+            "load": f"{min(context.grids['delay']['index_2']) * 1e-12:.6e}", "half": context.vdd / 2,
+            "stored": stored, "nets": nets, "opposite": arc.opposite,
+        }
+        return TEMPLATE, "constraint", required, data
+
+    def stored_state(self, values: dict, name: str):
+        if self.state is not None:
+            return None
+        return tuple(values[f"s{index}_{name}"] for index in range(len(self.context.netlist.nets)))
+
+    def reference_case(self) -> tuple:
+        representative = relaxed_point(self.context, self.arc, self.related_slew, output_edge(self), self.polarity)
+        return reference_key(self.context, self.arc, self.related_slew, output_edge(self)), representative
+
+    def relaxed_offset(self, scale: float) -> float:
+        return 3.0 * scale + self.context.full_ramp(self.related_slew) + self.context.full_ramp(self.constrained_slew)
 
 
 def levels(kind: str, edge: str) -> tuple:
@@ -217,153 +256,37 @@ def stop_after(times: list, end: float, step: float) -> float:
         last = max(later)
 
 
-class Judge:
-    """Turns requested offsets into cases, runs them, and judges both criteria. The
-    cases of one round go to one pool call, a deck or more for each context and arc."""
-
-    def __init__(self, pool, fraction: float):
-        self.pool = pool
-        self.fraction = fraction
-        self.count = itertools.count()
-        self.transients = 0
-
-    def case(self, point: Point, offset: float, scale: float, reference: float, steps: float):
-        """A case from the point's stored state once it has one, else a relaxed case.
-        The state is read at the time scale D0, because the undriven nets of the
-        master and slave latches drift while they hold, so a state read after a
-        longer relaxed cycle is another state."""
-        if point.state is None:
-            params, window, expected = timeline(point.context, point, offset, scale, reference, steps)
-        else:
-            params, window, expected = stored_timeline(point.context, point, offset, reference, steps)
-            params.update({f"s{index}": value for index, value in enumerate(point.state)})
-            params["sq"] = expected.old * expected.vdd
-        if refined(reference, steps):
-            # the window opens D0 / 4 before the moving constrained edge (the late one for
-            # hold), the related edge or D0 / 2 before it, whichever starts first, and a
-            # stored case may open it no earlier than its first step
-            moving = params["t1"] if point.kind == "setup" else params["t2"]
-            first = min(window["start"], moving - params["rd"] / 2)
-            opening = max(min(first, expected.related_time - reference / 2) - reference / 4, window["step"])
-            params["wa"] = opening
-            params["wh"] = (expected.related_time + 1.5 * reference - opening) / GRID_POINTS
-            place_end(params, window, point.kind, point.state is not None)
-        name = f"c{next(self.count)}"
-        case = {
-            "name": name, "params": format_params(params), "stop": f"{window['stop']:.9e}",
-            "step": f"{window['step']:.6e}", "start": f"{window['start']:.6e}",
-            "observe": f"{window['observe']:.6e}", "settled": f"{window['settled']:.6e}",
-            "direction": ("rise" if expected.new > expected.old else "fall") if expected.moves else "cross",
-            "weight": window["stop"] / window["step"] + (GRID_WEIGHT * GRID_POINTS if "wa" in params else 0),
-        }
-        return case, expected
-
-    def deck_data(self, context, arc, stored: bool, grid: int = 0) -> dict:
-        return {
-            "grid": grid,
-            "related": arc.related, "constrained": arc.pin, "output": arc.output,
-            "tied": {pin: ("VPWR" if level else "VGND") for pin, level in arc.side.items()},
-            "load": f"{min(context.grids['delay']['index_2']) * 1e-12:.6e}", "half": context.vdd / 2,
-            "stored": stored, "nets": context.netlist.nets, "opposite": arc.opposite,
-        }
-
-    def simulate(self, requests: list) -> list:
-        return drive(self.simulation(requests), self.pool)
-
-    def simulation(self, requests: list):
-        """Observations of the requests, and for relaxed cases the state of every
-        net at the settled time, as (observation, expectation, state). It yields
-        its decks and takes back their measurements, so that other searches can
-        share the pool call."""
-        if not requests:
-            yield []
-            return []
-        groups = {}
-        for index, (point, *_) in enumerate(requests):
-            key = (id(point.context), id(point.arc), point.state is not None, refined(*requests[index][3:]))
-            groups.setdefault(key, []).append(index)
-
-        built = []
-        expectations = [None] * len(requests)
-        names = [None] * len(requests)
-        for (_, _, stored, fine), indices in groups.items():
-            cases = []
-            for index in indices:
-                case, expectations[index] = self.case(*requests[index])
-                names[index] = case["name"]
-                cases.append(case)
-            point = requests[indices[0]][0]
-            built.append((point.context, point.arc, stored, fine, cases))
-
-        decks = []
-        counts = deck_counts([sum(case["weight"] for case in cases) for *_, cases in built], self.pool.jobs)
-        for (context, arc, stored, fine, cases), count in zip(built, counts):
-            nets = context.netlist.nets
-            required = REQUIRED if stored else (*REQUIRED, *(f"s{index}" for index in range(len(nets))))
-            decks.extend(context.decks(TEMPLATE, "constraint", cases, required, MAY_FAIL, count=count,
-                                       **self.deck_data(context, arc, stored, GRID_POINTS if fine else 0)))
-        values = yield decks
-        self.transients += len(requests)
-
-        outcomes = []
-        for (point, *_), name, expected in zip(requests, names, expectations):
-            state = None
-            if point.state is None:
-                state = tuple(values[f"s{index}_{name}"] for index in range(len(point.context.netlist.nets)))
-            outcomes.append((criteria.observation(values, name), expected, state))
-        return outcomes
+def reference_key(context, arc, related_slew: float, edge: str) -> tuple:
+    """The reference group of a relaxed capture through arc: one related slew, output
+    edge and set of side levels. A delay measured from the related edge does not
+    depend on the constrained slew, so the group's D0 serves every point in it."""
+    return ("capture", id(context), id(arc), related_slew, edge)
 
 
-def refined(reference: float, steps: float) -> bool:
-    """Whether a case needs the finer window around its related edge."""
-    return reference / steps > STEP_LIMIT
+def output_edge(point: Point) -> str:
+    _, old, new = point_levels(reference_twin(point))
+    return "rise" if new > old else "fall"
 
 
-def deck_counts(weights: list, jobs: int) -> list:
-    """Decks for each group of cases in one round: one a group at least, and more
-    while cores are free and each deck keeps time steps worth a model load."""
-    wanted = max(len(weights), min(jobs, int(sum(weights) // LOAD_WEIGHT)))
-    counts = [1] * len(weights)
-    for _ in range(wanted - len(weights)):
-        # the next deck goes to the group with the most steps per deck
-        share = [weight / count if weight / (count + 1) >= LOAD_WEIGHT else 0.0
-                 for weight, count in zip(weights, counts)]
-        best = max(range(len(weights)), key=lambda index: share[index])
-        if share[best] == 0.0:
-            break
-        counts[best] += 1
-    return counts
-
-
-def reference_round(judge: Judge, points: list, progress=quiet) -> int:
-    """D0 of every point from a relaxed capture, with the time scale doubled
-    until the relaxed delay is well inside it."""
-    scale = GUESS
-    pending = list(points)
-    for attempt in range(GUESS_DOUBLINGS + 1):
-        requests = []
-        for point in pending:
-            point.relaxed_runs += 1
-            relaxed = 3.0 * scale + point.context.full_ramp(point.related_slew) \
-                + point.context.full_ramp(point.constrained_slew)
-            requests.append((reference_twin(point), relaxed, scale, scale, GUESS_STEPS))
-        outcomes = judge.simulate(requests)
-
-        retry = []
-        for point, (seen, expected, state) in zip(pending, outcomes):
-            criteria.check_start(seen, expected)
-            measured = criteria.delay(seen, expected)
-            if (measured is None or not criteria.pass_fail(seen, expected) or seen.recrossed
-                    or measured > scale / 2):
-                retry.append(point)
-            else:
-                point.reference = measured
-        progress("reference delays", judge.transients, len(retry))
-        if not retry:
-            return attempt + 1
-        pending = retry
-        scale *= 2.0
-    raise RunError(f"{pending[0].label}: the relaxed capture never settled within the time scale")
+def relaxed_point(context, arc, related_slew: float, edge: str, polarity: int | None = None) -> Point:
+    """The setup point whose relaxed case measures D0 for a reference group, at the
+    fastest constrained slew."""
+    fastest = min(context.grids["constraint"]["index_2"]) * 1e-9
+    related = context.grids["constraint"]["index_1"]
+    row = min(range(len(related)), key=lambda index: abs(related[index] * 1e-9 - related_slew))
+    if arc.clear:
+        data_edge = "rise"
+    elif arc.opposite:
+        # the old output value is the polarity, so the edge is set by it, not by the data
+        data_edge, polarity = "rise", (0 if edge == "rise" else 1) if polarity is None else polarity
+    else:
+        data_edge = edge
+    point = Point(arc, "setup", data_edge, row, 0, related_slew, fastest, context=context, polarity=polarity)
+    twin = reference_twin(point)
+    _, old, new = point_levels(twin)
+    if ("rise" if new > old else "fall") != edge:
+        raise RunError(f"{point.label}: its relaxed case moves the output the other way than {edge}")
+    return twin
 
 
 def reference_twin(point: Point) -> Point:
@@ -428,51 +351,72 @@ def predict(point: Point, criterion: str, search: Search, fraction: float):
             or guide.pass_fail_probes(samples, limit, point.reference, search.failing, search.passing))
 
 
-def run_searches(judge: Judge, points: list, report, parts: list | None = None) -> int:
-    searches = []
-    owner = {}
+def anchors(point: Point, searched: dict):
+    """The first point of the point's table and the points of its row and column
+    in the first column and row, where all three are searched too, else None."""
+    if point.row == 0 or point.column == 0:
+        return None
+    table = point.table
+    found = [searched.get((table, row, column)) for row, column in ((point.row, 0), (0, point.column), (0, 0))]
+    return None if None in found else found
+
+
+def open_interior(point: Point, found: list) -> None:
+    """Searches of an interior point from a bracket around the sum of its row's and
+    column's moves from the table's first point, to either side by WAVE_SHARE of the
+    two full ramps, shared by both criteria. Where that is wrong it widens, and after
+    its widenings it falls back to the cold bracket."""
+    in_row, in_column, first = found
+    predicted = [in_row.searches[criterion].value + in_column.searches[criterion].value
+                 - first.searches[criterion].value for criterion in CRITERIA]
+    context = point.context
+    reach = max(WAVE_FLOOR, WAVE_SHARE * (context.full_ramp(point.related_slew)
+                                          + context.full_ramp(point.constrained_slew)))
+    passing, failing = max(predicted) + reach, min(predicted) - reach
+    cold = pass_end(point)
+    for criterion in CRITERIA:
+        point.searches[criterion] = Search(f"{point.label} {criterion}", passing, failing, cold=(cold, -cold))
+
+
+def waves(points: list) -> tuple:
+    """The points searched at once, and a function that opens each later point as
+    soon as its row and column are solved."""
+    searched = {(point.table, point.row, point.column): point for point in points}
+    waiting = {}
     for point in points:
-        for criterion, search in point.searches.items():
-            searches.append(search)
-            owner[id(search)] = (point, criterion)
+        found = anchors(point, searched)
+        if found is None:
+            open_searches(point)
+        else:
+            waiting[id(point)] = (point, found)
 
-    def verdicts(requests):
-        unique = {}
-        for search, offset in requests:
-            point, _ = owner[id(search)]
-            unique.setdefault((id(point), offset), (point, offset))
+    def ready():
+        opened = []
+        for key, (point, found) in list(waiting.items()):
+            if all(search.closed for anchor in found for search in anchor.searches.values()):
+                open_interior(point, found)
+                opened.append(point)
+                del waiting[key]
+        return opened
 
-        # an offset that the other criterion has judged already is not run again
-        fresh = [(point, offset) for point, offset in unique.values() if offset not in point.evidence]
-        outcomes = yield from judge.simulation([(point, offset, point.reference, point.reference, STEPS_PER_D0)
-                                                for point, offset in fresh])
-        for (point, offset), (seen, expected, state) in zip(fresh, outcomes):
-            point.evidence[offset] = (seen, expected)
-            # the first round runs whole relaxed cycles at the time scale D0, and the state
-            # they leave serves every later case of the point
-            if point.state is None and state is not None:
-                point.state = state
-        judged = {key: criteria.judge(*point.evidence[offset], judge.fraction)
-                  for key, (point, offset) in unique.items()}
+    first = [point for point in points if id(point) not in waiting]
+    return first, ready, waiting
 
-        # each transient also narrows the other criterion's bracket
-        asked = {(id(search), offset) for search, offset in requests}
-        for key, (point, offset) in unique.items():
-            for criterion, search in point.searches.items():
-                if (id(search), offset) not in asked:
-                    search.observe(offset, judged[key][criterion])
 
-        answers = []
-        for search, offset in requests:
-            point, criterion = owner[id(search)]
-            answers.append(judged[(id(point), offset)][criterion])
-        return answers
-
-    def steer(search):
-        point, criterion = owner[id(search)]
+def run_searches(judge: Judge, points: list, report, parts: list | None = None, second_wave: bool = False) -> int:
+    """Bisects the open searches of points, with other parts in the same lockstep.
+    With second_wave, the interior points of each table wait for its first row and
+    column."""
+    def steer(point, criterion, search):
         return predict(point, criterion, search, judge.fraction)
 
-    return lockstep([Part(searches, verdicts, steer), *(parts or [])], judge.pool, report)
+    if not second_wave:
+        return lockstep([Searches(judge, points, steer), *(parts or [])], judge.pool, report)
+    first, ready, waiting = waves(points)
+    rounds = lockstep([Searches(judge, first, steer, ready), *(parts or [])], judge.pool, report)
+    if waiting:
+        raise RunError(f"{next(iter(waiting.values()))[0].label}: its row and column never closed")
+    return rounds
 
 
 def table_points(context) -> list:
@@ -515,11 +459,12 @@ def select(points: list, keys: list | None) -> list:
     return [known[key] for key in dict.fromkeys(keys)]
 
 
-def characterise(contexts: list, fraction: float, keys: list | None = None, parts: list | None = None,
+def characterise(contexts: list, fraction: float, keys: list | None = None, companions: tuple = (),
                  progress=quiet) -> dict:
     """Searches every table point of every context in one lockstep, so that the
-    cell-corners of one command, and other searches given as parts, share each
-    round's pool call."""
+    cell-corners of one command share each round's pool call. A companion (the pulse
+    widths) adds points that share the relaxed reference round, opens its searches
+    after it, and adds a part to the same lockstep."""
     pool = contexts[0].pool
     started = time.monotonic()
     seconds, load_seconds = pool.seconds, pool.load_seconds
@@ -529,26 +474,32 @@ def characterise(contexts: list, fraction: float, keys: list | None = None, part
     names = ", ".join(f"{context.cell.name} {context.corner.name}" for context in contexts)
 
     def report(rounds, open_count):
-        run = judge.transients + sum(part.count() for part in parts or [] if part.count is not None)
-        progress(f"search round {rounds}", run, open_count, "searches")
+        progress(f"search round {rounds}", judge.transients, open_count, "searches")
 
-    rounds = reference_round(judge, points, progress)
-    for point in points:
-        open_searches(point)
-    rounds += run_searches(judge, points, lambda done, open_count: report(rounds + done, open_count), parts)
+    shared = [point for companion in companions for point in companion.points]
+    rounds, relaxed = reference_round(judge, [*points, *shared], progress)
+    constraint_runs = judge.transients
+    parts = []
+    for companion in companions:
+        rounds += companion.open(judge, progress)
+        parts.append(companion.part(judge))
+    rounds += run_searches(judge, points, lambda done, open_count: report(rounds + done, open_count), parts,
+                           second_wave=True)
 
     wall = time.monotonic() - started
     simulator = pool.seconds - seconds
     return {
         "points": points,
         "rounds": rounds,
+        "relaxed": relaxed,
         "transients": judge.transients,
+        "reference_transients": constraint_runs,
         "seconds": wall,
         "simulator_seconds": simulator,
         "load_share": (pool.load_seconds - load_seconds) / simulator if simulator > 0 else math.nan,
         "busy_share": simulator / (wall * pool.jobs) if wall > 0 else math.nan,
         "cells": names,
-        "shared": bool(parts),
+        "shared": bool(companions),
         "cached": pool.cache_hits - hits if pool.decks_run == decks else 0,
     }
 
@@ -560,7 +511,8 @@ COLUMNS = ("pin", "related_pin", "timing_type", "table", "related_slew_ns", "con
 
 def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
     points = [point for point in outcome["points"] if point.context is context]
-    transients = sum(point.runs for point in points)
+    relaxed = outcome["relaxed"].get(id(context), 0)
+    transients = sum(point.runs for point in points) + relaxed
     return [
         f"cell {context.cell.full_name} corner {context.corner.name} netlist {context.netlist_kind}",
         f"pass-fail: {criteria.RULES['pass-fail']}",
@@ -569,7 +521,8 @@ def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
         f"resolution: {RESOLUTION * 1e12:g} ps, the passing end of the final bracket",
         f"load on the output: {min(context.grids['delay']['index_2']):g} pF",
         f"transients {transients} for {len(points)} table points ({transients / len(points):.1f} a point) "
-        f"in {outcome['rounds']} rounds",
+        f"in {outcome['rounds']} rounds, of which {relaxed} relaxed cases that measure D0"
+        + (" for the pulse widths too" if outcome.get("shared") else ""),
         *(["every deck of the search came from the cache, so the times below are those of the runs "
            "that made them"] if outcome.get("cached") else []),
         f"search of {outcome['cells']} in one lockstep: {outcome['simulator_seconds']:.0f} s of simulator "

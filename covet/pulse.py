@@ -1,26 +1,21 @@
-import itertools
 import math
 from dataclasses import dataclass, field
 
 from . import criteria, results
-from .constrain import CRITERIA, GRID_POINTS, GRID_WEIGHT, STEPS_PER_D0, deck_counts, refined, stop_after
-from .context import format_params
+from .constrain import reference_key, relaxed_point
 from .errors import RunError, UsageError
+from .judge import CRITERIA, GRID_POINTS, STEPS_PER_D0, Judge, Searches, reference_round, refined, stop_after
 from .progress import quiet
-from .search import RESOLUTION, Part, Search, drive, lockstep
+from .search import RESOLUTION, Search, lockstep
 
 TEMPLATE = "pulse.sp.j2"
 REQUIRED = ("vobs", "vmax", "vmin", "vset")
-MAY_FAIL = ("tx", "tl")
 
 # a high pulse is written as rise_constraint, a low one as fall_constraint
 TABLES = {"high": "rise_constraint", "low": "fall_constraint"}
 CLOCK_LEVELS = {"high": (0, 1, 0, 1, 0), "low": (0, 1, 1, 0, 1)}
 CLEAR_LEVELS = (1, 1, 1, 0, 1)
 
-GUESS = 1e-9
-GUESS_DOUBLINGS = 5
-GUESS_STEPS = 200.0
 SETTLE = 4.0
 
 # first pass end, the floor plus this many D0
@@ -54,8 +49,8 @@ class PulsePoint:
     searches: dict = field(default_factory=dict)
     values: dict = field(default_factory=dict)
     evidence: dict = field(default_factory=dict)
-    relaxed_runs: int = 0
     cleared: str | None = None
+    state: None = None
 
     @property
     def pin(self) -> str:
@@ -69,7 +64,8 @@ class PulsePoint:
 
     @property
     def runs(self) -> int:
-        return self.relaxed_runs + len(self.evidence)
+        """Transients simulated for this point's searches, its relaxed case aside."""
+        return len(self.evidence)
 
     @property
     def key(self) -> str:
@@ -84,6 +80,43 @@ class PulsePoint:
         if criterion in self.values:
             return self.values[criterion]
         return self.searches[criterion].value
+
+    def deck_group(self, scale: float, reference: float, steps: float) -> tuple:
+        return ("pulse", id(self.context), id(self.arc), self.cleared, refined(reference, steps))
+
+    def timing(self, width: float, scale: float, reference: float, steps: float) -> tuple:
+        return timeline(self, width, scale, reference, steps)
+
+    def deck(self, fine: bool) -> tuple:
+        """The pulsed pin drives the template's clock source. A clear pulse drives the
+        clock through the data source, for the one capture of a 1 before it."""
+        context, arc, cleared = self.context, self.arc, self.cleared
+        tied = {pin: level for pin, level in arc.side.items() if pin != cleared}
+        pulsed, single = arc.related, arc.pin
+        if cleared:
+            pulsed, single = cleared, arc.related
+            tied[arc.pin] = 1
+        data = {
+            "grid": GRID_POINTS if fine else 0, "clock": pulsed, "data": single, "output": arc.output,
+            "tied": {pin: ("VPWR" if level else "VGND") for pin, level in tied.items()},
+            "load": f"{min(context.grids['delay']['index_2']) * 1e-12:.6e}", "half": context.vdd / 2,
+        }
+        return TEMPLATE, "pulse", REQUIRED, data
+
+    def stored_state(self, values: dict, name: str):
+        return None
+
+    def reference_case(self) -> tuple:
+        """A clock pulse shares the relaxed capture of its arc at the same clock slew
+        and output edge, because its D0 is the clock to output delay from the capturing
+        edge. A clear pulse measures its own, from the clear pin's edge."""
+        if self.cleared:
+            return ("pulse", id(self)), self
+        return (reference_key(self.context, self.arc, self.slew, self.edge),
+                relaxed_point(self.context, self.arc, self.slew, self.edge))
+
+    def relaxed_offset(self, scale: float) -> float:
+        return self.floor + scale
 
 
 def clock_arc(cell, pin: str):
@@ -179,106 +212,6 @@ def corners(params: dict) -> list:
     return times
 
 
-class Judge:
-    """Runs requested pulse widths, a deck or more for each context and grid kind a round."""
-
-    def __init__(self, pool, fraction: float):
-        self.pool = pool
-        self.fraction = fraction
-        self.count = itertools.count()
-        self.transients = 0
-
-    def case(self, point: PulsePoint, width: float, scale: float, reference: float, steps: float):
-        params, window, expected = timeline(point, width, scale, reference, steps)
-        case = {
-            "name": f"c{next(self.count)}", "params": format_params(params), "stop": f"{window['stop']:.9e}",
-            "step": f"{window['step']:.6e}", "start": f"{window['start']:.6e}",
-            "observe": f"{window['observe']:.6e}", "settled": f"{window['settled']:.6e}",
-            "direction": "rise" if expected.new > expected.old else "fall",
-            "weight": window["stop"] / window["step"] + (GRID_WEIGHT * GRID_POINTS if "wa" in params else 0),
-        }
-        return case, expected
-
-    def deck_data(self, context, arc, grid: int, cleared: str | None = None) -> dict:
-        """The pulsed pin drives the template's clock source. A clear pulse drives the
-        clock through the data source, for the one capture of a 1 before it."""
-        tied = {pin: level for pin, level in arc.side.items() if pin != cleared}
-        pulsed, single = arc.related, arc.pin
-        if cleared:
-            pulsed, single = cleared, arc.related
-            tied[arc.pin] = 1
-        return {
-            "grid": grid, "clock": pulsed, "data": single, "output": arc.output,
-            "tied": {pin: ("VPWR" if level else "VGND") for pin, level in tied.items()},
-            "load": f"{min(context.grids['delay']['index_2']) * 1e-12:.6e}", "half": context.vdd / 2,
-        }
-
-    def simulate(self, requests: list) -> list:
-        return drive(self.simulation(requests), self.pool)
-
-    def simulation(self, requests: list):
-        """(observation, expectation) of each (point, width, scale, reference, steps),
-        yielding the decks and taking back their measurements."""
-        if not requests:
-            yield []
-            return []
-        groups = {}
-        for index, request in enumerate(requests):
-            point = request[0]
-            key = (id(point.context), id(point.arc), point.cleared, refined(*request[3:]))
-            groups.setdefault(key, []).append(index)
-
-        built = []
-        expectations = [None] * len(requests)
-        names = [None] * len(requests)
-        for (_, _, cleared, fine), indices in groups.items():
-            cases = []
-            for index in indices:
-                case, expectations[index] = self.case(*requests[index])
-                names[index] = case["name"]
-                cases.append(case)
-            point = requests[indices[0]][0]
-            built.append((point.context, point.arc, cleared, fine, cases))
-
-        decks = []
-        counts = deck_counts([sum(case["weight"] for case in cases) for *_, cases in built], self.pool.jobs)
-        for (context, arc, cleared, fine, cases), count in zip(built, counts):
-            decks.extend(context.decks(TEMPLATE, "pulse", cases, REQUIRED, MAY_FAIL, count=count,
-                                       **self.deck_data(context, arc, GRID_POINTS if fine else 0, cleared)))
-        values = yield decks
-        self.transients += len(requests)
-        return [(criteria.observation(values, name), expected) for name, expected in zip(names, expectations)]
-
-
-def reference_round(judge: Judge, points: list, progress=quiet) -> int:
-    """D0 of every point from a pulse as long as the time scale, doubled until the
-    relaxed delay lies well inside it."""
-    scale = GUESS
-    pending = list(points)
-    for attempt in range(GUESS_DOUBLINGS + 1):
-        requests = []
-        for point in pending:
-            point.relaxed_runs += 1
-            requests.append((point, point.floor + scale, scale, scale, GUESS_STEPS))
-        outcomes = judge.simulate(requests)
-
-        retry = []
-        for point, (seen, expected) in zip(pending, outcomes):
-            criteria.check_start(seen, expected)
-            measured = criteria.delay(seen, expected)
-            if (measured is None or not criteria.pass_fail(seen, expected) or seen.recrossed
-                    or measured > scale / 2):
-                retry.append(point)
-            else:
-                point.reference = measured
-        progress("pulse width reference delays", judge.transients, len(retry))
-        if not retry:
-            return attempt + 1
-        pending = retry
-        scale *= 2.0
-    raise RunError(f"{pending[0].label}: the relaxed capture never settled within the time scale")
-
-
 def _requests(points_and_widths) -> list:
     return [(point, width, point.reference, point.reference, STEPS_PER_D0) for point, width in points_and_widths]
 
@@ -292,8 +225,8 @@ def open_searches(judge: Judge, points: list) -> None:
         ends = (point.floor, point.floor + PASS_SHARE * point.reference)
         pairs.extend((point, width) for width in ends)
     outcomes = judge.simulate(_requests(pairs))
-    for (point, width), outcome in zip(pairs, outcomes):
-        point.evidence[width] = outcome
+    for (point, width), (seen, expected, _) in zip(pairs, outcomes):
+        point.evidence[width] = (seen, expected)
 
     for point in points:
         floor, passing = point.floor, point.floor + PASS_SHARE * point.reference
@@ -311,56 +244,39 @@ def open_searches(judge: Judge, points: list) -> None:
             point.searches[criterion] = search
 
 
-def part(judge: Judge, points: list) -> Part:
+def part(judge: Judge, points: list) -> Searches:
     """The open searches of the points, to bisect in a lockstep."""
-    searches = []
-    owner = {}
-    for point in points:
-        for criterion, search in point.searches.items():
-            searches.append(search)
-            owner[id(search)] = (point, criterion)
-
-    def verdicts(requests):
-        unique = {}
-        for search, width in requests:
-            point, _ = owner[id(search)]
-            unique.setdefault((id(point), width), (point, width))
-        fresh = [(point, width) for point, width in unique.values() if width not in point.evidence]
-        outcomes = yield from judge.simulation(_requests(fresh))
-        for (point, width), outcome in zip(fresh, outcomes):
-            point.evidence[width] = outcome
-        judged = {key: criteria.judge(*point.evidence[width], judge.fraction)
-                  for key, (point, width) in unique.items()}
-
-        # each transient also narrows the other criterion's bracket
-        asked = {(id(search), width) for search, width in requests}
-        for key, (point, width) in unique.items():
-            for criterion, search in point.searches.items():
-                if (id(search), width) not in asked:
-                    search.observe(width, judged[key][criterion])
-        return [judged[(id(owner[id(search)][0]), width)][owner[id(search)][1]] for search, width in requests]
-
-    return Part(searches, verdicts, count=lambda: judge.transients)
+    return Searches(judge, [point for point in points if point.searches])
 
 
-def opened(contexts: list, fraction: float, progress=quiet) -> tuple:
-    """The pulse points of every context with D0 known and the first bracket judged,
-    their judge, and the rounds taken."""
-    judge = Judge(contexts[0].pool, fraction)
-    points = [point for context in contexts for point in table_points(context)]
-    rounds = reference_round(judge, points, progress)
-    open_searches(judge, points)
-    progress("pulse width first brackets", judge.transients,
-             sum(1 for point in points for search in point.searches.values() if not search.closed), "searches")
-    return points, judge, rounds + 1
+class Widths:
+    """The pulse widths of a set of contexts as a companion of the constraint search:
+    their points share its relaxed round, their first brackets are judged in one round
+    after it, and their searches join its lockstep."""
+
+    def __init__(self, contexts: list):
+        self.points = [point for context in contexts for point in table_points(context)]
+
+    def open(self, judge: Judge, progress=quiet) -> int:
+        open_searches(judge, self.points)
+        progress("pulse width first brackets", judge.transients,
+                 sum(1 for point in self.points for search in point.searches.values() if not search.closed),
+                 "searches")
+        return 1
+
+    def part(self, judge: Judge) -> Searches:
+        return part(judge, self.points)
 
 
 def characterise(contexts: list, fraction: float, report=None) -> dict:
     """The pulse widths of every context in a lockstep of their own."""
-    points, judge, rounds = opened(contexts, fraction)
-    shared = lockstep([part(judge, points)], contexts[0].pool, report)
-    return {"points": points, "rounds": rounds, "lockstep": f"{shared} rounds of bisection",
-            "transients": judge.transients}
+    widths = Widths(contexts)
+    judge = Judge(contexts[0].pool, fraction)
+    rounds, relaxed = reference_round(judge, widths.points)
+    rounds += widths.open(judge)
+    shared = lockstep([widths.part(judge)], contexts[0].pool, report)
+    return {"points": widths.points, "rounds": rounds, "lockstep": f"{shared} rounds of bisection",
+            "transients": judge.transients, "relaxed": relaxed, "reference": "their own relaxed cases"}
 
 
 def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
@@ -373,8 +289,8 @@ def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
         *RULES,
         f"resolution: {RESOLUTION * 1e12:g} ps, the passing end of the final bracket",
         f"load on the output: {min(context.grids['delay']['index_2']):g} pF",
-        f"transients {transients} for {len(points)} pulse points ({transients / len(points):.1f} a point), "
-        f"{outcome['rounds']} rounds of their own before {outcome['lockstep']}",
+        f"transients {transients} for {len(points)} pulse points ({transients / len(points):.1f} a point) "
+        f"after D0 from {outcome['reference']}, {outcome['rounds']} round of their own before {outcome['lockstep']}",
         f"command: {command}",
     ]
 

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from . import results
+from .configuration import committed_pairs, read_configuration
 from .errors import RunError
 
 LIBRARY_STEP = "signoff-library"
@@ -121,7 +122,6 @@ def ci_time(path: Path, run: str, library: Path | None = None) -> str:
         "",
     ]
     if library is not None:
-        from .release import committed_pairs, read_configuration
         steps = [seconds for name, seconds, _ in rows if name == LIBRARY_STEP]
         if len(steps) != 1:
             raise RunError(f"{path} holds {len(steps)} steps {LIBRARY_STEP}, not one")

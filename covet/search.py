@@ -151,13 +151,16 @@ class Search:
             self.passing = min(passes)
 
 
-def bisect(searches: list, judge, report=None, predict=None) -> int:
+def bisect(searches: list, judge, report=None, predict=None, expand=None) -> int:
     """Advance every search in lockstep. judge takes a list of (search, offset)
     and returns one boolean per pair. predict, where given, takes a search with
-    both ends judged and returns offsets to steer it or None. Returns the number
-    of rounds."""
+    both ends judged and returns offsets to steer it or None. expand, where given,
+    returns searches that join before each round. Returns the number of rounds."""
     rounds = 0
+    searches = list(searches)
     while True:
+        if expand is not None:
+            searches.extend(expand())
         planned = {}
         widths = {}
         for search in searches:
@@ -192,17 +195,28 @@ class Part:
     """Searches that share a lockstep with others. verdicts is a generator function
     that takes (search, offset) requests, yields its decks, takes back their
     measurements and returns one verdict a request. predict steers as in bisect,
-    and count gives the cases run so far."""
+    count gives the cases run so far, and expand returns searches that join the
+    part before a round."""
 
     searches: list
     verdicts: object
     predict: object = None
     count: object = None
+    expand: object = None
 
 
 def lockstep(parts: list, pool, report=None) -> int:
     """Bisects the searches of every part together, with one pool call a round."""
     owner = {id(search): part for part in parts for search in part.searches}
+
+    def expand():
+        added = []
+        for part in parts:
+            if part.expand is not None:
+                for search in part.expand():
+                    owner[id(search)] = part
+                    added.append(search)
+        return added
 
     def judge(requests):
         split = {}
@@ -231,7 +245,7 @@ def lockstep(parts: list, pool, report=None) -> int:
         steer = owner[id(search)].predict
         return steer(search) if steer is not None else None
 
-    return bisect([search for part in parts for search in part.searches], judge, report, predict)
+    return bisect([search for part in parts for search in part.searches], judge, report, predict, expand)
 
 
 def drive(simulation, pool):

@@ -176,21 +176,15 @@ class PulseContext:
         return slew / 0.6
 
 
-class RelaxedJudge:
-    """Answers every relaxed case with a clean capture 0.1 ns after the clock."""
+# the relaxed capture of every pulse point settles 0.1 ns after the clock
+RELAXED_DELAY = 0.1e-9
 
-    fraction = 0.1
-    transients = 0
 
-    def simulate(self, requests):
-        outcomes = []
-        for chosen, *_ in requests:
-            new = 1 if chosen.edge == "rise" else 0
-            expected = criteria.Expectation(1.8, 1 - new, new, 1e-9, 1e-9)
-            crossing = 1.1e-9
-            outcomes.append((criteria.Observation(1.8 * new, 1.8, 0.0, crossing, crossing, 1.8 * (1 - new)),
-                             expected))
-        return outcomes
+def selected(context, keys=None):
+    every, points = checks.pulse_selection(context, 0.1, "here", keys)
+    for point in points:
+        point.reference = RELAXED_DELAY
+    return every, points
 
 
 def pulse_rows(high_rise, high_fall, low_rise=0.09, low_fall=0.12):
@@ -219,7 +213,7 @@ def pulse_plan(tmp_path, rows, f="0.1", keys=None):
         values = [max(row["pushout_ns"] for row in rows if row["level"] == level and row["related_slew_ns"] == slew)
                   for slew in SLEWS]
         tables[("CLK", "CLK", "min_pulse_width", table)] = (SLEWS, None, [values])
-    return checks.pulse_cases(context, tables, "pushout", "here", RelaxedJudge(), keys), tables
+    return checks.pulse_cases(context, tables, "pushout", "here", *selected(context, keys)), tables
 
 
 def items(plan, row, level):
@@ -275,10 +269,10 @@ def test_pulse_cases_refuse_bad_inputs(tmp_path):
     context = PulseContext(tmp_path)
     del tables[("CLK", "CLK", "min_pulse_width", "fall_constraint")]
     with pytest.raises(RunError, match="no CLK CLK min_pulse_width fall_constraint"):
-        checks.pulse_cases(context, tables, "pushout", "here", RelaxedJudge())
+        checks.pulse_cases(context, tables, "pushout", "here", *selected(context))
     pulse.results_path(context).unlink()
     with pytest.raises(RunError, match="missing results"):
-        checks.pulse_cases(context, tables, "pushout", "here", RelaxedJudge())
+        selected(context)
 
 
 def test_liberty_reads_pulse_width_tables(tmp_path):

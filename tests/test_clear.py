@@ -148,7 +148,7 @@ def test_clear_pulse_timeline():
     assert window["settled"] == pytest.approx(params["tc"])
     assert params["td"] - params["tc"] == pytest.approx(1.2 * NS)
 
-    data = pulse.Judge(None, 0.1).deck_data(stand_in(), chosen.arc, 0, chosen.cleared)
+    _, _, _, data = chosen.deck(False)
     assert (data["clock"], data["data"]) == ("RESET_B", "CLK")
     assert data["tied"] == {"D": "VPWR"}
 

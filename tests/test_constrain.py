@@ -4,6 +4,7 @@ import types
 import pytest
 
 from covet import constrain
+from covet import judge as judge_module
 from covet.cells import lookup
 from covet.errors import RunError, UsageError
 from covet.context import Context
@@ -104,7 +105,7 @@ def test_probes_missing(tmp_path):
 
 # decks a round
 
-LOAD = constrain.LOAD_WEIGHT
+LOAD = judge_module.LOAD_WEIGHT
 
 
 @pytest.mark.parametrize("weights, jobs, counts", [
@@ -121,7 +122,7 @@ LOAD = constrain.LOAD_WEIGHT
 ], ids=["light", "just short of a split", "just enough to split", "no more than jobs", "three jobs",
         "two groups", "heavier first", "heavier second", "heavier of two first", "heavier of two second"])
 def test_deck_counts(weights, jobs, counts):
-    assert constrain.deck_counts(weights, jobs) == counts
+    assert judge_module.deck_counts(weights, jobs) == counts
 
 
 def test_case_weight_counts_its_steps_and_grid():
@@ -132,8 +133,8 @@ def test_case_weight_counts_its_steps_and_grid():
                "delay": {"index_1": [0.01, 1.5], "index_2": [0.0005, 0.2]}},
         vdd=0.9, cell=lookup("dfxtp_1"))
     context.full_ramp = types.MethodType(Context.full_ramp, context)
-    judge = constrain.Judge(types.SimpleNamespace(jobs=2), 0.1)
+    judge = judge_module.Judge(types.SimpleNamespace(jobs=2), 0.1)
     point = constrain.Point(context.cell.constraints[0], "setup", "rise", 0, 0, 10e-12, 10e-12, context=context)
-    for reference, grid in ((0.3e-9, 0), (7e-9, constrain.GRID_WEIGHT * constrain.GRID_POINTS)):
-        case, _ = judge.case(point, 100e-12, reference, reference, constrain.STEPS_PER_D0)
+    for reference, grid in ((0.3e-9, 0), (7e-9, judge_module.GRID_WEIGHT * judge_module.GRID_POINTS)):
+        case, _ = judge.case(point, 100e-12, reference, reference, judge_module.STEPS_PER_D0)
         assert case["weight"] == pytest.approx(float(case["stop"]) / float(case["step"]) + grid, rel=1e-6)

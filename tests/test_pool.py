@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from covet import judge as judge_module
 from covet import constrain, criteria
 from covet import pool as pool_module
 from covet.cells import lookup
@@ -115,12 +116,12 @@ def kit():
 
 
 def relaxed_case(context):
-    judge = constrain.Judge(context.pool, criteria.PUSHOUT)
+    judge = judge_module.Judge(context.pool, criteria.PUSHOUT)
     arc = context.cell.constraints[0]
     point = constrain.Point(arc, "setup", "rise", 0, 0, 10e-12, 10e-12, context=context)
-    case, _ = judge.case(point, 500e-12, 0.3e-9, 0.3e-9, constrain.STEPS_PER_D0)
-    decks = context.decks(constrain.TEMPLATE, "constraint", [case], constrain.REQUIRED, constrain.MAY_FAIL,
-                          **judge.deck_data(context, arc, False))
+    case, _ = judge.case(point, 500e-12, 0.3e-9, 0.3e-9, judge_module.STEPS_PER_D0)
+    decks = context.decks(constrain.TEMPLATE, "constraint", [case], constrain.REQUIRED, judge_module.MAY_FAIL,
+                          **point.deck(False)[3])
     assert len(decks) == 1
     return decks[0]
 
@@ -227,46 +228,46 @@ def test_run_is_cached(tmp_path, monkeypatch):
 def test_refined_deck_holds_the_grid(kit, build):
     # a time scale above the step limit adds breakpoints around the related edge
     context = Context.open(kit, lookup("dfxtp_1"), Corner("tt", 0.9, 25), build, "extracted", Pool(build, 2))
-    judge = constrain.Judge(context.pool, criteria.PUSHOUT)
+    judge = judge_module.Judge(context.pool, criteria.PUSHOUT)
     arc = context.cell.constraints[0]
     point = constrain.Point(arc, "setup", "rise", 0, 0, 10e-12, 10e-12, context=context)
-    reference = 2 * constrain.STEP_LIMIT * constrain.STEPS_PER_D0
-    case, expected = judge.case(point, 500e-12, reference, reference, constrain.STEPS_PER_D0)
-    [deck] = context.decks(constrain.TEMPLATE, "constraint", [case], constrain.REQUIRED, constrain.MAY_FAIL,
-                           **judge.deck_data(context, arc, False, constrain.GRID_POINTS))
+    reference = 2 * judge_module.STEP_LIMIT * judge_module.STEPS_PER_D0
+    case, expected = judge.case(point, 500e-12, reference, reference, judge_module.STEPS_PER_D0)
+    [deck] = context.decks(constrain.TEMPLATE, "constraint", [case], constrain.REQUIRED, judge_module.MAY_FAIL,
+                           **point.deck(True)[3])
     [grid] = [line for line in deck.text.splitlines() if line.startswith("VGRID")]
-    assert grid.count("*wh}") == constrain.GRID_POINTS
+    assert grid.count("*wh}") == judge_module.GRID_POINTS
     start, spacing = float(case["params"]["wa"]), float(case["params"]["wh"])
     # the data edge starts 0.5 ns before the related edge, within D0 / 2 of it, so the
     # window opens D0 / 4 before D0 / 2 ahead of the related edge
     assert start == pytest.approx(expected.related_time - 0.75 * reference, rel=1e-6)
-    assert start + constrain.GRID_POINTS * spacing == pytest.approx(expected.related_time + 1.5 * reference, rel=1e-6)
-    assert start + constrain.GRID_POINTS * spacing < float(case["stop"])
+    assert start + judge_module.GRID_POINTS * spacing == pytest.approx(expected.related_time + 1.5 * reference, rel=1e-6)
+    assert start + judge_module.GRID_POINTS * spacing < float(case["stop"])
 
     # a time scale under the limit leaves the deck without it
-    plain = context.decks(constrain.TEMPLATE, "constraint", [case], constrain.REQUIRED, constrain.MAY_FAIL,
-                          **judge.deck_data(context, arc, False))[0]
+    plain = context.decks(constrain.TEMPLATE, "constraint", [case], constrain.REQUIRED, judge_module.MAY_FAIL,
+                          **point.deck(False)[3])[0]
     assert "VGRID" not in plain.text
 
 
 def test_grid_starts_after_the_initial_point(kit, build):
     # a stored case whose related edge comes early keeps its grid after time zero
     context = Context.open(kit, lookup("dfxtp_1"), Corner("tt", 0.9, 25), build, "extracted", Pool(build, 2))
-    judge = constrain.Judge(context.pool, criteria.PUSHOUT)
+    judge = judge_module.Judge(context.pool, criteria.PUSHOUT)
     point = constrain.Point(context.cell.constraints[0], "setup", "rise", 0, 0, 10e-12, 10e-12, context=context)
     point.state = tuple(0.0 for _ in context.netlist.nets)
-    reference = 2 * constrain.STEP_LIMIT * constrain.STEPS_PER_D0
-    case, expected = judge.case(point, 0.0, reference, reference, constrain.STEPS_PER_D0)
+    reference = 2 * judge_module.STEP_LIMIT * judge_module.STEPS_PER_D0
+    case, expected = judge.case(point, 0.0, reference, reference, judge_module.STEPS_PER_D0)
     assert expected.related_time < reference / 2
     assert float(case["params"]["wa"]) > 0
 
 
 def test_grid_opens_before_an_early_data_edge(kit, build):
     context = Context.open(kit, lookup("dfxtp_1"), Corner("tt", 0.9, 25), build, "extracted", Pool(build, 2))
-    judge = constrain.Judge(context.pool, criteria.PUSHOUT)
+    judge = judge_module.Judge(context.pool, criteria.PUSHOUT)
     point = constrain.Point(context.cell.constraints[0], "setup", "rise", 0, 0, 10e-12, 10e-12, context=context)
-    reference = 2 * constrain.STEP_LIMIT * constrain.STEPS_PER_D0
-    case, expected = judge.case(point, 1.5 * reference, reference, reference, constrain.STEPS_PER_D0)
+    reference = 2 * judge_module.STEP_LIMIT * judge_module.STEPS_PER_D0
+    case, expected = judge.case(point, 1.5 * reference, reference, reference, judge_module.STEPS_PER_D0)
     data_start = float(case["params"]["t1"]) - float(case["params"]["rd"]) / 2
     assert data_start < expected.related_time - reference / 2
     assert float(case["params"]["wa"]) == pytest.approx(data_start - reference / 4, rel=1e-6)

@@ -1,6 +1,7 @@
 import pytest
 
 from covet import cli, constrain
+from covet.judge import reference_round
 from covet.progress import Progress
 
 
@@ -39,5 +40,5 @@ class Judge:
 
 def test_reference_round_reports_its_phase():
     calls = []
-    assert constrain.reference_round(Judge(), [], lambda *args: calls.append(args)) == 1
+    assert reference_round(Judge(), [], lambda *args: calls.append(args)) == (1, {})
     assert calls == [("reference delays", 0, 0)]

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from covet import judge as judge_module
 from covet import constrain, criteria, pulse
 from covet.cells import lookup
 from covet.errors import RunError
@@ -75,9 +76,9 @@ def test_timeline_floor():
 def test_timeline_refined_at_a_long_step():
     chosen = point("low", "fall")
     params, window, _ = pulse.timeline(chosen, 5e-9, 7.5e-9, 7.5e-9)
-    assert constrain.refined(7.5e-9, constrain.STEPS_PER_D0)
+    assert judge_module.refined(7.5e-9, judge_module.STEPS_PER_D0)
     assert params["wa"] < params["tc"]
-    assert params["wa"] + constrain.GRID_POINTS * params["wh"] > params["td"] + params["rc"]
+    assert params["wa"] + judge_module.GRID_POINTS * params["wh"] > params["td"] + params["rc"]
     params, _, _ = pulse.timeline(chosen, 0.2e-9, 0.3e-9, 0.3e-9)
     assert "wa" not in params
 
@@ -118,10 +119,10 @@ class Judge:
         if self.wide_fails and width > 2 * self.PUSHOUT:
             wrong = True
         if wrong:
-            return criteria.Observation(0.0, 0.1, 0.0, None, None, 0.0), expected
+            return criteria.Observation(0.0, 0.1, 0.0, None, None, 0.0), expected, None
         late = width < self.PUSHOUT and not (self.floor_passes and width == chosen.floor)
         crossing = 1e-9 + self.REFERENCE * (1.3 if late else 1.0)
-        return criteria.Observation(1.8, 1.8, 0.0, crossing, crossing, 0.0), expected
+        return criteria.Observation(1.8, 1.8, 0.0, crossing, crossing, 0.0), expected, None
 
     def simulate(self, requests):
         self.transients += len(requests)

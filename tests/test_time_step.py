@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from covet import judge as judge_module
 from covet import constrain, criteria
 from covet.cells import lookup
 from covet.context import Context
@@ -24,8 +25,8 @@ def delay(judge, point, steps, fine):
             case["params"].pop(name, None)
     values = context.run(constrain.TEMPLATE, "constraint", [case],
                          (*constrain.REQUIRED, *(f"s{index}" for index in range(len(context.netlist.nets)))),
-                         constrain.MAY_FAIL, count=1,
-                         **judge.deck_data(context, point.arc, False, constrain.GRID_POINTS if fine else 0))
+                         judge_module.MAY_FAIL, count=1,
+                         **point.deck(fine)[3])
     seen = criteria.observation(values, case["name"])
     return criteria.delay(seen, expected)
 
@@ -45,20 +46,20 @@ def test_finer_window_at_low_vdd(build):
     # at D0 / 400; the breakpoints of the finer window bring it back
     context, pool = open_context(build, 0.9)
     point = constrain.Point(context.cell.constraints[0], "setup", "rise", 2, 1, 1.5e-9, 0.5e-9, context=context)
-    judge = constrain.Judge(pool, criteria.PUSHOUT)
-    assert constrain.refined(REFERENCE, constrain.STEPS_PER_D0)
+    judge = judge_module.Judge(pool, criteria.PUSHOUT)
+    assert judge_module.refined(REFERENCE, judge_module.STEPS_PER_D0)
 
-    coarse = delay(judge, point, constrain.STEPS_PER_D0, fine=False)
-    refined = delay(judge, point, constrain.STEPS_PER_D0, fine=True)
-    finest = delay(judge, point, 8 * constrain.STEPS_PER_D0, fine=False)
+    coarse = delay(judge, point, judge_module.STEPS_PER_D0, fine=False)
+    refined = delay(judge, point, judge_module.STEPS_PER_D0, fine=True)
+    finest = delay(judge, point, 8 * judge_module.STEPS_PER_D0, fine=False)
     assert abs(refined - finest) < 0.5e-12
     assert finest - coarse > 5e-12
 
 
 def run_relaxed(context, point, case):
     required = (*constrain.REQUIRED, *(f"s{index}" for index in range(len(context.netlist.nets))))
-    return context.run(constrain.TEMPLATE, "constraint", [case], required, constrain.MAY_FAIL, count=1,
-                       **constrain.Judge(context.pool, criteria.PUSHOUT).deck_data(context, point.arc, False))
+    return context.run(constrain.TEMPLATE, "constraint", [case], required, judge_module.MAY_FAIL, count=1,
+                       **point.deck(False)[3])
 
 
 @pytest.mark.parametrize("constrained_slew", [0.3775e-9, 0.01e-9])
@@ -69,10 +70,10 @@ def test_end_off_the_cruising_grid(build, constrained_slew):
     context, pool = open_context(build, 1.8)
     point = constrain.Point(context.cell.constraints[0], "hold", "rise", 0, 0, 0.75e-9, constrained_slew,
                             context=context)
-    scale = constrain.GUESS
+    scale = judge_module.GUESS
     relaxed = 3.0 * scale + context.full_ramp(point.related_slew) + context.full_ramp(point.constrained_slew)
-    judge = constrain.Judge(pool, criteria.PUSHOUT)
-    case, expected = judge.case(point, relaxed, scale, scale, constrain.GUESS_STEPS)
+    judge = judge_module.Judge(pool, criteria.PUSHOUT)
+    case, expected = judge.case(point, relaxed, scale, scale, judge_module.GUESS_STEPS)
 
     seen = criteria.observation(run_relaxed(context, point, case), case["name"])
     assert criteria.pass_fail(seen, expected)

@@ -179,6 +179,6 @@ def test_stored_case_is_the_relaxed_case_moved_up(kind, edge, related_slew, cons
 # the finer window
 
 def test_refined_above_the_step_limit():
-    from covet.constrain import STEP_LIMIT, STEPS_PER_D0, refined
+    from covet.judge import STEP_LIMIT, STEPS_PER_D0, refined
     assert not refined(STEP_LIMIT * STEPS_PER_D0 * 0.99, STEPS_PER_D0)
     assert refined(STEP_LIMIT * STEPS_PER_D0 * 1.01, STEPS_PER_D0)
