@@ -468,6 +468,7 @@ def characterise(contexts: list, fraction: float, keys: list | None = None, comp
     pool = contexts[0].pool
     started = time.monotonic()
     seconds, load_seconds = pool.seconds, pool.load_seconds
+    own_seconds, own_load = pool.kinds.get("constraint", (0.0, 0.0))
     decks, hits = pool.decks_run, pool.cache_hits
     judge = Judge(pool, fraction)
     points = [point for context in contexts for point in select(table_points(context), keys)]
@@ -488,6 +489,8 @@ def characterise(contexts: list, fraction: float, keys: list | None = None, comp
 
     wall = time.monotonic() - started
     simulator = pool.seconds - seconds
+    constraint_seconds = pool.kinds.get("constraint", (0.0, 0.0))[0] - own_seconds
+    constraint_load = pool.kinds.get("constraint", (0.0, 0.0))[1] - own_load
     return {
         "points": points,
         "rounds": rounds,
@@ -497,6 +500,8 @@ def characterise(contexts: list, fraction: float, keys: list | None = None, comp
         "seconds": wall,
         "simulator_seconds": simulator,
         "load_share": (pool.load_seconds - load_seconds) / simulator if simulator > 0 else math.nan,
+        "constraint_seconds": constraint_seconds,
+        "constraint_load_share": constraint_load / constraint_seconds if constraint_seconds > 0 else math.nan,
         "busy_share": simulator / (wall * pool.jobs) if wall > 0 else math.nan,
         "cells": names,
         "shared": bool(companions),
@@ -529,6 +534,8 @@ def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
         f"time, of which model loading {100 * outcome['load_share']:.0f} %, cores busy "
         f"{100 * outcome['busy_share']:.0f} % of {outcome['seconds']:.0f} s on {context.pool.jobs}"
         + (", the pulse-width searches sharing its rounds" if outcome.get("shared") else ""),
+        f"constraint decks alone: {outcome['constraint_seconds']:.0f} s of simulator time, of which model "
+        f"loading {100 * outcome['constraint_load_share']:.0f} %",
         f"command: {command}",
     ]
 

@@ -3,7 +3,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 import time
 from dataclasses import dataclass, field
 from functools import lru_cache, partial
@@ -166,6 +165,8 @@ class Pool:
         self.cache_hits = 0
         self.seconds = 0.0
         self.load_seconds = 0.0
+        # simulator and loading time by deck kind, the last word of a deck's label
+        self.kinds = {}
 
     def run(self, decks: list[Deck]) -> list[Result]:
         identity = simulator_identity()
@@ -192,15 +193,12 @@ class Pool:
             result.cached = index in hits
             self.seconds += result.seconds
             self.load_seconds += result.load_seconds
+            kind = self.kinds.setdefault(decks[index].label.rsplit(" ", 1)[-1], [0.0, 0.0])
+            kind[0] += result.seconds
+            kind[1] += result.load_seconds
         self.decks_run += len(decks) - len(hits)
         self.cache_hits += len(hits)
         return results
-
-    def report(self, open_cases: int, label: str = "") -> None:
-        print(
-            f"{label}decks {self.decks_run} run, {self.cache_hits} cached, {open_cases} cases open",
-            file=sys.stderr,
-        )
 
     @property
     def load_share(self) -> float:

@@ -7,7 +7,7 @@ whose covering part is not built yet stand on ``signoff/pending`` as ``own:build
 part and its test exist. Rows 20 to 24 come from a second reading of the plan. Row 20 was then
 shown by one short simulation, and the others hold by reasoning on the plan. Rows 25 to 29 come from
 the reading of the plan's changes after the first landing, which recomputed its budgets from the
-plan's own figures.
+plan's own figures. Row 33 comes from the reading of the changes after the third landing.
 
 .. list-table::
    :header-rows: 1
@@ -230,3 +230,15 @@ plan's own figures.
        absent from every written Liberty.
      - ``tests/test_release.py``, which drops an arc through the release loop and checks every
        ``own:omitted`` row against liberty/
+   * - 33
+     - Search-cost targets of 14 and 20 transients a point against measured gains that add up to
+       about 16.3 and 21.8, and 0.4 of the first run's simulator time against about 0.44 even with
+       model loading at zero. Searching every history of the case state at the table corners would
+       also multiply dfxtp_1's count by 1.44.
+     - medium
+     - Targets of 15 transients a point at tt_025C_1v80 and 21 at tt_025C_0v90 from the first
+       history, with pushout probes placed by a secant among the measures, and 0.45 of the first
+       run's simulator time. Further histories are judged by one probe at the value found and are
+       searched on only where they fail there, and their transients are reported beside the targets.
+     - ``reports/search_cost.md``, the side-by-side run of the first search, the search before this
+       change and the new one, with the tables compared point by point at 1 ps

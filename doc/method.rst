@@ -69,10 +69,16 @@ hold, and at low VDD a state read after a longer hold moves the constraints near
 direct check runs whole relaxed cases, so it also tests the stored state. Each case reads the output
 before its data edges and stops with an error unless it holds the old value within 10 % of VDD.
 
-The reference delay D0 of each arc, edge and slew pair is measured first, from a relaxed capture
-with the data edge 3 time scales plus both full ramps away from the related edge. The time scale
-starts at 1 ns and doubles until the relaxed delay lies within half of it. D0 sets the bracket ends,
-the observation time and the time step (D0 / 50), so it never depends on the case being judged.
+The reference delay D0 is measured first, from a relaxed capture with the data edge 3 time scales
+plus both full ramps away from the related edge. A delay measured from the related edge does not
+depend on the constrained slew (the 36 D0 values of dfxtp_1 fell into 6 groups within 0.08 ps at
+tt_025C_1v80 and 4.4 ps at tt_025C_0v90), so one relaxed case serves every point of an arc with the
+same related slew and output edge, setup and hold alike, and the min_pulse_width points of the clock
+with that slew and output edge too. It is the setup case of the arc at the fastest constrained slew.
+The time scale starts at 1 ns and doubles for every group together until the relaxed delay lies
+within half of it. D0 sets the bracket ends, the observation time and the time step (D0 / 50), so it
+never depends on the case being judged. A delay measured from the data edge, such as the latch's D to
+Q delay, depends on the constrained slew and is never shared this way.
 After its last breakpoint a case cruises on a grid of time steps that lies half a step off that
 breakpoint, and ngspice 45 stops with "Timestep too small" where the end time falls on that grid.
 Every case therefore ends a whole number of time steps after its last breakpoint
@@ -111,9 +117,15 @@ Search
 ~~~~~~
 
 All searches of one command advance in lockstep, for every cell and corner it names, so that the
-decks of one round go to the pool together. Every point starts in the first round, from a predicted
-bracket on the usual side of zero: for setup from 0 up to W, for hold from -W up to 0, with
-W = D0 / 4 + 0.25 times the data ramp + 0.1 times the clock ramp (full ramps). An end that judges the
+decks of one round go to the pool together. The points of each table's first row and first column
+start in the first round, from a predicted bracket on the usual side of zero: for setup from 0 up to
+W, for hold from -W up to 0, with W = D0 / 4 + 0.25 times the data ramp + 0.1 times the clock ramp
+(full ramps). Every other point of a table waits until its own row's and column's first points and
+the table's first point are solved under both criteria, and then starts from the sum of their moves,
+v(i, j) = v(i, 0) + v(0, j) - v(0, 0) for each criterion. Its bracket runs from the lower of the two
+criteria's predictions to the higher, widened on each side by 1 % of the two full ramps and at least
+4 ps, and both criteria share it. On the committed tables of dfxtp_1, dfrtp_4 and edfxtp_1 that sum
+missed the searched value by up to 2 % of the two full ramps (0.8 % for dfxtp_1). An end that judges the
 wrong way is moved outward by the bracket's width, which doubles each time, at most 4 times. The
 bracket then falls back to the cold one, the pass end 3 D0 plus both full ramps and the fail end at
 its negative, and what was judged inside it still narrows it. Four widenings already reach beyond
@@ -201,20 +213,22 @@ the data moves to the new value with the fastest slew a settling time later, and
 settling time after that. A high pulse starts with the capturing rising edge, so a short one closes
 the slave latch before it has settled. A low pulse ends with it, so a short one leaves the master
 latch too little time to take the data. The observation time is the pulse's last edge plus 4 D0, and
-D0 is the clock to Q delay of the same case with a pulse one time scale longer than its floor.
+D0 is the clock to Q delay of the relaxed capture that the constraint search measures at the same
+clock slew and output edge.
 
 Widths are searched between a floor and a first pass end of the floor plus 2 D0, which widens while it
 fails. The floor is one full ramp of the slew plus 0.5 ps, the narrowest pulse that reaches the rail.
 A floor that passes is the value, as it is for the kit's slow clock slews. Both captured values are
 searched, and the Liberty takes the larger width at each slew, high pulses as rise_constraint and low
 ones as fall_constraint of a min_pulse_width group related to the clock pin. The pulse searches share
-the rounds of the constraint search after their own reference and first-bracket rounds, and their
-results go to build/results/pulse/CORNER/CELL.csv.
+the relaxed round and the bisection rounds of the constraint search, with one round of their own for
+the first brackets, and their results go to build/results/pulse/CORNER/CELL.csv.
 
 A clear pin (RESET_B of dfrtp_4) gets a min_pulse_width for its asserted level, as fall_constraint
 related to the pin itself. The clock first captures a 1 with the pin released, and the low pulse
 must then clear the output. D0 is the pin's clear delay with a pulse one time scale longer than its
-floor, and the pushout criterion measures the output's fall from the pulse's first edge.
+floor, measured in the same relaxed round as the clock's D0, and the pushout criterion measures the
+output's fall from the pulse's first edge.
 
 Recovery and removal
 --------------------

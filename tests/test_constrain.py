@@ -138,3 +138,92 @@ def test_case_weight_counts_its_steps_and_grid():
     for reference, grid in ((0.3e-9, 0), (7e-9, judge_module.GRID_WEIGHT * judge_module.GRID_POINTS)):
         case, _ = judge.case(point, 100e-12, reference, reference, judge_module.STEPS_PER_D0)
         assert case["weight"] == pytest.approx(float(case["stop"]) / float(case["step"]) + grid, rel=1e-6)
+
+
+# second wave
+
+def ramp_context():
+    context = stand_in()
+    context.header = {"slew_lower_threshold_pct_rise": 20, "slew_upper_threshold_pct_rise": 80,
+                      "slew_derate_from_library": 1.0}
+    context.full_ramp = types.MethodType(Context.full_ramp, context)
+    return context
+
+
+def table(points, kind="setup", edge="rise"):
+    return {(point.row, point.column): point for point in points if point.kind == kind and point.edge == edge}
+
+
+def settle(point, pass_fail, pushout):
+    solved([point], pass_fail * 1e-12, pushout * 1e-12)
+
+
+def test_interior_points_wait_for_their_row_and_column():
+    points = constrain.table_points(ramp_context())
+    for point in points:
+        point.reference = 0.3e-9
+    first, ready, waiting = constrain.waves(points)
+    assert len(first) == 20 and len(waiting) == 16
+    assert all(point.row == 0 or point.column == 0 for point in first)
+    assert all(point.searches for point in first)
+    assert ready() == []
+
+    chosen = table(points)
+    settle(chosen[(0, 0)], 100, 110)
+    settle(chosen[(2, 0)], 140, 160)
+    assert ready() == []
+    settle(chosen[(0, 1)], 180, 185)
+    assert [(point.row, point.column) for point in ready()] == [(2, 1)]
+    settle(chosen[(1, 0)], 120, 130)
+    assert [(point.row, point.column) for point in ready()] == [(1, 1)]
+    settle(chosen[(0, 2)], 300, 320)
+    assert sorted((point.row, point.column) for point in ready()) == [(1, 2), (2, 2)]
+    assert ready() == []
+    assert len(waiting) == 12
+
+
+@pytest.mark.parametrize("pass_fail, pushout", [((100, 120, 180), (110, 130, 185)),
+                                                 ((110, 130, 185), (100, 120, 180))],
+                         ids=["pushout higher", "pass-fail higher"])
+def test_interior_bracket_spans_both_predictions(pass_fail, pushout):
+    points = constrain.table_points(ramp_context())
+    chosen = table(points)
+    for (row, column), index in (((0, 0), 0), ((1, 0), 1), ((0, 1), 2)):
+        settle(chosen[(row, column)], pass_fail[index], pushout[index])
+    interior = chosen[(1, 1)]
+    interior.reference = 0.3e-9
+    found = constrain.anchors(interior, {(point.table, point.row, point.column): point for point in points})
+    constrain.open_interior(interior, found)
+
+    # 130 + 185 - 110 and 120 + 180 - 100 in either order, and 1 % of two 0.833 ns ramps
+    reach = 0.01 * 2 * 0.5e-9 / 0.6
+    for search in interior.searches.values():
+        assert search.passing == pytest.approx(205e-12 + reach)
+        assert search.failing == pytest.approx(200e-12 - reach)
+        assert search.cold == pytest.approx((constrain.pass_end(interior), -constrain.pass_end(interior)))
+
+
+def test_interior_reach_has_a_floor():
+    context = ramp_context()
+    context.grids = {"constraint": {"index_1": [0.001, 0.002, 0.003], "index_2": [0.001, 0.002, 0.003]}}
+    points = constrain.table_points(context)
+    chosen = table(points)
+    for position in ((0, 0), (1, 0), (0, 1)):
+        settle(chosen[position], 50, 50)
+    interior = chosen[(1, 1)]
+    interior.reference = 0.3e-9
+    constrain.open_interior(interior, constrain.anchors(
+        interior, {(point.table, point.row, point.column): point for point in points}))
+    assert interior.searches["pushout"].passing == pytest.approx(50e-12 + constrain.WAVE_FLOOR)
+    assert interior.searches["pushout"].failing == pytest.approx(50e-12 - constrain.WAVE_FLOOR)
+
+
+def test_interior_point_without_its_anchors_starts_at_once():
+    points = constrain.table_points(ramp_context())
+    for point in points:
+        point.reference = 0.3e-9
+    chosen = [point for point in points if point.kind == "setup" and point.edge == "rise"
+              and (point.row, point.column) != (0, 0)]
+    first, ready, waiting = constrain.waves(chosen)
+    assert len(first) == 8 and not waiting
+    assert ready() == []

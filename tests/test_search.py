@@ -257,3 +257,25 @@ def test_shared_failure_during_widening_bounds_the_value():
     search.observe(14 * PS, False)
     search.observe(20 * PS, True)
     assert (search.failing, search.passing) == (14 * PS, 20 * PS)
+
+
+def test_searches_that_join_later_are_bisected():
+    early = Search("early", 100 * PS, -100 * PS)
+    late = Search("late", 50 * PS, -50 * PS)
+    waiting = [late]
+    calls = []
+
+    def expand():
+        # the late search joins once the early one has closed
+        if early.closed and waiting:
+            return [waiting.pop()]
+        return []
+
+    rounds = bisect([early], oracle_judge({"early": above(12.3 * PS), "late": above(-7.7 * PS)}, calls),
+                    expand=expand)
+    assert early.closed and late.closed
+    assert 12.3 * PS <= early.value <= 12.8 * PS
+    assert -7.7 * PS <= late.value <= -7.2 * PS
+    first_late = next(index for index, call in enumerate(calls) if any(name == "late" for name, _ in call))
+    assert all(name == "early" for call in calls[:first_late] for name, _ in call)
+    assert rounds == len(calls)
