@@ -9,6 +9,7 @@ from . import kit as kits
 from . import netlist as netlists
 from .cells import Cell
 from .corners import Corner
+from .errors import UsageError
 from .pool import Deck, Pool
 
 ENVIRONMENT = jinja2.Environment(
@@ -52,6 +53,7 @@ class Context:
     grids: dict
     pool: Pool
     section: str = "tt"
+    subset: kits.Subset | None = None
 
     @classmethod
     def open(cls, kit, cell, corner, build, netlist_kind, pool, netlist_path=None):
@@ -62,7 +64,8 @@ class Context:
             prepared = netlists.Netlist(Path(netlist_path), subckt, ports, netlists.internal_nets(netlist_path))
         header = kits.library_header(kit, build)
         grids = with_additions(kits.cell_grids(kit, cell.name, build), cell.name)
-        return cls(kit, cell, corner, root, netlist_kind, prepared, header, grids, pool)
+        subset = kits.model_subset(kit, prepared.path, build, cell.full_name)
+        return cls(kit, cell, corner, root, netlist_kind, prepared, header, grids, pool, subset=subset)
 
     @property
     def vdd(self) -> float:
@@ -74,15 +77,22 @@ class Context:
         derate = self.header.get("slew_derate_from_library", 1.0)
         return slew * derate / ((upper - lower) / 100.0)
 
+    @property
+    def models(self) -> Path:
+        """The cell's model subset, which every deck loads in place of the whole library."""
+        if self.subset is None or self.section not in self.subset.sections:
+            raise UsageError(f"{self.cell.name} has no model subset of section {self.section}")
+        return self.subset.library
+
     def files(self) -> list:
-        return [*kits.model_files(self.kit, self.section), self.netlist.path]
+        return [*kits.model_files(self.kit, self.section), self.models, self.subset.fet_models, self.netlist.path]
 
     def render(self, template: str, kind: str, **data) -> str:
         return ENVIRONMENT.get_template(template).render(
             cell=self.cell.full_name,
             corner=self.corner.name,
             kind=kind,
-            models=self.kit.models,
+            models=self.models,
             section=self.section,
             netlist=Path(self.netlist.path).resolve(),
             temp=self.corner.temp,

@@ -330,3 +330,231 @@ def model_files(kit: Kit, section: str = "tt") -> tuple:
     files = []
     _follow(kit.models, section.lower(), files, set())
     return tuple(files)
+
+
+# model subset
+
+SUBSET_SECTIONS = ("tt", "tt_mm")
+FET_MODELS = "models_fet.spice"
+DEFINITION = re.compile(r"^\s*\.(subckt|model)\s+(\S+)", re.I)
+BLOCK_START = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
+BLOCK_END = re.compile(r"^\s*\.ends\b", re.I)
+TOKEN = re.compile(r"[A-Za-z_][\w.]*")
+SPICE_NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?[a-z]*$", re.I)
+
+
+@dataclass(frozen=True)
+class Subset:
+    library: Path
+    fet_models: Path
+    devices: tuple
+    sections: tuple
+
+
+@lru_cache(maxsize=None)
+def _stat_digest(path: str, size: int, mtime: int) -> str:
+    return file_digest(path)
+
+
+def _digest(path: Path) -> str:
+    status = os.stat(path)
+    return _stat_digest(str(path), status.st_size, status.st_mtime_ns)
+
+
+def _scoped(path: Path, section):
+    """Numbered lines of a file that a read of the section takes, as in _follow."""
+    block = None
+    with open(path, encoding="utf-8", errors="replace") as stream:
+        for number, line in enumerate(stream, 1):
+            match = SPICE_DIRECTIVE.match(line)
+            if match and match.group(1).lower() == "endl":
+                block = None
+                continue
+            if match and match.group(1).lower() == "lib" and len(match.group(2).split()) == 1:
+                block = match.group(2).split()[0].strip("\"'").lower()
+                continue
+            if block == section:
+                yield number, line
+
+
+def _logical(lines):
+    """Words of each statement, continuation lines joined and comments left out."""
+    statement = None
+    for line in lines:
+        words = line.split()
+        inline = [index for index, word in enumerate(words) if index and word.startswith("$")]
+        words = words[:inline[0]] if inline else words
+        if not words or words[0].startswith(("*", "$")):
+            continue
+        if words[0].startswith("+") and statement is not None:
+            statement += [*([words[0][1:]] if words[0][1:] else []), *words[1:]]
+            continue
+        if statement is not None:
+            yield statement
+        statement = words
+    if statement is not None:
+        yield statement
+
+
+def netlist_devices(path) -> tuple:
+    """Device types that a netlist instantiates and does not define itself, in lower case."""
+    with open(path, encoding="utf-8", errors="replace") as stream:
+        statements = list(_logical(stream))
+    defined = {words[1].lower() for words in statements if words[0].lower() == ".subckt" and len(words) > 1}
+    used = set()
+    for words in statements:
+        kind = words[0][0].upper()
+        words = re.sub(r"\s*=\s*", "=", " ".join(words)).split()
+        if "params:" in (word.lower() for word in words):
+            words = words[:[word.lower() for word in words].index("params:")]
+        plain = [word for word in words if "=" not in word]
+        if kind == "X" and len(plain) >= 3:
+            used.add(plain[-1].lower())
+        elif kind == "M" and len(plain) >= 6:
+            used.add(plain[5].lower())
+        elif kind in "RCD":
+            # a model name follows the two nodes, after a value or in its place
+            used.update(word.lower() for word in plain[3:]
+                        if not SPICE_NUMBER.match(word) and not word.startswith(("{", "'")))
+    return tuple(sorted(used - defined))
+
+
+@lru_cache(maxsize=None)
+def _fet_blocks(path: str, size: int, mtime: int) -> dict:
+    """The .subckt blocks of the FET models by lower-case name, in file order. A
+    statement outside every block is refused, because a subset that drops blocks
+    would drop it too."""
+    blocks = {}
+    name = None
+    depth = 0
+    with open(path, encoding="utf-8", errors="replace") as stream:
+        for number, line in enumerate(stream, 1):
+            start = BLOCK_START.match(line)
+            if start:
+                if depth == 0:
+                    name = start.group(1).lower()
+                    if name in blocks:
+                        raise UsageError(f"{path}:{number} defines {start.group(1)} a second time")
+                    blocks[name] = []
+                depth += 1
+            if depth:
+                blocks[name].append(line if line.endswith("\n") else line + "\n")
+                if BLOCK_END.match(line):
+                    depth -= 1
+                continue
+            words = line.split()
+            if words and not words[0].startswith("*"):
+                raise UsageError(f"{path}:{number} lies outside every .subckt block, "
+                                 f"so a model subset cannot leave blocks out: {line.strip()}")
+    if depth:
+        raise UsageError(f"{path} ends inside the .subckt block of {name}")
+    return {name: "".join(lines) for name, lines in blocks.items()}
+
+
+def _kept_blocks(blocks: dict, devices: tuple) -> list:
+    # a kept block may instantiate another block of the same file
+    kept = {device for device in devices if device in blocks}
+    pending = list(kept)
+    while pending:
+        text = blocks[pending.pop()]
+        for words in _logical(text.splitlines()):
+            for token in TOKEN.findall(" ".join(words)):
+                token = token.lower()
+                if token in blocks and token not in kept:
+                    kept.add(token)
+                    pending.append(token)
+    return [name for name in blocks if name in kept]
+
+
+@lru_cache(maxsize=None)
+def _definitions(path: str, section, size: int, mtime: int) -> frozenset:
+    names = set()
+    for _, line in _scoped(Path(path), section):
+        match = DEFINITION.match(line)
+        if match:
+            name = match.group(2).lower()
+            # binned models carry a numeric suffix
+            names.add(re.sub(r"\.\d+$", "", name) if match.group(1).lower() == "model" else name)
+    return frozenset(names)
+
+
+@lru_cache(maxsize=None)
+def _scopes(kit: Kit, section: str) -> frozenset:
+    """(file, section) of every read that the section makes, None for a whole file."""
+    files, seen = [], set()
+    _follow(kit.models, section.lower(), files, seen)
+    return frozenset(seen)
+
+
+def _fet_file(kit: Kit, sections) -> Path:
+    found = {path for section in sections for path in model_files(kit, section) if path.name == FET_MODELS}
+    if len(found) != 1:
+        raise UsageError(f"the sections {', '.join(sections)} of {kit.models} read {len(found)} files "
+                         f"named {FET_MODELS}, not one")
+    return found.pop()
+
+
+def _section_text(kit: Kit, section: str, fet: Path, fet_models: Path) -> str:
+    """The section's own lines with every file named by its absolute path, and the
+    FET models replaced by the subset's."""
+    lines = [f".lib {section}\n"]
+    replaced = False
+    for _, line in _scoped(kit.models, section):
+        match = SPICE_DIRECTIVE.match(line)
+        if match and match.group(1).lower() in ("include", "inc", "lib"):
+            words = [word.strip("\"'") for word in match.group(2).split()]
+            path = Path(os.path.normpath(kit.models.parent / words[0]))
+            if path == fet:
+                if match.group(1).lower() == "lib":
+                    raise UsageError(f"{kit.models} reads {FET_MODELS} with .lib, which a subset does not rewrite")
+                path, replaced = fet_models, True
+            line = f".{match.group(1)} \"{path}\"{''.join(' ' + word for word in words[1:])}\n"
+        lines.append(line if line.endswith("\n") else line + "\n")
+    if not replaced:
+        raise UsageError(f"section {section} of {kit.models} does not include {FET_MODELS} itself")
+    lines.append(f".endl {section}\n")
+    return "".join(lines)
+
+
+def model_subset(kit: Kit, netlist, build, cell: str, sections=SUBSET_SECTIONS) -> Subset:
+    """The combined library's sections for one cell, with only the FET models that
+    its netlist instantiates, written to build/kit/models under a name that the
+    digest of the kit files and the device list sets."""
+    sections = tuple(section.lower() for section in sections)
+    if not Path(netlist).is_file():
+        raise UsageError(f"netlist {netlist} of {cell} is missing")
+    devices = netlist_devices(netlist)
+    if not devices:
+        raise UsageError(f"{netlist} of {cell} instantiates no device")
+    fet = _fet_file(kit, sections)
+    status = os.stat(fet)
+    blocks = _fet_blocks(str(fet), status.st_size, status.st_mtime_ns)
+    kept = _kept_blocks(blocks, devices)
+
+    # every device must be defined somewhere in each section of the subset
+    for section in sections:
+        defined = set(kept)
+        for path, scope in _scopes(kit, section):
+            if path != fet:
+                status = os.stat(path)
+                defined |= _definitions(str(path), scope, status.st_size, status.st_mtime_ns)
+        missing = [device for device in devices if device not in defined]
+        if missing:
+            raise UsageError(f"device type {missing[0]} of {cell} is defined nowhere in section "
+                             f"{section} of the model subset")
+
+    digest = hashlib.sha256()
+    for section in sections:
+        digest.update(f"section {section}\n".encode())
+    for path in sorted({path for section in sections for path in model_files(kit, section)}):
+        digest.update(f"{path} {_digest(path)}\n".encode())
+    digest.update(" ".join(devices).encode())
+    stem = Path(build) / "kit" / "models" / f"{cell}.{digest.hexdigest()[:16]}"
+    fet_models = Path(f"{stem}.fet.spice").absolute()
+    library = Path(f"{stem}.lib.spice").absolute()
+
+    update_text(fet_models, f"* blocks of {fet} for {cell}: {' '.join(kept)}\n\n"
+                        + "\n".join(blocks[name] for name in kept))
+    update_text(library, f"* model subset of {kit.models.name} for {cell}: {' '.join(devices)}\n\n"
+                         + "\n".join(_section_text(kit, section, fet, fet_models) for section in sections))
+    return Subset(library, fet_models, devices, sections)

@@ -10,6 +10,7 @@ from covet.cells import lookup
 from covet.context import Context
 from covet.corners import Corner
 from covet.errors import RunError
+from covet.kit import Subset
 from covet.netlist import Netlist
 
 NS = 1e-9
@@ -163,6 +164,8 @@ def recording(cell):
         kit=types.SimpleNamespace(models=Path("/kit/sky130.lib.spice")), cell=cell, corner=Corner("tt", 1.8, 25),
         build=Path("/build"), netlist_kind="extracted", netlist=Netlist(Path("/build/cell.sp"), cell.full_name, ports),
         header=HEADER, grids={"delay": {"index_1": DELAY_SLEWS, "index_2": DELAY_LOADS}}, pool=None,
+        subset=Subset(Path("/build/kit/models/cell.lib.spice"), Path("/build/kit/models/cell.fet.spice"), (),
+                      ("tt",)),
     )
     context.pool = types.SimpleNamespace(jobs=2)
     context.decks_seen = []
