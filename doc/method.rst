@@ -12,10 +12,11 @@ renumbered. This file is the source netlist. signoff simulates it, and the own c
 the source is the cell's subcircuit from the kit's plain SPICE, and every result goes under
 ``build/plain``.
 
-Decks load ``sky130.lib.spice`` from ``libs.tech/combined`` with section ``tt``. Every deck has one
-supply source on VPWR. VPB is fed by a 0 V source in series with VPWR and VNB by one in series with
-VGND, and an input held at a level is tied to its rail the same way. The instance line is written
-from the ``.subckt`` line of the included file, because Magic orders ports differently from the kit.
+Decks load section ``tt`` of ``sky130.lib.spice`` from ``libs.tech/combined`` through the cell's
+model subset, which is described under Run pool. Every deck has one supply source on VPWR. VPB is
+fed by a 0 V source in series with VPWR and VNB by one in series with VGND, and an input held at a
+level is tied to its rail the same way. The instance line is written from the ``.subckt`` line of
+the included file, because Magic orders ports differently from the kit.
 
 Units, thresholds, the driver waveform, templates and index vectors come from the header of the kit's
 ``sky130_fd_sc_hd__tt_025C_1v80.lib`` and from each cell's own groups there. Delays are taken at
@@ -31,12 +32,28 @@ The pool runs ``ngspice -b`` in a folder of its own under ``build/runs`` with a 
 one thread, up to ``--jobs`` decks at once. How a round of the search is split into decks is given
 under Search below, and the output arcs go in decks of 16 cases.
 
+A deck loads a subset of the combined library instead of the whole of it, because the whole library
+takes several seconds to load and most of that is ``models_fet.spice``. ``covet/kit.py`` writes the
+subset once per cell into ``build/kit/models``. It holds sections ``tt`` and ``tt_mm`` line for line
+with every file named by its absolute path, and ``models_fet.spice`` is replaced by the ``.subckt``
+blocks of the device types that the cell's netlist instantiates and of any type that a kept block
+instantiates in turn. Every other file of the section is read from the kit unchanged.
+``models_fet.spice`` holds nothing but comments outside its blocks, so leaving blocks out shifts no
+random draw of ``tt_mm``. A statement outside a block stops the run. Some device types are defined
+elsewhere in the section (``sky130_fd_pr__special_nfet_01v8`` in ``corners/tt.spice``), so every
+device type of the netlist must be defined somewhere in the subset, and a type that is not is an
+error naming it and the cell. The kit's files all carry one modification time, so the subset is named
+by the digest of the kit files it reads and of the device list, not remade by date.
+``tests/test_subset.py`` runs constraint, delay, capacitance and pulse decks of dfxtp_1 at 1.8 V and
+0.9 V, and a constraint deck of ``tt_mm`` with ``.option seed``, once with the subset and once with the
+whole library, and every printed measurement must be identical.
+
 The cache key is the SHA-256 of the deck text, the .spiceinit text, the contents of every model and
-netlist file the deck reads, the whole output of ``ngspice --version`` and the digest of the ngspice
-binary. A run that exits non-zero, prints an error line other than the failure of a measurement
-listed as may-fail, lacks a required measurement, or prints a measurement line that does not parse
-raises an error naming its folder. It is not cached and its folder is kept. The own checks bypass the
-cache.
+netlist file the deck reads (the kit's files of the section and the subset), the whole output of
+``ngspice --version`` and the digest of the ngspice binary. A run that exits non-zero, prints an
+error line other than the failure of a measurement listed as may-fail, lacks a required measurement,
+or prints a measurement line that does not parse raises an error naming its folder. It is not cached
+and its folder is kept. The own checks bypass the cache.
 
 SIGINT or SIGTERM stops the run. Every process below covet, loky workers and ngspice runs alike, is
 first stopped and then killed before covet exits with status 130 or 143 and one line naming the
