@@ -231,6 +231,13 @@ def test_deck_files_cover_the_subset(kit, contexts):
                                context.netlist.path}
 
 
+@pytest.mark.parametrize("change", [{"subset": None}, {"section": "ss"}], ids=["no subset", "other section"])
+def test_deck_without_its_subset(contexts, change):
+    context = dataclasses.replace(contexts[1.8], **change)
+    with pytest.raises(UsageError, match="no model subset"):
+        constraint_decks(context)
+
+
 # decks of each kind with a few short cases
 
 def constraint_decks(context):
