@@ -12,6 +12,7 @@ from covet.cells import lookup
 from covet.context import Context
 from covet.corners import Corner
 from covet.errors import UsageError
+from covet.judge import STEPS_PER_D0, Judge
 from covet.kit import Kit, model_files, model_subset, netlist_devices, open_kit
 from covet.pool import Deck, Pool
 
@@ -241,19 +242,19 @@ def test_deck_without_its_subset(contexts, change):
 # decks of each kind with a few short cases
 
 def constraint_decks(context):
-    judge = constrain.Judge(context.pool, criteria.PUSHOUT)
+    judge = Judge(context.pool, criteria.PUSHOUT)
     scale = SCALES[context.vdd]
     point = constrain.Point(context.cell.constraints[0], "setup", "rise", 0, 0, 0.01e-9, 0.01e-9, context=context)
-    requests = [(point, share * scale, scale, scale, constrain.STEPS_PER_D0) for share in (2.0, 0.4, -0.5)]
+    requests = [(point, share * scale, scale, scale, STEPS_PER_D0) for share in (2.0, 0.4, -0.5)]
     return next(judge.simulation(requests))
 
 
 def pulse_decks(context):
-    judge = pulse.Judge(context.pool, criteria.PUSHOUT)
+    judge = Judge(context.pool, criteria.PUSHOUT)
     scale = SCALES[context.vdd]
     point = pulse.PulsePoint(context, pulse.clock_arc(context.cell, "CLK"), "high", "rise", 0, 0.01e-9,
                              reference=scale)
-    requests = [(point, point.floor + share * scale, scale, scale, constrain.STEPS_PER_D0) for share in (0.1, 2.0)]
+    requests = [(point, point.floor + share * scale, scale, scale, STEPS_PER_D0) for share in (0.1, 2.0)]
     return next(judge.simulation(requests))
 
 
