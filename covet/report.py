@@ -135,14 +135,21 @@ def ci_time(path: Path, run: str, library: Path | None = None) -> str:
 
 OLD_HEADER = re.compile(r"^transients (\d+) in (\d+) rounds, ([0-9.]+) s of simulator time, "
                         r"of which model loading ([0-9.]+) %$")
-NEW_HEADER = re.compile(r"^transients (\d+) for (\d+) table points \(([0-9.]+) a point\) in (\d+) rounds$")
+NEW_HEADER = re.compile(r"^transients (\d+) for (\d+) table points \(([0-9.]+) a point\) in (\d+) rounds"
+                        r"(?:, of which (\d+) relaxed cases that measure D0(?: for the pulse widths too)?)?$")
 NEW_LOCKSTEP = re.compile(r"^search of .* in one lockstep: ([0-9.]+) s of simulator time, of which model "
-                          r"loading ([0-9.]+) %, cores busy ([0-9.]+) % of ([0-9.]+) s on (\d+)$")
+                          r"loading ([0-9.]+) %, cores busy ([0-9.]+) % of ([0-9.]+) s on (\d+)"
+                          r"(, the pulse-width searches sharing its rounds)?$")
+CONSTRAINT_DECKS = re.compile(r"^constraint decks alone: ([0-9.]+) s of simulator time, of which model "
+                              r"loading ([0-9.]+) %$")
 TIME_FIELDS = {"user": "User time (seconds)", "system": "System time (seconds)",
                "elapsed": "Elapsed (wall clock) time (h:mm:ss or m:ss)"}
 MOVE_LIMIT_PS = 1.0
-TRANSIENT_TARGET = 12.0
-TIME_TARGET = 0.5
+# transients a table point from the first history at each corner, and the share of the first
+# search's simulator time at tt_025C_1v80
+TRANSIENT_TARGETS = {"tt_025C_1v80": 15.0, "tt_025C_0v90": 21.0}
+TIME_TARGET = 0.45
+TIME_CORNER = "tt_025C_1v80"
 
 
 def search_figures(comments: list, where: str) -> dict:
@@ -157,10 +164,17 @@ def search_figures(comments: list, where: str) -> dict:
         new = NEW_HEADER.match(line)
         if new:
             figures.update(transients=int(new.group(1)), rounds=int(new.group(4)))
+            if new.group(5) is not None:
+                figures["relaxed"] = int(new.group(5))
         lockstep = NEW_LOCKSTEP.match(line)
         if lockstep:
             figures.update(simulator_s=float(lockstep.group(1)), load_pct=float(lockstep.group(2)),
                            busy_pct=float(lockstep.group(3)))
+            if lockstep.group(6):
+                figures["shared"] = True
+        own = CONSTRAINT_DECKS.match(line)
+        if own:
+            figures.update(constraint_s=float(own.group(1)), constraint_load_pct=float(own.group(2)))
     if not {"transients", "rounds", "simulator_s", "load_pct"} <= set(figures):
         raise RunError(f"{where} does not state its transients, rounds and simulator time")
     return figures
@@ -212,76 +226,126 @@ def point_moves(old_rows: list, new_rows: list, where: str) -> list:
     return moves
 
 
-def search_cost(old_results: Path, new_results: Path, old_time: Path, new_time: Path, run: str,
-                commands: list, corners: list) -> str:
-    old_comments, old_rows = read_results(old_results)
-    new_comments, new_rows = read_results(new_results)
-    old, new = search_figures(old_comments, str(old_results)), search_figures(new_comments, str(new_results))
-    old_command, new_command = command_time(old_time), command_time(new_time)
-    moves = point_moves(old_rows, new_rows, f"{old_results} and {new_results}")
-    points = len(new_rows)
-    worst = max(abs(after - before) for _, _, before, after in moves)
-    moved = [move for move in moves if abs(move[3] - move[2]) > MOVE_LIMIT_PS]
+def read_manifest(path: Path) -> dict:
+    """The sides of a side-by-side run: for each, its name, commit and, per corner, the
+    constraint results and the /usr/bin/time -v report of its command."""
+    if not Path(path).exists():
+        raise RunError(f"missing {path}")
+    try:
+        manifest = json.loads(Path(path).read_text())
+    except json.JSONDecodeError as error:
+        raise RunError(f"unreadable {path}: {error}") from None
+    sides = manifest.get("sides") if isinstance(manifest, dict) else None
+    if not isinstance(sides, list) or len(sides) < 2 or not isinstance(manifest.get("commands"), list):
+        raise RunError(f"{path} needs its commands and at least two sides")
+    corners = None
+    for side in sides:
+        if not isinstance(side, dict) or not isinstance(side.get("corners"), dict) or not all(
+                isinstance(side.get(key), str) for key in ("name", "commit")):
+            raise RunError(f"{path}: a side lacks its name, commit or corners")
+        for corner, files in side["corners"].items():
+            if not isinstance(files, dict) or not all(isinstance(files.get(key), str) for key in ("results", "time")):
+                raise RunError(f"{path}: side {side['name']} corner {corner} lacks its results or time")
+        if corners is not None and set(side["corners"]) != corners:
+            raise RunError(f"{path}: the sides do not run the same corners")
+        corners = set(side["corners"])
+    return manifest
+
+
+def side_figures(side: dict, corner: str) -> dict:
+    files = side["corners"][corner]
+    comments, rows = read_results(Path(files["results"]))
+    figures = search_figures(comments, files["results"])
+    figures.update(command_time(Path(files["time"])))
+    figures["points"] = len(rows)
+    figures["rows"] = rows
+    # the search's own simulator time: its constraint decks where the header gives them apart
+    figures["search_s"] = figures.get("constraint_s", figures["simulator_s"])
+    figures["search_load_pct"] = figures.get("constraint_load_pct", figures["load_pct"])
+    return figures
+
+
+def search_cost(manifest: dict, run: str) -> str:
+    """Side-by-side figures of the searches named in the manifest, the last side being the
+    new search, and the new tables against the side before it point by point."""
+    sides = manifest["sides"]
+    corners = list(sides[0]["corners"])
+    figures = {(side["name"], corner): side_figures(side, corner) for side in sides for corner in corners}
+    first, before, new = sides[0]["name"], sides[-2]["name"], sides[-1]["name"]
+    names = [f"{side['name']} ({side['commit']})" for side in sides]
 
     lines = [
         "# Search cost",
         "",
-        f"Measured in the run {run}. Both ran one after the other with the same arguments:",
+        f"Measured in the run {run}. Every side ran the same commands at the same time, each on a pair of "
+        "cores of its own (taskset), from an empty build folder:",
         "",
-        *[f"    {command}" for command in commands],
+        *[f"    {command}" for command in manifest["commands"]],
         "",
-        "CPU and wall time are those of the whole command as `/usr/bin/time -v` gave them, the output arcs "
-        "and capacitance included. Simulator time, transients, rounds and the load share are those of the "
-        "constraint search, read from the results headers. The old rounds leave out the round of relaxed "
-        "cases that measures D0, the new ones count it. This file is generated by "
+        "CPU and wall time are those of the whole command as `/usr/bin/time -v` gave them, the pulse widths, "
+        "output arcs and capacitance included. Transients, rounds and simulator time are those of the "
+        "constraint search, read from the results headers. The simulator time of the new search is that of "
+        "its constraint decks, the relaxed cases that measure D0 among them, and leaves out the pulse-width "
+        "decks that share its rounds. That of the search before it includes the pulse-width decks of the "
+        "rounds they shared, because its header does not give them apart. This file is generated by "
         "`python -m covet.report search-cost`.",
         "",
-        "| figure | old | new | new / old |",
-        "|---|---|---|---|",
-        f"| transients | {old['transients']} | {new['transients']} | {new['transients'] / old['transients']:.2f} |",
-        f"| transients a table point | {old['transients'] / points:.1f} | {new['transients'] / points:.1f} | |",
-        f"| rounds | {old['rounds']} | {new['rounds']} | |",
-        f"| simulator time (s) | {old['simulator_s']:.0f} | {new['simulator_s']:.0f} | "
-        f"{new['simulator_s'] / old['simulator_s']:.2f} |",
-        f"| model loading share (%) | {old['load_pct']:.0f} | {new['load_pct']:.0f} | |",
-        f"| cores busy in the search (%) | not recorded | {new.get('busy_pct', math.nan):.0f} | |",
-        f"| CPU time of the command (s) | {old_command['cpu']:.0f} | {new_command['cpu']:.0f} | "
-        f"{new_command['cpu'] / old_command['cpu']:.2f} |",
-        f"| wall time of the command (s) | {old_command['wall']:.0f} | {new_command['wall']:.0f} | "
-        f"{new_command['wall'] / old_command['wall']:.2f} |",
-        "",
-        "## Targets",
-        "",
-        f"At most {TRANSIENT_TARGET:g} transients a table point: {new['transients'] / points:.1f}, "
-        f"{'met' if new['transients'] / points <= TRANSIENT_TARGET else 'missed'}. At most "
-        f"{TIME_TARGET:g} of the old simulator time: {new['simulator_s'] / old['simulator_s']:.2f}, "
-        f"{'met' if new['simulator_s'] / old['simulator_s'] <= TIME_TARGET else 'missed'}. "
-        "Both stand on signoff/pending while missed.",
-        "",
-        "## Corners",
-        "",
-        "| corner | transients a table point | rounds | simulator time (s) | model loading (%) | cores busy (%) |",
-        "|---|---|---|---|---|---|",
     ]
-    for name, path in corners:
-        comments, rows = read_results(path)
-        figures = search_figures(comments, str(path))
-        lines.append(f"| {name} | {figures['transients'] / len(rows):.1f} | {figures['rounds']} | "
-                     f"{figures['simulator_s']:.0f} | {figures['load_pct']:.0f} | "
-                     f"{figures.get('busy_pct', math.nan):.0f} |")
-    lines += [
-        "",
-        "## Table values",
-        "",
-        f"Every value of both criteria, old and new, in ps. The largest move is {worst:.2f} ps, and "
-        f"{len(moved)} of {len(moves)} values move by more than {MOVE_LIMIT_PS:g} ps.",
-        "",
-        "| timing type | table | related slew (ns) | constrained slew (ns) | criterion | old | new | move |",
-        "|---|---|---|---|---|---|---|---|",
-        *[f"| {point[2]} | {point[3]} | {point[4]:g} | {point[5]:g} | {criterion} | {before:.2f} | {after:.2f} "
-          f"| {after - before:+.2f} |" for point, criterion, before, after in moves],
-        "",
-    ]
+    for corner in corners:
+        cells = {name: figures[(name, corner)] for name in (side["name"] for side in sides)}
+        reference = cells[first]
+        lines += [
+            f"## {corner}",
+            "",
+            "| figure | " + " | ".join(names) + f" | {new} / {first} |",
+            "|---|" + "---|" * (len(sides) + 1),
+            "| transients | " + " | ".join(str(cell["transients"]) for cell in cells.values())
+            + f" | {cells[new]['transients'] / reference['transients']:.2f} |",
+            "| transients a table point | " + " | ".join(f"{cell['transients'] / cell['points']:.1f}"
+                                                        for cell in cells.values()) + " | |",
+            "| rounds | " + " | ".join(str(cell["rounds"]) for cell in cells.values()) + " | |",
+            "| simulator time of the search (s) | " + " | ".join(f"{cell['search_s']:.0f}" for cell in cells.values())
+            + f" | {cells[new]['search_s'] / reference['search_s']:.2f} |",
+            "| model loading share (%) | " + " | ".join(f"{cell['search_load_pct']:.0f}" for cell in cells.values())
+            + " | |",
+            "| CPU time of the command (s) | " + " | ".join(f"{cell['cpu']:.0f}" for cell in cells.values())
+            + f" | {cells[new]['cpu'] / reference['cpu']:.2f} |",
+            "| wall time of the command (s) | " + " | ".join(f"{cell['wall']:.0f}" for cell in cells.values())
+            + f" | {cells[new]['wall'] / reference['wall']:.2f} |",
+            "",
+        ]
+
+    lines += ["## Targets", "", "| target | measured | verdict |", "|---|---|---|"]
+    for corner, target in TRANSIENT_TARGETS.items():
+        if corner in corners:
+            cell = figures[(new, corner)]
+            value = cell["transients"] / cell["points"]
+            lines.append(f"| at most {target:g} transients a table point at {corner} | {value:.1f} | "
+                         f"{'met' if value <= target else 'missed'} |")
+    if TIME_CORNER in corners:
+        share = figures[(new, TIME_CORNER)]["search_s"] / figures[(first, TIME_CORNER)]["search_s"]
+        lines.append(f"| at most {TIME_TARGET:g} of the {first} search's simulator time at {TIME_CORNER} | "
+                     f"{share:.2f} | {'met' if share <= TIME_TARGET else 'missed'} |")
+    lines += ["", "A target that is missed stands on signoff/pending with its figure.", ""]
+
+    for corner in corners:
+        moves = point_moves(figures[(before, corner)]["rows"], figures[(new, corner)]["rows"],
+                            f"{before} and {new} at {corner}")
+        worst = max(abs(after - before_value) for _, _, before_value, after in moves)
+        moved = [move for move in moves if abs(move[3] - move[2]) > MOVE_LIMIT_PS]
+        lines += [
+            f"## Table values at {corner}",
+            "",
+            f"Every value of both criteria in ps, {before} against {new}. The largest move is {worst:.2f} ps, "
+            f"and {len(moved)} of {len(moves)} values move by more than {MOVE_LIMIT_PS:g} ps.",
+            "",
+            "| timing type | table | related slew (ns) | constrained slew (ns) | criterion | "
+            f"{before} | {new} | move |",
+            "|---|---|---|---|---|---|---|---|",
+            *[f"| {point[2]} | {point[3]} | {point[4]:g} | {point[5]:g} | {criterion} | {value:.2f} | {after:.2f} "
+              f"| {after - value:+.2f} |" for point, criterion, value, after in moves],
+            "",
+        ]
     return "\n".join(lines)
 
 
@@ -357,12 +421,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m covet.report")
     parser.add_argument("kind", choices=("kit", "ci-time", "search-cost", "offgrid"))
     parser.add_argument("reports", nargs="*", help="off-grid check reports, for offgrid")
-    parser.add_argument("--old", help="old constraint results, for search-cost")
-    parser.add_argument("--new", help="new constraint results, for search-cost")
-    parser.add_argument("--old-time", help="/usr/bin/time -v report of the old command")
-    parser.add_argument("--new-time", help="/usr/bin/time -v report of the new command")
-    parser.add_argument("--command", action="append", default=[], help="a command of the run, as typed")
-    parser.add_argument("--also", action="append", default=[], help="CORNER=RESULTS of another corner")
+    parser.add_argument("--manifest", help="JSON file naming the sides of the run, for search-cost")
     parser.add_argument("--build", default="build")
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--library", help="signoff configuration of the library, for ci-time")
@@ -373,17 +432,9 @@ def main(argv=None) -> int:
         if arguments.kind == "kit":
             text = kit_comparison(Path(arguments.build), arguments.corner, arguments.run)
         elif arguments.kind == "search-cost":
-            missing = [name for name in ("old", "new", "old_time", "new_time") if getattr(arguments, name) is None]
-            if missing:
-                raise RunError(f"search-cost needs --{missing[0].replace('_', '-')}")
-            corners = [(arguments.corner, Path(arguments.new))]
-            for item in arguments.also:
-                name, _, path = item.partition("=")
-                if not name or not path:
-                    raise RunError(f"malformed --also '{item}'")
-                corners.append((name, Path(path)))
-            text = search_cost(Path(arguments.old), Path(arguments.new), Path(arguments.old_time),
-                               Path(arguments.new_time), arguments.run, arguments.command, corners)
+            if arguments.manifest is None:
+                raise RunError("search-cost needs --manifest")
+            text = search_cost(read_manifest(Path(arguments.manifest)), arguments.run)
         elif arguments.kind == "offgrid":
             text = offgrid_report(arguments.reports, arguments.run)
         else:

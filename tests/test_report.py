@@ -230,3 +230,89 @@ def test_offgrid_report_garbled_worst(tmp_path):
     path.write_text(json.dumps(written))
     with pytest.raises(RunError, match="lacks bound_ps"):
         report.offgrid_report([path], "of a test")
+
+
+# side-by-side search cost
+
+TIME_TEXT = ("\tUser time (seconds): {cpu}\n\tSystem time (seconds): 0.00\n"
+             "\tElapsed (wall clock) time (h:mm:ss or m:ss): {wall}\n")
+
+
+def side(tmp_path, name, corners):
+    made = {}
+    for corner, (header, values, cpu, wall) in corners.items():
+        folder = tmp_path / name / corner
+        folder.mkdir(parents=True)
+        rows = [result_row(values[0], values[1]), result_row(values[0], values[1], slew="0.5")]
+        from covet import constrain, results
+        results.write_rows(folder / "dfxtp_1.csv", header, constrain.COLUMNS,
+                           [{column: row.get(column, "") for column in constrain.COLUMNS} for row in rows])
+        (folder / "time.txt").write_text(TIME_TEXT.format(cpu=cpu, wall=wall))
+        made[corner] = {"results": str(folder / "dfxtp_1.csv"), "time": str(folder / "time.txt")}
+    return {"name": name, "commit": f"{name[:3]}0000", "corners": made}
+
+
+def new_header(transients, seconds, constraint=None):
+    lines = [f"transients {transients} for 2 table points ({transients / 2:.1f} a point) in 9 rounds, of which 1 "
+             "relaxed cases that measure D0 for the pulse widths too",
+             f"search of dfxtp_1 tt_025C_1v80 in one lockstep: {seconds} s of simulator time, of which model "
+             "loading 10 %, cores busy 80 % of 100 s on 2, the pulse-width searches sharing its rounds"]
+    if constraint is not None:
+        lines.append(f"constraint decks alone: {constraint} s of simulator time, of which model loading 5 %")
+    return lines
+
+
+def manifest(tmp_path, new_transients=(30, 42), new_seconds=45):
+    corners = ("tt_025C_1v80", "tt_025C_0v90")
+    first = side(tmp_path, "first", {corner: (["transients 44 in 20 rounds, 100 s of simulator time, of which "
+                                                "model loading 50 %"], (0.0414, 0.0730), 90, "1:40")
+                                      for corner in corners})
+    current = side(tmp_path, "current", {corner: (new_header(40, 90), (0.0414, 0.0730), 80, "1:30")
+                                         for corner in corners})
+    new = side(tmp_path, "new", {corner: (new_header(count, 60, new_seconds), (0.0419, 0.07412), 40, "0:50")
+                                 for corner, count in zip(corners, new_transients)})
+    return {"commands": ["covet constrain --cells dfxtp_1"], "sides": [first, current, new]}
+
+
+def test_search_cost_side_by_side(tmp_path):
+    text = report.search_cost(manifest(tmp_path), "of a test")
+    assert "| transients | 44 | 40 | 30 | 0.68 |" in text
+    assert "| simulator time of the search (s) | 100 | 90 | 45 | 0.45 |" in text
+    assert "| at most 15 transients a table point at tt_025C_1v80 | 15.0 | met |" in text
+    assert "| at most 21 transients a table point at tt_025C_0v90 | 21.0 | met |" in text
+    assert "| at most 0.45 of the first search's simulator time at tt_025C_1v80 | 0.45 | met |" in text
+    # each point moves 0.5 ps under pass-fail and 1.12 ps under pushout
+    assert "The largest move is 1.12 ps, and 2 of 4 values move by more than 1 ps" in text
+
+
+def test_search_cost_just_past_the_targets(tmp_path):
+    text = report.search_cost(manifest(tmp_path, new_transients=(31, 43), new_seconds=46), "of a test")
+    assert "| at most 15 transients a table point at tt_025C_1v80 | 15.5 | missed |" in text
+    assert "| at most 21 transients a table point at tt_025C_0v90 | 21.5 | missed |" in text
+    assert "| 0.46 | missed |" in text
+
+
+def test_search_cost_manifest_missing_or_garbled(tmp_path):
+    with pytest.raises(RunError, match="missing"):
+        report.read_manifest(tmp_path / "absent.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{")
+    with pytest.raises(RunError, match="unreadable"):
+        report.read_manifest(garbled)
+    written = manifest(tmp_path)
+    del written["sides"][1]["corners"]["tt_025C_0v90"]
+    path = tmp_path / "manifest.json"
+    path.write_text(json.dumps(written))
+    with pytest.raises(RunError, match="same corners"):
+        report.read_manifest(path)
+    written["sides"] = written["sides"][:1]
+    path.write_text(json.dumps(written))
+    with pytest.raises(RunError, match="two sides"):
+        report.read_manifest(path)
+
+
+def test_search_cost_missing_time_report(tmp_path):
+    written = manifest(tmp_path)
+    Path(written["sides"][2]["corners"]["tt_025C_0v90"]["time"]).unlink()
+    with pytest.raises(RunError, match="missing"):
+        report.search_cost(written, "of a test")
