@@ -39,8 +39,8 @@ STATE_KEYS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")
 STATE_OPTIONAL = ("clear", "preset", "clear_preset_var1", "clear_preset_var2")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 
-LIMITS = {"input": "max_transition", "output": "max_capacitance"}
-PIN_KEYS = {"name", "direction", "clock", "function", "timing", *CAPACITANCES, *LIMITS.values()}
+LIMITS = {"input": ("max_transition",), "output": ("max_capacitance", "max_transition")}
+PIN_KEYS = {"name", "direction", "clock", "function", "timing", *CAPACITANCES, *LIMITS["output"]}
 TIMING_KEYS = {
     "related_pin", "timing_type", "timing_sense", "when", "sdf_cond",
     "violation_delay_degrade_pct", "index_1", "index_2",
@@ -391,13 +391,14 @@ class _Library:
                 if direction != "output" or key in pin:
                     text.attribute(key, number(self.real(self.need(pin, key), key)))
 
-            limit = LIMITS.get(direction)
-            if limit is not None and pin.get(limit) is not None:
-                value = self.real(pin[limit], limit)
-                if value <= 0:
-                    self.fail(f"{limit} {value!r} is not positive")
-                text.attribute(limit, number(value))
-            wrong = [key for key in LIMITS.values() if key != limit and key in pin]
+            allowed = LIMITS.get(direction, ())
+            for limit in allowed:
+                if pin.get(limit) is not None:
+                    value = self.real(pin[limit], limit)
+                    if value <= 0:
+                        self.fail(f"{limit} {value!r} is not positive")
+                    text.attribute(limit, number(value))
+            wrong = [key for key in LIMITS["output"] if key not in allowed and key in pin]
             if wrong:
                 self.fail(f"{wrong[0]} does not belong on an {direction} pin")
 

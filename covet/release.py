@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import os
 import re
 import shlex
@@ -15,7 +16,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import report
+from . import report, sheet
 from .cells import CATALOGUE, PREFIX
 from .corners import Corner
 from .errors import RunError, UsageError
@@ -94,6 +95,7 @@ class Entry:
     cached: bool = False
     direct: dict = field(default_factory=dict)
     reference: dict = field(default_factory=dict)
+    limits: list = field(default_factory=list)
 
 
 # configuration
@@ -391,6 +393,53 @@ def liberty_arcs(path: Path) -> set:
     return arcs
 
 
+def _text(value) -> str:
+    return str(value).strip('"')
+
+
+def written_limits(path: Path, cell: str) -> list:
+    """(pin, sheet.OutputLimit) of each output pin of a written Liberty, computed again from
+    its own transition tables, which must give the limits that the file states."""
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except Exception as error:
+        raise RunError(f"{path} does not parse: {error}") from None
+    cells = [group for group in library.get_groups("cell") if group.args and _text(group.args[0]) == PREFIX + cell]
+    if len(cells) != 1:
+        raise RunError(f"{path} does not hold cell {PREFIX}{cell} once")
+
+    found = []
+    for pin in cells[0].get_groups("pin"):
+        name = _text(pin.args[0])
+        if "direction" not in pin or _text(pin["direction"]) != "output":
+            continue
+        groups = []
+        for timing in pin.get_groups("timing"):
+            group = {"timing_type": _text(timing["timing_type"]) if "timing_type" in timing else ""}
+            for table in timing.groups:
+                if table.group_name not in ("rise_transition", "fall_transition"):
+                    continue
+                try:
+                    group["index_1"] = [float(value) for value in table.get_array("index_1")[0]]
+                    group["index_2"] = [float(value) for value in table.get_array("index_2")[0]]
+                    group[table.group_name] = [[float(value) for value in row] for row in table.get_array("values")]
+                except (KeyError, IndexError, TypeError, ValueError) as error:
+                    raise RunError(f"{path} {name} {table.group_name} is unreadable: {error}") from None
+            if "index_1" in group:
+                groups.append((name, group))
+        limit = sheet.output_limits(groups).get(name)
+        if limit is None:
+            continue
+        for key in ("max_transition", "max_capacitance"):
+            if key not in pin:
+                raise RunError(f"{path}: output {name} has no {key}")
+            if not math.isclose(float(pin[key]), getattr(limit, key), rel_tol=1e-6):
+                raise RunError(f"{path}: {key} of {name} is {float(pin[key]):g}, where its transition tables "
+                               f"give {getattr(limit, key):g}")
+        found.append((name, limit))
+    return found
+
+
 def drop_arc(path: Path, arc: str) -> None:
     """Removes every timing group of the arc from a Liberty file and says so in its header."""
     text = Path(path).read_text()
@@ -543,6 +592,7 @@ def characterise(configuration: Configuration, cell: str, corner: ReleaseCorner,
     started = time.monotonic()
     covet(["constrain", *options])
     covet(["sheet", "--cells", cell, "--out", f"{BUILD}/"])
+    limits = written_limits(corner.release / f"{PREFIX}{cell}.lib", cell)
     paths = {name: BUILD / "checks" / corner.name / f"{cell}.{name}.json" for name in ("direct", "reference")}
     for path in paths.values():
         path.unlink(missing_ok=True)
@@ -552,7 +602,7 @@ def characterise(configuration: Configuration, cell: str, corner: ReleaseCorner,
         raise RunError(f"covet check of {cell} at {corner.name} exited with status {status} and its reports "
                        f"hold {direct['failed'] + reference['failed']} misses")
 
-    entry = Entry(cell, corner.name, seconds=time.monotonic() - started)
+    entry = Entry(cell, corner.name, seconds=time.monotonic() - started, limits=limits)
     entry.transients, entry.cached = search_figures(BUILD / "results" / "constrain" / corner.name / f"{cell}.csv")
     entry.direct = direct_summary(direct)
     entry.reference = {"worst_pct": max(item["error_pct"] for item in reference["items"]),
@@ -606,6 +656,24 @@ def table_lines(tables: dict) -> list:
     for corner, found in sorted(tables.items()):
         for (cell, arc, timing_type, table), (median, count) in sorted(found.items()):
             lines.append(f"| {corner} | {cell} | {arc} | {timing_type} | {table} | {count} | {median:.2f} |")
+    return lines
+
+
+def output_limit_lines(entries: list) -> list:
+    """Output limits of each cell and corner, read from its written Liberty."""
+    lines = ["| cell | corner | pin | max_transition (ns) | max_capacitance (pF) | transition at the smallest load |",
+             "|---|---|---|---|---|---|"]
+    for entry in entries:
+        for pin, limit in entry.limits:
+            if limit.exceeded:
+                found = (f"{limit.table} {limit.transition:.3f} ns at an input slew of {limit.slew:g} ns, "
+                         "above max_transition, so max_capacitance is the smallest load index")
+            else:
+                found = "within max_transition"
+            lines.append(f"| {entry.cell} | {entry.corner} | {pin} | {limit.max_transition:g} | "
+                         f"{limit.max_capacitance:.6g} | {found} |")
+    if len(lines) == 2:
+        return ["No output pin of this release has a limit."]
     return lines
 
 
@@ -663,6 +731,16 @@ def library_report(run: str, configuration: Configuration, entries: list, misses
         "## Per-table kit medians",
         "",
         *table_lines(tables or {}),
+        "",
+        "## Output limits",
+        "",
+        "The max_transition of an output pin is the largest input slew of its tables, and its max_capacitance the "
+        "largest load at which every transition table of the pin stays within that, interpolated linearly in "
+        "the load on each slew row. Where a row already exceeds max_transition at the smallest load, "
+        "max_capacitance is the smallest load index. That is a finding about the cell at that corner, not a "
+        "defect of the file.",
+        "",
+        *output_limit_lines(entries),
         "",
         "## Left out",
         "",

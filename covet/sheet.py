@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import constrain, delay, pulse, results
@@ -6,7 +7,7 @@ from . import kit as kits
 from .context import build_root
 from .corners import parse_corner_name
 from .errors import RunError
-from .liberty import DELAY_TABLES, DELAY_TYPES, write_liberty
+from .liberty import DELAY_TABLES, DELAY_TYPES, number, write_liberty
 
 
 def liberty_path(out: Path, corner: str, cell) -> Path:
@@ -136,24 +137,88 @@ def pulse_groups(rows: list, criterion: str, fraction: float, cell, where: str) 
     return groups
 
 
-def limits(groups: list) -> tuple:
-    """The largest slew that some table of the cell indexes at each input pin, and
-    the largest load at each output pin."""
-    slews, loads = {}, {}
+def limits(groups: list) -> dict:
+    """The largest slew that some table of the cell indexes at each input pin."""
+    slews = {}
 
-    def note(found, pin, values):
-        found[pin] = max(found.get(pin, 0.0), max(values))
+    def note(pin, values):
+        slews[pin] = max(slews.get(pin, 0.0), max(values))
 
     for pin, group in groups:
-        related = group["related_pin"]
+        note(group["related_pin"], group["index_1"])
+        if group["timing_type"] not in DELAY_TYPES and "index_2" in group:
+            note(pin, group["index_2"])
+    return slews
+
+
+@dataclass(frozen=True)
+class OutputLimit:
+    max_transition: float
+    max_capacitance: float
+    # the worst transition at the smallest load, where that already exceeds max_transition
+    table: str | None = None
+    slew: float | None = None
+    transition: float | None = None
+
+    @property
+    def exceeded(self) -> bool:
+        return self.table is not None
+
+
+def load_within(loads: list, transitions: list, limit: float) -> float | None:
+    """The largest load up to which a row of a transition table stays within limit, linear
+    between its index points, or None where its smallest load already exceeds it."""
+    if not loads or len(transitions) != len(loads) or not all(math.isfinite(value) for value in transitions):
+        raise RunError(f"transition row {transitions!r} does not match the loads {loads!r}")
+    if transitions[0] > limit:
+        return None
+    for (load, value), (next_load, next_value) in zip(zip(loads, transitions), zip(loads[1:], transitions[1:])):
+        if next_value > limit:
+            return load + (limit - value) / (next_value - value) * (next_load - load)
+    return loads[-1]
+
+
+def output_limits(groups: list) -> dict:
+    """max_transition and max_capacitance of each output pin that has delay groups. A
+    limit that holds on every slew row also holds between rows, because interpolation
+    in the slew is linear."""
+    delays = {}
+    for pin, group in groups:
         if group["timing_type"] in DELAY_TYPES:
-            note(slews, related, group["index_1"])
-            note(loads, pin, group["index_2"])
-        else:
-            note(slews, related, group["index_1"])
-            if "index_2" in group:
-                note(slews, pin, group["index_2"])
-    return slews, loads
+            delays.setdefault(pin, []).append(group)
+
+    found = {}
+    for pin, pin_groups in delays.items():
+        limit = max(max(group["index_1"]) for group in pin_groups)
+        least, smallest, worst = math.inf, math.inf, None
+        for group in pin_groups:
+            loads = group["index_2"]
+            smallest = min(smallest, loads[0])
+            for table in ("rise_transition", "fall_transition"):
+                rows = group.get(table, [])
+                if rows and len(rows) != len(group["index_1"]):
+                    raise RunError(f"{pin} {table} has {len(rows)} rows for {len(group['index_1'])} input slews")
+                for slew, row in zip(group["index_1"], rows):
+                    load = load_within(loads, row, limit)
+                    if load is not None:
+                        least = min(least, load)
+                    elif worst is None or row[0] > worst[2]:
+                        worst = (table, slew, row[0])
+        if worst is not None:
+            found[pin] = OutputLimit(limit, smallest, *worst)
+        elif math.isfinite(least):
+            found[pin] = OutputLimit(limit, least)
+    return found
+
+
+def limit_lines(limits: dict) -> list:
+    lines = []
+    for pin, limit in sorted(limits.items()):
+        if limit.exceeded:
+            lines.append(f"max_capacitance of {pin} is its smallest load index, {number(limit.max_capacitance)} pF, "
+                         f"because {limit.table} there reaches {limit.transition:.3f} ns at an input slew of "
+                         f"{number(limit.slew)} ns, above max_transition {number(limit.max_transition)} ns")
+    return lines
 
 
 def added_points(kit_grids: dict, groups: list) -> str:
@@ -186,8 +251,9 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
         raise RunError(f"{where}: the pulse widths were searched with another f than the constraints")
     for pin, groups in pulse_groups(pulse_rows, criterion, fraction, cell, f"{where} pulse widths").items():
         constraints.setdefault(pin, []).extend(groups)
-    slews, loads = limits([(pin, group) for table in (constraints, delays)
-                           for pin, groups in table.items() for group in groups])
+    slews = limits([(pin, group) for table in (constraints, delays) for pin, groups in table.items()
+                    for group in groups])
+    outputs = output_limits([(pin, group) for pin, groups in delays.items() for group in groups])
 
     pins = []
     for name in cell.inputs:
@@ -204,10 +270,12 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
         pins.append(pin)
     for name in cell.outputs:
         pin = {"name": name, "direction": "output", "function": cell.functions[name], "timing": delays.get(name, [])}
-        if name in loads:
-            pin["max_capacitance"] = loads[name]
+        if name in outputs:
+            pin["max_transition"] = outputs[name].max_transition
+            pin["max_capacitance"] = outputs[name].max_capacitance
         pins.append(pin)
 
+    plain = "netlist plain" in comments[0]
     provenance = [line for line in comments if line.startswith(("command", "load on"))]
     kit_grids = kits.cell_grids(kit, cell.name, root)
     added = added_points(kit_grids, [*[group for groups in constraints.values() for group in groups],
@@ -215,19 +283,22 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
     comment = [
         "generated by covet constrain and covet sheet with the commands below; remake it rather than edit it",
         f"{cell.full_name} at {corner_name}, characterised by covet on the "
-        f"{'kit plain' if 'netlist plain' in comments[0] else 'Magic-extracted'} netlist",
+        f"{'kit plain' if plain else 'Magic-extracted'} netlist",
         f"constraints from the {criterion} criterion"
         + (f", f = {fraction:g}" if criterion == "pushout" else ""),
         *[line for line in comments if line.startswith(("pass-fail:", "pushout:", "observation:", "resolution:"))],
         "min_pulse_width from the same criterion, the larger width of the two captured values",
         *[line for line in pulse_comments if line.startswith(pulse.RULE_NAMES)],
-        "max_transition and max_capacitance: the largest slew and load that the cell's tables index at each pin",
+        "max_transition: the largest slew that the cell's tables index at the pin, for an output its input slew",
+        "max_capacitance: the largest load at which every transition table of the output stays within its "
+        "max_transition, linear in the load along each slew row, the least over the rows",
+        *limit_lines(outputs),
         *provenance,
         f"grid points added to the kit's index vectors: {added or 'none'}",
         f"written by: {identity}",
     ]
     return {
-        "library": f"covet_{cell.full_name}_{corner_name}",
+        "library": f"covet_{'plain_' if plain else ''}{cell.full_name}_{corner_name}",
         "header": kits.library_header(kit, root),
         "comment": comment,
         "corner": {"name": corner_name, "process": 1.0, "vdd": corner.vdd, "temp": corner.temp},

@@ -7,7 +7,8 @@ whose covering part is not built yet stand on ``signoff/pending`` as ``own:build
 part and its test exist. Rows 20 to 24 come from a second reading of the plan. Row 20 was then
 shown by one short simulation, and the others hold by reasoning on the plan. Rows 25 to 29 come from
 the reading of the plan's changes after the first landing, which recomputed its budgets from the
-plan's own figures.
+plan's own figures. Row 34 comes from the reading of the changes after the third landing, in which a
+small design was timed in OpenSTA with the committed files beside the kit's Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -230,3 +231,14 @@ plan's own figures.
        absent from every written Liberty.
      - ``tests/test_release.py``, which drops an arc through the release loop and checks every
        ``own:omitted`` row against liberty/
+   * - 34
+     - The plain dfxtp_1 at tt_n40C_0v90 gives a Q transition of 4.68 ns already at the smallest load
+       index, above the 1.5 ns max_transition, so no load meets the max_capacitance rule and it has
+       no value.
+     - medium
+     - max_capacitance is then the smallest load index. The Liberty header names the table, the
+       input slew and the transition measured there, and the release report lists the pin under
+       Output limits.
+     - ``tests/test_sheet.py`` (``test_output_limit_when_the_smallest_load_exceeds``, the empty
+       case, and ``test_cell_model_at_a_load_past_the_limit``), ``tests/test_release.py``
+       (``test_output_limit_lines``)

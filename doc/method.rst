@@ -246,9 +246,20 @@ Pin limits
 ----------
 
 Each input pin's max_transition is the largest slew that any table of the cell indexes at that pin,
-whether as related or as constrained pin, and each output pin's max_capacitance is the largest load of
-its delay tables. No limit is taken from the kit's Liberty, so a limit never lies outside what was
-simulated.
+whether as related or as constrained pin. An output pin's max_transition is the largest input slew of
+its delay tables, which is also the largest slew that the inputs of the library accept. Its
+max_capacitance is the largest load at which every rise_transition and fall_transition table of the
+pin stays within that max_transition. Each slew row of a table is interpolated linearly in the load,
+as OpenSTA interpolates it, and the row's limit is the load at which it first exceeds max_transition,
+or its largest load where it never does. The least limit over every row of every table is written,
+so the worst input slew sets it. Because the interpolation between rows is linear in the slew too, a
+load within the limit of every row is within it at every slew of the index range. No limit is taken
+from the kit's Liberty, so a limit never lies outside what was simulated.
+
+Where a row already exceeds max_transition at the smallest load index, no load meets the rule, and
+max_capacitance is the smallest load index. The Liberty header then names the table, the input slew
+and the transition measured there, and the release report lists the pin under Output limits. That is
+a finding about the cell at that corner, not a defect of the file.
 
 Own checks
 ----------

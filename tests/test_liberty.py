@@ -217,6 +217,25 @@ def test_bad_index_and_missing_key_raise():
         render_liberty(model)
 
 
+def test_pin_limits():
+    model = small_model()
+    pin_of(model, "Q").update(max_transition=1.5, max_capacitance=0.1415)
+    pin_of(model, "D")["max_transition"] = 1.25
+    cell = parse_liberty(render_liberty(model)).get_group("cell")
+    output = cell.get_group("pin", "Q")
+    assert (output["max_transition"], output["max_capacitance"]) == (1.5, pytest.approx(0.1415))
+    assert cell.get_group("pin", "D")["max_transition"] == 1.25
+    assert "max_capacitance" not in cell.get_group("pin", "D")
+
+    pin_of(model, "D")["max_capacitance"] = 0.1
+    with pytest.raises(ValueError, match="max_capacitance does not belong on an input pin"):
+        render_liberty(model)
+    model = small_model()
+    pin_of(model, "Q")["max_transition"] = 0
+    with pytest.raises(ValueError, match="pin Q: max_transition 0.0 is not positive"):
+        render_liberty(model)
+
+
 def test_resized_constraint_gets_own_template():
     model = small_model()
     for kind, base in (("setup_rising", 0.5), ("hold_rising", -0.5)):

@@ -404,3 +404,65 @@ def test_table_lines():
     assert lines[2] == "| tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | CLK-Q | rising_edge | cell_rise | 49 | 2.06 |"
     assert lines[3].endswith("| clear | cell_fall | 49 | 0.84 |")
     assert release.table_lines({}) == ["No corner of this release was compared with the kit."]
+
+
+# output limits
+
+def written_lib(tmp_path, slow_rise=None):
+    from test_sheet import CORNER, write_results
+    from covet import delay, results, sheet
+    from covet.kit import open_kit
+    from covet.liberty import write_liberty
+
+    root = tmp_path / f"build_{slow_rise}"
+    write_results(root)
+    if slow_rise is not None:
+        path = results.delay_path(root, CORNER, "dfxtp_1")
+        comments, rows = results.read_rows(path, delay.DELAY_COLUMNS)
+        for row in rows:
+            if row["input_slew_ns"] == "0.7":
+                row["rise_transition"] = str(slow_rise + float(row["load_pf"]))
+        results.write_rows(path, comments, delay.DELAY_COLUMNS, rows)
+    model = sheet.cell_model(open_kit(), cells.lookup("dfxtp_1"), root, CORNER, "pushout", "test")
+    return write_liberty(model, root / "cell.lib")
+
+
+def test_written_limits(tmp_path):
+    [(pin, limit)] = release.written_limits(written_lib(tmp_path), "dfxtp_1")
+    assert pin == "Q" and not limit.exceeded
+    assert (limit.max_transition, limit.max_capacitance) == (pytest.approx(0.7), pytest.approx(0.05))
+
+    [(pin, limit)] = release.written_limits(written_lib(tmp_path, slow_rise=4.68), "dfxtp_1")
+    assert limit.exceeded and limit.max_capacitance == pytest.approx(0.0005)
+    assert (limit.table, limit.slew, limit.transition) == ("rise_transition", 0.7, pytest.approx(4.6805))
+
+
+@pytest.mark.parametrize("edit, named", [
+    (("max_capacitance : 0.05;", "max_capacitance : 0.06;"), "max_capacitance of Q is 0.06"),
+    (("max_capacitance : 0.05;", "max_capacitance : 0.049;"), "max_capacitance of Q is 0.049"),
+    (("max_transition : 0.7;", ""), "no max_transition"),
+    (("library (", "library ( ("), "does not parse"),
+])
+def test_written_limits_refuse_a_file_that_breaks_the_rule(tmp_path, edit, named):
+    path = written_lib(tmp_path)
+    text = path.read_text()
+    assert edit[0] in text
+    path.write_text(text.replace(edit[0], edit[1]))
+    with pytest.raises(RunError, match=named):
+        release.written_limits(path, "dfxtp_1")
+    with pytest.raises(RunError, match="missing|No such"):
+        release.written_limits(tmp_path / "none.lib", "dfxtp_1")
+
+
+def test_output_limit_lines(tmp_path):
+    from covet.sheet import OutputLimit
+
+    within = release.Entry("dfxtp_1", "tt_025C_1v80", limits=[("Q", OutputLimit(1.5, 0.14150317))])
+    past = release.Entry("dfxtp_1", "tt_n40C_0v90", limits=[("Q", OutputLimit(1.5, 0.0005, "rise_transition",
+                                                                              1.5, 4.68))])
+    lines = release.output_limit_lines([within, past])
+    assert lines[2] == "| dfxtp_1 | tt_025C_1v80 | Q | 1.5 | 0.141503 | within max_transition |"
+    assert lines[3] == ("| dfxtp_1 | tt_n40C_0v90 | Q | 1.5 | 0.0005 | rise_transition 4.680 ns at an input slew "
+                        "of 1.5 ns, above max_transition, so max_capacitance is the smallest load index |")
+    assert release.output_limit_lines([release.Entry("dfxtp_1", "tt_025C_1v80")]) == [
+        "No output pin of this release has a limit."]

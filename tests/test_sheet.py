@@ -1,5 +1,7 @@
+import bisect
 import csv
 import dataclasses
+import math
 import shutil
 import subprocess
 
@@ -200,9 +202,116 @@ def test_limits_take_the_largest_index(order):
              "index_2": [0.0005, 0.31]}
     width = {"related_pin": "CLK", "timing_type": "min_pulse_width", "index_1": [0.01, 0.5]}
     groups = [("D", setup), ("Q", output), ("Q", other), ("CLK", width)][::order]
-    slews, loads = sheet.limits(groups)
+    slews = sheet.limits(groups)
     assert slews == {"CLK": pytest.approx(1.2), "D": pytest.approx(0.9)}
-    assert loads == {"Q": pytest.approx(0.31)}
+
+
+# output limits
+
+LOADS = [0.001, 0.01, 0.05, 0.2]
+
+
+def clock_to_q(rise=None, fall=None, slews=(0.01, 0.5, 1.5), loads=LOADS, timing_type="rising_edge"):
+    group = {"related_pin": "CLK", "timing_type": timing_type, "index_1": list(slews), "index_2": list(loads)}
+    if rise is not None:
+        group["cell_rise"], group["rise_transition"] = rise, rise
+    if fall is not None:
+        group["cell_fall"], group["fall_transition"] = fall, fall
+    return group
+
+
+# every entry differs, rise crosses 1.5 ns in the last interval on the fast rows and
+# in the second one on the slow row, and fall stays within on every row
+RISE = [[0.02, 0.12, 0.55, 1.9], [0.3, 0.4, 0.8, 2.1], [1.1, 1.2, 1.6, 2.9]]
+FALL = [[0.03, 0.1, 0.4, 1.4], [0.2, 0.31, 0.7, 1.45], [0.9, 1.05, 1.3, 1.49]]
+
+
+def test_output_limit_by_hand():
+    [(pin, limit)] = sheet.output_limits([("Q", clock_to_q(RISE, FALL))]).items()
+    assert pin == "Q" and limit.max_transition == 1.5 and not limit.exceeded
+    # the slow row of rise_transition: 1.2 ns at 0.01 pF and 1.6 ns at 0.05 pF
+    assert limit.max_capacitance == pytest.approx(0.01 + (1.5 - 1.2) / (1.6 - 1.2) * (0.05 - 0.01))
+    assert limit.max_capacitance == pytest.approx(0.04)
+
+    # the fast rows alone cross in the last interval
+    fast = clock_to_q([row for row in RISE[:2]], [row for row in FALL[:2]], slews=(0.01, 1.5))
+    [limit] = sheet.output_limits([("Q", fast)]).values()
+    assert limit.max_capacitance == pytest.approx(0.05 + (1.5 - 0.8) / (2.1 - 0.8) * (0.2 - 0.05))
+
+
+def bilinear(slews, loads, table, slew, load):
+    i = min(max(bisect.bisect_right(slews, slew) - 1, 0), len(slews) - 2)
+    j = min(max(bisect.bisect_right(loads, load) - 1, 0), len(loads) - 2)
+    s = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    t = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - s) * (1 - t) * table[i][j] + s * (1 - t) * table[i + 1][j]
+            + (1 - s) * t * table[i][j + 1] + s * t * table[i + 1][j + 1])
+
+
+def test_output_limit_holds_off_the_grid():
+    between = [0.01 + k * (1.5 - 0.01) / 97 for k in range(98)]
+    fast = [RISE[0], RISE[1]], [FALL[0], FALL[1]]
+    # crossing in the second load interval, and in the last one
+    for slews, (rise, fall) in (([0.01, 0.5, 1.5], (RISE, FALL)), ([0.01, 1.5], fast)):
+        [limit] = sheet.output_limits([("Q", clock_to_q(rise, fall, slews=slews))]).values()
+        for load in (limit.max_capacitance, 0.37 * limit.max_capacitance, 0.0037):
+            worst = max(bilinear(slews, LOADS, table, slew, load) for table in (rise, fall) for slew in between)
+            assert worst <= 1.5 + 1e-12
+        assert bilinear(slews, LOADS, rise, 1.5, limit.max_capacitance * 1.001) > 1.5
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_output_limit_takes_the_least(order):
+    # an arc and a clear arc of one pin, each the worse one in turn
+    arc = clock_to_q(RISE, FALL)
+    clear = clock_to_q(fall=[[0.01, 0.2, 1.0, 2.0], [0.1, 0.5, 1.6, 2.5], [0.3, 0.7, 1.8, 3.0]], timing_type="clear")
+    [limit] = sheet.output_limits([("Q", arc), ("Q", clear)][::order]).values()
+    assert limit.max_capacitance == pytest.approx(0.01 + (1.5 - 0.7) / (1.8 - 0.7) * 0.04)
+
+    # rise and fall swapped, and the worst row moved from last to first
+    swapped = clock_to_q([row[:] for row in reversed(FALL)], [row[:] for row in reversed(RISE)])
+    [limit] = sheet.output_limits([("Q", swapped)]).values()
+    assert limit.max_capacitance == pytest.approx(0.04)
+
+
+def test_output_limit_just_past():
+    within = clock_to_q([[0.1, 0.5, 1.0, 1.5]] * 3)
+    [limit] = sheet.output_limits([("Q", within)]).values()
+    assert limit.max_capacitance == 0.2 and not limit.exceeded
+
+    past = clock_to_q([[0.1, 0.5, 1.0, 1.5]] * 2 + [[0.1, 0.5, 1.0, 1.5 + 1e-9]])
+    [limit] = sheet.output_limits([("Q", past)]).values()
+    assert 0.2 - 1e-9 < limit.max_capacitance < 0.2
+
+    at_smallest = clock_to_q([[1.5, 1.6, 1.7, 1.8]] * 3)
+    [limit] = sheet.output_limits([("Q", at_smallest)]).values()
+    assert limit.max_capacitance == 0.001 and not limit.exceeded
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_output_limit_when_the_smallest_load_exceeds(order):
+    # the slow row exceeds already at 0.001 pF, the others would allow a larger load
+    rise = [[0.02, 0.12, 0.55, 1.9], [1.51, 1.7, 2.0, 3.0], [4.68, 4.7, 4.9, 6.0]][::order]
+    [limit] = sheet.output_limits([("Q", clock_to_q(rise, FALL))]).values()
+    assert limit.exceeded
+    assert limit.max_capacitance == 0.001
+    assert (limit.table, limit.transition) == ("rise_transition", 4.68)
+    assert limit.slew == (1.5 if order == 1 else 0.01)
+    [line] = sheet.limit_lines({"Q": limit})
+    assert "max_capacitance of Q is its smallest load index, 0.001 pF" in line
+    assert "rise_transition there reaches 4.680 ns" in line and "above max_transition 1.5 ns" in line
+    assert sheet.limit_lines({"Q": sheet.output_limits([("Q", clock_to_q(RISE, FALL))])["Q"]}) == []
+
+
+def test_output_limit_empty_and_garbled():
+    setup = {"related_pin": "CLK", "timing_type": "setup_rising", "index_1": [0.01, 0.7], "index_2": [0.01, 0.9]}
+    assert sheet.output_limits([("D", setup)]) == {}
+    assert sheet.output_limits([]) == {}
+    for row in ([0.1, math.nan, 1.0, 1.5], [0.1, 0.5, 1.0]):
+        with pytest.raises(RunError, match="transition row"):
+            sheet.output_limits([("Q", clock_to_q([row] * 3))])
+    with pytest.raises(RunError, match="2 rows for 3 input slews"):
+        sheet.output_limits([("Q", clock_to_q([[0.1, 0.5, 1.0, 1.5]] * 2))])
 
 
 @pytest.fixture(scope="module")
@@ -230,7 +339,8 @@ def test_cell_model(tmp_path, kit):
     assert pins["CLK"]["max_transition"] == pytest.approx(1.5)
     assert pins["D"]["max_transition"] == pytest.approx(1.5)
     assert pins["Q"]["max_capacitance"] == pytest.approx(0.05)
-    assert "max_transition" not in pins["Q"]
+    assert pins["Q"]["max_transition"] == pytest.approx(0.7)
+    assert not any("smallest load index" in line for line in model["comment"])
 
     assert model["corner"]["vdd"] == pytest.approx(1.6)
     assert model["corner"]["temp"] == pytest.approx(-40.0)
@@ -240,6 +350,23 @@ def test_cell_model(tmp_path, kit):
     results.delay_path(root, CORNER, CELL.name).unlink()
     with pytest.raises(RunError):
         sheet.cell_model(kit, CELL, root, CORNER, "pushout", "test")
+
+
+def test_cell_model_at_a_load_past_the_limit(tmp_path, kit):
+    root = tmp_path / "build"
+    write_results(root)
+    path = results.delay_path(root, CORNER, CELL.name)
+    comments, rows = results.read_rows(path, delay.DELAY_COLUMNS)
+    for row in rows:
+        if row["input_slew_ns"] == "0.7":
+            row["rise_transition"] = str(4.68 + float(row["load_pf"]))
+    results.write_rows(path, comments, delay.DELAY_COLUMNS, rows)
+
+    model = sheet.cell_model(kit, CELL, root, CORNER, "pushout", "test")
+    [pin] = [pin for pin in model["cell"]["pins"] if pin["name"] == "Q"]
+    assert (pin["max_transition"], pin["max_capacitance"]) == (pytest.approx(0.7), pytest.approx(0.0005))
+    assert ("max_capacitance of Q is its smallest load index, 0.0005 pF, because rise_transition there "
+            "reaches 4.680 ns at an input slew of 0.7 ns, above max_transition 0.7 ns") in model["comment"]
 
 
 def test_cell_model_needs_pulse_widths(tmp_path, kit):
@@ -291,6 +418,28 @@ def test_opensta_checks_pulse_width_and_limits(tmp_path, kit):
     assert "warning" not in output.lower(), output
     assert "required pulse width (low)" in output, output
     assert "max capacitance    0.05" in output, output
+
+
+def test_plain_library_has_its_own_name(tmp_path, kit):
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    paths = []
+    for kind in ("extracted", "plain"):
+        root = tmp_path / kind
+        write_results(root)
+        path = results.constrain_path(root, CORNER, CELL.name)
+        path.write_text(path.read_text().replace("netlist extracted", f"netlist {kind}", 1))
+        model = sheet.cell_model(kit, CELL, root, CORNER, "pushout", "test")
+        paths.append(write_liberty(model, tmp_path / f"{kind}.lib"))
+    names = [parse_liberty(path.read_text()).args[0] for path in paths]
+    assert names == [f"covet_{CELL.full_name}_{CORNER}", f"covet_plain_{CELL.full_name}_{CORNER}"]
+
+    # both in one session, which printed Warning 1140 while the names were equal
+    script = tmp_path / "both.tcl"
+    script.write_text("".join(f"read_liberty {{{path}}}\n" for path in paths))
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "warning" not in output.lower(), output
 
 
 def test_added_points_named():
