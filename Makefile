@@ -12,8 +12,9 @@ RUN ?= of make test at commit $(shell git rev-parse --short=12 HEAD 2>/dev/null 
 .PHONY: install run test pytest sample plain check signoff pending library clean
 
 $(BIN)/covet: pyproject.toml
+	@echo "install: covet and the packages of pyproject.toml into $(VENV), each named by pip as it is fetched"
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet --no-cache-dir -e .
+	$(BIN)/pip install --no-cache-dir --disable-pip-version-check --progress-bar off -e .
 	touch $@
 
 install: $(BIN)/covet

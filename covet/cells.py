@@ -146,9 +146,11 @@ def lookup(name: str) -> Cell:
     short = name[len(PREFIX):] if name.startswith(PREFIX) else name
     if short in CATALOGUE:
         return CATALOGUE[short]
+    names = list(CATALOGUE)
+    catalogue = " and ".join([", ".join(names[:-1]), names[-1]] if len(names) > 1 else names)
     if short in SPECIFIED:
-        raise UsageError(f"cell {short} is not characterised yet")
-    raise UsageError(f"unknown cell {name}")
+        raise UsageError(f"cell {short} is not characterised yet, and the catalogue holds {catalogue}")
+    raise UsageError(f"cell {name} is not in the catalogue, which holds {catalogue}")
 
 
 def parse_cells(text: str) -> list[Cell]:

@@ -40,6 +40,30 @@ class Parser(argparse.ArgumentParser):
     def error(self, message):
         raise UsageError(message)
 
+    def parse_known_args(self, args=None, namespace=None):
+        # argparse reports a missing required option before an unknown one, so --cel alone
+        # would read as a missing --cells. The parse is repeated without required options
+        # to name the unknown one first.
+        try:
+            return super().parse_known_args(args, namespace)
+        except UsageError as error:
+            if not str(error).startswith("the following arguments are required"):
+                raise
+            required = [action for action in self._actions if action.required]
+            for action in required:
+                action.required = False
+            try:
+                _, extras = super().parse_known_args(args, namespace)
+            except UsageError:
+                extras = []
+            finally:
+                for action in required:
+                    action.required = True
+            unknown = [item for item in extras if item.startswith("-")]
+            if unknown:
+                raise UsageError(f"unrecognized arguments: {' '.join(unknown)}") from None
+            raise
+
 
 def _jobs(text: str) -> int:
     try:
@@ -81,11 +105,12 @@ def _netlist(arguments) -> str:
     return arguments.netlist
 
 
-def _common(parser):
+def _common(parser, simulates=True):
     # taskset and cgroup cpusets narrow the affinity mask, which cpu_count ignores
-    parser.add_argument("--jobs", default=str(len(os.sched_getaffinity(0))), metavar="N",
-                        help="decks simulated at once, each ngspice on one thread (default: %(default)s, "
-                             "the cores this process may run on)")
+    if simulates:
+        parser.add_argument("--jobs", default=str(len(os.sched_getaffinity(0))), metavar="N",
+                            help="decks simulated at once, each ngspice on one thread (default: %(default)s, "
+                                 "the cores this process may run on)")
     parser.add_argument("--kit", default=kits.KIT,
                         help=f"kit under $PDK_ROOT, {kits.KIT} only (default: %(default)s)")
     parser.add_argument("--netlist", default="extracted", metavar="KIND",
@@ -149,7 +174,7 @@ def parser() -> argparse.ArgumentParser:
     write.add_argument("--criterion", default="pushout", metavar="NAME",
                        help=f"criterion of the constraint tables, {' or '.join(constrain.CRITERIA)} "
                             "(default: %(default)s)")
-    _common(write)
+    _common(write, simulates=False)
 
     netlist = commands.add_parser(
         "extract", help="extract the cells' netlists from the kit's layout",
@@ -279,6 +304,19 @@ def summary(pool) -> str:
     return f"all {pool.cache_hits} decks came from the cache, so every figure comes from the runs that made them"
 
 
+def check_inputs(root: Path, cell, corner: str, chosen: list, pulses: bool = True) -> list:
+    """The result and Liberty files that the chosen checks of one cell and corner read."""
+    constraints = results.constrain_path(root, corner, cell.name)
+    needed = [constraints]
+    if "direct" in chosen:
+        needed.append(constrain.probes_path(constraints))
+        if pulses:
+            needed.append(results.pulse_path(root, corner, cell.name))
+    if "direct" in chosen or "offgrid" in chosen:
+        needed.append(sheet.liberty_path(root, corner, cell))
+    return needed
+
+
 @_file_errors
 def check_command(arguments, argv) -> int:
     kit = kits.open_kit(arguments.kit)
@@ -294,13 +332,23 @@ def check_command(arguments, argv) -> int:
     keys = _points(arguments.points)
     if keys is not None and chosen != ["direct"]:
         raise UsageError("--points applies to --direct alone")
+    pulse_keys = None
     if keys is not None:
         constraint_keys, pulse_keys = pulse.split_keys(keys)
         for cell in cells:
             constrain.check_keys(cell, constraint_keys)
             pulse.check_keys(cell, pulse_keys)
 
+    # every file the checks read is looked for before Magic or ngspice runs
     build = Path(arguments.build)
+    root = build_root(build, arguments.netlist)
+    for cell in cells:
+        for corner in corners:
+            for path in check_inputs(root, cell, corner.name, chosen, pulses=keys is None or bool(pulse_keys)):
+                if not path.is_file():
+                    made_by = "covet sheet" if path.suffix == ".lib" else "covet constrain"
+                    raise RunError(f"missing {path}: run {made_by} first")
+
     failed = 0
     additions = {}
     indices = {}

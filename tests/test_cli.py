@@ -9,8 +9,9 @@ from pathlib import Path
 import pytest
 
 from covet import cells, checks, constrain, results
-from covet.cli import main, parser
+from covet.cli import check_inputs, main, parser
 from covet.corners import parse_corner_name, parse_corners
+from covet.errors import UsageError
 
 
 @pytest.fixture
@@ -77,6 +78,7 @@ def one_line(err):
     (["extract", "--cells", "nocell"], "nocell"),
     (["extract", "--cells", "dlxtp_1"], "dlxtp_1"),
     (["extract", "--cells", "dfxtp_1", "--jobs", "2"], "--jobs"),
+    (["sheet", "--cells", "dfxtp_1", "--jobs", "2"], "--jobs"),
     (["extract"], "--cells"),
 ], ids=["cell", "cell in list", "not characterised", "kit", "empty vdd", "vdd", "corner",
         "vdd 1.801", "vdd 0.905 in list", "check vdd 1.795", "temp 25.5", "temp -40.2",
@@ -84,7 +86,7 @@ def one_line(err):
         "pushout 0", "pushout 1.5", "netlist", "no check", "check netlist", "grow without offgrid", "sheet cell",
         "sheet cell alias", "sheet kit", "criterion", "empty cell list", "repeated cell", "jobs", "jobs 0",
         "vdd 2.5", "temp 200", "no cells", "sheet no cells", "command", "extract cell",
-        "extract not characterised", "extract jobs", "extract no cells"])
+        "extract not characterised", "extract jobs", "sheet jobs", "extract no cells"])
 def test_usage_error(run, tmp_path, argv, named):
     status, out, err = run(*argv)
     assert status == 2
@@ -107,6 +109,17 @@ def test_not_characterised_yet(run):
     status, _, err = run("constrain", "--cells", "dlxtp_1")
     assert status == 2
     assert "not characterised yet" in one_line(err)
+    assert "dfxtp_1, dfrtp_4 and edfxtp_1" in one_line(err)
+
+
+@pytest.mark.parametrize("name", ["dfxtp_2", "sky130_fd_sc_hd__dfxtp_2", "nocell"])
+def test_cell_outside_the_catalogue(run, name):
+    # dfxtp_2 is a cell of the kit, so the line lists the catalogue rather than calling it unknown
+    status, out, err = run("constrain", "--cells", f"dfxtp_1,{name}")
+    assert status == 2 and out == ""
+    line = one_line(err)
+    assert f"cell {name} is not in the catalogue, which holds dfxtp_1, dfrtp_4 and edfxtp_1" in line
+    assert "unknown" not in line
 
 
 def test_no_command(tmp_path, monkeypatch, capsys):
@@ -160,7 +173,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 @pytest.mark.parametrize("argv, named", [
     (["constrain", "--cells", "dfxtp_1", "--cel", "dfxtp_1"], "--cel"),
-    (["sheet", "--cel", "dfxtp_1"], "--cells"),
+    (["sheet", "--cel", "dfxtp_1"], "--cel"),
     (["constrain", "--cells", "dfxtp_1", "--jo", "1"], "--jo"),
     (["check", "--cells", "dfxtp_1", "--direct", "--job", "1"], "--job"),
     (["sheet", "--cells", "dfxtp_1", "--job=1"], "--job=1"),
@@ -175,6 +188,26 @@ def test_abbreviation_refused(run, tmp_path, argv, named):
     assert named in one_line(err)
     assert out == ""
     assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("argv", [
+    ["sheet", "--cel", "dfxtp_1"], ["extract", "--cel", "dfxtp_1"], ["constrain", "--cel", "dfxtp_1"],
+    ["check", "--direct", "--cel=dfxtp_1"],
+])
+def test_unknown_option_named_before_a_missing_one(run, tmp_path, argv):
+    status, out, err = run(*argv)
+    assert status == 2 and out == ""
+    line = one_line(err)
+    assert line.startswith("covet: unrecognized arguments: --cel")
+    assert "required" not in line and "--cells" not in line
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_missing_option_still_named():
+    with pytest.raises(UsageError, match="required: --cells/--cell"):
+        parser().parse_args(["sheet", "--out", "build"])
+    with pytest.raises(UsageError, match="required: --cells/--cell"):
+        parser().parse_args(["sheet", "stray"])
 
 
 @pytest.mark.parametrize("command", COMMANDS)
@@ -213,8 +246,10 @@ def test_help_names_every_default(command, monkeypatch, capsys):
     assert all(criterion in text for criterion in constrain.CRITERIA)
 
     options = [action for action in subcommands()[command]._actions if not isinstance(action, argparse._HelpAction)]
-    assert {"--cells", "--cell", "--jobs", "--kit", "--netlist", "--build"} <= {
-        name for action in options for name in action.option_strings}
+    names = {name for action in options for name in action.option_strings}
+    assert {"--cells", "--cell", "--kit", "--netlist", "--build"} <= names
+    # sheet never simulates, so it takes no --jobs
+    assert ("--jobs" in names) == (command != "sheet")
     for action in options:
         shown = " ".join((action.help % {"default": action.default}).split())
         assert shown in text
@@ -235,7 +270,7 @@ def test_help_of_sheet_names_the_criteria(monkeypatch, capsys):
 
 def test_default_jobs_follow_affinity():
     cores = str(len(os.sched_getaffinity(0)))
-    for command in COMMANDS:
+    for command in ("constrain", "check"):
         assert parser().parse_args([command, "--cells", "dfxtp_1"]).jobs == cores
 
 
@@ -243,11 +278,27 @@ def test_default_jobs_under_taskset(tmp_path):
     assert shutil.which("taskset"), "taskset is not on PATH"
     core = min(os.sched_getaffinity(0))
     process = subprocess.run(
-        ["taskset", "-c", str(core), sys.executable, "-m", "covet", "sheet", "--help"],
+        ["taskset", "-c", str(core), sys.executable, "-m", "covet", "check", "--help"],
         cwd=tmp_path, capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(ROOT)},
     )
     assert process.returncode == 0, process.stderr
     assert "(default: 1, the cores this process may run on)" in " ".join(process.stdout.split())
+
+
+# make install
+
+def test_make_install_shows_what_it_installs(tmp_path):
+    # a dry run into a folder of its own, so that nothing is installed
+    assert shutil.which("make"), "make is not on PATH"
+    process = subprocess.run(["make", "-n", "-B", "install", f"VENV={tmp_path / 'venv'}"], cwd=ROOT,
+                             capture_output=True, text=True)
+    assert process.returncode == 0, process.stderr
+    lines = process.stdout.splitlines()
+    assert any(line.startswith("echo ") and "pyproject.toml" in line and str(tmp_path / "venv") in line
+               for line in lines), lines
+    [pip] = [line for line in lines if " install " in line and "/pip " in line]
+    assert "--quiet" not in pip.split() and "-q" not in pip.split()
+    assert not (tmp_path / "venv").exists()
 
 
 # sheet of several cells
@@ -330,6 +381,9 @@ def test_unwritable_out(tmp_path, monkeypatch, capsys):
 
 def test_check_miss(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
+    for path in check_inputs(tmp_path / "plain", cells.lookup("dfxtp_1"), "tt_025C_1v80", ["direct"]):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("")
     item = {"point": "D/setup_rising/rise_constraint/0/0", "criterion": "pushout", "ok": False}
     monkeypatch.setattr(checks, "direct", lambda context, keys: {"items": [item], "failed": 1})
     status = main(["check", "--cells", "dfxtp_1", "--netlist", "plain", "--direct", "--jobs", "1",
@@ -341,6 +395,47 @@ def test_check_miss(tmp_path, monkeypatch, capsys):
     assert "0 of 1 items pass" in summary
     assert miss.startswith("  miss: ") and item["point"] in miss
     assert (tmp_path / "plain" / "checks" / "tt_025C_1v80" / "dfxtp_1.direct.json").is_file()
+
+
+INPUTS = {
+    "csv": "results/constrain/tt_025C_1v80/dfxtp_1.csv",
+    "probes": "results/constrain/tt_025C_1v80/dfxtp_1.probes.json",
+    "pulse": "results/pulse/tt_025C_1v80/dfxtp_1.csv",
+    "lib": "lib/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib",
+}
+
+
+@pytest.mark.parametrize("chosen, present, named", [
+    (["--direct"], [], "csv"),
+    (["--reference"], [], "csv"),
+    (["--offgrid"], [], "csv"),
+    (["--offgrid"], ["csv"], "lib"),
+    (["--direct"], ["csv"], "probes"),
+    (["--direct"], ["csv", "probes"], "pulse"),
+    (["--direct"], ["csv", "probes", "pulse"], "lib"),
+    (["--direct", "--points", "D/setup_rising/rise_constraint/0/0"], ["csv", "probes"], "lib"),
+    (["--reference", "--offgrid"], ["csv"], "lib"),
+])
+def test_check_inputs_come_first(tmp_path, monkeypatch, capsys, chosen, present, named):
+    from covet import context, netlist
+
+    def refuse(*args, **kwargs):
+        raise AssertionError("a netlist was made before the inputs were checked")
+
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(netlist, "source_netlist", refuse)
+    monkeypatch.setattr(netlist, "prepare", refuse)
+    monkeypatch.setattr(context.Context, "open", refuse)
+    for key in present:
+        (tmp_path / INPUTS[key]).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / INPUTS[key]).write_text("")
+    status = main(["check", "--cells", "dfxtp_1", *chosen, "--jobs", "1", "--build", str(tmp_path)])
+    out, err = capsys.readouterr()
+    assert status == 1 and out == ""
+    line = one_line(err)
+    assert line == (f"covet: missing {tmp_path / INPUTS[named]}: run covet "
+                    f"{'sheet' if named == 'lib' else 'constrain'} first")
+    assert not (tmp_path / "extracted").exists()
 
 
 def covet_process(tmp_path, search_path, *argv):

@@ -141,13 +141,13 @@ do on their first use, and is what a signoff run needs before it can read build/
 | `--grow` | check `--offgrid` | searches of the edges and growth of the grid | off |
 | `--out OUT` | sheet | folder that receives OUT/lib/CORNER/FULL_CELL_NAME.lib | `build` |
 | `--criterion NAME` | sheet | criterion of the constraint tables, `pass-fail` or `pushout` | `pushout` |
-| `--jobs N` | all but extract | decks simulated at once, each ngspice on one thread | the cores in the process's CPU affinity (`taskset`) |
+| `--jobs N` | constrain, check | decks simulated at once, each ngspice on one thread | the cores in the process's CPU affinity (`taskset`) |
 | `--kit KIT` | all | kit under `$PDK_ROOT`, `sky130A` only | `sky130A` |
 | `--netlist KIND` | all but extract | `extracted` (Magic) or `plain` (the kit's SPICE netlist) | `extracted` |
 | `--build BUILD` | all | results, caches and run folders, those of the plain netlist under BUILD/plain | `build` |
 
-Option names must be given in full, so `--cel` or `--job` is refused. `covet COMMAND --help` lists the
-same options. Under `taskset -c 0,1` the default of `--jobs` is 2 whatever the machine's core count,
+Option names must be given in full, so `--cel` or `--job` is refused, and the error names the unknown
+option even where a required one is missing too. `covet COMMAND --help` lists the same options. Under `taskset -c 0,1` the default of `--jobs` is 2 whatever the machine's core count,
 and the Makefile's `JOBS` default counts the same cores.
 
 | command | writes |
@@ -176,8 +176,8 @@ the kit's tt_025C_1v80 Liberty.
 |---|---|---|
 | 0 | success, or `--help` | |
 | 1 | a `check` item that misses | Every chosen check still runs and writes its report. Stdout gives the pass count of each check and one line for each item that misses. |
-| 1 | a failed run, where ngspice exits non-zero or prints an error, a required measurement is missing, a search finds no boundary, results are missing or unreadable (`sheet` or `check` before `constrain`), ngspice or Magic is not on `PATH`, or a file or folder cannot be made or written | One line on stderr names the run folder, file, search or tool. The run folder of a failed deck is kept under BUILD/runs (BUILD/plain/runs for the plain netlist). |
-| 2 | a bad argument, such as an unknown or abbreviated option, a malformed or out-of-range value, an unknown cell or one not characterised yet, an unknown kit, `PDK_ROOT` unset or a kit file missing | One line on stderr names it, and nothing is simulated. |
+| 1 | a failed run, where ngspice exits non-zero or prints an error, a required measurement is missing, a search finds no boundary, results are missing or unreadable (`sheet` or `check` before `constrain`), ngspice or Magic is not on `PATH`, or a file or folder cannot be made or written | One line on stderr names the run folder, file, search or tool. The run folder of a failed deck is kept under BUILD/runs (BUILD/plain/runs for the plain netlist). `check` looks for every results file and Liberty that its checks read before it extracts or simulates anything. |
+| 2 | a bad argument, such as an unknown or abbreviated option, a malformed or out-of-range value, a cell outside the catalogue or one not characterised yet, an unknown kit, `PDK_ROOT` unset or a kit file missing | One line on stderr names it, and nothing is simulated. A cell outside the catalogue, such as dfxtp_2 of the kit, is refused with the list of the cells in it. |
 | 130 | SIGINT (Ctrl-C) | One line on stderr. Every worker and ngspice run of the command is stopped before covet exits. |
 | 143 | SIGTERM | the same as for SIGINT |
 
