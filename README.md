@@ -34,6 +34,11 @@ A third command makes a release of the library:
 capacitance about a minute. A second `make run` in the same folder took 4 s, every deck coming from
 the cache, and it says so in its last line and in the results headers.
 
+Every target that runs covet first runs `make install`, which creates `.venv` where it is missing or
+older than pyproject.toml. It prints one line saying what it installs, and pip then names each
+package as it fetches it. From an empty `.venv` it took 42 s under `taskset -c 6,7` (2 cores) at commit 003f503,
+fetching every package afresh because pip runs with `--no-cache-dir`.
+
 ## Sign-off
 
 `signoff` is the project's sign-off command and is required. CI runs `signoff run signoff/covet.toml`
@@ -97,6 +102,59 @@ A corner whose cells all miss must have its lib entry dropped from signoff/libra
 | `--committed-cells` | print the cells that have a committed lib, comma-separated, and stop (used by CI) | off |
 
 The off-grid check is not part of the release run yet, and reports/library.md says so.
+
+## Using the library
+
+Each committed file holds one cell at one corner and carries its timing alone, with no internal_power
+or leakage groups. It is read beside the kit's Liberty of the same corner and replaces the timing of
+its cell there. In OpenSTA the kit's Liberty is read first and the project's files after it, one for
+each cell they replace. From the project's root, with the synthesised netlist in top.v:
+
+```tcl
+read_liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+read_liberty liberty/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib
+read_verilog top.v
+link_design top
+```
+
+OpenSTA links each instance to the first library read that holds its cell, here the kit's, and takes
+the data of each arc from the last library read that holds an arc of the same pins, role and
+condition. In this order the clock to Q tables, setup, hold, min_pulse_width and the pin limits of
+dfxtp_1 come from the project's file. Read the other way round, the instance links to the project's
+cell and all of these came from the kit. OpenSTA 3.1 gave the following in the order shown:
+
+| part of the cell | data in use |
+|---|---|
+| an arc that the file lacks, such as one left out by the release run | the kit's, and reading the file prints Warning 1111 naming the arc (`CLK -> D timing group hold not found in cell covet_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1`) |
+| an arc whose condition differs from the kit's, such as D of the committed edfxtp_1 with `when : "DE"` against the kit's unconditioned D arcs | the kit's, with Warning 1111 for the kit's arc missing from the file and for the file's arc missing from the kit |
+| internal power | none, so `report_power` gives 0 W for the cells that the files replace, with no warning |
+| leakage power | the kit's |
+| max_transition and max_capacitance | the file's, which `report_check_types -max_slew -max_capacitance` checks |
+
+The project's limits can be tighter than the kit's. For dfxtp_1 at tt_025C_1v80, Q's max_capacitance is
+0.1415 pF against the kit's 0.1621 pF, because the extracted cell's Q rise_transition reaches 1.5 ns
+there and 1.715 ns at the largest load index of 0.1621 pF (`covet constrain --cells dfxtp_1 --corner tt
+--vdd 1.8 --temp 25 --jobs 2` at commit 51b0f11 and `covet sheet --cells dfxtp_1 --out build/` at
+commit 003f503).
+
+In Yosys, dfflibmap maps the flip-flops to the project's files and abc maps the rest of the logic to
+the kit's Liberty, whose path the shell expands here:
+
+```sh
+yosys -p "read_verilog rtl.v; synth -top top; dfflibmap -liberty liberty/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib -liberty liberty/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.lib; abc -liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; opt_clean; write_verilog -noattr top.v"
+```
+
+Yosys 0.69 maps a plain register to dfxtp_1 and a register with an enable to edfxtp_1 this way.
+tests/test_usage.py runs both blocks as written, the OpenSTA one on a one-instance netlist of dfxtp_1
+and on the Yosys result, and the Yosys one on a small register with and without an enable.
+
+liberty/plain holds dfxtp_1 at tt_025C_1v80 characterised on the kit's plain SPICE netlist, which has
+no diffusion areas and no wiring. It serves the comparison with the kit's tables on the same netlists
+(signoff/plain.toml, at the specification's bound for plain netlists) and is not meant for timing a
+design. `covet sheet --netlist plain` names its library `covet_plain_FULL_CELL_NAME_CORNER`, apart from
+the extracted `covet_FULL_CELL_NAME_CORNER`, so that both can be read in one OpenSTA session, where
+equal names made the second print Warning 1140 (library already exists). The committed plain file was
+written before that rule and carries the extracted name until it is made again.
 
 ## Commands
 
