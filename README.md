@@ -82,8 +82,9 @@ Each row gives the measured error as its reason, and the rows are kept under the
 the end of signoff/pending, which every release run rewrites. A Liberty file that lost an arc says so
 in its header. A failed item that names no cell of build/lib (such as a pending row under which
 nothing fails any more, once a cell of the catalogue passes), a verdict other than PASS or OPEN with
-nothing left to leave out, a corner left with no cell, or a failed covet command stops the run with
-exit status 1 and one line naming it, and a bad argument with status 2. signoff/pending is then
+nothing left to leave out, a corner left with no cell, a written Liberty whose output limits differ
+from those that its own transition tables give, or a failed covet command stops the run with exit
+status 1 and one line naming it, and a bad argument with status 2. signoff/pending is then
 restored and liberty/ is not touched.
 A corner whose cells all miss must have its lib entry dropped from signoff/library.toml by hand.
 
@@ -92,7 +93,7 @@ A corner whose cells all miss must have its lib entry dropped from signoff/libra
 | build/lib/CORNER/FULL_CELL_NAME.lib | every characterised cell, less what was left out |
 | liberty/CORNER/FULL_CELL_NAME.lib | the passing libs, committed |
 | signoff/pending | the rows of what was left out |
-| reports/library.md | per cell and corner the kit medians, the direct and reference checks, transients a point and time, and each signoff pass, naming the commit and command |
+| reports/library.md | per cell and corner the kit medians, the direct and reference checks, transients a point and time, the output limits with the transition at the smallest load where it already exceeds max_transition, and each signoff pass, naming the commit and command |
 
 | option of `python -m covet.release` | meaning | default |
 |---|---|---|
