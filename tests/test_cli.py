@@ -108,8 +108,9 @@ def test_corner_values_survive_their_name(vdd, temp, name):
 def test_not_characterised_yet(run):
     status, _, err = run("constrain", "--cells", "dlxtp_1")
     assert status == 2
-    assert "not characterised yet" in one_line(err)
-    assert "dfxtp_1, dfrtp_4 and edfxtp_1" in one_line(err)
+    line = one_line(err)
+    assert "not characterised yet" in line
+    assert all(name in line.split("catalogue holds ", 1)[1] for name in cells.CATALOGUE)
 
 
 @pytest.mark.parametrize("name", ["dfxtp_2", "sky130_fd_sc_hd__dfxtp_2", "nocell"])
@@ -118,8 +119,10 @@ def test_cell_outside_the_catalogue(run, name):
     status, out, err = run("constrain", "--cells", f"dfxtp_1,{name}")
     assert status == 2 and out == ""
     line = one_line(err)
-    assert f"cell {name} is not in the catalogue, which holds dfxtp_1, dfrtp_4 and edfxtp_1" in line
-    assert "unknown" not in line
+    assert f"cell {name} is not in the catalogue, which holds " in line
+    listed = line.split("which holds ", 1)[1]
+    assert all(cell in listed for cell in cells.CATALOGUE) and " and " in listed
+    assert "dfxtp_2" not in listed and "unknown" not in line
 
 
 def test_no_command(tmp_path, monkeypatch, capsys):
