@@ -7,7 +7,9 @@ whose covering part is not built yet stand on ``signoff/pending`` as ``own:build
 part and its test exist. Rows 20 to 24 come from a second reading of the plan. Row 20 was then
 shown by one short simulation, and the others hold by reasoning on the plan. Rows 25 to 29 come from
 the reading of the plan's changes after the first landing, which recomputed its budgets from the
-plan's own figures. Row 33 comes from the reading of the changes after the third landing.
+plan's own figures. Rows 33 and 34 come from the reading of the changes after the third landing, in
+which the search cost was recomputed and a small design was timed in OpenSTA with the committed files
+beside the kit's Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +244,14 @@ plan's own figures. Row 33 comes from the reading of the changes after the third
        searched on only where they fail there, and their transients are reported beside the targets.
      - ``reports/search_cost.md``, the side-by-side run of the first search, the search before this
        change and the new one, with the tables compared point by point at 1 ps
+   * - 34
+     - The plain dfxtp_1 at tt_n40C_0v90 gives a Q transition of 4.68 ns already at the smallest load
+       index, above the 1.5 ns max_transition, so no load meets the max_capacitance rule and it has
+       no value.
+     - medium
+     - max_capacitance is then the smallest load index. The Liberty header names the table, the
+       input slew and the transition measured there, and the release report lists the pin under
+       Output limits.
+     - ``tests/test_sheet.py`` (``test_output_limit_when_the_smallest_load_exceeds``, the empty
+       case, and ``test_cell_model_at_a_load_past_the_limit``), ``tests/test_release.py``
+       (``test_output_limit_lines``)
