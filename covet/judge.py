@@ -15,6 +15,11 @@ GUESS = 1e-9
 GUESS_DOUBLINGS = 5
 GUESS_STEPS = 200.0
 
+# At tt_025C_0v90 the time scale reaches 16 ns, and a step of a 200th of it moved D0 (6.65 ns) by
+# up to 2.5 ps from one constrained slew to another, while 3200 steps held it within 0.1 ps. So D0
+# is measured once more at the time scale found, with FINE_STEPS.
+FINE_STEPS = 1600.0
+
 STEPS_PER_D0 = 50.0
 
 # The time step D0 / 50 is 5 to 10 ps at tt_025C_1v80 but about 150 ps at tt_025C_0v90, where
@@ -129,41 +134,56 @@ class Judge:
 
 def reference_round(judge: Judge, points: list, progress=quiet) -> tuple:
     """D0 of every point from one relaxed case for each reference group, with the time
-    scale doubled until the relaxed delay lies well inside it. Points of one group
-    (one related slew, output edge and side levels) share the case, whether they are
-    constraint points or pulse widths. Returns the rounds taken and the relaxed cases
-    run for each context."""
+    scale doubled until the relaxed delay lies well inside it, and then measured again
+    at that time scale with a fine step. Points of one group (one related slew, output
+    edge and side levels) share the case, whether they are constraint points or pulse
+    widths. Returns the rounds taken and the relaxed cases run for each context."""
     groups = {}
     for point in points:
         key, representative = point.reference_case()
         groups.setdefault(key, (representative, []))[1].append(point)
 
     runs = {}
-    scale = GUESS
-    pending = list(groups.values())
-    for attempt in range(GUESS_DOUBLINGS + 1):
-        requests = [(representative, representative.relaxed_offset(scale), scale, scale, GUESS_STEPS)
-                    for representative, _ in pending]
-        outcomes = judge.simulate(requests)
-        for representative, _ in pending:
-            runs[id(representative.context)] = runs.get(id(representative.context), 0) + 1
 
-        retry = []
-        for (representative, members), (seen, expected, _) in zip(pending, outcomes):
+    def relaxed(chosen, steps):
+        requests = [(representative, representative.relaxed_offset(scale), scale, scale, steps)
+                    for representative, _, scale in chosen]
+        for representative, _, _ in chosen:
+            runs[id(representative.context)] = runs.get(id(representative.context), 0) + 1
+        measured = []
+        for seen, expected, _ in judge.simulate(requests):
             criteria.check_start(seen, expected)
-            measured = criteria.delay(seen, expected)
-            if (measured is None or not criteria.pass_fail(seen, expected) or seen.recrossed
-                    or measured > scale / 2):
-                retry.append((representative, members))
-                continue
-            for point in members:
-                point.reference = measured
+            delay = criteria.delay(seen, expected)
+            good = delay is not None and criteria.pass_fail(seen, expected) and not seen.recrossed
+            measured.append(delay if good else None)
+        return measured
+
+    settled = []
+    scale = GUESS
+    pending = [(representative, members, scale) for representative, members in groups.values()]
+    for attempt in range(GUESS_DOUBLINGS + 1):
+        retry = []
+        for (representative, members, _), delay in zip(pending, relaxed(pending, GUESS_STEPS)):
+            if delay is None or delay > scale / 2:
+                retry.append((representative, members, 2.0 * scale))
+            else:
+                settled.append((representative, members, scale))
         progress("reference delays", judge.transients, len(retry))
         if not retry:
-            return attempt + 1, runs
+            break
         pending = retry
         scale *= 2.0
-    raise RunError(f"{pending[0][0].label}: the relaxed capture never settled within the time scale")
+    else:
+        raise RunError(f"{pending[0][0].label}: the relaxed capture never settled within the time scale")
+
+    for (representative, members, scale), delay in zip(settled, relaxed(settled, FINE_STEPS)):
+        if delay is None or delay > scale / 2:
+            raise RunError(f"{representative.label}: the relaxed capture at a fine step did not settle as at "
+                           f"the coarse one")
+        for point in members:
+            point.reference = delay
+    progress("reference delays at a fine step", judge.transients, 0)
+    return attempt + 2, runs
 
 
 class Searches(Part):

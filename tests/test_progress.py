@@ -40,5 +40,5 @@ class Judge:
 
 def test_reference_round_reports_its_phase():
     calls = []
-    assert reference_round(Judge(), [], lambda *args: calls.append(args)) == (1, {})
-    assert calls == [("reference delays", 0, 0)]
+    assert reference_round(Judge(), [], lambda *args: calls.append(args)) == (2, {})
+    assert calls == [("reference delays", 0, 0), ("reference delays at a fine step", 0, 0)]

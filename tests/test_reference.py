@@ -6,7 +6,7 @@ from covet import constrain, criteria, pulse
 from covet.cells import lookup
 from covet.context import Context
 from covet.errors import RunError
-from covet.judge import reference_round
+from covet.judge import FINE_STEPS, GUESS_STEPS, reference_round
 
 SLEWS = [0.01, 0.5, 1.5]
 NS = 1e-9
@@ -30,9 +30,10 @@ class Relaxed:
 
     fraction = criteria.PUSHOUT
 
-    def __init__(self, delays, settles_at=1e-9):
+    def __init__(self, delays, settles_at=1e-9, fine_fails=False):
         self.delays = delays
         self.settles_at = settles_at
+        self.fine_fails = fine_fails
         self.transients = 0
         self.requests = []
 
@@ -45,13 +46,13 @@ class Relaxed:
     def simulate(self, requests):
         outcomes = []
         for point, offset, scale, reference, steps in requests:
-            self.requests.append((point, scale))
+            self.requests.append((point, scale, steps))
             self.transients += 1
             edge = constrain.output_edge(point) if isinstance(point, constrain.Point) else point.edge
             new = 1 if edge == "rise" else 0
             expected = criteria.Expectation(1.8, 1 - new, new, 2 * NS, scale)
             delay = self.delay(point)
-            if scale < self.settles_at:
+            if scale < self.settles_at or (self.fine_fails and steps == FINE_STEPS):
                 seen = criteria.Observation(1.8 * (1 - new), 1.8, 0.0, None, None, 1.8 * (1 - new))
             else:
                 crossing = 2 * NS + delay
@@ -72,12 +73,12 @@ def test_one_relaxed_case_per_slew_and_edge():
     points = every_point(context)
     judge = Relaxed(DELAYS)
     rounds, runs = reference_round(judge, points)
-    assert rounds == 1
-    assert runs == {id(context): 6}
-    assert judge.transients == 6
+    assert rounds == 2
+    assert runs == {id(context): 12}
+    assert [steps for *_, steps in judge.requests] == [GUESS_STEPS] * 6 + [FINE_STEPS] * 6
 
     # every representative is a setup capture at the fastest data slew
-    for representative, _ in judge.requests:
+    for representative, *_ in judge.requests:
         assert representative.kind == "setup"
         assert representative.constrained_slew == pytest.approx(SLEWS[0] * NS)
 
@@ -132,9 +133,16 @@ def test_time_scale_doubles_for_every_group_together():
     points = every_point(context)
     judge = Relaxed(DELAYS, settles_at=4 * NS)
     rounds, runs = reference_round(judge, points)
-    assert rounds == 3
-    assert runs == {id(context): 18}
-    assert sorted({scale for _, scale in judge.requests}) == pytest.approx([1 * NS, 2 * NS, 4 * NS])
+    assert rounds == 4
+    assert runs == {id(context): 24}
+    assert sorted({scale for _, scale, _ in judge.requests}) == pytest.approx([1 * NS, 2 * NS, 4 * NS])
+    # the fine step runs at the time scale found
+    assert [scale for _, scale, steps in judge.requests if steps == FINE_STEPS] == pytest.approx([4 * NS] * 6)
+
+
+def test_fine_step_that_does_not_settle_fails():
+    with pytest.raises(RunError, match="fine step"):
+        reference_round(Relaxed(DELAYS, fine_fails=True), every_point(stand_in()))
 
 
 def test_relaxed_case_that_never_settles_fails():
