@@ -93,7 +93,9 @@ tt_025C_1v80 and 4.4 ps at tt_025C_0v90), so one relaxed case serves every point
 same related slew and output edge, setup and hold alike, and the min_pulse_width points of the clock
 with that slew and output edge too. It is the setup case of the arc at the fastest constrained slew.
 The time scale starts at 1 ns and doubles for every group together until the relaxed delay lies
-within half of it. D0 sets the bracket ends, the observation time and the time step (D0 / 50), so it
+within half of it. D0 is then measured once more at that time scale with a step of a 1600th of it,
+because at tt_025C_0v90, where the scale reaches 16 ns, a step of a 200th moved D0 (6.65 ns) by up to
+2.5 ps from one constrained slew to another, while 3200 steps held it within 0.1 ps. D0 sets the bracket ends, the observation time and the time step (D0 / 50), so it
 never depends on the case being judged. A delay measured from the data edge, such as the latch's D to
 Q delay, depends on the constrained slew and is never shared this way.
 After its last breakpoint a case cruises on a grid of time steps that lies half a step off that
