@@ -61,6 +61,9 @@ class Cell:
     idle: dict = field(default_factory=dict)
     # asynchronous pins with the pulse level that acts, searched for min_pulse_width
     pulses: dict = field(default_factory=dict)
+    # nets that float in some state and keep a charge that can decide a capture, with the
+    # histories of the case state that leave them on the losing side
+    floating: dict = field(default_factory=dict)
 
     @property
     def full_name(self) -> str:
@@ -84,6 +87,9 @@ CATALOGUE = {
         delays=(
             DelayArc(pin="Q", related="CLK", timing_type="rising_edge", timing_sense="non_unate", data="D"),
         ),
+        # floats while CLK is low and shares charge with the master node when CLK rises; it held
+        # 0.552 V after a settling pulse 4 D0 high and 0.529 V after one 7 D0 high at tt_025C_0v90
+        floating={"a_561_413#": ("long",)},
     ),
     "dfrtp_4": Cell(
         name="dfrtp_4",
@@ -113,6 +119,9 @@ CATALOGUE = {
         ),
         idle={"RESET_B": 1},
         pulses={"RESET_B": "low"},
+        # the master's clocked reset path, precharged to about 1 V by a settling pulse under reset
+        # and pulled below 0 V by a fast assertion after a capture (tt_025C_1v80)
+        floating={"a_639_47#": ("dc", "clear"), "a_805_47#": ("dc", "clear")},
     ),
     "edfxtp_1": Cell(
         name="edfxtp_1",
@@ -140,6 +149,20 @@ CATALOGUE = {
         idle={"DE": 1},
     ),
 }
+
+
+def histories(cell: Cell, arc: ConstraintArc) -> tuple:
+    """The histories of the case state from which every case of the arc is judged: the
+    stored settling pulse and the DC point always, a longer settling pulse where a floating
+    net follows the pulse's length, and for a clear pin a capture that its assertion must
+    overturn."""
+    named = {history for floating in cell.floating.values() for history in floating}
+    chosen = ["pulse", "dc"]
+    if "long" in named:
+        chosen.insert(1, "long")
+    if arc.clear:
+        chosen.append("clear")
+    return tuple(chosen)
 
 
 def lookup(name: str) -> Cell:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import constrain, criteria, delay, grid, pulse
+from . import cells, constrain, criteria, delay, grid, pulse
 from .errors import RunError
 from .judge import STEPS_PER_D0, Judge, reference_round
 from .search import Search
@@ -14,6 +14,8 @@ from .liberty import CONSTRAINT_TYPES
 from .sheet import liberty_path
 
 DIRECT_OFFSET = 2e-12
+# the direct check runs at half the search's time step, so that a step too coarse shows
+DIRECT_STEPS = 2 * STEPS_PER_D0
 COINCIDENCE = 1e-16
 NUDGE = 0.1e-12
 REFERENCE_TOLERANCE = 0.01
@@ -51,8 +53,20 @@ def result_points(context, rows: list) -> list:
                                 context=context, polarity=None if polarity is None else int(polarity))
         point.values = {"pass-fail": float(row["pass_fail_ns"]) * 1e-9, "pushout": float(row["pushout_ns"]) * 1e-9}
         point.tabled_reference = float(row["reference_delay_ns"]) * 1e-9
+        known = cells.histories(context.cell, arc)
+        point.set_by = {criterion: row.get(f"set_by_{criterion.replace('-', '_')}") for criterion in point.values}
+        if any(history not in known for history in point.set_by.values()):
+            raise RunError(f"results row {point.key} names a history outside {', '.join(known)}")
         points.append(point)
     return points
+
+
+def history_points(point) -> dict:
+    """A point of each history of the case state of the point's arc."""
+    return {history: constrain.Point(point.arc, point.kind, point.edge, point.row, point.column,
+                                     point.related_slew, point.constrained_slew, context=point.context,
+                                     polarity=point.polarity, history=history)
+            for history in cells.histories(point.context.cell, point.arc)}
 
 
 def _clear_of_probes(offset: float, probes: list, outward: float) -> tuple:
@@ -140,30 +154,13 @@ def direct(context, keys: list | None = None) -> dict:
     every_width, widths = [], []
     if keys is None or pulse_keys:
         every_width, widths = pulse_selection(context, fraction, str(liberty), pulse_keys)
-    reference_round(judge, [*points, *widths])
+    histories = {point.key: history_points(point) for point in points}
+    reference_round(judge, [*points, *widths, *(other for each in histories.values() for other in each.values())])
 
-    # the table of an arc searched at both old output values holds the larger, which
-    # must fail 2 ps short only at the old value that set it
-    searched = {point.key: dict(point.values) for point in result_points(context, rows)}
-    requests = []
-    plan = []
-    for point in points:
-        key = point.key
-        if key not in probes:
-            raise RunError(f"no search probes recorded for {key}")
-        for criterion, value in point.values.items():
-            signs = ((+1, True), (-1, False))
-            own = searched[key][criterion]
-            if point.polarity is not None and criterion == written and own < value:
-                signs = ((+1, True),)
-                for sign, expected in ((+1, True), (-1, False)):
-                    offset, moved = _clear_of_probes(own + sign * DIRECT_OFFSET, probes[key], sign * NUDGE)
-                    plan.append((point, key, criterion, own, offset, expected, moved, "results"))
-                    requests.append((point, offset, point.reference, point.reference, STEPS_PER_D0))
-            for sign, expected in signs:
-                offset, moved = _clear_of_probes(value + sign * DIRECT_OFFSET, probes[key], sign * NUDGE)
-                plan.append((point, key, criterion, value, offset, expected, moved, None))
-                requests.append((point, offset, point.reference, point.reference, STEPS_PER_D0))
+    searched = {point.key: (dict(point.values), point.set_by) for point in result_points(context, rows)}
+    plan = direct_plan(points, written, searched, histories, probes)
+    requests = [(history, offset, history.reference, history.reference, DIRECT_STEPS)
+                for history, _, _, _, offset, *_ in plan]
 
     pulse_plan = pulse_cases(context, tables, written, str(liberty), every_width, widths)
     every_outcome = judge.simulate([*requests, *(request for *_, request in pulse_plan)])
@@ -173,8 +170,7 @@ def direct(context, keys: list | None = None) -> dict:
     for (point, key, criterion, value, offset, expected, moved, source), (seen, expectation, _) in zip(plan, outcomes):
         passed = criteria.judge(seen, expectation, fraction)[criterion]
         items.append({
-            "point": key, "criterion": criterion,
-            "source": source or ("liberty" if criterion == written else "results"),
+            "point": key, "criterion": criterion, "source": source, "history": point.history,
             "value_ps": value * 1e12, "offset_ps": offset * 1e12,
             "must": "pass" if expected else "fail", "result": "pass" if passed else "fail",
             "ok": passed == expected, "moved_off_probe": moved,
@@ -191,6 +187,38 @@ def direct(context, keys: list | None = None) -> dict:
             "liberty_criterion": written, "bound_ps": DIRECT_OFFSET * 1e12,
             "items": items, "failed": sum(1 for item in items if not item["ok"]),
             "transients": judge.transients}
+
+
+def direct_plan(points: list, written: str, searched: dict, histories: dict, probes: dict) -> list:
+    """Cases of the direct check, as (history point, key, criterion, value, offset, must
+    pass, moved off a probe, source). Every history must pass 2 ps above a value and the
+    history that set it must fail 2 ps below. The table of an arc searched at both old
+    output values holds the larger, which must fail 2 ps short only at the old value
+    that set it."""
+    plan = []
+
+    def add(history, key, criterion, value, sign, expected, source):
+        offset, moved = _clear_of_probes(value + sign * DIRECT_OFFSET, probes[key], sign * NUDGE)
+        plan.append((history, key, criterion, value, offset, expected, moved, source))
+
+    for point in points:
+        key = point.key
+        if key not in probes:
+            raise RunError(f"no search probes recorded for {key}")
+        own_values, set_by = searched[key]
+        for criterion, value in point.values.items():
+            source = "liberty" if criterion == written else "results"
+            own = own_values[criterion]
+            setter = histories[key][set_by[criterion]]
+            for history in histories[key].values():
+                add(history, key, criterion, value, +1, True, source)
+            if point.polarity is not None and criterion == written and own < value:
+                for history in histories[key].values():
+                    add(history, key, criterion, own, +1, True, "results")
+                add(setter, key, criterion, own, -1, False, "results")
+            else:
+                add(setter, key, criterion, value, -1, False, source)
+    return plan
 
 
 def pulse_selection(context, fraction: float, where: str, keys: list | None = None) -> tuple:
@@ -220,7 +248,7 @@ def pulse_cases(context, tables: dict, written: str, where: str, every: list, po
         # a floor read back from 7 printed digits can lie a hair below the floor itself
         if abs(width - point.floor) <= PRINTED * point.floor:
             width = point.floor
-        request = (point, width, point.reference, point.reference, STEPS_PER_D0)
+        request = (point, width, point.reference, point.reference, DIRECT_STEPS)
         plan.append((point, criterion, source, value, width, expected, request))
 
     for point in points:
@@ -321,11 +349,12 @@ def search_offgrid(context, points: list, criterion: str, fraction: float) -> in
     constrain.run_searches(judge, searched, None)
     for point in points:
         point.searches = unique[point.key].searches
+        point.others = unique[point.key].others
     return judge.transients
 
 
 def offgrid_item(point: OffgridPoint, criterion: str) -> dict:
-    searched = point.searches[criterion].value
+    searched = point.table_value(criterion)
     excess = grid.excess(searched, point.interpolated)
     return {
         "table": point.table, "place": point.place, "cell": list(point.cell),

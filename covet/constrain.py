@@ -5,12 +5,12 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import criteria, guide, results
+from . import cells, criteria, guide, results
 from .errors import RunError, UsageError
 from .judge import (CRITERIA, GRID_POINTS, STEPS_PER_D0, Judge, Searches, reference_round, refined,
                     stop_after)
 from .progress import quiet
-from .search import RESOLUTION, Search, lockstep
+from .search import RESOLUTION, Confirmation, Search, lockstep
 
 TEMPLATE = "constraint.sp.j2"
 REQUIRED = ("vobs", "vmax", "vmin", "vset")
@@ -18,6 +18,20 @@ REQUIRED = ("vobs", "vmax", "vmin", "vset")
 FRACTION = re.compile(r"f = ([0-9.eE+-]+)")
 
 SETTLE = 4.0
+
+# high time of the settling pulse of each history, in time scales
+PULSE_LENGTH = {"pulse": 4.0, "long": 7.0, "clear": 4.0, "dc": 4.0}
+
+HISTORIES = {
+    "pulse": "the state that a settling pulse of the related pin 4 D0 high stores, read before any data edge",
+    "long": "the same with a settling pulse 7 D0 high, for a net that follows the pulse's length",
+    "dc": "the DC operating point with the case's levels and no earlier pulse",
+    "clear": "a capture of the value that the clear pin must overturn, then the pin's assertion at the "
+             "fastest slew 2 D0 after the settling pulse and at least 4 D0 before the related edge",
+}
+HISTORY_RULE = ("every point is searched from one history (the one that set the value at its row's first point, "
+                "the stored pulse in the first row and column), every other history is judged once at the value "
+                "found and searched on only where it fails there, and the table takes the largest value")
 
 # first bracket, see predicted_end
 DATA_SHARE = 0.25
@@ -49,11 +63,37 @@ class Point:
     evidence: dict = field(default_factory=dict)
     state: tuple | None = None
     polarity: int | None = None
+    history: str = "pulse"
+    # the points of the other histories, once the point's own searches have closed
+    others: dict | None = field(default=None, repr=False, compare=False)
 
     @property
     def runs(self) -> int:
         """Transients simulated for this point's searches, its shared relaxed case aside."""
         return len(self.evidence)
+
+    @property
+    def history_runs(self) -> int:
+        return sum(other.runs for other in (self.others or {}).values())
+
+    @property
+    def histories(self) -> list:
+        return [self, *(self.others or {}).values()]
+
+    @property
+    def finished(self) -> bool:
+        """Every history of the point has closed under both criteria."""
+        wanted = len(cells.histories(self.context.cell, self.arc))
+        return (len(self.histories) == wanted and
+                all(search.closed for point in self.histories for search in point.searches.values()))
+
+    def table_value(self, criterion: str) -> float:
+        return max(point.searches[criterion].value for point in self.histories)
+
+    def setter(self, criterion: str) -> str:
+        """The history whose value the table takes, the point's own where histories tie."""
+        value = self.table_value(criterion)
+        return next(point.history for point in self.histories if point.searches[criterion].value == value)
 
     @property
     def key(self) -> str:
@@ -66,18 +106,23 @@ class Point:
                 f"[{self.row},{self.column}]" + ("" if self.polarity is None else f" from Q = {self.polarity}"))
 
     @property
-    def table(self) -> tuple:
+    def table_id(self) -> tuple:
         return (id(self.context), id(self.arc), self.kind, self.edge, self.polarity)
 
     def deck_group(self, scale: float, reference: float, steps: float) -> tuple:
-        return ("constraint", id(self.context), id(self.arc), self.state is not None, refined(reference, steps))
+        return ("constraint", id(self.context), id(self.arc), self.history, self.state is not None,
+                refined(reference, steps))
 
     def timing(self, offset: float, scale: float, reference: float, steps: float) -> tuple:
         """A case from the point's stored state once it has one, else a relaxed case.
         The state is read at the time scale D0, because the undriven nets of the
         master and slave latches drift while they hold, so a state read after a
-        longer relaxed cycle is another state."""
-        if self.state is None:
+        longer relaxed cycle is another state. A case of the DC history starts from the
+        DC point with the case's levels, on the stored case's timeline."""
+        if self.history == "dc":
+            params, window, expected = stored_timeline(self.context, self, offset, reference, steps)
+            params["sq"] = expected.old * expected.vdd
+        elif self.state is None:
             params, window, expected = timeline(self.context, self, offset, scale, reference, steps)
         else:
             params, window, expected = stored_timeline(self.context, self, offset, reference, steps)
@@ -92,24 +137,27 @@ class Point:
             opening = max(min(first, expected.related_time - reference / 2) - reference / 4, window["step"])
             params["wa"] = opening
             params["wh"] = (expected.related_time + 1.5 * reference - opening) / GRID_POINTS
-            place_end(params, window, self.kind, self.state is not None)
+            place_end(params, window, self.kind, self.state is not None or self.history == "dc")
         return params, window, expected
 
     def deck(self, fine: bool) -> tuple:
-        context, arc, stored = self.context, self.arc, self.state is not None
+        context, arc = self.context, self.arc
+        dc = self.history == "dc"
+        stored = self.state is not None and not dc
         nets = context.netlist.nets
-        required = REQUIRED if stored else (*REQUIRED, *(f"s{index}" for index in range(len(nets))))
+        required = REQUIRED if stored or dc else (*REQUIRED, *(f"s{index}" for index in range(len(nets))))
         data = {
             "grid": GRID_POINTS if fine else 0,
             "related": arc.related, "constrained": arc.pin, "output": arc.output,
             "tied": {pin: ("VPWR" if level else "VGND") for pin, level in arc.side.items()},
             "load": f"{min(context.grids['delay']['index_2']) * 1e-12:.6e}", "half": context.vdd / 2,
             "stored": stored, "nets": nets, "opposite": arc.opposite,
+            "dc": dc, "history": self.history, "asserted": self.history == "clear",
         }
         return TEMPLATE, "constraint", required, data
 
     def stored_state(self, values: dict, name: str):
-        if self.state is not None:
+        if self.state is not None or self.history == "dc":
             return None
         return tuple(values[f"s{index}_{name}"] for index in range(len(self.context.netlist.nets)))
 
@@ -162,8 +210,12 @@ def timeline(context, point: Point, offset: float, scale: float, reference: floa
     settle = SETTLE * scale
 
     start = scale
-    fall = start + fast + settle
+    fall = start + fast + PULSE_LENGTH[point.history] * scale
     data_free = fall + fast + settle
+    if point.history == "clear":
+        # the pulse captures with the clear pin released, and the pin is asserted after it
+        assertion = fall + fast + settle / 2
+        data_free = assertion + fast + settle
     earliest_related = data_free + related_ramp / 2
 
     (first, second, third), old, new = point_levels(point)
@@ -192,6 +244,8 @@ def timeline(context, point: Point, offset: float, scale: float, reference: floa
         # the settling capture stores the old value through the enabled pin, and both
         # pins then take their case levels half a settling time later
         params.update({"ds": point.arc.settle, "tz": fall + fast + settle / 2, "q0": old, "q1": 1 - old})
+    if point.history == "clear":
+        params.update({"ds": 1, "tz": assertion})
     expected = criteria.Expectation(context.vdd, old, new, related, reference)
     window = {"start": related - related_ramp / 2, "observe": observe, "end": observe + scale / 5.0,
               "step": min(scale, reference) / steps, "settled": data_free}
@@ -356,7 +410,7 @@ def anchors(point: Point, searched: dict):
     in the first column and row, where all three are searched too, else None."""
     if point.row == 0 or point.column == 0:
         return None
-    table = point.table
+    table = point.table_id
     found = [searched.get((table, row, column)) for row, column in ((point.row, 0), (0, point.column), (0, 0))]
     return None if None in found else found
 
@@ -365,35 +419,63 @@ def open_interior(point: Point, found: list) -> None:
     """Searches of an interior point from a bracket around the sum of its row's and
     column's moves from the table's first point, to either side by WAVE_SHARE of the
     two full ramps, shared by both criteria. Where that is wrong it widens, and after
-    its widenings it falls back to the cold bracket."""
+    its widenings it falls back to the cold bracket. The point is searched from the
+    history that set its row's first value under pushout."""
     in_row, in_column, first = found
-    predicted = [in_row.searches[criterion].value + in_column.searches[criterion].value
-                 - first.searches[criterion].value for criterion in CRITERIA]
+    predicted = [in_row.table_value(criterion) + in_column.table_value(criterion) - first.table_value(criterion)
+                 for criterion in CRITERIA]
     context = point.context
     reach = max(WAVE_FLOOR, WAVE_SHARE * (context.full_ramp(point.related_slew)
                                           + context.full_ramp(point.constrained_slew)))
     passing, failing = max(predicted) + reach, min(predicted) - reach
     cold = pass_end(point)
+    point.history = in_row.setter("pushout")
     for criterion in CRITERIA:
         point.searches[criterion] = Search(f"{point.label} {criterion}", passing, failing, cold=(cold, -cold))
 
 
-def waves(points: list) -> tuple:
-    """The points searched at once, and a function that opens each later point as
-    soon as its row and column are solved."""
-    searched = {(point.table, point.row, point.column): point for point in points}
+def confirm(point: Point) -> list:
+    """Points of the arc's other histories, each judged first at the value that the
+    point found and searched on from there, under each criterion, where it fails."""
+    point.others = {}
+    width = predicted_end(point)
+    cold = pass_end(point)
+    for history in cells.histories(point.context.cell, point.arc):
+        if history == point.history:
+            continue
+        other = Point(point.arc, point.kind, point.edge, point.row, point.column, point.related_slew,
+                      point.constrained_slew, reference=point.reference, context=point.context,
+                      polarity=point.polarity, history=history)
+        for criterion in point.searches:
+            value = point.searches[criterion].value
+            other.searches[criterion] = Confirmation(f"{other.label} {criterion} from the {history} history",
+                                                     value + width, value, cold=(cold, -cold), lead=value)
+        point.others[history] = other
+    return list(point.others.values())
+
+
+def waves(points: list, second_wave: bool = True) -> tuple:
+    """The points searched at once, and a function that returns, before each round, the
+    points of other histories whose first history has closed and, with second_wave, the
+    interior points of each table whose row and column are finished."""
+    searched = {(point.table_id, point.row, point.column): point for point in points}
     waiting = {}
     for point in points:
-        found = anchors(point, searched)
-        if found is None:
-            open_searches(point)
-        else:
+        found = anchors(point, searched) if second_wave and not point.searches else None
+        if found is not None:
             waiting[id(point)] = (point, found)
+        elif not point.searches:
+            open_searches(point)
+    unconfirmed = {id(point): point for point in points}
 
     def ready():
         opened = []
+        for key, point in list(unconfirmed.items()):
+            if point.searches and all(search.closed for search in point.searches.values()):
+                opened.extend(confirm(point))
+                del unconfirmed[key]
         for key, (point, found) in list(waiting.items()):
-            if all(search.closed for anchor in found for search in anchor.searches.values()):
+            if all(anchor.finished for anchor in found):
                 open_interior(point, found)
                 opened.append(point)
                 del waiting[key]
@@ -404,18 +486,19 @@ def waves(points: list) -> tuple:
 
 
 def run_searches(judge: Judge, points: list, report, parts: list | None = None, second_wave: bool = False) -> int:
-    """Bisects the open searches of points, with other parts in the same lockstep.
-    With second_wave, the interior points of each table wait for its first row and
-    column."""
+    """Bisects the searches of points and of their other histories, with other parts in
+    the same lockstep. With second_wave, the interior points of each table wait for its
+    first row and column."""
     def steer(point, criterion, search):
         return predict(point, criterion, search, judge.fraction)
 
-    if not second_wave:
-        return lockstep([Searches(judge, points, steer), *(parts or [])], judge.pool, report)
-    first, ready, waiting = waves(points)
+    first, ready, waiting = waves(points, second_wave)
     rounds = lockstep([Searches(judge, first, steer, ready), *(parts or [])], judge.pool, report)
     if waiting:
         raise RunError(f"{next(iter(waiting.values()))[0].label}: its row and column never closed")
+    unfinished = [point for point in points if not point.finished]
+    if unfinished:
+        raise RunError(f"{unfinished[0].label}: a history of its case state was never judged")
     return rounds
 
 
@@ -511,13 +594,16 @@ def characterise(contexts: list, fraction: float, keys: list | None = None, comp
 
 COLUMNS = ("pin", "related_pin", "timing_type", "table", "related_slew_ns", "constrained_slew_ns",
            "pass_fail_ns", "pushout_ns", "reference_delay_ns",
-           "transients_pass_fail", "transients_pushout", "widenings_pass_fail", "widenings_pushout", "polarity")
+           "transients_pass_fail", "transients_pushout", "widenings_pass_fail", "widenings_pushout", "polarity",
+           "history", "set_by_pass_fail", "set_by_pushout", "first_pass_fail_ns", "first_pushout_ns",
+           "transients_histories")
 
 
 def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
     points = [point for point in outcome["points"] if point.context is context]
     relaxed = outcome["relaxed"].get(id(context), 0)
     transients = sum(point.runs for point in points) + relaxed
+    others = sum(point.history_runs for point in points)
     return [
         f"cell {context.cell.full_name} corner {context.corner.name} netlist {context.netlist_kind}",
         f"pass-fail: {criteria.RULES['pass-fail']}",
@@ -528,6 +614,8 @@ def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
         f"transients {transients} for {len(points)} table points ({transients / len(points):.1f} a point) "
         f"in {outcome['rounds']} rounds, of which {relaxed} relaxed cases that measure D0"
         + (" for the pulse widths too" if outcome.get("shared") else ""),
+        f"other histories: {others} transients ({others / len(points):.1f} a point)",
+        *history_lines(context.cell),
         *(["every deck of the search came from the cache, so the times below are those of the runs "
            "that made them"] if outcome.get("cached") else []),
         f"search of {outcome['cells']} in one lockstep: {outcome['simulator_seconds']:.0f} s of simulator "
@@ -540,6 +628,20 @@ def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
     ]
 
 
+def history_lines(cell) -> list:
+    """The histories of the case state that the cell's arcs use, and the rule."""
+    lines = [f"history rule: {HISTORY_RULE}"]
+    used = {}
+    for arc in cell.constraints:
+        for history in cells.histories(cell, arc):
+            used.setdefault(history, []).append(arc.pin)
+    for history, pins in used.items():
+        floating = [net for net, reached in cell.floating.items() if history in reached]
+        lines.append(f"history {history}: {HISTORIES[history]}; arcs of {', '.join(pins)}"
+                     + (f"; floating nets {', '.join(floating)}" if floating else ""))
+    return lines
+
+
 def result_rows(points: list) -> list:
     rows = []
     for point in points:
@@ -547,14 +649,19 @@ def result_rows(points: list) -> list:
             "pin": point.arc.pin, "related_pin": point.arc.related,
             "timing_type": point.arc.timing_types[point.kind], "table": f"{point.edge}_constraint",
             "related_slew_ns": point.related_slew * 1e9, "constrained_slew_ns": point.constrained_slew * 1e9,
-            "pass_fail_ns": point.searches["pass-fail"].value * 1e9,
-            "pushout_ns": point.searches["pushout"].value * 1e9,
+            "pass_fail_ns": point.table_value("pass-fail") * 1e9,
+            "pushout_ns": point.table_value("pushout") * 1e9,
             "reference_delay_ns": point.reference * 1e9,
             "transients_pass_fail": point.searches["pass-fail"].transients,
             "transients_pushout": point.searches["pushout"].transients,
             "widenings_pass_fail": point.searches["pass-fail"].widened,
             "widenings_pushout": point.searches["pushout"].widened,
             "polarity": "" if point.polarity is None else point.polarity,
+            "history": point.history,
+            "set_by_pass_fail": point.setter("pass-fail"), "set_by_pushout": point.setter("pushout"),
+            "first_pass_fail_ns": point.searches["pass-fail"].value * 1e9,
+            "first_pushout_ns": point.searches["pushout"].value * 1e9,
+            "transients_histories": point.history_runs,
         })
     return rows
 
@@ -586,8 +693,9 @@ def write_probes(path: Path, points: list, earlier: dict | None = None) -> Path:
     probes = dict(earlier or {})
     for point in points:
         offsets = set()
-        for search in point.searches.values():
-            offsets.update(search.judged)
+        for history in point.histories:
+            for search in history.searches.values():
+                offsets.update(search.judged)
         probes[point.key] = sorted(offsets)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(probes, indent=1) + "\n")

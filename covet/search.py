@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 from .errors import RunError
@@ -149,6 +150,67 @@ class Search:
         passes = [x for x, passed in inside.items() if passed and x > self.failing]
         if passes:
             self.passing = min(passes)
+
+
+@dataclass
+class Confirmation(Search):
+    """A search of another history of the case state, judged first at lead, the value
+    that the first history found. Where it passes there its own boundary lies no
+    higher, so it closes with lead as its value. Where it fails it searches on from the
+    bracket between lead and its pass end above it."""
+
+    lead: float = math.nan
+    confirmed: bool = False
+
+    def __post_init__(self):
+        super().__post_init__()
+        if not self.failing <= self.lead < self.passing:
+            raise RunError(f"{self.name}: lead {self.lead} lies outside its bracket")
+
+    @property
+    def closed(self) -> bool:
+        return self.confirmed or super().closed
+
+    @property
+    def value(self) -> float:
+        return self.lead if self.confirmed else super().value
+
+    def probes(self, steering: list | None = None) -> list[float]:
+        if self.confirmed:
+            return []
+        if self.lead not in self.judged:
+            return [self.lead]
+        return super().probes(steering)
+
+    def observe(self, offset: float, passed: bool) -> None:
+        if self.confirmed or offset in self.judged:
+            return
+        if self.lead not in self.judged and passed and offset < self.lead:
+            # a pass below the lead holds at the lead too
+            self.confirmed = True
+            return
+        if self.lead in self.judged and not self.ends_known and passed and self.failing < offset < self.passing:
+            # a pass inside the bracket becomes its judged passing end
+            self.judged[offset] = passed
+            self.transients += 1
+            self.passing = offset
+            self._settle()
+            return
+        if offset != self.lead or self.lead in self.judged:
+            if self.lead in self.judged or offset > self.lead:
+                super().observe(offset, passed)
+            return
+        self.judged[offset] = passed
+        self.transients += 1
+        if passed:
+            self.confirmed = True
+            return
+        # a pass that came in above the lead already bounds the boundary from above
+        passes = [x for x, good in self.judged.items() if good and x > self.lead]
+        if passes:
+            self.passing = min(passes)
+        if self.ends_known:
+            self._settle()
 
 
 def bisect(searches: list, judge, report=None, predict=None, expand=None) -> int:

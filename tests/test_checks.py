@@ -324,7 +324,8 @@ def reference_row(pin, timing_type, edge, d0):
     return {"pin": pin, "related_pin": "CLK", "timing_type": timing_type, "table": f"{edge}_constraint",
             "related_slew_ns": 0.01, "constrained_slew_ns": 0.01, "pass_fail_ns": 0.05, "pushout_ns": 0.07,
             "reference_delay_ns": f"{d0 / NS:.9f}", "transients_pass_fail": 9, "transients_pushout": 9,
-            "widenings_pass_fail": 0, "widenings_pushout": 0}
+            "widenings_pass_fail": 0, "widenings_pushout": 0, "history": "pulse", "set_by_pass_fail": "pulse",
+            "set_by_pushout": "pulse"}
 
 
 def reference_report(tmp_path, cell, rows):

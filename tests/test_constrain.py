@@ -158,6 +158,13 @@ def settle(point, pass_fail, pushout):
     solved([point], pass_fail * 1e-12, pushout * 1e-12)
 
 
+def confirmed(opened):
+    for other in opened:
+        for search in other.searches.values():
+            search.observe(search.lead, True)
+    return sorted((other.row, other.column, other.history) for other in opened)
+
+
 def test_interior_points_wait_for_their_row_and_column():
     points = constrain.table_points(ramp_context())
     for point in points:
@@ -168,18 +175,46 @@ def test_interior_points_wait_for_their_row_and_column():
     assert all(point.searches for point in first)
     assert ready() == []
 
+    # the other histories of a point start once its own searches close
     chosen = table(points)
     settle(chosen[(0, 0)], 100, 110)
     settle(chosen[(2, 0)], 140, 160)
-    assert ready() == []
     settle(chosen[(0, 1)], 180, 185)
+    assert confirmed(ready()) == [(0, 0, "dc"), (0, 0, "long"), (0, 1, "dc"), (0, 1, "long"),
+                                  (2, 0, "dc"), (2, 0, "long")]
     assert [(point.row, point.column) for point in ready()] == [(2, 1)]
     settle(chosen[(1, 0)], 120, 130)
+    assert confirmed(ready()) == [(1, 0, "dc"), (1, 0, "long")]
     assert [(point.row, point.column) for point in ready()] == [(1, 1)]
     settle(chosen[(0, 2)], 300, 320)
+    confirmed(ready())
     assert sorted((point.row, point.column) for point in ready()) == [(1, 2), (2, 2)]
     assert ready() == []
     assert len(waiting) == 12
+
+
+def test_interior_point_takes_the_history_that_set_its_row():
+    points = constrain.table_points(ramp_context())
+    for point in points:
+        point.reference = 0.3e-9
+    _, ready, _ = constrain.waves(points)
+    chosen = table(points)
+    for position in ((0, 0), (1, 0), (0, 1)):
+        settle(chosen[position], 100, 110)
+    opened = ready()
+    # the DC history fails at the value found and sets a larger one in the row's first point
+    for other in opened:
+        for criterion, search in other.searches.items():
+            if other.history == "dc" and (other.row, other.column) == (1, 0):
+                search.observe(search.lead, False)
+                search.observe(search.lead + 2e-12, True)
+                search.observe(search.lead + 1.6e-12, False)
+            else:
+                search.observe(search.lead, True)
+    assert chosen[(1, 0)].setter("pushout") == "dc"
+    assert chosen[(1, 0)].table_value("pushout") == pytest.approx(112e-12)
+    [interior] = [point for point in ready() if point.searches]
+    assert (interior.row, interior.column, interior.history) == (1, 1, "dc")
 
 
 @pytest.mark.parametrize("pass_fail, pushout", [((100, 120, 180), (110, 130, 185)),
@@ -192,7 +227,7 @@ def test_interior_bracket_spans_both_predictions(pass_fail, pushout):
         settle(chosen[(row, column)], pass_fail[index], pushout[index])
     interior = chosen[(1, 1)]
     interior.reference = 0.3e-9
-    found = constrain.anchors(interior, {(point.table, point.row, point.column): point for point in points})
+    found = constrain.anchors(interior, {(point.table_id, point.row, point.column): point for point in points})
     constrain.open_interior(interior, found)
 
     # 130 + 185 - 110 and 120 + 180 - 100 in either order, and 1 % of two 0.833 ns ramps
@@ -213,7 +248,7 @@ def test_interior_reach_has_a_floor():
     interior = chosen[(1, 1)]
     interior.reference = 0.3e-9
     constrain.open_interior(interior, constrain.anchors(
-        interior, {(point.table, point.row, point.column): point for point in points}))
+        interior, {(point.table_id, point.row, point.column): point for point in points}))
     assert interior.searches["pushout"].passing == pytest.approx(50e-12 + constrain.WAVE_FLOOR)
     assert interior.searches["pushout"].failing == pytest.approx(50e-12 - constrain.WAVE_FLOOR)
 

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from covet.errors import RunError
-from covet.search import Search, bisect
+from covet.search import Confirmation, Search, bisect
 
 PS = 1e-12
 
@@ -279,3 +279,38 @@ def test_searches_that_join_later_are_bisected():
     first_late = next(index for index, call in enumerate(calls) if any(name == "late" for name, _ in call))
     assert all(name == "early" for call in calls[:first_late] for name, _ in call)
     assert rounds == len(calls)
+
+
+# other histories of the case state
+
+def confirmation(lead=40 * PS, width=100 * PS):
+    return Confirmation("D/setup_rising/rise_constraint[0,0] pushout from the dc history", lead + width, lead,
+                        cold=(900 * PS, -900 * PS), lead=lead)
+
+
+def test_history_that_passes_at_the_value_found_costs_one_probe():
+    search = confirmation()
+    calls = []
+    bisect([search], oracle_judge({search.name: above(37.1 * PS)}, calls))
+    assert search.closed and search.value == 40 * PS
+    assert calls == [[(search.name, 40 * PS)]]
+
+
+@pytest.mark.parametrize("boundary", [40.2 * PS, 87.3 * PS, 180.0 * PS], ids=["just past", "inside", "beyond"])
+def test_history_that_fails_at_the_value_found_is_searched_on(boundary):
+    search = confirmation()
+    bisect([search], oracle_judge({search.name: above(boundary)}))
+    assert boundary <= search.value <= boundary + 0.5 * PS
+    assert not search.confirmed
+
+
+def test_history_that_passes_below_the_value_found_is_confirmed():
+    search = confirmation()
+    search.observe(30 * PS, True)
+    assert search.closed and search.value == 40 * PS
+    assert search.probes() == []
+
+
+def test_history_lead_outside_its_bracket():
+    with pytest.raises(RunError, match="outside"):
+        Confirmation("x", 10 * PS, 0.0, lead=20 * PS)

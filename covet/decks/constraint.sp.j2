@@ -1,4 +1,4 @@
-* covet constraint {{ cell }} {{ corner }}{{ ' stored' if stored else ' relaxed' }}
+* covet constraint {{ cell }} {{ corner }} {{ history }} history, {{ 'DC point' if dc else ('stored' if stored else 'relaxed') }} cases
 .lib "{{ models }}" {{ section }}
 .include "{{ netlist }}"
 .temp {{ temp }}
@@ -11,20 +11,22 @@ VVGND VGND 0 0
 VVPB VPB VPWR 0
 VVNB VNB VGND 0
 
-{% if stored %}
-* related pin: the related edge alone, the state having been stored by a relaxed cycle
+{% if stored or dc %}
+* related pin: the related edge alone, the state having been stored by a relaxed cycle or set by the DC point
 V{{ related }} {{ related }} 0 PWL(0 {r0*vdd} {tc} {r0*vdd} {tc+rc} {r1*vdd})
 {% else %}
 * related pin: a settling edge, its return, then the related edge
 V{{ related }} {{ related }} 0 PWL(0 {r0*vdd} {ta} {r0*vdd} {ta+rf} {r1*vdd} {tb} {r1*vdd} {tb+rf} {r0*vdd} {tc} {r0*vdd} {tc+rc} {r1*vdd})
 {% endif %}
 
-{% if opposite and not stored %}
+{% if (opposite or asserted) and not (stored or dc) %}
 * constrained pin: its settling level, then up to two edges at the constrained slew
 V{{ constrained }} {{ constrained }} 0 PWL(0 {ds*vdd} {tz} {ds*vdd} {tz+rf} {d0*vdd} {t1-rd/2} {d0*vdd} {t1+rd/2} {d1*vdd} {t2-rd/2} {d1*vdd} {t2+rd/2} {d2*vdd})
+{% if opposite %}
 
 * the old value while the settling edge stores it, then its complement
 V{{ opposite }} {{ opposite }} 0 PWL(0 {q0*vdd} {tz} {q0*vdd} {tz+rf} {q1*vdd})
+{% endif %}
 {% else %}
 * constrained pin: up to two edges at the constrained slew
 V{{ constrained }} {{ constrained }} 0 PWL(0 {d0*vdd} {t1-rd/2} {d0*vdd} {t1+rd/2} {d1*vdd} {t2-rd/2} {d1*vdd} {t2+rd/2} {d2*vdd})
@@ -48,6 +50,10 @@ CLOAD {{ output }} 0 {{ load }}
 
 * every net of the cell and the output as the relaxed cycle left them
 .ic{% for net in nets %} v(x1.{{ net }})={s{{ loop.index0 }}}{% endfor %} v({{ output }})={sq}
+{% elif dc %}
+
+* the output's old value steers the DC point of a cell that could hold either
+.nodeset v({{ output }})={sq}
 {% endif %}
 
 .control
