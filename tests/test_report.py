@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from covet import report
+from covet import report, results
 from covet.errors import RunError
 
 HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
@@ -316,3 +316,47 @@ def test_search_cost_missing_time_report(tmp_path):
     Path(written["sides"][2]["corners"]["tt_025C_0v90"]["time"]).unlink()
     with pytest.raises(RunError, match="missing"):
         report.search_cost(written, "of a test")
+
+
+# histories
+
+def history_row(slew, pass_fail, pushout, first, setters, transients="2", history="pulse"):
+    return {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "table": "rise_constraint",
+            "related_slew_ns": slew, "constrained_slew_ns": "0.01", "pass_fail_ns": str(pass_fail),
+            "pushout_ns": str(pushout), "first_pass_fail_ns": str(first[0]), "first_pushout_ns": str(first[1]),
+            "set_by_pass_fail": setters[0], "set_by_pushout": setters[1], "history": history,
+            "transients_histories": transients}
+
+
+def history_file(tmp_path, rows):
+    from covet import constrain
+    path = tmp_path / "dfrtp_4.csv"
+    results.write_rows(path, ["cell sky130_fd_sc_hd__dfrtp_4 corner tt_025C_1v80 netlist extracted"],
+                       constrain.COLUMNS, [{column: row.get(column, "") for column in constrain.COLUMNS}
+                                           for row in rows])
+    return path
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["raise first", "raise second"])
+def test_history_report_counts_and_largest_raise(tmp_path, order):
+    rows = [history_row("0.01", 0.050, 0.0600, (0.050, 0.0600), ("pulse", "pulse")),
+            history_row("0.5", 0.051, 0.0874, (0.049, 0.0600), ("dc", "clear"), transients="7")]
+    if order:
+        rows.reverse()
+    text = report.history_report([history_file(tmp_path, rows)], "of a test")
+    assert ("| sky130_fd_sc_hd__dfrtp_4 | tt_025C_1v80 | D setup_rising | 2 | 1, 1 | 27.40 | clear, dc | 9 |"
+            in text)
+
+
+def test_history_report_garbled(tmp_path):
+    with pytest.raises(RunError, match="unreadable history"):
+        report.history_report([history_file(tmp_path, [history_row("0.01", 0.05, 0.06, (0.05, "x"),
+                                                                   ("pulse", "pulse"))])], "of a test")
+    # a table value below its first history's value cannot be
+    with pytest.raises(RunError, match="unreadable history"):
+        report.history_report([history_file(tmp_path, [history_row("0.01", 0.05, 0.06, (0.05, 0.07),
+                                                                   ("pulse", "pulse"))])], "of a test")
+    with pytest.raises(RunError, match="no constraint results"):
+        report.history_report([], "of a test")
+    with pytest.raises(RunError, match="missing"):
+        report.history_report([tmp_path / "absent.csv"], "of a test")
