@@ -86,6 +86,53 @@ hold, and at low VDD a state read after a longer hold moves the constraints near
 direct check runs whole relaxed cases, so it also tests the stored state. Each case reads the output
 before its data edges and stops with an error unless it holds the old value within 10 % of VDD.
 
+Histories of the case state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The state before the judged edge is more than the stored bit. A net that no gate drives in that
+state keeps the charge that came before, and the charge can decide the capture. On the extracted
+dfrtp_4 at tt_025C_1v80 (CLK 10 ps, RESET_B 500 ps), a settling pulse given while RESET_B is low
+leaves a_639_47# and a_805_47# of the master's clocked reset path at about 1.0 V, and the removal
+boundary is then 346.5 ps. From the DC point it is 421.6 ps, and after a capture of 1 and a fast
+assertion of RESET_B it is 434.2 ps, because coupling pulls those nets below 0 V. On dfxtp_1 at
+tt_025C_0v90, a_561_413# floats while CLK is low and keeps 0.552 V after a settling pulse 4 D0 high
+but 0.529 V after one 7 D0 high. An arc without a condition must hold from every state the cell can
+reach, so every case is judged from each history that its arc uses, and the table takes the largest
+value:
+
+.. list-table::
+   :header-rows: 1
+
+   * - History
+     - State before the judged edge
+     - Arcs
+   * - pulse
+     - a settling pulse of the related pin 4 D0 high, read 4 D0 after its return and before any data
+       edge, as above
+     - every arc
+   * - long
+     - the same with a settling pulse 7 D0 high
+     - every arc of a cell whose catalogue names a floating net that follows the pulse's length
+       (a_561_413# of dfxtp_1)
+   * - dc
+     - the DC operating point with the case's levels and no earlier pulse, the output's old value
+       given as ``.nodeset`` so that a cell that could hold either value starts from the right one
+     - every arc
+   * - clear
+     - a settling pulse that captures the value that the clear pin must overturn with the pin
+       released, then the pin's assertion at the fastest slew 2 D0 after the pulse and at least
+       4 D0 before the related edge
+     - recovery and removal of a clear pin
+
+Each point is searched from one history: the stored pulse in the first row and column of a table,
+and elsewhere the history that set the pushout value at the first point of the point's row. Every
+other history is then judged with one case at the value found under each criterion. A history that
+passes there has no higher boundary and costs nothing more. One that fails is searched on from the
+bracket between that value and a pass end the predicted width above it, which widens like any
+other bracket. The table takes the largest value, the results keep which history set it and what
+the first history found, and the Liberty header states the histories and the rule. An interior
+point of a table waits until every history of its row's and column's first points has closed.
+
 The reference delay D0 is measured first, from a relaxed capture with the data edge 3 time scales
 plus both full ramps away from the related edge. A delay measured from the related edge does not
 depend on the constrained slew (the 36 D0 values of dfxtp_1 fell into 6 groups within 0.08 ps at
@@ -298,7 +345,10 @@ Own checks
 ----------
 
 ``covet check --direct`` re-measures D0 and runs fresh transients on the source netlist at every
-table value plus 2 ps, which must pass, and minus 2 ps, which must fail, under both criteria. An
+table value plus 2 ps, which must pass from every history of the arc, and minus 2 ps, which must fail
+from the history that set the value, under both criteria. The other histories may pass there, as the
+pulse and DC histories of the removal case above do at 432.2 ps. Every case of the check runs at half
+the search's time step (D0 / 100), so that a step too coarse for the boundary shows up as a miss. An
 offset that coincides with a probe of the search is moved outward by 0.1 ps and marked so in the
 report. The direct check also simulates every searched pulse width, which must pass, and the same
 width less 2 ps, which must fail unless it lies below the floor. The Liberty's width at each slew must
