@@ -64,6 +64,8 @@ class Point:
     state: tuple | None = None
     polarity: int | None = None
     history: str = "pulse"
+    # the state that the relaxed capture of the point's reference group stored
+    steering: tuple | None = field(default=None, repr=False)
     # the points of the other histories, once the point's own searches have closed
     others: dict | None = field(default=None, repr=False, compare=False)
 
@@ -120,7 +122,10 @@ class Point:
         longer relaxed cycle is another state. A case of the DC history starts from the
         DC point with the case's levels, on the stored case's timeline."""
         if self.history == "dc":
+            if self.steering is None:
+                raise RunError(f"{self.label}: no stored state steers its DC point")
             params, window, expected = stored_timeline(self.context, self, offset, reference, steps)
+            params.update({f"s{index}": value for index, value in enumerate(self.steering)})
             params["sq"] = expected.old * expected.vdd
         elif self.state is None:
             params, window, expected = timeline(self.context, self, offset, scale, reference, steps)
@@ -445,7 +450,7 @@ def confirm(point: Point) -> list:
             continue
         other = Point(point.arc, point.kind, point.edge, point.row, point.column, point.related_slew,
                       point.constrained_slew, reference=point.reference, context=point.context,
-                      polarity=point.polarity, history=history)
+                      polarity=point.polarity, history=history, steering=point.steering)
         for criterion in point.searches:
             value = point.searches[criterion].value
             other.searches[criterion] = Confirmation(f"{other.label} {criterion} from the {history} history",

@@ -137,7 +137,8 @@ def reference_round(judge: Judge, points: list, progress=quiet) -> tuple:
     scale doubled until the relaxed delay lies well inside it, and then measured again
     at that time scale with a fine step. Points of one group (one related slew, output
     edge and side levels) share the case, whether they are constraint points or pulse
-    widths. Returns the rounds taken and the relaxed cases run for each context."""
+    widths, and also take the state it stored, as steering for a DC point. Returns the
+    rounds taken and the relaxed cases run for each context."""
     groups = {}
     for point in points:
         key, representative = point.reference_case()
@@ -151,11 +152,11 @@ def reference_round(judge: Judge, points: list, progress=quiet) -> tuple:
         for representative, _, _ in chosen:
             runs[id(representative.context)] = runs.get(id(representative.context), 0) + 1
         measured = []
-        for seen, expected, _ in judge.simulate(requests):
+        for seen, expected, state in judge.simulate(requests):
             criteria.check_start(seen, expected)
             delay = criteria.delay(seen, expected)
             good = delay is not None and criteria.pass_fail(seen, expected) and not seen.recrossed
-            measured.append(delay if good else None)
+            measured.append((delay if good else None, state))
         return measured
 
     settled = []
@@ -163,7 +164,7 @@ def reference_round(judge: Judge, points: list, progress=quiet) -> tuple:
     pending = [(representative, members, scale) for representative, members in groups.values()]
     for attempt in range(GUESS_DOUBLINGS + 1):
         retry = []
-        for (representative, members, _), delay in zip(pending, relaxed(pending, GUESS_STEPS)):
+        for (representative, members, _), (delay, _) in zip(pending, relaxed(pending, GUESS_STEPS)):
             if delay is None or delay > scale / 2:
                 retry.append((representative, members, 2.0 * scale))
             else:
@@ -176,12 +177,15 @@ def reference_round(judge: Judge, points: list, progress=quiet) -> tuple:
     else:
         raise RunError(f"{pending[0][0].label}: the relaxed capture never settled within the time scale")
 
-    for (representative, members, scale), delay in zip(settled, relaxed(settled, FINE_STEPS)):
+    for (representative, members, scale), (delay, state) in zip(settled, relaxed(settled, FINE_STEPS)):
         if delay is None or delay > scale / 2:
             raise RunError(f"{representative.label}: the relaxed capture at a fine step did not settle as at "
                            f"the coarse one")
         for point in members:
             point.reference = delay
+            # the state the relaxed capture stored steers the DC point of a cell that could
+            # hold either value
+            point.steering = state
     progress("reference delays at a fine step", judge.transients, 0)
     return attempt + 2, runs
 

@@ -7,9 +7,11 @@ whose covering part is not built yet stand on ``signoff/pending`` as ``own:build
 part and its test exist. Rows 20 to 24 come from a second reading of the plan. Row 20 was then
 shown by one short simulation, and the others hold by reasoning on the plan. Rows 25 to 29 come from
 the reading of the plan's changes after the first landing, which recomputed its budgets from the
-plan's own figures. Rows 33 and 34 come from the reading of the changes after the third landing, in
-which the search cost was recomputed and a small design was timed in OpenSTA with the committed files
-beside the kit's Liberty.
+plan's own figures. Rows 30, 31 and 33 to 36 come from the reading of the changes after the third
+landing, in which removal of dfrtp_4 was searched again from other states of the cell, the search
+cost was recomputed, and a small design was timed in OpenSTA with the committed files beside the
+kit's Liberty. Row 36 comes from an independent check of the committed 0.9 V tables made during that
+reading.
 
 .. list-table::
    :header-rows: 1
@@ -232,6 +234,26 @@ beside the kit's Liberty.
        absent from every written Liberty.
      - ``tests/test_release.py``, which drops an arc through the release loop and checks every
        ``own:omitted`` row against liberty/
+   * - 30
+     - removal_rising of dfrtp_4 at tt_025C_1v80 (CLK 10 ps, RESET_B 500 ps): the settling pulse
+       under reset leaves a_639_47# and a_805_47# at about 1.0 V, and the boundary is 346.5 ps from
+       that state, 421.6 ps from the DC point and 434.2 ps after a capture and a fast clear. The
+       direct check ran the same history as the search, so it could not see the difference.
+     - high
+     - Every case is judged from the histories that the method names for its arc (the stored
+       pulse, the DC point and, for a clear pin, a capture followed by a fast assertion), and the
+       table takes the largest value. The direct check runs every history.
+     - ``tests/test_history.py`` (timelines, decks and the table value of each history),
+       ``tests/test_history_cases.py`` on recorded removal cases from each history, and
+       ``reports/history.md``
+   * - 31
+     - A direct check that requires every history to fail at the value less 2 ps: at 432.2 ps the
+       pulse and DC histories of the case in row 30 pass, so the arc that the histories were added
+       for would miss.
+     - high
+     - Every history must pass at the value plus 2 ps, and only the history that set the value must
+       fail at the value less 2 ps.
+     - ``tests/test_history.py::test_direct_plan_runs_every_history_and_fails_the_setter``
    * - 33
      - Search-cost targets of 14 and 20 transients a point against measured gains that add up to
        about 16.3 and 21.8, and 0.4 of the first run's simulator time against about 0.44 even with
@@ -255,3 +277,14 @@ beside the kit's Liberty.
      - ``tests/test_sheet.py`` (``test_output_limit_when_the_smallest_load_exceeds``, the empty
        case, and ``test_cell_model_at_a_load_past_the_limit``), ``tests/test_release.py``
        (``test_output_limit_lines``)
+   * - 36
+     - dfxtp_1 at tt_025C_0v90: a_561_413# floats while CLK is low, and a settling pulse 7 D0 high
+       instead of 4 D0 moves setup_rising fall_constraint by 6 to 7 ps, which the Liberty header did
+       not state. The direct check, run at the search's own step, cannot show a step error, while
+       off-grid values moved by up to 8 ps between steps of D0 / 200 and D0 / 800.
+     - medium
+     - A settling pulse 7 D0 high is a history of every arc of a cell whose catalogue names a
+       floating net that follows the pulse, the Liberty header states the pulse and the histories,
+       and the direct check runs at half the search's step.
+     - ``tests/test_history.py`` (the long pulse and the header lines), and the direct check of the
+       CI sample at tt_025C_0v90

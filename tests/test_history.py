@@ -77,10 +77,13 @@ def test_pulse_history_of_a_clear_pin_keeps_it_asserted():
 
 def test_dc_history_starts_from_the_dc_point():
     chosen = point(history="dc")
-    chosen.state = None
+    with pytest.raises(constrain.RunError, match="no stored state steers"):
+        chosen.timing(0.2 * NS, 0.3 * NS, 0.3 * NS, 50.0)
+    chosen.steering = (0.0, 1.8)
     params, window, expected = chosen.timing(0.2 * NS, 0.3 * NS, 0.3 * NS, 50.0)
     assert not {"ta", "tb", "rf", "ds", "tz"} & set(params)
     assert params["sq"] == expected.old * expected.vdd
+    assert (params["s0"], params["s1"]) == (0.0, 1.8)
     assert window["settled"] < params["tc"]
     template, _, required, data = chosen.deck(False)
     assert data["dc"] and not data["stored"]
@@ -98,7 +101,7 @@ def render(chosen):
 
 def test_dc_deck_sets_no_state_and_steers_the_output():
     text = render(point(history="dc"))
-    assert ".nodeset v(Q)={sq}" in text
+    assert ".nodeset v(x1.a_561_413#)={s0} v(x1.net1)={s1} v(Q)={sq}" in text
     assert ".ic" not in text
     assert "VCLK CLK 0 PWL(0 {r0*vdd} {tc}" in text
     assert text.splitlines()[0] == "* covet constraint c k dc history, DC point cases"

@@ -52,8 +52,8 @@ CLOAD {{ output }} 0 {{ load }}
 .ic{% for net in nets %} v(x1.{{ net }})={s{{ loop.index0 }}}{% endfor %} v({{ output }})={sq}
 {% elif dc %}
 
-* the output's old value steers the DC point of a cell that could hold either
-.nodeset v({{ output }})={sq}
+* a stored state steers the DC point to the old value of a cell that could hold either
+.nodeset{% for net in nets %} v(x1.{{ net }})={s{{ loop.index0 }}}{% endfor %} v({{ output }})={sq}
 {% endif %}
 
 .control
