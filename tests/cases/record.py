@@ -11,6 +11,7 @@ from covet.cells import lookup
 from covet.context import Context
 from covet.corners import Corner
 from covet.pool import Pool, simulate
+from covet.judge import MAY_FAIL, STEPS_PER_D0, Judge, reference_round
 
 HERE = Path(__file__).resolve().parent
 
@@ -32,18 +33,18 @@ def main() -> int:
     build = Path(tempfile.mkdtemp(prefix="covet-record-"))
     pool = Pool(build, 1, cache=False)
     context = Context.open(kit, lookup("dfxtp_1"), Corner("tt", 1.8, 25), build, "extracted", pool)
-    judge = constrain.Judge(pool, criteria.PUSHOUT)
+    judge = Judge(pool, criteria.PUSHOUT)
 
     arc = context.cell.constraints[0]
     point = constrain.Point(arc, "setup", "rise", 0, 0, 10e-12, 10e-12, context=context)
-    constrain.reference_round(judge, [point])
+    reference_round(judge, [point])
 
     folder = HERE / "criteria"
     folder.mkdir(exist_ok=True)
     for name, offset, verdict, story in SCENARIOS:
-        case, expected = judge.case(point, offset, point.reference, point.reference, constrain.STEPS_PER_D0)
-        values = context.run(constrain.TEMPLATE, "constraint", [case], constrain.REQUIRED, constrain.MAY_FAIL,
-                             **judge.deck_data(context, arc, True))
+        case, expected = judge.case(point, offset, point.reference, point.reference, STEPS_PER_D0)
+        values = context.run(constrain.TEMPLATE, "constraint", [case], constrain.REQUIRED, MAY_FAIL,
+                             **dict(point.deck(False)[3], stored=True))
         record = {
             "generated_by": "tests/cases/record.py",
             "story": story,
@@ -56,9 +57,9 @@ def main() -> int:
         (folder / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
 
     # a whole log of a fail-end probe, whose crossing measure fails
-    case, _ = judge.case(point, -200e-12, point.reference, point.reference, constrain.STEPS_PER_D0)
-    decks = context.decks(constrain.TEMPLATE, "constraint", [case], constrain.REQUIRED, constrain.MAY_FAIL,
-                          **judge.deck_data(context, arc, True))
+    case, _ = judge.case(point, -200e-12, point.reference, point.reference, STEPS_PER_D0)
+    decks = context.decks(constrain.TEMPLATE, "constraint", [case], constrain.REQUIRED, MAY_FAIL,
+                          **dict(point.deck(False)[3], stored=True))
     run = build / "log"
     simulate(decks[0], run)
     logs = HERE / "pool"

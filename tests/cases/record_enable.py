@@ -12,6 +12,7 @@ from covet.cells import lookup
 from covet.context import Context
 from covet.corners import Corner
 from covet.pool import Pool
+from covet.judge import MAY_FAIL, STEPS_PER_D0, Judge
 
 HERE = Path(__file__).resolve().parent
 
@@ -32,7 +33,7 @@ def main() -> int:
     pool = Pool(build, 1, cache=False)
     context = Context.open(kit, lookup("edfxtp_1"), Corner("tt", 1.8, 25), build, "extracted", pool)
     outcome = constrain.characterise([context], criteria.PUSHOUT, KEYS)
-    judge = constrain.Judge(pool, criteria.PUSHOUT)
+    judge = Judge(pool, criteria.PUSHOUT)
 
     folder = HERE / "enable"
     folder.mkdir(exist_ok=True)
@@ -40,12 +41,12 @@ def main() -> int:
         values = {criterion: search.value for criterion, search in point.searches.items()}
         for name, place, verdict, story in SCENARIOS:
             offset = place(values)
-            case, expected = judge.case(point, offset, point.reference, point.reference, constrain.STEPS_PER_D0)
+            case, expected = judge.case(point, offset, point.reference, point.reference, STEPS_PER_D0)
             stored = point.state is not None
             required = constrain.REQUIRED if stored else (
                 *constrain.REQUIRED, *(f"s{index}" for index in range(len(context.netlist.nets))))
-            measured = context.run(constrain.TEMPLATE, "constraint", [case], required, constrain.MAY_FAIL,
-                                   **judge.deck_data(context, point.arc, stored))
+            measured = context.run(constrain.TEMPLATE, "constraint", [case], required, MAY_FAIL,
+                                   **dict(point.deck(False)[3], stored=stored))
             record = {
                 "generated_by": "tests/cases/record_enable.py",
                 "story": f"DE rising before CLK with Q = {point.polarity} and D = {1 - point.polarity}, {story}",

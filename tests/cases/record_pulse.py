@@ -11,6 +11,8 @@ from covet.cells import lookup
 from covet.context import Context
 from covet.corners import Corner
 from covet.pool import Pool
+from covet.judge import MAY_FAIL, STEPS_PER_D0, Judge, reference_round
+from covet.search import lockstep
 
 HERE = Path(__file__).resolve().parent
 
@@ -35,10 +37,10 @@ def main() -> int:
     # high pulse capturing 1 and low pulse capturing 0, at the fastest clock slew
     points = [point for point in pulse.table_points(context)
               if point.row == 0 and (point.level, point.edge) in (("high", "rise"), ("low", "fall"))]
-    judge = pulse.Judge(pool, criteria.PUSHOUT)
-    pulse.reference_round(judge, points)
+    judge = Judge(pool, criteria.PUSHOUT)
+    reference_round(judge, points)
     pulse.open_searches(judge, points)
-    pulse.lockstep([pulse.part(judge, points)], pool)
+    lockstep([pulse.part(judge, points)], pool)
 
     folder = HERE / "pulse"
     folder.mkdir(exist_ok=True)
@@ -46,9 +48,9 @@ def main() -> int:
         values = {criterion: point.value(criterion) for criterion in constrain.CRITERIA}
         for name, place, verdict, story in SCENARIOS:
             width = place(values)
-            case, expected = judge.case(point, width, point.reference, point.reference, constrain.STEPS_PER_D0)
-            measured = context.run(pulse.TEMPLATE, "pulse", [case], pulse.REQUIRED, pulse.MAY_FAIL,
-                                   **judge.deck_data(context, point.arc, 0))
+            case, expected = judge.case(point, width, point.reference, point.reference, STEPS_PER_D0)
+            measured = context.run(pulse.TEMPLATE, "pulse", [case], pulse.REQUIRED, MAY_FAIL,
+                                   **point.deck(False)[3])
             record = {
                 "generated_by": "tests/cases/record_pulse.py",
                 "story": f"{point.level} pulse capturing {expected.new}, {story}",
