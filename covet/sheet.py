@@ -286,7 +286,8 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
         f"{'kit plain' if plain else 'Magic-extracted'} netlist",
         f"constraints from the {criterion} criterion"
         + (f", f = {fraction:g}" if criterion == "pushout" else ""),
-        *[line for line in comments if line.startswith(("pass-fail:", "pushout:", "observation:", "resolution:"))],
+        *[line for line in comments if line.startswith(("pass-fail:", "pushout:", "observation:", "resolution:",
+                                                        "history rule:", "history "))],
         "min_pulse_width from the same criterion, the larger width of the two captured values",
         *[line for line in pulse_comments if line.startswith(pulse.RULE_NAMES)],
         "max_transition: the largest slew that the cell's tables index at the pin, for an output its input slew",

@@ -122,7 +122,7 @@ def write_results(root):
                      f"pass-fail: {criteria.RULES['pass-fail']}",
                      f"pushout: {criteria.RULES['pushout']}, f = 0.1",
                      f"observation: {criteria.RULES['observation']}",
-                     "load on the output: 0.0005 pF"):
+                     "load on the output: 0.0005 pF", *constrain.history_lines(CELL)):
             stream.write(f"# {line}\n")
         writer = csv.DictWriter(stream, fieldnames=constrain.COLUMNS, lineterminator="\n")
         writer.writeheader()
@@ -345,6 +345,10 @@ def test_cell_model(tmp_path, kit):
     assert model["corner"]["vdd"] == pytest.approx(1.6)
     assert model["corner"]["temp"] == pytest.approx(-40.0)
     assert "constraints from the pushout criterion, f = 0.1" in model["comment"]
+    # the histories of the case state and their settling pulses
+    assert any(line.startswith("history rule: every point is searched from one history") for line in model["comment"])
+    assert any(line.startswith("history long: the same with a settling pulse 7 D0 high") and "a_561_413#" in line
+               for line in model["comment"])
     assert any("Magic-extracted" in line for line in model["comment"])
 
     results.delay_path(root, CORNER, CELL.name).unlink()
