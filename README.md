@@ -173,8 +173,12 @@ signoff/covet.toml uses.
 dfxtp_1, dfrtp_4 and edfxtp_1 are in the catalogue (covet/cells.py). dfrtp_4 adds recovery and
 removal of RESET_B, the clear arc from RESET_B to Q and the min_pulse_width of RESET_B. edfxtp_1 adds
 D when DE, and DE searched from both old values of Q with D at their complement, whose larger value
-is written. Their libraries come from the release run. The searches of every cell and corner of one `constrain` command advance together, and the
-min_pulse_width searches of the clock pins share their rounds. Progress goes to stderr, one line a
+is written. Their libraries come from the release run. The searches of every cell and corner of one
+`constrain` command advance together, and the min_pulse_width searches of the clock pins share their
+relaxed reference cases and their rounds. Every table point is judged from each history of the case
+state that its arc uses (the stored settling pulse, the DC point, a longer pulse where the catalogue
+names a floating net, and a capture followed by a fast clear for a clear pin), and the results keep
+the history that set each value beside the first history's own value. Progress goes to stderr, one line a
 step naming its phase (extraction, reference delays, pulse width, search round, output arcs,
 capacitance) with the cases run and those still open. `sheet` writes
 the Liberty of every listed cell at every corner that has constraint results in the build folder.
