@@ -248,7 +248,7 @@ def pulse_cases(context, tables: dict, written: str, where: str, every: list, po
         # a floor read back from 7 printed digits can lie a hair below the floor itself
         if abs(width - point.floor) <= PRINTED * point.floor:
             width = point.floor
-        request = (point, width, point.reference, point.reference, DIRECT_STEPS)
+        request = (point, width, point.reference, point.reference, 2 * pulse.STEPS)
         plan.append((point, criterion, source, value, width, expected, request))
 
     for point in points:

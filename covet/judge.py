@@ -196,8 +196,9 @@ class Searches(Part):
     the probes of a search with both ends judged, and expand returns points whose
     searches open only once others have closed."""
 
-    def __init__(self, judge: Judge, points: list, steer=None, expand=None):
+    def __init__(self, judge: Judge, points: list, steer=None, expand=None, steps: float = STEPS_PER_D0):
         self.judge = judge
+        self.steps = steps
         self.owner = {}
         self.searches = []
         self.steer = steer
@@ -231,8 +232,8 @@ class Searches(Part):
 
         # an offset that the other criterion has judged already is not run again
         fresh = [(point, offset) for point, offset in unique.values() if offset not in point.evidence]
-        outcomes = yield from self.judge.simulation([(point, offset, point.reference, point.reference,
-                                                      STEPS_PER_D0) for point, offset in fresh])
+        outcomes = yield from self.judge.simulation([(point, offset, point.reference, point.reference, self.steps)
+                                                     for point, offset in fresh])
         for (point, offset), (seen, expected, state) in zip(fresh, outcomes):
             point.evidence[offset] = (seen, expected)
             # the first case of a point runs a whole relaxed cycle at the time scale D0,

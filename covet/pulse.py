@@ -21,6 +21,11 @@ SETTLE = 4.0
 # first pass end, the floor plus this many D0
 PASS_SHARE = 2.0
 
+# A width has no margin in the direct check, which runs it at half the search's step. At D0 / 50
+# the low pulses of dfxtp_1 at the fastest clock slew came out 0.26 to 0.28 ps under the value that
+# D0 / 100 to D0 / 400 agree on, so the widths are searched at D0 / 100.
+STEPS = 2 * STEPS_PER_D0
+
 COLUMNS = ("pin", "related_pin", "timing_type", "table", "level", "output_edge", "related_slew_ns",
            "floor_ns", "pass_fail_ns", "pushout_ns", "reference_delay_ns",
            "transients_pass_fail", "transients_pushout")
@@ -213,7 +218,7 @@ def corners(params: dict) -> list:
 
 
 def _requests(points_and_widths) -> list:
-    return [(point, width, point.reference, point.reference, STEPS_PER_D0) for point, width in points_and_widths]
+    return [(point, width, point.reference, point.reference, STEPS) for point, width in points_and_widths]
 
 
 def open_searches(judge: Judge, points: list) -> None:
@@ -246,7 +251,7 @@ def open_searches(judge: Judge, points: list) -> None:
 
 def part(judge: Judge, points: list) -> Searches:
     """The open searches of the points, to bisect in a lockstep."""
-    return Searches(judge, [point for point in points if point.searches])
+    return Searches(judge, [point for point in points if point.searches], steps=STEPS)
 
 
 class Widths:

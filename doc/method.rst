@@ -284,7 +284,10 @@ clock slew and output edge.
 
 Widths are searched between a floor and a first pass end of the floor plus 2 D0, which widens while it
 fails. The floor is one full ramp of the slew plus 0.5 ps, the narrowest pulse that reaches the rail.
-A floor that passes is the value, as it is for the kit's slow clock slews. Both captured values are
+A floor that passes is the value, as it is for the kit's slow clock slews. Widths are searched at a
+step of D0 / 100, because a width has no margin in the direct check, which runs it at D0 / 200, and at
+D0 / 50 the low pulses of dfxtp_1 at the fastest clock slew came out 0.26 to 0.28 ps under the value
+on which D0 / 100 to D0 / 400 agree. Both captured values are
 searched, and the Liberty takes the larger width at each slew, high pulses as rise_constraint and low
 ones as fall_constraint of a min_pulse_width group related to the clock pin. The pulse searches share
 the relaxed round and the bisection rounds of the constraint search, with one round of their own for
