@@ -35,6 +35,9 @@ test: install
 	$(STEP) signoff-library signoff run signoff/library.toml
 	$(STEP) report $(BIN)/python -m covet.report kit --run "$(RUN)" --out build/reports/kit_comparison.md
 	cat build/reports/kit_comparison.md
+	$(STEP) history $(BIN)/python -m covet.report history build/results/constrain/*/dfxtp_1.csv \
+		build/plain/results/constrain/*/dfxtp_1.csv --run "$(RUN)" --out build/reports/history.md
+	cat build/reports/history.md
 	$(STEP) pending $(BIN)/python -m covet.pending signoff/pending
 	$(BIN)/python -m covet.report ci-time --run "$(RUN)" --library signoff/library.toml --out build/reports/ci_time.md
 	cat build/reports/ci_time.md
