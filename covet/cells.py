@@ -30,6 +30,16 @@ class ConstraintArc:
     # capture stores that value
     opposite: str | None = None
     settle: int | None = None
+    # side pins that the constraint cases hold at the complement of the value to capture,
+    # so that a capture through the wrong input shows; their side level serves the other decks
+    complement: tuple = ()
+    # the inputs that the constrained pin's low and high levels select, held at complementary
+    # levels and searched both ways, the point's polarity being the first one's level
+    select: tuple = ()
+
+    @property
+    def polarities(self) -> tuple:
+        return (0, 1) if self.opposite or self.select else (None,)
 
 
 @dataclass(frozen=True)
@@ -138,6 +148,35 @@ CATALOGUE = {
                      side={"DE": 1}),
         ),
         idle={"DE": 1},
+    ),
+    "sdfxtp_1": Cell(
+        name="sdfxtp_1",
+        inputs=("CLK", "D", "SCD", "SCE"),
+        outputs=("Q",),
+        clocks=("CLK",),
+        state={"kind": "ff", "names": ["IQ", "IQ_N"], "clocked_on": "CLK", "next_state": "(D&!SCE) | (SCD&SCE)"},
+        functions={"Q": "IQ"},
+        constraints=(
+            ConstraintArc(
+                pin="D", related="CLK", related_edge="rise",
+                timing_types={"setup": "setup_rising", "hold": "hold_rising"}, output="Q",
+                side={"SCE": 0, "SCD": 0}, complement=("SCD",), when="!SCE", sdf_cond="!SCE",
+            ),
+            ConstraintArc(
+                pin="SCD", related="CLK", related_edge="rise",
+                timing_types={"setup": "setup_rising", "hold": "hold_rising"}, output="Q",
+                side={"SCE": 1, "D": 0}, complement=("D",), when="SCE", sdf_cond="SCE",
+            ),
+            ConstraintArc(
+                pin="SCE", related="CLK", related_edge="rise",
+                timing_types={"setup": "setup_rising", "hold": "hold_rising"}, output="Q",
+                select=("D", "SCD"),
+            ),
+        ),
+        delays=(
+            DelayArc(pin="Q", related="CLK", timing_type="rising_edge", timing_sense="non_unate", data="D",
+                     side={"SCE": 0}),
+        ),
     ),
 }
 

@@ -44,7 +44,7 @@ def result_points(context, rows: list) -> list:
         except ValueError:
             raise RunError(f"results row at slews {related_slew}, {constrained_slew} is off the grid") from None
         polarity = row.get("polarity") or None
-        if (polarity is None) != (arc.opposite is None) or polarity not in (None, "0", "1"):
+        if (polarity is None) != (None in arc.polarities) or polarity not in (None, "0", "1"):
             raise RunError(f"results row {row['pin']} {row['timing_type']} has old output value {polarity!r}")
         point = constrain.Point(arc, kind, edge, *position, related_slew * 1e-9, constrained_slew * 1e-9,
                                 context=context, polarity=None if polarity is None else int(polarity))

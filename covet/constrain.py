@@ -78,8 +78,12 @@ class Point:
 
     @property
     def label(self) -> str:
+        polarity = ""
+        if self.polarity is not None:
+            polarity = f" with {self.arc.select[0]} = " if self.arc.select else " from Q = "
+            polarity += str(self.polarity)
         return (f"{self.arc.pin}/{self.arc.timing_types[self.kind]}/{self.edge}_constraint"
-                f"[{self.row},{self.column}]" + ("" if self.polarity is None else f" from Q = {self.polarity}"))
+                f"[{self.row},{self.column}]" + polarity)
 
 
 def levels(kind: str, edge: str) -> tuple:
@@ -104,11 +108,29 @@ def point_levels(point: Point) -> tuple:
         pattern, _, _ = levels(point.kind, point.edge)
         old = point.polarity
         return pattern, old, 1 - old if pattern[1] else old
+    if point.arc.select:
+        # the output takes the input selected at the clock edge, and the settling capture,
+        # made at the other level of the constrained pin, stores the complement
+        pattern, _, _ = levels(point.kind, point.edge)
+        new = point.polarity if pattern[1] == 0 else 1 - point.polarity
+        return pattern, 1 - new, new
     if not point.arc.clear:
         return levels(point.kind, point.edge)
     if point.kind == "setup":
         return (0, 1, 1), 0, point.arc.side[point.context.cell.state["next_state"]]
     return (0, 0, 1), 0, 0
+
+
+def held(point: Point, new: int) -> dict:
+    """Level of each pin that the point's cases set, where the arc's side does not fix it."""
+    if point.arc.select:
+        return dict(zip(point.arc.select, (point.polarity, 1 - point.polarity)))
+    return {pin: 1 - new for pin in point.arc.complement}
+
+
+def held_names(arc) -> dict:
+    """The case parameter that holds the level of each such pin."""
+    return {pin: f"h{index}" for index, pin in enumerate((*arc.select, *arc.complement))}
 
 
 def timeline(context, point: Point, offset: float, scale: float, reference: float,
@@ -153,6 +175,8 @@ def timeline(context, point: Point, offset: float, scale: float, reference: floa
         # the settling capture stores the old value through the enabled pin, and both
         # pins then take their case levels half a settling time later
         params.update({"ds": point.arc.settle, "tz": fall + fast + settle / 2, "q0": old, "q1": 1 - old})
+    names = held_names(point.arc)
+    params.update({names[pin]: level for pin, level in held(point, new).items()})
     expected = criteria.Expectation(context.vdd, old, new, related, reference)
     window = {"start": related - related_ramp / 2, "observe": observe, "end": observe + scale / 5.0,
               "step": min(scale, reference) / steps, "settled": data_free}
@@ -262,7 +286,9 @@ class Judge:
         return {
             "grid": grid,
             "related": arc.related, "constrained": arc.pin, "output": arc.output,
-            "tied": {pin: ("VPWR" if level else "VGND") for pin, level in arc.side.items()},
+            "tied": {pin: ("VPWR" if level else "VGND") for pin, level in arc.side.items()
+                     if pin not in arc.complement},
+            "held": held_names(arc),
             "load": f"{min(context.grids['delay']['index_2']) * 1e-12:.6e}", "half": context.vdd / 2,
             "stored": stored, "nets": context.netlist.nets, "opposite": arc.opposite,
         }
@@ -484,7 +510,7 @@ def table_points(context) -> list:
             for edge in arc.edges:
                 for row, related_slew in enumerate(related_index):
                     for column, constrained_slew in enumerate(constrained_index):
-                        for polarity in ((0, 1) if arc.opposite else (None,)):
+                        for polarity in arc.polarities:
                             points.append(Point(arc, kind, edge, row, column, related_slew * 1e-9,
                                                 constrained_slew * 1e-9, context=context, polarity=polarity))
     return points
@@ -494,7 +520,7 @@ def check_keys(cell, keys: list) -> None:
     """Refuses a point key that cannot name a table point of the cell, before any run."""
     tables = {(arc.pin, timing_type, f"{edge}_constraint")
               for arc in cell.constraints for timing_type in arc.timing_types.values() for edge in arc.edges}
-    both = {(arc.pin, timing_type) for arc in cell.constraints if arc.opposite
+    both = {(arc.pin, timing_type) for arc in cell.constraints if None not in arc.polarities
             for timing_type in arc.timing_types.values()}
     for key in keys:
         parts = key.split("/")

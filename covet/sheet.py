@@ -62,7 +62,7 @@ def constraint_groups(rows: list, criterion: str, fraction: float, arcs, where: 
                 chosen = [row for row in selected if row["table"] == table]
                 if not chosen:
                     raise RunError(f"{where} has no {timing_type} {table} for {arc.pin}")
-                if arc.opposite:
+                if None not in arc.polarities:
                     chosen = larger_polarity(chosen, column, f"{where} {timing_type} {table}")
                 index_1, index_2, values = _grid(chosen, "related_slew_ns", "constrained_slew_ns", column,
                                                  f"{where} {timing_type} {table}")

@@ -127,7 +127,8 @@ def test_enable_deck_renders_the_opposite_pin(tmp_path):
     template = ENVIRONMENT.get_template(constrain.TEMPLATE)
     common = dict(cell="c", corner="k", models="m", section="tt", netlist="n", temp=25, vdd=1.8, subckt="s",
                   ports=["CLK", "D", "DE", "Q"], params={}, cases=[], grid=0, related="CLK",
-                  constrained="DE", output="Q", tied={}, load="1e-15", half=0.9, nets=[], opposite="D")
+                  constrained="DE", output="Q", tied={}, held={}, load="1e-15",
+                  half=0.9, nets=[], opposite="D")
     relaxed = template.render(stored=False, **common)
     assert "VD D 0 PWL(0 {q0*vdd} {tz} {q0*vdd} {tz+rf} {q1*vdd})" in relaxed
     assert "VDE DE 0 PWL(0 {ds*vdd} {tz}" in relaxed

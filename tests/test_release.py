@@ -28,7 +28,7 @@ name = "tt_025C_0v90"
 lib = ["$lib/tt_025C_0v90/*.lib"]
 
 [library]
-cells = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfxtp_2", "sky130_fd_sc_hd__sdfxtp_1"]
+cells = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfxtp_2", "sky130_fd_sc_hd__dlxtp_1"]
 netlist = "build/extracted/{cell}.sp"
 """
 

@@ -35,6 +35,9 @@ V{{ opposite }} {{ opposite }} 0 {q1*vdd}
 {% for pin, rail in tied.items() %}
 V{{ pin }} {{ pin }} {{ rail }} 0
 {% endfor %}
+{% for pin, name in held.items() %}
+V{{ pin }} {{ pin }} 0 {{ '{' ~ name ~ '*vdd}' }}
+{% endfor %}
 
 {% if grid %}
 * breakpoints that refine the time step around the related edge
