@@ -89,6 +89,8 @@ def liberty_constraints(path: Path, cell: str) -> tuple:
             if timing_type not in CONSTRAINT_TYPES:
                 continue
             related = str(timing["related_pin"]).strip('"')
+            when = timing.get("when")
+            when = None if when is None else str(when).strip('"')
             for group in timing.groups:
                 try:
                     index_1 = [float(value) for value in group.get_array("index_1")[0]]
@@ -99,23 +101,32 @@ def liberty_constraints(path: Path, cell: str) -> tuple:
                 except (KeyError, IndexError, TypeError, ValueError) as error:
                     raise RunError(f"{path} {pin_name} {timing_type} {group.group_name} is unreadable: "
                                    f"{error}") from None
-                key = (pin_name, related, timing_type, group.group_name)
+                key = (pin_name, related, timing_type, group.group_name, when)
                 if key in tables:
                     raise RunError(f"{path} holds {key} twice")
                 tables[key] = (index_1, index_2, values)
     return stated.group(1), tables
 
 
+def table_key(arc, timing_type: str, edge: str) -> tuple:
+    """Key of an arc's table in liberty_constraints, which holds its condition."""
+    return (arc.pin, arc.related, timing_type, f"{edge}_constraint", arc.when)
+
+
+def _named(key: tuple) -> str:
+    return " ".join(key[:4]) + (f" when {key[4]}" if key[4] else "")
+
+
 def _tabled(tables: dict, point, where: str) -> float:
-    key = (point.arc.pin, point.arc.related, point.arc.timing_types[point.kind], f"{point.edge}_constraint")
+    key = table_key(point.arc, point.arc.timing_types[point.kind], point.edge)
     if key not in tables:
-        raise RunError(f"{where} has no {' '.join(key)} table")
+        raise RunError(f"{where} has no {_named(key)} table")
     index_1, index_2, values = tables[key]
     try:
         row = next(i for i, value in enumerate(index_1) if abs(value * 1e-9 - point.related_slew) < 1e-15)
         column = next(j for j, value in enumerate(index_2) if abs(value * 1e-9 - point.constrained_slew) < 1e-15)
     except StopIteration:
-        raise RunError(f"{where} {' '.join(key)} lacks the point at slews {point.related_slew}, "
+        raise RunError(f"{where} {_named(key)} lacks the point at slews {point.related_slew}, "
                        f"{point.constrained_slew}") from None
     return values[row][column] * 1e-9
 
@@ -231,13 +242,13 @@ def pulse_cases(context, tables: dict, written: str, where: str, judge, keys: li
             if value - DIRECT_OFFSET > point.floor * (1 + PRINTED):
                 add(point, criterion, "results", value - DIRECT_OFFSET, value - DIRECT_OFFSET, False)
 
-        key = (point.pin, point.pin, "min_pulse_width", pulse.TABLES[point.level])
+        key = (point.pin, point.pin, "min_pulse_width", pulse.TABLES[point.level], None)
         if key not in tables:
-            raise RunError(f"{where} has no {' '.join(key)} table")
+            raise RunError(f"{where} has no {_named(key)} table")
         index_1, _, values = tables[key]
         rows_at = [i for i, slew in enumerate(index_1) if abs(slew * 1e-9 - point.slew) < 1e-15]
         if len(rows_at) != 1:
-            raise RunError(f"{where} {' '.join(key)} lacks the clock slew {point.slew * 1e9:g} ns")
+            raise RunError(f"{where} {_named(key)} lacks the clock slew {point.slew * 1e9:g} ns")
         tabled = values[0][rows_at[0]] * 1e-9
         add(point, written, "liberty", tabled, tabled, True)
         others = [other.values[written] for other in every if other.key != point.key and other.pin == point.pin
@@ -281,12 +292,12 @@ def offgrid_points(context, tables: dict, place: str = "centre", cells: dict | N
     for arc in context.cell.constraints:
         for kind, timing_type in arc.timing_types.items():
             for edge in arc.edges:
-                key = (arc.pin, arc.related, timing_type, f"{edge}_constraint")
+                key = table_key(arc, timing_type, edge)
                 if key not in tables:
-                    raise RunError(f"the Liberty has no {' '.join(key)} table")
+                    raise RunError(f"the Liberty has no {_named(key)} table")
                 index_1, index_2, values = tables[key]
                 if len(index_1) < 2 or len(index_2) < 2:
-                    raise RunError(f"the {' '.join(key)} table has no cell between grid points")
+                    raise RunError(f"the {_named(key)} table has no cell between grid points")
                 if place == "centre":
                     chosen = [((i, j), row, column) for i, j, row, column in grid.centres(index_1, index_2)]
                 else:
@@ -298,7 +309,7 @@ def offgrid_points(context, tables: dict, place: str = "centre", cells: dict | N
                     try:
                         point.interpolated = grid.interpolate_bilinear(index_1, index_2, values, row, column) * 1e-9
                     except ValueError as error:
-                        raise RunError(f"the {' '.join(key)} table cannot be interpolated: {error}") from None
+                        raise RunError(f"the {_named(key)} table cannot be interpolated: {error}") from None
                     points.append(point)
     return points
 
@@ -358,8 +369,7 @@ def offgrid(context, grow: bool = False) -> dict:
         missing = {}
         for point, item in zip(points, items):
             if not item["ok"]:
-                key = (point.arc.pin, point.arc.related, point.arc.timing_types[point.kind],
-                       f"{point.edge}_constraint")
+                key = table_key(point.arc, point.arc.timing_types[point.kind], point.edge)
                 missing.setdefault(key, []).append(point.cell)
         edges = {axis: offgrid_points(context, tables, axis, missing) for axis in grid.AXES}
         searched = [point for axis in grid.AXES for point in edges[axis]]

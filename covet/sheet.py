@@ -6,7 +6,7 @@ from . import kit as kits
 from .context import build_root
 from .corners import parse_corner_name
 from .errors import RunError
-from .liberty import DELAY_TABLES, DELAY_TYPES, write_liberty
+from .liberty import CONSTRAINT_TABLES, DELAY_TABLES, DELAY_TYPES, write_liberty
 
 
 def liberty_path(out: Path, corner: str, cell) -> Path:
@@ -74,7 +74,43 @@ def constraint_groups(rows: list, criterion: str, fraction: float, arcs, where: 
             if strays:
                 raise RunError(f"{where} has {timing_type} {sorted(strays)[0]} for {arc.pin}, which its arc lacks")
             groups.setdefault(arc.pin, []).append(group)
+    for pin, found in groups.items():
+        found.extend(default_arcs(found, f"{where} {pin}"))
     return groups
+
+
+def default_arcs(groups: list, where: str) -> list:
+    """An arc without a condition for each related pin and timing type that only
+    conditioned arcs carry, with the largest value of its conditions at each point.
+    Tools that do not evaluate conditions read it, and OpenSTA maps it onto the arc
+    of an earlier library that has none."""
+    conditioned, plain = {}, set()
+    for group in groups:
+        key = (group["related_pin"], group["timing_type"])
+        if group.get("when") is None:
+            plain.add(key)
+        else:
+            conditioned.setdefault(key, []).append(group)
+
+    defaults = []
+    for (related, timing_type), found in conditioned.items():
+        label = f"{where} {timing_type} against {related}"
+        if (related, timing_type) in plain:
+            raise RunError(f"{label} has an arc without a condition beside its conditioned ones")
+        first = found[0]
+        tables = [table for table in CONSTRAINT_TABLES if table in first]
+        for group in found[1:]:
+            if group["index_1"] != first["index_1"] or group["index_2"] != first["index_2"]:
+                raise RunError(f"{label}: its conditions have different grids")
+            if [table for table in CONSTRAINT_TABLES if table in group] != tables:
+                raise RunError(f"{label}: its conditions carry different tables")
+        default = {key: value for key, value in first.items()
+                   if key not in ("when", "sdf_cond", *CONSTRAINT_TABLES)}
+        for table in tables:
+            default[table] = [[max(group[table][i][j] for group in found) for j in range(len(first["index_2"]))]
+                              for i in range(len(first["index_1"]))]
+        defaults.append(default)
+    return defaults
 
 
 def larger_polarity(rows: list, column: str, where: str) -> list:
@@ -222,6 +258,9 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
         "min_pulse_width from the same criterion, the larger width of the two captured values",
         *[line for line in pulse_comments if line.startswith(pulse.RULE_NAMES)],
         "max_transition and max_capacitance: the largest slew and load that the cell's tables index at each pin",
+        *(["each constraint arc with a condition is also written without one, with the largest value of its "
+           "conditions at each point, for tools that do not evaluate conditions"]
+          if any(arc.when for arc in cell.constraints) else []),
         *provenance,
         f"grid points added to the kit's index vectors: {added or 'none'}",
         f"written by: {identity}",

@@ -92,7 +92,7 @@ def test_liberty_round_trip(tmp_path):
     expected = {}
     for timing_type, timing in constraint_timings(written).items():
         for table in ("rise_constraint", "fall_constraint"):
-            expected[("D", "CLK", timing_type, table)] = (timing["index_1"], timing["index_2"], timing[table])
+            expected[("D", "CLK", timing_type, table, None)] = (timing["index_1"], timing["index_2"], timing[table])
     assert set(tables) == set(expected)
     for key, (index_1, index_2, values) in expected.items():
         assert tables[key][0] == pytest.approx(index_1)
@@ -129,7 +129,7 @@ def test_liberty_without_cell(tmp_path):
 
 SLEWS = [0.01, 0.5, 1.5]
 SETUP_RISE = [[0.11, 0.12, 0.13], [0.21, 0.22, 0.23], [0.31, 0.32, 0.33]]
-TABLES = {("D", "CLK", "setup_rising", "rise_constraint"): (SLEWS, SLEWS, SETUP_RISE)}
+TABLES = {("D", "CLK", "setup_rising", "rise_constraint", None): (SLEWS, SLEWS, SETUP_RISE)}
 
 
 def point(kind, edge, related, constrained):
@@ -218,7 +218,7 @@ def pulse_plan(tmp_path, rows, f="0.1", keys=None):
     for level, table in pulse.TABLES.items():
         values = [max(row["pushout_ns"] for row in rows if row["level"] == level and row["related_slew_ns"] == slew)
                   for slew in SLEWS]
-        tables[("CLK", "CLK", "min_pulse_width", table)] = (SLEWS, None, [values])
+        tables[("CLK", "CLK", "min_pulse_width", table, None)] = (SLEWS, None, [values])
     return checks.pulse_cases(context, tables, "pushout", "here", RelaxedJudge(), keys), tables
 
 
@@ -273,7 +273,7 @@ def test_pulse_cases_refuse_bad_inputs(tmp_path):
     plan, tables = pulse_plan(tmp_path, pulse_rows(0.0966, 0.0526), keys=["CLK/min_pulse_width/rise_constraint/0/rise"])
     assert {chosen.key for chosen, *_ in plan} == {"CLK/min_pulse_width/rise_constraint/0/rise"}
     context = PulseContext(tmp_path)
-    del tables[("CLK", "CLK", "min_pulse_width", "fall_constraint")]
+    del tables[("CLK", "CLK", "min_pulse_width", "fall_constraint", None)]
     with pytest.raises(RunError, match="no CLK CLK min_pulse_width fall_constraint"):
         checks.pulse_cases(context, tables, "pushout", "here", RelaxedJudge())
     pulse.results_path(context).unlink()
@@ -290,7 +290,7 @@ def test_liberty_reads_pulse_width_tables(tmp_path):
                                                           "index_1": [1, 2, 3]}
     path = write_liberty(written, tmp_path / "small.lib")
     _, tables = liberty_constraints(path, CELL)
-    assert tables[("CLK", "CLK", "min_pulse_width", "fall_constraint")] == (
+    assert tables[("CLK", "CLK", "min_pulse_width", "fall_constraint", None)] == (
         pytest.approx(SLEWS), None, [pytest.approx([0.2, 0.9, 2.6])])
 
 

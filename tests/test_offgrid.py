@@ -13,7 +13,7 @@ COLUMNS = [0.02, 0.7, 3.0]
 
 # every corner of each table differs, and the tables differ from each other
 TABLES = {
-    ("D", "CLK", timing_type, table): (ROWS, COLUMNS, [[base + 0.011 * i + 0.037 * j + 0.005 * i * j
+    ("D", "CLK", timing_type, table, None): (ROWS, COLUMNS, [[base + 0.011 * i + 0.037 * j + 0.005 * i * j
                                                        for j in range(3)] for i in range(3)])
     for base, (timing_type, table) in zip(
         (0.1, 0.2, -0.05, -0.3),
@@ -51,7 +51,7 @@ def test_centre_value_is_bilinear_in_its_cell():
 
 
 def test_edge_points_of_missing_cells_only():
-    key = ("D", "CLK", "setup_rising", "fall_constraint")
+    key = ("D", "CLK", "setup_rising", "fall_constraint", None)
     points = checks.offgrid_points(context(), TABLES, "index_2", {key: [(1, 0)]})
     assert [value / NS for point in points for value in (point.related_slew, point.constrained_slew)] == \
         pytest.approx([0.5, 0.36, 1.5, 0.36])
@@ -60,7 +60,7 @@ def test_edge_points_of_missing_cells_only():
 
 def test_missing_table_fails():
     tables = dict(TABLES)
-    del tables[("D", "CLK", "hold_rising", "rise_constraint")]
+    del tables[("D", "CLK", "hold_rising", "rise_constraint", None)]
     with pytest.raises(RunError, match="hold_rising rise_constraint"):
         checks.offgrid_points(context(), tables)
 
@@ -90,14 +90,14 @@ def test_growth_without_edges_fails():
 
 def test_table_of_one_point_fails():
     tables = dict(TABLES)
-    tables[("D", "CLK", "setup_rising", "rise_constraint")] = ([0.01], COLUMNS, [[0.1, 0.2, 0.3]])
+    tables[("D", "CLK", "setup_rising", "rise_constraint", None)] = ([0.01], COLUMNS, [[0.1, 0.2, 0.3]])
     with pytest.raises(RunError, match="no cell"):
         checks.offgrid_points(context(), tables)
 
 
 def test_garbled_table_fails():
     tables = dict(TABLES)
-    tables[("D", "CLK", "setup_rising", "rise_constraint")] = ([0.5, 0.01, 1.5], COLUMNS, TABLES[
-        ("D", "CLK", "setup_rising", "rise_constraint")][2])
+    tables[("D", "CLK", "setup_rising", "rise_constraint", None)] = ([0.5, 0.01, 1.5], COLUMNS, TABLES[
+        ("D", "CLK", "setup_rising", "rise_constraint", None)][2])
     with pytest.raises(RunError, match="cannot be interpolated"):
         checks.offgrid_points(context(), tables)
