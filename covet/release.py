@@ -578,6 +578,23 @@ def copy_libs(configuration: Configuration, cells: list, misses: list, chosen: l
     return copied
 
 
+def local_changes(written: tuple = ()) -> list:
+    """Paths that differ from the commit, untracked ones included, less those that the run writes itself."""
+    try:
+        status = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError):
+        raise RunError("git status failed, and a release is made only from a commit") from None
+    paths = [line[3:].split(" -> ")[-1].strip('"') for line in status.splitlines() if line.strip()]
+    return [path for path in paths if path not in {str(name) for name in written}]
+
+
+def refuse_local_changes(written: tuple = ()) -> None:
+    changed = local_changes(written)
+    if changed:
+        more = f" and {len(changed) - 1} more" if len(changed) > 1 else ""
+        raise RunError(f"the work tree has local changes ({changed[0]}{more}); release from a commit")
+
+
 def identity(argv: list) -> str:
     try:
         commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True,
@@ -701,6 +718,7 @@ def named_corners(configuration: Configuration, names: list | None) -> list:
 
 def release(argv: list, jobs: int, passes: int, configuration_path: Path, names: list | None = None) -> int:
     started = time.monotonic()
+    refuse_local_changes()
     run = identity(argv)
     configuration = read_configuration(configuration_path)
     cells = built_cells(configuration)
@@ -735,6 +753,8 @@ def release(argv: list, jobs: int, passes: int, configuration_path: Path, names:
         kept = [miss.key for miss in misses if miss.corner not in {corner.name for corner in chosen}]
         if kept:
             raise RunError(f"{kept[0]} misses at a corner that this release leaves as committed; release it too")
+        # a file changed while the run went on would make the copies differ from the commit
+        refuse_local_changes((PENDING,))
     except BaseException:
         PENDING.write_text(original)
         raise

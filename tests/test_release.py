@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -404,3 +405,71 @@ def test_table_lines():
     assert lines[2] == "| tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | CLK-Q | rising_edge | cell_rise | 49 | 2.06 |"
     assert lines[3].endswith("| clear | cell_fall | 49 | 0.84 |")
     assert release.table_lines({}) == ["No corner of this release was compared with the kit."]
+
+
+# a release is made from a commit
+
+def git(*arguments):
+    subprocess.run(["git", *arguments], check=True, capture_output=True, text=True)
+
+
+@pytest.fixture
+def repository(project):
+    git("init", "-q")
+    git("-c", "user.name=covet", "-c", "user.email=covet@localhost", "commit", "-q", "--allow-empty", "-m", "empty")
+    (project / ".gitignore").write_text("build/\n")
+    git("add", "-A")
+    git("-c", "user.name=covet", "-c", "user.email=covet@localhost", "commit", "-q", "-m", "project")
+    return project
+
+
+def no_characterisation(*_):
+    raise AssertionError("characterised from a work tree with local changes")
+
+
+@pytest.mark.parametrize("change", ["tracked", "untracked"])
+def test_a_work_tree_with_local_changes_is_refused(repository, monkeypatch, capsys, change):
+    if change == "tracked":
+        with Path("signoff/library.toml").open("a") as handle:
+            handle.write("# edited\n")
+        named = "signoff/library.toml"
+    else:
+        Path("signoff/stray.toml").write_text("")
+        named = "signoff/stray.toml"
+    monkeypatch.setattr(release, "characterise", no_characterisation)
+    assert release.main(["--jobs", "1"]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and named in error and "local changes" in error
+    assert not Path("liberty").exists()
+
+
+def test_a_clean_work_tree_passes_and_the_pending_list_may_change(repository):
+    assert release.local_changes() == []
+    Path("signoff/pending").write_text("own:build:example  rewritten by the run\n")
+    assert release.local_changes() == ["signoff/pending"]
+    assert release.local_changes((release.PENDING,)) == []
+
+
+def test_a_change_during_the_run_stops_it_before_the_copy(repository, monkeypatch, capsys):
+    original = Path("signoff/pending").read_text()
+
+    def characterise(configuration, cell, corner, jobs):
+        Path("signoff/library.limits.toml").write_text("# edited while the run went on\n")
+        return release.Entry(cell, corner.name), []
+
+    def settle(configuration, cells, signoff, folder, pending, base, misses, passes):
+        pending.write_text(base + "own:omitted:dfxtp_1/CLK-D/setup_rising/tt_025C_1v80  late\n")
+        return [], [], {}
+
+    monkeypatch.setattr(release, "characterise", characterise)
+    monkeypatch.setattr(release, "settle", settle)
+    assert release.main(["--jobs", "1"]) == 1
+    assert "signoff/library.limits.toml" in capsys.readouterr().err
+    assert not Path("liberty").exists()
+    assert Path("signoff/pending").read_text() == original
+
+
+def test_outside_a_work_tree_the_release_is_refused(project, monkeypatch):
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(project.parent))
+    with pytest.raises(RunError, match="git status failed"):
+        release.refuse_local_changes()
