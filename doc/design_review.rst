@@ -7,7 +7,7 @@ whose covering part is not built yet stand on ``signoff/pending`` as ``own:build
 part and its test exist. Rows 20 to 24 come from a second reading of the plan. Row 20 was then
 shown by one short simulation, and the others hold by reasoning on the plan. Rows 25 to 29 come from
 the reading of the plan's changes after the first landing, which recomputed its budgets from the
-plan's own figures.
+plan's own figures. Row 35 comes from the reading of the plan's changes after the third landing.
 
 .. list-table::
    :header-rows: 1
@@ -155,8 +155,8 @@ plan's own figures.
      - Every SCE and DE edge is searched at both data polarities for setup and hold, the larger
        value is written, and the direct check runs on both.
      - DE of edfxtp_1: ``tests/test_enable.py`` (levels at both old values, the larger written, and
-       recorded cases from each old value);
-       pending for SCE of sdfxtp_1
+       recorded cases from each old value); SCE of sdfxtp_1: ``tests/test_scan.py`` (levels at both
+       polarities, the larger written, and recorded cases from each polarity)
    * - 21
      - The flip-flop chain is loaded with one alternating pattern, so each stage is tested for one
        captured value only and the failures of the other are never seen.
@@ -230,3 +230,10 @@ plan's own figures.
        absent from every written Liberty.
      - ``tests/test_release.py``, which drops an arc through the release loop and checks every
        ``own:omitted`` row against liberty/
+   * - 35
+     - The default arc, written without a condition beside each conditioned constraint arc, reaching
+       the Verilog model. An unconditioned ``$setuphold`` on D of edfxtp_1 or sdfxtp_1 reports false
+       violations with DE low or in scan shift, where the kit's own model conditions the check.
+     - low
+     - The default arc is written in the Liberty alone, and the Verilog model keeps the conditions.
+     - pending, with the Verilog writer's tests

@@ -229,8 +229,8 @@ pushout criterion bounds its excursion to f VDD. A removal case moves no output,
 the relaxed recovery case of the same slews. Both first brackets run from 0 to the predicted width,
 because a release that must come after the clock is the usual removal.
 
-Enable pins
------------
+Enable and scan pins
+--------------------
 
 DE of edfxtp_1 is searched with D held at the complement of Q's old value, so that a capture through
 the enabled mux moves Q and a capture of Q keeps it. Every table point is searched from both old
@@ -242,6 +242,19 @@ slews and old value. The Liberty takes the larger value of the two old values at
 the direct check runs on both, with the Liberty's value failing 2 ps short only at the old value that
 set it. D of edfxtp_1 is constrained when DE, with DE held at 1.
 
+SCE of sdfxtp_1 selects D while low and SCD while high, and the two are held at complementary levels,
+so Q moves wherever it takes the input that SCE selects at the clock edge. Every table point is
+searched at both polarities (D = 0 with SCD = 1, and D = 1 with SCD = 0), and both are kept in the
+results with the level of D. The settling capture is made at the level that SCE holds before its
+first edge, which selects the other input, so it stores the complement of the value to capture
+without any change of D or SCD. The Liberty takes the larger value of the two polarities at each slew
+pair, and the direct check runs on both, as for DE.
+
+D of sdfxtp_1 is constrained when !SCE, with SCE held at 0, and SCD when SCE, with SCE held at 1. In
+their cases the other data input holds the complement of the value to capture, so a capture through
+the wrong input would leave Q where it was. The clock to Q arc, the capacitances and the pulse width
+of CLK are measured with SCE and SCD at 0.
+
 Pin limits
 ----------
 
@@ -249,6 +262,26 @@ Each input pin's max_transition is the largest slew that any table of the cell i
 whether as related or as constrained pin, and each output pin's max_capacitance is the largest load of
 its delay tables. No limit is taken from the kit's Liberty, so a limit never lies outside what was
 simulated.
+
+Conditions and default arcs
+---------------------------
+
+A constraint arc with a condition carries ``when`` and ``sdf_cond`` in the form of the kit's
+Liberty (``DE``, ``!SCE``, ``SCE``). Each such arc is also written without a condition, for the same
+pin, related pin and timing type, with the largest value of its conditions at each point. This
+default arc is the one that a tool which does not evaluate conditions reads. OpenSTA links the first
+library that holds a cell and takes each arc's tables from the last library read that holds an arc
+of the same pins, role and condition. The kit's D arcs of edfxtp_1 and sdfxtp_1 have no condition,
+so without the default arc a library read after the kit's leaves the kit's D tables in use, with
+only Warning 1111 to show it. With it, OpenSTA times the project's tables and still gives Warning 1111
+for the conditioned arc, which the kit's cell lacks. The default arc is written in the Liberty only.
+
+``tests/test_opensta.py`` reads every committed lib of tt_025C_1v80 after the kit's Liberty, times
+one instance of each cell at a clock slew of 0.8 ns and a data slew of 0.27 ns, off the grid in both
+axes, and requires each setup, hold, recovery and removal time that OpenSTA reports to equal bilinear
+interpolation of the project's table within 5 fs. Warning 1111 is accepted only for a conditioned
+arc beside its default arc and for the kit's arc where signoff/pending lists the project's as left
+out.
 
 Own checks
 ----------
@@ -284,9 +317,9 @@ Rules for parts not built yet
 
 These parts stand on ``signoff/pending`` and are built to the rules below.
 
-SCE of sdfxtp_1 is constrained under a condition that covers two data polarities (D = !SCD). Every
-edge is searched at both polarities for setup and hold, the larger value is written, and the direct
-check runs on both, as for DE of edfxtp_1.
+The Verilog model keeps the condition of each constraint in its ``$setuphold`` (``&&&``) and has no
+default arc, as the kit's own model conditions D of edfxtp_1 on DE, because an unconditioned check on
+D would report false violations with DE low or in scan shift.
 
 The Verilog and SDF writers hold no recovery or removal check on the asserting edge of a clear pin.
 

@@ -79,7 +79,9 @@ in its header. A failed item that names no cell of build/lib (such as a pending 
 nothing fails any more, once a cell of the catalogue passes), a verdict other than PASS or OPEN with
 nothing left to leave out, a corner left with no cell, or a failed covet command stops the run with
 exit status 1 and one line naming it, and a bad argument with status 2. signoff/pending is then
-restored and liberty/ is not touched.
+restored and liberty/ is not touched. The committed libs must come from a commit, so the run refuses
+a work tree with local changes (untracked files that git does not ignore included) in the same way,
+before it starts and again before it copies, when only signoff/pending may differ.
 A corner whose cells all miss must have its lib entry dropped from signoff/library.toml by hand.
 
 | file | written by the release run |
@@ -111,15 +113,21 @@ signoff/covet.toml uses.
     covet check --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 --offgrid [--grow]
     covet extract --cells dfxtp_1
 
-dfxtp_1, dfrtp_4 and edfxtp_1 are in the catalogue (covet/cells.py). dfrtp_4 adds recovery and
-removal of RESET_B, the clear arc from RESET_B to Q and the min_pulse_width of RESET_B. edfxtp_1 adds
-D when DE, and DE searched from both old values of Q with D at their complement, whose larger value
-is written. Their libraries come from the release run. The searches of every cell and corner of one `constrain` command advance together, and the
+dfxtp_1, dfrtp_4, edfxtp_1 and sdfxtp_1 are in the catalogue (covet/cells.py). dfrtp_4 adds recovery
+and removal of RESET_B, the clear arc from RESET_B to Q and the min_pulse_width of RESET_B. edfxtp_1
+adds D when DE, and DE searched from both old values of Q with D at their complement, whose larger
+value is written. sdfxtp_1 adds D when !SCE and SCD when SCE, each with the other data input at the
+complement of the value to capture, and SCE searched with D and SCD at both complementary levels,
+whose larger value is written. Each constraint arc with a condition is also written without one,
+with the largest value of its conditions, because OpenSTA reading the project's lib after the kit's
+keeps the kit's tables for an arc whose condition differs. Their libraries come from the release run.
+The searches of every cell and corner of one `constrain` command advance together, and the
 min_pulse_width searches of the clock pins share their rounds. Progress goes to stderr, one line a
 step naming its phase (extraction, reference delays, pulse width, search round, output arcs,
 capacitance) with the cases run and those still open. `sheet` writes
 the Liberty of every listed cell at every corner that has constraint results in the build folder.
-`--points` takes table points as `PIN/TIMING_TYPE/TABLE/ROW/COLUMN` (`D/setup_rising/fall_constraint/0/0`).
+`--points` takes table points as `PIN/TIMING_TYPE/TABLE/ROW/COLUMN` (`D/setup_rising/fall_constraint/0/0`),
+with a sixth part for an arc searched both ways, the old value of Q for DE and the level of D for SCE.
 `constrain` searches them again and replaces their rows in the existing results, and `check --direct`
 checks only them. `check --direct` also takes pulse widths as `PIN/min_pulse_width/TABLE/ROW/EDGE`,
 EDGE being the output's edge (`CLK/min_pulse_width/rise_constraint/0/rise`). `check --offgrid`
