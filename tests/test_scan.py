@@ -257,3 +257,48 @@ def test_a_missing_scan_enable_polarity_is_refused(tmp_path):
     results.write_rows(path, comments, constrain.COLUMNS, kept)
     with pytest.raises(RunError, match="lacks the old output value 1"):
         sheet.cell_model(open_kit(), CELL, root, CORNER, "pushout", "test")
+
+
+# recorded cases of the extracted sdfxtp_1
+
+RECORDED = Path(__file__).parent / "cases" / "scan"
+STEMS = ("sce_with_d_0", "sce_with_d_1", "d_when_not_sce", "scd_when_sce")
+
+
+def recorded():
+    return sorted(RECORDED.glob("*.json"))
+
+
+def test_recorded_scan_cases_exist():
+    assert {path.stem for path in recorded()} == {f"{stem}_{name}" for stem in STEMS for name in ("late", "early")}
+
+
+@pytest.mark.parametrize("path", recorded(), ids=lambda path: path.stem)
+def test_recorded_scan_case(path):
+    record = json.loads(path.read_text())
+    expected = criteria.Expectation(**record["expected"])
+    values = {f"{name}_c0": value for name, value in record["values"].items()}
+    seen = criteria.observation(values, "c0")
+    assert criteria.judge(seen, expected, criteria.PUSHOUT) == record["verdict"], record["story"]
+
+    # the levels and the expectation are those that point_levels gives the recorded point
+    pin, timing_type, table, row, column, *polarity = record["point"].split("/")
+    arc = next(arc for arc in CELL.constraints if arc.pin == pin)
+    kind = next(kind for kind, name in arc.timing_types.items() if name == timing_type)
+    chosen = constrain.Point(arc, kind, table.split("_")[0], int(row), int(column), 0.01 * NS, 0.01 * NS,
+                             context=stand_in(), polarity=int(polarity[0]) if polarity else None)
+    _, old, new = constrain.point_levels(chosen)
+    assert (expected.old, expected.new) == (old, new)
+    names = constrain.held_names(arc)
+    assert {pin: record["levels"][name] for pin, name in names.items()} == constrain.held(chosen, new)
+
+    # the late case takes the selected input and the early one keeps the old value
+    final = round(seen.final / expected.vdd)
+    assert final == (new if path.stem.endswith("late") else old)
+
+
+def test_scan_enable_polarities_differ_at_the_recorded_point():
+    # design review row 20: the faster polarity alone would write too small a setup
+    searched = {stem: json.loads((RECORDED / f"{stem}_late.json").read_text())["searched_ps"]["pushout"]
+                for stem in ("sce_with_d_0", "sce_with_d_1")}
+    assert searched["sce_with_d_1"] - searched["sce_with_d_0"] > 50
