@@ -150,7 +150,9 @@ plan's own figures. Row 35 comes from the reading of the plan's changes after th
        On the extracted sdfxtp_1 at tt_025C_1v80 with 10 ps slews, SCE rising needs 148 ps of
        setup with D = 0, SCD = 1 and 276 ps with D = 1, SCD = 0 (pushout, f = 0.10), from a
        one-off search with this project's constraint deck and bisection at commit 09e2576, run
-       from a script that is not kept in the repository.
+       from a script that is not kept in the repository. The catalogue's own search, ``covet
+       constrain --cells sdfxtp_1 --corner tt --vdd 1.8 --temp 25 --jobs 2`` at commit 4a0ce20,
+       gives 148.2 ps and 275.8 ps.
      - high
      - Every SCE and DE edge is searched at both data polarities for setup and hold, the larger
        value is written, and the direct check runs on both.
