@@ -271,9 +271,9 @@ Liberty (``DE``, ``!SCE``, ``SCE``). Each such arc is also written without a con
 pin, related pin and timing type, with the largest value of its conditions at each point. This
 default arc is the one that a tool which does not evaluate conditions reads. OpenSTA links the first
 library that holds a cell and takes each arc's tables from the last library read that holds an arc
-of the same pins, role and condition. The kit's D arcs of edfxtp_1 and sdfxtp_1 have no condition,
-so without the default arc a library read after the kit's leaves the kit's D tables in use, with
-only Warning 1111 to show it. With it, OpenSTA times the project's tables and still gives Warning 1111
+of the same pins, role and condition. The kit's D arcs of edfxtp_1 and D and SCD arcs of sdfxtp_1
+have no condition, so without the default arc a library read after the kit's leaves the kit's tables
+in use for them, with only Warning 1111 to show it. With it, OpenSTA times the project's tables and still gives Warning 1111
 for the conditioned arc, which the kit's cell lacks. The default arc is written in the Liberty only.
 
 ``tests/test_opensta.py`` reads every committed lib of tt_025C_1v80 after the kit's Liberty, times
