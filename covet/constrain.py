@@ -104,8 +104,12 @@ class Point:
 
     @property
     def label(self) -> str:
+        polarity = ""
+        if self.polarity is not None:
+            polarity = f" with {self.arc.select[0]} = " if self.arc.select else " from Q = "
+            polarity += str(self.polarity)
         return (f"{self.arc.pin}/{self.arc.timing_types[self.kind]}/{self.edge}_constraint"
-                f"[{self.row},{self.column}]" + ("" if self.polarity is None else f" from Q = {self.polarity}"))
+                f"[{self.row},{self.column}]" + polarity)
 
     @property
     def table_id(self) -> tuple:
@@ -154,7 +158,9 @@ class Point:
         data = {
             "grid": GRID_POINTS if fine else 0,
             "related": arc.related, "constrained": arc.pin, "output": arc.output,
-            "tied": {pin: ("VPWR" if level else "VGND") for pin, level in arc.side.items()},
+            "tied": {pin: ("VPWR" if level else "VGND") for pin, level in arc.side.items()
+                     if pin not in arc.complement},
+            "held": held_names(arc),
             "load": f"{min(context.grids['delay']['index_2']) * 1e-12:.6e}", "half": context.vdd / 2,
             "stored": stored, "nets": nets, "opposite": arc.opposite,
             "dc": dc, "history": self.history, "asserted": self.history == "clear",
@@ -167,8 +173,9 @@ class Point:
         return tuple(values[f"s{index}_{name}"] for index in range(len(self.context.netlist.nets)))
 
     def reference_case(self) -> tuple:
-        representative = relaxed_point(self.context, self.arc, self.related_slew, output_edge(self), self.polarity)
-        return reference_key(self.context, self.arc, self.related_slew, output_edge(self)), representative
+        edge = output_edge(self)
+        representative = relaxed_point(self.context, self.arc, self.related_slew, edge, self.polarity)
+        return reference_key(self.context, self.arc, self.related_slew, edge, self.polarity), representative
 
     def relaxed_offset(self, scale: float) -> float:
         return 3.0 * scale + self.context.full_ramp(self.related_slew) + self.context.full_ramp(self.constrained_slew)
@@ -196,11 +203,29 @@ def point_levels(point: Point) -> tuple:
         pattern, _, _ = levels(point.kind, point.edge)
         old = point.polarity
         return pattern, old, 1 - old if pattern[1] else old
+    if point.arc.select:
+        # the output takes the input selected at the clock edge, and the settling capture,
+        # made at the other level of the constrained pin, stores the complement
+        pattern, _, _ = levels(point.kind, point.edge)
+        new = point.polarity if pattern[1] == 0 else 1 - point.polarity
+        return pattern, 1 - new, new
     if not point.arc.clear:
         return levels(point.kind, point.edge)
     if point.kind == "setup":
         return (0, 1, 1), 0, point.arc.side[point.context.cell.state["next_state"]]
     return (0, 0, 1), 0, 0
+
+
+def held(point: Point, new: int) -> dict:
+    """Level of each pin that the point's cases set, where the arc's side does not fix it."""
+    if point.arc.select:
+        return dict(zip(point.arc.select, (point.polarity, 1 - point.polarity)))
+    return {pin: 1 - new for pin in point.arc.complement}
+
+
+def held_names(arc) -> dict:
+    """The case parameter that holds the level of each such pin."""
+    return {pin: f"h{index}" for index, pin in enumerate((*arc.select, *arc.complement))}
 
 
 def timeline(context, point: Point, offset: float, scale: float, reference: float,
@@ -251,6 +276,8 @@ def timeline(context, point: Point, offset: float, scale: float, reference: floa
         params.update({"ds": point.arc.settle, "tz": fall + fast + settle / 2, "q0": old, "q1": 1 - old})
     if point.history == "clear":
         params.update({"ds": 1, "tz": assertion})
+    names = held_names(point.arc)
+    params.update({names[pin]: level for pin, level in held(point, new).items()})
     expected = criteria.Expectation(context.vdd, old, new, related, reference)
     window = {"start": related - related_ramp / 2, "observe": observe, "end": observe + scale / 5.0,
               "step": min(scale, reference) / steps, "settled": data_free}
@@ -315,11 +342,12 @@ def stop_after(times: list, end: float, step: float) -> float:
         last = max(later)
 
 
-def reference_key(context, arc, related_slew: float, edge: str) -> tuple:
+def reference_key(context, arc, related_slew: float, edge: str, polarity: int | None = None) -> tuple:
     """The reference group of a relaxed capture through arc: one related slew, output
-    edge and set of side levels. A delay measured from the related edge does not
-    depend on the constrained slew, so the group's D0 serves every point in it."""
-    return ("capture", id(context), id(arc), related_slew, edge)
+    edge and set of side levels, the level of the inputs that a select pin chooses
+    between among them. A delay measured from the related edge does not depend on the
+    constrained slew, so the group's D0 serves every point in it."""
+    return ("capture", id(context), id(arc), related_slew, edge, polarity if arc.select else None)
 
 
 def output_edge(point: Point) -> str:
@@ -335,6 +363,9 @@ def relaxed_point(context, arc, related_slew: float, edge: str, polarity: int | 
     row = min(range(len(related)), key=lambda index: abs(related[index] * 1e-9 - related_slew))
     if arc.clear:
         data_edge = "rise"
+    elif arc.select:
+        # the select pin's edge picks the input that holds the new value
+        data_edge = "rise" if (edge == "rise") == (polarity == 0) else "fall"
     elif arc.opposite:
         # the old output value is the polarity, so the edge is set by it, not by the data
         data_edge, polarity = "rise", (0 if edge == "rise" else 1) if polarity is None else polarity
@@ -516,7 +547,7 @@ def table_points(context) -> list:
             for edge in arc.edges:
                 for row, related_slew in enumerate(related_index):
                     for column, constrained_slew in enumerate(constrained_index):
-                        for polarity in ((0, 1) if arc.opposite else (None,)):
+                        for polarity in arc.polarities:
                             points.append(Point(arc, kind, edge, row, column, related_slew * 1e-9,
                                                 constrained_slew * 1e-9, context=context, polarity=polarity))
     return points
@@ -526,7 +557,7 @@ def check_keys(cell, keys: list) -> None:
     """Refuses a point key that cannot name a table point of the cell, before any run."""
     tables = {(arc.pin, timing_type, f"{edge}_constraint")
               for arc in cell.constraints for timing_type in arc.timing_types.values() for edge in arc.edges}
-    both = {(arc.pin, timing_type) for arc in cell.constraints if arc.opposite
+    both = {(arc.pin, timing_type) for arc in cell.constraints if None not in arc.polarities
             for timing_type in arc.timing_types.values()}
     for key in keys:
         parts = key.split("/")

@@ -154,13 +154,15 @@ reading.
        On the extracted sdfxtp_1 at tt_025C_1v80 with 10 ps slews, SCE rising needs 148 ps of
        setup with D = 0, SCD = 1 and 276 ps with D = 1, SCD = 0 (pushout, f = 0.10), from a
        one-off search with this project's constraint deck and bisection at commit 09e2576, run
-       from a script that is not kept in the repository.
+       from a script that is not kept in the repository. The catalogue's own search, ``covet
+       constrain --cells sdfxtp_1 --corner tt --vdd 1.8 --temp 25 --jobs 2`` at commit 4a0ce20,
+       gives 148.2 ps and 275.8 ps.
      - high
      - Every SCE and DE edge is searched at both data polarities for setup and hold, the larger
        value is written, and the direct check runs on both.
      - DE of edfxtp_1: ``tests/test_enable.py`` (levels at both old values, the larger written, and
-       recorded cases from each old value);
-       pending for SCE of sdfxtp_1
+       recorded cases from each old value); SCE of sdfxtp_1: ``tests/test_scan.py`` (levels at both
+       polarities, the larger written, and recorded cases from each polarity)
    * - 21
      - The flip-flop chain is loaded with one alternating pattern, so each stage is tested for one
        captured value only and the failures of the other are never seen.
@@ -277,6 +279,13 @@ reading.
      - ``tests/test_sheet.py`` (``test_output_limit_when_the_smallest_load_exceeds``, the empty
        case, and ``test_cell_model_at_a_load_past_the_limit``), ``tests/test_release.py``
        (``test_output_limit_lines``)
+   * - 35
+     - The default arc, written without a condition beside each conditioned constraint arc, reaching
+       the Verilog model. An unconditioned ``$setuphold`` on D of edfxtp_1 or sdfxtp_1 reports false
+       violations with DE low or in scan shift, where the kit's own model conditions the check.
+     - low
+     - The default arc is written in the Liberty alone, and the Verilog model keeps the conditions.
+     - pending, with the Verilog writer's tests
    * - 36
      - dfxtp_1 at tt_025C_0v90: a_561_413# floats while CLK is low, and a settling pulse 7 D0 high
        instead of 4 D0 moves setup_rising fall_constraint by 6 to 7 ps, which the Liberty header did

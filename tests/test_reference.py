@@ -149,3 +149,16 @@ def test_relaxed_case_that_never_settles_fails():
     judge = Relaxed(DELAYS, settles_at=1e-3)
     with pytest.raises(RunError, match="never settled"):
         reference_round(judge, every_point(stand_in()))
+
+
+def test_scan_enable_groups_keep_the_selected_levels_apart():
+    context = stand_in("sdfxtp_1")
+    points = [p for p in constrain.table_points(context) if p.arc.select and p.row == 0]
+    groups = {}
+    for p in points:
+        key, representative = p.reference_case()
+        assert constrain.output_edge(representative) == constrain.output_edge(p)
+        assert representative.polarity == p.polarity
+        groups.setdefault(key, set()).add(p.polarity)
+    # each output edge at each level of D, so four groups, none mixing the levels
+    assert len(groups) == 4 and all(len(levels) == 1 for levels in groups.values())
