@@ -30,6 +30,12 @@ class ConstraintArc:
     # capture stores that value
     opposite: str | None = None
     settle: int | None = None
+    # the output follows the constrained pin until the related edge closes the latch, so
+    # setup moves it at the data edge and hold keeps what it already shows
+    transparent: bool = False
+    # the level that the output takes whatever the state before the related edge (GCLK
+    # low while CLK is low), so that only a capture of the other level moves it
+    rest: int | None = None
 
 
 @dataclass(frozen=True)
@@ -61,6 +67,11 @@ class Cell:
     idle: dict = field(default_factory=dict)
     # asynchronous pins with the pulse level that acts, searched for min_pulse_width
     pulses: dict = field(default_factory=dict)
+    # clock pins whose min_pulse_width is searched at one level alone, the level at which
+    # the cell's latch is open
+    widths: dict = field(default_factory=dict)
+    # clock_gating_integrated_cell and the pins it names, for a clock gate
+    gating: dict = field(default_factory=dict)
 
     @property
     def full_name(self) -> str:
@@ -138,6 +149,47 @@ CATALOGUE = {
                      side={"DE": 1}),
         ),
         idle={"DE": 1},
+    ),
+    "dlxtp_1": Cell(
+        name="dlxtp_1",
+        inputs=("D", "GATE"),
+        outputs=("Q",),
+        clocks=("GATE",),
+        state={"kind": "latch", "names": ["IQ", "IQ_N"], "enable": "GATE", "data_in": "D"},
+        functions={"Q": "IQ"},
+        constraints=(
+            ConstraintArc(
+                pin="D", related="GATE", related_edge="fall",
+                timing_types={"setup": "setup_falling", "hold": "hold_falling"}, output="Q",
+                transparent=True,
+            ),
+        ),
+        delays=(
+            DelayArc(pin="Q", related="GATE", timing_type="rising_edge", timing_sense="non_unate", data="D"),
+            DelayArc(pin="Q", related="D", timing_type="combinational", timing_sense="positive_unate", data="D",
+                     side={"GATE": 1}),
+        ),
+        widths={"GATE": "high"},
+    ),
+    "dlclkp_1": Cell(
+        name="dlclkp_1",
+        inputs=("CLK", "GATE"),
+        outputs=("GCLK",),
+        clocks=("CLK",),
+        state={"kind": "latch", "names": ["IQ", "IQ_N"], "enable": "!CLK", "data_in": "GATE"},
+        functions={"GCLK": "CLK&IQ"},
+        constraints=(
+            ConstraintArc(
+                pin="GATE", related="CLK", related_edge="rise",
+                timing_types={"setup": "setup_rising", "hold": "hold_rising"}, output="GCLK", rest=0,
+            ),
+        ),
+        delays=(
+            DelayArc(pin="GCLK", related="CLK", timing_type="combinational", timing_sense="positive_unate",
+                     data="GATE", side={"GATE": 1}),
+        ),
+        widths={"CLK": "low"},
+        gating={"kind": "latch_posedge", "enable": "GATE", "clock": "CLK", "out": "GCLK"},
     ),
 }
 

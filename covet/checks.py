@@ -400,41 +400,59 @@ def growth(items: list) -> dict:
 
 
 def reference(context) -> dict:
-    """D0 of the constraint results against the output-arc deck at the same
-    clock slew and load, for both output edges. Only the setup of the clock's
-    data arc is compared, because a recovery point (the setup of a clear pin)
-    times the release of the clear and not the data."""
-    arcs = [arc for arc in context.cell.delays if delay.BENCHES.get(arc.timing_type) is delay.CAPTURE]
+    """D0 of the constraint results against the output-arc deck that times the same
+    move at the same slew and load, for each output edge that the data pin's setup
+    captures. Only the setup of the cell's first data arc is compared, because a
+    recovery point (the setup of a clear pin) times the release of the clear and not
+    the data. A flip-flop's D0 runs from the clock edge, a latch's from the data edge
+    with the latch open, and a clock gate's from the clock with the gate enabled."""
+    constraint = next((arc for arc in context.cell.constraints if not arc.clear), None)
+    if constraint is None:
+        raise RunError(f"{context.cell.name} has no data arc whose D0 could be compared")
+    source = constraint.pin if constraint.transparent else constraint.related
+    arcs = [arc for arc in context.cell.delays if arc.related == source
+            and delay.BENCHES.get(arc.timing_type) in (delay.CAPTURE, delay.COMBINATIONAL)]
     if not arcs:
-        raise RunError(f"{context.cell.name} has no clock to output arc to compare with")
+        raise RunError(f"{context.cell.name} has no {source} to output arc to compare with")
     arc = arcs[0]
     comments, rows = constrain.read_csv(constrain.results_path(context))
     points = result_points(context, rows)
     slew = min(context.grids["delay"]["index_1"]) * 1e-9
     chosen = {}
     for point in points:
-        if (point.kind == "setup" and not point.arc.clear and point.arc.pin == arc.data
-                and point.arc.related == arc.related and point.column == 0
-                and abs(point.related_slew - slew) < 1e-15):
-            chosen[point.edge] = point
-    if set(chosen) != {"rise", "fall"}:
-        raise RunError(f"the constraint results lack the {arc.data} setup points at the smallest slews")
+        _, old, new = constrain.point_levels(point)
+        timed = point.constrained_slew if constraint.transparent else point.related_slew
+        if (point.kind == "setup" and point.arc is constraint and point.column == 0 and point.row == 0
+                and old != new and abs(timed - slew) < 1e-15):
+            chosen[constrain.output_edge(point)] = point
+    wanted = set()
+    for edge in constraint.edges:
+        probe = constrain.Point(constraint, "setup", edge, 0, 0, slew, slew, context=context)
+        _, old, new = constrain.point_levels(probe)
+        if old != new:
+            wanted.add("rise" if new > old else "fall")
+    if not wanted or set(chosen) != wanted:
+        raise RunError(f"the constraint results lack the {constraint.pin} setup points at the smallest slews")
 
+    bench = delay.bench(arc)
     scale = max(point.tabled_reference for point in chosen.values())
     load = min(context.grids["delay"]["index_2"]) * 1e-12
-    case = delay.delay_case(context, "c0", slew, load, 4 * scale, scale)
+    case = bench.case(context, "c0", slew, load, 4 * scale, scale)
     values = delay._run(context, arc, [case])
-    if not delay._settled(values, "c0", context.vdd):
+    if not bench.settled(values, "c0", context.vdd):
         raise RunError("the output-arc deck did not settle in the reference check")
-    entry = delay._entry(values, case, "c0")
+    entry = bench.entry(values, case, "c0")
 
     items = []
-    for edge, table in (("rise", "cell_rise"), ("fall", "cell_fall")):
+    for edge in ("rise", "fall"):
+        if edge not in chosen:
+            continue
         tabled = chosen[edge].tabled_reference
-        measured = entry[table]
+        measured = entry[f"cell_{edge}"]
         error = abs(tabled - measured) / measured
-        items.append({"edge": edge, "d0_ps": tabled * 1e12, "delay_deck_ps": measured * 1e12,
-                      "error_pct": 100 * error, "ok": math.isfinite(error) and error <= REFERENCE_TOLERANCE})
+        items.append({"edge": edge, "arc": f"{arc.related} to {arc.pin}", "d0_ps": tabled * 1e12,
+                      "delay_deck_ps": measured * 1e12, "error_pct": 100 * error,
+                      "ok": math.isfinite(error) and error <= REFERENCE_TOLERANCE})
     return {"check": "reference", "tolerance_pct": 100 * REFERENCE_TOLERANCE, "items": items,
             "failed": sum(1 for item in items if not item["ok"])}
 

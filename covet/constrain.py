@@ -114,8 +114,15 @@ class Point:
         return tuple(values[f"s{index}_{name}"] for index in range(len(self.context.netlist.nets)))
 
     def reference_case(self) -> tuple:
-        representative = relaxed_point(self.context, self.arc, self.related_slew, output_edge(self), self.polarity)
-        return reference_key(self.context, self.arc, self.related_slew, output_edge(self)), representative
+        edge = output_edge(self)
+        key = reference_key(self.context, self.arc, self.related_slew, edge)
+        if self.arc.transparent:
+            # a latch's capture is timed from the data edge, so its D0 follows the data slew
+            # and is never shared across it
+            representative = relaxed_point(self.context, self.arc, self.related_slew, edge, self.polarity,
+                                           self.constrained_slew)
+            return (*key, self.constrained_slew), representative
+        return key, relaxed_point(self.context, self.arc, self.related_slew, edge, self.polarity)
 
     def relaxed_offset(self, scale: float) -> float:
         return 3.0 * scale + self.context.full_ramp(self.related_slew) + self.context.full_ramp(self.constrained_slew)
@@ -143,6 +150,13 @@ def point_levels(point: Point) -> tuple:
         pattern, _, _ = levels(point.kind, point.edge)
         old = point.polarity
         return pattern, old, 1 - old if pattern[1] else old
+    if point.arc.transparent and point.kind == "hold":
+        # the open latch already shows the captured value, which the late edge must not reach
+        captured = 0 if point.edge == "rise" else 1
+        return (captured, captured, 1 - captured), captured, captured
+    if point.arc.rest is not None:
+        pattern, _, new = levels(point.kind, point.edge)
+        return pattern, point.arc.rest, new
     if not point.arc.clear:
         return levels(point.kind, point.edge)
     if point.kind == "setup":
@@ -181,6 +195,12 @@ def timeline(context, point: Point, offset: float, scale: float, reference: floa
         edge_two = related + offset
 
     observe = related + 4.0 * reference
+    watched = related - related_ramp / 2
+    timed_from = related
+    if point.arc.transparent and point.kind == "setup":
+        # Q follows D while the latch is open, so the capture is timed from the data edge
+        timed_from = edge_one
+        watched = min(watched, edge_one - data_ramp / 2)
     params = {
         "r0": low, "r1": high,
         "ta": start, "tb": fall, "tc": related - related_ramp / 2,
@@ -192,8 +212,8 @@ def timeline(context, point: Point, offset: float, scale: float, reference: floa
         # the settling capture stores the old value through the enabled pin, and both
         # pins then take their case levels half a settling time later
         params.update({"ds": point.arc.settle, "tz": fall + fast + settle / 2, "q0": old, "q1": 1 - old})
-    expected = criteria.Expectation(context.vdd, old, new, related, reference)
-    window = {"start": related - related_ramp / 2, "observe": observe, "end": observe + scale / 5.0,
+    expected = criteria.Expectation(context.vdd, old, new, timed_from, reference)
+    window = {"start": watched, "observe": observe, "end": observe + scale / 5.0,
               "step": min(scale, reference) / steps, "settled": data_free}
     place_end(params, window, point.kind, stored=False)
     return params, window, expected
@@ -268,12 +288,16 @@ def output_edge(point: Point) -> str:
     return "rise" if new > old else "fall"
 
 
-def relaxed_point(context, arc, related_slew: float, edge: str, polarity: int | None = None) -> Point:
+def relaxed_point(context, arc, related_slew: float, edge: str, polarity: int | None = None,
+                  constrained_slew: float | None = None) -> Point:
     """The setup point whose relaxed case measures D0 for a reference group, at the
-    fastest constrained slew."""
-    fastest = min(context.grids["constraint"]["index_2"]) * 1e-9
+    fastest constrained slew unless one is given."""
+    if constrained_slew is None:
+        constrained_slew = min(context.grids["constraint"]["index_2"]) * 1e-9
     related = context.grids["constraint"]["index_1"]
     row = min(range(len(related)), key=lambda index: abs(related[index] * 1e-9 - related_slew))
+    constrained = context.grids["constraint"]["index_2"]
+    column = min(range(len(constrained)), key=lambda index: abs(constrained[index] * 1e-9 - constrained_slew))
     if arc.clear:
         data_edge = "rise"
     elif arc.opposite:
@@ -281,7 +305,8 @@ def relaxed_point(context, arc, related_slew: float, edge: str, polarity: int | 
         data_edge, polarity = "rise", (0 if edge == "rise" else 1) if polarity is None else polarity
     else:
         data_edge = edge
-    point = Point(arc, "setup", data_edge, row, 0, related_slew, fastest, context=context, polarity=polarity)
+    point = Point(arc, "setup", data_edge, row, column, related_slew, constrained_slew, context=context,
+                  polarity=polarity)
     twin = reference_twin(point)
     _, old, new = point_levels(twin)
     if ("rise" if new > old else "fall") != edge:
@@ -291,12 +316,15 @@ def relaxed_point(context, arc, related_slew: float, edge: str, polarity: int | 
 
 def reference_twin(point: Point) -> Point:
     """The point whose relaxed case gives D0. Where a correct capture moves no
-    output (removal), D0 comes from the setup side of the same arc and slews, which
-    captures the data and moves it."""
+    output (removal, latch hold, a clock gate keeping its output low), D0 comes from
+    the setup side of the same arc and slews, which captures the data and moves it."""
     _, old, new = point_levels(point)
     if old != new:
         return point
-    twin = Point(point.arc, "setup", "rise" if point.arc.opposite else point.edge, point.row, point.column,
+    edge = "rise" if point.arc.opposite else point.edge
+    if point.arc.rest is not None:
+        edge = "rise" if point.arc.rest == 0 else "fall"
+    twin = Point(point.arc, "setup", edge, point.row, point.column,
                  point.related_slew, point.constrained_slew, context=point.context, polarity=point.polarity)
     if len(set(point_levels(twin)[1:])) != 2:
         raise RunError(f"{point.label}: no relaxed case of its arc moves the output")

@@ -9,6 +9,7 @@ from .progress import quiet
 
 TEMPLATE = "delay.sp.j2"
 CLEAR_TEMPLATE = "clear.sp.j2"
+COMBINATIONAL_TEMPLATE = "combinational.sp.j2"
 CAPACITANCE_TEMPLATE = "capacitance.sp.j2"
 REQUIRED = ("vpre1", "vpre2", "vend")
 MAY_FAIL = ("rmid", "rlow", "rhigh", "fmid", "fhigh", "flow")
@@ -55,6 +56,24 @@ def delay_case(context, name: str, slew: float, load: float, phase: float, scale
         "u1": first_fall + ramp + phase / 2, "u2": second_fall + ramp + phase / 2,
         "cload": load,
     }
+    return {
+        "name": name, "params": format_params(params),
+        "first": f"{rise_edge:.6e}", "second": f"{fall_edge:.6e}", "end": f"{stop:.6e}",
+        "stop": f"{stop + 2 * scale / STEPS_PER_SCALE:.6e}", "step": f"{scale / STEPS_PER_SCALE:.6e}",
+        "rise_reference": rise_edge + ramp / 2, "fall_reference": fall_edge + ramp / 2,
+    }
+
+
+def combinational_case(context, name: str, slew: float, load: float, phase: float, scale: float) -> dict:
+    """A settling rise and fall of the related pin, then the measured rise and fall, with
+    the other inputs at the levels that let the output follow it."""
+    ramp = context.full_ramp(slew)
+    settle_rise = scale
+    settle_fall = settle_rise + ramp + phase
+    rise_edge = settle_fall + ramp + phase
+    fall_edge = rise_edge + ramp + phase
+    stop = fall_edge + ramp + phase
+    params = {"e0": settle_rise, "f0": settle_fall, "e1": rise_edge, "f1": fall_edge, "rc": ramp, "cload": load}
     return {
         "name": name, "params": format_params(params),
         "first": f"{rise_edge:.6e}", "second": f"{fall_edge:.6e}", "end": f"{stop:.6e}",
@@ -129,7 +148,8 @@ def _clear_entry(values: dict, case: dict, name: str) -> dict:
 @dataclass(frozen=True)
 class Bench:
     """The deck of one kind of output arc. A clocked bench also drives the
-    cell's clock, which is then not held at a level."""
+    cell's clock, which is then not held at a level, and a bench without data
+    holds the arc's data pin at its side level."""
 
     template: str
     kind: str
@@ -141,12 +161,15 @@ class Bench:
     case: Callable
     settled: Callable
     entry: Callable
+    data: bool = True
 
 
 CAPTURE = Bench(TEMPLATE, "delay", REQUIRED, MAY_FAIL, TABLES, "rise", False, delay_case, _settled, _entry)
 CLEAR = Bench(CLEAR_TEMPLATE, "clear", CLEAR_REQUIRED, CLEAR_MAY_FAIL, ("cell_fall", "fall_transition"),
               "fall", True, clear_case, _clear_settled, _clear_entry)
-BENCHES = {"rising_edge": CAPTURE, "clear": CLEAR}
+COMBINATIONAL = Bench(COMBINATIONAL_TEMPLATE, "combinational", REQUIRED, MAY_FAIL, TABLES, "rise", False,
+                      combinational_case, _settled, _entry, data=False)
+BENCHES = {"rising_edge": CAPTURE, "clear": CLEAR, "combinational": COMBINATIONAL}
 
 
 def bench(arc) -> Bench:
@@ -175,7 +198,7 @@ def time_scale(context, arc) -> float:
 
 
 def driven(context, arc) -> tuple:
-    pins = (arc.related, arc.data)
+    pins = (arc.related, arc.data) if bench(arc).data else (arc.related,)
     if bench(arc).clocked:
         if not context.cell.clocks:
             raise RunError(f"{context.cell.name} has no clock to capture with before {arc.related} to {arc.pin}")

@@ -40,7 +40,9 @@ STATE_OPTIONAL = ("clear", "preset", "clear_preset_var1", "clear_preset_var2")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 
 LIMITS = {"input": ("max_transition",), "output": ("max_capacitance", "max_transition")}
-PIN_KEYS = {"name", "direction", "clock", "function", "timing", *CAPACITANCES, *LIMITS["output"]}
+GATING_PINS = {"clock_gate_enable_pin": "input", "clock_gate_clock_pin": "input", "clock_gate_out_pin": "output"}
+GATING_KINDS = {"latch_posedge", "latch_negedge"}
+PIN_KEYS = {"name", "direction", "clock", "function", "timing", *CAPACITANCES, *LIMITS["output"], *GATING_PINS}
 TIMING_KEYS = {
     "related_pin", "timing_type", "timing_sense", "when", "sdf_cond",
     "violation_delay_degrade_pct", "index_1", "index_2",
@@ -312,8 +314,12 @@ class _Library:
         self.degrade_used = False
         self.used[self.name(self.waveform, "template")] = self.template_of(self.waveform["template"])
 
+        gating = self.gating(cell, pins)
+
         with text.group(f'cell ("{name}")'):
             text.attribute("area", number(area))
+            if gating is not None:
+                text.string("clock_gating_integrated_cell", gating)
             text.string("driver_waveform_fall", self.waveform_name)
             text.string("driver_waveform_rise", self.waveform_name)
             self.state(text, self.mapping(self.need(cell, "state"), "state"))
@@ -321,6 +327,27 @@ class _Library:
             for pin in pins:
                 self.pin(text, pin)
                 self.where = f"cell {name}"
+
+    def gating(self, cell, pins):
+        """The clock gate's kind, where the cell is one, after checking that its pins
+        name each role exactly once and on a pin of the right direction."""
+        kind = cell.get("clock_gating_integrated_cell")
+        roles = {key: [p.get("name") for p in pins if isinstance(p, dict) and key in p] for key in GATING_PINS}
+        if kind is None:
+            marked = [key for key, names in roles.items() if names]
+            if marked:
+                self.fail(f"{marked[0]} on a cell that is no clock gate")
+            return None
+        if kind not in GATING_KINDS:
+            self.fail(f"clock_gating_integrated_cell {kind!r} is not one of {sorted(GATING_KINDS)}")
+        for key, names in roles.items():
+            if len(names) != 1:
+                self.fail(f"a clock gate needs exactly one {key}, not {len(names)}")
+        for p in pins:
+            for key, direction in GATING_PINS.items():
+                if key in p and (p[key] is not True or p.get("direction") != direction):
+                    self.fail(f"{key} on pin {p.get('name')} must be true on an {direction} pin")
+        return kind
 
     def read_pg_pins(self, pg_pins):
         if not isinstance(pg_pins, (list, tuple)):
@@ -386,6 +413,9 @@ class _Library:
                 self.fail(f"clock {clock!r} is not true or false")
             if clock:
                 text.attribute("clock", "true")
+            for key in GATING_PINS:
+                if key in pin:
+                    text.attribute(key, "true")
 
             for key in CAPACITANCES:
                 if direction != "output" or key in pin:

@@ -109,8 +109,10 @@ class PulsePoint:
     def reference_case(self) -> tuple:
         """A clock pulse shares the relaxed capture of its arc at the same clock slew
         and output edge, because its D0 is the clock to output delay from the capturing
-        edge. A clear pulse measures its own, from the clear pin's edge."""
-        if self.cleared:
+        edge. A clear pulse measures its own, from the clear pin's edge, and so does a
+        pulse that times another move than that capture: the opening of a latch, or a
+        clock gate's output falling to its rest level with the clock."""
+        if not shares_capture(self):
             return ("pulse", id(self)), self
         return (reference_key(self.context, self.arc, self.slew, self.edge),
                 relaxed_point(self.context, self.arc, self.slew, self.edge))
@@ -119,21 +121,31 @@ class PulsePoint:
         return self.floor + scale
 
 
+def shares_capture(point: PulsePoint) -> bool:
+    """Whether the pulse times the same move as the relaxed capture of its arc."""
+    arc = point.arc
+    if point.cleared or arc.transparent or arc.related_edge != "rise":
+        return False
+    return arc.rest is None or point.edge == ("rise" if arc.rest == 0 else "fall")
+
+
 def clock_arc(cell, pin: str):
-    """The constraint arc whose data the pulse captures, with its side pins."""
+    """The constraint arc whose data the pulse captures, with its side pins. A latch
+    that closes on the clock's fall opens on its rise, which starts a high pulse."""
     arcs = [arc for arc in cell.constraints if arc.related == pin and "setup" in arc.timing_types]
     if not arcs:
         raise RunError(f"{cell.name} has no setup arc against {pin} to capture through")
-    if arcs[0].related_edge != "rise":
+    if arcs[0].related_edge != "rise" and not arcs[0].transparent:
         raise RunError(f"pulse width of {cell.name} {pin}, which captures on its fall, is not built")
     return arcs[0]
 
 
 def captures(cell, pin: str) -> tuple:
-    """Pulse levels and output edges searched at a pin: both of each for a clock, and
-    for a clear pin its asserted level and the output's fall."""
+    """Pulse levels and output edges searched at a pin: both of each for a clock, or
+    the level that the catalogue names, and for a clear pin its asserted level and the
+    output's fall."""
     if pin in cell.clocks:
-        return tuple(TABLES), ("rise", "fall")
+        return ((cell.widths[pin],) if pin in cell.widths else tuple(TABLES)), ("rise", "fall")
     if pin in cell.pulses:
         return (cell.pulses[pin],), ("fall",)
     raise RunError(f"{pin} of {cell.name} has no pulse width")
@@ -185,6 +197,10 @@ def timeline(point: PulsePoint, width: float, scale: float, reference: float, st
     first = data + fast / 2 + settle
     second = first + width
     related = (second if point.level == "low" and not point.cleared else first) + ramp / 2
+    if point.arc.rest is not None and new == point.arc.rest:
+        # the output falls to its rest level with the pulse's first edge, and the second
+        # edge must leave it there
+        related = first + ramp / 2
     last = second + ramp / 2
     observe = last + 4.0 * reference
 
@@ -396,6 +412,8 @@ def check_keys(cell, keys: list) -> None:
     """Refuses a pulse width key that cannot name a pulse point of the cell."""
     for key in keys:
         parts = key.split("/")
-        if (len(parts) != 5 or parts[0] not in (*cell.clocks, *cell.pulses) or parts[1] != "min_pulse_width"
-                or parts[2] not in TABLES.values() or not parts[3].isdigit() or parts[4] not in ("rise", "fall")):
+        pins = (*cell.clocks, *cell.pulses)
+        tables = [TABLES[level] for level in captures(cell, parts[0])[0]] if parts[0] in pins else []
+        if (len(parts) != 5 or parts[1] != "min_pulse_width" or parts[2] not in tables
+                or not parts[3].isdigit() or parts[4] not in ("rise", "fall")):
             raise UsageError(f"unknown pulse width {key} of {cell.name}")

@@ -274,6 +274,11 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
             pin["max_transition"] = outputs[name].max_transition
             pin["max_capacitance"] = outputs[name].max_capacitance
         pins.append(pin)
+    roles = {"enable": "clock_gate_enable_pin", "clock": "clock_gate_clock_pin", "out": "clock_gate_out_pin"}
+    for pin in pins:
+        for role, key in roles.items():
+            if cell.gating.get(role) == pin["name"]:
+                pin[key] = True
 
     plain = "netlist plain" in comments[0]
     provenance = [line for line in comments if line.startswith(("command", "load on"))]
@@ -305,6 +310,7 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
         "cell": {
             "name": cell.full_name,
             "area": kits.cell_area(kit, cell.name),
+            **({"clock_gating_integrated_cell": cell.gating["kind"]} if cell.gating else {}),
             "state": cell.state,
             "pg_pins": [["VPWR", "primary_power"], ["VGND", "primary_ground"], ["VPB", "nwell"], ["VNB", "pwell"]],
             "pins": pins,

@@ -87,7 +87,9 @@ def one_line(err):
         "sheet cell alias", "sheet kit", "criterion", "empty cell list", "repeated cell", "jobs", "jobs 0",
         "vdd 2.5", "temp 200", "no cells", "sheet no cells", "command", "extract cell",
         "extract not characterised", "extract jobs", "sheet jobs", "extract no cells"])
-def test_usage_error(run, tmp_path, argv, named):
+def test_usage_error(run, tmp_path, monkeypatch, argv, named):
+    # dlxtp_1 stands for a cell of the specification that the catalogue lacks
+    monkeypatch.delitem(cells.CATALOGUE, "dlxtp_1")
     status, out, err = run(*argv)
     assert status == 2
     assert named in one_line(err)
@@ -105,7 +107,8 @@ def test_corner_values_survive_their_name(vdd, temp, name):
     assert parse_corner_name(name) == corner
 
 
-def test_not_characterised_yet(run):
+def test_not_characterised_yet(run, monkeypatch):
+    monkeypatch.delitem(cells.CATALOGUE, "dlxtp_1")
     status, _, err = run("constrain", "--cells", "dlxtp_1")
     assert status == 2
     line = one_line(err)
