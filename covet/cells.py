@@ -176,8 +176,10 @@ CATALOGUE = {
         inputs=("CLK", "GATE"),
         outputs=("GCLK",),
         clocks=("CLK",),
-        state={"kind": "latch", "names": ["IQ", "IQ_N"], "enable": "!CLK", "data_in": "GATE"},
-        functions={"GCLK": "CLK&IQ"},
+        # the kit's form, a statetable with the latch node M0, because OpenSTA warns of every
+        # internal pin that differs between the kit's cell and this one
+        state={"kind": "statetable", "names": ["CLK GATE", "M0"], "table": "L L : - : L, L H : - : H, H - : - : N"},
+        functions={"GCLK": "CLK&M0"},
         constraints=(
             ConstraintArc(
                 pin="GATE", related="CLK", related_edge="rise",

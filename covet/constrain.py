@@ -551,6 +551,7 @@ def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
         f"pass-fail: {criteria.RULES['pass-fail']}",
         f"pushout: {criteria.RULES['pushout']}, f = {fraction:g}",
         f"observation: {criteria.RULES['observation']}",
+        *arc_lines(context.cell),
         f"resolution: {RESOLUTION * 1e12:g} ps, the passing end of the final bracket",
         f"load on the output: {min(context.grids['delay']['index_2']):g} pF",
         f"transients {transients} for {len(points)} table points ({transients / len(points):.1f} a point) "
@@ -566,6 +567,24 @@ def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
         f"loading {100 * outcome['constraint_load_share']:.0f} %",
         f"command: {command}",
     ]
+
+
+def arc_lines(cell) -> list:
+    """What the criteria time and bound on a latch or a clock gate, where that differs
+    from a flip-flop."""
+    lines = []
+    for arc in cell.constraints:
+        if arc.transparent:
+            lines.append(f"latch: {arc.output} follows {arc.pin} while {arc.related} is open, so setup is timed "
+                         f"from the {arc.pin} edge (50 %) with D0 the {arc.pin} to {arc.output} delay of a relaxed "
+                         f"case at the same slews, kept per {arc.pin} slew, and hold keeps the value that the open "
+                         f"latch shows, with pushout bounding the excursion of {arc.output}")
+        if arc.rest is not None:
+            lines.append(f"clock gate: {arc.output} rests at {arc.rest} while {arc.related} is low, so a case that "
+                         f"captures {arc.rest} moves no output and pushout bounds its excursion, D0 is "
+                         f"{arc.related} to {arc.output} of a capture of {1 - arc.rest}, and {arc.related} stays "
+                         f"at its new level to the end of every case")
+    return lines
 
 
 def result_rows(points: list) -> list:

@@ -35,14 +35,15 @@ HEADER_NUMBERS = (
 POWER_TYPES = {"primary_power", "nwell"}
 GROUND_TYPES = {"primary_ground", "pwell"}
 
-STATE_KEYS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
+STATE_KEYS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in"), "statetable": ("table",)}
 STATE_OPTIONAL = ("clear", "preset", "clear_preset_var1", "clear_preset_var2")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 
 LIMITS = {"input": ("max_transition",), "output": ("max_capacitance", "max_transition")}
 GATING_PINS = {"clock_gate_enable_pin": "input", "clock_gate_clock_pin": "input", "clock_gate_out_pin": "output"}
 GATING_KINDS = {"latch_posedge", "latch_negedge"}
-PIN_KEYS = {"name", "direction", "clock", "function", "timing", *CAPACITANCES, *LIMITS["output"], *GATING_PINS}
+PIN_KEYS = {"name", "direction", "clock", "function", "state_function", "internal_node", "timing", *CAPACITANCES,
+            *LIMITS["output"], *GATING_PINS}
 TIMING_KEYS = {
     "related_pin", "timing_type", "timing_sense", "when", "sdf_cond",
     "violation_delay_degrade_pct", "index_1", "index_2",
@@ -383,11 +384,13 @@ class _Library:
     def state(self, text, state):
         kind = self.need(state, "kind")
         if kind not in STATE_KEYS:
-            self.fail(f"state kind {kind!r} is neither ff nor latch")
+            self.fail(f"state kind {kind!r} is not one of {', '.join(STATE_KEYS)}")
         names = self.need(state, "names")
         if not isinstance(names, (list, tuple)) or len(names) != 2:
             self.fail("state names is not a pair")
         names = [self.quoted(v, "state name") for v in names]
+        # a statetable names its inputs and its internal nodes, each list separated by spaces
+        self.nodes = set(names[1].split()) if kind == "statetable" else set()
 
         with text.group(f'{kind} ("{names[0]}","{names[1]}")'):
             for key in STATE_KEYS[kind]:
@@ -403,8 +406,14 @@ class _Library:
         if unknown:
             self.fail(f"unknown keys {sorted(unknown)}")
         direction = self.need(pin, "direction")
-        if direction not in ("input", "output", "inout"):
+        if direction not in ("input", "output", "inout", "internal"):
             self.fail(f"direction {direction!r}")
+        if direction == "internal" and pin.get("internal_node") not in self.nodes:
+            self.fail(f"internal pin names no node of a statetable: {pin.get('internal_node')!r}")
+        if direction != "internal" and "internal_node" in pin:
+            self.fail("internal_node on a pin that is not internal")
+        if direction in ("output", "inout") and ("function" in pin) == ("state_function" in pin):
+            self.fail("needs exactly one of function and state_function")
 
         with text.group(f'pin ("{name}")'):
             text.string("direction", direction)
@@ -418,7 +427,7 @@ class _Library:
                     text.attribute(key, "true")
 
             for key in CAPACITANCES:
-                if direction != "output" or key in pin:
+                if direction not in ("output", "internal") or key in pin:
                     text.attribute(key, number(self.real(self.need(pin, key), key)))
 
             allowed = LIMITS.get(direction, ())
@@ -434,8 +443,11 @@ class _Library:
 
             text.string("related_power_pin", self.power["primary_power"])
             text.string("related_ground_pin", self.power["primary_ground"])
-            if direction != "input":
-                text.string("function", self.name(pin, "function"))
+            if direction == "internal":
+                text.string("internal_node", self.name(pin, "internal_node"))
+            elif direction != "input":
+                key = "function" if "function" in pin else "state_function"
+                text.string(key, self.name(pin, key))
 
             timings = pin.get("timing", [])
             if not isinstance(timings, (list, tuple)):

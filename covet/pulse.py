@@ -31,7 +31,7 @@ RULES = [
     "capture: a rising clock edge, which starts a high pulse and ends a low one",
     "pulse observation: the pulse's last edge (50 %) plus 4 D0",
 ]
-RULE_NAMES = ("width:", "floor:", "capture:", "pulse observation:")
+RULE_NAMES = ("width:", "floor:", "capture:", "pulse observation:", "pulse D0:")
 
 
 @dataclass
@@ -303,12 +303,29 @@ def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
         f"pass-fail: {criteria.RULES['pass-fail']}",
         f"pushout: {criteria.RULES['pushout']}, f = {fraction:g}",
         *RULES,
+        *own_reference_lines(context.cell),
         f"resolution: {RESOLUTION * 1e12:g} ps, the passing end of the final bracket",
         f"load on the output: {min(context.grids['delay']['index_2']):g} pF",
         f"transients {transients} for {len(points)} pulse points ({transients / len(points):.1f} a point) "
         f"after D0 from {outcome['reference']}, {outcome['rounds']} round of their own before {outcome['lockstep']}",
         f"command: {command}",
     ]
+
+
+def own_reference_lines(cell) -> list:
+    """The pulses whose D0 does not come from the relaxed capture of the constraint search."""
+    lines = []
+    for pin in cell.widths:
+        arc = clock_arc(cell, pin)
+        if arc.transparent:
+            lines.append(f"pulse D0: a {cell.widths[pin]} pulse of {pin} opens the latch, and D0 is {pin} to "
+                         f"{arc.output} from its first edge, in a relaxed case of its own whose pulse is one time "
+                         f"scale wider than the floor")
+        if arc.rest is not None:
+            lines.append(f"pulse D0: a {cell.widths[pin]} pulse of {pin} that captures {arc.rest} is timed from "
+                         f"its first edge, where {arc.output} goes to its rest level, with D0 from a relaxed case "
+                         f"of its own, while the capture of {1 - arc.rest} shares the constraint search's")
+    return lines
 
 
 def result_rows(points: list) -> list:

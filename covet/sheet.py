@@ -268,12 +268,17 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
         if name in slews:
             pin["max_transition"] = slews[name]
         pins.append(pin)
+    table = cell.state["kind"] == "statetable"
     for name in cell.outputs:
-        pin = {"name": name, "direction": "output", "function": cell.functions[name], "timing": delays.get(name, [])}
+        pin = {"name": name, "direction": "output", "state_function" if table else "function": cell.functions[name],
+               "timing": delays.get(name, [])}
         if name in outputs:
             pin["max_transition"] = outputs[name].max_transition
             pin["max_capacitance"] = outputs[name].max_capacitance
         pins.append(pin)
+    if table:
+        pins.extend({"name": node, "direction": "internal", "internal_node": node}
+                    for node in cell.state["names"][1].split())
     roles = {"enable": "clock_gate_enable_pin", "clock": "clock_gate_clock_pin", "out": "clock_gate_out_pin"}
     for pin in pins:
         for role, key in roles.items():
@@ -291,7 +296,8 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
         f"{'kit plain' if plain else 'Magic-extracted'} netlist",
         f"constraints from the {criterion} criterion"
         + (f", f = {fraction:g}" if criterion == "pushout" else ""),
-        *[line for line in comments if line.startswith(("pass-fail:", "pushout:", "observation:", "resolution:"))],
+        *[line for line in comments if line.startswith(("pass-fail:", "pushout:", "observation:", "latch:",
+                                                        "clock gate:", "resolution:"))],
         "min_pulse_width from the same criterion, the larger width of the two captured values",
         *[line for line in pulse_comments if line.startswith(pulse.RULE_NAMES)],
         "max_transition: the largest slew that the cell's tables index at the pin, for an output its input slew",
