@@ -7,7 +7,7 @@ whose covering part is not built yet stand on ``signoff/pending`` as ``own:build
 part and its test exist. Rows 20 to 24 come from a second reading of the plan. Row 20 was then
 shown by one short simulation, and the others hold by reasoning on the plan. Rows 25 to 29 come from
 the reading of the plan's changes after the first landing, which recomputed its budgets from the
-plan's own figures. Rows 33 and 34 come from the reading of the changes after the third landing, in
+plan's own figures. Rows 32 to 34 come from the reading of the changes after the third landing, in
 which the search cost was recomputed and a small design was timed in OpenSTA with the committed files
 beside the kit's Liberty.
 
@@ -33,11 +33,16 @@ beside the kit's Liberty.
        Latch setup D0 comes out negative, and GCLK has fallen again by the observation time.
      - high
      - D0 of each arc and slew pair comes from a relaxed case that always moves the output. Latch
-       setup also records D to Q from the data edge, and the clock gate holds CLK high for at
-       least 5 D0. Where no move is due, pushout bounds the excursion from the rail.
+       setup is timed from the data edge with the D to Q delay as its D0, and the clock gate's CLK
+       does not fall again before a case ends, after its observation time. Where no move is due,
+       pushout bounds the excursion from the rail.
      - removal of dfrtp_4: ``tests/test_clear.py`` (D0 from the recovery case of the same slews,
        and the recorded removal cases judged by their excursion); DE of edfxtp_1 keeping Q:
-       ``tests/test_enable.py``; pending for the latch and the clock gate
+       ``tests/test_enable.py``; latch hold keeping Q: ``tests/test_latch.py`` (recorded dlxtp_1 cases
+       judged by the excursion of Q, and a recorded setup case whose D to Q delay is checked against a
+       subtraction of its crossing times); clock gate keeping GCLK low: ``tests/test_clock_gate.py``
+       (recorded dlclkp_1 cases judged by the excursion of GCLK, and CLK held high to the end of every
+       case)
    * - 3
      - An inverter chain swept with ``dc VPWR`` leaves VPB and the input-high level at the deck
        value. At VPWR = 0.2 V the inv_1 threshold reads 0.62 VDD instead of 0.38 VDD.
@@ -232,6 +237,17 @@ beside the kit's Liberty.
        absent from every written Liberty.
      - ``tests/test_release.py``, which drops an arc through the release loop and checks every
        ``own:omitted`` row against liberty/
+   * - 32
+     - A relaxed D0 shared across constrained slews does not suit the latch. Its D to Q delay runs
+       from the data edge and grows with the D slew (the kit's dlxtp_1 D to Q cell_fall goes from
+       0.196 ns at 0.01 ns to 0.531 ns at 1.5 ns), so one shared value would stop the search at
+       1.5 ns or pass a setup three times too small at 0.01 ns.
+     - high
+     - Only delays measured from the related edge are shared. Every latch point takes D0 from a
+       relaxed setup case at its own constrained slew, so its reference group is keyed by that slew
+       as well.
+     - ``tests/test_latch.py`` (``test_reference_is_keyed_by_the_constrained_slew`` and
+       ``test_reference_round_keeps_d_to_q_per_constrained_slew``)
    * - 33
      - Search-cost targets of 14 and 20 transients a point against measured gains that add up to
        about 16.3 and 21.8, and 0.4 of the first run's simulator time against about 0.44 even with

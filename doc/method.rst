@@ -207,6 +207,11 @@ not settled within 1 % of a rail before the next edge. The capacitance deck driv
 0.05 ns ramp from an ideal source and takes the charge delivered over the swing, rise and fall
 separately. The Liberty capacitance is the mean of the two.
 
+A combinational arc (D to Q of dlxtp_1 with GATE high, CLK to GCLK of dlclkp_1 with GATE high) has
+a deck of its own. The related pin rises and falls once to settle the cell, and then rises and falls
+again for the measured edges, with the same phases and doublings as the capture deck. These arcs
+carry the kit's timing types, combinational and positive_unate for both.
+
 An input that a deck does not drive is held at the side level of the arc where the catalogue gives
 one, otherwise at the idle level of the cell, and otherwise at 0. RESET_B of dfrtp_4 idles at 1, so
 its clock to Q arc and the capacitances of CLK and D are measured out of reset.
@@ -231,7 +236,8 @@ settling time after that. A high pulse starts with the capturing rising edge, so
 the slave latch before it has settled. A low pulse ends with it, so a short one leaves the master
 latch too little time to take the data. The observation time is the pulse's last edge plus 4 D0, and
 D0 is the clock to Q delay of the relaxed capture that the constraint search measures at the same
-clock slew and output edge.
+clock slew and output edge. The latch and the clock gate are searched at one level alone, as described
+under Latches and clock gates.
 
 Widths are searched between a floor and a first pass end of the floor plus 2 D0, which widens while it
 fails. The floor is one full ramp of the slew plus 0.5 ps, the narrowest pulse that reaches the rail.
@@ -273,6 +279,73 @@ slews and old value. The Liberty takes the larger value of the two old values at
 the direct check runs on both, with the Liberty's value failing 2 ps short only at the old value that
 set it. D of edfxtp_1 is constrained when DE, with DE held at 1.
 
+Latches and clock gates
+-----------------------
+
+The latch dlxtp_1 is transparent while GATE is high, and D is constrained against the fall of GATE
+(setup_falling and hold_falling). The settling cycle closes the latch on the old value and opens it
+again, so Q follows every data edge before GATE falls. A setup case therefore moves Q at the data edge, and its
+delay is timed from the data edge's 50 % point. D0 is the D to Q delay of the relaxed setup case at the
+point's own slews. That delay depends on the D slew, so each latch point has a reference group of its
+own related slew, output edge and constrained slew, and no D0 is shared across D slews. The
+observation time is still the fall of GATE plus 4 D0. A hold case holds D at the value to keep from the
+start, so Q already shows it when GATE falls, and the late edge must not reach Q. That case moves no
+output, so pushout bounds the excursion of Q, and its D0 is that of the setup case of the same slews
+and output edge. The relaxed round of ``covet constrain --cells dlxtp_1,dlclkp_1 --corner tt --vdd
+1.8 --temp 25 --jobs 2`` at commit 8f19839 gave these D0 values for a GATE slew of 0.01 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - D slew (ns)
+     - D0, Q rising (ps)
+     - D0, Q falling (ps)
+   * - 0.01
+     - 310.4
+     - 212.5
+   * - 0.5
+     - 385.9
+     - 389.3
+   * - 1.5
+     - 400.8
+     - 594.8
+
+The clock gate dlclkp_1 holds GCLK low while CLK is low, whatever its latch holds, and GATE is
+constrained against the rise of CLK (setup_rising and hold_rising). Before CLK rises the output is
+therefore always 0, and only a capture of 1 moves it. Setup with GATE rising must let GCLK pulse
+with the CLK high phase that follows, while setup with GATE falling and hold with GATE rising must
+keep GCLK low, so pushout bounds their excursion. Hold with GATE falling must keep the pulse. D0 of
+every point is the CLK to GCLK delay of the relaxed capture of 1, shared by the points of one CLK
+slew, and CLK does not fall again in any case, so GCLK is still high at the observation time.
+
+min_pulse_width is searched at one level of the clock alone, the level at which the cell's latch is
+open: GATE high for the latch (rise_constraint) and CLK low for the clock gate (fall_constraint), as
+the kit tabulates them. A high pulse of GATE opens the latch on its first edge, so its D0 is GATE to Q
+from that edge, measured in a relaxed case of its own with a pulse one time scale wider than its
+floor. A low pulse of CLK that captures 1 ends with the rise that makes GCLK pulse and shares the
+relaxed capture of the constraint search. One that captures 0 lets GCLK fall with its first edge, and
+the second edge must leave it low. It is timed from the first edge with a D0 of its own, so its
+pushout criterion checks that GCLK falls once in time and does not cross 50 % again. A bump of GCLK
+that stays below 50 % after the second edge passes pushout there and is caught only where it is still
+above 10 % of VDD at the observation time.
+
+These criteria set the clock gate's setup further from the kit's values than any other table of the
+library. In signoff's comparison of the dlclkp_1 made by ``covet constrain`` at commit 8f19839 (the run
+above) with the kit's Liberty (``signoff run`` on a configuration of the two cells at tt_025C_1v80),
+setup_rising lies 36.3 % (rise_constraint) and 54.2 % (fall_constraint) from the kit's values at the
+median, and the cell's constraints 28.9 %, over the goal of 20 %. With GATE rising the kit's value
+lies between the pass-fail and pushout values at all nine points, and with GATE falling it lies
+below both. The clock gate's D0 at the fastest clock is 92 ps, so the pushout allowance f D0 is 9.2 ps
+there.
+
+The latch is written as a latch group (enable GATE, data_in D). The clock gate carries
+clock_gating_integrated_cell latch_posedge with clock_gate_enable_pin, clock_gate_clock_pin and
+clock_gate_out_pin on GATE, CLK and GCLK, and its state is a statetable of CLK and GATE with the
+internal node M0, GCLK having the state_function CLK&M0. That is the kit's form. A latch group would
+name other internal pins than the kit's cell, and OpenSTA then warns (Warning 1110) when the file is
+read after the kit's Liberty. Yosys reads the statetable form with ``read_liberty -lib``, as it reads
+the kit's own dlclkp_1.
+
 Pin limits
 ----------
 
@@ -302,8 +375,10 @@ report. The direct check also simulates every searched pulse width, which must p
 width less 2 ps, which must fail unless it lies below the floor. The Liberty's width at each slew must
 pass at both captured values and fail 2 ps short at the one that set it.
 ``covet check --reference`` compares the D0 of the data pin's setup points at the smallest slews
-with the clock to output deck at the same clock slew and load, rise and fall, within 1 %. Recovery
-points are left out, because their D0 follows the release of the clear.
+with the output-arc deck that times the same move at the same slew and load, within 1 %, for each
+output edge that those points move: the clock to output deck for a flip-flop, the D to Q deck with
+GATE high for the latch, and the CLK to GCLK deck for the clock gate, rise alone. Recovery points are
+left out, because their D0 follows the release of the clear.
 
 ``covet check --offgrid`` runs fresh searches on the source netlist at the centre of every cell of
 each constraint table of the written Liberty, so that every point lies off the grid in both axes and

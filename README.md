@@ -149,6 +149,14 @@ Yosys 0.69 maps a plain register to dfxtp_1 and a register with an enable to edf
 tests/test_usage.py runs both blocks as written, the OpenSTA one on a one-instance netlist of dfxtp_1
 and on the Yosys result, and the Yosys one on a small register with and without an enable.
 
+The files of dlxtp_1 and dlclkp_1 are read the same way, after the kit's Liberty. The clock gate's
+file names the same internal node M0 as the kit's cell, because OpenSTA otherwise prints Warning 1110
+for each internal pin that the two cells do not share. OpenSTA then times the latch as a
+level-sensitive endpoint with the file's setup and pulse width, and the clock gate as a clock-gating
+check with the file's setup and hold. Yosys reads the clock gate with `read_liberty -lib`, as it reads
+the kit's own dlclkp_1, whose statetable gives it no cell model. tests/test_latch_tools.py reads both
+files, written from synthetic results, in OpenSTA and Yosys.
+
 liberty/plain holds dfxtp_1 at tt_025C_1v80 characterised on the kit's plain SPICE netlist, which has
 no diffusion areas and no wiring. It serves the comparison with the kit's tables on the same netlists
 (signoff/plain.toml, at the specification's bound for plain netlists) and is not meant for timing a
@@ -170,10 +178,14 @@ signoff/covet.toml uses.
     covet check --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 --offgrid [--grow]
     covet extract --cells dfxtp_1
 
-dfxtp_1, dfrtp_4 and edfxtp_1 are in the catalogue (covet/cells.py). dfrtp_4 adds recovery and
-removal of RESET_B, the clear arc from RESET_B to Q and the min_pulse_width of RESET_B. edfxtp_1 adds
-D when DE, and DE searched from both old values of Q with D at their complement, whose larger value
-is written. Their libraries come from the release run. The searches of every cell and corner of one `constrain` command advance together, and the
+dfxtp_1, dfrtp_4, edfxtp_1, dlxtp_1 and dlclkp_1 are in the catalogue (covet/cells.py). dfrtp_4 adds
+recovery and removal of RESET_B, the clear arc from RESET_B to Q and the min_pulse_width of RESET_B.
+edfxtp_1 adds D when DE, and DE searched from both old values of Q with D at their complement, whose
+larger value is written. The latch dlxtp_1 constrains D against the fall of GATE, with its setup
+timed from the D edge, and carries GATE to Q and D to Q arcs and the min_pulse_width of GATE high.
+The clock gate dlclkp_1 constrains GATE against the rise of CLK, carries the CLK to GCLK arc and the
+min_pulse_width of CLK low, and is written as the kit writes it, a statetable with the internal node
+M0 and clock_gating_integrated_cell latch_posedge. Their libraries come from the release run. The searches of every cell and corner of one `constrain` command advance together, and the
 min_pulse_width searches of the clock pins share their rounds. Progress goes to stderr, one line a
 step naming its phase (extraction, reference delays, pulse width, search round, output arcs,
 capacitance) with the cases run and those still open. `sheet` writes
