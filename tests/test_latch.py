@@ -388,3 +388,21 @@ def test_recorded_d_to_q_delay_by_hand():
     # the latch is open, so D to Q lies within 10 % of the relaxed D to Q and well away from Q less the GATE fall
     assert by_hand == pytest.approx(expected.reference_delay, rel=0.1)
     assert abs((record["values"]["tx"] - closing) - by_hand) > 0.1e-9
+
+
+def test_output_arcs_of_the_latch_end_to_end():
+    from test_delay import CAPTURE_DELAY, recording, sources
+
+    context = recording(CELL)
+    rows, scale = delay.characterise(context)
+    arcs = {(row["related_pin"], row["timing_type"]) for row in rows}
+    assert arcs == {("GATE", "rising_edge"), ("D", "combinational")}
+    through = [row for row in rows if row["timing_type"] == "combinational"]
+    assert len(through) == 49
+    assert all(row["cell_rise"] == pytest.approx(CAPTURE_DELAY["cell_rise"] * 1e9) for row in through)
+    assert all(row["cell_fall"] == pytest.approx(CAPTURE_DELAY["cell_fall"] * 1e9) for row in through)
+    decks = [text for text in context.decks_seen if text.startswith("* covet combinational")]
+    assert decks
+    for text in decks:
+        lines = sources(text)
+        assert lines["VGATE"] == "VGATE GATE VPWR 0" and "PWL" in lines["VD"]
