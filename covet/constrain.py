@@ -174,8 +174,14 @@ class Point:
 
     def reference_case(self) -> tuple:
         edge = output_edge(self)
-        representative = relaxed_point(self.context, self.arc, self.related_slew, edge, self.polarity)
-        return reference_key(self.context, self.arc, self.related_slew, edge, self.polarity), representative
+        key = reference_key(self.context, self.arc, self.related_slew, edge, self.polarity)
+        if self.arc.transparent:
+            # a latch's capture is timed from the data edge, so its D0 follows the data slew
+            # and is never shared across it
+            representative = relaxed_point(self.context, self.arc, self.related_slew, edge, self.polarity,
+                                           self.constrained_slew)
+            return (*key, self.constrained_slew), representative
+        return key, relaxed_point(self.context, self.arc, self.related_slew, edge, self.polarity)
 
     def relaxed_offset(self, scale: float) -> float:
         return 3.0 * scale + self.context.full_ramp(self.related_slew) + self.context.full_ramp(self.constrained_slew)
@@ -209,6 +215,13 @@ def point_levels(point: Point) -> tuple:
         pattern, _, _ = levels(point.kind, point.edge)
         new = point.polarity if pattern[1] == 0 else 1 - point.polarity
         return pattern, 1 - new, new
+    if point.arc.transparent and point.kind == "hold":
+        # the open latch already shows the captured value, which the late edge must not reach
+        captured = 0 if point.edge == "rise" else 1
+        return (captured, captured, 1 - captured), captured, captured
+    if point.arc.rest is not None:
+        pattern, _, new = levels(point.kind, point.edge)
+        return pattern, point.arc.rest, new
     if not point.arc.clear:
         return levels(point.kind, point.edge)
     if point.kind == "setup":
@@ -263,6 +276,12 @@ def timeline(context, point: Point, offset: float, scale: float, reference: floa
         edge_two = related + offset
 
     observe = related + 4.0 * reference
+    watched = related - related_ramp / 2
+    timed_from = related
+    if point.arc.transparent and point.kind == "setup":
+        # Q follows D while the latch is open, so the capture is timed from the data edge
+        timed_from = edge_one
+        watched = min(watched, edge_one - data_ramp / 2)
     params = {
         "r0": low, "r1": high,
         "ta": start, "tb": fall, "tc": related - related_ramp / 2,
@@ -278,8 +297,8 @@ def timeline(context, point: Point, offset: float, scale: float, reference: floa
         params.update({"ds": 1, "tz": assertion})
     names = held_names(point.arc)
     params.update({names[pin]: level for pin, level in held(point, new).items()})
-    expected = criteria.Expectation(context.vdd, old, new, related, reference)
-    window = {"start": related - related_ramp / 2, "observe": observe, "end": observe + scale / 5.0,
+    expected = criteria.Expectation(context.vdd, old, new, timed_from, reference)
+    window = {"start": watched, "observe": observe, "end": observe + scale / 5.0,
               "step": min(scale, reference) / steps, "settled": data_free}
     place_end(params, window, point.kind, stored=False)
     return params, window, expected
@@ -355,12 +374,16 @@ def output_edge(point: Point) -> str:
     return "rise" if new > old else "fall"
 
 
-def relaxed_point(context, arc, related_slew: float, edge: str, polarity: int | None = None) -> Point:
+def relaxed_point(context, arc, related_slew: float, edge: str, polarity: int | None = None,
+                  constrained_slew: float | None = None) -> Point:
     """The setup point whose relaxed case measures D0 for a reference group, at the
-    fastest constrained slew."""
-    fastest = min(context.grids["constraint"]["index_2"]) * 1e-9
+    fastest constrained slew unless one is given."""
+    if constrained_slew is None:
+        constrained_slew = min(context.grids["constraint"]["index_2"]) * 1e-9
     related = context.grids["constraint"]["index_1"]
     row = min(range(len(related)), key=lambda index: abs(related[index] * 1e-9 - related_slew))
+    constrained = context.grids["constraint"]["index_2"]
+    column = min(range(len(constrained)), key=lambda index: abs(constrained[index] * 1e-9 - constrained_slew))
     if arc.clear:
         data_edge = "rise"
     elif arc.select:
@@ -371,7 +394,8 @@ def relaxed_point(context, arc, related_slew: float, edge: str, polarity: int | 
         data_edge, polarity = "rise", (0 if edge == "rise" else 1) if polarity is None else polarity
     else:
         data_edge = edge
-    point = Point(arc, "setup", data_edge, row, 0, related_slew, fastest, context=context, polarity=polarity)
+    point = Point(arc, "setup", data_edge, row, column, related_slew, constrained_slew, context=context,
+                  polarity=polarity)
     twin = reference_twin(point)
     _, old, new = point_levels(twin)
     if ("rise" if new > old else "fall") != edge:
@@ -381,12 +405,15 @@ def relaxed_point(context, arc, related_slew: float, edge: str, polarity: int | 
 
 def reference_twin(point: Point) -> Point:
     """The point whose relaxed case gives D0. Where a correct capture moves no
-    output (removal), D0 comes from the setup side of the same arc and slews, which
-    captures the data and moves it."""
+    output (removal, latch hold, a clock gate keeping its output low), D0 comes from
+    the setup side of the same arc and slews, which captures the data and moves it."""
     _, old, new = point_levels(point)
     if old != new:
         return point
-    twin = Point(point.arc, "setup", "rise" if point.arc.opposite else point.edge, point.row, point.column,
+    edge = "rise" if point.arc.opposite else point.edge
+    if point.arc.rest is not None:
+        edge = "rise" if point.arc.rest == 0 else "fall"
+    twin = Point(point.arc, "setup", edge, point.row, point.column,
                  point.related_slew, point.constrained_slew, context=point.context, polarity=point.polarity)
     if len(set(point_levels(twin)[1:])) != 2:
         raise RunError(f"{point.label}: no relaxed case of its arc moves the output")
@@ -645,6 +672,7 @@ def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
         f"pass-fail: {criteria.RULES['pass-fail']}",
         f"pushout: {criteria.RULES['pushout']}, f = {fraction:g}",
         f"observation: {criteria.RULES['observation']}",
+        *arc_lines(context.cell),
         f"resolution: {RESOLUTION * 1e12:g} ps, the passing end of the final bracket",
         f"load on the output: {min(context.grids['delay']['index_2']):g} pF",
         f"transients {transients} for {len(points)} table points ({transients / len(points):.1f} a point) "
@@ -675,6 +703,24 @@ def history_lines(cell) -> list:
         floating = [net for net, reached in cell.floating.items() if history in reached]
         lines.append(f"history {history}: {HISTORIES[history]}; arcs of {', '.join(pins)}"
                      + (f"; floating nets {', '.join(floating)}" if floating else ""))
+    return lines
+
+
+def arc_lines(cell) -> list:
+    """What the criteria time and bound on a latch or a clock gate, where that differs
+    from a flip-flop."""
+    lines = []
+    for arc in cell.constraints:
+        if arc.transparent:
+            lines.append(f"latch: {arc.output} follows {arc.pin} while {arc.related} is open, so setup is timed "
+                         f"from the {arc.pin} edge (50 %) with D0 the {arc.pin} to {arc.output} delay of a relaxed "
+                         f"case at the same slews, kept per {arc.pin} slew, and hold keeps the value that the open "
+                         f"latch shows, with pushout bounding the excursion of {arc.output}")
+        if arc.rest is not None:
+            lines.append(f"clock gate: {arc.output} rests at {arc.rest} while {arc.related} is low, so a case that "
+                         f"captures {arc.rest} moves no output and pushout bounds its excursion, D0 is "
+                         f"{arc.related} to {arc.output} of a capture of {1 - arc.rest}, and {arc.related} stays "
+                         f"at its new level to the end of every case")
     return lines
 
 

@@ -35,12 +35,15 @@ HEADER_NUMBERS = (
 POWER_TYPES = {"primary_power", "nwell"}
 GROUND_TYPES = {"primary_ground", "pwell"}
 
-STATE_KEYS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
+STATE_KEYS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in"), "statetable": ("table",)}
 STATE_OPTIONAL = ("clear", "preset", "clear_preset_var1", "clear_preset_var2")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 
 LIMITS = {"input": ("max_transition",), "output": ("max_capacitance", "max_transition")}
-PIN_KEYS = {"name", "direction", "clock", "function", "timing", *CAPACITANCES, *LIMITS["output"]}
+GATING_PINS = {"clock_gate_enable_pin": "input", "clock_gate_clock_pin": "input", "clock_gate_out_pin": "output"}
+GATING_KINDS = {"latch_posedge", "latch_negedge"}
+PIN_KEYS = {"name", "direction", "clock", "function", "state_function", "internal_node", "timing", *CAPACITANCES,
+            *LIMITS["output"], *GATING_PINS}
 TIMING_KEYS = {
     "related_pin", "timing_type", "timing_sense", "when", "sdf_cond",
     "violation_delay_degrade_pct", "index_1", "index_2",
@@ -312,8 +315,12 @@ class _Library:
         self.degrade_used = False
         self.used[self.name(self.waveform, "template")] = self.template_of(self.waveform["template"])
 
+        gating = self.gating(cell, pins)
+
         with text.group(f'cell ("{name}")'):
             text.attribute("area", number(area))
+            if gating is not None:
+                text.string("clock_gating_integrated_cell", gating)
             text.string("driver_waveform_fall", self.waveform_name)
             text.string("driver_waveform_rise", self.waveform_name)
             self.state(text, self.mapping(self.need(cell, "state"), "state"))
@@ -321,6 +328,27 @@ class _Library:
             for pin in pins:
                 self.pin(text, pin)
                 self.where = f"cell {name}"
+
+    def gating(self, cell, pins):
+        """The clock gate's kind, where the cell is one, after checking that its pins
+        name each role exactly once and on a pin of the right direction."""
+        kind = cell.get("clock_gating_integrated_cell")
+        roles = {key: [p.get("name") for p in pins if isinstance(p, dict) and key in p] for key in GATING_PINS}
+        if kind is None:
+            marked = [key for key, names in roles.items() if names]
+            if marked:
+                self.fail(f"{marked[0]} on a cell that is no clock gate")
+            return None
+        if kind not in GATING_KINDS:
+            self.fail(f"clock_gating_integrated_cell {kind!r} is not one of {sorted(GATING_KINDS)}")
+        for key, names in roles.items():
+            if len(names) != 1:
+                self.fail(f"a clock gate needs exactly one {key}, not {len(names)}")
+        for p in pins:
+            for key, direction in GATING_PINS.items():
+                if key in p and (p[key] is not True or p.get("direction") != direction):
+                    self.fail(f"{key} on pin {p.get('name')} must be true on an {direction} pin")
+        return kind
 
     def read_pg_pins(self, pg_pins):
         if not isinstance(pg_pins, (list, tuple)):
@@ -356,11 +384,13 @@ class _Library:
     def state(self, text, state):
         kind = self.need(state, "kind")
         if kind not in STATE_KEYS:
-            self.fail(f"state kind {kind!r} is neither ff nor latch")
+            self.fail(f"state kind {kind!r} is not one of {', '.join(STATE_KEYS)}")
         names = self.need(state, "names")
         if not isinstance(names, (list, tuple)) or len(names) != 2:
             self.fail("state names is not a pair")
         names = [self.quoted(v, "state name") for v in names]
+        # a statetable names its inputs and its internal nodes, each list separated by spaces
+        self.nodes = set(names[1].split()) if kind == "statetable" else set()
 
         with text.group(f'{kind} ("{names[0]}","{names[1]}")'):
             for key in STATE_KEYS[kind]:
@@ -376,8 +406,14 @@ class _Library:
         if unknown:
             self.fail(f"unknown keys {sorted(unknown)}")
         direction = self.need(pin, "direction")
-        if direction not in ("input", "output", "inout"):
+        if direction not in ("input", "output", "inout", "internal"):
             self.fail(f"direction {direction!r}")
+        if direction == "internal" and pin.get("internal_node") not in self.nodes:
+            self.fail(f"internal pin names no node of a statetable: {pin.get('internal_node')!r}")
+        if direction != "internal" and "internal_node" in pin:
+            self.fail("internal_node on a pin that is not internal")
+        if direction in ("output", "inout") and ("function" in pin) == ("state_function" in pin):
+            self.fail("needs exactly one of function and state_function")
 
         with text.group(f'pin ("{name}")'):
             text.string("direction", direction)
@@ -386,9 +422,12 @@ class _Library:
                 self.fail(f"clock {clock!r} is not true or false")
             if clock:
                 text.attribute("clock", "true")
+            for key in GATING_PINS:
+                if key in pin:
+                    text.attribute(key, "true")
 
             for key in CAPACITANCES:
-                if direction != "output" or key in pin:
+                if direction not in ("output", "internal") or key in pin:
                     text.attribute(key, number(self.real(self.need(pin, key), key)))
 
             allowed = LIMITS.get(direction, ())
@@ -404,8 +443,11 @@ class _Library:
 
             text.string("related_power_pin", self.power["primary_power"])
             text.string("related_ground_pin", self.power["primary_ground"])
-            if direction != "input":
-                text.string("function", self.name(pin, "function"))
+            if direction == "internal":
+                text.string("internal_node", self.name(pin, "internal_node"))
+            elif direction != "input":
+                key = "function" if "function" in pin else "state_function"
+                text.string(key, self.name(pin, key))
 
             timings = pin.get("timing", [])
             if not isinstance(timings, (list, tuple)):

@@ -304,12 +304,22 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
         if name in slews:
             pin["max_transition"] = slews[name]
         pins.append(pin)
+    table = cell.state["kind"] == "statetable"
     for name in cell.outputs:
-        pin = {"name": name, "direction": "output", "function": cell.functions[name], "timing": delays.get(name, [])}
+        pin = {"name": name, "direction": "output", "state_function" if table else "function": cell.functions[name],
+               "timing": delays.get(name, [])}
         if name in outputs:
             pin["max_transition"] = outputs[name].max_transition
             pin["max_capacitance"] = outputs[name].max_capacitance
         pins.append(pin)
+    if table:
+        pins.extend({"name": node, "direction": "internal", "internal_node": node}
+                    for node in cell.state["names"][1].split())
+    roles = {"enable": "clock_gate_enable_pin", "clock": "clock_gate_clock_pin", "out": "clock_gate_out_pin"}
+    for pin in pins:
+        for role, key in roles.items():
+            if cell.gating.get(role) == pin["name"]:
+                pin[key] = True
 
     plain = "netlist plain" in comments[0]
     provenance = [line for line in comments if line.startswith(("command", "load on"))]
@@ -322,8 +332,8 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
         f"{'kit plain' if plain else 'Magic-extracted'} netlist",
         f"constraints from the {criterion} criterion"
         + (f", f = {fraction:g}" if criterion == "pushout" else ""),
-        *[line for line in comments if line.startswith(("pass-fail:", "pushout:", "observation:", "resolution:",
-                                                        "history rule:", "history "))],
+        *[line for line in comments if line.startswith(("pass-fail:", "pushout:", "observation:", "latch:",
+                                                        "clock gate:", "resolution:", "history rule:", "history "))],
         "min_pulse_width from the same criterion, the larger width of the two captured values",
         *[line for line in pulse_comments if line.startswith(pulse.RULE_NAMES)],
         "max_transition: the largest slew that the cell's tables index at the pin, for an output its input slew",
@@ -345,6 +355,7 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
         "cell": {
             "name": cell.full_name,
             "area": kits.cell_area(kit, cell.name),
+            **({"clock_gating_integrated_cell": cell.gating["kind"]} if cell.gating else {}),
             "state": cell.state,
             "pg_pins": [["VPWR", "primary_power"], ["VGND", "primary_ground"], ["VPB", "nwell"], ["VNB", "pwell"]],
             "pins": pins,
