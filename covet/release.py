@@ -164,7 +164,8 @@ def judge(data: dict, folder: Path, configuration: Configuration, libs: dict) ->
             raise RunError(f"{configuration.path} and its includes set no reference_{kind}_pct")
         goals = [goal["max"] for goal in configuration.goals
                  if goal.get("figure") == f"kit_median_error_{corner.name}_constraints_pct" and "max" in goal]
-        found = cell_medians(Path(folder) / "models" / f"reference.{corner.name}.csv")
+        path = Path(folder) / "models" / f"reference.{corner.name}.csv"
+        found = cell_medians(path)
         for cell in libs[corner.name]:
             if PREFIX + cell not in found:
                 raise RunError(f"signoff compared {corner.name} with the kit but its reference file has no "
@@ -174,11 +175,32 @@ def judge(data: dict, folder: Path, configuration: Configuration, libs: dict) ->
                                         ("constraints", "constraints", min(goals, default=None))):
                 if group in found[PREFIX + cell] and limit is not None:
                     median, count = found[PREFIX + cell][group]
-                    if median > limit:
-                        misses.append(Miss(configuration.name, cell, corner.name, None,
-                                           f"kit median of {label} {median:.2f} % over {count} entries, "
-                                           f"bound {limit:g} %"))
+                    if median <= limit:
+                        continue
+                    reason = f"kit median of {label} {median:.2f} % over {count} entries, bound {limit:g} %"
+                    if group == "delays":
+                        misses.append(Miss(configuration.name, cell, corner.name, None, reason))
+                        continue
+                    # the median of the arcs together never exceeds the largest of their own
+                    # medians, so the worst arc is left out and signoff judges the rest again
+                    name, arc_median, arc_count = worst_constraint_arc(path, PREFIX + cell)
+                    misses.append(Miss(configuration.name, cell, corner.name, name,
+                                       f"{reason}; this arc's own kit median {arc_median:.2f} % over "
+                                       f"{arc_count} entries"))
     return misses, medians, unplaced
+
+
+def worst_constraint_arc(path: Path, cell: str):
+    """The constraint arc of a cell whose own median error against the kit is largest, as
+    (arc name, median in %, entries), its conditioned and unconditioned tables together."""
+    arcs = {}
+    for (name, arc, timing_type, table), errors in report.reference_errors(Path(path)).items():
+        if name == cell and table not in report.DELAY_TABLES:
+            arcs.setdefault(f"{arc.split('@')[0]}/{timing_type}", []).extend(errors)
+    if not arcs:
+        raise RunError(f"{path} has no constraint entry of {cell}")
+    chosen = max(sorted(arcs), key=lambda arc: statistics.median(arcs[arc]))
+    return chosen, statistics.median(arcs[chosen]), len(arcs[chosen])
 
 
 # pending rows

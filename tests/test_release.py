@@ -535,3 +535,47 @@ def test_outside_a_work_tree_the_release_is_refused(project, monkeypatch):
     monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(project.parent))
     with pytest.raises(RunError, match="git status failed"):
         release.refuse_local_changes()
+
+
+# an arc whose own kit median misses the constraint goal
+
+def constraint_reference(folder, rows):
+    models = Path(folder) / "models"
+    models.mkdir(parents=True, exist_ok=True)
+    lines = ["cell,arc,timing_type,table,index,own_ps,kit_ps"]
+    for arc, timing_type, errors in rows:
+        for index, error in enumerate(errors):
+            lines.append(f"{FIRST},{arc},{timing_type},rise_constraint,{index} 0,{100 * (1 + error / 100):.4f},100")
+    lines += [f"{FIRST},CLK-Q,rising_edge,cell_rise,{index} 0,101,100" for index in range(9)]
+    (models / "reference.tt_025C_1v80.csv").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["worst first", "worst second"])
+def test_worst_constraint_arc_takes_the_largest_own_median(tmp_path, order):
+    rows = [("CLK-D", "setup_rising", [30, 31, 32]), ("CLK-D@DE", "hold_rising", [5, 6, 7])]
+    constraint_reference(tmp_path, rows if order == 0 else rows[::-1])
+    assert release.worst_constraint_arc(tmp_path / "models" / "reference.tt_025C_1v80.csv", FIRST) == (
+        "CLK-D/setup_rising", pytest.approx(31.0), 3)
+    with pytest.raises(RunError, match="no constraint entry"):
+        release.worst_constraint_arc(tmp_path / "models" / "reference.tt_025C_1v80.csv", SECOND)
+
+
+def judged(project, rows):
+    constraint_reference(project / "build" / "signoff" / "library", rows)
+    data = {"checks": {}, "figures": {"kit_median_error_tt_025C_1v80_extracted_pct": 1.0}}
+    configuration = release.read_configuration()
+    misses, _, _ = release.judge(data, project / "build" / "signoff" / "library", configuration,
+                                 {"tt_025C_1v80": ["dfxtp_1"], "tt_025C_0v90": []})
+    return misses
+
+
+def test_a_constraint_median_miss_leaves_out_the_arc_over_the_goal(project):
+    # the cell's constraints sit at 31 %, the setup arc at 40.5 % and the hold arc at 21.5 %
+    misses = judged(project, [("CLK-D", "hold_rising", [5, 21, 22, 23]), ("CLK-D", "setup_rising", [39, 40, 41, 42])])
+    assert [miss.key for miss in misses] == ["own:omitted:dfxtp_1/CLK-D/setup_rising/tt_025C_1v80"]
+    assert misses[0].reason == ("kit median of constraints 31.00 % over 8 entries, bound 20 %; "
+                                "this arc's own kit median 40.50 % over 4 entries")
+
+
+def test_a_constraint_median_just_within_the_goal_leaves_out_nothing(project):
+    assert judged(project, [("CLK-D", "setup_rising", [19, 20, 40, 41]), ("CLK-D", "hold_rising", [1, 2, 3, 4])]) == []
