@@ -418,14 +418,13 @@ def moved_samples(point: Point) -> list:
 
 
 def predict(point: Point, criterion: str, search: Search, fraction: float):
-    samples = moved_samples(point)
-    limit = (1.0 + fraction) * point.reference
     if criterion == "pushout":
-        return guide.pushout_probes(samples, limit, point.reference, search.failing, search.passing)
+        limit = (1.0 + fraction) * point.reference
+        return guide.pushout_probes(moved_samples(point), limit, point.reference, search.failing, search.passing,
+                                    search.kept)
     distances = {offset: abs(seen.final - expected.new * expected.vdd) / expected.vdd
                  for offset, (seen, expected) in point.evidence.items()}
-    return (guide.observed_probes(distances, criteria.PASS_FAIL_BAND, search.failing, search.passing)
-            or guide.pass_fail_probes(samples, limit, point.reference, search.failing, search.passing))
+    return guide.observed_probes(distances, criteria.PASS_FAIL_BAND, search.failing, search.passing, search.kept)
 
 
 def run_searches(judge: Judge, points: list, report, parts: list | None = None) -> int:

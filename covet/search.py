@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 from .errors import RunError
@@ -5,12 +6,17 @@ from .errors import RunError
 RESOLUTION = 0.5e-12
 WIDENINGS = 4
 
+# a steered search may take this many rounds more than bisection from its first judged bracket
+SLACK = 2
+
 
 @dataclass
 class Search:
     """Bisection of one offset, where a larger offset is easier. A model of the
     boundary may steer the probes, but the bracket always holds a judged passing
-    and a judged failing end, and the passing end is the value."""
+    and a judged failing end, and the passing end is the value. kept counts, for
+    each end, the steered rounds in a row in which it stayed while the other end
+    moved, for the Illinois rule of the steering."""
 
     name: str
     passing: float
@@ -23,8 +29,11 @@ class Search:
     fell_back: bool = False
     transients: int = 0
     step: float = 0.0
+    slack: int = SLACK
+    origin: float | None = None
+    inner_rounds: int = 0
     steered: bool = False
-    stalled: bool = False
+    kept: dict = field(default_factory=lambda: {"passing": 0, "failing": 0})
 
     def __post_init__(self):
         if not self.passing > self.failing:
@@ -53,23 +62,46 @@ class Search:
 
     def probes(self, steering: list | None = None) -> list[float]:
         """Offsets to judge next: the ends while they are unknown, then the
-        steering offsets that lie inside the bracket, or the midpoint where
-        there are none or the last steered round stalled."""
+        steering offsets, or the midpoint where there are none inside the bracket.
+        Steering is held to the bracket that bisection from the first judged
+        bracket would leave with slack rounds to spare: each probe must leave
+        either side no wider than that bound after this round, so a steered
+        search never needs more than slack rounds beyond bisection."""
         self.steered = False
         if self.closed:
             return []
         if not self.ends_known:
             return [end for end in (self.passing, self.failing) if end not in self.judged]
 
+        if self.origin is None:
+            self.origin, self.inner_rounds = self.width, 0
+        halvings = max(0, math.ceil(math.log2(self.origin / self.resolution)))
+        bound = self.resolution * 2.0 ** (halvings + self.slack - self.inner_rounds - 1)
+        self.inner_rounds += 1
+
         middle = 0.5 * (self.passing + self.failing)
-        if steering is None or self.stalled:
+        low, high = self.passing - bound, self.failing + bound
+        if steering is None or low > high:
             return [middle]
-        chosen = sorted({offset for offset in steering
-                         if self.failing < offset < self.passing and offset not in self.judged})
+        chosen = sorted({min(max(offset, low), high) for offset in steering if math.isfinite(offset)})
+        chosen = [offset for offset in chosen if self.failing < offset < self.passing and offset not in self.judged]
         if not chosen:
             return [middle]
-        self.steered = True
+        self.steered = all(offset in steering for offset in chosen)
         return chosen
+
+    def note_round(self, before: tuple | None) -> None:
+        """Counts which end stayed put in the round that began with the ends before,
+        while the steering placed every probe as it asked."""
+        if before is None or not self.ends_known or not self.steered:
+            self.kept = {"passing": 0, "failing": 0}
+            return
+        moved = {"passing": self.passing != before[0], "failing": self.failing != before[1]}
+        for end, other in (("passing", "failing"), ("failing", "passing")):
+            if moved[end]:
+                self.kept[end] = 0
+            elif moved[other]:
+                self.kept[end] += 1
 
     def observe(self, offset: float, passed: bool) -> None:
         if offset in self.judged:
@@ -100,6 +132,7 @@ class Search:
             raise RunError(f"{self.name}: the failure at {failure:.4g} lies above every pass")
         self.passing = min(passes)
         self.failing = max(x for x, passed in self.judged.items() if not passed and x < self.passing)
+        self.origin = None
 
     def _settle(self) -> None:
         while self.ends_known:
@@ -124,6 +157,7 @@ class Search:
     def _widen(self, pass_ok: bool) -> None:
         # the wrong end is known on the other side, so it becomes the near end
         self.widened += 1
+        self.origin = None
         if not pass_ok:
             self.failing = self.passing
             self.passing = self.passing + self.step
@@ -136,6 +170,7 @@ class Search:
         if self.cold is None or self.fell_back:
             raise RunError(f"{self.name}: no boundary found after {self.widened} widenings")
         self.fell_back = True
+        self.origin = None
         self.passing, self.failing = self.cold
         self.step = self.passing - self.failing
 
@@ -159,12 +194,12 @@ def bisect(searches: list, judge, report=None, predict=None) -> int:
     rounds = 0
     while True:
         planned = {}
-        widths = {}
+        before = {}
         for search in searches:
             predicted = None
-            if predict is not None and search.ends_known and not search.closed and not search.stalled:
+            if predict is not None and search.ends_known and not search.closed:
                 predicted = predict(search)
-            widths[id(search)] = search.width if search.ends_known else None
+            before[id(search)] = (search.passing, search.failing) if search.ends_known else None
             planned[id(search)] = search.probes(predicted)
 
         requests = [(search, offset) for search in searches for offset in planned[id(search)]]
@@ -177,11 +212,8 @@ def bisect(searches: list, judge, report=None, predict=None) -> int:
         for (search, offset), passed in sorted(zip(requests, verdicts), key=lambda item: item[0][1]):
             search.observe(offset, passed)
 
-        # a steered round that did not halve the bracket is followed by a plain one
         for search in searches:
-            before = widths[id(search)]
-            search.stalled = (search.steered and before is not None and search.ends_known
-                              and search.width > 0.5 * before)
+            search.note_round(before[id(search)])
         rounds += 1
         if report is not None:
             report(rounds, sum(1 for search in searches if not search.closed))

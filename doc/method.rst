@@ -123,8 +123,9 @@ error that names the point and criterion, and so do a pass end that fails and a 
 passes.
 
 Each transient is judged under both criteria and narrows the other criterion's bracket when it
-falls inside it, and an offset judged once is never simulated again. Where the samples allow, a
-model of the delay steers the next probes, which always lie strictly inside the bracket:
+falls inside it, and an offset judged once is never simulated again. Where the samples allow, one
+probe a round is placed by false position on a quantity that meets zero at the boundary, and the
+midpoint is probed otherwise:
 
 .. list-table::
    :header-rows: 1
@@ -133,21 +134,28 @@ model of the delay steers the next probes, which always lie strictly inside the 
      - Steering
    * - pushout
      - Near the boundary the excess of the delay over D0 grows about exponentially as the offset
-       shrinks, and with slow data edges closer to linearly. Between a sample above (1 + f) D0 and
-       one below it, the boundary is taken to lie between the interpolations on both scales, and
-       the two probes go just outside that range. Samples below it alone are extrapolated on the
-       log scale.
+       shrinks, so the quantity is ln((D - D0) / (f D0)) between the bracket ends. A failing end
+       without a measurable delay (its output never crossed, or it failed pass-fail) lies where the
+       excess has run away and places nothing. The two lowest passing samples then extrapolate on
+       the same scale where both exceed D0 by at least f D0 / 4, because slow data edges bend the
+       curve farther out, and the midpoint is probed otherwise.
    * - pass-fail
      - Where the capture is slow rather than metastable (at low VDD), the output at the
-       observation time moves smoothly across the 10 % band, and the boundary is interpolated
-       between the bracket ends on it, once the failing end's output has left the old rail by
-       5 % of VDD. Otherwise, close to the boundary b the capture is metastable and the delay runs
-       away as -tau ln(x - b). Two passing samples whose delay exceeds D0 by 0.3 D0 or more place
-       b for tau from 0.1 D0 to 0.25 D0, and the two probes go to the ends of that range. A range that
-       reaches more than 4 times the samples' spacing below them is no run-away and steers
-       nothing, and a range narrower than the resolution is probed by a pair just under it apart.
+       observation time moves smoothly across the 10 % band. Once the failing end's output has
+       left the old rail by 5 % of VDD, the quantity is the logarithm of the output's distance from
+       the correct rail over the band, with the distance taken as at least 1e-4 VDD. A settling
+       output approaches its rail exponentially, so the logarithm stays close to a line on the
+       passing side, where the distance itself bends flat. A failing end still at the old rail
+       leaves the midpoint. Where the capture is metastable (at tt_025C_1v80), the output at the
+       observation time sits at one rail or the other, so pass-fail is then bisected.
 
-A steered round that does not halve the bracket is followed by a plain midpoint. A bracket closes at
+False position follows the Illinois rule. An end that stays put for a second steered round in a
+row has its value halved, and again for each further round, so that the estimates cannot keep
+landing on one side of the boundary. An estimate within 0.45 ps of an end is moved 0.45 ps inside
+it, so that a right estimate closes the bracket at once. Every probe is held where it leaves either
+side of the bracket no wider than bisection from the first judged bracket would leave it with two
+rounds to spare, and a probe outside that range is moved to its edge. A steered search therefore
+takes at most two rounds more than bisection, whatever the samples. A bracket closes at
 0.5 ps and the passing end is reported, so a value errs on the safe side by at most 0.5 ps. Where
 verdicts are not monotone (a failure above a pass), the highest failure bounds the boundary from
 below and the lowest pass above it from above, so the value stays on the safe side. This holds for a

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from covet.errors import RunError
-from covet.search import Search, bisect
+from covet.search import SLACK, Search, bisect
 
 PS = 1e-12
 
@@ -143,14 +143,99 @@ def test_straddling_pair_closes_in_one_round():
     assert search.transients == 4
 
 
-def test_stalled_steering_gives_way_to_the_midpoint():
-    # a steer that always lands just below the passing end never halves the bracket
+@pytest.mark.parametrize("steering", [
+    lambda s: [s.passing - 0.1 * PS], lambda s: [s.failing + 0.1 * PS],
+    lambda s: [s.passing - 0.1 * PS, s.failing + 0.1 * PS],
+], ids=["by the passing end", "by the failing end", "by both ends"])
+def test_steering_that_stalls_costs_at_most_the_slack(steering):
+    # a steer that always lands by an end never halves the bracket, and from the ends
+    # bisection needs ceil(log2(200 / 0.5)) = 9 rounds
     calls = []
-    search = steered(-12.3 * PS, lambda s: [s.passing - 0.1 * PS], calls, passing=100 * PS, failing=-100 * PS)
+    search = steered(-12.3 * PS, steering, calls, passing=100 * PS, failing=-100 * PS)
     assert -12.3 * PS <= search.value < -11.8 * PS
-    assert calls[1] == [(search.name, 99.9 * PS)]
-    assert calls[2] == [(search.name, pytest.approx(0.5 * (99.9 - 100) * PS))]
-    assert len(calls) < 40
+    assert len(calls) - 1 <= 9 + SLACK
+
+
+@pytest.mark.parametrize("offset, probe", [(27.9 * PS, 27.9 * PS), (28.1 * PS, 28 * PS),
+                                           (-27.9 * PS, -27.9 * PS), (-28.1 * PS, -28 * PS)])
+def test_steering_held_to_the_bound(offset, probe):
+    # without slack the first steered probe must leave either side within 0.5 ps * 2**8 = 128 ps,
+    # so it lies between 100 - 128 and -100 + 128 ps
+    search = Search("D/setup_rising/fall_constraint[2,0] pushout", 100 * PS, -100 * PS, slack=0)
+    search.observe(100 * PS, True)
+    search.observe(-100 * PS, False)
+    assert search.probes([offset]) == [pytest.approx(probe, abs=1e-18)]
+
+
+def test_steering_without_slack_is_bisection():
+    # 128 ps is 0.5 ps * 2**8, so without slack every probe is the midpoint
+    calls = []
+    search = Search("D/setup_rising/fall_constraint[2,0] pushout", 64 * PS, -64 * PS, slack=0)
+    bisect([search], oracle_judge({search.name: above(37.3 * PS)}, calls),
+           predict=lambda s: [s.passing - 0.1 * PS])
+    assert [offset for call in calls[1:4] for _, offset in call] == [
+        pytest.approx(0.0), pytest.approx(32 * PS), pytest.approx(48 * PS)]
+    assert len(calls) == 1 + 8
+
+
+def test_a_grown_bracket_restarts_the_bound():
+    search = Search("D/hold_rising/rise_constraint[1,1] pushout", 10 * PS, 0.0, slack=0)
+    search.observe(10 * PS, True)
+    search.observe(0.0, False)
+    search.probes([5 * PS])
+    search.observe(5 * PS, True)
+    assert search.origin == 10 * PS
+    # a failure above the passing end widens the bracket to 5 .. 10 ps again from a new origin
+    search.observe(6 * PS, True)
+    search.observe(7 * PS, False)
+    assert (search.failing, search.passing) == (7 * PS, 10 * PS) and search.origin is None
+
+
+def test_kept_counts_rounds_in_a_row():
+    # passes at 32, 16 and 8 ps move the passing end while the failing end stays for three rounds
+    search = Search("D/hold_rising/fall_constraint[0,0] pass-fail", 64 * PS, 0.0)
+    history = []
+    verdict = iter([True, True, True, False, False, True, False])
+
+    def judge(requests):
+        return [offset == 64 * PS if offset in (64 * PS, 0.0) else next(verdict) for _, offset in requests]
+
+    def watch(rounds, open_count):
+        history.append(dict(search.kept))
+
+    bisect([search], judge, watch, predict=lambda s: [0.5 * (s.passing + s.failing)])
+    assert history[:7] == [
+        {"passing": 0, "failing": 0},
+        {"passing": 0, "failing": 1}, {"passing": 0, "failing": 2}, {"passing": 0, "failing": 3},
+        {"passing": 1, "failing": 0}, {"passing": 2, "failing": 0},
+        {"passing": 0, "failing": 1},
+    ]
+
+
+def test_kept_clears_after_a_round_that_was_not_steered():
+    # the steering asks for 1 ps below the passing end, which the bound moves, so the
+    # round counts as a plain one whatever its verdict
+    search = Search("D/hold_rising/fall_constraint[0,0] pass-fail", 64 * PS, 0.0, slack=0)
+    search.observe(64 * PS, True)
+    search.observe(0.0, False)
+    search.kept = {"passing": 0, "failing": 2}
+    before = (search.passing, search.failing)
+    [probe] = search.probes([63 * PS])
+    assert probe == pytest.approx(32 * PS) and not search.steered
+    search.observe(probe, True)
+    search.note_round(before)
+    assert search.kept == {"passing": 0, "failing": 0}
+
+
+def test_kept_clears_when_the_ends_are_judged_again():
+    search = Search("D/hold_rising/fall_constraint[0,0] pass-fail", 16 * PS, 0.0)
+    search.kept = {"passing": 2, "failing": 0}
+    search.note_round(None)
+    assert search.kept == {"passing": 0, "failing": 0}
+    search.observe(16 * PS, False)
+    search.observe(0.0, False)
+    search.note_round((16 * PS, 0.0))
+    assert not search.ends_known and search.kept == {"passing": 0, "failing": 0}
 
 
 @pytest.mark.parametrize("wrong", [[1e-9], [-1e-9], [float("nan")], []])
