@@ -252,6 +252,16 @@ def read_manifest(path: Path) -> dict:
     return manifest
 
 
+def first_history(rows: list) -> list:
+    """Rows with the values of the first history of the case state, where they are given."""
+    chosen = []
+    for row in rows:
+        if row.get("first_pass_fail_ns") and row.get("first_pushout_ns"):
+            row = dict(row, pass_fail_ns=row["first_pass_fail_ns"], pushout_ns=row["first_pushout_ns"])
+        chosen.append(row)
+    return chosen
+
+
 def side_figures(side: dict, corner: str) -> dict:
     files = side["corners"][corner]
     comments, rows = read_results(Path(files["results"]), SEARCH_COLUMNS)
@@ -329,15 +339,17 @@ def search_cost(manifest: dict, run: str) -> str:
     lines += ["", "A target that is missed stands on signoff/pending with its figure.", ""]
 
     for corner in corners:
-        moves = point_moves(figures[(before, corner)]["rows"], figures[(new, corner)]["rows"],
-                            f"{before} and {new} at {corner}")
+        moves = point_moves(first_history(figures[(before, corner)]["rows"]),
+                            first_history(figures[(new, corner)]["rows"]), f"{before} and {new} at {corner}")
         worst = max(abs(after - before_value) for _, _, before_value, after in moves)
         moved = [move for move in moves if abs(move[3] - move[2]) > MOVE_LIMIT_PS]
         lines += [
             f"## Table values at {corner}",
             "",
-            f"Every value of both criteria in ps, {before} against {new}. The largest move is {worst:.2f} ps, "
-            f"and {len(moved)} of {len(moves)} values move by more than {MOVE_LIMIT_PS:g} ps.",
+            f"Every value of both criteria in ps, {before} against {new}, each from the first history of the "
+            "case state where the results give it apart, because the other histories raise values on purpose. "
+            f"The largest move is {worst:.2f} ps, and {len(moved)} of {len(moves)} values move by more than "
+            f"{MOVE_LIMIT_PS:g} ps.",
             "",
             "| timing type | table | related slew (ns) | constrained slew (ns) | criterion | "
             f"{before} | {new} | move |",
