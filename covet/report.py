@@ -203,11 +203,14 @@ def command_time(path: Path) -> dict:
     return {"cpu": found["user"] + found["system"], "wall": found["elapsed"]}
 
 
+def point_key(row: dict) -> tuple:
+    return (row["pin"], row["related_pin"], row["timing_type"], row["table"],
+            float(row["related_slew_ns"]), float(row["constrained_slew_ns"]))
+
+
 def point_moves(old_rows: list, new_rows: list, where: str) -> list:
     """Both criteria of every table point, old and new, in ps."""
-    def key(row):
-        return (row["pin"], row["related_pin"], row["timing_type"], row["table"],
-                float(row["related_slew_ns"]), float(row["constrained_slew_ns"]))
+    key = point_key
 
     old = {key(row): row for row in old_rows}
     new = {key(row): row for row in new_rows}
@@ -253,10 +256,14 @@ def read_manifest(path: Path) -> dict:
 
 
 def first_history(rows: list) -> list:
-    """Rows with the values of the first history of the case state, where they are given."""
+    """Rows with the values of the stored settling pulse, the one history that the
+    searches before the histories knew, where the results give them apart. A point
+    that was searched first from another history has no such value and is left out."""
     chosen = []
     for row in rows:
-        if row.get("first_pass_fail_ns") and row.get("first_pushout_ns"):
+        if row.get("history"):
+            if row["history"] != "pulse":
+                continue
             row = dict(row, pass_fail_ns=row["first_pass_fail_ns"], pushout_ns=row["first_pushout_ns"])
         chosen.append(row)
     return chosen
@@ -339,17 +346,20 @@ def search_cost(manifest: dict, run: str) -> str:
     lines += ["", "A target that is missed stands on signoff/pending with its figure.", ""]
 
     for corner in corners:
-        moves = point_moves(first_history(figures[(before, corner)]["rows"]),
-                            first_history(figures[(new, corner)]["rows"]), f"{before} and {new} at {corner}")
+        compared = first_history(figures[(new, corner)]["rows"])
+        keys = {point_key(row) for row in compared}
+        moves = point_moves([row for row in first_history(figures[(before, corner)]["rows"]) if point_key(row) in keys],
+                            compared, f"{before} and {new} at {corner}")
         worst = max(abs(after - before_value) for _, _, before_value, after in moves)
         moved = [move for move in moves if abs(move[3] - move[2]) > MOVE_LIMIT_PS]
         lines += [
             f"## Table values at {corner}",
             "",
-            f"Every value of both criteria in ps, {before} against {new}, each from the first history of the "
-            "case state where the results give it apart, because the other histories raise values on purpose. "
-            f"The largest move is {worst:.2f} ps, and {len(moved)} of {len(moves)} values move by more than "
-            f"{MOVE_LIMIT_PS:g} ps.",
+            f"Every value of both criteria in ps, {before} against {new}, from the stored settling pulse alone, "
+            "because the other histories of the case state raise values on purpose (reports/history.md). "
+            f"{len(figures[(new, corner)]['rows']) - len(compared)} points that the new search judged first "
+            f"from another history are left out. The largest move is {worst:.2f} ps, and {len(moved)} of "
+            f"{len(moves)} values move by more than {MOVE_LIMIT_PS:g} ps.",
             "",
             "| timing type | table | related slew (ns) | constrained slew (ns) | criterion | "
             f"{before} | {new} | move |",

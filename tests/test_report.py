@@ -363,9 +363,12 @@ def test_history_report_garbled(tmp_path):
 
 
 def test_first_history_values_stand_in_for_the_table_values():
-    rows = [dict(result_row(0.0414, 0.0830), first_pass_fail_ns="0.0410", first_pushout_ns="0.0730"),
+    rows = [dict(result_row(0.0414, 0.0830), history="pulse", first_pass_fail_ns="0.0410", first_pushout_ns="0.0730"),
+            dict(result_row(0.05, 0.06, slew="1.5"), history="long", first_pass_fail_ns="0.05",
+                 first_pushout_ns="0.06"),
             result_row(0.02, 0.03, slew="0.5")]
     chosen = report.first_history(rows)
+    assert len(chosen) == 2
     assert (chosen[0]["pass_fail_ns"], chosen[0]["pushout_ns"]) == ("0.0410", "0.0730")
     assert (chosen[1]["pass_fail_ns"], chosen[1]["pushout_ns"]) == ("0.02", "0.03")
     assert rows[0]["pushout_ns"] == "0.083"
