@@ -368,7 +368,48 @@ def search_cost(manifest: dict, run: str) -> str:
               f"| {after - value:+.2f} |" for point, criterion, value, after in moves],
             "",
         ]
+        lines += finer_lines(manifest, corner, moves, before, new)
     return "\n".join(lines)
+
+
+def finer_lines(manifest: dict, corner: str, moves: list, before: str, new: str) -> list:
+    """The values that moved by more than the limit, beside a fresh search of the same
+    points at a finer time step, which the manifest gives as finer: {corner, command,
+    points: {KEY: {pass-fail: ps, pushout: ps}}}."""
+    moved = [move for move in moves if abs(move[3] - move[2]) > MOVE_LIMIT_PS]
+    if not moved:
+        return []
+    finer = [entry for entry in manifest.get("finer", []) if entry.get("corner") == corner]
+    if len(finer) != 1 or not isinstance(finer[0].get("points"), dict):
+        raise RunError(f"{len(moved)} values move by more than {MOVE_LIMIT_PS:g} ps at {corner}, and the manifest "
+                       "gives no finer search of them")
+    entry = finer[0]
+    lines = [f"The values that moved were searched again at a finer time step, from the stored settling pulse "
+             f"with their own D0: `{entry.get('command', '')}`.", "",
+             f"| timing type | table | related slew (ns) | constrained slew (ns) | criterion | {before} | {new} | "
+             f"finer | nearer |", "|---|---|---|---|---|---|---|---|---|"]
+    for point, criterion, value, after in moved:
+        key = finer_key(point, entry["points"])
+        if key is None or criterion not in entry["points"][key]:
+            raise RunError(f"the finer search lacks {' '.join(str(part) for part in point)} {criterion}")
+        fine = float(entry["points"][key][criterion])
+        nearer = new if abs(after - fine) < abs(value - fine) else before
+        lines.append(f"| {point[2]} | {point[3]} | {point[4]:g} | {point[5]:g} | {criterion} | {value:.2f} | "
+                     f"{after:.2f} | {fine:.2f} | {nearer} |")
+    return [*lines, ""]
+
+
+SLEW_INDEX = (0.01, 0.5, 1.5)
+
+
+def finer_key(point: tuple, points: dict):
+    """The key PIN/TIMING_TYPE/TABLE/ROW/COLUMN of a point on the kit's constraint grid."""
+    try:
+        row, column = SLEW_INDEX.index(point[4]), SLEW_INDEX.index(point[5])
+    except ValueError:
+        return None
+    key = f"{point[0]}/{point[2]}/{point[3]}/{row}/{column}"
+    return key if key in points else None
 
 
 def history_report(paths: list, run: str) -> str:

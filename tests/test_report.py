@@ -271,7 +271,10 @@ def manifest(tmp_path, new_transients=(30, 42), new_seconds=45):
                                          for corner in corners})
     new = side(tmp_path, "new", {corner: (new_header(count, 60, new_seconds), (0.0419, 0.07412), 40, "0:50")
                                  for corner, count in zip(corners, new_transients)})
-    return {"commands": ["covet constrain --cells dfxtp_1"], "sides": [first, current, new]}
+    points = {"D/setup_rising/rise_constraint/0/0": {"pass-fail": 41.8, "pushout": 74.0},
+              "D/setup_rising/rise_constraint/1/0": {"pass-fail": 41.8, "pushout": 73.1}}
+    return {"commands": ["covet constrain --cells dfxtp_1"], "sides": [first, current, new],
+            "finer": [{"corner": corner, "command": "a finer search", "points": points} for corner in corners]}
 
 
 def test_search_cost_side_by_side(tmp_path):
@@ -372,3 +375,19 @@ def test_first_history_values_stand_in_for_the_table_values():
     assert (chosen[0]["pass_fail_ns"], chosen[0]["pushout_ns"]) == ("0.0410", "0.0730")
     assert (chosen[1]["pass_fail_ns"], chosen[1]["pushout_ns"]) == ("0.02", "0.03")
     assert rows[0]["pushout_ns"] == "0.083"
+
+
+def test_search_cost_needs_a_finer_search_of_every_value_that_moved(tmp_path):
+    written = manifest(tmp_path)
+    finer = written.pop("finer")
+    with pytest.raises(RunError, match="no finer search"):
+        report.search_cost(written, "of a test")
+    written["finer"] = finer
+    points = finer[0]["points"]
+    text = report.search_cost(written, "of a test")
+    # 74.0 ps lies nearer the new 74.12 ps, 73.1 ps nearer the current 73.00 ps
+    assert "| setup_rising | rise_constraint | 0.01 | 0.01 | pushout | 73.00 | 74.12 | 74.00 | new |" in text
+    assert "| setup_rising | rise_constraint | 0.5 | 0.01 | pushout | 73.00 | 74.12 | 73.10 | current |" in text
+    del points["D/setup_rising/rise_constraint/1/0"]["pushout"]
+    with pytest.raises(RunError, match="lacks"):
+        report.search_cost(written, "of a test")
