@@ -50,7 +50,10 @@ simulated again at every landing without being characterised again. Only a last 
 `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on
 `signoff/pending`, the one list of unmet figures, which CI prints. CI fails when any row there names an
 accuracy check. The time of the library run, in total and per cell and corner, is given in
-`reports/ci_time.md`.
+`reports/ci_time.md`. CI also prints the history report of the CI sample (`python -m covet.report
+history`), which gives for each arc and corner the points that a history other than the first set,
+the most that one raised a value and what the other histories cost. `reports/history.md` holds that
+report for the release run and the CI sample.
 
 signoff/library.toml takes its lib folders from the `[vars]` entry `lib`, which is `liberty` unless
 `-D lib=build/lib` is given. Cells and corners of the specification that have no committed lib stand
