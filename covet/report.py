@@ -203,11 +203,14 @@ def command_time(path: Path) -> dict:
     return {"cpu": found["user"] + found["system"], "wall": found["elapsed"]}
 
 
+def point_key(row: dict) -> tuple:
+    return (row["pin"], row["related_pin"], row["timing_type"], row["table"],
+            float(row["related_slew_ns"]), float(row["constrained_slew_ns"]))
+
+
 def point_moves(old_rows: list, new_rows: list, where: str) -> list:
     """Both criteria of every table point, old and new, in ps."""
-    def key(row):
-        return (row["pin"], row["related_pin"], row["timing_type"], row["table"],
-                float(row["related_slew_ns"]), float(row["constrained_slew_ns"]))
+    key = point_key
 
     old = {key(row): row for row in old_rows}
     new = {key(row): row for row in new_rows}
@@ -250,6 +253,20 @@ def read_manifest(path: Path) -> dict:
             raise RunError(f"{path}: the sides do not run the same corners")
         corners = set(side["corners"])
     return manifest
+
+
+def first_history(rows: list) -> list:
+    """Rows with the values of the stored settling pulse, the one history that the
+    searches before the histories knew, where the results give them apart. A point
+    that was searched first from another history has no such value and is left out."""
+    chosen = []
+    for row in rows:
+        if row.get("history"):
+            if row["history"] != "pulse":
+                continue
+            row = dict(row, pass_fail_ns=row["first_pass_fail_ns"], pushout_ns=row["first_pushout_ns"])
+        chosen.append(row)
+    return chosen
 
 
 def side_figures(side: dict, corner: str) -> dict:
@@ -329,15 +346,20 @@ def search_cost(manifest: dict, run: str) -> str:
     lines += ["", "A target that is missed stands on signoff/pending with its figure.", ""]
 
     for corner in corners:
-        moves = point_moves(figures[(before, corner)]["rows"], figures[(new, corner)]["rows"],
-                            f"{before} and {new} at {corner}")
+        compared = first_history(figures[(new, corner)]["rows"])
+        keys = {point_key(row) for row in compared}
+        moves = point_moves([row for row in first_history(figures[(before, corner)]["rows"]) if point_key(row) in keys],
+                            compared, f"{before} and {new} at {corner}")
         worst = max(abs(after - before_value) for _, _, before_value, after in moves)
         moved = [move for move in moves if abs(move[3] - move[2]) > MOVE_LIMIT_PS]
         lines += [
             f"## Table values at {corner}",
             "",
-            f"Every value of both criteria in ps, {before} against {new}. The largest move is {worst:.2f} ps, "
-            f"and {len(moved)} of {len(moves)} values move by more than {MOVE_LIMIT_PS:g} ps.",
+            f"Every value of both criteria in ps, {before} against {new}, from the stored settling pulse alone, "
+            "because the other histories of the case state raise values on purpose (reports/history.md). "
+            f"{len(figures[(new, corner)]['rows']) - len(compared)} points that the new search judged first "
+            f"from another history are left out. The largest move is {worst:.2f} ps, and {len(moved)} of "
+            f"{len(moves)} values move by more than {MOVE_LIMIT_PS:g} ps.",
             "",
             "| timing type | table | related slew (ns) | constrained slew (ns) | criterion | "
             f"{before} | {new} | move |",
@@ -346,7 +368,48 @@ def search_cost(manifest: dict, run: str) -> str:
               f"| {after - value:+.2f} |" for point, criterion, value, after in moves],
             "",
         ]
+        lines += finer_lines(manifest, corner, moves, before, new)
     return "\n".join(lines)
+
+
+def finer_lines(manifest: dict, corner: str, moves: list, before: str, new: str) -> list:
+    """The values that moved by more than the limit, beside a fresh search of the same
+    points at a finer time step, which the manifest gives as finer: {corner, command,
+    points: {KEY: {pass-fail: ps, pushout: ps}}}."""
+    moved = [move for move in moves if abs(move[3] - move[2]) > MOVE_LIMIT_PS]
+    if not moved:
+        return []
+    finer = [entry for entry in manifest.get("finer", []) if entry.get("corner") == corner]
+    if len(finer) != 1 or not isinstance(finer[0].get("points"), dict):
+        raise RunError(f"{len(moved)} values move by more than {MOVE_LIMIT_PS:g} ps at {corner}, and the manifest "
+                       "gives no finer search of them")
+    entry = finer[0]
+    lines = [f"The values that moved were searched again at a finer time step, from the stored settling pulse "
+             f"with their own D0: `{entry.get('command', '')}`.", "",
+             f"| timing type | table | related slew (ns) | constrained slew (ns) | criterion | {before} | {new} | "
+             f"finer | nearer |", "|---|---|---|---|---|---|---|---|---|"]
+    for point, criterion, value, after in moved:
+        key = finer_key(point, entry["points"])
+        if key is None or criterion not in entry["points"][key]:
+            raise RunError(f"the finer search lacks {' '.join(str(part) for part in point)} {criterion}")
+        fine = float(entry["points"][key][criterion])
+        nearer = new if abs(after - fine) < abs(value - fine) else before
+        lines.append(f"| {point[2]} | {point[3]} | {point[4]:g} | {point[5]:g} | {criterion} | {value:.2f} | "
+                     f"{after:.2f} | {fine:.2f} | {nearer} |")
+    return [*lines, ""]
+
+
+SLEW_INDEX = (0.01, 0.5, 1.5)
+
+
+def finer_key(point: tuple, points: dict):
+    """The key PIN/TIMING_TYPE/TABLE/ROW/COLUMN of a point on the kit's constraint grid."""
+    try:
+        row, column = SLEW_INDEX.index(point[4]), SLEW_INDEX.index(point[5])
+    except ValueError:
+        return None
+    key = f"{point[0]}/{point[2]}/{point[3]}/{row}/{column}"
+    return key if key in points else None
 
 
 def history_report(paths: list, run: str) -> str:
