@@ -25,9 +25,6 @@ ROLES = {"setup": "max", "recovery": "max", "hold": "min", "removal": "min"}
 WARNING = re.compile(r"Warning 1111: cell (\S+)/(\S+) (\S+) -> (\S+) timing group (\w+) not found in cell (\S+)/(\S+)\.")
 LIBRARY = re.compile(r'^\s*library\s*\(\s*"?([^")\s]+)"?\s*\)', re.M)
 
-# the committed edfxtp_1 was released before default arcs were written, so OpenSTA keeps the kit's D arcs
-BEFORE_DEFAULTS = {"edfxtp_1": "the committed edfxtp_1 predates the default arcs; its re-release from main carries them"}
-
 
 def libs() -> list:
     return sorted(FOLDER.glob("*.lib"))
@@ -70,20 +67,20 @@ def timed(tmp_path_factory):
         pytest.fail(f"no lib in {FOLDER}")
     folder = tmp_path_factory.mktemp("opensta")
 
-    ports, instances, reports = [], [], []
+    ports, instances, reports, clocks = [], [], [], []
     for path in found:
         cell = lookup(short(path))
         name = short(path)
         pins = [f".{pin}({name}_{pin})" for pin in (*cell.inputs, *cell.outputs)]
         ports += [(f"{name}_{pin}", "input" if pin in cell.inputs else "output") for pin in (*cell.inputs, *cell.outputs)]
         instances.append(f"  {cell.full_name} u_{name} ({', '.join(pins)});")
+        clocks += [f"{name}_{pin}" for pin in cell.clocks]
         for pin, timing_type, table, role in checked(cell):
             edge = "-rise_to" if table == "rise_constraint" else "-fall_to"
             key = f"{name} {pin} {timing_type} {table}"
             reports.append(f'puts "== {key}"')
             reports.append(f"report_checks {edge} [get_pins u_{name}/{pin}] -path_delay {ROLES[role]} -digits 6")
 
-    clocks = [port for port, _ in ports if port.endswith("_CLK")]
     data = [port for port, direction in ports if direction == "input" and port not in clocks]
     (folder / "top.v").write_text(
         f"module top ({', '.join(port for port, _ in ports)});\n"
@@ -111,7 +108,14 @@ def timed(tmp_path_factory):
     for chunk in output.split("== ")[1:]:
         key = chunk.splitlines()[0].strip()
         match = re.search(r"^\s*(-?[0-9.]+)\s+-?[0-9.]+\s+library (setup|hold|recovery|removal) time", chunk, re.M)
-        values[key] = None if match is None else (float(match.group(1)), match.group(2))
+        # a latch's setup stands in the time borrowing report, with the same sign
+        borrowed = re.search(r"^library (setup) time\s+(-?[0-9.]+)$", chunk, re.M)
+        if match is not None:
+            values[key] = (float(match.group(1)), match.group(2))
+        elif borrowed is not None:
+            values[key] = (float(borrowed.group(2)), borrowed.group(1))
+        else:
+            values[key] = None
     libraries = {LIBRARY.search(path.read_text()).group(1): short(path) for path in found}
     kit_library = LIBRARY.search(kits.open_kit().liberty.read_text(errors="replace")[:4000]).group(1)
     return {"values": values, "output": output, "libraries": libraries, "kit": kit_library}
@@ -126,13 +130,7 @@ def expected(path: Path, cell, pin: str, timing_type: str, table: str) -> float:
     return max(grid.interpolate_bilinear(*tables[key], CLOCK_SLEW, DATA_SLEW) for key in arcs)
 
 
-def marked(path: Path) -> list:
-    reason = BEFORE_DEFAULTS.get(short(path))
-    return [pytest.mark.xfail(reason=reason, strict=False)] if reason and path.parent == ROOT / "liberty" / CORNER \
-        else []
-
-
-CASES = [pytest.param(path, marks=marked(path), id=short(path)) for path in libs()] or [pytest.param(None, id="none")]
+CASES = [pytest.param(path, id=short(path)) for path in libs()] or [pytest.param(None, id="none")]
 
 
 @pytest.mark.parametrize("path", CASES)
@@ -153,6 +151,14 @@ def test_opensta_times_the_project_tables_after_the_kit(timed, path):
         assert value == pytest.approx(expected(path, cell, pin, timing_type, table), abs=TOLERANCE), key
 
 
+def left_out(arcs: set, pin: str, related: str, role: str) -> bool:
+    """Whether OpenSTA's timing group role of pin against related is among the arcs left out.
+    OpenSTA names a min_pulse_width group a width group."""
+    return any(arc[0] == pin and arc[1] == related
+               and (arc[2].startswith(role + "_") or (role, arc[2]) == ("width", "min_pulse_width"))
+               for arc in arcs)
+
+
 def explained(timed, warning: re.Match) -> bool:
     """OpenSTA warns for an arc of a cell that the other library lacks. That is expected for the
     project's conditioned arc, which the kit's cell holds only without a condition, once the
@@ -166,8 +172,7 @@ def explained(timed, warning: re.Match) -> bool:
         conditioned = {key[:4] for key in arcs if key[4] is not None}
         return bool(conditioned) and conditioned <= {key[:4] for key in arcs if key[4] is None}
     if source == timed["kit"] and target in libraries:
-        return any(arc[0] == pin and arc[1] == related and arc[2].startswith(role + "_")
-                   for arc in omitted(libraries[target]))
+        return left_out(omitted(libraries[target]), pin, related, role)
     return False
 
 
@@ -204,5 +209,4 @@ def test_opensta_warns_only_for_omitted_arcs(timed, path):
         assert warning is not None, line
         source, _, related, pin, role, target = warning.group(1, 2, 3, 4, 5, 6)
         assert source == timed["kit"] and target in timed["libraries"], line
-        assert any(arc[0] == pin and arc[1] == related and arc[2].startswith(role + "_")
-                   for arc in omitted(short(path))), line
+        assert left_out(omitted(short(path)), pin, related, role), line
