@@ -349,18 +349,6 @@ def place_end(params: dict, window: dict, kind: str, stored: bool) -> None:
         params["t2"] = max(window["stop"], params["t1"]) + 2.0 * params["rd"]
 
 
-def stop_after(times: list, end: float, step: float) -> float:
-    """The first time from end on that lies a whole number of steps after the last
-    breakpoint before it."""
-    last = max((time for time in times if time < end), default=0.0)
-    while True:
-        stop = last + step * max(1, math.ceil((end - last) / step))
-        later = [time for time in times if last < time <= stop]
-        if not later:
-            return stop
-        last = max(later)
-
-
 def reference_key(context, arc, related_slew: float, edge: str, polarity: int | None = None) -> tuple:
     """The reference group of a relaxed capture through arc: one related slew, output
     edge and set of side levels, the level of the inputs that a select pin chooses
