@@ -347,8 +347,8 @@ def test_history_report_counts_and_largest_raise(tmp_path, order):
     if order:
         rows.reverse()
     text = report.history_report([history_file(tmp_path, rows)], "of a test")
-    assert ("| sky130_fd_sc_hd__dfrtp_4 | tt_025C_1v80 | D setup_rising | 2 | 1, 1 | 27.40 | clear, dc | 9 |"
-            in text)
+    assert ("| sky130_fd_sc_hd__dfrtp_4 | tt_025C_1v80 | extracted | D setup_rising | 2 | 1, 1 | 27.40 | clear, dc "
+            "| 9 |" in text)
 
 
 def test_history_report_garbled(tmp_path):
@@ -363,6 +363,10 @@ def test_history_report_garbled(tmp_path):
         report.history_report([], "of a test")
     with pytest.raises(RunError, match="missing"):
         report.history_report([tmp_path / "absent.csv"], "of a test")
+    path = history_file(tmp_path, [history_row("0.01", 0.05, 0.06, (0.05, 0.06), ("pulse", "pulse"))])
+    path.write_text(path.read_text().replace(" netlist extracted", ""))
+    with pytest.raises(RunError, match="does not name"):
+        report.history_report([path], "of a test")
 
 
 def test_first_history_values_stand_in_for_the_table_values():
