@@ -68,6 +68,8 @@ class Point:
     steering: tuple | None = field(default=None, repr=False)
     # the points of the other histories, once the point's own searches have closed
     others: dict | None = field(default=None, repr=False, compare=False)
+    # a point of another history than the one its table point was searched from
+    secondary: bool = False
 
     @property
     def runs(self) -> int:
@@ -116,7 +118,7 @@ class Point:
         return (id(self.context), id(self.arc), self.kind, self.edge, self.polarity)
 
     def deck_group(self, scale: float, reference: float, steps: float) -> tuple:
-        return ("constraint", id(self.context), id(self.arc), self.history, self.state is not None,
+        return ("constraint", id(self.context), id(self.arc), self.history, self.secondary, self.state is not None,
                 refined(reference, steps))
 
     def timing(self, offset: float, scale: float, reference: float, steps: float) -> tuple:
@@ -165,7 +167,8 @@ class Point:
             "stored": stored, "nets": nets, "opposite": arc.opposite,
             "dc": dc, "history": self.history, "asserted": self.history == "clear",
         }
-        return TEMPLATE, "constraint", required, data
+        # decks of the other histories are told apart, so that their time is counted beside the search's
+        return TEMPLATE, "history" if self.secondary else "constraint", required, data
 
     def stored_state(self, values: dict, name: str):
         if self.state is not None or self.history == "dc":
@@ -495,7 +498,7 @@ def confirm(point: Point) -> list:
             continue
         other = Point(point.arc, point.kind, point.edge, point.row, point.column, point.related_slew,
                       point.constrained_slew, reference=point.reference, context=point.context,
-                      polarity=point.polarity, history=history, steering=point.steering)
+                      polarity=point.polarity, history=history, steering=point.steering, secondary=True)
         for criterion in point.searches:
             value = point.searches[criterion].value
             other.searches[criterion] = Confirmation(f"{other.label} {criterion} from the {history} history",
@@ -601,7 +604,7 @@ def characterise(contexts: list, fraction: float, keys: list | None = None, comp
     pool = contexts[0].pool
     started = time.monotonic()
     seconds, load_seconds = pool.seconds, pool.load_seconds
-    own_seconds, own_load = pool.kinds.get("constraint", (0.0, 0.0))
+    before = {kind: tuple(pool.kinds.get(kind, (0.0, 0.0))) for kind in ("constraint", "history")}
     decks, hits = pool.decks_run, pool.cache_hits
     judge = Judge(pool, fraction)
     points = [point for context in contexts for point in select(table_points(context), keys)]
@@ -622,8 +625,9 @@ def characterise(contexts: list, fraction: float, keys: list | None = None, comp
 
     wall = time.monotonic() - started
     simulator = pool.seconds - seconds
-    constraint_seconds = pool.kinds.get("constraint", (0.0, 0.0))[0] - own_seconds
-    constraint_load = pool.kinds.get("constraint", (0.0, 0.0))[1] - own_load
+    spent = {kind: [now - then for now, then in zip(pool.kinds.get(kind, (0.0, 0.0)), before[kind])]
+             for kind in before}
+    constraint_seconds, constraint_load = spent["constraint"]
     return {
         "points": points,
         "rounds": rounds,
@@ -635,6 +639,7 @@ def characterise(contexts: list, fraction: float, keys: list | None = None, comp
         "load_share": (pool.load_seconds - load_seconds) / simulator if simulator > 0 else math.nan,
         "constraint_seconds": constraint_seconds,
         "constraint_load_share": constraint_load / constraint_seconds if constraint_seconds > 0 else math.nan,
+        "history_seconds": spent["history"][0],
         "busy_share": simulator / (wall * pool.jobs) if wall > 0 else math.nan,
         "cells": names,
         "shared": bool(companions),
@@ -675,6 +680,7 @@ def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
         + (", the pulse-width searches sharing its rounds" if outcome.get("shared") else ""),
         f"constraint decks alone: {outcome['constraint_seconds']:.0f} s of simulator time, of which model "
         f"loading {100 * outcome['constraint_load_share']:.0f} %",
+        f"decks of the other histories: {outcome['history_seconds']:.0f} s of simulator time",
         f"command: {command}",
     ]
 

@@ -189,3 +189,15 @@ def test_results_row_with_an_unknown_history_fails(tmp_path):
     row["set_by_pushout"] = ""
     with pytest.raises(checks.RunError, match="history outside"):
         checks.result_points(context, [row])
+
+
+def test_decks_of_the_other_histories_are_told_apart():
+    chosen = point()
+    chosen.reference = 0.3 * NS
+    chosen.searches = {"pass-fail": closed(40 * PS), "pushout": closed(50 * PS)}
+    others = {other.history: other for other in constrain.confirm(chosen)}
+    assert chosen.deck(False)[1] == "constraint" and not chosen.secondary
+    assert {other.deck(False)[1] for other in others.values()} == {"history"}
+    # a point searched first from the long history does not share its decks with a confirmation
+    first_long = point(history="long")
+    assert first_long.deck_group(0.3 * NS, 0.3 * NS, 50.0) != others["long"].deck_group(0.3 * NS, 0.3 * NS, 50.0)

@@ -258,7 +258,8 @@ def new_header(transients, seconds, constraint=None):
              f"search of dfxtp_1 tt_025C_1v80 in one lockstep: {seconds} s of simulator time, of which model "
              "loading 10 %, cores busy 80 % of 100 s on 2, the pulse-width searches sharing its rounds"]
     if constraint is not None:
-        lines.append(f"constraint decks alone: {constraint} s of simulator time, of which model loading 5 %")
+        lines += [f"constraint decks alone: {constraint} s of simulator time, of which model loading 5 %",
+                  "decks of the other histories: 17 s of simulator time", "other histories: 9 transients (4.5 a point)"]
     return lines
 
 
@@ -281,6 +282,8 @@ def test_search_cost_side_by_side(tmp_path):
     text = report.search_cost(manifest(tmp_path), "of a test")
     assert "| transients | 44 | 40 | 30 | 0.68 |" in text
     assert "| simulator time of the search (s) | 100 | 90 | 45 | 0.45 |" in text
+    assert "| transients of the other histories, beside the search | none | none | 9 | |" in text
+    assert "| simulator time of the other histories (s) | none | none | 17 | |" in text
     assert "| at most 15 transients a table point at tt_025C_1v80 | 15.0 | met |" in text
     assert "| at most 21 transients a table point at tt_025C_0v90 | 21.0 | met |" in text
     assert "| at most 0.45 of the first search's simulator time at tt_025C_1v80 | 0.45 | met |" in text
