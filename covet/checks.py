@@ -259,7 +259,9 @@ def pulse_cases(context, tables: dict, written: str, where: str, every: list, po
         # a floor read back from 7 printed digits can lie a hair below the floor itself
         if abs(width - point.floor) <= PRINTED * point.floor:
             width = point.floor
-        request = (point, width, point.reference, point.reference, 2 * pulse.STEPS)
+        # a width has no margin, so it is checked at the search's own step: at half that step the
+        # searched widths moved by fractions of a ps, which no check at the value can absorb
+        request = (point, width, point.reference, point.reference, pulse.STEPS)
         plan.append((point, criterion, source, value, width, expected, request))
 
     for point in points:

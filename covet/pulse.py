@@ -21,9 +21,8 @@ SETTLE = 4.0
 # first pass end, the floor plus this many D0
 PASS_SHARE = 2.0
 
-# A width has no margin in the direct check, which runs it at half the search's step. At D0 / 50
-# the low pulses of dfxtp_1 at the fastest clock slew came out 0.26 to 0.28 ps under the value that
-# D0 / 100 to D0 / 400 agree on, so the widths are searched at D0 / 100.
+# At D0 / 50 the low pulses of dfxtp_1 at the fastest clock slew came out 0.26 to 0.28 ps under the
+# value on which D0 / 100 to D0 / 400 agree, so the widths are searched at D0 / 100.
 STEPS = 2 * STEPS_PER_D0
 
 COLUMNS = ("pin", "related_pin", "timing_type", "table", "level", "output_edge", "related_slew_ns",

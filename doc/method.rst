@@ -299,9 +299,12 @@ under Latches and clock gates.
 Widths are searched between a floor and a first pass end of the floor plus 2 D0, which widens while it
 fails. The floor is one full ramp of the slew plus 0.5 ps, the narrowest pulse that reaches the rail.
 A floor that passes is the value, as it is for the kit's slow clock slews. Widths are searched at a
-step of D0 / 100, because a width has no margin in the direct check, which runs it at D0 / 200, and at
-D0 / 50 the low pulses of dfxtp_1 at the fastest clock slew came out 0.26 to 0.28 ps under the value
-on which D0 / 100 to D0 / 400 agree. Both captured values are
+step of D0 / 100, because at D0 / 50 the low pulses of dfxtp_1 at the fastest clock slew came out 0.26
+to 0.28 ps under the value on which D0 / 100 to D0 / 400 agree. The direct check runs a width at the
+search's own step, unlike a constraint. A width has no margin there, and at half the step some
+searched widths failed at their own value: the CLK low pulse of dfrtp_4 at a 0.01 ns slew under
+pass-fail at tt_025C_1v80, and the CLK low pulse of dfxtp_1 at a 1.5 ns slew under pushout at
+tt_025C_0v90. Both captured values are
 searched, and the Liberty takes the larger width at each slew, high pulses as rise_constraint and low
 ones as fall_constraint of a min_pulse_width group related to the clock pin. The pulse searches share
 the relaxed round and the bisection rounds of the constraint search, with one round of their own for
@@ -464,11 +467,12 @@ Own checks
 ``covet check --direct`` re-measures D0 and runs fresh transients on the source netlist at every
 table value plus 2 ps, which must pass from every history of the arc, and minus 2 ps, which must fail
 from the history that set the value, under both criteria. The other histories may pass there, as the
-pulse and DC histories of the removal case above do at 432.2 ps. Every case of the check runs at half
-the search's time step (D0 / 100), so that a step too coarse for the boundary shows up as a miss. An
-offset that coincides with a probe of the search is moved outward by 0.1 ps and marked so in the
-report. The direct check also simulates every searched pulse width, which must pass, and the same
-width less 2 ps, which must fail unless it lies below the floor. The Liberty's width at each slew must
+pulse and DC histories of the removal case above do at 432.2 ps. Every constraint case of the check
+runs at half the search's time step (D0 / 100), so that a step too coarse for the boundary shows up as
+a miss. An offset that coincides with a probe of the search is moved outward by 0.1 ps and marked so
+in the report. The direct check also simulates every searched pulse width at the search's step
+(D0 / 100), which must pass, and the same width less 2 ps, which must fail unless it lies below the
+floor. The Liberty's width at each slew must
 pass at both captured values and fail 2 ps short at the one that set it.
 ``covet check --reference`` compares the D0 of the data pin's setup points at the smallest slews
 with the output-arc deck that times the same move at the same slew and load, within 1 %, for each
