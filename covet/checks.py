@@ -158,7 +158,9 @@ def direct(context, keys: list | None = None) -> dict:
     liberty = liberty_path(context.build, context.corner.name, context.cell)
     written, tables = liberty_constraints(liberty, context.cell.full_name)
     constraint_keys, pulse_keys = pulse.split_keys(keys)
-    points = constrain.select(result_points(context, rows), constraint_keys)
+    every = result_points(context, rows)
+    searched = {point.key: (dict(point.values), point.set_by) for point in every}
+    points = constrain.select(every, constraint_keys)
     for point in points:
         point.values[written] = _tabled(tables, point, str(liberty))
     judge = Judge(context.pool, fraction)
@@ -168,7 +170,6 @@ def direct(context, keys: list | None = None) -> dict:
     histories = {point.key: history_points(point) for point in points}
     reference_round(judge, [*points, *widths, *(other for each in histories.values() for other in each.values())])
 
-    searched = {point.key: (dict(point.values), point.set_by) for point in result_points(context, rows)}
     plan = direct_plan(points, written, searched, histories, probes)
     requests = [(history, offset, history.reference, history.reference, DIRECT_STEPS)
                 for history, _, _, _, offset, *_ in plan]
