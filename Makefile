@@ -9,7 +9,7 @@ SAMPLE := --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25
 PLAIN := --cells dfxtp_1 --corner tt --vdd 1.8 --temp 25
 RUN ?= of make test at commit $(shell git rev-parse --short=12 HEAD 2>/dev/null || echo unknown) on $(shell date -u +%Y-%m-%d)
 
-.PHONY: install run test pytest sample plain check signoff pending library clean
+.PHONY: install run test pytest sample plain check grid signoff pending library clean
 
 $(BIN)/covet: pyproject.toml
 	@echo "install: covet and the packages of pyproject.toml into $(VENV), each named by pip as it is fetched"
@@ -38,6 +38,9 @@ test: install
 	$(STEP) history $(BIN)/python -m covet.report history build/results/constrain/*/dfxtp_1.csv \
 		build/plain/results/constrain/*/dfxtp_1.csv --run "$(RUN)" --out build/reports/history.md
 	cat build/reports/history.md
+	$(STEP) offgrid-report $(BIN)/python -m covet.report offgrid build/checks/*/dfxtp_1.offgrid.json \
+		build/plain/checks/*/dfxtp_1.offgrid.json --run "$(RUN)" --out build/reports/offgrid.md
+	cat build/reports/offgrid.md
 	$(STEP) pending $(BIN)/python -m covet.pending signoff/pending
 	$(BIN)/python -m covet.report ci-time --run "$(RUN)" --library signoff/library.toml --out build/reports/ci_time.md
 	cat build/reports/ci_time.md
@@ -52,9 +55,14 @@ plain: install
 	$(BIN)/covet constrain $(PLAIN) --jobs $(JOBS) --netlist plain
 	$(BIN)/covet sheet --cells dfxtp_1 --netlist plain --out build/plain/
 
+# CI checks the direct items at the kit's own index values (--kit-points) and every centre of the
+# grown grid off it; the release run checks every point
 check: install
-	$(BIN)/covet check $(SAMPLE) --jobs $(JOBS) --direct --reference
-	$(BIN)/covet check $(PLAIN) --jobs $(JOBS) --direct --reference --netlist plain
+	$(BIN)/covet check $(SAMPLE) --jobs $(JOBS) --direct --kit-points --reference --offgrid
+	$(BIN)/covet check $(PLAIN) --jobs $(JOBS) --direct --kit-points --reference --offgrid --netlist plain
+
+grid: install
+	$(BIN)/python -m covet.grow --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 --plain-vdd 1.8 --jobs $(JOBS)
 
 library: install
 	rm -rf build/cache build/runs build/results build/lib

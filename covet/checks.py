@@ -7,6 +7,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import cells, constrain, criteria, delay, grid, pulse
+from . import kit as kits
 from .errors import RunError
 from .judge import STEPS_PER_D0, Judge, reference_round
 from .search import Search
@@ -146,10 +147,17 @@ def _tabled(tables: dict, point, where: str) -> float:
     return values[row][column] * 1e-9
 
 
-def direct(context, keys: list | None = None) -> dict:
+def on_grid(value: float, index: list) -> bool:
+    """Whether a slew in seconds is one of the index values in ns."""
+    return any(abs(value - point * 1e-9) <= 1e-6 * point * 1e-9 for point in index)
+
+
+def direct(context, keys: list | None = None, kit_points: bool = False) -> dict:
     """Fresh transients at each constraint plus and minus 2 ps, for both criteria. The
     criterion that the Liberty was written from is read from the Liberty itself, so
-    the check judges the model and not only the results it came from."""
+    the check judges the model and not only the results it came from. With
+    kit_points, only the points at the kit's own index values are checked, and the
+    report says so."""
     results = constrain.results_path(context)
     comments, rows = constrain.read_csv(results)
     fraction = constrain.stated_fraction(comments, str(results))
@@ -160,13 +168,21 @@ def direct(context, keys: list | None = None) -> dict:
     constraint_keys, pulse_keys = pulse.split_keys(keys)
     every = result_points(context, rows)
     searched = {point.key: (dict(point.values), point.set_by) for point in every}
-    points = constrain.select(every, constraint_keys)
+    points = [point for point in constrain.select(every, constraint_keys)
+              if not grid.is_left_out(context.cell.name, arc_label(point.arc, point.arc.timing_types[point.kind]),
+                                      context.corner.name, context.netlist_kind)]
+    kit_index = kits.cell_grids(context.kit, context.cell.name, context.build)["constraint"]
+    if kit_points:
+        points = [point for point in points if on_grid(point.related_slew, kit_index["index_1"])
+                  and on_grid(point.constrained_slew, kit_index["index_2"])]
     for point in points:
         point.values[written] = _tabled(tables, point, str(liberty))
     judge = Judge(context.pool, fraction)
     every_width, widths = [], []
     if keys is None or pulse_keys:
         every_width, widths = pulse_selection(context, fraction, str(liberty), pulse_keys)
+        if kit_points:
+            widths = [point for point in widths if on_grid(point.slew, kit_index["index_1"])]
     histories = {point.key: history_points(point) for point in points}
     reference_round(judge, [*points, *widths, *(other for each in histories.values() for other in each.values())])
 
@@ -197,6 +213,7 @@ def direct(context, keys: list | None = None) -> dict:
         })
     return {"check": "direct", "netlist": str(context.netlist.path), "liberty": str(liberty),
             "liberty_criterion": written, "bound_ps": DIRECT_OFFSET * 1e12,
+            "points": "the kit's index values" if kit_points else "every table point",
             "items": items, "failed": sum(1 for item in items if not item["ok"]),
             "transients": judge.transients}
 
@@ -303,7 +320,7 @@ class OffgridPoint(constrain.Point):
 
     @property
     def table(self) -> str:
-        return f"{self.arc.pin}/{self.arc.timing_types[self.kind]}/{self.edge}_constraint"
+        return f"{arc_label(self.arc, self.arc.timing_types[self.kind])}/{self.edge}_constraint"
 
     @property
     def key(self) -> str:
@@ -314,6 +331,12 @@ class OffgridPoint(constrain.Point):
         return f"{self.table}({self.related_slew * 1e9:g},{self.constrained_slew * 1e9:g})"
 
 
+def arc_label(arc, timing_type: str) -> str:
+    """An arc of the off-grid check and of the grid's left-out list: pin and timing
+    type, with the condition where the arc has one."""
+    return f"{arc.pin}/{timing_type}" + (f" when {arc.when}" if arc.when else "")
+
+
 def offgrid_points(context, tables: dict, place: str = "centre", cells: dict | None = None) -> list:
     """Points at the centre of every cell of each constraint table, or, with place
     index_1 or index_2, at the midpoints of the edges of the given cells that lie off
@@ -321,6 +344,9 @@ def offgrid_points(context, tables: dict, place: str = "centre", cells: dict | N
     points = []
     for arc in context.cell.constraints:
         for kind, timing_type in arc.timing_types.items():
+            if grid.is_left_out(context.cell.name, arc_label(arc, timing_type), context.corner.name,
+                                context.netlist_kind):
+                continue
             for edge in arc.edges:
                 key = table_key(arc, timing_type, edge)
                 if key not in tables:
@@ -396,6 +422,7 @@ def offgrid(context, grow: bool = False) -> dict:
     items = [offgrid_item(point, written) for point in points]
 
     additions = {axis: [] for axis in grid.AXES}
+    asked = {}
     if grow:
         missing = {}
         for point, item in zip(points, items):
@@ -408,24 +435,31 @@ def offgrid(context, grow: bool = False) -> dict:
             transients += search_offgrid(context, searched, written, fraction)
         items.extend(offgrid_item(point, written) for point in searched)
         additions = growth(items)
+        asked = table_growth(items)
 
     worst = {}
     for item in items:
         if item["place"] == "centre":
             worst.setdefault(item["table"], []).append(item)
-    return {"check": "offgrid", "netlist": str(context.netlist.path), "liberty": str(liberty),
-            "liberty_criterion": written, "bound_pct": 100 * grid.BOUND_SHARE,
+    indices = sorted({(tuple(index_1), tuple(index_2)) for index_1, index_2, _ in tables.values()})
+    left = [entry for entry in grid.left_out(context.cell.name)
+            if entry["corner"] == context.corner.name and entry["netlist"] == context.netlist_kind]
+    return {"check": "offgrid", "cell": context.cell.name, "corner": context.corner.name,
+            "netlist_kind": context.netlist_kind, "netlist": str(context.netlist.path), "liberty": str(liberty),
+            "index": [{"index_1": list(index_1), "index_2": list(index_2)} for index_1, index_2 in indices],
+            "left_out": left, "liberty_criterion": written, "bound_pct": 100 * grid.BOUND_SHARE,
             "bound_ps": grid.BOUND_FLOOR * 1e12, "items": items,
             "worst": {table: grid.worst(chosen) for table, chosen in sorted(worst.items())},
             "points": sum(1 for item in items if item["place"] == "centre"),
             "failed": sum(1 for item in items if item["place"] == "centre" and not item["ok"]),
-            "grown": grow, "additions": additions, "transients": transients}
+            "grown": grow, "additions": additions, "asked": asked, "transients": transients}
 
 
-def growth(items: list) -> dict:
-    """Index values to add: for each cell whose centre misses, the midpoint of its
-    interval on each axis that grid.split_axes chooses from its edge midpoints."""
-    additions = {axis: set() for axis in grid.AXES}
+def table_growth(items: list) -> dict:
+    """Index values that each table asks for: for each cell whose centre misses, the
+    midpoint of its interval on each axis that grid.split_axes chooses from its edge
+    midpoints."""
+    asked = {}
     for item in items:
         if item["place"] != "centre" or item["ok"]:
             continue
@@ -437,8 +471,22 @@ def growth(items: list) -> dict:
                            f"{item['constrained_slew_ns']:g} ns of {item['table']} were not all searched")
         for axis in grid.split_axes({axis: max(found) for axis, found in edges.items()}):
             value = item["related_slew_ns"] if axis == "index_1" else item["constrained_slew_ns"]
-            additions[axis].add(value)
+            asked.setdefault(item["table"], {name: set() for name in grid.AXES})[axis].add(value)
+    return {table: {axis: sorted(values) for axis, values in found.items()} for table, found in asked.items()}
+
+
+def growth(items: list) -> dict:
+    """Index values to add for all tables together."""
+    additions = {axis: set() for axis in grid.AXES}
+    for found in table_growth(items).values():
+        for axis in grid.AXES:
+            additions[axis].update(found[axis])
     return {axis: sorted(values) for axis, values in additions.items()}
+
+
+def arc_of(table: str) -> str:
+    """The arc of a table named by OffgridPoint.table."""
+    return table.rsplit("/", 1)[0]
 
 
 def reference(context) -> dict:

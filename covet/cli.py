@@ -159,6 +159,9 @@ def parser() -> argparse.ArgumentParser:
     check.add_argument("--grow", action="store_true",
                        help="with --offgrid, also search the edges of each cell that misses and add the "
                             "index values it needs to covet/grids/CELL.json (default: off)")
+    check.add_argument("--kit-points", action="store_true",
+                       help="with --direct, check only the table points and pulse widths at the kit's own "
+                            "index values, the fixed subset that CI runs on a grown grid (default: every point)")
     check.add_argument("--points", metavar="KEY[,KEY...]",
                        help="table points PIN/TIMING_TYPE/TABLE/ROW/COLUMN and pulse widths "
                             "PIN/min_pulse_width/TABLE/ROW/EDGE for --direct to check (default: every point)")
@@ -317,6 +320,27 @@ def check_inputs(root: Path, cell, corner: str, chosen: list, pulses: bool = Tru
     return needed
 
 
+def settle_growth(cell: str, netlist: str, demands: dict, worsts: dict, index: dict, identity: str) -> None:
+    """Store the points that the missing centres of a cell ask for, and leave out at
+    its corner each arc that would need more than grid.MOST_POINTS on an axis."""
+    if not demands:
+        return
+    extra = grid.added(cell)
+    additions, left = grid.settle(index, demands)
+    entries = []
+    for corner, arc in sorted(left):
+        item = worsts[(corner, arc)]
+        entries.append({"arc": arc, "corner": corner, "netlist": netlist, "table": item["table"],
+                        "error_ps": round(item["error_ps"], 3), "bound_ps": round(item["bound_ps"], 3)})
+        print(f"left out {cell} {arc} at {corner} ({netlist}): its tables would need more than "
+              f"{grid.MOST_POINTS} points on an axis, worst error {item['error_ps']:+.2f} ps against "
+              f"{item['bound_ps']:.2f} ps in {item['table']}")
+    points = {axis: sorted({*extra[axis], *additions[axis]}) for axis in grid.AXES}
+    path = grid.write(cell, points, identity, entries)
+    found = [f"{axis} {value:g}" for axis in grid.AXES for value in additions[axis] if value not in extra[axis]]
+    print(f"grid points added for {cell}: {', '.join(found) or 'none'} ({path})")
+
+
 @_file_errors
 def check_command(arguments, argv) -> int:
     kit = kits.open_kit(arguments.kit)
@@ -332,6 +356,10 @@ def check_command(arguments, argv) -> int:
     keys = _points(arguments.points)
     if keys is not None and chosen != ["direct"]:
         raise UsageError("--points applies to --direct alone")
+    if arguments.kit_points and "direct" not in chosen:
+        raise UsageError("--kit-points applies to --direct alone")
+    if arguments.kit_points and keys is not None:
+        raise UsageError("--kit-points and --points are not given together")
     pulse_keys = None
     if keys is not None:
         constraint_keys, pulse_keys = pulse.split_keys(keys)
@@ -350,8 +378,7 @@ def check_command(arguments, argv) -> int:
                     raise RunError(f"missing {path}: run {made_by} first")
 
     failed = 0
-    additions = {}
-    indices = {}
+    demands, worsts, indices = {}, {}, {}
     for cell in cells:
         for corner in corners:
             pool = Pool(build_root(build, arguments.netlist), jobs, cache=False)
@@ -359,14 +386,23 @@ def check_command(arguments, argv) -> int:
             context = Context.open(kit, cell, corner, build, arguments.netlist, pool, netlist_path=source)
             for name in chosen:
                 if name == "direct":
-                    report = checks.direct(context, keys)
+                    report = checks.direct(context, keys, kit_points=arguments.kit_points)
                 elif name == "reference":
                     report = checks.reference(context)
                 else:
                     report = checks.offgrid(context, grow=arguments.grow)
-                    for axis in grid.AXES:
-                        additions.setdefault(cell.name, {}).setdefault(axis, set()).update(report["additions"][axis])
-                        indices.setdefault(cell.name, {})[axis] = context.grids["constraint"][axis]
+                    indices[cell.name] = {axis: context.grids["constraint"][axis] for axis in grid.AXES}
+                    for table, asked in report["asked"].items():
+                        found = demands.setdefault(cell.name, {}).setdefault((corner.name, checks.arc_of(table)),
+                                                                             {axis: set() for axis in grid.AXES})
+                        for axis in grid.AXES:
+                            found[axis].update(asked[axis])
+                    for item in report["items"]:
+                        if item["place"] == "centre":
+                            key = (corner.name, checks.arc_of(item["table"]))
+                            known = worsts.setdefault(cell.name, {}).get(key)
+                            if known is None or item["excess"] > known["excess"]:
+                                worsts[cell.name][key] = item
                 path = checks.write(report, checks.check_path(context.build, corner.name, cell.name, name))
                 judged = report.get("points", len(report["items"]))
                 print(f"{name} {cell.name} {corner.name}: {judged - report['failed']} of {judged} "
@@ -379,19 +415,8 @@ def check_command(arguments, argv) -> int:
 
     if arguments.grow:
         for cell in cells:
-            extra = grid.added(cell.name)
-            found = {axis: set(values) - set(extra[axis]) for axis, values in additions.get(cell.name, {}).items()}
-            for axis in grid.AXES:
-                _, overflow = grid.extend(indices.get(cell.name, {}).get(axis, []), found.get(axis, []))
-                if overflow:
-                    raise RunError(f"the constraint {axis} of {cell.name} would exceed {grid.MOST_POINTS} points, "
-                                   "and leaving its arcs out is not built yet")
-            if any(found.get(axis) for axis in grid.AXES):
-                points = {axis: sorted({*extra[axis], *found.get(axis, ())}) for axis in grid.AXES}
-                path = grid.write(cell.name, points, run_identity(argv))
-                print(f"grid points added for {cell.name}: "
-                      + ", ".join(f"{axis} {value:g}" for axis in grid.AXES for value in sorted(found.get(axis, ())))
-                      + f" ({path})")
+            settle_growth(cell.name, arguments.netlist, demands.get(cell.name, {}), worsts.get(cell.name, {}),
+                          indices.get(cell.name, {}), run_identity(argv))
     return 1 if failed else 0
 
 

@@ -38,10 +38,12 @@ DATA_SHARE = 0.25
 CLOCK_SHARE = 0.1
 REFERENCE_SHARE = 0.25
 
-# An interior point of a table is searched once the first row and column are solved, from
-# the sum of its row's and column's moves from the table's first point. That prediction
-# missed the tables of dfxtp_1, dfrtp_4 and edfxtp_1 by up to 2 % of the two full ramps
-# (0.8 % for dfxtp_1), so the bracket reaches WAVE_SHARE of them to either side of it.
+# An interior point of a table is searched once its three neighbours towards the table's
+# first point are solved, from the sum of the moves along its row and column from the
+# diagonal one. The same sum taken from the table's first point missed the 3 by 3 tables of
+# dfxtp_1, dfrtp_4 and edfxtp_1 by up to 2 % of the two full ramps (0.8 % for dfxtp_1), so
+# the bracket reaches WAVE_SHARE of the two ramps' moves from the diagonal neighbour to
+# either side of it, which is the same reach at the first interior point.
 WAVE_SHARE = 0.01
 WAVE_FLOOR = 4e-12
 
@@ -459,30 +461,34 @@ def predict(point: Point, criterion: str, search: Search, fraction: float):
 
 
 def anchors(point: Point, searched: dict):
-    """The first point of the point's table and the points of its row and column
-    in the first column and row, where all three are searched too, else None."""
+    """The point's neighbours in its row and column and on the diagonal towards the
+    table's first point, and the first point of its row, where all are searched too,
+    else None."""
     if point.row == 0 or point.column == 0:
         return None
     table = point.table_id
-    found = [searched.get((table, row, column)) for row, column in ((point.row, 0), (0, point.column), (0, 0))]
+    found = [searched.get((table, row, column)) for row, column in
+             ((point.row, point.column - 1), (point.row - 1, point.column), (point.row - 1, point.column - 1),
+              (point.row, 0))]
     return None if None in found else found
 
 
 def open_interior(point: Point, found: list) -> None:
-    """Searches of an interior point from a bracket around the sum of its row's and
-    column's moves from the table's first point, to either side by WAVE_SHARE of the
-    two full ramps, shared by both criteria. Where that is wrong it widens, and after
-    its widenings it falls back to the cold bracket. The point is searched from the
-    history that set its row's first value under pushout."""
-    in_row, in_column, first = found
-    predicted = [in_row.table_value(criterion) + in_column.table_value(criterion) - first.table_value(criterion)
-                 for criterion in CRITERIA]
+    """Searches of an interior point from a bracket around the sum of the moves along
+    its row and column from its diagonal neighbour, to either side by WAVE_SHARE of
+    the two ramps' moves from that neighbour, shared by both criteria. Where that is
+    wrong it widens, and after its widenings it falls back to the cold bracket. The
+    point is searched from the history that set its row's first value under pushout."""
+    in_row, in_column, diagonal, first = found
+    predicted = [in_row.table_value(criterion) + in_column.table_value(criterion)
+                 - diagonal.table_value(criterion) for criterion in CRITERIA]
     context = point.context
-    reach = max(WAVE_FLOOR, WAVE_SHARE * (context.full_ramp(point.related_slew)
-                                          + context.full_ramp(point.constrained_slew)))
+    moves = (abs(context.full_ramp(point.related_slew) - context.full_ramp(diagonal.related_slew))
+             + abs(context.full_ramp(point.constrained_slew) - context.full_ramp(diagonal.constrained_slew)))
+    reach = max(WAVE_FLOOR, WAVE_SHARE * moves)
     passing, failing = max(predicted) + reach, min(predicted) - reach
     cold = pass_end(point)
-    point.history = in_row.setter("pushout")
+    point.history = first.setter("pushout")
     for criterion in CRITERIA:
         point.searches[criterion] = Search(f"{point.label} {criterion}", passing, failing, cold=(cold, -cold))
 

@@ -103,19 +103,51 @@ def path(cell: str) -> Path:
     return FOLDER / f"{cell}.json"
 
 
+def _stored(cell: str) -> dict:
+    where = path(cell)
+    if not where.exists():
+        return {}
+    try:
+        stored = json.loads(where.read_text())
+    except json.JSONDecodeError as error:
+        raise RunError(f"unreadable grid additions {where}: {error}") from None
+    if not isinstance(stored, dict):
+        raise RunError(f"unreadable grid additions {where}: not an object")
+    return stored
+
+
 def added(cell: str) -> dict:
     """Constraint index values that the off-grid check added to the kit's grid of a cell."""
     where = path(cell)
-    if not where.exists():
+    stored = _stored(cell)
+    if not stored:
         return {axis: [] for axis in AXES}
     try:
-        stored = json.loads(where.read_text())
         points = {axis: [float(value) for value in stored[axis]] for axis in AXES}
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+    except (KeyError, TypeError, ValueError) as error:
         raise RunError(f"unreadable grid additions {where}: {error}") from None
     if any(not math.isfinite(value) or value <= 0 for values in points.values() for value in values):
         raise RunError(f"grid additions {where} hold a value that is no slew")
     return points
+
+
+LEFT_KEYS = ("arc", "corner", "netlist", "table", "error_ps", "bound_ps")
+
+
+def left_out(cell: str) -> list:
+    """Arcs of a cell that the growth left out, each at one corner and netlist, with
+    the worst error that its check measured there."""
+    where = path(cell)
+    entries = _stored(cell).get("left_out", [])
+    if not isinstance(entries, list) or any(not isinstance(entry, dict) or set(entry) != set(LEFT_KEYS)
+                                            for entry in entries):
+        raise RunError(f"grid additions {where} hold a garbled left_out list")
+    return entries
+
+
+def is_left_out(cell: str, arc: str, corner: str, netlist: str) -> bool:
+    return any(entry["arc"] == arc and entry["corner"] == corner and entry["netlist"] == netlist
+               for entry in left_out(cell))
 
 
 def extend(index: list, values: list) -> tuple:
@@ -134,9 +166,37 @@ def merged(kit_index: list, extra: list) -> list:
     return values
 
 
-def write(cell: str, points: dict, command: str) -> Path:
+def settle(index: dict, demands: dict) -> tuple:
+    """The points to add and the arcs to leave out. demands maps each arc (a key of the
+    caller's) to the values it asks for on each axis. An axis that would pass
+    MOST_POINTS takes no value from any arc that asks for a new point on it: those
+    arcs are left out, and the rest are settled again without them."""
+    left = set()
+    while True:
+        wanted = {axis: set() for axis in AXES}
+        for key, asked in demands.items():
+            if key not in left:
+                for axis in AXES:
+                    wanted[axis].update(value for value in asked.get(axis, ()) if value not in index[axis])
+        over = [axis for axis in AXES if len({*index[axis], *wanted[axis]}) > MOST_POINTS]
+        if not over:
+            return {axis: sorted(wanted[axis]) for axis in AXES}, left
+        for key, asked in demands.items():
+            if key not in left and any(set(asked.get(axis, ())) - set(index[axis]) for axis in over):
+                left.add(key)
+
+
+def write(cell: str, points: dict, command: str, left: list = ()) -> Path:
+    """Store the additions of a cell, keeping the arcs left out before and adding left."""
     where = path(cell)
     where.parent.mkdir(parents=True, exist_ok=True)
-    stored = {"generated_by": command, **{axis: sorted(points[axis]) for axis in AXES}}
+    kept = [*left_out(cell)]
+    for entry in left:
+        if set(entry) != set(LEFT_KEYS):
+            raise RunError(f"a left-out arc needs {', '.join(LEFT_KEYS)}")
+        if not any(all(old[key] == entry[key] for key in ("arc", "corner", "netlist")) for old in kept):
+            kept.append(dict(entry))
+    stored = {"generated_by": command, **{axis: sorted(points[axis]) for axis in AXES},
+              "left_out": sorted(kept, key=lambda entry: (entry["arc"], entry["corner"], entry["netlist"]))}
     where.write_text(json.dumps(stored, indent=1) + "\n")
     return where

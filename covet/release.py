@@ -15,8 +15,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import report, sheet
-from .cells import CATALOGUE, PREFIX
+from . import grid, report, sheet
+from .cells import CATALOGUE, PREFIX, lookup
 from .configuration import (BUILD, CONFIGURATION, VARIABLE, Configuration, ReleaseCorner, committed_cells,
                             committed_pairs, read_configuration)
 from .errors import RunError, UsageError
@@ -68,6 +68,7 @@ class Entry:
     direct: dict = field(default_factory=dict)
     reference: dict = field(default_factory=dict)
     limits: list = field(default_factory=list)
+    offgrid: dict | None = None
 
 
 def built_cells(configuration: Configuration) -> list:
@@ -415,9 +416,20 @@ def settle(configuration: Configuration, cells: list, signoff, folder: Path, pen
 # own checks
 
 def own_misses(configuration: Configuration, cell: str, corner: ReleaseCorner, direct: dict,
-               reference: dict) -> list:
+               reference: dict, offgrid: dict | None = None) -> list:
     misses = []
     path = corner.release / f"{PREFIX}{cell}.lib"
+    for table, item in sorted((offgrid or {}).get("worst", {}).items()):
+        if item["ok"]:
+            continue
+        pin, kind = table.split("/")[:2]
+        kind = kind.split(" when ")[0]
+        reason = (f"off-grid {table} at {item['related_slew_ns']:g}, {item['constrained_slew_ns']:g} ns: "
+                  f"interpolated {item['interpolated_ps']:.2f} ps against {item['searched_ps']:.2f} ps searched, "
+                  f"error {item['error_ps']:+.2f} ps, bound {item['bound_ps']:.2f} ps")
+        arcs = [group for group in timing_groups(path) if group[0] == pin and group[2] == kind]
+        misses += [Miss(configuration.name, cell, corner.name, arc_name(arc), reason) for arc in arcs] or \
+            [Miss(configuration.name, cell, corner.name, None, reason)]
     for item in direct["items"]:
         if item["ok"]:
             continue
@@ -436,6 +448,25 @@ def own_misses(configuration: Configuration, cell: str, corner: ReleaseCorner, d
     return misses
 
 
+def liberty_arc(cell: str, label: str) -> str:
+    """The Liberty arc name RELATED-PIN/TIMING_TYPE of an arc that the off-grid
+    growth names by pin, timing type and condition."""
+    pin, rest = label.split("/", 1)
+    timing_type, _, when = rest.partition(" when ")
+    for arc in lookup(cell).constraints:
+        if arc.pin == pin and timing_type in arc.timing_types.values() and (arc.when or "") == when:
+            return f"{arc.related}-{pin}/{timing_type}"
+    raise RunError(f"{cell} has no constraint arc {label}")
+
+
+def grid_misses(configuration: Configuration, cell: str, corner: str) -> list:
+    """The arcs that the off-grid growth left out of the extracted library at a corner."""
+    return [Miss(configuration.name, cell, corner, liberty_arc(cell, entry["arc"]),
+                 f"off-grid: its tables would need more than {grid.MOST_POINTS} points on an axis; worst error "
+                 f"{entry['error_ps']:+.2f} ps against {entry['bound_ps']:.2f} ps in {entry['table']}")
+            for entry in grid.left_out(cell) if entry["corner"] == corner and entry["netlist"] == "extracted"]
+
+
 def read_check(path: Path) -> dict:
     if not path.exists():
         raise RunError(f"missing {path}")
@@ -446,6 +477,15 @@ def read_check(path: Path) -> dict:
     if not isinstance(data.get("items"), list) or "failed" not in data:
         raise RunError(f"{path} lacks its items")
     return data
+
+
+def offgrid_summary(data: dict) -> dict:
+    """Centres passing and the worst error against its bound, over every table."""
+    worst = max(data.get("worst", {}).values(), key=lambda item: item["excess"], default=None)
+    if worst is None:
+        raise RunError("the off-grid report judged no table")
+    return {"points": data["points"], "failed": data["failed"], "error_ps": worst["error_ps"],
+            "bound_ps": worst["bound_ps"]}
 
 
 def direct_summary(data: dict) -> dict:
@@ -495,21 +535,26 @@ def characterise(configuration: Configuration, cell: str, corner: ReleaseCorner,
     covet(["constrain", *options])
     covet(["sheet", "--cells", cell, "--out", f"{BUILD}/"])
     limits = written_limits(corner.release / f"{PREFIX}{cell}.lib", cell)
-    paths = {name: BUILD / "checks" / corner.name / f"{cell}.{name}.json" for name in ("direct", "reference")}
+    paths = {name: BUILD / "checks" / corner.name / f"{cell}.{name}.json"
+             for name in ("direct", "reference", "offgrid")}
     for path in paths.values():
         path.unlink(missing_ok=True)
-    status = covet(["check", *options, "--direct", "--reference"], allowed=(0, 1))
-    direct, reference = read_check(paths["direct"]), read_check(paths["reference"])
-    if (status == 1) != bool(direct["failed"] or reference["failed"]):
+    # every point of the grid, grown or not, is checked here; CI checks the kit's points
+    status = covet(["check", *options, "--direct", "--reference", "--offgrid"], allowed=(0, 1))
+    direct, reference, offgrid = (read_check(paths[name]) for name in ("direct", "reference", "offgrid"))
+    failed = direct["failed"] + reference["failed"] + offgrid["failed"]
+    if (status == 1) != bool(failed):
         raise RunError(f"covet check of {cell} at {corner.name} exited with status {status} and its reports "
-                       f"hold {direct['failed'] + reference['failed']} misses")
+                       f"hold {failed} misses")
 
     entry = Entry(cell, corner.name, seconds=time.monotonic() - started, limits=limits)
     entry.transients, entry.cached = search_figures(BUILD / "results" / "constrain" / corner.name / f"{cell}.csv")
     entry.direct = direct_summary(direct)
     entry.reference = {"worst_pct": max(item["error_pct"] for item in reference["items"]),
                        "bound_pct": reference["tolerance_pct"]}
-    return entry, own_misses(configuration, cell, corner, direct, reference)
+    entry.offgrid = offgrid_summary(offgrid)
+    return entry, [*grid_misses(configuration, cell, corner.name),
+                   *own_misses(configuration, cell, corner, direct, reference, offgrid)]
 
 
 def copy_libs(configuration: Configuration, cells: list, misses: list, chosen: list | None = None) -> list:
@@ -596,6 +641,13 @@ def output_limit_lines(entries: list) -> list:
     return lines
 
 
+def offgrid_text(summary: dict | None) -> str:
+    if summary is None:
+        return "not run"
+    return (f"{summary['points'] - summary['failed']} of {summary['points']}, worst {summary['error_ps']:+.2f} ps "
+            f"against {summary['bound_ps']:.2f}")
+
+
 def library_report(run: str, configuration: Configuration, entries: list, misses: list, history: list,
                    medians: dict, seconds: float, tables: dict | None = None) -> str:
     dropped = {(miss.cell, miss.corner) for miss in misses if miss.arc is None}
@@ -608,7 +660,7 @@ def library_report(run: str, configuration: Configuration, entries: list, misses
         "",
         f"Figures of the release run {run}. Each cell of {configuration.path} that covet characterises was "
         f"characterised at the corners of the release ({', '.join(sorted({entry.corner for entry in entries}))}), "
-        f"checked with `covet check --direct --reference`, "
+        f"checked with `covet check --direct --reference --offgrid` at every point, "
         f"and judged by `signoff run {configuration.path} -D {VARIABLE}={configuration.value}`. A cell or arc "
         "that missed was left out and listed in signoff/pending, and signoff ran again until nothing new "
         "missed. The passing libs were then copied to the committed folders. This file is generated by "
@@ -617,9 +669,9 @@ def library_report(run: str, configuration: Configuration, entries: list, misses
         "The kit medians are each cell's median relative error against the kit's tables at the same index "
         "points, read from signoff's reference file of the corner, where the kit ships that corner. A passing "
         "direct item shows that the tabled value lies within its offset of the boundary, so the widest offset "
-        "bounds the direct check's error. The off-grid check is not run by the release run, which stands on "
-        "signoff/pending as own:build:check/offgrid. The time is that of `covet constrain`, `covet sheet` and "
-        "`covet check` for the cell and corner.",
+        "bounds the direct check's error. The off-grid column gives the centres that pass `covet check "
+        "--offgrid` and the worst error against its bound, over every table of the cell. The time is that of "
+        "`covet constrain`, `covet sheet` and `covet check` for the cell and corner.",
         "",
         "| cell | corner | kit median, delays and slews (%) | kit median, constraints (%) | direct items passing "
         "| direct widest offset (ps) | reference worst error (%) | off-grid | transients a point | time (s) "
@@ -643,7 +695,7 @@ def library_report(run: str, configuration: Configuration, entries: list, misses
         lines.append(
             f"| {entry.cell} | {entry.corner} | {delays} | {constraints} | "
             f"{direct['items'] - direct['failed']} of {direct['items']} | {_figure(direct['widest_ps'], 1)} | "
-            f"{_figure(entry.reference['worst_pct'])} | not run | {entry.transients:.1f}"
+            f"{_figure(entry.reference['worst_pct'])} | {offgrid_text(entry.offgrid)} | {entry.transients:.1f}"
             f"{' (cached)' if entry.cached else ''} | {entry.seconds:.0f} | {outcome} |")
     lines += [
         "",

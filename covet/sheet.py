@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import constrain, delay, pulse, results
+from . import constrain, delay, grid, pulse, results
 from . import kit as kits
 from .context import build_root
 from .corners import parse_corner_name
@@ -46,11 +46,18 @@ def _grid(rows, row_key, column_key, value_key, where) -> tuple:
     return row_index, column_index, table
 
 
-def constraint_groups(rows: list, criterion: str, fraction: float, arcs, where: str) -> dict:
+def constraint_groups(rows: list, criterion: str, fraction: float, arcs, where: str,
+                      left: frozenset = frozenset()) -> dict:
+    """The constraint groups of each pin, less the arcs named in left (by
+    checks.arc_label); a default arc whose conditions lost one is left out too."""
     column = "pass_fail_ns" if criterion == "pass-fail" else "pushout_ns"
     groups = {}
+    dropped = set()
     for arc in arcs:
         for kind, timing_type in arc.timing_types.items():
+            if f"{arc.pin}/{timing_type}" + (f" when {arc.when}" if arc.when else "") in left:
+                dropped.add((arc.pin, arc.related, timing_type))
+                continue
             selected = [row for row in rows if row["pin"] == arc.pin and row["related_pin"] == arc.related
                         and row["timing_type"] == timing_type]
             group = {"related_pin": arc.related, "timing_type": timing_type}
@@ -76,7 +83,8 @@ def constraint_groups(rows: list, criterion: str, fraction: float, arcs, where: 
                 raise RunError(f"{where} has {timing_type} {sorted(strays)[0]} for {arc.pin}, which its arc lacks")
             groups.setdefault(arc.pin, []).append(group)
     for pin, found in groups.items():
-        found.extend(default_arcs(found, f"{where} {pin}"))
+        found.extend(default for default in default_arcs(found, f"{where} {pin}")
+                     if (pin, default["related_pin"], default["timing_type"]) not in dropped)
     return groups
 
 
@@ -276,7 +284,11 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
     comments, rows = constrain.read_csv(results.constrain_path(root, corner_name, cell.name))
     fraction = constrain.stated_fraction(comments, where)
 
-    constraints = constraint_groups(rows, criterion, fraction, cell.constraints, where)
+    plain = "netlist plain" in comments[0]
+    left = [entry for entry in grid.left_out(cell.name)
+            if entry["corner"] == corner_name and entry["netlist"] == ("plain" if plain else "extracted")]
+    constraints = constraint_groups(rows, criterion, fraction, cell.constraints, where,
+                                    frozenset(entry["arc"] for entry in left))
     _, delay_rows = results.read_rows(results.delay_path(root, corner_name, cell.name), delay.DELAY_COLUMNS)
     delays = delay_groups(delay_rows, cell.delays, where)
     _, capacitance_rows = results.read_rows(results.capacitance_path(root, corner_name, cell.name),
@@ -321,7 +333,6 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
             if cell.gating.get(role) == pin["name"]:
                 pin[key] = True
 
-    plain = "netlist plain" in comments[0]
     provenance = [line for line in comments if line.startswith(("command", "load on"))]
     kit_grids = kits.cell_grids(kit, cell.name, root)
     added = added_points(kit_grids, [*[group for groups in constraints.values() for group in groups],
@@ -345,6 +356,9 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
           if any(arc.when for arc in cell.constraints) else []),
         *provenance,
         f"grid points added to the kit's index vectors: {added or 'none'}",
+        *[f"left out: {entry['arc']}, whose tables would need more than {grid.MOST_POINTS} points on an axis "
+          f"for the off-grid bound (worst error {entry['error_ps']:+.2f} ps against {entry['bound_ps']:.2f} ps "
+          f"in {entry['table']})" for entry in left],
         f"written by: {identity}",
     ]
     return {

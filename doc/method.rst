@@ -186,12 +186,15 @@ All searches of one command advance in lockstep, for every cell and corner it na
 decks of one round go to the pool together. The points of each table's first row and first column
 start in the first round, from a predicted bracket on the usual side of zero: for setup from 0 up to
 W, for hold from -W up to 0, with W = D0 / 4 + 0.25 times the data ramp + 0.1 times the clock ramp
-(full ramps). Every other point of a table waits until its own row's and column's first points and
-the table's first point are solved under both criteria, and then starts from the sum of their moves,
-v(i, j) = v(i, 0) + v(0, j) - v(0, 0) for each criterion. Its bracket runs from the lower of the two
-criteria's predictions to the higher, widened on each side by 1 % of the two full ramps and at least
-4 ps, and both criteria share it. On the committed tables of dfxtp_1, dfrtp_4 and edfxtp_1 that sum
-missed the searched value by up to 2 % of the two full ramps (0.8 % for dfxtp_1). An end that judges the
+(full ramps). Every other point of a table waits until its three neighbours towards the table's
+first point are solved under both criteria, and then starts from the sum of the moves along its row
+and column from the diagonal one, v(i, j) = v(i, j - 1) + v(i - 1, j) - v(i - 1, j - 1) for each
+criterion. Its bracket runs from the lower of the two criteria's predictions to the higher, widened
+on each side by 1 % of the two full ramps' moves from the diagonal neighbour and at least 4 ps, and
+both criteria share it. At the first interior point that is the sum from the table's first point,
+which missed the searched value on the 3 by 3 tables of dfxtp_1, dfrtp_4 and edfxtp_1 by up to 2 %
+of the two full ramps (0.8 % for dfxtp_1). On a grid that the off-grid check has grown, the
+neighbours lie closer, so the prediction and its bracket narrow with the grid. An end that judges the
 wrong way is moved outward by the bracket's width, which doubles each time, at most 4 times. The
 bracket then falls back to the cold one, the pass end 3 D0 plus both full ramps and the fail end at
 its negative, and what was judged inside it still narrows it. Four widenings already reach beyond

@@ -391,7 +391,7 @@ def test_check_miss(tmp_path, monkeypatch, capsys):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("")
     item = {"point": "D/setup_rising/rise_constraint/0/0", "criterion": "pushout", "ok": False}
-    monkeypatch.setattr(checks, "direct", lambda context, keys: {"items": [item], "failed": 1})
+    monkeypatch.setattr(checks, "direct", lambda context, keys, kit_points=False: {"items": [item], "failed": 1})
     status = main(["check", "--cells", "dfxtp_1", "--netlist", "plain", "--direct", "--jobs", "1",
                    "--build", str(tmp_path)])
     out, err = capsys.readouterr()

@@ -165,7 +165,7 @@ def confirmed(opened):
     return sorted((other.row, other.column, other.history) for other in opened)
 
 
-def test_interior_points_wait_for_their_row_and_column():
+def test_interior_points_wait_for_their_neighbours():
     points = constrain.table_points(ramp_context())
     for point in points:
         point.reference = 0.3e-9
@@ -182,15 +182,19 @@ def test_interior_points_wait_for_their_row_and_column():
     settle(chosen[(0, 1)], 180, 185)
     assert confirmed(ready()) == [(0, 0, "dc"), (0, 0, "long"), (0, 1, "dc"), (0, 1, "long"),
                                   (2, 0, "dc"), (2, 0, "long")]
-    assert [(point.row, point.column) for point in ready()] == [(2, 1)]
+    # (2, 1) waits for (1, 1) and (1, 0) too
+    assert ready() == []
     settle(chosen[(1, 0)], 120, 130)
     assert confirmed(ready()) == [(1, 0, "dc"), (1, 0, "long")]
     assert [(point.row, point.column) for point in ready()] == [(1, 1)]
     settle(chosen[(0, 2)], 300, 320)
     confirmed(ready())
-    assert sorted((point.row, point.column) for point in ready()) == [(1, 2), (2, 2)]
     assert ready() == []
-    assert len(waiting) == 12
+    settle(chosen[(1, 1)], 150, 160)
+    confirmed(ready())
+    assert sorted((point.row, point.column) for point in ready()) == [(1, 2), (2, 1)]
+    assert ready() == []
+    assert len(waiting) == 13
 
 
 def test_interior_point_takes_the_history_that_set_its_row():
@@ -230,12 +234,55 @@ def test_interior_bracket_spans_both_predictions(pass_fail, pushout):
     found = constrain.anchors(interior, {(point.table_id, point.row, point.column): point for point in points})
     constrain.open_interior(interior, found)
 
-    # 130 + 185 - 110 and 120 + 180 - 100 in either order, and 1 % of two 0.833 ns ramps
-    reach = 0.01 * 2 * 0.5e-9 / 0.6
+    # 130 + 185 - 110 and 120 + 180 - 100 in either order, and 1 % of the two ramps' moves from
+    # 0.01 to 0.5 ns, each 0.49 / 0.6 ns
+    reach = 0.01 * 2 * 0.49e-9 / 0.6
     for search in interior.searches.values():
         assert search.passing == pytest.approx(205e-12 + reach)
         assert search.failing == pytest.approx(200e-12 - reach)
         assert search.cold == pytest.approx((constrain.pass_end(interior), -constrain.pass_end(interior)))
+
+
+def test_interior_point_is_predicted_from_its_neighbours():
+    points = constrain.table_points(ramp_context())
+    for point in points:
+        point.reference = 0.3e-9
+    first, ready, waiting = constrain.waves(points)
+    chosen = table(points)
+    # the first row and column, and the interior points that wait for them
+    assert {(point.row, point.column) for point in first if point in chosen.values()} == \
+        {(0, 0), (0, 1), (0, 2), (1, 0), (2, 0)}
+    values = {(0, 0): 100, (0, 1): 130, (0, 2): 170, (1, 0): 90, (2, 0): 85}
+    for position, value in values.items():
+        settle(chosen[position], value, value + 20)
+    for other in ready():
+        for search in other.searches.values():
+            search.observe(search.lead, True)
+    opened = [point for point in ready() if point.searches and point in chosen.values()]
+    # (1, 2) and (2, 1) wait for (1, 1), and (2, 2) for all three
+    assert [(point.row, point.column) for point in opened] == [(1, 1)]
+    settle(chosen[(1, 1)], 125, 145)
+    for other in ready():
+        for search in other.searches.values():
+            search.observe(search.lead, True)
+    opened = {(point.row, point.column): point for point in ready() if point.searches and point in chosen.values()}
+    assert set(opened) == {(1, 2), (2, 1)}
+    # 125 + 170 - 130 from the neighbours, not 90 + 170 - 100 from the first row and column
+    search = opened[(1, 2)].searches["pass-fail"]
+    # 1 % of the ramps' moves from (0.01, 0.5) to (0.5, 1.5) ns
+    reach = 0.01 * (0.49e-9 + 1.0e-9) / 0.6
+    assert search.passing == pytest.approx(185e-12 + reach) and search.failing == pytest.approx(165e-12 - reach)
+    settle(chosen[(1, 2)], 160, 180)
+    settle(chosen[(2, 1)], 118, 138)
+    for other in ready():
+        for search in other.searches.values():
+            search.observe(search.lead, True)
+    [last] = [point for point in ready() if point.searches and point in chosen.values()]
+    # 160 + 118 - 125, with 1 % of the two ramps' moves from 0.5 to 1.5 ns
+    reach = 0.01 * 2 * (1.0e-9 / 0.6)
+    assert (last.row, last.column) == (2, 2)
+    assert last.searches["pass-fail"].failing == pytest.approx(153e-12 - reach)
+    assert last.searches["pass-fail"].passing == pytest.approx(173e-12 + reach)
 
 
 def test_interior_reach_has_a_floor():
@@ -260,5 +307,7 @@ def test_interior_point_without_its_anchors_starts_at_once():
     chosen = [point for point in points if point.kind == "setup" and point.edge == "rise"
               and (point.row, point.column) != (0, 0)]
     first, ready, waiting = constrain.waves(chosen)
-    assert len(first) == 8 and not waiting
+    # (1, 1) lacks its diagonal neighbour and starts at once; the others wait for it
+    assert sorted((point.row, point.column) for point in first) == [(0, 1), (0, 2), (1, 0), (1, 1), (2, 0)]
+    assert sorted((point.row, point.column) for point, _ in waiting.values()) == [(1, 2), (2, 1), (2, 2)]
     assert ready() == []

@@ -139,3 +139,67 @@ def test_garbled_additions_fail(tmp_path, monkeypatch, text):
     (tmp_path / "dfxtp_1.json").write_text(text)
     with pytest.raises(RunError):
         grid.added("dfxtp_1")
+
+
+# settling the growth at the 7-point limit
+
+SIX = [0.01, 0.1325, 0.255, 0.5, 1.0, 1.5]
+
+
+def test_settle_adds_what_fits():
+    index = {"index_1": list(KIT), "index_2": list(KIT)}
+    demands = {("c", "D/setup_rising"): {"index_1": [0.255], "index_2": []},
+               ("c", "D/hold_rising"): {"index_1": [1.0], "index_2": [0.255]}}
+    additions, left = grid.settle(index, demands)
+    assert additions == {"index_1": [0.255, 1.0], "index_2": [0.255]} and left == set()
+
+
+def test_settle_at_seven_points_adds_the_seventh():
+    index = {"index_1": SIX, "index_2": list(KIT)}
+    additions, left = grid.settle(index, {("c", "D/setup_rising"): {"index_1": [0.75], "index_2": []}})
+    assert additions["index_1"] == [0.75] and left == set()
+
+
+def test_settle_past_seven_points_leaves_the_arc_out():
+    seven = [*SIX, 0.75]
+    index = {"index_1": seven, "index_2": list(KIT)}
+    demands = {("c", "D/setup_rising"): {"index_1": [0.07125], "index_2": [0.255]},
+               ("c", "D/hold_rising"): {"index_1": [], "index_2": [1.0]}}
+    additions, left = grid.settle(index, demands)
+    # the arc that needs an eighth point takes none of its points; the other arc grows
+    assert left == {("c", "D/setup_rising")}
+    assert additions == {"index_1": [], "index_2": [1.0]}
+
+
+def test_settle_leaves_out_every_arc_that_asks_past_the_limit():
+    index = {"index_1": SIX, "index_2": list(KIT)}
+    demands = {("c", "D/setup_rising"): {"index_1": [0.07125], "index_2": []},
+               ("c", "D/hold_rising"): {"index_1": [0.75], "index_2": []}}
+    additions, left = grid.settle(index, demands)
+    assert left == {("c", "D/setup_rising"), ("c", "D/hold_rising")}
+    assert additions == {"index_1": [], "index_2": []}
+
+
+LEFT = {"arc": "D/setup_rising", "corner": "tt_025C_1v80", "netlist": "extracted",
+        "table": "D/setup_rising/rise_constraint", "error_ps": 3.1, "bound_ps": 2.0}
+
+
+def test_left_out_arcs_read_back_and_stay(tmp_path, monkeypatch):
+    monkeypatch.setattr(grid, "FOLDER", tmp_path)
+    grid.write("dfxtp_1", {"index_1": [1.0], "index_2": []}, "covet check --offgrid --grow", [LEFT])
+    grid.write("dfxtp_1", {"index_1": [1.0, 0.255], "index_2": []}, "covet check --offgrid --grow")
+    assert grid.left_out("dfxtp_1") == [LEFT]
+    assert grid.is_left_out("dfxtp_1", "D/setup_rising", "tt_025C_1v80", "extracted")
+    assert not grid.is_left_out("dfxtp_1", "D/setup_rising", "tt_025C_0v90", "extracted")
+    assert not grid.is_left_out("dfxtp_1", "D/setup_rising", "tt_025C_1v80", "plain")
+    assert not grid.is_left_out("dfxtp_1", "D/hold_rising", "tt_025C_1v80", "extracted")
+
+
+@pytest.mark.parametrize("text", ['{"index_1": [], "index_2": [], "left_out": {}}',
+                                  '{"index_1": [], "index_2": [], "left_out": [{"arc": "D/setup_rising"}]}',
+                                  '[]'])
+def test_garbled_left_out_fails(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(grid, "FOLDER", tmp_path)
+    (tmp_path / "dfxtp_1.json").write_text(text)
+    with pytest.raises(RunError):
+        grid.left_out("dfxtp_1")

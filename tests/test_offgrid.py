@@ -2,7 +2,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from covet import checks
+from covet import checks, grid
 from covet.cells import lookup
 from covet.errors import RunError
 
@@ -21,8 +21,15 @@ TABLES = {
 }
 
 
+@pytest.fixture(autouse=True)
+def no_grid_file(tmp_path, monkeypatch):
+    # the tests judge their own tables, not the grid file of the repository
+    monkeypatch.setattr(grid, "FOLDER", tmp_path)
+
+
 def context():
-    return SimpleNamespace(cell=lookup("dfxtp_1"), corner=SimpleNamespace(name="tt_025C_1v80"))
+    return SimpleNamespace(cell=lookup("dfxtp_1"), corner=SimpleNamespace(name="tt_025C_1v80"),
+                           netlist_kind="extracted")
 
 
 def by_table(points):
@@ -101,3 +108,38 @@ def test_garbled_table_fails():
         ("D", "CLK", "setup_rising", "rise_constraint", None)][2])
     with pytest.raises(RunError, match="cannot be interpolated"):
         checks.offgrid_points(context(), tables)
+
+
+def test_growth_just_past_the_bound_grows():
+    items = [item("centre", (0, 0), 1.0 + 1e-6), item("index_1", (0, 0), 1.2), item("index_1", (0, 0), 0.9),
+             item("index_2", (0, 0), 0.4), item("index_2", (0, 0), 0.3)]
+    assert checks.growth(items) == {"index_1": [0.255], "index_2": []}
+
+
+def test_growth_is_asked_per_table():
+    items = [item("centre", (0, 0), 2.0), item("index_1", (0, 0), 1.2), item("index_1", (0, 0), 0.9),
+             item("index_2", (0, 0), 0.4), item("index_2", (0, 0), 0.3),
+             item("centre", (0, 0), 2.0, table="D/hold_rising/fall_constraint"),
+             item("index_1", (0, 0), 0.1, table="D/hold_rising/fall_constraint"),
+             item("index_1", (0, 0), 0.2, table="D/hold_rising/fall_constraint"),
+             item("index_2", (0, 0), 0.4, table="D/hold_rising/fall_constraint"),
+             item("index_2", (0, 0), 3.0, table="D/hold_rising/fall_constraint")]
+    assert checks.table_growth(items) == {"D/setup_rising/rise_constraint": {"index_1": [0.255], "index_2": []},
+                                          "D/hold_rising/fall_constraint": {"index_1": [], "index_2": [0.36]}}
+    assert checks.arc_of("D/hold_rising/fall_constraint") == "D/hold_rising"
+
+
+def test_left_out_arc_is_not_checked():
+    grid.write("dfxtp_1", {"index_1": [], "index_2": []}, "test",
+               [{"arc": "D/setup_rising", "corner": "tt_025C_1v80", "netlist": "extracted",
+                 "table": "D/setup_rising/rise_constraint", "error_ps": 3.0, "bound_ps": 2.0}])
+    tables = dict(TABLES)
+    del tables[("D", "CLK", "setup_rising", "rise_constraint", None)]
+    del tables[("D", "CLK", "setup_rising", "fall_constraint", None)]
+    points = checks.offgrid_points(context(), tables)
+    assert set(by_table(points)) == {"D/hold_rising/rise_constraint", "D/hold_rising/fall_constraint"}
+    # at another corner the arc is checked, and its missing table fails
+    other = context()
+    other.corner = SimpleNamespace(name="tt_025C_0v90")
+    with pytest.raises(RunError, match="setup_rising"):
+        checks.offgrid_points(other, tables)

@@ -366,6 +366,34 @@ def test_own_check_misses(project):
     assert release.direct_summary(direct)["widest_ps"] == pytest.approx(2.0)
 
 
+def offgrid_worst(table, error, bound, excess):
+    return {"table": table, "related_slew_ns": 0.255, "constrained_slew_ns": 1.0, "searched_ps": 50.0,
+            "interpolated_ps": 50.0 + error, "error_ps": error, "bound_ps": bound, "excess": excess,
+            "ok": excess <= 1.0}
+
+
+def test_off_grid_misses_leave_their_arc_out(project):
+    configuration = release.read_configuration()
+    corner = configuration.corners[0]
+    offgrid = {"points": 16, "failed": 1, "worst": {
+        "D/setup_rising/rise_constraint": offgrid_worst("D/setup_rising/rise_constraint", -2.5, 2.0, 1.25),
+        "D/hold_rising/rise_constraint": offgrid_worst("D/hold_rising/rise_constraint", 2.0, 2.0, 1.0)}}
+    misses = release.own_misses(configuration, "dfxtp_1", corner, {"items": [], "failed": 0},
+                                {"tolerance_pct": 1.0, "items": []}, offgrid)
+    assert [miss.arc for miss in misses] == ["CLK-D/setup_rising"]
+    assert "error -2.50 ps, bound 2.00 ps" in misses[0].reason
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_offgrid_summary_takes_the_worst_in_either_order(order):
+    items = [offgrid_worst("D/setup_rising/rise_constraint", 3.0, 2.0, 1.5),
+             offgrid_worst("D/hold_rising/fall_constraint", -6.0, 4.0, 1.5001)][::order]
+    summary = release.offgrid_summary({"points": 16, "failed": 2, "worst": {item["table"]: item for item in items}})
+    assert (summary["error_ps"], summary["bound_ps"]) == (-6.0, 4.0)
+    with pytest.raises(RunError, match="no table"):
+        release.offgrid_summary({"points": 0, "failed": 0, "worst": {}})
+
+
 # liberty
 
 def test_drop_arc_keeps_the_other_arcs(tmp_path):

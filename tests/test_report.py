@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from covet import report, results
+from covet import grid, report, results
 from covet.errors import RunError
 
 HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
@@ -177,10 +177,19 @@ def test_point_moves_bad(new):
 
 # off-grid report
 
+def worst_item(table, related, constrained, error, bound, excess):
+    return {"table": table, "related_slew_ns": related, "constrained_slew_ns": constrained,
+            "searched_ps": 50.0, "interpolated_ps": 50.0 + error, "error_ps": error, "bound_ps": bound,
+            "excess": excess, "ok": excess <= 1.0}
+
+
 def offgrid_file(tmp_path, **changes):
     worst = {"table": "D/setup_rising/rise_constraint", "related_slew_ns": 1.0, "constrained_slew_ns": 0.255,
-             "searched_ps": 53.11, "interpolated_ps": 44.7, "error_ps": -8.41, "bound_ps": 2.66, "ok": False}
-    written = {"liberty": "build/lib/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib", "liberty_criterion": "pushout",
+             "searched_ps": 53.11, "interpolated_ps": 44.7, "error_ps": -8.41, "bound_ps": 2.66, "excess": 3.16,
+             "ok": False}
+    written = {"cell": "dfxtp_1", "corner": "tt_025C_1v80", "netlist_kind": "extracted",
+               "liberty": "build/lib/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib", "liberty_criterion": "pushout",
+               "index": [{"index_1": [0.01, 0.5, 1.5], "index_2": [0.01, 0.5, 1.5]}], "left_out": [],
                "bound_pct": 5.0, "bound_ps": 2.0, "items": [worst], "worst": {worst["table"]: worst},
                "points": 16, "failed": 8, "grown": True, "additions": {"index_1": [1.0], "index_2": []},
                "transients": 381}
@@ -198,10 +207,37 @@ def without(tmp_path, name):
     return path
 
 
+@pytest.fixture(autouse=True)
+def no_grid_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(grid, "FOLDER", tmp_path / "grids")
+
+
 def test_offgrid_report_rows(tmp_path):
     text = report.offgrid_report([offgrid_file(tmp_path)], "of a test")
-    assert "| build/lib/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib | pushout | 16 | 8 | 381 | index_1 1 |" in text
+    assert ("| build/lib/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib | pushout | 0.01 0.5 1.5 | 0.01 0.5 1.5 | "
+            "16 | 8 | 381 | index_1 1 |") in text
     assert "| 1 | 0.255 | 53.11 | 44.70 | -8.41 | 2.66 | miss |" in text
+    assert "| D/setup_rising | rise_constraint | 1 | 0.255 | -8.41 | 2.66 | miss |" in text
+    assert "- dfxtp_1: none, the kit's grid;" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_offgrid_report_worst_per_arc_in_either_order(order):
+    items = [worst_item("D/setup_rising/rise_constraint", 0.255, 0.255, 3.0, 2.0, 1.5),
+             worst_item("D/setup_rising/fall_constraint", 1.0, 0.255, -4.0, 2.0, 2.0),
+             worst_item("D/hold_rising/rise_constraint", 1.0, 1.0, 1.0, 2.0, 0.5)][::order]
+    chosen = report.worst_per_arc({item["table"]: item for item in items})
+    assert chosen["D/setup_rising"][0] == "D/setup_rising/fall_constraint"
+    assert chosen["D/hold_rising"][0] == "D/hold_rising/rise_constraint"
+
+
+def test_offgrid_report_names_the_grown_grid_and_left_out_arcs(tmp_path):
+    grid.write("dfxtp_1", {"index_1": [0.255, 1.0], "index_2": [0.255]}, "python -m covet.grow at a commit",
+               [{"arc": "D/setup_rising", "corner": "tt_025C_1v80", "netlist": "extracted",
+                 "table": "D/setup_rising/rise_constraint", "error_ps": 3.1, "bound_ps": 2.0}])
+    text = report.offgrid_report([offgrid_file(tmp_path)], "of a test")
+    assert "- dfxtp_1: index_1 0.255 1 ns, index_2 0.255 ns, from dfxtp_1.json (python -m covet.grow" in text
+    assert "left out: D/setup_rising at tt_025C_1v80 (extracted), worst error +3.10 ps against 2.00 ps" in text
 
 
 def test_offgrid_report_missing_or_garbled(tmp_path):
@@ -221,6 +257,11 @@ def test_offgrid_report_missing_or_garbled(tmp_path):
 def test_offgrid_report_without_growth_says_so(tmp_path):
     text = report.offgrid_report([offgrid_file(tmp_path, grown=False)], "of a test")
     assert "| 16 | 8 | 381 | edges not searched |" in text
+
+
+def test_offgrid_report_of_no_table_fails(tmp_path):
+    with pytest.raises(RunError, match="judged no table"):
+        report.offgrid_report([offgrid_file(tmp_path, worst={})], "of a test")
 
 
 def test_offgrid_report_garbled_worst(tmp_path):

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from covet import constrain, criteria, delay, pulse, results, sheet
+from covet import constrain, criteria, delay, grid, pulse, results, sheet
 from covet.cells import lookup
 from covet.context import ENVIRONMENT, Context
 from covet.errors import RunError, UsageError
@@ -304,3 +304,21 @@ def test_scan_enable_polarities_differ_at_the_recorded_point():
     searched = {stem: json.loads((RECORDED / f"{stem}_late.json").read_text())["searched_ps"]["pushout"]
                 for stem in ("sce_with_d_0", "sce_with_d_1")}
     assert searched["sce_with_d_1"] - searched["sce_with_d_0"] > 50
+
+
+def test_left_out_condition_takes_its_default_arc_along(tmp_path, monkeypatch):
+    monkeypatch.setattr(grid, "FOLDER", tmp_path / "grids")
+    grid.write(CELL.name, {"index_1": [], "index_2": []}, "test",
+               [{"arc": "D/setup_rising when !SCE", "corner": CORNER, "netlist": "extracted",
+                 "table": "D/setup_rising when !SCE/rise_constraint", "error_ps": 3.0, "bound_ps": 2.0}])
+    root = tmp_path / "build"
+    write_results(root)
+    model = sheet.cell_model(open_kit(), CELL, root, CORNER, "pushout", "test")
+    path = write_liberty(model, tmp_path / "cell.lib")
+    [cell] = parse_liberty(path.read_text()).get_groups("cell")
+    pins = {text(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    kinds = [(timing["timing_type"], timing["when"]) for timing in read_timings(pins["D"])]
+    assert sorted(kinds, key=str) == sorted([("hold_rising", "!SCE"), ("hold_rising", None)], key=str)
+    assert any(line.startswith("left out: D/setup_rising when !SCE") for line in model["comment"])
+    # SCD keeps both of its arcs
+    assert len(read_timings(pins["SCD"])) == 4

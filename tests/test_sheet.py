@@ -96,6 +96,17 @@ def test_constraint_groups_pushout():
     assert hold["fall_constraint"][1][2] == pytest.approx(-0.388)
 
 
+def test_constraint_groups_leave_out_the_named_arc():
+    groups = sheet.constraint_groups(constraint_rows(), "pushout", 0.1, CELL.constraints, "test",
+                                     frozenset({"D/setup_rising"}))
+    [hold] = groups["D"]
+    assert hold["timing_type"] == "hold_rising"
+    # a label of another pin or condition leaves nothing out
+    groups = sheet.constraint_groups(constraint_rows(), "pushout", 0.1, CELL.constraints, "test",
+                                     frozenset({"D/setup_rising when DE", "CLK/setup_rising"}))
+    assert [group["timing_type"] for group in groups["D"]] == ["setup_rising", "hold_rising"]
+
+
 def test_constraint_groups_pass_fail():
     groups = sheet.constraint_groups(constraint_rows(), "pass-fail", 0.1, CELL.constraints, "test")
     setup, hold = groups["D"]

@@ -1,0 +1,140 @@
+"""Grows the constraint grid of one cell by the off-grid rule: characterise, write the
+Liberty, search the centre of every grid cell and, where one misses, the midpoints
+of its edges, then add the points that the rule names and start again, until a
+round adds none. The additions hold for every constraint table of the cell, at every
+corner and netlist given here, and covet/grids/CELL.json keeps them."""
+
+import argparse
+import json
+import os
+import shlex
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import grid
+from .cells import parse_cells
+from .configuration import BUILD
+from .errors import RunError, UsageError
+from .release import identity, local_changes
+
+# an axis of 3 points reaches MOST_POINTS after 4 rounds that each add one point, and
+# one more round shows that the last additions pass
+ROUNDS = 5
+
+
+def covet(arguments: list, allowed=(0,)) -> int:
+    shown = shlex.join(["covet", *arguments])
+    print(f"grow: {shown}", flush=True)
+    try:
+        status = subprocess.run([sys.executable, "-m", "covet", *arguments], stdin=subprocess.DEVNULL).returncode
+    except OSError as error:
+        raise RunError(f"{shown} did not run: {error}") from None
+    if status not in allowed:
+        raise RunError(f"{shown} exited with status {status}")
+    return status
+
+
+def stored(cell: str) -> dict:
+    """The grid file of a cell as it stands, or an empty one."""
+    where = grid.path(cell)
+    grid.added(cell)  # fails on a garbled file
+    if not where.exists():
+        return {axis: [] for axis in grid.AXES}
+    return json.loads(where.read_text())
+
+
+def libraries(corners: str, vdd: str, temp: str, plain_vdd: str | None) -> list:
+    """The covet options of each library that the growth judges."""
+    chosen = [["--corner", corners, "--vdd", vdd, "--temp", temp]]
+    if plain_vdd:
+        chosen.append(["--corner", corners, "--vdd", plain_vdd, "--temp", temp, "--netlist", "plain"])
+    return chosen
+
+
+def one_round(cell: str, options: list, jobs: int, build: Path) -> int:
+    """Characterise and write every library, then check each off the grid with growth;
+    the number of checks that missed."""
+    for chosen in options:
+        plain = "--netlist" in chosen
+        covet(["constrain", "--cells", cell, *chosen, "--jobs", str(jobs), "--build", str(build)])
+        covet(["sheet", "--cells", cell, *(["--netlist", "plain"] if plain else []), "--build", str(build),
+               "--out", f"{build / 'plain' if plain else build}/"])
+    missed = 0
+    for chosen in options:
+        status = covet(["check", "--cells", cell, *chosen, "--jobs", str(jobs), "--build", str(build),
+                        "--offgrid", "--grow"], allowed=(0, 1))
+        missed += status
+    return missed
+
+
+def grow(argv: list, cell: str, options: list, jobs: int, build: Path, rounds: int = ROUNDS) -> int:
+    # the grid file is the generator's own output, and git names a new folder alone
+    folder = grid.FOLDER.resolve()
+    own = ([str(grid.path(cell).resolve().relative_to(Path.cwd().resolve())),
+            f"{folder.relative_to(Path.cwd().resolve())}/"] if folder.is_relative_to(Path.cwd().resolve()) else [])
+    changed = local_changes(tuple(own))
+    if changed:
+        raise RunError(f"the work tree has local changes ({changed[0]}); grow a grid from a commit")
+    run = identity(argv).replace("python -m covet.release", "python -m covet.grow")
+    history = []
+    started = time.monotonic()
+    for number in range(1, rounds + 1):
+        before = stored(cell)
+        missed = one_round(cell, options, jobs, build)
+        after = stored(cell)
+        added = {axis: sorted(set(after.get(axis, [])) - set(before.get(axis, []))) for axis in grid.AXES}
+        left = after.get("left_out", []) != before.get("left_out", [])
+        history.append({"round": number, "checks_missed": missed, "added": added,
+                        "left_out_changed": left})
+        print(f"grow: round {number}: {missed} of {len(options)} checks missed, added "
+              + (", ".join(f"{axis} {value:g}" for axis in grid.AXES for value in added[axis]) or "nothing"),
+              flush=True)
+        if not any(added.values()) and not left:
+            final = {**after, "generated_by": run, "rounds": history,
+                     "seconds": round(time.monotonic() - started)}
+            grid.path(cell).parent.mkdir(parents=True, exist_ok=True)
+            grid.path(cell).write_text(json.dumps(final, indent=1) + "\n")
+            print(f"grow: {grid.path(cell)} written after {number} rounds", flush=True)
+            return 1 if missed else 0
+    raise RunError(f"the grid of {cell} still grew after {rounds} rounds")
+
+
+def main(argv=None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    parser = argparse.ArgumentParser(prog="python -m covet.grow", allow_abbrev=False,
+                                     description="Grow the constraint grid of one cell until the off-grid check "
+                                                 "passes or an arc is left out at the 7-point limit.")
+    parser.add_argument("--cells", required=True, help="the one cell to grow (required)")
+    parser.add_argument("--corner", default="tt", help="process corner (default: %(default)s)")
+    parser.add_argument("--vdd", default="1.8", help="supply voltages of the extracted netlist (default: %(default)s)")
+    parser.add_argument("--temp", default="25", help="temperatures (default: %(default)s)")
+    parser.add_argument("--plain-vdd", default=None,
+                        help="supply voltages of the plain netlist, whose library is judged too (default: none)")
+    parser.add_argument("--jobs", default=str(len(os.sched_getaffinity(0))),
+                        help="decks simulated at once (default: %(default)s, the cores this process may run on)")
+    parser.add_argument("--build", default=str(BUILD), help="build folder (default: %(default)s)")
+    arguments = parser.parse_args(argv)
+    try:
+        cells = parse_cells(arguments.cells)
+        if len(cells) != 1:
+            raise UsageError("grow one cell at a time")
+        try:
+            jobs = int(arguments.jobs)
+        except ValueError:
+            raise UsageError(f"malformed --jobs '{arguments.jobs}'") from None
+        if jobs < 1:
+            raise UsageError("--jobs must be at least 1")
+        options = libraries(arguments.corner, arguments.vdd, arguments.temp, arguments.plain_vdd)
+        return grow(argv, cells[0].name, options, jobs, Path(arguments.build))
+    except UsageError as error:
+        print(f"grow: {error}", file=sys.stderr)
+        return 2
+    except RunError as error:
+        print(f"grow: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

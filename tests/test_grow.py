@@ -1,0 +1,83 @@
+import json
+
+import pytest
+
+from covet import grid, grow
+from covet.errors import RunError
+
+
+@pytest.fixture
+def fake(tmp_path, monkeypatch):
+    """A stand-in for the covet commands: the check of round N adds the points that
+    the list gives for it and misses while it adds."""
+    monkeypatch.setattr(grid, "FOLDER", tmp_path / "grids")
+    monkeypatch.setattr(grow, "local_changes", lambda written=(): [])
+    monkeypatch.setattr(grow, "identity", lambda argv: "`python -m covet.release --cells dfxtp_1` at commit abc")
+    calls = []
+    plan = {"rounds": [], "left": {}}
+
+    def covet(arguments, allowed=(0,)):
+        calls.append(arguments)
+        if arguments[0] != "check":
+            return 0
+        number = sum(1 for call in calls if call[0] == "check" and "--netlist" not in call) - 1
+        if "--netlist" in arguments:
+            return 0
+        adds = plan["rounds"][number] if number < len(plan["rounds"]) else {}
+        left = plan["left"].get(number, [])
+        if adds or left:
+            old = grid.added("dfxtp_1")
+            points = {axis: sorted({*old[axis], *adds.get(axis, [])}) for axis in grid.AXES}
+            grid.write("dfxtp_1", points, "covet check --offgrid --grow", left)
+            return 1
+        return 0
+
+    monkeypatch.setattr(grow, "covet", covet)
+    return plan, calls
+
+
+OPTIONS = grow.libraries("tt", "1.8,0.9", "25", "1.8")
+
+
+def test_rounds_until_nothing_is_added(fake, tmp_path):
+    plan, calls = fake
+    plan["rounds"] = [{"index_1": [0.255, 1.0], "index_2": [0.255]}, {"index_2": [1.0]}]
+    assert grow.grow(["--cells", "dfxtp_1"], "dfxtp_1", OPTIONS, 2, tmp_path / "build") == 0
+    stored = json.loads(grid.path("dfxtp_1").read_text())
+    assert stored["index_1"] == [0.255, 1.0] and stored["index_2"] == [0.255, 1.0]
+    assert [entry["added"] for entry in stored["rounds"]] == [
+        {"index_1": [0.255, 1.0], "index_2": [0.255]}, {"index_1": [], "index_2": [1.0]},
+        {"index_1": [], "index_2": []}]
+    assert stored["generated_by"].startswith("`python -m covet.grow")
+    # each round characterises, writes and checks both libraries
+    assert [call[0] for call in calls[:6]] == ["constrain", "sheet", "constrain", "sheet", "check", "check"]
+    assert len(calls) == 18
+
+
+def test_a_left_out_arc_ends_growth_with_a_miss_noted(fake, tmp_path):
+    plan, _ = fake
+    entry = {"arc": "D/setup_rising", "corner": "tt_025C_1v80", "netlist": "extracted",
+             "table": "D/setup_rising/rise_constraint", "error_ps": 3.0, "bound_ps": 2.0}
+    plan["rounds"] = [{"index_1": [0.255]}]
+    plan["left"] = {1: [entry]}
+    assert grow.grow([], "dfxtp_1", OPTIONS, 2, tmp_path / "build") == 0
+    assert grid.left_out("dfxtp_1") == [entry]
+
+
+def test_growth_that_never_stops_fails(fake, tmp_path):
+    plan, _ = fake
+    plan["rounds"] = [{"index_1": [0.1 * (number + 1)]} for number in range(grow.ROUNDS + 1)]
+    with pytest.raises(RunError, match="still grew"):
+        grow.grow([], "dfxtp_1", OPTIONS, 2, tmp_path / "build")
+
+
+def test_local_changes_refuse(fake, tmp_path, monkeypatch):
+    monkeypatch.setattr(grow, "local_changes", lambda written=(): ["covet/grid.py"])
+    with pytest.raises(RunError, match="local changes"):
+        grow.grow([], "dfxtp_1", OPTIONS, 2, tmp_path / "build")
+
+
+def test_usage_errors():
+    assert grow.main(["--cells", "dfxtp_1,dfrtp_4"]) == 2
+    assert grow.main(["--cells", "dfxtp_1", "--jobs", "0"]) == 2
+    assert grow.main(["--cells", "nokit_cell"]) == 2
