@@ -86,6 +86,28 @@ def kit_comparison(root: Path, corner: str, run: str) -> str:
 
     lines += [
         "",
+        "## Constraint entries compared",
+        "",
+        "signoff compares every entry of a written constraint table with the kit's table at the same slews. "
+        "Where the off-grid growth added index points, the kit has no entry there, and signoff takes the kit's "
+        "table interpolated at that point, so those entries are compared with an interpolation of the kit's "
+        "grid, not with a shipped value. The constraint median that the goal bounds is signoff's, over all "
+        "entries; the median over the entries at the kit's own index values alone is given beside it.",
+        "",
+        "| netlist | constraint entries | at the kit's index values | at added points | median at the kit's "
+        "index values (%) |",
+        "|---|---|---|---|---|",
+    ]
+    for netlist, name, _, _ in CONFIGURATIONS:
+        lib = root / ("plain/lib" if netlist == "plain" else "lib") / corner
+        split = constraint_entries(root / "signoff" / name / "models" / f"reference.{corner}.csv", lib,
+                                   root / "kit" / "cells")
+        on_kit = split["kit"]
+        lines.append(f"| {netlist} | {len(on_kit) + len(split['added'])} | {len(on_kit)} | {len(split['added'])} | "
+                     f"{statistics.median(on_kit):.2f} |" if on_kit else
+                     f"| {netlist} | {len(split['added'])} | 0 | {len(split['added'])} | none |")
+    lines += [
+        "",
         "## Per-table medians",
         "",
         "| netlist | cell | arc | timing type | table | entries | median error (%) |",
@@ -94,6 +116,54 @@ def kit_comparison(root: Path, corner: str, run: str) -> str:
         "",
     ]
     return "\n".join(lines)
+
+
+CONSTRAINT_KINDS = ("setup_", "hold_", "recovery_", "removal_")
+
+
+def constraint_entries(path: Path, lib: Path, kit_cells: Path) -> dict:
+    """Relative errors of the two-axis constraint entries of signoff's reference file,
+    split by whether both index values of the entry are the kit's own (kit) or one of
+    them is a point that the growth added (added). The written index vectors come from
+    the Liberty of each cell, the kit's from its grid file under kit_cells."""
+    from .cells import PREFIX
+    from .checks import liberty_constraints
+    if not path.exists():
+        raise RunError(f"missing {path}")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    split = {"kit": [], "added": []}
+    vectors = {}
+    for row in rows:
+        if not row.get("timing_type", "").startswith(CONSTRAINT_KINDS):
+            continue
+        cell = row["cell"]
+        if cell not in vectors:
+            short = cell[len(PREFIX):] if cell.startswith(PREFIX) else cell
+            _, tables = liberty_constraints(lib / f"{cell}.lib", cell)
+            written = {(tuple(index_1), tuple(index_2)) for index_1, index_2, _ in tables.values()
+                       if index_2 is not None}
+            if len(written) != 1:
+                raise RunError(f"{lib / f'{cell}.lib'} holds {len(written)} constraint grids, not one")
+            grids = kit_cells / f"{short}.json"
+            if not grids.exists():
+                raise RunError(f"missing {grids}")
+            try:
+                kit = json.loads(grids.read_text())["constraint"]
+            except (json.JSONDecodeError, KeyError) as error:
+                raise RunError(f"unreadable {grids}: {error}") from None
+            vectors[cell] = (next(iter(written)), (kit["index_1"], kit["index_2"]))
+        (index_1, index_2), (kit_1, kit_2) = vectors[cell]
+        try:
+            i, j = (int(part) for part in row["index"].split())
+            error = relative_error_pct(float(row["own_ps"]), float(row["kit_ps"]))
+            values = (index_1[i], index_2[j])
+        except (ValueError, IndexError, KeyError, AttributeError):
+            raise RunError(f"unreadable constraint entry in {path}: {row}") from None
+        on_kit = all(any(abs(value - known) <= 1e-9 * max(1.0, known) for known in kit_index)
+                     for value, kit_index in zip(values, (kit_1, kit_2)))
+        split["kit" if on_kit else "added"].append(error)
+    return split
 
 
 def ci_time(path: Path, run: str, library: Path | None = None) -> str:

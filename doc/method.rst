@@ -496,8 +496,25 @@ Each lies off the grid in one axis only. An axis whose edge midpoints miss gains
 cell's interval, and where neither does, the axis with the larger error gains it. The added values
 hold for every constraint table of the cell and at every corner, so they are kept in
 ``covet/grids/CELL.json`` and merged into the kit's index vectors whenever the cell is
-characterised, and the Liberty header lists them. An axis holds at most 7 points. Growth that would
-pass that stops with an error, because leaving the arc out is not built yet.
+characterised, and the Liberty header lists them. An axis holds at most 7 points. Where the points
+that the missing centres ask for would take an axis past 7, every arc that asks for a new point on
+that axis takes none of its points and is left out at that corner and netlist. Its entry in
+``covet/grids/CELL.json`` keeps its worst error, ``covet sheet`` writes neither it nor a default arc
+built from it, the off-grid and direct checks pass it by, and the release run lists it on
+``signoff/pending`` as ``own:omitted:CELL/RELATED-PIN/TIMING_TYPE/CORNER``. The other arcs' points
+are then added as before.
+
+``python -m covet.grow`` (``make grid``) repeats the whole loop for one cell: it characterises and
+writes every library it is given, checks each off the grid with ``--grow``, and starts again until a
+round adds no point and leaves no arc out. The last round's checks therefore ran on the final grid.
+The grid file records each round's additions and the command and commit of the run, and the run
+refuses a work tree with local changes other than that file.
+
+In CI the off-grid check runs on every library of the sample without ``--grow`` and fails the run
+on any miss, and the direct check runs on the points at the kit's own index values
+(``--kit-points``), because a grown grid multiplies its items; the release run checks every point
+and leaves out each arc whose off-grid table misses. A Liberty written without the added points is
+caught by the off-grid check, which signoff/covet.toml plants as the fault ``kit_grid_only``.
 
 Rules for parts not built yet
 -----------------------------

@@ -439,3 +439,67 @@ def test_search_cost_needs_a_finer_search_of_every_value_that_moved(tmp_path):
     del points["D/setup_rising/rise_constraint/1/0"]["pushout"]
     with pytest.raises(RunError, match="lacks"):
         report.search_cost(written, "of a test")
+
+
+# constraint entries at the kit's index values and at added points
+
+LIBERTY = """/* constraints from the pushout criterion */
+library (test) {
+  cell ("sky130_fd_sc_hd__dfxtp_1") {
+    pin ("D") {
+      timing () {
+        related_pin : "CLK";
+        timing_type : "setup_rising";
+        rise_constraint ("vio_3_3_1") {
+          index_1 ("0.01, 0.255, 1.5");
+          index_2 ("0.01, 1.5");
+          values ("0.1, 0.2", "0.3, 0.4", "0.5, 0.6");
+        }
+      }
+    }
+  }
+}
+"""
+
+REFERENCE = ("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+             "sky130_fd_sc_hd__dfxtp_1,CLK-Q,rising_edge,cell_rise,0 0,300,290\n"
+             "sky130_fd_sc_hd__dfxtp_1,CLK-CLK,min_pulse_width,rise_constraint,0,110,100\n"
+             "sky130_fd_sc_hd__dfxtp_1,CLK-D,setup_rising,rise_constraint,0 0,110,100\n"
+             "sky130_fd_sc_hd__dfxtp_1,CLK-D,setup_rising,rise_constraint,1 1,120,100\n"
+             "sky130_fd_sc_hd__dfxtp_1,CLK-D,setup_rising,rise_constraint,2 1,130,100\n")
+
+
+def entry_files(tmp_path, reference=REFERENCE):
+    lib = tmp_path / "lib"
+    lib.mkdir()
+    (lib / "sky130_fd_sc_hd__dfxtp_1.lib").write_text(LIBERTY)
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "dfxtp_1.json").write_text(json.dumps({"constraint": {"index_1": [0.01, 0.5, 1.5],
+                                                                   "index_2": [0.01, 0.5, 1.5]}}))
+    path = tmp_path / "reference.csv"
+    path.write_text(reference)
+    return path, lib, cells
+
+
+def test_constraint_entries_split_at_the_kit_index(tmp_path):
+    split = report.constraint_entries(*entry_files(tmp_path))
+    # (0.01, 0.01) and (1.5, 1.5) are the kit's; (0.255, 1.5) lies at an added point
+    assert split["kit"] == pytest.approx([10.0, 30.0]) and split["added"] == pytest.approx([20.0])
+
+
+@pytest.mark.parametrize("row", ["sky130_fd_sc_hd__dfxtp_1,CLK-D,setup_rising,rise_constraint,3 0,1,1",
+                                 "sky130_fd_sc_hd__dfxtp_1,CLK-D,setup_rising,rise_constraint,x,1,1",
+                                 "sky130_fd_sc_hd__dfxtp_1,CLK-D,setup_rising,rise_constraint,0 0,x,1"])
+def test_constraint_entries_garbled_fail(tmp_path, row):
+    with pytest.raises(RunError, match="unreadable"):
+        report.constraint_entries(*entry_files(tmp_path, REFERENCE + row + "\n"))
+
+
+def test_constraint_entries_missing_files_fail(tmp_path):
+    path, lib, cells = entry_files(tmp_path)
+    (cells / "dfxtp_1.json").unlink()
+    with pytest.raises(RunError, match="missing"):
+        report.constraint_entries(path, lib, cells)
+    with pytest.raises(RunError, match="missing"):
+        report.constraint_entries(tmp_path / "absent.csv", lib, cells)

@@ -24,9 +24,10 @@ pandas, lmfit, joblib, jinja2, liberty-parser, matplotlib and pytest.
     make run     # characterise dfxtp_1 at tt_025C_1v80 and write build/lib/tt_025C_1v80/*.lib
     make test    # tests, the CI sample, the own checks, both signoff runs and the pending list
 
-A third command makes a release of the library:
+A third command makes a release of the library, and a fourth grows the constraint grid of dfxtp_1:
 
     make library # characterise every cell of signoff/library.toml, sign it off and copy the passing libs to liberty/
+    make grid    # python -m covet.grow: characterise, check off the grid and add points until none is missing
 
 `make test` is what CI runs, through `.ci/run`, which also installs the Debian packages it needs.
 `make run` took 296 s on 2 cores in a fresh clone at commit c5fc0ed (2026-12-20, `taskset -c 4,5`, so
@@ -50,7 +51,9 @@ simulated again at every landing without being characterised again. Only a last 
 `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on
 `signoff/pending`, the one list of unmet figures, which CI prints. CI fails when any row there names an
 accuracy check. The time of the library run, in total and per cell and corner, is given in
-`reports/ci_time.md`. CI also prints the history report of the CI sample (`python -m covet.report
+`reports/ci_time.md`. CI runs `covet check --offgrid` on every library of the CI sample (dfxtp_1
+extracted at both corners, and plain), an accuracy gate that fails CI on any miss, and prints its
+report (`python -m covet.report offgrid`), whose committed copy is `reports/offgrid.md`. CI also prints the history report of the CI sample (`python -m covet.report
 history`), which gives for each arc and corner the points that a history other than the first set,
 the most that one raised a value and what the other histories cost. `reports/history.md` holds that
 report for the release run and the CI sample.
@@ -65,7 +68,7 @@ on signoff/pending as `library:liberty:CELL/CORNER/present` or `library:liberty:
 The cells are those of signoff/library.toml that covet/cells.py catalogues, and the corners are those
 that have a lib entry there, so a corner joins the release once its lib is added. For each cell and
 corner the run calls `covet constrain`, `covet sheet --out build/` and `covet check --direct
---reference`, then runs `signoff run signoff/library.toml -D lib=build/lib` on build/lib. signoff pools
+--reference --offgrid` on every point of the grid, then runs `signoff run signoff/library.toml -D lib=build/lib` on build/lib. signoff pools
 the kit median of a corner over all its cells, so the run computes each cell's own medians from the
 reference file that signoff writes beside its report.json (build/signoff/library/models). The items of
 report.json give only table_ps against ngspice_ps, not the kit's values. What misses is left out of
@@ -79,6 +82,8 @@ removed.
 | any other failed item of the cell | the cell at that corner | `library:liberty:FULL_CELL_NAME/CORNER/present` |
 | a cell's kit median of delays and slews above `reference_extracted_pct`, or of constraints above the corner's goal | the cell at that corner | `library:liberty:FULL_CELL_NAME/CORNER/present` |
 | a `check --direct` item | the arc's timing group | `own:omitted:CELL/RELATED-PIN/TIMING_TYPE/CORNER` |
+| a `check --offgrid` table whose worst centre misses | the arc's timing group | `own:omitted:CELL/RELATED-PIN/TIMING_TYPE/CORNER` |
+| an arc that the grid growth left out (covet/grids/CELL.json) | the arc's timing group | `own:omitted:CELL/RELATED-PIN/TIMING_TYPE/CORNER` |
 | a `check --reference` item | the cell at that corner | `library:liberty:FULL_CELL_NAME/CORNER/present` |
 
 Each row gives the measured error as its reason, and the rows are kept under their own heading at
@@ -107,7 +112,27 @@ A corner whose cells all miss must have its lib entry dropped from signoff/libra
 | `--configuration FILE` | signoff configuration of the library | `signoff/library.toml` |
 | `--committed-cells` | print the cells that have a committed lib, comma-separated, and stop (used by CI) | off |
 
-The off-grid check is not part of the release run yet, and reports/library.md says so.
+### Grown constraint grids
+
+The kit's 3 by 3 constraint grid misses the off-grid bound, the larger of 5 % and 2 ps, for
+dfxtp_1. `make grid` runs `python -m covet.grow` for dfxtp_1 on the libraries of the CI sample
+(extracted at tt_025C_1v80 and tt_025C_0v90, and plain at tt_025C_1v80). Each round characterises
+and writes every library, runs `covet check --offgrid --grow` on each, and adds the index values that
+the growth rule names to covet/grids/CELL.json, until a round adds none. The file lists the points
+added to each axis, the arcs left out at the 7-point limit (each at one corner and netlist, with its
+worst error), every round and the command and commit that made it. It is committed, and every later
+`constrain` merges its points into the kit's index vectors for every constraint table of the cell at
+every corner, and `sheet` names them in the Liberty header. An arc left out there is written in no
+Liberty of that corner and netlist and stands on signoff/pending by name. The run refuses a work tree
+with local changes other than the grid file itself.
+
+| option of `python -m covet.grow` | meaning | default |
+|---|---|---|
+| `--cells CELL` | the one cell to grow | required |
+| `--corner`, `--vdd`, `--temp` | corners of the extracted netlist, as for `covet constrain` | `tt`, `1.8`, `25` |
+| `--plain-vdd V,...` | supplies of the plain netlist, whose library is judged too | none |
+| `--jobs N` | decks simulated at once | the cores in the CPU affinity |
+| `--build BUILD` | build folder | `build` |
 
 ## Using the library
 
@@ -179,7 +204,7 @@ signoff/covet.toml uses.
 
     covet constrain --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 [--pushout 0.10] [--points KEY,...]
     covet sheet --cells dfxtp_1 --out build/ [--criterion pushout]
-    covet check --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 --direct --reference [--points KEY,...]
+    covet check --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 --direct --reference [--points KEY,... | --kit-points]
     covet check --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 --offgrid [--grow]
     covet extract --cells dfxtp_1
 
@@ -210,10 +235,13 @@ with a sixth part for an arc searched both ways, the old value of Q for DE and t
 `constrain` searches them again and replaces their rows in the existing results, and `check --direct`
 checks only them. `check --direct` also takes pulse widths as `PIN/min_pulse_width/TABLE/ROW/EDGE`,
 EDGE being the output's edge (`CLK/min_pulse_width/rise_constraint/0/rise`). `check --offgrid`
-searches every constraint table again at the centre of each cell of its grid, and with `--grow` it
-also searches the edges of each cell that misses and adds the index values it needs to
-covet/grids/CELL.json, which every later `constrain` merges into the kit's index vectors. No such
-file is committed yet. `extract` runs Magic on the kit's GDS for each listed cell, as the other commands
+searches every constraint table again at the centre of each cell of its grid and fails where
+bilinear interpolation of the written table misses the searched value by more than the larger of
+5 % and 2 ps. With `--grow` it also searches the edges of each cell that misses and adds the index
+values it needs to covet/grids/CELL.json, which every later `constrain` merges into the kit's index
+vectors (see Grown constraint grids). `check --direct --kit-points` checks only the table points and
+pulse widths at the kit's own index values, which is what CI runs on a grown grid; the release run
+checks every point. `extract` runs Magic on the kit's GDS for each listed cell, as the other commands
 do on their first use, and is what a signoff run needs before it can read build/extracted.
 
 | option | commands | meaning | default |
@@ -226,6 +254,7 @@ do on their first use, and is what a signoff run needs before it can read build/
 | `--points KEY,...` | constrain, check `--direct` | table points to search again or to check | every point |
 | `--direct`, `--reference`, `--offgrid` | check | the checks to run, at least one | off |
 | `--grow` | check `--offgrid` | searches of the edges and growth of the grid | off |
+| `--kit-points` | check `--direct` | check only the points at the kit's own index values | every point |
 | `--out OUT` | sheet | folder that receives OUT/lib/CORNER/FULL_CELL_NAME.lib | `build` |
 | `--criterion NAME` | sheet | criterion of the constraint tables, `pass-fail` or `pushout` | `pushout` |
 | `--jobs N` | constrain, check | decks simulated at once, each ngspice on one thread | the cores in the process's CPU affinity (`taskset`) |
