@@ -441,7 +441,7 @@ def offgrid(context, grow: bool = False) -> dict:
     for item in items:
         if item["place"] == "centre":
             worst.setdefault(item["table"], []).append(item)
-    indices = sorted({(tuple(index_1), tuple(index_2)) for index_1, index_2, _ in tables.values()})
+    indices = table_indices(tables)
     left = [entry for entry in grid.left_out(context.cell.name)
             if entry["corner"] == context.corner.name and entry["netlist"] == context.netlist_kind]
     return {"check": "offgrid", "cell": context.cell.name, "corner": context.corner.name,
@@ -453,6 +453,13 @@ def offgrid(context, grow: bool = False) -> dict:
             "points": sum(1 for item in items if item["place"] == "centre"),
             "failed": sum(1 for item in items if item["place"] == "centre" and not item["ok"]),
             "grown": grow, "additions": additions, "asked": asked, "transients": transients}
+
+
+def table_indices(tables: dict) -> list:
+    """The distinct index vectors of the two-axis tables of liberty_constraints; a
+    pulse width's table has one axis and is passed by."""
+    return sorted({(tuple(index_1), tuple(index_2)) for index_1, index_2, _ in tables.values()
+                   if index_2 is not None})
 
 
 def table_growth(items: list) -> dict:

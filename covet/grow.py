@@ -16,6 +16,7 @@ from pathlib import Path
 from . import grid
 from .cells import parse_cells
 from .configuration import BUILD
+from .corners import parse_corners
 from .errors import RunError, UsageError
 from .release import identity, local_changes
 
@@ -53,9 +54,30 @@ def libraries(corners: str, vdd: str, temp: str, plain_vdd: str | None) -> list:
     return chosen
 
 
+def reports(cell: str, chosen: list, build: Path) -> list:
+    """The off-grid report of each corner that one library's options name."""
+    values = dict(zip(chosen[0::2], chosen[1::2]))
+    root = build / "plain" if values.get("--netlist") == "plain" else build
+    return [root / "checks" / corner.name / f"{cell}.offgrid.json"
+            for corner in parse_corners(values["--corner"], values["--vdd"], values["--temp"])]
+
+
+def read_report(path: Path) -> dict:
+    if not path.is_file():
+        raise RunError(f"covet check wrote no {path}")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise RunError(f"unreadable {path}: {error}") from None
+    if not isinstance(report, dict) or not isinstance(report.get("failed"), int):
+        raise RunError(f"{path} lacks its count of misses")
+    return report
+
+
 def one_round(cell: str, options: list, jobs: int, build: Path) -> int:
     """Characterise and write every library, then check each off the grid with growth;
-    the number of checks that missed."""
+    the number of centres that missed. A check that exits 1 without a miss in its
+    reports failed otherwise, and stops the run."""
     for chosen in options:
         plain = "--netlist" in chosen
         covet(["constrain", "--cells", cell, *chosen, "--jobs", str(jobs), "--build", str(build)])
@@ -63,9 +85,15 @@ def one_round(cell: str, options: list, jobs: int, build: Path) -> int:
                "--out", f"{build / 'plain' if plain else build}/"])
     missed = 0
     for chosen in options:
+        paths = reports(cell, chosen, build)
+        for path in paths:
+            path.unlink(missing_ok=True)
         status = covet(["check", "--cells", cell, *chosen, "--jobs", str(jobs), "--build", str(build),
                         "--offgrid", "--grow"], allowed=(0, 1))
-        missed += status
+        found = sum(read_report(path)["failed"] for path in paths)
+        if (status == 1) != (found > 0):
+            raise RunError(f"covet check of {cell} exited with status {status} and its reports hold {found} misses")
+        missed += found
     return missed
 
 
@@ -86,9 +114,9 @@ def grow(argv: list, cell: str, options: list, jobs: int, build: Path, rounds: i
         after = stored(cell)
         added = {axis: sorted(set(after.get(axis, [])) - set(before.get(axis, []))) for axis in grid.AXES}
         left = after.get("left_out", []) != before.get("left_out", [])
-        history.append({"round": number, "checks_missed": missed, "added": added,
+        history.append({"round": number, "centres_missed": missed, "added": added,
                         "left_out_changed": left})
-        print(f"grow: round {number}: {missed} of {len(options)} checks missed, added "
+        print(f"grow: round {number}: {missed} centres missed, added "
               + (", ".join(f"{axis} {value:g}" for axis in grid.AXES for value in added[axis]) or "nothing"),
               flush=True)
         if not any(added.values()) and not left:

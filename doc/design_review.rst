@@ -109,7 +109,10 @@ committed files beside the kit's Liberty. Row 36 comes from an independent check
        departs from linear interpolation by 18 to 27 ps at 1.0 ns.
      - high
      - The constraint grid gains points where the off-grid check misses, up to 7 per axis.
-     - pending, with the off-grid check. ``tests/test_interpolation.py`` covers the interpolation
+     - ``covet check --offgrid`` gating ``make check`` on every library of the CI sample, the grid of
+       ``covet/grids/dfxtp_1.json`` made by ``python -m covet.grow``, ``tests/test_grid.py``,
+       ``tests/test_offgrid.py`` and ``tests/test_grow.py``. ``tests/test_interpolation.py`` covers
+       the interpolation
    * - 13
      - The fit with c fixed and taps from N = 1 drives b to its bound and misses 10 mV for about 40 %
        of dfxtp_1 seeds.
@@ -214,7 +217,9 @@ committed files beside the kit's Liberty. Row 36 comes from an independent check
      - A missing centre is followed by searches at its edge midpoints, and only the axis whose edge
        midpoints miss is split. An arc that needs more than 7 points is left out and listed. The
        direct check may run on a fixed subset in CI and on every point in the release run.
-     - pending, with the off-grid check
+     - ``checks.table_growth`` and ``grid.settle`` (``tests/test_offgrid.py``, ``tests/test_grid.py``),
+       ``tests/test_left_out.py`` for arcs left out at the limit, ``--kit-points`` in ``make check``
+       and every point in the release run (``tests/test_release.py``)
    * - 27
      - signoff/library.toml on the whole committed library at every landing: 54 cell-corners at
        about 15 s each, on top of the CI sample, leave no room in 60 minutes on 2 cores.

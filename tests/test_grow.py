@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import pytest
 
@@ -21,10 +22,16 @@ def fake(tmp_path, monkeypatch):
         if arguments[0] != "check":
             return 0
         number = sum(1 for call in calls if call[0] == "check" and "--netlist" not in call) - 1
-        if "--netlist" in arguments:
-            return 0
-        adds = plan["rounds"][number] if number < len(plan["rounds"]) else {}
-        left = plan["left"].get(number, [])
+        paths = grow.reports("dfxtp_1", arguments[3:arguments.index("--jobs")], Path(arguments[-3]))
+        if plan.get("crash") == "before its report":
+            return 1
+        adds = {} if "--netlist" in arguments or number >= len(plan["rounds"]) else plan["rounds"][number]
+        left = [] if "--netlist" in arguments else plan["left"].get(number, [])
+        for path in paths:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps({"failed": 2 if adds or left else 0}))
+        if plan.get("crash"):
+            return 1
         if adds or left:
             old = grid.added("dfxtp_1")
             points = {axis: sorted({*old[axis], *adds.get(axis, [])}) for axis in grid.AXES}
@@ -81,3 +88,20 @@ def test_usage_errors():
     assert grow.main(["--cells", "dfxtp_1,dfrtp_4"]) == 2
     assert grow.main(["--cells", "dfxtp_1", "--jobs", "0"]) == 2
     assert grow.main(["--cells", "nokit_cell"]) == 2
+
+
+@pytest.mark.parametrize("crash, message", [("before its report", "wrote no"),
+                                            ("after its report", "status 1 and its reports hold 0")])
+def test_a_check_that_fails_without_a_miss_stops_the_run(fake, tmp_path, crash, message):
+    plan, _ = fake
+    plan["crash"] = crash
+    with pytest.raises(RunError, match=message):
+        grow.grow([], "dfxtp_1", OPTIONS, 2, tmp_path / "build")
+
+
+def test_reports_of_each_library():
+    extracted, plain = OPTIONS
+    assert [str(path) for path in grow.reports("dfxtp_1", extracted, Path("b"))] == [
+        "b/checks/tt_025C_1v80/dfxtp_1.offgrid.json", "b/checks/tt_025C_0v90/dfxtp_1.offgrid.json"]
+    assert [str(path) for path in grow.reports("dfxtp_1", plain, Path("b"))] == [
+        "b/plain/checks/tt_025C_1v80/dfxtp_1.offgrid.json"]

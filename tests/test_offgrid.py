@@ -143,3 +143,41 @@ def test_left_out_arc_is_not_checked():
     other.corner = SimpleNamespace(name="tt_025C_0v90")
     with pytest.raises(RunError, match="setup_rising"):
         checks.offgrid_points(other, tables)
+
+
+class Searched:
+    """A point whose search found the given value, as table_value gives it."""
+
+    def __init__(self, value, interpolated):
+        self.value = value
+        self.interpolated = interpolated
+        self.table = "D/setup_rising/rise_constraint"
+        self.place, self.cell = "centre", (1, 2)
+        self.related_slew, self.constrained_slew = 0.255 * NS, 1.0 * NS
+
+    def table_value(self, criterion):
+        assert criterion == "pushout"
+        return self.value
+
+
+@pytest.mark.parametrize("searched, interpolated, error, bound, ok", [
+    # by hand: 110 - 100 = +10 ps against 5 % of 100 ps = 5 ps
+    (100, 110, 10.0, 5.0, False),
+    # the same error the other way round is -10 ps, with the same bound
+    (100, 90, -10.0, 5.0, False),
+    # 5 % of 30 ps is 1.5 ps, so the 2 ps floor holds, and 1.9 ps passes
+    (30, 31.9, 1.9, 2.0, True),
+])
+def test_offgrid_item_by_hand(searched, interpolated, error, bound, ok):
+    item = checks.offgrid_item(Searched(searched * PS, interpolated * PS), "pushout")
+    assert item["error_ps"] == pytest.approx(error)
+    assert item["bound_ps"] == pytest.approx(bound)
+    assert item["ok"] is ok
+    assert (item["searched_ps"], item["interpolated_ps"]) == (pytest.approx(searched), pytest.approx(interpolated))
+    assert (item["related_slew_ns"], item["constrained_slew_ns"]) == (0.255, 1.0)
+
+
+def test_table_indices_pass_the_pulse_width_by():
+    tables = dict(TABLES)
+    tables[("CLK", "CLK", "min_pulse_width", "rise_constraint", None)] = ([0.01, 0.5, 1.5], None, [[0.1, 0.2, 0.3]])
+    assert checks.table_indices(tables) == [(tuple(ROWS), tuple(COLUMNS))]
