@@ -324,11 +324,13 @@ class OffgridPoint(constrain.Point):
 
     @property
     def key(self) -> str:
-        return f"{self.table}/{self.related_slew * 1e9:g}/{self.constrained_slew * 1e9:g}"
+        polarity = "" if self.polarity is None else f"/{self.polarity}"
+        return f"{self.table}/{self.related_slew * 1e9:g}/{self.constrained_slew * 1e9:g}{polarity}"
 
     @property
     def label(self) -> str:
-        return f"{self.table}({self.related_slew * 1e9:g},{self.constrained_slew * 1e9:g})"
+        polarity = "" if self.polarity is None else f" at polarity {self.polarity}"
+        return f"{self.table}({self.related_slew * 1e9:g},{self.constrained_slew * 1e9:g}){polarity}"
 
 
 def arc_label(arc, timing_type: str) -> str:
@@ -360,14 +362,28 @@ def offgrid_points(context, tables: dict, place: str = "centre", cells: dict | N
                     chosen = [((i, j), row, column) for i, j in (cells or {}).get(key, [])
                               for row, column in grid.edge_midpoints(index_1, index_2, i, j)[place]]
                 for cell, row, column in chosen:
-                    point = OffgridPoint(arc, kind, edge, *cell, row * 1e-9, column * 1e-9, context=context,
-                                         cell=cell, place=place)
                     try:
-                        point.interpolated = grid.interpolate_bilinear(index_1, index_2, values, row, column) * 1e-9
+                        interpolated = grid.interpolate_bilinear(index_1, index_2, values, row, column) * 1e-9
                     except ValueError as error:
                         raise RunError(f"the {_named(key)} table cannot be interpolated: {error}") from None
-                    points.append(point)
+                    # an arc searched at both old values (or select levels) is written with the larger,
+                    # so both are searched here too
+                    for polarity in arc.polarities:
+                        point = OffgridPoint(arc, kind, edge, *cell, row * 1e-9, column * 1e-9, context=context,
+                                             polarity=polarity, cell=cell, place=place)
+                        point.interpolated = interpolated
+                        points.append(point)
     return points
+
+
+def offgrid_items(points: list, criterion: str) -> list:
+    """One item a table, place and point: the value of a point searched at both
+    polarities is the larger, as the Liberty takes it."""
+    grouped = {}
+    for point in points:
+        grouped.setdefault((point.table, point.place, point.related_slew, point.constrained_slew), []).append(point)
+    return [offgrid_item(max(found, key=lambda point: point.table_value(criterion)), criterion)
+            for found in grouped.values()]
 
 
 def search_offgrid(context, points: list, criterion: str, fraction: float) -> int:
@@ -419,21 +435,23 @@ def offgrid(context, grow: bool = False) -> dict:
 
     points = offgrid_points(context, tables)
     transients = search_offgrid(context, points, written, fraction)
-    items = [offgrid_item(point, written) for point in points]
+    items = offgrid_items(points, written)
 
     additions = {axis: [] for axis in grid.AXES}
     asked = {}
     if grow:
         missing = {}
-        for point, item in zip(points, items):
-            if not item["ok"]:
+        failed = {(item["table"], tuple(item["cell"])) for item in items if not item["ok"]}
+        for point in points:
+            if (point.table, tuple(point.cell)) in failed:
                 key = table_key(point.arc, point.arc.timing_types[point.kind], point.edge)
-                missing.setdefault(key, []).append(point.cell)
+                if point.cell not in missing.setdefault(key, []):
+                    missing[key].append(point.cell)
         edges = {axis: offgrid_points(context, tables, axis, missing) for axis in grid.AXES}
         searched = [point for axis in grid.AXES for point in edges[axis]]
         if searched:
             transients += search_offgrid(context, searched, written, fraction)
-        items.extend(offgrid_item(point, written) for point in searched)
+        items.extend(offgrid_items(searched, written))
         additions = growth(items)
         asked = table_growth(items)
 

@@ -181,3 +181,29 @@ def test_table_indices_pass_the_pulse_width_by():
     tables = dict(TABLES)
     tables[("CLK", "CLK", "min_pulse_width", "rise_constraint", None)] = ([0.01, 0.5, 1.5], None, [[0.1, 0.2, 0.3]])
     assert checks.table_indices(tables) == [(tuple(ROWS), tuple(COLUMNS))]
+
+
+def test_arc_of_two_polarities_is_searched_at_both():
+    cell = lookup("edfxtp_1")
+    chosen = SimpleNamespace(cell=cell, corner=SimpleNamespace(name="tt_025C_1v80"), netlist_kind="extracted")
+    tables = {}
+    for arc in cell.constraints:
+        for timing_type in arc.timing_types.values():
+            for edge in arc.edges:
+                tables[checks.table_key(arc, timing_type, edge)] = TABLES[("D", "CLK", "setup_rising",
+                                                                             "rise_constraint", None)]
+    points = checks.offgrid_points(chosen, tables)
+    de = [point for point in points if point.table == "DE/setup_rising/rise_constraint" and point.cell == (0, 0)]
+    assert sorted(point.polarity for point in de) == [0, 1]
+    assert len({point.key for point in de}) == 2
+    d = [point for point in points if point.table.startswith("D/setup_rising when DE/rise") and point.cell == (0, 0)]
+    assert [point.polarity for point in d] == [None]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_offgrid_items_take_the_larger_polarity(order):
+    low, high = Searched(100 * PS, 104 * PS), Searched(110 * PS, 104 * PS)
+    for point, polarity in ((low, 0), (high, 1)):
+        point.polarity = polarity
+    [item] = checks.offgrid_items([low, high][::order], "pushout")
+    assert item["searched_ps"] == pytest.approx(110) and item["error_ps"] == pytest.approx(-6)
