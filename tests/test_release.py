@@ -116,11 +116,11 @@ class FakeSignoff:
         return release.read_report(self.folder)
 
 
-def settle(project, fake, passes=release.PASSES, misses=()):
+def settle(project, fake, passes=release.PASSES, misses=(), kept=()):
     configuration = release.read_configuration()
     base = Path("signoff/pending").read_text()
     return release.settle(configuration, ["dfxtp_1", "dfxtp_2"], fake, fake.folder, Path("signoff/pending"), base,
-                          list(misses), passes)
+                          list(misses), passes, kept=list(kept))
 
 
 # configuration
@@ -281,6 +281,38 @@ def test_an_arc_that_misses_is_left_out_and_signoff_runs_again(project):
     assert rows["own:omitted:dfxtp_1/CLK-D/setup_rising/tt_025C_0v90"].startswith(
         "arcs setup/CLK-D/rise: the table gives 183.6 ps")
     assert history[-1][3] == []
+
+
+def test_rows_outside_the_release_stay_on_the_list(project):
+    kept = [release.Miss("library", "dfxtp_2", "tt_025C_0v90", "CLK-D/hold_rising", "off-grid: error +3.00 ps")]
+    misses, _, _ = settle(project, FakeSignoff(), kept=kept)
+    rows = {key: reason for _, key, reason in pending.read_rows(Path("signoff/pending"))}
+    assert rows["own:omitted:dfxtp_2/CLK-D/hold_rising/tt_025C_0v90"] == "off-grid: error +3.00 ps"
+    assert kept[0].key not in [miss.key for miss in misses]
+
+
+def test_block_rows_read_back_as_misses():
+    text = (f"# other rows\nown:build:x  y\n\n{release.HEADING}\n"
+            "own:omitted:dlclkp_1/CLK-GATE/setup_rising/tt_025C_1v80  kit median 28.96 %\n"
+            f"library:liberty:{SECOND}/tt_025C_0v90/present  direct missed\n")
+    misses = release.block_misses(text, "library")
+    assert [(miss.cell, miss.corner, miss.arc, miss.reason) for miss in misses] == [
+        ("dlclkp_1", "tt_025C_1v80", "CLK-GATE/setup_rising", "kit median 28.96 %"),
+        ("dfxtp_2", "tt_025C_0v90", None, "direct missed")]
+    assert [miss.key for miss in misses] == ["own:omitted:dlclkp_1/CLK-GATE/setup_rising/tt_025C_1v80",
+                                            f"library:liberty:{SECOND}/tt_025C_0v90/present"]
+    assert release.block_misses("own:build:x  y\n", "library") == []
+    with pytest.raises(RunError, match="unreadable row"):
+        release.block_misses(f"{release.HEADING}\nown:build:x  y\n", "library")
+
+
+def test_named_cells(project):
+    configuration = release.read_configuration()
+    assert release.named_cells(configuration, None) == ["dfxtp_1", "dfxtp_2"]
+    assert release.named_cells(configuration, [SECOND]) == ["dfxtp_2"]
+    for names in (["nokit_cell"], []):
+        with pytest.raises(UsageError, match="--cells"):
+            release.named_cells(configuration, names)
 
 
 def test_the_passes_are_bounded(project):
@@ -547,7 +579,7 @@ def test_a_change_during_the_run_stops_it_before_the_copy(repository, monkeypatc
         Path("signoff/library.limits.toml").write_text("# edited while the run went on\n")
         return release.Entry(cell, corner.name), []
 
-    def settle(configuration, cells, signoff, folder, pending, base, misses, passes):
+    def settle(configuration, cells, signoff, folder, pending, base, misses, passes, kept=()):
         pending.write_text(base + "own:omitted:dfxtp_1/CLK-D/setup_rising/tt_025C_1v80  late\n")
         return [], [], {}
 

@@ -110,6 +110,7 @@ A corner whose cells all miss must have its lib entry dropped from signoff/libra
 | `--jobs N` | decks simulated at once, passed to every covet command | the cores in the CPU affinity |
 | `--passes N` | most signoff runs before the set must be stable | `4` |
 | `--configuration FILE` | signoff configuration of the library | `signoff/library.toml` |
+| `--cells CELL,...` | cells to characterise and copy; the others are signed off with their committed libs, and their rows on signoff/pending stay | every cell |
 | `--committed-cells` | print the cells that have a committed lib, comma-separated, and stop (used by CI) | off |
 
 ### Grown constraint grids
