@@ -807,6 +807,11 @@ def release(argv: list, jobs: int, passes: int, configuration_path: Path, names:
             if corner not in chosen or path.stem.removeprefix(PREFIX) not in cells:
                 shutil.copyfile(path, corner.release / path.name)
 
+    # signoff simulates every cell on its extracted netlist, so those outside the release are extracted too
+    others = [cell for cell in every if cell not in cells]
+    if others:
+        covet(["extract", "--cells", ",".join(others)])
+
     original = PENDING.read_text() if PENDING.exists() else ""
     released = {(cell, corner.name) for cell in cells for corner in chosen}
     outside = [miss for miss in block_misses(original, configuration.name)
