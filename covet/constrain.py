@@ -39,8 +39,8 @@ CLOCK_SHARE = 0.1
 REFERENCE_SHARE = 0.25
 
 # An interior point of a table is searched once its three neighbours towards the table's
-# first point are solved, from the sum of the moves along its row and column from the
-# diagonal one. The same sum taken from the table's first point missed the 3 by 3 tables of
+# first point are solved, each criterion from its own sum of the moves along the point's row
+# and column from the diagonal one. The same sum taken from the table's first point missed the 3 by 3 tables of
 # dfxtp_1, dfrtp_4 and edfxtp_1 by up to 2 % of the two full ramps (0.8 % for dfxtp_1), so
 # the bracket reaches WAVE_SHARE of the two ramps' moves from the diagonal neighbour to
 # either side of it, which is the same reach at the first interior point.
@@ -474,23 +474,23 @@ def anchors(point: Point, searched: dict):
 
 
 def open_interior(point: Point, found: list) -> None:
-    """Searches of an interior point from a bracket around the sum of the moves along
-    its row and column from its diagonal neighbour, to either side by WAVE_SHARE of
-    the two ramps' moves from that neighbour, shared by both criteria. Where that is
-    wrong it widens, and after its widenings it falls back to the cold bracket. The
+    """Searches of an interior point, each criterion from a bracket around its own sum
+    of the moves along the point's row and column from its diagonal neighbour, to
+    either side by WAVE_SHARE of the two ramps' moves from that neighbour. Where that
+    is wrong it widens, and after its widenings it falls back to the cold bracket. The
     point is searched from the history that set its row's first value under pushout."""
     in_row, in_column, diagonal, first = found
-    predicted = [in_row.table_value(criterion) + in_column.table_value(criterion)
-                 - diagonal.table_value(criterion) for criterion in CRITERIA]
     context = point.context
     moves = (abs(context.full_ramp(point.related_slew) - context.full_ramp(diagonal.related_slew))
              + abs(context.full_ramp(point.constrained_slew) - context.full_ramp(diagonal.constrained_slew)))
     reach = max(WAVE_FLOOR, WAVE_SHARE * moves)
-    passing, failing = max(predicted) + reach, min(predicted) - reach
     cold = pass_end(point)
     point.history = first.setter("pushout")
     for criterion in CRITERIA:
-        point.searches[criterion] = Search(f"{point.label} {criterion}", passing, failing, cold=(cold, -cold))
+        predicted = (in_row.table_value(criterion) + in_column.table_value(criterion)
+                     - diagonal.table_value(criterion))
+        point.searches[criterion] = Search(f"{point.label} {criterion}", predicted + reach, predicted - reach,
+                                           cold=(cold, -cold))
 
 
 def confirm(point: Point) -> list:

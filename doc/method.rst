@@ -189,9 +189,11 @@ W, for hold from -W up to 0, with W = D0 / 4 + 0.25 times the data ramp + 0.1 ti
 (full ramps). Every other point of a table waits until its three neighbours towards the table's
 first point are solved under both criteria, and then starts from the sum of the moves along its row
 and column from the diagonal one, v(i, j) = v(i, j - 1) + v(i - 1, j) - v(i - 1, j - 1) for each
-criterion. Its bracket runs from the lower of the two criteria's predictions to the higher, widened
-on each side by 1 % of the two full ramps' moves from the diagonal neighbour and at least 4 ps, and
-both criteria share it. At the first interior point that is the sum from the table's first point,
+criterion. Each criterion's bracket runs around its own prediction, to each side by 1 % of the two
+full ramps' moves from the diagonal neighbour and at least 4 ps. On the 5 by 5 grid of dfxtp_1 the
+prediction missed the searched value by a median of 0.8 to 1.3 ps and at most 15 ps (growth run at
+a335878), where one bracket around both criteria's predictions spanned their distance of tens of
+ps. At the first interior point that is the sum from the table's first point,
 which missed the searched value on the 3 by 3 tables of dfxtp_1, dfrtp_4 and edfxtp_1 by up to 2 %
 of the two full ramps (0.8 % for dfxtp_1). On a grid that the off-grid check has grown, the
 neighbours lie closer, so the prediction and its bracket narrow with the grid. An end that judges the

@@ -224,7 +224,7 @@ def test_interior_point_takes_the_history_that_set_its_row():
 @pytest.mark.parametrize("pass_fail, pushout", [((100, 120, 180), (110, 130, 185)),
                                                  ((110, 130, 185), (100, 120, 180))],
                          ids=["pushout higher", "pass-fail higher"])
-def test_interior_bracket_spans_both_predictions(pass_fail, pushout):
+def test_interior_bracket_of_each_criterion_is_its_own(pass_fail, pushout):
     points = constrain.table_points(ramp_context())
     chosen = table(points)
     for (row, column), index in (((0, 0), 0), ((1, 0), 1), ((0, 1), 2)):
@@ -234,12 +234,15 @@ def test_interior_bracket_spans_both_predictions(pass_fail, pushout):
     found = constrain.anchors(interior, {(point.table_id, point.row, point.column): point for point in points})
     constrain.open_interior(interior, found)
 
-    # 130 + 185 - 110 and 120 + 180 - 100 in either order, and 1 % of the two ramps' moves from
-    # 0.01 to 0.5 ns, each 0.49 / 0.6 ns
+    # 130 + 185 - 110 and 120 + 180 - 100, each for its own criterion, and 1 % of the two ramps'
+    # moves from 0.01 to 0.5 ns, each 0.49 / 0.6 ns
     reach = 0.01 * 2 * 0.49e-9 / 0.6
-    for search in interior.searches.values():
-        assert search.passing == pytest.approx(205e-12 + reach)
-        assert search.failing == pytest.approx(200e-12 - reach)
+    expected = {"pass-fail": pass_fail[1] + pass_fail[2] - pass_fail[0],
+                "pushout": pushout[1] + pushout[2] - pushout[0]}
+    assert sorted(expected.values()) == [200, 205]
+    for criterion, search in interior.searches.items():
+        assert search.passing == pytest.approx(expected[criterion] * 1e-12 + reach)
+        assert search.failing == pytest.approx(expected[criterion] * 1e-12 - reach)
         assert search.cold == pytest.approx((constrain.pass_end(interior), -constrain.pass_end(interior)))
 
 
@@ -271,7 +274,9 @@ def test_interior_point_is_predicted_from_its_neighbours():
     search = opened[(1, 2)].searches["pass-fail"]
     # 1 % of the ramps' moves from (0.01, 0.5) to (0.5, 1.5) ns
     reach = 0.01 * (0.49e-9 + 1.0e-9) / 0.6
-    assert search.passing == pytest.approx(185e-12 + reach) and search.failing == pytest.approx(165e-12 - reach)
+    assert search.passing == pytest.approx(165e-12 + reach) and search.failing == pytest.approx(165e-12 - reach)
+    search = opened[(1, 2)].searches["pushout"]
+    assert search.passing == pytest.approx(185e-12 + reach) and search.failing == pytest.approx(185e-12 - reach)
     settle(chosen[(1, 2)], 160, 180)
     settle(chosen[(2, 1)], 118, 138)
     for other in ready():
@@ -282,7 +287,8 @@ def test_interior_point_is_predicted_from_its_neighbours():
     reach = 0.01 * 2 * (1.0e-9 / 0.6)
     assert (last.row, last.column) == (2, 2)
     assert last.searches["pass-fail"].failing == pytest.approx(153e-12 - reach)
-    assert last.searches["pass-fail"].passing == pytest.approx(173e-12 + reach)
+    assert last.searches["pass-fail"].passing == pytest.approx(153e-12 + reach)
+    assert last.searches["pushout"].passing == pytest.approx(173e-12 + reach)
 
 
 def test_interior_reach_has_a_floor():
