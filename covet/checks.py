@@ -213,7 +213,7 @@ def direct(context, keys: list | None = None, kit_points: bool = False) -> dict:
         })
     return {"check": "direct", "netlist": str(context.netlist.path), "liberty": str(liberty),
             "liberty_criterion": written, "bound_ps": DIRECT_OFFSET * 1e12,
-            "points": "the kit's index values" if kit_points else "every table point",
+            "subset": "the kit's index values" if kit_points else "every table point",
             "items": items, "failed": sum(1 for item in items if not item["ok"]),
             "transients": judge.transients}
 

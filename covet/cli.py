@@ -404,7 +404,7 @@ def check_command(arguments, argv) -> int:
                             if known is None or item["excess"] > known["excess"]:
                                 worsts[cell.name][key] = item
                 path = checks.write(report, checks.check_path(context.build, corner.name, cell.name, name))
-                judged = report.get("points", len(report["items"]))
+                judged = report["points"] if name == "offgrid" else len(report["items"])
                 print(f"{name} {cell.name} {corner.name}: {judged - report['failed']} of {judged} "
                       f"{'centres' if name == 'offgrid' else 'items'} pass ({path})")
                 for item in report["items"]:

@@ -391,9 +391,17 @@ def test_check_miss(tmp_path, monkeypatch, capsys):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("")
     item = {"point": "D/setup_rising/rise_constraint/0/0", "criterion": "pushout", "ok": False}
-    monkeypatch.setattr(checks, "direct", lambda context, keys, kit_points=False: {"items": [item], "failed": 1})
-    status = main(["check", "--cells", "dfxtp_1", "--netlist", "plain", "--direct", "--jobs", "1",
+    seen = {}
+
+    def direct(context, keys, kit_points=False):
+        seen["kit_points"] = kit_points
+        return {"items": [item], "failed": 1,
+                "subset": "the kit's index values" if kit_points else "every table point"}
+
+    monkeypatch.setattr(checks, "direct", direct)
+    status = main(["check", "--cells", "dfxtp_1", "--netlist", "plain", "--direct", "--kit-points", "--jobs", "1",
                    "--build", str(tmp_path)])
+    assert seen == {"kit_points": True}
     out, err = capsys.readouterr()
     assert status == 1
     assert err == ""
