@@ -192,8 +192,10 @@ and column from the diagonal one, v(i, j) = v(i, j - 1) + v(i - 1, j) - v(i - 1,
 criterion. Each criterion's bracket runs around its own prediction, to each side by 1 % of the two
 full ramps' moves from the diagonal neighbour and at least 4 ps. On the 5 by 5 grid of dfxtp_1 the
 prediction missed the searched value by a median of 0.8 to 1.3 ps and at most 15 ps (growth run at
-a335878), where one bracket around both criteria's predictions spanned their distance of tens of
-ps. At the first interior point that is the sum from the table's first point,
+a335878). With one bracket around both criteria's predictions, as before, the 5 by 5 grid at
+tt_025C_1v80 took 13.4 transients a point, and with a bracket for each criterion 13.8 (commit
+74dbbf6, --jobs 2): each criterion then needs fewer verdicts (8.5 and 5.9 a point against 9.7 and
+6.8), but they share fewer probes. At the first interior point that is the sum from the table's first point,
 which missed the searched value on the 3 by 3 tables of dfxtp_1, dfrtp_4 and edfxtp_1 by up to 2 %
 of the two full ramps (0.8 % for dfxtp_1). On a grid that the off-grid check has grown, the
 neighbours lie closer, so the prediction and its bracket narrow with the grid. An end that judges the
