@@ -193,8 +193,8 @@ criterion. Each criterion's bracket runs around its own prediction, to each side
 full ramps' moves from the diagonal neighbour and at least 4 ps. On the 5 by 5 grid of dfxtp_1 the
 prediction missed the searched value by a median of 0.8 to 1.3 ps and at most 15 ps (growth run at
 a335878). With one bracket around both criteria's predictions, as before, the 5 by 5 grid at
-tt_025C_1v80 took 13.4 transients a point, and with a bracket for each criterion 13.8 (commit
-74dbbf6, --jobs 2): each criterion then needs fewer verdicts (8.5 and 5.9 a point against 9.7 and
+tt_025C_1v80 took 13.4 transients a point (the growth run at a335878), and with a bracket for each
+criterion 13.8 (covet constrain at 74dbbf6 on the same grid, --jobs 2): each criterion then needs fewer verdicts (8.5 and 5.9 a point against 9.7 and
 6.8), but they share fewer probes. At the first interior point that is the sum from the table's first point,
 which missed the searched value on the 3 by 3 tables of dfxtp_1, dfrtp_4 and edfxtp_1 by up to 2 %
 of the two full ramps (0.8 % for dfxtp_1). On a grid that the off-grid check has grown, the
