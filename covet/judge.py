@@ -32,9 +32,13 @@ GRID_POINTS = 300
 
 # A case is weighed in time steps, its length over its step plus about GRID_WEIGHT steps for
 # each grid point. A model load takes about as long as LOAD_WEIGHT time steps of dfxtp_1, so a
-# round is split into more decks only while each keeps that much work.
+# round is split into more decks only while each keeps that much work. With the whole library
+# a load took 5 to 7 s, worth about 25000 steps; the model subset takes 0.2 to 0.3 s, and a
+# 1.8 V case of about 1000 steps about 0.19 s (growth run at a335878, plain netlist, 5 by 5
+# grid: 260 decks, 16 % of 493 s of simulator time in loads), so a load is worth about 1500.
+# At 25000, every round of fewer than about 20 cases went to one deck and left a core idle.
 GRID_WEIGHT = 5
-LOAD_WEIGHT = 25000
+LOAD_WEIGHT = 1500
 
 
 def refined(reference: float, steps: float) -> bool:

@@ -249,10 +249,12 @@ failure above every pass stops the search and with it the command.
 
 The cases of a round go to one deck for each cell, corner and arc, with relaxed and stored cases and
 cases with and without the breakpoints in decks of their own. A case is weighed by its time steps,
-its length over its step plus 5 for each grid point, and a model load takes about as long as 25000
-steps of dfxtp_1. A round is split into more decks only while a core is free and each deck keeps
-that much work. At tt_025C_1v80 one cell at one corner therefore keeps one core busy and a command
-with two corners keeps two, while the costlier cases at tt_025C_0v90 are spread over every core. The
+its length over its step plus 5 for each grid point, and a model load of the subset takes about as
+long as 1500 steps of dfxtp_1 (with the whole library it took about 25000). A round is split into
+more decks only while a core is free and each deck keeps that much work, so a round of two cases or
+more keeps two cores busy. The same 3 by 3 search of dfxtp_1 at tt_025C_1v80 gave identical
+constraint and pulse-width results with both weights, in 164 s with 1500 and 179 s with 25000 on
+--jobs 2 (two runs at 9ea033a side by side on a machine that other runs shared). The
 results header gives the transients, the rounds, the simulator time, the share of it spent loading
 models and the share of the cores kept busy.
 
