@@ -321,12 +321,13 @@ def check_inputs(root: Path, cell, corner: str, chosen: list, pulses: bool = Tru
 
 
 def settle_growth(cell: str, netlist: str, demands: dict, worsts: dict, index: dict, identity: str) -> None:
-    """Store the points that the missing centres of a cell ask for, and leave out at
-    its corner each arc that would need more than grid.MOST_POINTS on an axis."""
+    """Store the points that the missing centres of a cell ask for, those of the worst
+    errors first where they do not all fit, and leave out at its corner each arc that
+    would need more than grid.MOST_POINTS on an axis."""
     if not demands:
         return
     extra = grid.added(cell)
-    additions, left = grid.settle(index, demands)
+    additions, left = grid.settle(index, demands, {key: item["excess"] for key, item in worsts.items()})
     entries = []
     for corner, arc in sorted(left):
         item = worsts[(corner, arc)]

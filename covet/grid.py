@@ -166,24 +166,30 @@ def merged(kit_index: list, extra: list) -> list:
     return values
 
 
-def settle(index: dict, demands: dict) -> tuple:
+def settle(index: dict, demands: dict, priority: dict | None = None) -> tuple:
     """The points to add and the arcs to leave out. demands maps each arc (a key of the
-    caller's) to the values it asks for on each axis. An axis that would pass
-    MOST_POINTS takes no value from any arc that asks for a new point on it: those
-    arcs are left out, and the rest are settled again without them."""
-    left = set()
-    while True:
-        wanted = {axis: set() for axis in AXES}
-        for key, asked in demands.items():
-            if key not in left:
-                for axis in AXES:
-                    wanted[axis].update(value for value in asked.get(axis, ()) if value not in index[axis])
-        over = [axis for axis in AXES if len({*index[axis], *wanted[axis]}) > MOST_POINTS]
-        if not over:
-            return {axis: sorted(wanted[axis]) for axis in AXES}, left
-        for key, asked in demands.items():
-            if key not in left and any(set(asked.get(axis, ())) - set(index[axis]) for axis in over):
-                left.add(key)
+    caller's) to the values it asks for on each axis, and priority maps it to its worst
+    error against the bound. An arc whose own points would take an axis past
+    MOST_POINTS is left out. Where the other arcs' points together would, an axis takes
+    them by the largest error that asks for each until it holds MOST_POINTS, and the
+    rest wait for the check of the next round."""
+    priority = priority or {}
+    left = {key for key, asked in demands.items()
+            if any(len({*index[axis], *asked.get(axis, ())}) > MOST_POINTS for axis in AXES)}
+    wanted = {axis: {} for axis in AXES}
+    for key, asked in demands.items():
+        if key in left:
+            continue
+        for axis in AXES:
+            for value in asked.get(axis, ()):
+                if value not in index[axis]:
+                    wanted[axis][value] = max(wanted[axis].get(value, 0.0), priority.get(key, 0.0))
+    additions = {}
+    for axis in AXES:
+        room = max(0, MOST_POINTS - len(set(index[axis])))
+        ranked = sorted(wanted[axis], key=lambda value: (-wanted[axis][value], value))
+        additions[axis] = sorted(ranked[:room])
+    return additions, left
 
 
 def write(cell: str, points: dict, command: str, left: list = ()) -> Path:
@@ -196,7 +202,10 @@ def write(cell: str, points: dict, command: str, left: list = ()) -> Path:
             raise RunError(f"a left-out arc needs {', '.join(LEFT_KEYS)}")
         if not any(all(old[key] == entry[key] for key in ("arc", "corner", "netlist")) for old in kept):
             kept.append(dict(entry))
+    # the rounds of a growth run stay with the points they added
+    history = {key: value for key, value in _stored(cell).items() if key in ("rounds", "seconds")}
     stored = {"generated_by": command, **{axis: sorted(points[axis]) for axis in AXES},
-              "left_out": sorted(kept, key=lambda entry: (entry["arc"], entry["corner"], entry["netlist"]))}
+              "left_out": sorted(kept, key=lambda entry: (entry["arc"], entry["corner"], entry["netlist"])),
+              **history}
     where.write_text(json.dumps(stored, indent=1) + "\n")
     return where

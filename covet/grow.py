@@ -11,6 +11,7 @@ import shlex
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import grid
@@ -20,9 +21,9 @@ from .corners import parse_corners
 from .errors import RunError, UsageError
 from .release import identity, local_changes
 
-# an axis of 3 points reaches MOST_POINTS after 4 rounds that each add one point, and
-# one more round shows that the last additions pass
-ROUNDS = 5
+# an axis of 3 points reaches MOST_POINTS after 4 rounds that each add one point, a round
+# may leave arcs out without adding one, and one more round shows that the last changes pass
+ROUNDS = 6
 
 
 def covet(arguments: list, allowed=(0,)) -> int:
@@ -35,6 +36,21 @@ def covet(arguments: list, allowed=(0,)) -> int:
     if status not in allowed:
         raise RunError(f"{shown} exited with status {status}")
     return status
+
+
+def characterise(cell: str, chosen: list, jobs: int, build: Path) -> None:
+    """covet constrain and covet sheet of one library."""
+    plain = "--netlist" in chosen
+    covet(["constrain", "--cells", cell, *chosen, "--jobs", str(jobs), "--build", str(build)])
+    covet(["sheet", "--cells", cell, *(["--netlist", "plain"] if plain else []), "--build", str(build),
+           "--out", f"{build / 'plain' if plain else build}/"])
+
+
+def shares(options: list, jobs: int) -> list:
+    """The jobs of each library characterised at once, by its corners, at least one each."""
+    weights = [len(dict(zip(chosen[0::2], chosen[1::2]))["--vdd"].split(",")) for chosen in options]
+    given = [max(1, jobs * weight // sum(weights)) for weight in weights]
+    return given
 
 
 def stored(cell: str) -> dict:
@@ -78,11 +94,13 @@ def one_round(cell: str, options: list, jobs: int, build: Path) -> int:
     """Characterise and write every library, then check each off the grid with growth;
     the number of centres that missed. A check that exits 1 without a miss in its
     reports failed otherwise, and stops the run."""
-    for chosen in options:
-        plain = "--netlist" in chosen
-        covet(["constrain", "--cells", cell, *chosen, "--jobs", str(jobs), "--build", str(build)])
-        covet(["sheet", "--cells", cell, *(["--netlist", "plain"] if plain else []), "--build", str(build),
-               "--out", f"{build / 'plain' if plain else build}/"])
+    # the libraries are characterised at once, each with its share of the jobs; the checks
+    # run one after another, because each adds to the same grid file
+    with ThreadPoolExecutor(max_workers=len(options)) as running:
+        done = [running.submit(characterise, cell, chosen, share, build)
+                for chosen, share in zip(options, shares(options, jobs))]
+        for future in done:
+            future.result()
     missed = 0
     for chosen in options:
         paths = reports(cell, chosen, build)
@@ -106,22 +124,31 @@ def grow(argv: list, cell: str, options: list, jobs: int, build: Path, rounds: i
     if changed:
         raise RunError(f"the work tree has local changes ({changed[0]}); grow a grid from a commit")
     run = identity(argv).replace("python -m covet.release", "python -m covet.grow")
-    history = []
+    # a grid file that is there already is grown on, and its earlier rounds are kept
+    earlier = stored(cell)
+    history = list(earlier.get("rounds", []))
+    spent = int(earlier.get("seconds", 0))
+    first = len(history) + 1
     started = time.monotonic()
-    for number in range(1, rounds + 1):
+    for number in range(first, first + rounds):
         before = stored(cell)
         missed = one_round(cell, options, jobs, build)
         after = stored(cell)
         added = {axis: sorted(set(after.get(axis, [])) - set(before.get(axis, []))) for axis in grid.AXES}
         left = after.get("left_out", []) != before.get("left_out", [])
-        history.append({"round": number, "centres_missed": missed, "added": added,
+        history.append({"round": number, "run": run, "centres_missed": missed, "added": added,
                         "left_out_changed": left})
+        # the rounds so far stay in the file, so that a stopped run can be grown on
+        grid.path(cell).parent.mkdir(parents=True, exist_ok=True)
+        grid.path(cell).write_text(json.dumps({**after, "rounds": history,
+                                               "seconds": round(time.monotonic() - started) + spent},
+                                              indent=1) + "\n")
         print(f"grow: round {number}: {missed} centres missed, added "
               + (", ".join(f"{axis} {value:g}" for axis in grid.AXES for value in added[axis]) or "nothing"),
               flush=True)
         if not any(added.values()) and not left:
             final = {**after, "generated_by": run, "rounds": history,
-                     "seconds": round(time.monotonic() - started)}
+                     "seconds": round(time.monotonic() - started) + spent}
             grid.path(cell).parent.mkdir(parents=True, exist_ok=True)
             grid.path(cell).write_text(json.dumps(final, indent=1) + "\n")
             print(f"grow: {grid.path(cell)} written after {number} rounds", flush=True)

@@ -502,13 +502,16 @@ Each lies off the grid in one axis only. An axis whose edge midpoints miss gains
 cell's interval, and where neither does, the axis with the larger error gains it. The added values
 hold for every constraint table of the cell and at every corner, so they are kept in
 ``covet/grids/CELL.json`` and merged into the kit's index vectors whenever the cell is
-characterised, and the Liberty header lists them. An axis holds at most 7 points. Where the points
-that the missing centres ask for would take an axis past 7, every arc that asks for a new point on
-that axis takes none of its points and is left out at that corner and netlist. Its entry in
+characterised, and the Liberty header lists them. An axis holds at most 7 points. An arc whose own
+missing centres ask for points that would take an axis past 7 is left out at that corner and
+netlist. Where the other arcs' points together would, the axis takes them in the order of the worst
+error of the arcs that ask for each, up to 7, and the others wait for the next round's check. Its entry in
 ``covet/grids/CELL.json`` keeps its worst error, ``covet sheet`` writes neither it nor a default arc
 built from it, the off-grid and direct checks pass it by, and the release run lists it on
-``signoff/pending`` as ``own:omitted:CELL/RELATED-PIN/TIMING_TYPE/CORNER``. The other arcs' points
-are then added as before.
+``signoff/pending`` as ``own:omitted:CELL/RELATED-PIN/TIMING_TYPE/CORNER``. The first rule of this
+kind left out every arc that asked for a point on a full axis; in the growth run at a335878 that
+took both arcs of dfxtp_1 at tt_025C_1v80 out after the second round, whose misses asked for
+0.1325 ns at 1.8 V and for other midpoints at 0.9 V, although each arc alone still fitted.
 
 ``python -m covet.grow`` (``make grid``) repeats the whole loop for one cell: it characterises and
 writes every library it is given, checks each off the grid with ``--grow``, and starts again until a

@@ -171,13 +171,23 @@ def test_settle_past_seven_points_leaves_the_arc_out():
     assert additions == {"index_1": [], "index_2": [1.0]}
 
 
-def test_settle_leaves_out_every_arc_that_asks_past_the_limit():
+@pytest.mark.parametrize("order", [1, -1])
+def test_settle_fills_an_axis_by_the_worst_error_when_points_do_not_all_fit(order):
     index = {"index_1": SIX, "index_2": list(KIT)}
     demands = {("c", "D/setup_rising"): {"index_1": [0.07125], "index_2": []},
-               ("c", "D/hold_rising"): {"index_1": [0.75], "index_2": []}}
-    additions, left = grid.settle(index, demands)
-    assert left == {("c", "D/setup_rising"), ("c", "D/hold_rising")}
-    assert additions == {"index_1": [], "index_2": []}
+               ("c", "D/hold_rising"): {"index_1": [0.75], "index_2": [1.0]}}
+    errors = dict(zip(demands, (2.0, 1.5)[::order]))
+    additions, left = grid.settle(index, demands, errors)
+    # each arc alone fits in 7 points, so neither is left out; the axis takes the worse one's point
+    assert left == set()
+    assert additions == {"index_1": [0.07125] if order == 1 else [0.75], "index_2": [1.0]}
+
+
+def test_settle_of_equal_errors_takes_the_smaller_value():
+    index = {"index_1": SIX, "index_2": list(KIT)}
+    demands = {("c", "D/setup_rising"): {"index_1": [0.75]}, ("c", "D/hold_rising"): {"index_1": [0.07125]}}
+    additions, _ = grid.settle(index, demands, {key: 1.5 for key in demands})
+    assert additions["index_1"] == [0.07125]
 
 
 LEFT = {"arc": "D/setup_rising", "corner": "tt_025C_1v80", "netlist": "extracted",

@@ -105,3 +105,24 @@ def test_reports_of_each_library():
         "b/checks/tt_025C_1v80/dfxtp_1.offgrid.json", "b/checks/tt_025C_0v90/dfxtp_1.offgrid.json"]
     assert [str(path) for path in grow.reports("dfxtp_1", plain, Path("b"))] == [
         "b/plain/checks/tt_025C_1v80/dfxtp_1.offgrid.json"]
+
+
+def test_a_grid_file_there_is_grown_on(fake, tmp_path):
+    plan, _ = fake
+    grid.write("dfxtp_1", {"index_1": [0.255], "index_2": [0.255]}, "covet check --offgrid --grow")
+    earlier = json.loads(grid.path("dfxtp_1").read_text())
+    earlier.update(rounds=[{"round": 1, "run": "an earlier run", "centres_missed": 9,
+                            "added": {"index_1": [0.255], "index_2": [0.255]}, "left_out_changed": False}],
+                   seconds=100)
+    grid.path("dfxtp_1").write_text(json.dumps(earlier))
+    plan["rounds"] = [{"index_1": [1.0]}]
+    assert grow.grow([], "dfxtp_1", OPTIONS, 2, tmp_path / "build") == 0
+    stored = json.loads(grid.path("dfxtp_1").read_text())
+    assert [entry["round"] for entry in stored["rounds"]] == [1, 2, 3]
+    assert stored["rounds"][0]["run"] == "an earlier run" and stored["index_1"] == [0.255, 1.0]
+    assert stored["seconds"] >= 100
+
+
+def test_jobs_are_shared_by_corners():
+    assert grow.shares(OPTIONS, 8) == [5, 2]
+    assert grow.shares(OPTIONS, 1) == [1, 1]
