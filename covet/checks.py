@@ -377,11 +377,13 @@ def offgrid_points(context, tables: dict, place: str = "centre", cells: dict | N
 
 
 def offgrid_items(points: list, criterion: str) -> list:
-    """One item a table, place and point: the value of a point searched at both
-    polarities is the larger, as the Liberty takes it."""
+    """One item a table, place, grid cell and point: the value of a point searched at
+    both polarities is the larger, as the Liberty takes it."""
     grouped = {}
     for point in points:
-        grouped.setdefault((point.table, point.place, point.related_slew, point.constrained_slew), []).append(point)
+        # an edge midpoint that two cells share is an item of each
+        key = (point.table, point.place, tuple(point.cell), point.related_slew, point.constrained_slew)
+        grouped.setdefault(key, []).append(point)
     return [offgrid_item(max(found, key=lambda point: point.table_value(criterion)), criterion)
             for found in grouped.values()]
 

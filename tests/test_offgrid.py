@@ -207,3 +207,21 @@ def test_offgrid_items_take_the_larger_polarity(order):
         point.polarity = polarity
     [item] = checks.offgrid_items([low, high][::order], "pushout")
     assert item["searched_ps"] == pytest.approx(110) and item["error_ps"] == pytest.approx(-6)
+
+
+def test_an_edge_that_two_missing_cells_share_is_an_item_of_each():
+    # cells (0, 0) and (0, 1) share the edge midpoint at (0.255, 0.7) ns of a 3 by 3 grid
+    tables = {key: value for key, value in TABLES.items() if key[2:4] == ("setup_rising", "rise_constraint")}
+    missing = {("D", "CLK", "setup_rising", "rise_constraint", None): [(0, 0), (0, 1)]}
+    edges = checks.offgrid_points(context(), {**TABLES, **tables}, "index_1", missing)
+    for point in edges:
+        point.table_value = lambda criterion, point=point: point.interpolated
+    items = checks.offgrid_items(edges, "pushout")
+    assert sorted((tuple(item["cell"]), item["constrained_slew_ns"]) for item in items) == [
+        ((0, 0), 0.02), ((0, 0), 0.7), ((0, 1), 0.7), ((0, 1), 3.0)]
+    # both cells then have their two edges in each axis, and neither edge misses, so the
+    # axis with the larger error (index_2 here) is split in each
+    centres = [item("centre", cell, 2.0, 0.255, column) for cell, column in (((0, 0), 0.36), ((0, 1), 1.85))]
+    others = [dict(found, place="index_2", excess=0.5, ok=True) for found in items]
+    grown = checks.table_growth([*centres, *items, *others])
+    assert grown == {"D/setup_rising/rise_constraint": {"index_1": [], "index_2": [0.36, 1.85]}}
