@@ -140,7 +140,7 @@ def test_opensta_times_the_project_tables_after_the_kit(timed, path):
     left_out = omitted(cell.name)
     for pin, timing_type, table, role in checked(cell):
         key = f"{cell.name} {pin} {timing_type} {table}"
-        if (pin, "CLK", timing_type) in left_out:
+        if any(arc[0] == pin and arc[2] == timing_type for arc in left_out):
             continue
         found = timed["values"].get(key)
         assert found is not None, f"OpenSTA reported no library {role} time for {key}"
@@ -194,7 +194,10 @@ def test_opensta_warns_only_where_an_arc_is_explained(timed, path):
 
 
 def conditioned(path: Path) -> list:
-    if path is not None and any(arc.when for arc in lookup(short(path)).constraints):
+    """The expected failure for a lib that holds a conditioned arc; an arc left out takes its
+    condition with it."""
+    if path is not None and any(key[4] is not None
+                                for key in liberty_constraints(path, lookup(short(path)).full_name)[1]):
         return [pytest.mark.xfail(reason="OpenSTA 3.1 gives Warning 1111 for each conditioned arc that the kit's "
                                          "cell holds only without a condition", strict=True)]
     return []

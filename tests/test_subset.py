@@ -2,6 +2,7 @@ import dataclasses
 import os
 import re
 import shutil
+import types
 from pathlib import Path
 
 import pytest
@@ -241,8 +242,12 @@ def test_deck_without_its_subset(contexts, change):
 
 # decks of each kind with a few short cases
 
+# the decks are built as for one core, so that each kind of case comes in one deck
+ONE_CORE = types.SimpleNamespace(jobs=1)
+
+
 def constraint_decks(context):
-    judge = Judge(context.pool, criteria.PUSHOUT)
+    judge = Judge(ONE_CORE, criteria.PUSHOUT)
     scale = SCALES[context.vdd]
     point = constrain.Point(context.cell.constraints[0], "setup", "rise", 0, 0, 0.01e-9, 0.01e-9, context=context)
     requests = [(point, share * scale, scale, scale, STEPS_PER_D0) for share in (2.0, 0.4, -0.5)]
@@ -250,7 +255,7 @@ def constraint_decks(context):
 
 
 def pulse_decks(context):
-    judge = Judge(context.pool, criteria.PUSHOUT)
+    judge = Judge(ONE_CORE, criteria.PUSHOUT)
     scale = SCALES[context.vdd]
     point = pulse.PulsePoint(context, pulse.clock_arc(context.cell, "CLK"), "high", "rise", 0, 0.01e-9,
                              reference=scale)
