@@ -424,18 +424,35 @@ def offgrid_item(point: OffgridPoint, criterion: str) -> dict:
     }
 
 
-def offgrid(context, grow: bool = False) -> dict:
+def table_names(cell) -> list:
+    """The names of the constraint tables of a cell, as OffgridPoint.table gives them."""
+    return [f"{arc_label(arc, timing_type)}/{edge}_constraint" for arc in cell.constraints
+            for timing_type in arc.timing_types.values() for edge in arc.edges]
+
+
+def only_tables(points: list, only: list | None, cell) -> list:
+    """The points of the tables that only names, all where it is None."""
+    if only is None:
+        return points
+    unknown = sorted(set(only) - set(table_names(cell)))
+    if unknown:
+        raise RunError(f"{cell.name} has no constraint table {unknown[0]}")
+    return [point for point in points if point.table in only]
+
+
+def offgrid(context, grow: bool = False, only: list | None = None) -> dict:
     """Fresh searches at the centre of every cell of each constraint table of the
     written Liberty, under the criterion it was written from, against bilinear
     interpolation of that table. With grow, the edges of each cell whose centre
-    misses are searched too, and the report names the index values to add."""
+    misses are searched too, and the report names the index values to add. With
+    only, the tables that it names alone are searched, and the report says so."""
     results = constrain.results_path(context)
     comments, _ = constrain.read_csv(results)
     fraction = constrain.stated_fraction(comments, str(results))
     liberty = liberty_path(context.build, context.corner.name, context.cell)
     written, tables = liberty_constraints(liberty, context.cell.full_name)
 
-    points = offgrid_points(context, tables)
+    points = only_tables(offgrid_points(context, tables), only, context.cell)
     transients = search_offgrid(context, points, written, fraction)
     items = offgrid_items(points, written)
 
@@ -467,7 +484,8 @@ def offgrid(context, grow: bool = False) -> dict:
     return {"check": "offgrid", "cell": context.cell.name, "corner": context.corner.name,
             "netlist_kind": context.netlist_kind, "netlist": str(context.netlist.path), "liberty": str(liberty),
             "index": [{"index_1": list(index_1), "index_2": list(index_2)} for index_1, index_2 in indices],
-            "left_out": left, "liberty_criterion": written, "bound_pct": 100 * grid.BOUND_SHARE,
+            "left_out": left, "tables": "every table" if only is None else sorted(only),
+            "liberty_criterion": written, "bound_pct": 100 * grid.BOUND_SHARE,
             "bound_ps": grid.BOUND_FLOOR * 1e12, "items": items,
             "worst": {table: grid.worst(chosen) for table, chosen in sorted(worst.items())},
             "points": sum(1 for item in items if item["place"] == "centre"),

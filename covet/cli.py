@@ -159,6 +159,9 @@ def parser() -> argparse.ArgumentParser:
     check.add_argument("--grow", action="store_true",
                        help="with --offgrid, also search the edges of each cell that misses and add the "
                             "index values it needs to covet/grids/CELL.json (default: off)")
+    check.add_argument("--tables", metavar="TABLE[,TABLE...]",
+                       help="with --offgrid, the constraint tables PIN/TIMING_TYPE/TABLE to search, such as "
+                            "D/setup_rising/rise_constraint (default: every table)")
     check.add_argument("--kit-points", action="store_true",
                        help="with --direct, check only the table points and pulse widths at the kit's own "
                             "index values, the fixed subset that CI runs on a grown grid (default: every point)")
@@ -357,6 +360,10 @@ def check_command(arguments, argv) -> int:
     keys = _points(arguments.points)
     if keys is not None and chosen != ["direct"]:
         raise UsageError("--points applies to --direct alone")
+    only = None if arguments.tables is None else [name.strip() for name in arguments.tables.split(",")
+                                                   if name.strip()]
+    if only is not None and (chosen != ["offgrid"] or arguments.grow or not only):
+        raise UsageError("--tables names at least one table and applies to --offgrid alone, without --grow")
     if arguments.kit_points and "direct" not in chosen:
         raise UsageError("--kit-points applies to --direct alone")
     if arguments.kit_points and keys is not None:
@@ -391,7 +398,7 @@ def check_command(arguments, argv) -> int:
                 elif name == "reference":
                     report = checks.reference(context)
                 else:
-                    report = checks.offgrid(context, grow=arguments.grow)
+                    report = checks.offgrid(context, grow=arguments.grow, only=only)
                     indices[cell.name] = {axis: context.grids["constraint"][axis] for axis in grid.AXES}
                     for table, asked in report["asked"].items():
                         found = demands.setdefault(cell.name, {}).setdefault((corner.name, checks.arc_of(table)),

@@ -80,13 +80,19 @@ def one_line(err):
     (["extract", "--cells", "dfxtp_1", "--jobs", "2"], "--jobs"),
     (["sheet", "--cells", "dfxtp_1", "--jobs", "2"], "--jobs"),
     (["extract"], "--cells"),
+    (["check", "--cells", "dfxtp_1", "--direct", "--tables", "D/setup_rising/rise_constraint"], "--tables"),
+    (["check", "--cells", "dfxtp_1", "--offgrid", "--grow", "--tables", "D/setup_rising/rise_constraint"],
+     "--tables"),
+    (["check", "--cells", "dfxtp_1", "--offgrid", "--tables", ","], "--tables"),
+    (["check", "--cells", "dfxtp_1", "--reference", "--kit-points"], "--kit-points"),
 ], ids=["cell", "cell in list", "not characterised", "kit", "empty vdd", "vdd", "corner",
         "vdd 1.801", "vdd 0.905 in list", "check vdd 1.795", "temp 25.5", "temp -40.2",
         "empty point", "point pin", "point timing type", "point row", "check point table", "points reference",
         "pushout 0", "pushout 1.5", "netlist", "no check", "check netlist", "grow without offgrid", "sheet cell",
         "sheet cell alias", "sheet kit", "criterion", "empty cell list", "repeated cell", "jobs", "jobs 0",
         "vdd 2.5", "temp 200", "no cells", "sheet no cells", "command", "extract cell",
-        "extract not characterised", "extract jobs", "sheet jobs", "extract no cells"])
+        "extract not characterised", "extract jobs", "sheet jobs", "extract no cells", "tables with direct",
+        "tables with grow", "empty tables", "kit points without direct"])
 def test_usage_error(run, tmp_path, monkeypatch, argv, named):
     # dlxtp_1 stands for a cell of the specification that the catalogue lacks
     monkeypatch.delitem(cells.CATALOGUE, "dlxtp_1")

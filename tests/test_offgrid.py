@@ -225,3 +225,19 @@ def test_an_edge_that_two_missing_cells_share_is_an_item_of_each():
     others = [dict(found, place="index_2", excess=0.5, ok=True) for found in items]
     grown = checks.table_growth([*centres, *items, *others])
     assert grown == {"D/setup_rising/rise_constraint": {"index_1": [], "index_2": [0.36, 1.85]}}
+
+
+def test_table_names_of_each_cell():
+    assert checks.table_names(lookup("dfxtp_1")) == [
+        "D/setup_rising/rise_constraint", "D/setup_rising/fall_constraint",
+        "D/hold_rising/rise_constraint", "D/hold_rising/fall_constraint"]
+    assert "D/setup_rising when DE/rise_constraint" in checks.table_names(lookup("edfxtp_1"))
+
+
+def test_only_the_named_tables_are_searched():
+    points = checks.offgrid_points(context(), TABLES)
+    chosen = checks.only_tables(points, ["D/hold_rising/fall_constraint"], lookup("dfxtp_1"))
+    assert {point.table for point in chosen} == {"D/hold_rising/fall_constraint"} and len(chosen) == 4
+    assert checks.only_tables(points, None, lookup("dfxtp_1")) == points
+    with pytest.raises(RunError, match="no constraint table D/setup_falling"):
+        checks.only_tables(points, ["D/setup_falling/rise_constraint"], lookup("dfxtp_1"))

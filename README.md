@@ -256,6 +256,7 @@ do on their first use, and is what a signoff run needs before it can read build/
 | `--direct`, `--reference`, `--offgrid` | check | the checks to run, at least one | off |
 | `--grow` | check `--offgrid` | searches of the edges and growth of the grid | off |
 | `--kit-points` | check `--direct` | check only the points at the kit's own index values | every point |
+| `--tables TABLE,...` | check `--offgrid` without `--grow` | search only the named tables (`D/setup_rising/rise_constraint`), as the planted fault does | every table |
 | `--out OUT` | sheet | folder that receives OUT/lib/CORNER/FULL_CELL_NAME.lib | `build` |
 | `--criterion NAME` | sheet | criterion of the constraint tables, `pass-fail` or `pushout` | `pushout` |
 | `--jobs N` | constrain, check | decks simulated at once, each ngspice on one thread | the cores in the process's CPU affinity (`taskset`) |
