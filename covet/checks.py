@@ -10,7 +10,7 @@ from . import cells, constrain, criteria, delay, grid, pulse
 from . import kit as kits
 from .errors import RunError
 from .judge import STEPS_PER_D0, Judge, reference_round
-from .search import Search
+from .search import RESOLUTION, Search
 from .liberty import CONSTRAINT_TYPES
 from .sheet import liberty_path
 
@@ -305,8 +305,10 @@ def pulse_cases(context, tables: dict, written: str, where: str, every: list, po
     return plan
 
 
-# an off-grid search starts from the interpolated value, this many bounds to either side
+# an off-grid search starts from the interpolated value, this many bounds to either side,
+# and closes at the larger of the search's resolution and this share of the bound there
 OFFGRID_BRACKET = 2.0
+OFFGRID_RESOLUTION_SHARE = 1 / 8
 
 
 @dataclass
@@ -388,6 +390,14 @@ def offgrid_items(points: list, criterion: str) -> list:
             for found in grouped.values()]
 
 
+def offgrid_resolution(interpolated: float) -> float:
+    """Where an off-grid search closes: an eighth of the bound at the interpolated value,
+    and the search's own resolution at least. The value found then lies within an
+    eighth of the bound of the boundary, where the 0.5 ps of the table search is a
+    quarter of the 2 ps floor of the bound."""
+    return max(RESOLUTION, OFFGRID_RESOLUTION_SHARE * grid.bound(interpolated))
+
+
 def search_offgrid(context, points: list, criterion: str, fraction: float) -> int:
     """Fresh bisections of one criterion, each from a bracket around the interpolated
     value that widens and then falls back to the cold bracket where it is wrong. A
@@ -403,7 +413,8 @@ def search_offgrid(context, points: list, criterion: str, fraction: float) -> in
         width = OFFGRID_BRACKET * grid.bound(point.interpolated)
         cold = constrain.pass_end(point)
         point.searches = {criterion: Search(f"{point.label} {criterion}", point.interpolated + width,
-                                            point.interpolated - width, cold=(cold, -cold))}
+                                            point.interpolated - width, cold=(cold, -cold),
+                                            resolution=offgrid_resolution(point.interpolated))}
     constrain.run_searches(judge, searched, None)
     for point in points:
         point.searches = unique[point.key].searches
@@ -485,6 +496,7 @@ def offgrid(context, grow: bool = False, only: list | None = None) -> dict:
             "netlist_kind": context.netlist_kind, "netlist": str(context.netlist.path), "liberty": str(liberty),
             "index": [{"index_1": list(index_1), "index_2": list(index_2)} for index_1, index_2 in indices],
             "left_out": left, "tables": "every table" if only is None else sorted(only),
+            "resolution": f"{100 * OFFGRID_RESOLUTION_SHARE:g} % of the bound, {RESOLUTION * 1e12:g} ps at least",
             "liberty_criterion": written, "bound_pct": 100 * grid.BOUND_SHARE,
             "bound_ps": grid.BOUND_FLOOR * 1e12, "items": items,
             "worst": {table: grid.worst(chosen) for table, chosen in sorted(worst.items())},

@@ -493,7 +493,10 @@ left out, because their D0 follows the release of the clear.
 each constraint table of the written Liberty, so that every point lies off the grid in both axes and
 the last interval of each axis is tested. Each search uses the criterion that the Liberty states and
 starts from a bracket two bounds to either side of the value that bilinear interpolation of the table
-gives there, widening and falling back like any other search. A value misses where the interpolated
+gives there, widening and falling back like any other search. It closes at an eighth of the bound
+at the interpolated value, and at 0.5 ps at least, so that the value lies within an eighth of the
+bound of the boundary (the table's own 0.5 ps is a quarter of the 2 ps floor); at 0.9 V, where 5 %
+of the value is tens of ps, that spares the bisection its last halvings. A value misses where the interpolated
 one departs from it by more than the larger of 5 % of the searched value and 2 ps, and the worst error
 against its bound is reported for each table. The points come from the grid alone.
 

@@ -241,3 +241,15 @@ def test_only_the_named_tables_are_searched():
     assert checks.only_tables(points, None, lookup("dfxtp_1")) == points
     with pytest.raises(RunError, match="no constraint table D/setup_falling"):
         checks.only_tables(points, ["D/setup_falling/rise_constraint"], lookup("dfxtp_1"))
+
+
+@pytest.mark.parametrize("interpolated, expected", [
+    # 5 % of 400 ps is 20 ps, an eighth of it 2.5 ps
+    (400 * PS, 2.5 * PS),
+    # the 2 ps floor of the bound gives 0.25 ps, under the search's 0.5 ps
+    (10 * PS, 0.5 * PS),
+    # a negative value takes its magnitude: 5 % of 160 ps is 8 ps, an eighth 1 ps
+    (-160 * PS, 1.0 * PS),
+])
+def test_offgrid_resolution_is_an_eighth_of_the_bound(interpolated, expected):
+    assert checks.offgrid_resolution(interpolated) == pytest.approx(expected)
