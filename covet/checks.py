@@ -482,8 +482,9 @@ def offgrid(context, grow: bool = False, only: list | None = None) -> dict:
         if searched:
             transients += search_offgrid(context, searched, written, fraction)
         items.extend(offgrid_items(searched, written))
-        additions = growth(items)
-        asked = table_growth(items)
+        full = tuple(axis for axis in grid.AXES if len(context.grids["constraint"][axis]) >= grid.MOST_POINTS)
+        additions = growth(items, full)
+        asked = table_growth(items, full)
 
     worst = {}
     for item in items:
@@ -512,10 +513,10 @@ def table_indices(tables: dict) -> list:
                    if index_2 is not None})
 
 
-def table_growth(items: list) -> dict:
+def table_growth(items: list, full: tuple = ()) -> dict:
     """Index values that each table asks for: for each cell whose centre misses, the
     midpoint of its interval on each axis that grid.split_axes chooses from its edge
-    midpoints."""
+    midpoints, full naming the axes that already hold grid.MOST_POINTS."""
     asked = {}
     for item in items:
         if item["place"] != "centre" or item["ok"]:
@@ -526,16 +527,16 @@ def table_growth(items: list) -> dict:
         if any(len(found) != 2 for found in edges.values()):
             raise RunError(f"the edges of the cell at {item['related_slew_ns']:g}, "
                            f"{item['constrained_slew_ns']:g} ns of {item['table']} were not all searched")
-        for axis in grid.split_axes({axis: max(found) for axis, found in edges.items()}):
+        for axis in grid.split_axes({axis: max(found) for axis, found in edges.items()}, full):
             value = item["related_slew_ns"] if axis == "index_1" else item["constrained_slew_ns"]
             asked.setdefault(item["table"], {name: set() for name in grid.AXES})[axis].add(value)
     return {table: {axis: sorted(values) for axis, values in found.items()} for table, found in asked.items()}
 
 
-def growth(items: list) -> dict:
+def growth(items: list, full: tuple = ()) -> dict:
     """Index values to add for all tables together."""
     additions = {axis: set() for axis in grid.AXES}
-    for found in table_growth(items).values():
+    for found in table_growth(items, full).values():
         for axis in grid.AXES:
             additions[axis].update(found[axis])
     return {axis: sorted(values) for axis, values in additions.items()}

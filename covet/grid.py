@@ -81,15 +81,18 @@ def worst(items: list) -> dict:
     return chosen
 
 
-def split_axes(edge_excess: dict) -> list:
+def split_axes(edge_excess: dict, full: tuple = ()) -> list:
     """Axes to split in a cell whose centre misses: those whose edge midpoints miss,
-    or the one with the larger error where neither does."""
+    or the one with the larger error where neither does. Where neither misses and the
+    axis of the larger error already holds MOST_POINTS (named in full), the other one
+    is split if it has room, since neither edge shows which axis the error comes from."""
     if set(edge_excess) != set(AXES):
         raise RunError("edge errors must be given for both axes")
     missing = [axis for axis in AXES if edge_excess[axis] > 1.0]
     if missing:
         return missing
-    return [max(AXES, key=lambda axis: edge_excess[axis])]
+    ranked = sorted(AXES, key=lambda axis: -edge_excess[axis])
+    return [next((axis for axis in ranked if axis not in full), ranked[0])]
 
 
 def grown(index: list, interval: int) -> list:

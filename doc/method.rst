@@ -502,7 +502,8 @@ against its bound is reported for each table. The points come from the grid alon
 
 With ``--grow``, the midpoints of the edges of each cell whose centre misses are searched as well.
 Each lies off the grid in one axis only. An axis whose edge midpoints miss gains the midpoint of the
-cell's interval, and where neither does, the axis with the larger error gains it. The added values
+cell's interval, and where neither does, the axis with the larger error gains it, or the other axis
+where that one already holds 7 points, since neither edge then shows which axis the error comes from. The added values
 hold for every constraint table of the cell and at every corner, so they are kept in
 ``covet/grids/CELL.json`` and merged into the kit's index vectors whenever the cell is
 characterised, and the Liberty header lists them. An axis holds at most 7 points. An arc whose own

@@ -213,3 +213,12 @@ def test_garbled_left_out_fails(tmp_path, monkeypatch, text):
     (tmp_path / "dfxtp_1.json").write_text(text)
     with pytest.raises(RunError):
         grid.left_out("dfxtp_1")
+
+
+def test_a_full_axis_passes_the_split_to_the_other_where_neither_edge_misses():
+    assert grid.split_axes({"index_1": 0.9, "index_2": 0.4}, full=("index_1",)) == ["index_2"]
+    assert grid.split_axes({"index_1": 0.4, "index_2": 0.9}, full=("index_2",)) == ["index_1"]
+    # both full: the larger error's axis, which the settling then finds full
+    assert grid.split_axes({"index_1": 0.9, "index_2": 0.4}, full=("index_1", "index_2")) == ["index_1"]
+    # an edge that misses names its axis, full or not
+    assert grid.split_axes({"index_1": 1.2, "index_2": 0.4}, full=("index_1",)) == ["index_1"]
