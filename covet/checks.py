@@ -566,21 +566,29 @@ def reference(context) -> dict:
     comments, rows = constrain.read_csv(constrain.results_path(context))
     points = result_points(context, rows)
     slew = min(context.grids["delay"]["index_1"]) * 1e-9
+    # a flip-flop's hold shares the relaxed capture of setup for each output edge, so its
+    # points stand in where the growth left the setup arc out at this corner
+    kind = "setup"
+    setup = arc_label(constraint, constraint.timing_types["setup"])
+    left = grid.left_out(context.cell.name)
+    if left and not constraint.transparent and grid.is_left_out(context.cell.name, setup, context.corner.name,
+                                                                 context.netlist_kind):
+        kind = "hold"
     chosen = {}
     for point in points:
         _, old, new = constrain.point_levels(point)
         timed = point.constrained_slew if constraint.transparent else point.related_slew
-        if (point.kind == "setup" and point.arc is constraint and point.column == 0 and point.row == 0
+        if (point.kind == kind and point.arc is constraint and point.column == 0 and point.row == 0
                 and old != new and abs(timed - slew) < 1e-15):
             chosen[constrain.output_edge(point)] = point
     wanted = set()
     for edge in constraint.edges:
-        probe = constrain.Point(constraint, "setup", edge, 0, 0, slew, slew, context=context)
+        probe = constrain.Point(constraint, kind, edge, 0, 0, slew, slew, context=context)
         _, old, new = constrain.point_levels(probe)
         if old != new:
             wanted.add("rise" if new > old else "fall")
     if not wanted or set(chosen) != wanted:
-        raise RunError(f"the constraint results lack the {constraint.pin} setup points at the smallest slews")
+        raise RunError(f"the constraint results lack the {constraint.pin} {kind} points at the smallest slews")
 
     bench = delay.bench(arc)
     scale = max(point.tabled_reference for point in chosen.values())

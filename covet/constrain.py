@@ -5,7 +5,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, criteria, guide, results
+from . import cells, criteria, grid, guide, results
 from .errors import RunError, UsageError
 from .judge import (CRITERIA, GRID_POINTS, STEPS_PER_D0, Judge, Searches, reference_round, refined,
                     stop_after)
@@ -562,11 +562,20 @@ def run_searches(judge: Judge, points: list, report, parts: list | None = None, 
 
 
 def table_points(context) -> list:
+    """Every point of every constraint table of the cell, less the arcs that the
+    off-grid growth left out at the context's corner and netlist, which no Liberty
+    holds."""
     related_index = context.grids["constraint"]["index_1"]
     constrained_index = context.grids["constraint"]["index_2"]
+    left = grid.left_out(context.cell.name)
+    if left:
+        left = {entry["arc"] for entry in left
+                if entry["corner"] == context.corner.name and entry["netlist"] == context.netlist_kind}
     points = []
     for arc in context.cell.constraints:
-        for kind in arc.timing_types:
+        for kind, timing_type in arc.timing_types.items():
+            if f"{arc.pin}/{timing_type}" + (f" when {arc.when}" if arc.when else "") in left:
+                continue
             for edge in arc.edges:
                 for row, related_slew in enumerate(related_index):
                     for column, constrained_slew in enumerate(constrained_index):

@@ -510,8 +510,10 @@ characterised, and the Liberty header lists them. An axis holds at most 7 points
 missing centres ask for points that would take an axis past 7 is left out at that corner and
 netlist. Where the other arcs' points together would, the axis takes them in the order of the worst
 error of the arcs that ask for each, up to 7, and the others wait for the next round's check. Its entry in
-``covet/grids/CELL.json`` keeps its worst error, ``covet sheet`` writes neither it nor a default arc
-built from it, the off-grid and direct checks pass it by, and the release run lists it on
+``covet/grids/CELL.json`` keeps its worst error, ``covet constrain`` no longer searches it there,
+``covet sheet`` writes neither it nor a default arc built from it, the off-grid and direct checks
+pass it by, ``covet check --reference`` takes a flip-flop's hold points where its setup arc is left
+out (both share the relaxed capture of each output edge), and the release run lists it on
 ``signoff/pending`` as ``own:omitted:CELL/RELATED-PIN/TIMING_TYPE/CORNER``. The first rule of this
 kind left out every arc that asked for a point on a full axis; in the growth run at a335878 that
 took both arcs of dfxtp_1 at tt_025C_1v80 out after the second round, whose misses asked for

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from covet import checks, constrain, criteria, pulse, results
+from covet import checks, constrain, criteria, grid, pulse, results
 from covet.cells import lookup
 from covet.checks import _clear_of_probes, _tabled, liberty_constraints
 from covet.constrain import Point
@@ -305,6 +305,7 @@ class ReferenceContext:
         self.build = build
         self.cell = lookup(cell)
         self.corner = type("Corner", (), {"name": "tt_025C_1v80"})()
+        self.netlist_kind = "extracted"
         self.held = []
 
     def full_ramp(self, slew):
@@ -341,6 +342,23 @@ def test_reference_of_dfxtp_1(tmp_path):
     assert report["failed"] == 0
     assert [item["d0_ps"] for item in report["items"]] == pytest.approx([420, 470])
     assert context.held == [{}]
+
+
+def test_reference_takes_hold_where_setup_is_left_out(tmp_path):
+    grid.write("dfxtp_1", {"index_1": [], "index_2": []}, "test",
+               [{"arc": "D/setup_rising", "corner": "tt_025C_1v80", "netlist": "extracted",
+                 "table": "D/setup_rising/rise_constraint", "error_ps": 3.0, "bound_ps": 2.0}])
+    # a hold rise_constraint keeps Q at 1 against D rising, so its relaxed capture moves Q down
+    rows = [reference_row("D", "hold_rising", "fall", DECK_D0["rise"]),
+            reference_row("D", "hold_rising", "rise", DECK_D0["fall"])]
+    report, _ = reference_report(tmp_path, "dfxtp_1", rows)
+    assert report["failed"] == 0
+    assert {item["edge"]: item["d0_ps"] for item in report["items"]} == pytest.approx({"rise": 420, "fall": 470})
+    # with setup kept, the hold rows do not stand in
+    grid.write("dfxtp_1", {"index_1": [], "index_2": []}, "test")
+    grid.path("dfxtp_1").write_text('{"index_1": [], "index_2": [], "left_out": []}')
+    with pytest.raises(RunError, match="lack the D setup points"):
+        reference_report(tmp_path, "dfxtp_1", rows)
 
 
 def test_reference_of_dfrtp_4_skips_recovery(tmp_path):

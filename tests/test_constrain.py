@@ -3,7 +3,7 @@ import types
 
 import pytest
 
-from covet import constrain
+from covet import constrain, grid
 from covet import judge as judge_module
 from covet.cells import lookup
 from covet.errors import RunError, UsageError
@@ -317,3 +317,19 @@ def test_interior_point_without_its_anchors_starts_at_once():
     assert sorted((point.row, point.column) for point in first) == [(0, 1), (0, 2), (1, 0), (1, 1), (2, 0)]
     assert sorted((point.row, point.column) for point, _ in waiting.values()) == [(1, 2), (2, 1), (2, 2)]
     assert ready() == []
+
+
+def test_an_arc_left_out_is_not_searched(tmp_path, monkeypatch):
+    monkeypatch.setattr(grid, "FOLDER", tmp_path)
+    context = ramp_context()
+    context.corner = types.SimpleNamespace(name="tt_025C_1v80")
+    context.netlist_kind = "extracted"
+    every = constrain.table_points(context)
+    grid.write("dfxtp_1", {"index_1": [], "index_2": []}, "test",
+               [{"arc": "D/setup_rising", "corner": "tt_025C_1v80", "netlist": "extracted",
+                 "table": "D/setup_rising/rise_constraint", "error_ps": 3.0, "bound_ps": 2.0}])
+    kept = constrain.table_points(context)
+    assert {point.kind for point in kept} == {"hold"} and len(kept) == len(every) // 2
+    # at another netlist the arc is searched
+    context.netlist_kind = "plain"
+    assert len(constrain.table_points(context)) == len(every)

@@ -35,7 +35,8 @@ def unmet(root: Path, cell: str, pending: str) -> list:
     return found
 
 
-def test_left_out_arcs_are_absent_and_listed():
+def test_left_out_arcs_are_absent_and_listed(monkeypatch):
+    monkeypatch.setattr(grid, "FOLDER", ROOT / "covet" / "grids")
     pending = (ROOT / "signoff" / "pending").read_text()
     cells = sorted(path.stem for path in (ROOT / "covet" / "grids").glob("*.json"))
     assert [problem for cell in cells for problem in unmet(ROOT, cell, pending)] == []
