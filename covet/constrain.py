@@ -682,10 +682,14 @@ def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
         *arc_lines(context.cell),
         f"resolution: {RESOLUTION * 1e12:g} ps, the passing end of the final bracket",
         f"load on the output: {min(context.grids['delay']['index_2']):g} pF",
-        f"transients {transients} for {len(points)} table points ({transients / len(points):.1f} a point) "
+        f"transients {transients} for {len(points)} table points ({per_point(transients, points)}) "
         f"in {outcome['rounds']} rounds, of which {relaxed} relaxed cases that measure D0"
         + (" for the pulse widths too" if outcome.get("shared") else ""),
-        f"other histories: {others} transients ({others / len(points):.1f} a point)",
+        f"other histories: {others} transients ({per_point(others, points)})",
+        *[f"left out: {entry['arc']}, whose tables would need more than {grid.MOST_POINTS} points on an axis "
+          f"(covet/grids/{context.cell.name}.json), so it is not searched here"
+          for entry in grid.left_out(context.cell.name)
+          if entry["corner"] == context.corner.name and entry["netlist"] == context.netlist_kind],
         *history_lines(context.cell),
         *(["every deck of the search came from the cache, so the times below are those of the runs "
            "that made them"] if outcome.get("cached") else []),
@@ -698,6 +702,10 @@ def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
         f"decks of the other histories: {outcome['history_seconds']:.0f} s of simulator time",
         f"command: {command}",
     ]
+
+
+def per_point(count: int, points: list) -> str:
+    return f"{count / len(points):.1f} a point" if points else "every constraint arc is left out here"
 
 
 def history_lines(cell) -> list:

@@ -333,3 +333,8 @@ def test_an_arc_left_out_is_not_searched(tmp_path, monkeypatch):
     # at another netlist the arc is searched
     context.netlist_kind = "plain"
     assert len(constrain.table_points(context)) == len(every)
+
+
+def test_per_point_figure_of_no_point():
+    assert constrain.per_point(30, [1, 2, 3]) == "10.0 a point"
+    assert constrain.per_point(0, []) == "every constraint arc is left out here"
