@@ -464,6 +464,9 @@ def offgrid(context, grow: bool = False, only: list | None = None) -> dict:
     written, tables = liberty_constraints(liberty, context.cell.full_name)
 
     points = only_tables(offgrid_points(context, tables), only, context.cell)
+    if not points:
+        raise RunError(f"{context.cell.name} at {context.corner.name} has no constraint table to check off the "
+                       "grid" + (" among those named" if only is not None else ""))
     transients = search_offgrid(context, points, written, fraction)
     items = offgrid_items(points, written)
 
