@@ -464,10 +464,13 @@ def offgrid(context, grow: bool = False, only: list | None = None) -> dict:
     written, tables = liberty_constraints(liberty, context.cell.full_name)
 
     points = only_tables(offgrid_points(context, tables), only, context.cell)
-    if not points:
+    left = [entry for entry in grid.left_out(context.cell.name)
+            if entry["corner"] == context.corner.name and entry["netlist"] == context.netlist_kind]
+    if not points and (only is not None or not left):
         raise RunError(f"{context.cell.name} at {context.corner.name} has no constraint table to check off the "
                        "grid" + (" among those named" if only is not None else ""))
-    transients = search_offgrid(context, points, written, fraction)
+    # where the growth left every arc out here, there is nothing to judge, and the report says so
+    transients = search_offgrid(context, points, written, fraction) if points else 0
     items = offgrid_items(points, written)
 
     additions = {axis: [] for axis in grid.AXES}
@@ -494,8 +497,6 @@ def offgrid(context, grow: bool = False, only: list | None = None) -> dict:
         if item["place"] == "centre":
             worst.setdefault(item["table"], []).append(item)
     indices = table_indices(tables)
-    left = [entry for entry in grid.left_out(context.cell.name)
-            if entry["corner"] == context.corner.name and entry["netlist"] == context.netlist_kind]
     return {"check": "offgrid", "cell": context.cell.name, "corner": context.corner.name,
             "netlist_kind": context.netlist_kind, "netlist": str(context.netlist.path), "liberty": str(liberty),
             "index": [{"index_1": list(index_1), "index_2": list(index_2)} for index_1, index_2 in indices],
@@ -569,32 +570,47 @@ def reference(context) -> dict:
     comments, rows = constrain.read_csv(constrain.results_path(context))
     points = result_points(context, rows)
     slew = min(context.grids["delay"]["index_1"]) * 1e-9
-    # a flip-flop's hold shares the relaxed capture of setup for each output edge, so its
-    # points stand in where the growth left the setup arc out at this corner
-    kind = "setup"
-    setup = arc_label(constraint, constraint.timing_types["setup"])
+    # a flip-flop's hold and its clock's pulse widths share the relaxed capture of setup for
+    # each output edge, so they stand in where the growth left the setup arc out here
+    labels = {kind: arc_label(constraint, timing_type) for kind, timing_type in constraint.timing_types.items()}
     left = grid.left_out(context.cell.name)
-    if left and not constraint.transparent and grid.is_left_out(context.cell.name, setup, context.corner.name,
-                                                                 context.netlist_kind):
-        kind = "hold"
-    chosen = {}
-    for point in points:
-        _, old, new = constrain.point_levels(point)
-        timed = point.constrained_slew if constraint.transparent else point.related_slew
-        if (point.kind == kind and point.arc is constraint and point.column == 0 and point.row == 0
-                and old != new and abs(timed - slew) < 1e-15):
-            chosen[constrain.output_edge(point)] = point
+    gone = {kind for kind, label in labels.items()
+            if left and grid.is_left_out(context.cell.name, label, context.corner.name, context.netlist_kind)}
+    kind = "setup"
+    if not constraint.transparent and "setup" in gone:
+        kind = "hold" if "hold" not in gone else "pulse"
     wanted = set()
     for edge in constraint.edges:
-        probe = constrain.Point(constraint, kind, edge, 0, 0, slew, slew, context=context)
+        probe = constrain.Point(constraint, "setup" if kind == "pulse" else kind, edge, 0, 0, slew, slew,
+                                context=context)
         _, old, new = constrain.point_levels(probe)
         if old != new:
             wanted.add("rise" if new > old else "fall")
-    if not wanted or set(chosen) != wanted:
-        raise RunError(f"the constraint results lack the {constraint.pin} {kind} points at the smallest slews")
+    tabled = {}
+    if kind == "pulse":
+        _, widths = pulse.read_csv(pulse.results_path(context))
+        for row in widths:
+            try:
+                at = abs(float(row["related_slew_ns"]) * 1e-9 - slew) < 1e-15
+                value = float(row["reference_delay_ns"]) * 1e-9
+            except (KeyError, TypeError, ValueError):
+                raise RunError(f"unreadable pulse row of {context.cell.name} in the reference check") from None
+            if row["pin"] == constraint.related and at:
+                tabled.setdefault(row["output_edge"], value)
+    else:
+        for point in points:
+            _, old, new = constrain.point_levels(point)
+            timed = point.constrained_slew if constraint.transparent else point.related_slew
+            if (point.kind == kind and point.arc is constraint and point.column == 0 and point.row == 0
+                    and old != new and abs(timed - slew) < 1e-15):
+                tabled[constrain.output_edge(point)] = point.tabled_reference
+    if not wanted or set(tabled) != wanted:
+        raise RunError(f"the {'pulse width' if kind == 'pulse' else 'constraint'} results lack the "
+                       f"{constraint.related if kind == 'pulse' else constraint.pin} {kind} points at the "
+                       "smallest slews")
 
     bench = delay.bench(arc)
-    scale = max(point.tabled_reference for point in chosen.values())
+    scale = max(tabled.values())
     load = min(context.grids["delay"]["index_2"]) * 1e-12
     case = bench.case(context, "c0", slew, load, 4 * scale, scale)
     values = delay._run(context, arc, [case])
@@ -604,15 +620,15 @@ def reference(context) -> dict:
 
     items = []
     for edge in ("rise", "fall"):
-        if edge not in chosen:
+        if edge not in tabled:
             continue
-        tabled = chosen[edge].tabled_reference
         measured = entry[f"cell_{edge}"]
-        error = abs(tabled - measured) / measured
-        items.append({"edge": edge, "arc": f"{arc.related} to {arc.pin}", "d0_ps": tabled * 1e12,
+        error = abs(tabled[edge] - measured) / measured
+        items.append({"edge": edge, "arc": f"{arc.related} to {arc.pin}", "d0_ps": tabled[edge] * 1e12,
                       "delay_deck_ps": measured * 1e12, "error_pct": 100 * error,
                       "ok": math.isfinite(error) and error <= REFERENCE_TOLERANCE})
     return {"check": "reference", "tolerance_pct": 100 * REFERENCE_TOLERANCE, "items": items,
+            "d0_from": "the clock's pulse widths" if kind == "pulse" else f"the {kind} points",
             "failed": sum(1 for item in items if not item["ok"])}
 
 

@@ -413,8 +413,13 @@ def check_command(arguments, argv) -> int:
                                 worsts[cell.name][key] = item
                 path = checks.write(report, checks.check_path(context.build, corner.name, cell.name, name))
                 judged = report["points"] if name == "offgrid" else len(report["items"])
-                print(f"{name} {cell.name} {corner.name}: {judged - report['failed']} of {judged} "
-                      f"{'centres' if name == 'offgrid' else 'items'} pass ({path})")
+                if name == "offgrid" and not judged:
+                    print(f"{name} {cell.name} {corner.name}: nothing to judge, every constraint arc is left out "
+                          f"here ({grid.path(cell.name).name}: "
+                          f"{', '.join(entry['arc'] for entry in report['left_out'])}) ({path})")
+                else:
+                    print(f"{name} {cell.name} {corner.name}: {judged - report['failed']} of {judged} "
+                          f"{'centres' if name == 'offgrid' else 'items'} pass ({path})")
                 for item in report["items"]:
                     if not item["ok"]:
                         label = "miss" if item.get("place", "centre") == "centre" else "edge off its bound"

@@ -581,7 +581,7 @@ def read_offgrid(path) -> dict:
     absent = [name for name in OFFGRID_FIELDS if name not in report]
     if absent:
         raise RunError(f"{path} lacks {absent[0]}")
-    if not report["worst"]:
+    if not report["worst"] and not report["left_out"]:
         raise RunError(f"{path} judged no table")
     for table, item in report["worst"].items():
         absent = [name for name in WORST_FIELDS if name not in item]
@@ -627,8 +627,8 @@ def offgrid_report(paths: list, run: str) -> str:
         if not report["grown"]:
             added = "edges not searched"
         index = report["index"][0] if len(report["index"]) == 1 else None
-        rows = _index_text(index["index_1"]) if index else "differs by table"
-        columns = _index_text(index["index_2"]) if index else "differs by table"
+        rows = _index_text(index["index_1"]) if index else "differs by table" if report["index"] else "no table"
+        columns = _index_text(index["index_2"]) if index else "differs by table" if report["index"] else "no table"
         lines.append(f"| {report['liberty']} | {report['liberty_criterion']} | {rows} | {columns} | "
                      f"{report['points']} | {report['failed']} | {report['transients']} | {added} |")
     lines += [

@@ -43,7 +43,9 @@ def read_rows(path: Path, columns: tuple) -> tuple:
         raise RunError(f"missing results {path}")
     lines = path.read_text().splitlines()
     comments = [line[2:] for line in lines if line.startswith("# ")]
-    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
-    if not rows or set(columns) - set(rows[0]):
+    # a file may hold its header alone, as the constraint results of a corner where every
+    # arc is left out do
+    reader = csv.DictReader(line for line in lines if not line.startswith("#"))
+    if reader.fieldnames is None or set(columns) - set(reader.fieldnames):
         raise RunError(f"results {path} lack columns")
-    return comments, rows
+    return comments, list(reader)

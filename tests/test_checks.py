@@ -361,6 +361,34 @@ def test_reference_takes_hold_where_setup_is_left_out(tmp_path):
         reference_report(tmp_path, "dfxtp_1", rows)
 
 
+def pulse_row(level, output_edge, slew, d0):
+    return {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width",
+            "table": "rise_constraint" if level == "high" else "fall_constraint", "level": level,
+            "output_edge": output_edge, "related_slew_ns": slew, "floor_ns": 0.0172, "pass_fail_ns": 0.15,
+            "pushout_ns": 0.17, "reference_delay_ns": f"{d0 / NS:.9f}", "transients_pass_fail": 9,
+            "transients_pushout": 9}
+
+
+def test_reference_takes_the_pulse_widths_where_both_arcs_are_left_out(tmp_path):
+    grid.write("dfxtp_1", {"index_1": [], "index_2": []}, "test",
+               [{"arc": f"D/{kind}_rising", "corner": "tt_025C_1v80", "netlist": "extracted",
+                 "table": f"D/{kind}_rising/rise_constraint", "error_ps": 3.0, "bound_ps": 2.0}
+                for kind in ("setup", "hold")])
+    context = ReferenceContext(tmp_path, "dfxtp_1")
+    rows = [pulse_row("high", "rise", 0.01, DECK_D0["rise"]), pulse_row("high", "fall", 0.01, DECK_D0["fall"]),
+            pulse_row("high", "rise", 0.5, 2 * DECK_D0["rise"]), pulse_row("low", "fall", 0.5, 2 * DECK_D0["fall"])]
+    results.write_rows(results.pulse_path(tmp_path, context.corner.name, "dfxtp_1"),
+                       ["pushout: delay within (1 + f) D0, f = 0.1"], pulse.COLUMNS, rows)
+    report, _ = reference_report(tmp_path, "dfxtp_1", [])
+    assert report["failed"] == 0 and report["d0_from"] == "the clock's pulse widths"
+    assert {item["edge"]: item["d0_ps"] for item in report["items"]} == pytest.approx({"rise": 420, "fall": 470})
+    # without the fall capture at the smallest slew the check cannot run
+    results.write_rows(results.pulse_path(tmp_path, context.corner.name, "dfxtp_1"),
+                       ["pushout: delay within (1 + f) D0, f = 0.1"], pulse.COLUMNS, rows[:1])
+    with pytest.raises(RunError, match="pulse width results lack the CLK pulse points"):
+        reference_report(tmp_path, "dfxtp_1", [])
+
+
 def test_reference_of_dfrtp_4_skips_recovery(tmp_path):
     # the recovery point comes last and its D0 is far off, so picking it would fail the rise item
     rows = [reference_row("D", "setup_rising", edge, DECK_D0[edge]) for edge in ("rise", "fall")]

@@ -503,3 +503,12 @@ def test_constraint_entries_missing_files_fail(tmp_path):
         report.constraint_entries(path, lib, cells)
     with pytest.raises(RunError, match="missing"):
         report.constraint_entries(tmp_path / "absent.csv", lib, cells)
+
+
+def test_offgrid_report_of_a_library_whose_arcs_are_all_left_out(tmp_path):
+    left = [{"arc": "D/setup_rising", "corner": "tt_025C_1v80", "netlist": "plain",
+             "table": "D/setup_rising/rise_constraint", "error_ps": -2.45, "bound_ps": 2.0}]
+    text = report.offgrid_report([offgrid_file(tmp_path, worst={}, items=[], index=[], points=0, failed=0,
+                                               left_out=left)], "of a test")
+    assert "| no table | no table | 0 | 0 |" in text
+    assert "| D/setup_rising | rise_constraint | | | -2.45 | 2.00 | left out |" in text
