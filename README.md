@@ -127,6 +127,14 @@ every corner, and `sheet` names them in the Liberty header. An arc left out ther
 Liberty of that corner and netlist and stands on signoff/pending by name. The run refuses a work tree
 with local changes other than the grid file itself.
 
+The committed covet/grids/dfxtp_1.json comes from `make grid` (its first two rounds at a335878 and
+28a03db, its last three at 20b8139 and c6d9cc5, as the file records). It grew index_1 to 0.01,
+0.1325, 0.255, 0.5, 0.75, 1, 1.5 ns and index_2 to 0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5 ns.
+Three arcs of the extracted library would need an eighth point on index_1 and are left out:
+setup_rising and hold_rising at tt_025C_1v80 (worst errors +2.99 ps against 2.58 ps and -2.63 ps
+against 2.00 ps) and hold_rising at tt_025C_0v90 (-5.89 ps against 3.02 ps), and so are both arcs of
+the plain library. setup_rising at tt_025C_0v90 passes at all 72 centres.
+
 | option of `python -m covet.grow` | meaning | default |
 |---|---|---|
 | `--cells CELL` | the one cell to grow | required |
