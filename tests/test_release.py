@@ -47,7 +47,7 @@ def project(tmp_path, monkeypatch):
         "library:liberty:sky130_fd_sc_hd__dfrtp_4/*/present   cell not in the catalogue yet\n"
         "library:liberty:tt_125C_1v80/present                 corner not characterised yet\n")
     for corner in CORNERS:
-        text = (ROOT / "liberty" / corner / f"{FIRST}.lib").read_text()
+        text = (CASES / "lib" / corner / f"{FIRST}.lib").read_text()
         folder = tmp_path / "build" / "lib" / corner
         folder.mkdir(parents=True)
         (folder / f"{FIRST}.lib").write_text(text)

@@ -75,10 +75,12 @@ def figures(output):
     found = {}
     found["linked"] = re.search(r"^linked (\S+)$", output, re.M).group(1)
     found["clock to q"] = float(re.search(r"^q \(output\)\s+\S+\s+(\S+)", output, re.M).group(1))
+    # a library that lacks the setup and hold of D gives no check at r/D
     required = re.findall(r"^r/D \(\S+\)\s+(\S+)", output, re.M)
-    assert len(required) == 2, output
-    found["setup"], found["hold"] = (float(value) for value in required)
-    found["pulse width"] = float(re.search(r"^\s*(\S+)\s+required pulse width \(low\)", output, re.M).group(1))
+    assert len(required) in (0, 2), output
+    found["setup"], found["hold"] = (float(value) for value in required) if required else (None, None)
+    width = re.search(r"^\s*(\S+)\s+required pulse width \(low\)", output, re.M)
+    found["pulse width"] = None if width is None else float(width.group(1))
     found["internal power"] = float(re.search(r"^Sequential\s+(\S+)", output, re.M).group(1))
     found["leakage power"] = float(re.search(r"^Sequential\s+\S+\s+\S+\s+(\S+)", output, re.M).group(1))
     limits = re.findall(r"^r/Q\s+(\S+)\s+\S+\s+\S+ \((?:MET|VIOLATED)\)", output, re.M)
@@ -87,12 +89,30 @@ def figures(output):
     return found
 
 
+def omitted_roles() -> set:
+    """The roles of D against CLK that signoff/pending lists as left out of the committed file."""
+    text = (ROOT / "signoff" / "pending").read_text()
+    return {role for role in ("setup", "hold")
+            if re.search(rf"^own:omitted:dfxtp_1/CLK-D/{role}_rising/{CORNER}\s", text, re.M)}
+
+
+def only_omitted_warnings(output: str, roles: set) -> None:
+    """Reading the files warns only for the kit's arcs that the committed file lacks, because
+    the growth or the release run left them out."""
+    assert "error" not in output.lower(), output
+    for line in output.splitlines():
+        if "warning" in line.lower():
+            match = re.search(r"^Warning 1111: .* CLK -> D timing group (\w+) not found in cell covet_", line)
+            assert match is not None and match.group(1) in roles, line
+
+
 def test_opensta_as_the_readme_reads_it(tmp_path):
     folder = folder_with_liberty(tmp_path)
     (folder / "top.v").write_text(ONE)
     block = readme_block("tcl")
     output = sta(folder, block + PROBE)
-    assert "warning" not in output.lower() and "error" not in output.lower(), output
+    roles = omitted_roles()
+    only_omitted_warnings(output, roles)
     shown = figures(output)
 
     # the same probe on each library alone
@@ -101,10 +121,17 @@ def test_opensta_as_the_readme_reads_it(tmp_path):
     kit = figures(sta(folder, f"read_liberty {{{KIT}}}\n{read}{PROBE}"))
 
     assert shown["linked"] == f"sky130_fd_sc_hd__{CORNER}/{CELL}"
-    for key in ("clock to q", "setup", "hold", "pulse width", "max_slew", "max_capacitance"):
+    for key in ("clock to q", "max_slew", "max_capacitance"):
         assert shown[key] == own[key], key
-    for key in ("clock to q", "setup", "hold", "pulse width"):
-        assert own[key] != kit[key], key
+    assert own["clock to q"] != kit["clock to q"]
+    # read alone, a file without setup and hold gives OpenSTA no pulse width check to report,
+    # so the file's width shows against the kit's only in the README's order
+    assert shown["pulse width"] != kit["pulse width"]
+    assert own["pulse width"] in (None, shown["pulse width"])
+    # an arc left out keeps the kit's data, and a kept one takes the file's
+    for key in ("setup", "hold"):
+        assert shown[key] == (kit[key] if key in roles else own[key]), key
+        assert (own[key] is None) == (key in roles), key
     assert shown["internal power"] == 0 and own["internal power"] == 0 and kit["internal power"] > 0
     assert shown["leakage power"] == kit["leakage power"] > 0
 
@@ -114,28 +141,27 @@ def test_opensta_as_the_readme_reads_it(tmp_path):
 
 
 def test_an_arc_left_out_keeps_the_kit_data(tmp_path):
-    # the committed file less its hold arc, cut as the release run cuts it
+    # the committed file less its clock pulse width, cut as the release run cuts it
     folder = tmp_path / "flow"
     (folder / "liberty" / CORNER).mkdir(parents=True)
     trimmed = folder / "liberty" / CORNER / f"{CELL}.lib"
     shutil.copyfile(COMMITTED, trimmed)
-    release.drop_arc(trimmed, "CLK-D/hold_rising")
+    release.drop_arc(trimmed, "CLK-CLK/min_pulse_width")
     (folder / "top.v").write_text(ONE)
     name = getattr(parse_liberty(trimmed.read_text()).args[0], "value", None)
     assert name and name.startswith("covet_"), name
 
     output = sta(folder, readme_block("tcl") + PROBE)
     warnings = [line for line in output.splitlines() if "warning" in line.lower()]
-    assert warnings, output
     assert all(line.startswith("Warning 1111: ") for line in warnings), warnings
-    assert all(f"CLK -> D timing group hold not found in cell {name}/{CELL}" in line for line in warnings)
+    assert any(f"CLK -> CLK timing group width not found in cell {name}/{CELL}" in line for line in warnings)
 
     read = "read_verilog top.v\nlink_design top\n"
     kit = figures(sta(folder, f"read_liberty {{{KIT}}}\n{read}{PROBE}"))
     own = figures(sta(folder, f"read_liberty {{{COMMITTED}}}\n{read}{PROBE}"))
     shown = figures(output)
-    assert shown["hold"] == kit["hold"] != own["hold"]
-    assert shown["setup"] == own["setup"] != kit["setup"]
+    assert shown["pulse width"] == kit["pulse width"] != own["pulse width"]
+    assert shown["clock to q"] == own["clock to q"] != kit["clock to q"]
 
 
 def test_yosys_as_the_readme_maps_it(tmp_path):
@@ -152,4 +178,4 @@ def test_yosys_as_the_readme_maps_it(tmp_path):
 
     # the mapped netlist then reads in OpenSTA as the README says
     output = sta(folder, readme_block("tcl") + "report_checks -unconstrained -format end\n")
-    assert "warning" not in output.lower() and "error" not in output.lower(), output
+    only_omitted_warnings(output, omitted_roles())

@@ -159,8 +159,9 @@ link_design top
 
 OpenSTA links each instance to the first library read that holds its cell, here the kit's, and takes
 the data of each arc from the last library read that holds an arc of the same pins, role and
-condition. In this order the clock to Q tables, setup, hold, min_pulse_width and the pin limits of
-dfxtp_1 come from the project's file. Read the other way round, the instance links to the project's
+condition. In this order the clock to Q tables, min_pulse_width and the pin limits of dfxtp_1 come
+from the project's file. Its setup and hold at tt_025C_1v80 are left out (signoff/pending), so the
+kit's stay in force, and reading the file prints Warning 1111 for each. Read the other way round, the instance links to the project's
 cell and all of these came from the kit. OpenSTA 3.1 gave the following in the order shown:
 
 | part of the cell | data in use |

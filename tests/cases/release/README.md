@@ -13,3 +13,9 @@ error can be read off its own value.
 
 Pooled over both cells, the medians are 8.5 % and 8 %, which the figures of report.json give. The
 pooled median of delays and slews is within the 10 % bound although dfxtp_2 alone is not.
+
+`lib/CORNER/sky130_fd_sc_hd__dfxtp_1.lib` are the committed dfxtp_1 libs as they stood at commit
+bcf5ce1 (`git show bcf5ce1:liberty/CORNER/sky130_fd_sc_hd__dfxtp_1.lib`), on the kit's 3 by 3
+constraint grid with every arc, written by `covet sheet` at the commits their headers name. The
+release tests cut and judge arcs of them; the committed libs have since lost the arcs that the
+off-grid growth left out.
