@@ -94,18 +94,19 @@ def kit_comparison(root: Path, corner: str, run: str) -> str:
         "grid, not with a shipped value. The constraint median that the goal bounds is signoff's, over all "
         "entries; the median over the entries at the kit's own index values alone is given beside it.",
         "",
-        "| netlist | constraint entries | at the kit's index values | at added points | median at the kit's "
+        "| netlist | tables | entries | at the kit's index values | at added points | median at the kit's "
         "index values (%) |",
-        "|---|---|---|---|---|",
+        "|---|---|---|---|---|---|",
     ]
     for netlist, name, _, _ in CONFIGURATIONS:
         lib = root / ("plain/lib" if netlist == "plain" else "lib") / corner
-        split = constraint_entries(root / "signoff" / name / "models" / f"reference.{corner}.csv", lib,
-                                   root / "kit" / "cells")
-        on_kit = split["kit"]
-        lines.append(f"| {netlist} | {len(on_kit) + len(split['added'])} | {len(on_kit)} | {len(split['added'])} | "
-                     f"{statistics.median(on_kit):.2f} |" if on_kit else
-                     f"| {netlist} | {len(split['added'])} | 0 | {len(split['added'])} | none |")
+        for pulse, family in ((False, "setup, hold, recovery, removal"), (True, "min_pulse_width")):
+            split = constraint_entries(root / "signoff" / name / "models" / f"reference.{corner}.csv", lib,
+                                       root / "kit" / "cells", pulse)
+            on_kit, added = split["kit"], split["added"]
+            median = f"{statistics.median(on_kit):.2f}" if on_kit else "none"
+            lines.append(f"| {netlist} | {family} | {len(on_kit) + len(added)} | {len(on_kit)} | {len(added)} | "
+                         f"{median} |")
     lines += [
         "",
         "## Per-table medians",
@@ -121,11 +122,12 @@ def kit_comparison(root: Path, corner: str, run: str) -> str:
 CONSTRAINT_KINDS = ("setup_", "hold_", "recovery_", "removal_")
 
 
-def constraint_entries(path: Path, lib: Path, kit_cells: Path) -> dict:
-    """Relative errors of the two-axis constraint entries of signoff's reference file,
-    split by whether both index values of the entry are the kit's own (kit) or one of
-    them is a point that the growth added (added). The written index vectors come from
-    the Liberty of each cell, the kit's from its grid file under kit_cells."""
+def constraint_entries(path: Path, lib: Path, kit_cells: Path, pulse: bool = False) -> dict:
+    """Relative errors of the two-axis constraint entries of signoff's reference file
+    (with pulse, of the min_pulse_width entries, which have the clock slew alone),
+    split by whether every index value of the entry is the kit's own (kit) or one is
+    a point that the growth added (added). The written index vectors come from the
+    Liberty of each cell, the kit's from its grid file under kit_cells."""
     from .cells import PREFIX
     from .checks import liberty_constraints
     if not path.exists():
@@ -135,16 +137,19 @@ def constraint_entries(path: Path, lib: Path, kit_cells: Path) -> dict:
     split = {"kit": [], "added": []}
     vectors = {}
     for row in rows:
-        if not row.get("timing_type", "").startswith(CONSTRAINT_KINDS):
+        kind = row.get("timing_type", "")
+        if (kind != "min_pulse_width") if pulse else not kind.startswith(CONSTRAINT_KINDS):
             continue
         cell = row["cell"]
         if cell not in vectors:
             short = cell[len(PREFIX):] if cell.startswith(PREFIX) else cell
             _, tables = liberty_constraints(lib / f"{cell}.lib", cell)
-            written = {(tuple(index_1), tuple(index_2)) for index_1, index_2, _ in tables.values()
-                       if index_2 is not None}
+            written = {(tuple(index_1), tuple(index_2) if index_2 is not None else None)
+                       for (_, _, timing_type, _, _), (index_1, index_2, _) in tables.items()
+                       if (timing_type == "min_pulse_width") == pulse}
             if len(written) != 1:
-                raise RunError(f"{lib / f'{cell}.lib'} holds {len(written)} constraint grids, not one")
+                raise RunError(f"{lib / f'{cell}.lib'} holds {len(written)} "
+                               f"{'pulse width' if pulse else 'constraint'} grids, not one")
             grids = kit_cells / f"{short}.json"
             if not grids.exists():
                 raise RunError(f"missing {grids}")
@@ -155,10 +160,12 @@ def constraint_entries(path: Path, lib: Path, kit_cells: Path) -> dict:
             vectors[cell] = (next(iter(written)), (kit["index_1"], kit["index_2"]))
         (index_1, index_2), (kit_1, kit_2) = vectors[cell]
         try:
-            i, j = (int(part) for part in row["index"].split())
+            positions = [int(part) for part in row["index"].split()]
             error = relative_error_pct(float(row["own_ps"]), float(row["kit_ps"]))
-            values = (index_1[i], index_2[j])
-        except (ValueError, IndexError, KeyError, AttributeError):
+            if len(positions) != (1 if pulse else 2):
+                raise ValueError
+            values = (index_1[positions[0]],) if pulse else (index_1[positions[0]], index_2[positions[1]])
+        except (ValueError, IndexError, KeyError, AttributeError, TypeError):
             raise RunError(f"unreadable constraint entry in {path}: {row}") from None
         on_kit = all(any(abs(value - known) <= 1e-9 * max(1.0, known) for known in kit_index)
                      for value, kit_index in zip(values, (kit_1, kit_2)))

@@ -512,3 +512,24 @@ def test_offgrid_report_of_a_library_whose_arcs_are_all_left_out(tmp_path):
                                                left_out=left)], "of a test")
     assert "| no table | no table | 0 | 0 |" in text
     assert "| D/setup_rising | rise_constraint | | | -2.45 | 2.00 | left out |" in text
+
+
+def test_pulse_width_entries_split_at_the_kit_index(tmp_path):
+    liberty = LIBERTY.replace('''    pin ("D") {''', '''    pin ("CLK") {
+      timing () {
+        related_pin : "CLK";
+        timing_type : "min_pulse_width";
+        rise_constraint ("constraint_3_0_1") {
+          index_1 ("0.01, 0.255, 1.5");
+          values ("0.1, 0.2, 0.3");
+        }
+      }
+    }
+    pin ("D") {''')
+    path, lib, cells = entry_files(tmp_path, REFERENCE + "sky130_fd_sc_hd__dfxtp_1,CLK-CLK,min_pulse_width,"
+                                                         "rise_constraint,1,150,100\n")
+    (lib / "sky130_fd_sc_hd__dfxtp_1.lib").write_text(liberty)
+    split = report.constraint_entries(path, lib, cells, pulse=True)
+    # 0.01 ns is the kit's, 0.255 ns an added point
+    assert split["kit"] == pytest.approx([10.0]) and split["added"] == pytest.approx([50.0])
+    assert report.constraint_entries(path, lib, cells)["kit"] == pytest.approx([10.0, 30.0])
