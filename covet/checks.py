@@ -169,7 +169,7 @@ def direct(context, keys: list | None = None, kit_points: bool = False) -> dict:
     every = result_points(context, rows)
     searched = {point.key: (dict(point.values), point.set_by) for point in every}
     points = [point for point in constrain.select(every, constraint_keys)
-              if not grid.is_left_out(context.cell.name, arc_label(point.arc, point.arc.timing_types[point.kind]),
+              if not grid.is_left_out(context.cell.name, grid.arc_label(point.arc, point.arc.timing_types[point.kind]),
                                       context.corner.name, context.netlist_kind)]
     kit_index = kits.cell_grids(context.kit, context.cell.name, context.build)["constraint"]
     if kit_points:
@@ -322,7 +322,7 @@ class OffgridPoint(constrain.Point):
 
     @property
     def table(self) -> str:
-        return f"{arc_label(self.arc, self.arc.timing_types[self.kind])}/{self.edge}_constraint"
+        return f"{grid.arc_label(self.arc, self.arc.timing_types[self.kind])}/{self.edge}_constraint"
 
     @property
     def key(self) -> str:
@@ -335,12 +335,6 @@ class OffgridPoint(constrain.Point):
         return f"{self.table}({self.related_slew * 1e9:g},{self.constrained_slew * 1e9:g}){polarity}"
 
 
-def arc_label(arc, timing_type: str) -> str:
-    """An arc of the off-grid check and of the grid's left-out list: pin and timing
-    type, with the condition where the arc has one."""
-    return f"{arc.pin}/{timing_type}" + (f" when {arc.when}" if arc.when else "")
-
-
 def offgrid_points(context, tables: dict, place: str = "centre", cells: dict | None = None) -> list:
     """Points at the centre of every cell of each constraint table, or, with place
     index_1 or index_2, at the midpoints of the edges of the given cells that lie off
@@ -348,7 +342,7 @@ def offgrid_points(context, tables: dict, place: str = "centre", cells: dict | N
     points = []
     for arc in context.cell.constraints:
         for kind, timing_type in arc.timing_types.items():
-            if grid.is_left_out(context.cell.name, arc_label(arc, timing_type), context.corner.name,
+            if grid.is_left_out(context.cell.name, grid.arc_label(arc, timing_type), context.corner.name,
                                 context.netlist_kind):
                 continue
             for edge in arc.edges:
@@ -437,7 +431,7 @@ def offgrid_item(point: OffgridPoint, criterion: str) -> dict:
 
 def table_names(cell) -> list:
     """The names of the constraint tables of a cell, as OffgridPoint.table gives them."""
-    return [f"{arc_label(arc, timing_type)}/{edge}_constraint" for arc in cell.constraints
+    return [f"{grid.arc_label(arc, timing_type)}/{edge}_constraint" for arc in cell.constraints
             for timing_type in arc.timing_types.values() for edge in arc.edges]
 
 
@@ -572,7 +566,7 @@ def reference(context) -> dict:
     slew = min(context.grids["delay"]["index_1"]) * 1e-9
     # a flip-flop's hold and its clock's pulse widths share the relaxed capture of setup for
     # each output edge, so they stand in where the growth left the setup arc out here
-    labels = {kind: arc_label(constraint, timing_type) for kind, timing_type in constraint.timing_types.items()}
+    labels = {kind: grid.arc_label(constraint, timing_type) for kind, timing_type in constraint.timing_types.items()}
     left = grid.left_out(context.cell.name)
     gone = {kind for kind, label in labels.items()
             if left and grid.is_left_out(context.cell.name, label, context.corner.name, context.netlist_kind)}

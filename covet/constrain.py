@@ -574,7 +574,7 @@ def table_points(context) -> list:
     points = []
     for arc in context.cell.constraints:
         for kind, timing_type in arc.timing_types.items():
-            if f"{arc.pin}/{timing_type}" + (f" when {arc.when}" if arc.when else "") in left:
+            if grid.arc_label(arc, timing_type) in left:
                 continue
             for edge in arc.edges:
                 for row, related_slew in enumerate(related_index):

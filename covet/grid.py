@@ -102,31 +102,38 @@ def grown(index: list, interval: int) -> list:
     return sorted([*index, (index[interval] + index[interval + 1]) / 2])
 
 
+def arc_label(arc, timing_type: str) -> str:
+    """An arc of the off-grid check and of the left-out list: pin and timing type, with
+    the condition where the arc has one."""
+    return f"{arc.pin}/{timing_type}" + (f" when {arc.when}" if arc.when else "")
+
+
 def path(cell: str) -> Path:
     return FOLDER / f"{cell}.json"
 
 
-def _stored(cell: str) -> dict:
+def stored(cell: str) -> dict:
+    """The grid file of a cell as an object, empty where there is none."""
     where = path(cell)
     if not where.exists():
         return {}
     try:
-        stored = json.loads(where.read_text())
+        found = json.loads(where.read_text())
     except json.JSONDecodeError as error:
         raise RunError(f"unreadable grid additions {where}: {error}") from None
-    if not isinstance(stored, dict):
+    if not isinstance(found, dict):
         raise RunError(f"unreadable grid additions {where}: not an object")
-    return stored
+    return found
 
 
 def added(cell: str) -> dict:
     """Constraint index values that the off-grid check added to the kit's grid of a cell."""
     where = path(cell)
-    stored = _stored(cell)
-    if not stored:
+    found = stored(cell)
+    if not found:
         return {axis: [] for axis in AXES}
     try:
-        points = {axis: [float(value) for value in stored[axis]] for axis in AXES}
+        points = {axis: [float(value) for value in found[axis]] for axis in AXES}
     except (KeyError, TypeError, ValueError) as error:
         raise RunError(f"unreadable grid additions {where}: {error}") from None
     if any(not math.isfinite(value) or value <= 0 for values in points.values() for value in values):
@@ -141,7 +148,7 @@ def left_out(cell: str) -> list:
     """Arcs of a cell that the growth left out, each at one corner and netlist, with
     the worst error that its check measured there."""
     where = path(cell)
-    entries = _stored(cell).get("left_out", [])
+    entries = stored(cell).get("left_out", [])
     if not isinstance(entries, list) or any(not isinstance(entry, dict) or set(entry) != set(LEFT_KEYS)
                                             for entry in entries):
         raise RunError(f"grid additions {where} hold a garbled left_out list")
@@ -206,9 +213,9 @@ def write(cell: str, points: dict, command: str, left: list = ()) -> Path:
         if not any(all(old[key] == entry[key] for key in ("arc", "corner", "netlist")) for old in kept):
             kept.append(dict(entry))
     # the rounds of a growth run stay with the points they added
-    history = {key: value for key, value in _stored(cell).items() if key in ("rounds", "seconds")}
-    stored = {"generated_by": command, **{axis: sorted(points[axis]) for axis in AXES},
-              "left_out": sorted(kept, key=lambda entry: (entry["arc"], entry["corner"], entry["netlist"])),
-              **history}
-    where.write_text(json.dumps(stored, indent=1) + "\n")
+    history = {key: value for key, value in stored(cell).items() if key in ("rounds", "seconds")}
+    text = {"generated_by": command, **{axis: sorted(points[axis]) for axis in AXES},
+            "left_out": sorted(kept, key=lambda entry: (entry["arc"], entry["corner"], entry["netlist"])),
+            **history}
+    where.write_text(json.dumps(text, indent=1) + "\n")
     return where

@@ -7,14 +7,12 @@ corner and netlist given here, and covet/grids/CELL.json keeps them."""
 import argparse
 import json
 import os
-import shlex
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import grid
+from . import grid, release
 from .cells import parse_cells
 from .configuration import BUILD
 from .corners import parse_corners
@@ -27,15 +25,7 @@ ROUNDS = 6
 
 
 def covet(arguments: list, allowed=(0,)) -> int:
-    shown = shlex.join(["covet", *arguments])
-    print(f"grow: {shown}", flush=True)
-    try:
-        status = subprocess.run([sys.executable, "-m", "covet", *arguments], stdin=subprocess.DEVNULL).returncode
-    except OSError as error:
-        raise RunError(f"{shown} did not run: {error}") from None
-    if status not in allowed:
-        raise RunError(f"{shown} exited with status {status}")
-    return status
+    return release.covet(arguments, allowed, label="grow")
 
 
 def characterise(cell: str, chosen: list, jobs: int, build: Path) -> None:
@@ -55,11 +45,8 @@ def shares(options: list, jobs: int) -> list:
 
 def stored(cell: str) -> dict:
     """The grid file of a cell as it stands, or an empty one."""
-    where = grid.path(cell)
     grid.added(cell)  # fails on a garbled file
-    if not where.exists():
-        return {axis: [] for axis in grid.AXES}
-    return json.loads(where.read_text())
+    return grid.stored(cell) or {axis: [] for axis in grid.AXES}
 
 
 def libraries(corners: str, vdd: str, temp: str, plain_vdd: str | None) -> list:
@@ -123,7 +110,7 @@ def grow(argv: list, cell: str, options: list, jobs: int, build: Path, rounds: i
     changed = local_changes(tuple(own))
     if changed:
         raise RunError(f"the work tree has local changes ({changed[0]}); grow a grid from a commit")
-    run = identity(argv).replace("python -m covet.release", "python -m covet.grow")
+    run = identity(argv, "python -m covet.grow")
     # a grid file that is there already is grown on, and its earlier rounds are kept
     earlier = stored(cell)
     history = list(earlier.get("rounds", []))

@@ -528,9 +528,9 @@ def search_figures(path: Path) -> tuple:
 
 # commands
 
-def covet(arguments: list, allowed=(0,)) -> int:
+def covet(arguments: list, allowed=(0,), label: str = "release") -> int:
     shown = shlex.join(["covet", *arguments])
-    print(f"release: {shown}", flush=True)
+    print(f"{label}: {shown}", flush=True)
     try:
         status = subprocess.run([sys.executable, "-m", "covet", *arguments], stdin=subprocess.DEVNULL).returncode
     except OSError as error:
@@ -616,7 +616,7 @@ def refuse_local_changes(written: tuple = ()) -> None:
         raise RunError(f"the work tree has local changes ({changed[0]}{more}); release from a commit")
 
 
-def identity(argv: list) -> str:
+def identity(argv: list, program: str = "python -m covet.release") -> str:
     try:
         commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True,
                                 check=True).stdout.strip()
@@ -624,7 +624,7 @@ def identity(argv: list) -> str:
                                text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit, dirty = "no commit", ""
-    return (f"`python -m covet.release{' ' + shlex.join(argv) if argv else ''}` at commit {commit}"
+    return (f"`{program}{' ' + shlex.join(argv) if argv else ''}` at commit {commit}"
             f"{' with local changes' if dirty else ''} on {datetime.now(timezone.utc):%Y-%m-%d}, "
             f"{len(os.sched_getaffinity(0))} cores")
 

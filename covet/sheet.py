@@ -49,13 +49,13 @@ def _grid(rows, row_key, column_key, value_key, where) -> tuple:
 def constraint_groups(rows: list, criterion: str, fraction: float, arcs, where: str,
                       left: frozenset = frozenset()) -> dict:
     """The constraint groups of each pin, less the arcs named in left (by
-    checks.arc_label); a default arc whose conditions lost one is left out too."""
+    grid.arc_label); a default arc whose conditions lost one is left out too."""
     column = "pass_fail_ns" if criterion == "pass-fail" else "pushout_ns"
     groups = {}
     dropped = set()
     for arc in arcs:
         for kind, timing_type in arc.timing_types.items():
-            if f"{arc.pin}/{timing_type}" + (f" when {arc.when}" if arc.when else "") in left:
+            if grid.arc_label(arc, timing_type) in left:
                 dropped.add((arc.pin, arc.related, timing_type))
                 continue
             selected = [row for row in rows if row["pin"] == arc.pin and row["related_pin"] == arc.related

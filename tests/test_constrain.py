@@ -135,9 +135,9 @@ def test_case_weight_counts_its_steps_and_grid():
     context.full_ramp = types.MethodType(Context.full_ramp, context)
     judge = judge_module.Judge(types.SimpleNamespace(jobs=2), 0.1)
     point = constrain.Point(context.cell.constraints[0], "setup", "rise", 0, 0, 10e-12, 10e-12, context=context)
-    for reference, grid in ((0.3e-9, 0), (7e-9, judge_module.GRID_WEIGHT * judge_module.GRID_POINTS)):
+    for reference, points in ((0.3e-9, 0), (7e-9, judge_module.GRID_WEIGHT * judge_module.GRID_POINTS)):
         case, _ = judge.case(point, 100e-12, reference, reference, judge_module.STEPS_PER_D0)
-        assert case["weight"] == pytest.approx(float(case["stop"]) / float(case["step"]) + grid, rel=1e-6)
+        assert case["weight"] == pytest.approx(float(case["stop"]) / float(case["step"]) + points, rel=1e-6)
 
 
 # second wave

@@ -13,7 +13,7 @@ def fake(tmp_path, monkeypatch):
     the list gives for it and misses while it adds."""
     monkeypatch.setattr(grid, "FOLDER", tmp_path / "grids")
     monkeypatch.setattr(grow, "local_changes", lambda written=(): [])
-    monkeypatch.setattr(grow, "identity", lambda argv: "`python -m covet.release --cells dfxtp_1` at commit abc")
+    monkeypatch.setattr(grow, "identity", lambda argv, program: f"`{program} --cells dfxtp_1` at commit abc")
     calls = []
     plan = {"rounds": [], "left": {}}
 
