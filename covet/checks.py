@@ -168,9 +168,9 @@ def direct(context, keys: list | None = None, kit_points: bool = False) -> dict:
     constraint_keys, pulse_keys = pulse.split_keys(keys)
     every = result_points(context, rows)
     searched = {point.key: (dict(point.values), point.set_by) for point in every}
+    gone = {entry["arc"] for entry in grid.left_here(context.cell.name, context.corner.name, context.netlist_kind)}
     points = [point for point in constrain.select(every, constraint_keys)
-              if not grid.is_left_out(context.cell.name, grid.arc_label(point.arc, point.arc.timing_types[point.kind]),
-                                      context.corner.name, context.netlist_kind)]
+              if grid.arc_label(point.arc, point.arc.timing_types[point.kind]) not in gone]
     kit_index = kits.cell_grids(context.kit, context.cell.name, context.build)["constraint"]
     if kit_points:
         points = [point for point in points if on_grid(point.related_slew, kit_index["index_1"])
@@ -340,10 +340,10 @@ def offgrid_points(context, tables: dict, place: str = "centre", cells: dict | N
     index_1 or index_2, at the midpoints of the edges of the given cells that lie off
     the grid in that axis alone."""
     points = []
+    gone = {entry["arc"] for entry in grid.left_here(context.cell.name, context.corner.name, context.netlist_kind)}
     for arc in context.cell.constraints:
         for kind, timing_type in arc.timing_types.items():
-            if grid.is_left_out(context.cell.name, grid.arc_label(arc, timing_type), context.corner.name,
-                                context.netlist_kind):
+            if grid.arc_label(arc, timing_type) in gone:
                 continue
             for edge in arc.edges:
                 key = table_key(arc, timing_type, edge)
@@ -458,8 +458,7 @@ def offgrid(context, grow: bool = False, only: list | None = None) -> dict:
     written, tables = liberty_constraints(liberty, context.cell.full_name)
 
     points = only_tables(offgrid_points(context, tables), only, context.cell)
-    left = [entry for entry in grid.left_out(context.cell.name)
-            if entry["corner"] == context.corner.name and entry["netlist"] == context.netlist_kind]
+    left = grid.left_here(context.cell.name, context.corner.name, context.netlist_kind)
     if not points and (only is not None or not left):
         raise RunError(f"{context.cell.name} at {context.corner.name} has no constraint table to check off the "
                        "grid" + (" among those named" if only is not None else ""))

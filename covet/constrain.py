@@ -567,10 +567,11 @@ def table_points(context) -> list:
     holds."""
     related_index = context.grids["constraint"]["index_1"]
     constrained_index = context.grids["constraint"]["index_2"]
+    # a stand-in context without a corner serves where the cell has no grid file entries
     left = grid.left_out(context.cell.name)
     if left:
-        left = {entry["arc"] for entry in left
-                if entry["corner"] == context.corner.name and entry["netlist"] == context.netlist_kind}
+        left = {entry["arc"] for entry in grid.left_here(context.cell.name, context.corner.name,
+                                                         context.netlist_kind)}
     points = []
     for arc in context.cell.constraints:
         for kind, timing_type in arc.timing_types.items():
@@ -688,8 +689,7 @@ def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
         f"other histories: {others} transients ({per_point(others, points)})",
         *[f"left out: {entry['arc']}, whose tables would need more than {grid.MOST_POINTS} points on an axis "
           f"(covet/grids/{context.cell.name}.json), so it is not searched here"
-          for entry in grid.left_out(context.cell.name)
-          if entry["corner"] == context.corner.name and entry["netlist"] == context.netlist_kind],
+          for entry in grid.left_here(context.cell.name, context.corner.name, context.netlist_kind)],
         *history_lines(context.cell),
         *(["every deck of the search came from the cache, so the times below are those of the runs "
            "that made them"] if outcome.get("cached") else []),

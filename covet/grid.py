@@ -155,9 +155,13 @@ def left_out(cell: str) -> list:
     return entries
 
 
+def left_here(cell: str, corner: str, netlist: str) -> list:
+    """The left-out entries of a cell at one corner and netlist."""
+    return [entry for entry in left_out(cell) if entry["corner"] == corner and entry["netlist"] == netlist]
+
+
 def is_left_out(cell: str, arc: str, corner: str, netlist: str) -> bool:
-    return any(entry["arc"] == arc and entry["corner"] == corner and entry["netlist"] == netlist
-               for entry in left_out(cell))
+    return any(entry["arc"] == arc for entry in left_here(cell, corner, netlist))
 
 
 def extend(index: list, values: list) -> tuple:

@@ -488,7 +488,7 @@ def grid_misses(configuration: Configuration, cell: str, corner: str) -> list:
     return [Miss(configuration.name, cell, corner, liberty_arc(cell, entry["arc"]),
                  f"off-grid: its tables would need more than {grid.MOST_POINTS} points on an axis; worst error "
                  f"{entry['error_ps']:+.2f} ps against {entry['bound_ps']:.2f} ps in {entry['table']}")
-            for entry in grid.left_out(cell) if entry["corner"] == corner and entry["netlist"] == "extracted"]
+            for entry in grid.left_here(cell, corner, "extracted")]
 
 
 def read_check(path: Path) -> dict:
@@ -504,10 +504,13 @@ def read_check(path: Path) -> dict:
 
 
 def offgrid_summary(data: dict) -> dict:
-    """Centres passing and the worst error against its bound, over every table."""
+    """Centres passing and the worst error against its bound, over every table; where
+    the growth left every arc out at the corner, none, and the summary says so."""
     worst = max(data.get("worst", {}).values(), key=lambda item: item["excess"], default=None)
     if worst is None:
-        raise RunError("the off-grid report judged no table")
+        if not data.get("left_out"):
+            raise RunError("the off-grid report judged no table")
+        return {"points": 0, "failed": 0, "error_ps": None, "bound_ps": None}
     return {"points": data["points"], "failed": data["failed"], "error_ps": worst["error_ps"],
             "bound_ps": worst["bound_ps"]}
 
@@ -668,6 +671,8 @@ def output_limit_lines(entries: list) -> list:
 def offgrid_text(summary: dict | None) -> str:
     if summary is None:
         return "not run"
+    if summary["error_ps"] is None:
+        return "nothing to judge, every arc left out by the growth"
     return (f"{summary['points'] - summary['failed']} of {summary['points']}, worst {summary['error_ps']:+.2f} ps "
             f"against {summary['bound_ps']:.2f}")
 

@@ -285,8 +285,7 @@ def cell_model(kit, cell, root: Path, corner_name: str, criterion: str, identity
     fraction = constrain.stated_fraction(comments, where)
 
     plain = "netlist plain" in comments[0]
-    left = [entry for entry in grid.left_out(cell.name)
-            if entry["corner"] == corner_name and entry["netlist"] == ("plain" if plain else "extracted")]
+    left = grid.left_here(cell.name, corner_name, "plain" if plain else "extracted")
     constraints = constraint_groups(rows, criterion, fraction, cell.constraints, where,
                                     frozenset(entry["arc"] for entry in left))
     _, delay_rows = results.read_rows(results.delay_path(root, corner_name, cell.name), delay.DELAY_COLUMNS)

@@ -424,6 +424,9 @@ def test_offgrid_summary_takes_the_worst_in_either_order(order):
     assert (summary["error_ps"], summary["bound_ps"]) == (-6.0, 4.0)
     with pytest.raises(RunError, match="no table"):
         release.offgrid_summary({"points": 0, "failed": 0, "worst": {}})
+    # where the growth left every arc out, there is nothing to judge, and the release report says so
+    summary = release.offgrid_summary({"points": 0, "failed": 0, "worst": {}, "left_out": [{"arc": "D/setup_rising"}]})
+    assert summary["points"] == 0 and "nothing to judge" in release.offgrid_text(summary)
 
 
 # liberty
