@@ -62,7 +62,8 @@ check: install
 	$(BIN)/covet check $(PLAIN) --jobs $(JOBS) --direct --kit-points --reference --offgrid --netlist plain
 
 grid: install
-	$(BIN)/python -m covet.grow --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 --plain-vdd 1.8 --jobs $(JOBS)
+	$(BIN)/python -m covet.grow --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 --jobs $(JOBS)
+	$(BIN)/python -m covet.grow --cells dfxtp_1 --corner tt --vdd 1.8 --temp 25 --netlist plain --jobs $(JOBS)
 
 library: install
 	rm -rf build/cache build/runs build/results build/lib

@@ -566,7 +566,7 @@ def reference(context) -> dict:
     # a flip-flop's hold and its clock's pulse widths share the relaxed capture of setup for
     # each output edge, so they stand in where the growth left the setup arc out here
     labels = {kind: grid.arc_label(constraint, timing_type) for kind, timing_type in constraint.timing_types.items()}
-    left = grid.left_out(context.cell.name)
+    left = grid.left_out(context.cell.name, context.netlist_kind)
     gone = {kind for kind, label in labels.items()
             if left and grid.is_left_out(context.cell.name, label, context.corner.name, context.netlist_kind)}
     kind = "setup"

@@ -329,7 +329,7 @@ def settle_growth(cell: str, netlist: str, demands: dict, worsts: dict, index: d
     would need more than grid.MOST_POINTS on an axis."""
     if not demands:
         return
-    extra = grid.added(cell)
+    extra = grid.added(cell, netlist)
     additions, left = grid.settle(index, demands, {key: item["excess"] for key, item in worsts.items()})
     entries = []
     for corner, arc in sorted(left):
@@ -340,7 +340,7 @@ def settle_growth(cell: str, netlist: str, demands: dict, worsts: dict, index: d
               f"{grid.MOST_POINTS} points on an axis, worst error {item['error_ps']:+.2f} ps against "
               f"{item['bound_ps']:.2f} ps in {item['table']}")
     points = {axis: sorted({*extra[axis], *additions[axis]}) for axis in grid.AXES}
-    path = grid.write(cell, points, identity, entries)
+    path = grid.write(cell, points, identity, entries, netlist)
     found = [f"{axis} {value:g}" for axis in grid.AXES for value in additions[axis] if value not in extra[axis]]
     print(f"grid points added for {cell}: {', '.join(found) or 'none'} ({path})")
 
@@ -415,7 +415,7 @@ def check_command(arguments, argv) -> int:
                 judged = report["points"] if name == "offgrid" else len(report["items"])
                 if name == "offgrid" and not judged:
                     print(f"{name} {cell.name} {corner.name}: nothing to judge, every constraint arc is left out "
-                          f"here ({grid.path(cell.name).name}: "
+                          f"here ({grid.path(cell.name, arguments.netlist).name}: "
                           f"{', '.join(entry['arc'] for entry in report['left_out'])}) ({path})")
                 else:
                     print(f"{name} {cell.name} {corner.name}: {judged - report['failed']} of {judged} "

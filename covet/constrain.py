@@ -568,7 +568,7 @@ def table_points(context) -> list:
     related_index = context.grids["constraint"]["index_1"]
     constrained_index = context.grids["constraint"]["index_2"]
     # a stand-in context without a corner serves where the cell has no grid file entries
-    left = grid.left_out(context.cell.name)
+    left = grid.left_out(context.cell.name, context.netlist_kind)
     if left:
         left = {entry["arc"] for entry in grid.left_here(context.cell.name, context.corner.name,
                                                          context.netlist_kind)}
@@ -688,7 +688,7 @@ def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
         + (" for the pulse widths too" if outcome.get("shared") else ""),
         f"other histories: {others} transients ({per_point(others, points)})",
         *[f"left out: {entry['arc']}, whose tables would need more than {grid.MOST_POINTS} points on an axis "
-          f"(covet/grids/{context.cell.name}.json), so it is not searched here"
+          f"(covet/grids/{grid.path(context.cell.name, context.netlist_kind).name}), so it is not searched here"
           for entry in grid.left_here(context.cell.name, context.corner.name, context.netlist_kind)],
         *history_lines(context.cell),
         *(["every deck of the search came from the cache, so the times below are those of the runs "

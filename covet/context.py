@@ -27,11 +27,12 @@ def format_params(params: dict) -> dict:
     return {name: f"{value:.6e}" if isinstance(value, float) else str(value) for name, value in params.items()}
 
 
-def with_additions(grids: dict, cell: str) -> dict:
-    """The kit's index vectors of a cell with the constraint points that the off-grid check added."""
+def with_additions(grids: dict, cell: str, netlist: str = "extracted") -> dict:
+    """The kit's index vectors of a cell with the constraint points that the off-grid check
+    added for the netlist."""
     grids = copy.deepcopy(grids)
     if grids.get("constraint") is not None:
-        extra = grid.added(cell)
+        extra = grid.added(cell, netlist)
         for axis in grid.AXES:
             grids["constraint"][axis] = grid.merged(grids["constraint"][axis], extra[axis])
     return grids
@@ -63,7 +64,7 @@ class Context:
             subckt, ports = netlists.subckt_ports(Path(netlist_path))
             prepared = netlists.Netlist(Path(netlist_path), subckt, ports, netlists.internal_nets(netlist_path))
         header = kits.library_header(kit, build)
-        grids = with_additions(kits.cell_grids(kit, cell.name, build), cell.name)
+        grids = with_additions(kits.cell_grids(kit, cell.name, build), cell.name, netlist_kind)
         subset = kits.model_subset(kit, prepared.path, build, cell.full_name)
         return cls(kit, cell, corner, root, netlist_kind, prepared, header, grids, pool, subset=subset)
 

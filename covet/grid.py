@@ -108,13 +108,21 @@ def arc_label(arc, timing_type: str) -> str:
     return f"{arc.pin}/{timing_type}" + (f" when {arc.when}" if arc.when else "")
 
 
-def path(cell: str) -> Path:
-    return FOLDER / f"{cell}.json"
+# each netlist of a cell is its own library, whose grid grows from its own checks
+NETLISTS = ("extracted", "plain")
 
 
-def stored(cell: str) -> dict:
-    """The grid file of a cell as an object, empty where there is none."""
-    where = path(cell)
+def path(cell: str, netlist: str = "extracted") -> Path:
+    """The grid file of a cell's netlist: CELL.json for the extracted netlist, CELL.plain.json
+    for the plain one."""
+    if netlist not in NETLISTS:
+        raise RunError(f"no grid file for a netlist '{netlist}'")
+    return FOLDER / (f"{cell}.json" if netlist == "extracted" else f"{cell}.{netlist}.json")
+
+
+def stored(cell: str, netlist: str = "extracted") -> dict:
+    """The grid file of a cell's netlist as an object, empty where there is none."""
+    where = path(cell, netlist)
     if not where.exists():
         return {}
     try:
@@ -126,10 +134,11 @@ def stored(cell: str) -> dict:
     return found
 
 
-def added(cell: str) -> dict:
-    """Constraint index values that the off-grid check added to the kit's grid of a cell."""
-    where = path(cell)
-    found = stored(cell)
+def added(cell: str, netlist: str = "extracted") -> dict:
+    """Constraint index values that the off-grid check added to the kit's grid of a cell's
+    netlist."""
+    where = path(cell, netlist)
+    found = stored(cell, netlist)
     if not found:
         return {axis: [] for axis in AXES}
     try:
@@ -144,20 +153,22 @@ def added(cell: str) -> dict:
 LEFT_KEYS = ("arc", "corner", "netlist", "table", "error_ps", "bound_ps")
 
 
-def left_out(cell: str) -> list:
-    """Arcs of a cell that the growth left out, each at one corner and netlist, with
-    the worst error that its check measured there."""
-    where = path(cell)
-    entries = stored(cell).get("left_out", [])
+def left_out(cell: str, netlist: str = "extracted") -> list:
+    """Arcs of a cell's netlist that the growth left out, each at one corner, with the
+    worst error that its check measured there."""
+    where = path(cell, netlist)
+    entries = stored(cell, netlist).get("left_out", [])
     if not isinstance(entries, list) or any(not isinstance(entry, dict) or set(entry) != set(LEFT_KEYS)
                                             for entry in entries):
         raise RunError(f"grid additions {where} hold a garbled left_out list")
+    if any(entry["netlist"] != netlist for entry in entries):
+        raise RunError(f"grid additions {where} leave out an arc of another netlist than {netlist}")
     return entries
 
 
 def left_here(cell: str, corner: str, netlist: str) -> list:
     """The left-out entries of a cell at one corner and netlist."""
-    return [entry for entry in left_out(cell) if entry["corner"] == corner and entry["netlist"] == netlist]
+    return [entry for entry in left_out(cell, netlist) if entry["corner"] == corner]
 
 
 def is_left_out(cell: str, arc: str, corner: str, netlist: str) -> bool:
@@ -206,18 +217,20 @@ def settle(index: dict, demands: dict, priority: dict | None = None) -> tuple:
     return additions, left
 
 
-def write(cell: str, points: dict, command: str, left: list = ()) -> Path:
-    """Store the additions of a cell, keeping the arcs left out before and adding left."""
-    where = path(cell)
+def write(cell: str, points: dict, command: str, left: list = (), netlist: str = "extracted") -> Path:
+    """Store the additions of a cell's netlist, keeping the arcs left out before and adding left."""
+    where = path(cell, netlist)
     where.parent.mkdir(parents=True, exist_ok=True)
-    kept = [*left_out(cell)]
+    kept = [*left_out(cell, netlist)]
     for entry in left:
         if set(entry) != set(LEFT_KEYS):
             raise RunError(f"a left-out arc needs {', '.join(LEFT_KEYS)}")
+        if entry["netlist"] != netlist:
+            raise RunError(f"a left-out arc of the {entry['netlist']} netlist is not stored in {where}")
         if not any(all(old[key] == entry[key] for key in ("arc", "corner", "netlist")) for old in kept):
             kept.append(dict(entry))
     # the rounds of a growth run stay with the points they added
-    history = {key: value for key, value in stored(cell).items() if key in ("rounds", "seconds")}
+    history = {key: value for key, value in stored(cell, netlist).items() if key in ("rounds", "seconds")}
     text = {"generated_by": command, **{axis: sorted(points[axis]) for axis in AXES},
             "left_out": sorted(kept, key=lambda entry: (entry["arc"], entry["corner"], entry["netlist"])),
             **history}

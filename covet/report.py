@@ -668,15 +668,17 @@ def offgrid_report(paths: list, run: str) -> str:
                          f"{item['interpolated_ps']:.2f} | {item['error_ps']:+.2f} | {item['bound_ps']:.2f} | "
                          f"{'pass' if item['ok'] else 'miss'} |")
     lines += ["", "## Grid points added", ""]
-    for cell in sorted({report["cell"] for report in reports}):
-        added = grid.added(cell)
-        where = grid.path(cell)
-        made = json.loads(where.read_text()).get("generated_by", "not stated") if where.exists() else None
-        lines.append(f"- {cell}: " + (", ".join(f"{axis} {_index_text(added[axis])} ns" for axis in grid.AXES
-                                              if added[axis]) or "none, the kit's grid")
-                     + (f", from {grid.path(cell).name} ({made})" if made else "")
-                     + "; the same points hold for every constraint table of the cell at every corner.")
-        for entry in grid.left_out(cell):
+    for cell, netlist in sorted({(report["cell"], report["netlist_kind"]) for report in reports}):
+        added = grid.added(cell, netlist)
+        where = grid.path(cell, netlist)
+        made = grid.stored(cell, netlist).get("generated_by", "not stated") if where.exists() else None
+        lines.append(f"- {cell} ({netlist}): " + (", ".join(f"{axis} {_index_text(added[axis])} ns"
+                                                           for axis in grid.AXES if added[axis])
+                                                 or "none, the kit's grid")
+                     + (f", from {where.name} ({made})" if made else "")
+                     + f"; the same points hold for every constraint table of the {netlist} netlist's "
+                       "library at every corner.")
+        for entry in grid.left_out(cell, netlist):
             lines.append(f"  - left out: {entry['arc']} at {entry['corner']} ({entry['netlist']}), worst error "
                          f"{entry['error_ps']:+.2f} ps against {entry['bound_ps']:.2f} ps in {entry['table']}")
     return "\n".join(lines) + "\n"

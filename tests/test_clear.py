@@ -19,7 +19,7 @@ def stand_in():
                 "slew_derate_from_library": 1.0},
         grids={"constraint": {"index_1": SLEWS, "index_2": SLEWS},
                "delay": {"index_1": [0.01, 1.5], "index_2": [0.0005, 0.5]}},
-        vdd=1.8, cell=CELL,
+        vdd=1.8, netlist_kind="extracted", cell=CELL,
     )
     context.full_ramp = types.MethodType(Context.full_ramp, context)
     return context

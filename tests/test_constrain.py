@@ -15,7 +15,7 @@ SLEWS = [0.01, 0.5, 1.5]
 
 def stand_in():
     return types.SimpleNamespace(grids={"constraint": {"index_1": SLEWS, "index_2": SLEWS}},
-                                 cell=lookup("dfxtp_1"))
+                                 cell=lookup("dfxtp_1"), netlist_kind="extracted")
 
 
 def solved(points, pass_fail, pushout):
@@ -131,7 +131,7 @@ def test_case_weight_counts_its_steps_and_grid():
                 "slew_derate_from_library": 1.0},
         grids={"constraint": {"index_1": SLEWS, "index_2": SLEWS},
                "delay": {"index_1": [0.01, 1.5], "index_2": [0.0005, 0.2]}},
-        vdd=0.9, cell=lookup("dfxtp_1"))
+        vdd=0.9, netlist_kind="extracted", cell=lookup("dfxtp_1"))
     context.full_ramp = types.MethodType(Context.full_ramp, context)
     judge = judge_module.Judge(types.SimpleNamespace(jobs=2), 0.1)
     point = constrain.Point(context.cell.constraints[0], "setup", "rise", 0, 0, 10e-12, 10e-12, context=context)

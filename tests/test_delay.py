@@ -25,7 +25,7 @@ def stand_in():
                 "output_threshold_pct_rise": 50, "slew_derate_from_library": 1.0},
         grids={"constraint": {"index_1": [0.01, 0.5, 1.5], "index_2": [0.01, 0.5, 1.5]},
                "delay": {"index_1": DELAY_SLEWS, "index_2": DELAY_LOADS}},
-        vdd=VDD,
+        vdd=VDD, netlist_kind="extracted",
         cell=lookup("dfxtp_1"),
     )
     context.full_ramp = types.MethodType(Context.full_ramp, context)

@@ -222,3 +222,26 @@ def test_a_full_axis_passes_the_split_to_the_other_where_neither_edge_misses():
     assert grid.split_axes({"index_1": 0.9, "index_2": 0.4}, full=("index_1", "index_2")) == ["index_1"]
     # an edge that misses names its axis, full or not
     assert grid.split_axes({"index_1": 1.2, "index_2": 0.4}, full=("index_1",)) == ["index_1"]
+
+
+def test_each_netlist_has_its_own_grid_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(grid, "FOLDER", tmp_path)
+    plain = {**LEFT, "netlist": "plain"}
+    grid.write("dfxtp_1", {"index_1": [1.0], "index_2": []}, "covet check --offgrid --grow", [LEFT])
+    grid.write("dfxtp_1", {"index_1": [0.255], "index_2": [0.255]}, "covet check --offgrid --grow", [plain], "plain")
+    assert grid.path("dfxtp_1", "plain") == tmp_path / "dfxtp_1.plain.json"
+    assert grid.added("dfxtp_1") == {"index_1": [1.0], "index_2": []}
+    assert grid.added("dfxtp_1", "plain") == {"index_1": [0.255], "index_2": [0.255]}
+    assert grid.left_here("dfxtp_1", "tt_025C_1v80", "plain") == [plain]
+    assert grid.left_here("dfxtp_1", "tt_025C_1v80", "extracted") == [LEFT]
+
+
+def test_an_arc_of_another_netlist_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(grid, "FOLDER", tmp_path)
+    with pytest.raises(RunError, match="not stored"):
+        grid.write("dfxtp_1", {"index_1": [], "index_2": []}, "test", [LEFT], "plain")
+    (tmp_path / "dfxtp_1.plain.json").write_text(json.dumps({"index_1": [], "index_2": [], "left_out": [LEFT]}))
+    with pytest.raises(RunError, match="another netlist"):
+        grid.left_out("dfxtp_1", "plain")
+    with pytest.raises(RunError, match="no grid file"):
+        grid.path("dfxtp_1", "nokit")

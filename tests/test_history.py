@@ -18,7 +18,7 @@ def stand_in(cell="dfxtp_1"):
                 "slew_derate_from_library": 1.0},
         grids={"constraint": {"index_1": SLEWS, "index_2": SLEWS},
                "delay": {"index_1": [0.01, 1.5], "index_2": [0.0005, 0.2]}},
-        vdd=1.8, cell=lookup(cell), netlist=types.SimpleNamespace(nets=["a_561_413#", "net1"]))
+        vdd=1.8, netlist_kind="extracted", cell=lookup(cell), netlist=types.SimpleNamespace(nets=["a_561_413#", "net1"]))
     context.full_ramp = types.MethodType(Context.full_ramp, context)
     return context
 

@@ -23,7 +23,7 @@ def stand_in(cell=CELL):
                 "slew_derate_from_library": 1.0},
         grids={"constraint": {"index_1": SLEWS, "index_2": SLEWS},
                "delay": {"index_1": [0.01, 1.5], "index_2": [0.0005, 0.2]}},
-        vdd=VDD, cell=cell)
+        vdd=VDD, netlist_kind="extracted", cell=cell)
     context.full_ramp = types.MethodType(Context.full_ramp, context)
     return context
 
@@ -264,6 +264,7 @@ class ReferenceContext:
     def __init__(self, build, cell):
         self.build = build
         self.cell = cell
+        self.netlist_kind = "extracted"
         self.corner = type("Corner", (), {"name": "tt_025C_1v80"})()
         self.decks = []
 

@@ -22,13 +22,13 @@ def libraries(root: Path, entry: dict, cell: str) -> list:
 def unmet(root: Path, cell: str, pending: str) -> list:
     """Left-out arcs still present in a Liberty, or without their pending row."""
     found = []
-    for entry in grid.left_out(cell):
+    for entry in [entry for netlist in grid.NETLISTS for entry in grid.left_out(cell, netlist)]:
         arc = release.liberty_arc(cell, entry["arc"])
         for path in libraries(root, entry, cell):
             if arc in release.liberty_arcs(path):
                 found.append(f"{path} holds {arc}")
-        key = f"own:omitted:{cell}/{arc}/{entry['corner']}"
-        if entry["netlist"] == "extracted" and not any(line.split()[:1] == [key] for line in pending.splitlines()):
+        key = f"own:omitted:{cell}/{arc}/{entry['corner']}" + ("/plain" if entry["netlist"] == "plain" else "")
+        if not any(line.split()[:1] == [key] for line in pending.splitlines()):
             found.append(f"signoff/pending lacks {key}")
     return found
 
@@ -36,7 +36,7 @@ def unmet(root: Path, cell: str, pending: str) -> list:
 def test_left_out_arcs_are_absent_and_listed(monkeypatch):
     monkeypatch.setattr(grid, "FOLDER", ROOT / "covet" / "grids")
     pending = (ROOT / "signoff" / "pending").read_text()
-    cells = sorted(path.stem for path in (ROOT / "covet" / "grids").glob("*.json"))
+    cells = sorted({path.name.split(".")[0] for path in (ROOT / "covet" / "grids").glob("*.json")})
     assert [problem for cell in cells for problem in unmet(ROOT, cell, pending)] == []
 
 
@@ -64,3 +64,15 @@ def test_liberty_arc_of_a_condition_and_of_no_arc():
     assert release.liberty_arc("sdfxtp_1", "D/setup_rising when !SCE") == "CLK-D/setup_rising"
     with pytest.raises(RunError, match="no constraint arc"):
         release.liberty_arc("dfxtp_1", "D/recovery_rising")
+
+
+def test_a_plain_arc_is_looked_for_in_the_plain_library(tmp_path, monkeypatch):
+    monkeypatch.setattr(grid, "FOLDER", tmp_path / "grids")
+    grid.write("dfxtp_1", {"index_1": [], "index_2": []}, "test", [{**LEFT, "netlist": "plain"}], "plain")
+    folder = tmp_path / "liberty" / "plain" / "tt_025C_1v80"
+    folder.mkdir(parents=True)
+    source = ROOT / "liberty" / "tt_025C_0v90" / f"{PREFIX}dfxtp_1.lib"
+    (folder / source.name).write_text(source.read_text())
+    assert unmet(tmp_path, "dfxtp_1", "") == [
+        f"{folder / source.name} holds CLK-D/setup_rising",
+        "signoff/pending lacks own:omitted:dfxtp_1/CLK-D/setup_rising/tt_025C_1v80/plain"]

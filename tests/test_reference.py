@@ -18,7 +18,7 @@ def stand_in(cell="dfxtp_1", vdd=1.8):
                 "slew_derate_from_library": 1.0},
         grids={"constraint": {"index_1": SLEWS, "index_2": SLEWS},
                "delay": {"index_1": [0.01, 1.5], "index_2": [0.0005, 0.2]}},
-        vdd=vdd, cell=lookup(cell))
+        vdd=vdd, netlist_kind="extracted", cell=lookup(cell))
     context.full_ramp = types.MethodType(Context.full_ramp, context)
     return context
 

@@ -218,7 +218,7 @@ def test_offgrid_report_rows(tmp_path):
             "16 | 8 | 381 | index_1 1 |") in text
     assert "| 1 | 0.255 | 53.11 | 44.70 | -8.41 | 2.66 | miss |" in text
     assert "| D/setup_rising | rise_constraint | 1 | 0.255 | -8.41 | 2.66 | miss |" in text
-    assert "- dfxtp_1: none, the kit's grid;" in text
+    assert "- dfxtp_1 (extracted): none, the kit's grid;" in text
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -236,7 +236,7 @@ def test_offgrid_report_names_the_grown_grid_and_left_out_arcs(tmp_path):
                [{"arc": "D/setup_rising", "corner": "tt_025C_1v80", "netlist": "extracted",
                  "table": "D/setup_rising/rise_constraint", "error_ps": 3.1, "bound_ps": 2.0}])
     text = report.offgrid_report([offgrid_file(tmp_path)], "of a test")
-    assert "- dfxtp_1: index_1 0.255 1 ns, index_2 0.255 ns, from dfxtp_1.json (python -m covet.grow" in text
+    assert "- dfxtp_1 (extracted): index_1 0.255 1 ns, index_2 0.255 ns, from dfxtp_1.json (python -m covet.grow" in text
     assert "left out: D/setup_rising at tt_025C_1v80 (extracted), worst error +3.10 ps against 2.00 ps" in text
 
 

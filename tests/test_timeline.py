@@ -27,7 +27,7 @@ def stand_in():
         grids={"constraint": {"index_1": SLEWS, "index_2": SLEWS},
                "delay": {"index_1": [0.01, 0.02, 0.05, 0.1, 0.3, 0.7, 1.5],
                          "index_2": [0.0005, 0.001, 0.003, 0.01, 0.03, 0.1, 0.2]}},
-        vdd=1.8,
+        vdd=1.8, netlist_kind="extracted",
         cell=lookup("dfxtp_1"),
     )
     context.full_ramp = types.MethodType(Context.full_ramp, context)
