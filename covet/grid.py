@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import results
 from .errors import RunError
 
 # a value between grid points may depart from bilinear interpolation by the larger of these
@@ -122,16 +123,7 @@ def path(cell: str, netlist: str = "extracted") -> Path:
 
 def stored(cell: str, netlist: str = "extracted") -> dict:
     """The grid file of a cell's netlist as an object, empty where there is none."""
-    where = path(cell, netlist)
-    if not where.exists():
-        return {}
-    try:
-        found = json.loads(where.read_text())
-    except json.JSONDecodeError as error:
-        raise RunError(f"unreadable grid additions {where}: {error}") from None
-    if not isinstance(found, dict):
-        raise RunError(f"unreadable grid additions {where}: not an object")
-    return found
+    return results.read_object(path(cell, netlist))
 
 
 def added(cell: str, netlist: str = "extracted") -> dict:

@@ -13,7 +13,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import grid, release
+from . import grid, release, results
 from .cells import parse_cells
 from .configuration import BUILD
 from .corners import parse_corners
@@ -57,13 +57,8 @@ def reports(cell: str, chosen: list, build: Path) -> list:
 
 
 def read_report(path: Path) -> dict:
-    if not path.is_file():
-        raise RunError(f"covet check wrote no {path}")
-    try:
-        report = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise RunError(f"unreadable {path}: {error}") from None
-    if not isinstance(report, dict) or not isinstance(report.get("failed"), int):
+    report = results.read_object(path, f"covet check wrote no {path}")
+    if not isinstance(report.get("failed"), int):
         raise RunError(f"{path} lacks its count of misses")
     return report
 

@@ -15,10 +15,10 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import grid, report, sheet
+from . import grid, report, results, sheet
 from .cells import CATALOGUE, PREFIX, lookup
 from .configuration import (BUILD, CONFIGURATION, VARIABLE, Configuration, ReleaseCorner, committed_cells,
-                            committed_pairs, read_configuration)
+                            read_configuration)
 from .errors import RunError, UsageError
 from .liberty import DELAY_TYPES
 
@@ -492,12 +492,7 @@ def grid_misses(configuration: Configuration, cell: str, corner: str) -> list:
 
 
 def read_check(path: Path) -> dict:
-    if not path.exists():
-        raise RunError(f"missing {path}")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise RunError(f"unreadable {path}: {error}") from None
+    data = results.read_object(path, f"missing {path}")
     if not isinstance(data.get("items"), list) or "failed" not in data:
         raise RunError(f"{path} lacks its items")
     return data

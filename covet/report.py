@@ -577,14 +577,7 @@ def _index_text(values: list) -> str:
 
 def read_offgrid(path) -> dict:
     path = Path(path)
-    if not path.exists():
-        raise RunError(f"missing {path}")
-    try:
-        report = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise RunError(f"unreadable {path}: {error}") from None
-    if not isinstance(report, dict):
-        raise RunError(f"unreadable {path}: not an object")
+    report = results.read_object(path, f"missing {path}")
     absent = [name for name in OFFGRID_FIELDS if name not in report]
     if absent:
         raise RunError(f"{path} lacks {absent[0]}")

@@ -1,5 +1,6 @@
 import csv
 import io
+import json
 from pathlib import Path
 
 from .errors import RunError
@@ -49,3 +50,21 @@ def read_rows(path: Path, columns: tuple) -> tuple:
     if reader.fieldnames is None or set(columns) - set(reader.fieldnames):
         raise RunError(f"results {path} lack columns")
     return comments, list(reader)
+
+
+def read_object(path: Path, missing: str | None = None) -> dict:
+    """A JSON file that holds one object. A missing file fails with the message given,
+    or reads as an empty object where none is; an unreadable one, or one that holds
+    anything else, always fails."""
+    path = Path(path)
+    if not path.is_file():
+        if missing is None:
+            return {}
+        raise RunError(missing)
+    try:
+        found = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise RunError(f"unreadable {path}: {error}") from None
+    if not isinstance(found, dict):
+        raise RunError(f"unreadable {path}: not an object")
+    return found

@@ -504,13 +504,16 @@ With ``--grow``, the midpoints of the edges of each cell whose centre misses are
 Each lies off the grid in one axis only. An axis whose edge midpoints miss gains the midpoint of the
 cell's interval, and where neither does, the axis with the larger error gains it, or the other axis
 where that one already holds 7 points, since neither edge then shows which axis the error comes from. The added values
-hold for every constraint table of the cell and at every corner, so they are kept in
-``covet/grids/CELL.json`` and merged into the kit's index vectors whenever the cell is
-characterised, and the Liberty header lists them. An axis holds at most 7 points. An arc whose own
+hold for every constraint table of the cell's library and at every corner, so they are kept in
+``covet/grids/CELL.json`` for the extracted netlist and ``covet/grids/CELL.plain.json`` for the
+plain one, and merged into the kit's index vectors whenever that netlist is characterised, and the
+Liberty header lists them. Each netlist grows its own grid because each is its own library, under
+its own name; one grid for both would let the points that one netlist asks for take the room on an
+axis that the other needs. An axis holds at most 7 points. An arc whose own
 missing centres ask for points that would take an axis past 7 is left out at that corner and
 netlist. Where the other arcs' points together would, the axis takes them in the order of the worst
 error of the arcs that ask for each, up to 7, and the others wait for the next round's check. Its entry in
-``covet/grids/CELL.json`` keeps its worst error, ``covet constrain`` no longer searches it there,
+the netlist's grid file keeps its worst error, ``covet constrain`` no longer searches it there,
 ``covet sheet`` writes neither it nor a default arc built from it, the off-grid and direct checks
 pass it by, ``covet check --reference`` takes a flip-flop's hold points where its setup arc is left
 out (both share the relaxed capture of each output edge), and the release run lists it on
@@ -519,9 +522,9 @@ kind left out every arc that asked for a point on a full axis; in the growth run
 took both arcs of dfxtp_1 at tt_025C_1v80 out after the second round, whose misses asked for
 0.1325 ns at 1.8 V and for other midpoints at 0.9 V, although each arc alone still fitted.
 
-``python -m covet.grow`` (``make grid``) repeats the whole loop for one cell: it characterises and
-writes every library it is given, checks each off the grid with ``--grow``, and starts again until a
-round adds no point and leaves no arc out. The last round's checks therefore ran on the final grid.
+``python -m covet.grow`` (``make grid``) repeats the whole loop for one cell and netlist: it
+characterises and writes the library at every corner it is given, checks it off the grid with
+``--grow``, and starts again until a round adds no point and leaves no arc out. The last round's checks therefore ran on the final grid.
 The grid file records each round's additions and the command and commit of the run, and the run
 refuses a work tree with local changes other than that file.
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from covet import checks, constrain, criteria, grid, pulse, results
+from covet import checks, constrain, grid, pulse, results
 from covet.cells import lookup
 from covet.checks import _clear_of_probes, _tabled, liberty_constraints
 from covet.constrain import Point

@@ -1,6 +1,4 @@
-import pytest
-
-from covet import cli, constrain
+from covet import cli
 from covet.judge import reference_round
 from covet.progress import Progress
 

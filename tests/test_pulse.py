@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from covet import judge as judge_module
-from covet import constrain, criteria, pulse
+from covet import criteria, pulse
 from covet.cells import lookup
 from covet.errors import RunError
 

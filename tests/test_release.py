@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from covet import cells, pending, release
+from covet import configuration as configuration_module
 from covet.errors import RunError, UsageError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -178,7 +179,7 @@ def test_committed_cells(project):
     Path("liberty/tt_025C_0v90").mkdir(parents=True)
     Path(f"liberty/tt_025C_0v90/{SECOND}.lib").write_text("")
     assert release.committed_cells(configuration) == ["dfxtp_2"]
-    assert release.committed_pairs(configuration) == 1
+    assert configuration_module.committed_pairs(configuration) == 1
 
 
 # medians
@@ -247,7 +248,7 @@ def test_signoff_must_read_the_release_libs(project):
     configuration = release.read_configuration()
     data = release.read_report(CASES)
     data["inputs"] = {name.replace("build/lib", "liberty"): digest for name, digest in data["inputs"].items()}
-    with pytest.raises(RunError, match=f"-D lib=build/lib"):
+    with pytest.raises(RunError, match="-D lib=build/lib"):
         release.check_inputs(data, configuration, release.present(configuration, ["dfxtp_1", "dfxtp_2"]))
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from covet import grid, report, results
+from covet import constrain, grid, report, results
 from covet.errors import RunError
 
 HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
@@ -285,7 +285,6 @@ def side(tmp_path, name, corners):
         folder = tmp_path / name / corner
         folder.mkdir(parents=True)
         rows = [result_row(values[0], values[1]), result_row(values[0], values[1], slew="0.5")]
-        from covet import constrain, results
         results.write_rows(folder / "dfxtp_1.csv", header, constrain.COLUMNS,
                            [{column: row.get(column, "") for column in constrain.COLUMNS} for row in rows])
         (folder / "time.txt").write_text(TIME_TEXT.format(cpu=cpu, wall=wall))

@@ -83,7 +83,7 @@ removed.
 | a cell's kit median of delays and slews above `reference_extracted_pct`, or of constraints above the corner's goal | the cell at that corner | `library:liberty:FULL_CELL_NAME/CORNER/present` |
 | a `check --direct` item | the arc's timing group | `own:omitted:CELL/RELATED-PIN/TIMING_TYPE/CORNER` |
 | a `check --offgrid` table whose worst centre misses | the arc's timing group | `own:omitted:CELL/RELATED-PIN/TIMING_TYPE/CORNER` |
-| an arc that the grid growth left out (covet/grids/CELL.json) | the arc's timing group | `own:omitted:CELL/RELATED-PIN/TIMING_TYPE/CORNER` |
+| an arc that the grid growth left out (covet/grids/CELL.json, CELL.plain.json) | the arc's timing group | `own:omitted:CELL/RELATED-PIN/TIMING_TYPE/CORNER`, with `/plain` for the plain library |
 | a `check --reference` item | the cell at that corner | `library:liberty:FULL_CELL_NAME/CORNER/present` |
 
 Each row gives the measured error as its reason, and the rows are kept under their own heading at
@@ -116,16 +116,18 @@ A corner whose cells all miss must have its lib entry dropped from signoff/libra
 ### Grown constraint grids
 
 The kit's 3 by 3 constraint grid misses the off-grid bound, the larger of 5 % and 2 ps, for
-dfxtp_1. `make grid` runs `python -m covet.grow` for dfxtp_1 on the libraries of the CI sample
-(extracted at tt_025C_1v80 and tt_025C_0v90, and plain at tt_025C_1v80). Each round characterises
-and writes every library, runs `covet check --offgrid --grow` on each, and adds the index values that
-the growth rule names to covet/grids/CELL.json, until a round adds none. The file lists the points
-added to each axis, the arcs left out at the 7-point limit (each at one corner and netlist, with its
-worst error), every round and the command and commit that made it. It is committed, and every later
-`constrain` merges its points into the kit's index vectors for every constraint table of the cell at
-every corner, and `sheet` names them in the Liberty header. An arc left out there is written in no
-Liberty of that corner and netlist and stands on signoff/pending by name. The run refuses a work tree
-with local changes other than the grid file itself.
+dfxtp_1. `make grid` runs `python -m covet.grow` for dfxtp_1 on each library of the CI sample: the
+extracted netlist at tt_025C_1v80 and tt_025C_0v90, then the plain netlist at tt_025C_1v80. Each
+netlist is a library of its own (the plain one has its own name), so each grows its own grid. Each
+round characterises and writes the library at every corner given, runs `covet check --offgrid --grow`
+on it, and adds the index values that the growth rule names to covet/grids/CELL.json (extracted) or
+covet/grids/CELL.plain.json (plain), until a round adds none. The file lists the points added to each
+axis, the arcs left out at the 7-point limit (each at one corner, with its worst error), every round
+and the command and commit that made it. It is committed, and every later `constrain` of that netlist
+merges its points into the kit's index vectors for every constraint table of the cell at every
+corner, and `sheet` names them in the Liberty header. An arc left out there is written in no Liberty
+of that corner and netlist and stands on signoff/pending by name. The run refuses a work tree with
+local changes other than the grid file itself.
 
 The committed covet/grids/dfxtp_1.json comes from `make grid` (its first two rounds at a335878 and
 28a03db, its last three at 20b8139 and c6d9cc5, as the file records). It grew index_1 to 0.01,
@@ -138,8 +140,8 @@ the plain library. setup_rising at tt_025C_0v90 passes at all 72 centres.
 | option of `python -m covet.grow` | meaning | default |
 |---|---|---|
 | `--cells CELL` | the one cell to grow | required |
-| `--corner`, `--vdd`, `--temp` | corners of the extracted netlist, as for `covet constrain` | `tt`, `1.8`, `25` |
-| `--plain-vdd V,...` | supplies of the plain netlist, whose library is judged too | none |
+| `--corner`, `--vdd`, `--temp` | corners, as for `covet constrain` | `tt`, `1.8`, `25` |
+| `--netlist extracted\|plain` | the netlist whose library grows, on its own grid file | `extracted` |
 | `--jobs N` | decks simulated at once | the cores in the CPU affinity |
 | `--build BUILD` | build folder | `build` |
 
@@ -248,7 +250,8 @@ EDGE being the output's edge (`CLK/min_pulse_width/rise_constraint/0/rise`). `ch
 searches every constraint table again at the centre of each cell of its grid and fails where
 bilinear interpolation of the written table misses the searched value by more than the larger of
 5 % and 2 ps. With `--grow` it also searches the edges of each cell that misses and adds the index
-values it needs to covet/grids/CELL.json, which every later `constrain` merges into the kit's index
+values it needs to the netlist's grid file, covet/grids/CELL.json or CELL.plain.json, which every
+later `constrain` of that netlist merges into the kit's index
 vectors (see Grown constraint grids). `check --direct --kit-points` checks only the table points and
 pulse widths at the kit's own index values, which is what CI runs on a grown grid; the release run
 checks every point. `extract` runs Magic on the kit's GDS for each listed cell, as the other commands
