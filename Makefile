@@ -7,6 +7,9 @@ JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 STEP := .ci/step
 SAMPLE := --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25
 PLAIN := --cells dfxtp_1 --corner tt --vdd 1.8 --temp 25
+# the clock gate, whose grown grid keeps setup and hold at 1.8 V, so that a Liberty without the
+# grid's added points has a table to miss (the fault kit_grid_only of signoff/covet.toml)
+GATE := --cells dlclkp_1 --corner tt --vdd 1.8 --temp 25
 RUN ?= of make test at commit $(shell git rev-parse --short=12 HEAD 2>/dev/null || echo unknown) on $(shell date -u +%Y-%m-%d)
 
 .PHONY: install run test pytest sample plain check grid signoff pending library clean
@@ -39,7 +42,8 @@ test: install
 		build/plain/results/constrain/*/dfxtp_1.csv --run "$(RUN)" --out build/reports/history.md
 	cat build/reports/history.md
 	$(STEP) offgrid-report $(BIN)/python -m covet.report offgrid build/checks/*/dfxtp_1.offgrid.json \
-		build/plain/checks/*/dfxtp_1.offgrid.json --run "$(RUN)" --out build/reports/offgrid.md
+		build/plain/checks/*/dfxtp_1.offgrid.json build/checks/*/dlclkp_1.offgrid.json --run "$(RUN)" \
+		--out build/reports/offgrid.md
 	cat build/reports/offgrid.md
 	$(STEP) pending $(BIN)/python -m covet.pending signoff/pending
 	$(BIN)/python -m covet.report ci-time --run "$(RUN)" --library signoff/library.toml --out build/reports/ci_time.md
@@ -49,6 +53,8 @@ sample: install
 	rm -rf build/cache build/runs build/results build/lib
 	$(BIN)/covet constrain $(SAMPLE) --jobs $(JOBS)
 	$(BIN)/covet sheet --cells dfxtp_1 --out build/
+	$(BIN)/covet constrain $(GATE) --jobs $(JOBS)
+	$(BIN)/covet sheet --cells dlclkp_1 --out build/
 
 plain: install
 	rm -rf build/plain
@@ -60,6 +66,7 @@ plain: install
 check: install
 	$(BIN)/covet check $(SAMPLE) --jobs $(JOBS) --direct --kit-points --reference --offgrid
 	$(BIN)/covet check $(PLAIN) --jobs $(JOBS) --direct --kit-points --reference --offgrid --netlist plain
+	$(BIN)/covet check $(GATE) --jobs $(JOBS) --direct --kit-points --reference --offgrid
 
 grid: install
 	$(BIN)/python -m covet.grow --cells dfxtp_1 --corner tt --vdd 1.8,0.9 --temp 25 --jobs $(JOBS)

@@ -531,8 +531,10 @@ refuses a work tree with local changes other than that file.
 In CI the off-grid check runs on every library of the sample without ``--grow`` and fails the run
 on any miss, and the direct check runs on the points at the kit's own index values
 (``--kit-points``), because a grown grid multiplies its items; the release run checks every point
-and leaves out each arc whose off-grid table misses. A Liberty written without the added points is
-caught by the off-grid check, which signoff/covet.toml plants as the fault ``kit_grid_only``.
+and leaves out each arc whose off-grid table misses. The CI sample holds dlclkp_1 at tt_025C_1v80
+beside dfxtp_1, because its grown grid keeps setup and hold, while every table of dfxtp_1 that needed
+the added points is left out. A Liberty of dlclkp_1 written without the added points is caught by
+the off-grid check, which signoff/covet.toml plants as the fault ``kit_grid_only``.
 
 Rules for parts not built yet
 -----------------------------

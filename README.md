@@ -52,7 +52,8 @@ simulated again at every landing without being characterised again. Only a last 
 `signoff/pending`, the one list of unmet figures, which CI prints. CI fails when any row there names an
 accuracy check. The time of the library run, in total and per cell and corner, is given in
 `reports/ci_time.md`. CI runs `covet check --offgrid` on every library of the CI sample (dfxtp_1
-extracted at both corners, and plain), an accuracy gate that fails CI on any miss, and prints its
+extracted at both corners, and plain, and dlclkp_1 extracted at tt_025C_1v80, whose grown grid
+keeps its setup and hold arcs), an accuracy gate that fails CI on any miss, and prints its
 report (`python -m covet.report offgrid`), whose committed copy is `reports/offgrid.md`. CI also prints the history report of the CI sample (`python -m covet.report
 history`), which gives for each arc and corner the points that a history other than the first set,
 the most that one raised a value and what the other histories cost. `reports/history.md` holds that
