@@ -110,7 +110,7 @@ committed files beside the kit's Liberty. Row 36 comes from an independent check
      - high
      - The constraint grid gains points where the off-grid check misses, up to 7 per axis.
      - ``covet check --offgrid`` gating ``make check`` on every library of the CI sample, the grid of
-       the grid files in ``covet/grids`` (dfxtp_1 for each netlist, dlclkp_1, dlxtp_1 and dfrtp_4)
+       the grid files in ``covet/grids`` (dfxtp_1 for each netlist, dlclkp_1, dlxtp_1, edfxtp_1 and dfrtp_4)
        made by ``python -m covet.grow``, the fault ``kit_grid_only`` on dlclkp_1, ``tests/test_grid.py``,
        ``tests/test_offgrid.py`` and ``tests/test_grow.py``. ``tests/test_interpolation.py`` covers
        the interpolation

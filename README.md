@@ -139,14 +139,14 @@ of this kind so far, all from the kit's 3 by 3 grid {0.01, 0.5, 1.5} ns:
 | dfxtp_1.plain.json | tt_025C_1v80 | 4, at 44a089c, 1140 s on 3 cores | 0.01 0.1325 0.255 0.5 1 1.5 | 0.01 0.1325 0.255 0.5 1 1.5 | setup_rising (+2.72 ps against 2.00 ps), hold_rising (-3.96 ps against 2.35 ps) |
 | dlclkp_1.json | tt_025C_1v80 | 4, at 258b924, 1250 s on 3 cores | 0.01 0.1325 0.255 0.5 0.75 1 1.5 | 0.01 0.1325 0.255 0.5 1 1.5 | none; all 120 centres pass |
 | dlxtp_1.json | tt_025C_1v80 | 3, at 258b924, 1050 s on 3 cores | 0.01 0.255 0.5 1 1.5 | 0.01 0.1325 0.255 0.5 1 1.5 | none; all 80 centres pass |
+| edfxtp_1.json | tt_025C_1v80 | 4, at 258b924, 4752 s on 3 cores | 0.01 0.1325 0.255 0.5 0.75 1 1.5 | 0.01 0.255 0.5 0.75 1 1.5 | none; all 240 centres pass |
 | dfrtp_4.json | tt_025C_1v80 | 5, at 258b924, 2276 s on 5 cores | 0.01 0.1325 0.255 0.5 0.75 1 1.5 | 0.01 0.07125 0.1325 0.255 0.5 1 1.5 | recovery_rising (+8.94 ps against 2.00 ps), setup_rising (+2.47 ps against 2.00 ps), hold_rising (-2.41 ps against 2.00 ps) |
 
 setup_rising of dfxtp_1 at tt_025C_0v90 passes at all 72 centres, and removal_rising of dfrtp_4 at
 all 36. In the dfxtp_1 run, index_1 held its 7 points after the second round (1 ns from the first,
 0.1325 and 0.75 ns from the second); in the third round setup_rising at 1.8 V asked for 0.3775 ns on
 it, and in the fourth hold_rising at 1.8 V for 0.07125 ns, so both were left out, each by less than
-1 ps over its bound. sdfxtp_1 and edfxtp_1 keep the kit's grid (see signoff/pending for their
-left-out arcs).
+1 ps over its bound. sdfxtp_1 keeps the kit's grid (see signoff/pending for its left-out arcs).
 
 | option of `python -m covet.grow` | meaning | default |
 |---|---|---|
