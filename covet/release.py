@@ -393,6 +393,16 @@ def apply(configuration: Configuration, miss: Miss) -> None:
         drop_arc(path, miss.arc)
 
 
+def drop_misses(configuration: Configuration, misses: list, cells: list, corners: list) -> None:
+    """Leaves each miss out of the release's libs. An arc that the growth left out was
+    never written, so it has nothing to drop."""
+    grown_out = {(miss.cell, miss.corner, miss.arc) for cell in cells for corner in corners
+                 for miss in grid_misses(configuration, cell, corner.name)}
+    for miss in misses:
+        if (miss.cell, miss.corner, miss.arc) not in grown_out:
+            apply(configuration, miss)
+
+
 # the loop
 
 def settle(configuration: Configuration, cells: list, signoff, folder: Path, pending: Path, base: str,
@@ -824,8 +834,7 @@ def release(argv: list, jobs: int, passes: int, configuration_path: Path, names:
                 entries.append(entry)
                 misses += found
         misses = merge(misses)
-        for miss in misses:
-            apply(configuration, miss)
+        drop_misses(configuration, misses, cells, chosen)
 
         folder = BUILD / "signoff" / configuration.name
         misses, history, medians = settle(configuration, every, lambda: run_signoff(configuration, folder), folder,

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from covet import cells, pending, release
+from covet import cells, grid, pending, release
 from covet import configuration as configuration_module
 from covet.errors import RunError, UsageError
 
@@ -643,3 +643,21 @@ def test_a_constraint_median_miss_leaves_out_the_arc_over_the_goal(project):
 
 def test_a_constraint_median_just_within_the_goal_leaves_out_nothing(project):
     assert judged(project, [("CLK-D", "setup_rising", [19, 20, 40, 41]), ("CLK-D", "hold_rising", [1, 2, 3, 4])]) == []
+
+
+def test_an_arc_that_the_growth_left_out_is_not_dropped_again(project, monkeypatch):
+    # the committed lib at 1.8 V has no setup arc of D, which the growth left out
+    monkeypatch.setattr(grid, "FOLDER", project / "grids")
+    grid.write("dfxtp_1", {"index_1": [], "index_2": []}, "test",
+               [{"arc": "D/setup_rising", "corner": "tt_025C_1v80", "netlist": "extracted",
+                 "table": "D/setup_rising/fall_constraint", "error_ps": 2.99, "bound_ps": 2.58}])
+    configuration = release.read_configuration()
+    corner = next(corner for corner in configuration.corners if corner.name == "tt_025C_1v80")
+    corner.release.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / "liberty" / "tt_025C_1v80" / f"{FIRST}.lib", corner.release / f"{FIRST}.lib")
+    grown = release.grid_misses(configuration, "dfxtp_1", "tt_025C_1v80")
+    release.drop_misses(configuration, grown, ["dfxtp_1"], [corner])
+    # a miss of the same absent arc from a check is an error, since the lib should hold it
+    own = release.Miss(configuration.name, "dfxtp_1", "tt_025C_1v80", "CLK-D/setup_rising", "direct")
+    with pytest.raises(RunError, match="has no arc CLK-D/setup_rising"):
+        release.drop_misses(configuration, [own], ["dfxtp_1"], [])

@@ -147,6 +147,9 @@ all 36. In the dfxtp_1 run, index_1 held its 7 points after the second round (1 
 0.1325 and 0.75 ns from the second); in the third round setup_rising at 1.8 V asked for 0.3775 ns on
 it, and in the fourth hold_rising at 1.8 V for 0.07125 ns, so both were left out, each by less than
 1 ps over its bound. sdfxtp_1 keeps the kit's grid (see signoff/pending for its left-out arcs).
+The committed edfxtp_1 lib is still the one released on the kit's grid at e701a35, without the three
+arcs that missed there. No release has run on its grown grid yet, so its rows stay on
+signoff/pending.
 
 | option of `python -m covet.grow` | meaning | default |
 |---|---|---|
