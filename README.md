@@ -53,7 +53,8 @@ simulated again at every landing without being characterised again. Only a last 
 accuracy check. The time of the library run, in total and per cell and corner, is given in
 `reports/ci_time.md`. CI runs `covet check --offgrid` on every library of the CI sample (dfxtp_1
 extracted at both corners, and plain, and dlclkp_1 extracted at tt_025C_1v80, whose grown grid
-keeps its setup and hold arcs), an accuracy gate that fails CI on any miss, and prints its
+keeps its setup and hold arcs, although the release leaves its setup arc out for the kit median of
+constraints), an accuracy gate that fails CI on any miss, and prints its
 report (`python -m covet.report offgrid`), whose committed copy is `reports/offgrid.md`. CI also prints the history report of the CI sample (`python -m covet.report
 history`), which gives for each arc and corner the points that a history other than the first set,
 the most that one raised a value and what the other histories cost. `reports/history.md` holds that
@@ -147,9 +148,9 @@ all 36. In the dfxtp_1 run, index_1 held its 7 points after the second round (1 
 0.1325 and 0.75 ns from the second); in the third round setup_rising at 1.8 V asked for 0.3775 ns on
 it, and in the fourth hold_rising at 1.8 V for 0.07125 ns, so both were left out, each by less than
 1 ps over its bound. sdfxtp_1 keeps the kit's grid (see signoff/pending for its left-out arcs).
-The committed edfxtp_1 lib is still the one released on the kit's grid at e701a35, without the three
-arcs that missed there. No release has run on its grown grid yet, so its rows stay on
-signoff/pending.
+The committed edfxtp_1 and dfrtp_4 libs are still those released on the kit's grid at e701a35,
+without the arcs that missed there. No release has run on their grown grids yet, so their rows stay
+on signoff/pending with the errors measured on the kit's grid.
 
 | option of `python -m covet.grow` | meaning | default |
 |---|---|---|
