@@ -210,7 +210,8 @@ The files of dlxtp_1 and dlclkp_1 are read the same way, after the kit's Liberty
 file names the same internal node M0 as the kit's cell, because OpenSTA otherwise prints Warning 1110
 for each internal pin that the two cells do not share. OpenSTA then times the latch as a
 level-sensitive endpoint with the file's setup and pulse width, and the clock gate as a clock-gating
-check with the file's setup and hold. Yosys reads the clock gate with `read_liberty -lib`, as it reads
+check with the file's hold and the kit's setup, because the release left the file's setup arc out
+(signoff/pending). Yosys reads the clock gate with `read_liberty -lib`, as it reads
 the kit's own dlclkp_1, whose statetable gives it no cell model. tests/test_latch_tools.py reads both
 files, written from synthetic results, in OpenSTA and Yosys.
 
