@@ -22,6 +22,9 @@ DOUBLINGS = 6
 GUESS = 1e-9
 STEPS_PER_SCALE = 100.0
 CAPACITANCE_SLEW = 0.05e-9
+# the charge is integrated at this many steps a full input ramp at most, because a step of a time
+# scale over 100 is nearly the whole ramp at 0.9 V and left the rise charge 8 % low
+STEPS_PER_RAMP = 100.0
 CASES_PER_DECK = 16
 
 
@@ -260,6 +263,10 @@ def characterise(context, progress=quiet) -> tuple:
     return rows, max(scales)
 
 
+def capacitance_step(scale: float, ramp: float) -> float:
+    return min(scale / STEPS_PER_SCALE, ramp / STEPS_PER_RAMP)
+
+
 def capacitance(context, scale: float, progress=quiet) -> list:
     names = itertools.count()
     ramp = context.full_ramp(CAPACITANCE_SLEW)
@@ -272,7 +279,7 @@ def capacitance(context, scale: float, progress=quiet) -> list:
         case = {
             "name": f"c{next(names)}",
             "params": format_params({"t1": t1, "t2": t2, "ramp": ramp}),
-            "stop": f"{stop:.6e}", "step": f"{scale / STEPS_PER_SCALE:.6e}",
+            "stop": f"{stop:.6e}", "step": f"{capacitance_step(scale, ramp):.6e}",
             "rise_from": f"{t1:.6e}", "rise_to": f"{t1 + window:.6e}",
             "fall_from": f"{t2:.6e}", "fall_to": f"{t2 + window:.6e}",
         }

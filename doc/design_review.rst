@@ -11,7 +11,8 @@ plan's own figures. Rows 30 to 36 come from the reading of the changes after the
 which removal of dfrtp_4 was searched again from other states of the cell, the latch's D0 was
 worked through, the search cost was recomputed, and a small design was timed in OpenSTA with the
 committed files beside the kit's Liberty. Row 36 comes from an independent check of the committed
-0.9 V tables made during that reading.
+0.9 V tables made during that reading. Row 37 comes from a second simulation of the committed
+0.9 V pin capacitances.
 
 .. list-table::
    :header-rows: 1
@@ -319,3 +320,9 @@ committed files beside the kit's Liberty. Row 36 comes from an independent check
        and the direct check runs at half the search's step.
      - ``tests/test_history.py`` (the long pulse and the header lines), and the direct check of the
        CI sample at tt_025C_0v90
+   * - 37
+     - dfxtp_1 at tt_025C_0v90: a capacitance step of a time scale over 100 (68 ps) spans the 83 ps
+       ramp, and rise_capacitance of D and CLK came out 8 % low.
+     - medium
+     - The step is at most the full ramp over 100.
+     - ``tests/test_capacitance.py``, ``tests/test_delay.py``

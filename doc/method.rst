@@ -270,8 +270,14 @@ The delay deck measures cell_rise, cell_fall, rise_transition and fall_transitio
 grid with three related edges: one settling capture, one that moves the output up and one that moves
 it down. The phases start at 4 time scales plus 4 full ramps and double for any case whose output has
 not settled within 1 % of a rail before the next edge. The capacitance deck drives each input with a
-0.05 ns ramp from an ideal source and takes the charge delivered over the swing, rise and fall
-separately. The Liberty capacitance is the mean of the two.
+0.05 ns ramp from an ideal source (83 ps full swing) and integrates the charge delivered from the
+start of each ramp over a window of the ramp plus 4 time scales, rise and fall separately. The time
+scale is the largest relaxed output delay of the cell's arcs at the smallest slew and load. The
+step is the smaller of a time scale over 100 and the full ramp over 100 (0.83 ps), because at low
+VDD a time scale over 100 can span nearly the whole ramp (68 ps for dfxtp_1 at 0.9 V). The Liberty capacitance is the mean of the two.
+``tests/test_capacitance.py`` compares the D capacitances of the committed dfxtp_1 lib at
+tt_025C_0v90 with a second simulation of its own deck, which loads section tt of the combined
+library and steps at 0.5 ps, within 5 %.
 
 A combinational arc (D to Q of dlxtp_1 with GATE high, CLK to GCLK of dlclkp_1 with GATE high) has
 a deck of its own. The related pin rises and falls once to settle the cell, and then rises and falls

@@ -225,6 +225,23 @@ def test_capacitance_deck_holds_idle_levels(pin, held):
     assert set(lines) == {"VVPWR", "VVGND", "VVPB", "VVNB", "VIN", *held}
 
 
+def test_capacitance_step_is_the_finer_of_scale_and_ramp():
+    ramp = 0.05 * NS / 0.6
+    assert delay.capacitance_step(6.82 * NS, ramp) == pytest.approx(ramp / 100)
+    assert delay.capacitance_step(0.05 * NS, ramp) == pytest.approx(0.05 * NS / 100)
+    assert delay.capacitance_step(ramp, ramp) == pytest.approx(ramp / 100)
+
+
+def test_capacitance_deck_step_resolves_the_ramp():
+    context = recording(lookup("dfxtp_1"))
+    context.run = capacitance_recorder(context)
+    delay.capacitance(context, 6.82 * NS)
+    ramp = context.full_ramp(delay.CAPACITANCE_SLEW)
+    for text in context.decks_seen:
+        [step] = [float(line.split()[1]) for line in text.splitlines() if line.startswith("tran ")]
+        assert step == pytest.approx(ramp / 100, rel=1e-5)
+
+
 # clear deck
 
 def test_clear_case_timeline():
