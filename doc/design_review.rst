@@ -321,7 +321,7 @@ committed files beside the kit's Liberty. Row 36 comes from an independent check
      - ``tests/test_history.py`` (the long pulse and the header lines), and the direct check of the
        CI sample at tt_025C_0v90
    * - 37
-     - dfxtp_1 at tt_025C_0v90: a capacitance step of a time scale over 100 (68 ps) spans the 83 ps
+     - dfxtp_1 at tt_025C_0v90: the capacitance step (a time scale over 100, 68 ps) spans the 83 ps
        ramp, and rise_capacitance of D and CLK came out 8 % low.
      - medium
      - The step is at most the full ramp over 100.
