@@ -167,7 +167,8 @@ def parser() -> argparse.ArgumentParser:
                             "index values, the fixed subset that CI runs on a grown grid (default: every point)")
     check.add_argument("--points", metavar="KEY[,KEY...]",
                        help="table points PIN/TIMING_TYPE/TABLE/ROW/COLUMN and pulse widths "
-                            "PIN/min_pulse_width/TABLE/ROW/EDGE for --direct to check (default: every point)")
+                            "PIN/min_pulse_width/TABLE/ROW/EDGE, with /clock_LEVEL for a clear pin, for --direct to check "
+                            "(default: every point)")
     _common(check)
 
     write = commands.add_parser(

@@ -15,6 +15,8 @@ REQUIRED = ("vobs", "vmax", "vmin", "vset")
 TABLES = {"high": "rise_constraint", "low": "fall_constraint"}
 CLOCK_LEVELS = {"high": (0, 1, 0, 1, 0), "low": (0, 1, 1, 0, 1)}
 CLEAR_LEVELS = (1, 1, 1, 0, 1)
+# levels of the clock while a clear pulse is applied, after the capture of a 1
+CLEAR_CLOCKS = ("high", "low")
 
 SETTLE = 4.0
 
@@ -25,7 +27,7 @@ PASS_SHARE = 2.0
 # value on which D0 / 100 to D0 / 400 agree, so the widths are searched at D0 / 100.
 STEPS = 2 * STEPS_PER_D0
 
-COLUMNS = ("pin", "related_pin", "timing_type", "table", "level", "output_edge", "related_slew_ns",
+COLUMNS = ("pin", "related_pin", "timing_type", "table", "level", "output_edge", "clock_level", "related_slew_ns",
            "floor_ns", "pass_fail_ns", "pushout_ns", "reference_delay_ns",
            "transients_pass_fail", "transients_pushout")
 
@@ -35,13 +37,14 @@ RULES = [
     "capture: a rising clock edge, which starts a high pulse and ends a low one",
     "pulse observation: the pulse's last edge (50 %) plus 4 D0",
 ]
-RULE_NAMES = ("width:", "floor:", "capture:", "pulse observation:", "pulse D0:")
+RULE_NAMES = ("width:", "floor:", "capture:", "pulse observation:", "pulse D0:", "clear pulse:")
 
 
 @dataclass
 class PulsePoint:
-    """One clock slew, pulse level and captured value. The Liberty takes the larger
-    width of the two captured values."""
+    """One clock slew, pulse level and captured value, and for a clear pulse the
+    level that the clock holds during it. The Liberty takes the larger width of the
+    captured values and clock levels."""
 
     context: object
     arc: object
@@ -54,6 +57,7 @@ class PulsePoint:
     values: dict = field(default_factory=dict)
     evidence: dict = field(default_factory=dict)
     cleared: str | None = None
+    clock: str | None = None
     state: None = None
 
     @property
@@ -73,11 +77,12 @@ class PulsePoint:
 
     @property
     def key(self) -> str:
-        return f"{self.pin}/min_pulse_width/{TABLES[self.level]}/{self.row}/{self.edge}"
+        clock = f"/clock_{self.clock}" if self.clock else ""
+        return f"{self.pin}/min_pulse_width/{TABLES[self.level]}/{self.row}/{self.edge}{clock}"
 
     @property
     def label(self) -> str:
-        action = "clearing" if self.cleared else f"capturing {1 if self.edge == 'rise' else 0}"
+        action = f"clearing with the clock {self.clock}" if self.cleared else f"capturing {1 if self.edge == 'rise' else 0}"
         return f"{self.pin}/min_pulse_width/{self.level}[{self.row}] {action}"
 
     def value(self, criterion: str) -> float:
@@ -93,7 +98,8 @@ class PulsePoint:
 
     def deck(self, fine: bool) -> tuple:
         """The pulsed pin drives the template's clock source. A clear pulse drives the
-        clock through the data source, for the one capture of a 1 before it."""
+        clock through the data source, for the one capture of a 1 before it and the
+        return to the level that the clock holds during the pulse."""
         context, arc, cleared = self.context, self.arc, self.cleared
         tied = {pin: level for pin, level in arc.side.items() if pin != cleared}
         pulsed, single = arc.related, arc.pin
@@ -102,6 +108,7 @@ class PulsePoint:
             tied[arc.pin] = 1
         data = {
             "grid": GRID_POINTS if fine else 0, "clock": pulsed, "data": single, "output": arc.output,
+            "returns": bool(cleared),
             "tied": {pin: ("VPWR" if level else "VGND") for pin, level in tied.items()},
             "load": f"{min(context.grids['delay']['index_2']) * 1e-12:.6e}", "half": context.vdd / 2,
         }
@@ -144,6 +151,12 @@ def clock_arc(cell, pin: str):
     return arcs[0]
 
 
+def clock_levels(cell, pin: str) -> tuple:
+    """Levels of the clock during a pulse of the pin: both for a clear pin, and none
+    named for a clock, whose pulse is the clock itself."""
+    return CLEAR_CLOCKS if pin in cell.pulses else ("",)
+
+
 def captures(cell, pin: str) -> tuple:
     """Pulse levels and output edges searched at a pin: both of each for a clock, or
     the level that the catalogue names, and for a clear pin its asserted level and the
@@ -163,16 +176,18 @@ def table_points(context) -> list:
         levels, edges = captures(cell, pin)
         for level in levels:
             for edge in edges:
-                for row, slew in enumerate(context.grids["constraint"]["index_1"]):
-                    points.append(PulsePoint(context, arc, level, edge, row, slew * 1e-9,
-                                             cleared=pin if pin in cell.pulses else None))
+                for clock in clock_levels(cell, pin):
+                    for row, slew in enumerate(context.grids["constraint"]["index_1"]):
+                        points.append(PulsePoint(context, arc, level, edge, row, slew * 1e-9,
+                                                 cleared=pin if pin in cell.pulses else None, clock=clock or None))
     return points
 
 
 def timeline(point: PulsePoint, width: float, scale: float, reference: float, steps: float = STEPS_PER_D0):
     """Case parameters for one pulse width. A settling edge stores the old value,
     the data moves to the new one a settling time later, and the pulse starts a
-    settling time after that."""
+    settling time after that. Before a clear pulse the clock captures a 1 and, a
+    settling time later, returns low or stays high."""
     context = point.context
     if width < point.floor * (1 - 1e-9):
         raise RunError(f"{point.label}: width {width:.4g} is below its floor {point.floor:.4g}")
@@ -183,6 +198,7 @@ def timeline(point: PulsePoint, width: float, scale: float, reference: float, st
 
     start = scale
     levels = CLOCK_LEVELS[point.level]
+    returned = None
     if point.cleared:
         # the clock captures a 1, and the pulse that follows clears it
         old, new = 1, 0
@@ -190,6 +206,7 @@ def timeline(point: PulsePoint, width: float, scale: float, reference: float, st
         start, back = start / 3, start / 2
         levels = CLEAR_LEVELS
         moving = (0, 1)
+        returned = data + settle
     elif point.level == "high":
         back = start + fast + settle
         data = back + fast + settle + fast / 2
@@ -198,7 +215,7 @@ def timeline(point: PulsePoint, width: float, scale: float, reference: float, st
         data = start + fast + settle + fast / 2
         back = data
         moving = (old, new)
-    first = data + fast / 2 + settle
+    first = (returned if returned is not None else data) + fast / 2 + settle
     second = first + width
     related = (second if point.level == "low" and not point.cleared else first) + ramp / 2
     if point.arc.rest is not None and new == point.arc.rest:
@@ -211,6 +228,8 @@ def timeline(point: PulsePoint, width: float, scale: float, reference: float, st
     params = {f"c{index}": level for index, level in enumerate(levels)}
     params.update({"ta": start, "tb": back, "tc": first, "td": second, "rf": fast, "rc": ramp, "rd": fast,
                    "d0": moving[0], "d1": moving[1], "t1": data})
+    if returned is not None:
+        params.update({"t2": returned, "d2": 1 if point.clock == "high" else 0})
     expected = criteria.Expectation(context.vdd, old, new, related, reference)
     step = min(scale, reference) / steps
     window = {"start": first, "observe": observe, "end": observe + scale / 5.0, "step": step,
@@ -227,6 +246,8 @@ def corners(params: dict) -> list:
     times = [params["ta"], params["ta"] + params["rf"], params["tb"], params["tb"] + params["rf"],
              params["tc"], params["tc"] + params["rc"], params["td"], params["td"] + params["rc"],
              params["t1"] - params["rd"] / 2, params["t1"] + params["rd"] / 2]
+    if "t2" in params:
+        times += [params["t2"] - params["rd"] / 2, params["t2"] + params["rd"] / 2]
     if "wa" in params:
         times += [params["wa"] + index * params["wh"] for index in range(GRID_POINTS)]
     return times
@@ -308,6 +329,7 @@ def header_lines(context, fraction: float, outcome: dict, command: str) -> list:
         f"pushout: {criteria.RULES['pushout']}, f = {fraction:g}",
         *RULES,
         *own_reference_lines(context.cell),
+        *clear_lines(context.cell),
         f"resolution: {RESOLUTION * 1e12:g} ps, the passing end of the final bracket",
         f"load on the output: {min(context.grids['delay']['index_2']):g} pF",
         f"transients {transients} for {len(points)} pulse points ({transients / len(points):.1f} a point) "
@@ -332,12 +354,21 @@ def own_reference_lines(cell) -> list:
     return lines
 
 
+def clear_lines(cell) -> list:
+    """How the pulse of a clear pin is set up, where the cell has one."""
+    return [f"clear pulse: {cell.clocks[0]} captures a 1, then stays high or returns low for 4 D0 before "
+            f"a {level} pulse of {pin} that must clear the output, and the larger width of the two "
+            f"{cell.clocks[0]} levels is written, each with D0 from a relaxed case of its own"
+            for pin, level in cell.pulses.items()]
+
+
 def result_rows(points: list) -> list:
     rows = []
     for point in points:
         rows.append({
             "pin": point.pin, "related_pin": point.pin, "timing_type": "min_pulse_width",
             "table": TABLES[point.level], "level": point.level, "output_edge": point.edge,
+            "clock_level": point.clock or "",
             "related_slew_ns": point.slew * 1e9, "floor_ns": point.floor * 1e9,
             "pass_fail_ns": point.value("pass-fail") * 1e9, "pushout_ns": point.value("pushout") * 1e9,
             "reference_delay_ns": point.reference * 1e9,
@@ -359,9 +390,10 @@ def read_csv(path) -> tuple:
     return results.read_rows(path, COLUMNS)
 
 
-def widths(rows: list, criterion: str, pin: str, where: str, levels=tuple(TABLES), edges=("rise", "fall")) -> dict:
-    """The written table of each pulse level: per slew, the larger width of the
-    captured values."""
+def widths(rows: list, criterion: str, pin: str, where: str, levels=tuple(TABLES), edges=("rise", "fall"),
+           clocks=("",)) -> dict:
+    """The written table of each pulse level: per slew, the largest width of the
+    captured values and clock levels."""
     column = "pass_fail_ns" if criterion == "pass-fail" else "pushout_ns"
     tables = {}
     for level in levels:
@@ -380,15 +412,19 @@ def widths(rows: list, criterion: str, pin: str, where: str, levels=tuple(TABLES
                 raise RunError(f"non-finite pulse row in {where}")
             if row["output_edge"] not in edges:
                 raise RunError(f"pulse row with output edge {row['output_edge']!r} in {where}")
-            if (slew, row["output_edge"]) in found:
+            if row.get("clock_level") not in clocks:
+                raise RunError(f"pulse row with clock level {row.get('clock_level')!r} in {where}")
+            if (slew, row["output_edge"], row["clock_level"]) in found:
                 raise RunError(f"repeated pulse row in {where}")
-            found[(slew, row["output_edge"])] = value
-        slews = sorted({slew for slew, _ in found})
-        missing = [(slew, edge) for slew in slews for edge in edges if (slew, edge) not in found]
+            found[(slew, row["output_edge"], row["clock_level"])] = value
+        slews = sorted({slew for slew, _, _ in found})
+        cases = [(edge, clock) for edge in edges for clock in clocks]
+        missing = [(slew, *case) for slew in slews for case in cases if (slew, *case) not in found]
         if missing:
-            raise RunError(f"{where} lacks the {level} pulse of {pin} at {missing[0][0]:g} ns with the output's "
-                           f"{missing[0][1]}")
-        tables[table] = (slews, [max(found[(slew, edge)] for edge in edges) for slew in slews])
+            slew, edge, clock = missing[0]
+            held = f" and the clock {clock}" if clock else ""
+            raise RunError(f"{where} lacks the {level} pulse of {pin} at {slew:g} ns with the output's {edge}{held}")
+        tables[table] = (slews, [max(found[(slew, *case)] for case in cases) for slew in slews])
     if len({tuple(slews) for slews, _ in tables.values()}) > 1:
         raise RunError(f"{where} pulse levels of {pin} have different slews")
     return tables
@@ -401,8 +437,10 @@ def result_points(context, rows: list) -> list:
     for row in rows:
         pins = (*context.cell.clocks, *context.cell.pulses)
         levels, edges = captures(context.cell, row["pin"]) if row["pin"] in pins else ((), ())
-        if row["level"] not in levels or row["output_edge"] not in edges:
-            raise RunError(f"pulse row {row['pin']} {row['level']} {row['output_edge']} is not one of {context.cell.name}")
+        clocks = clock_levels(context.cell, row["pin"]) if row["pin"] in pins else ()
+        if row["level"] not in levels or row["output_edge"] not in edges or row.get("clock_level") not in clocks:
+            raise RunError(f"pulse row {row['pin']} {row['level']} {row['output_edge']} {row.get('clock_level')} "
+                           f"is not one of {context.cell.name}")
         try:
             slew = float(row["related_slew_ns"])
             values = {"pass-fail": float(row["pass_fail_ns"]) * 1e-9, "pushout": float(row["pushout_ns"]) * 1e-9}
@@ -414,15 +452,15 @@ def result_points(context, rows: list) -> list:
         cleared = row["pin"] if row["pin"] in context.cell.pulses else None
         clock = context.cell.clocks[0] if cleared else row["pin"]
         point = PulsePoint(context, clock_arc(context.cell, clock), row["level"], row["output_edge"],
-                           rows_at[0], index[rows_at[0]] * 1e-9, cleared=cleared)
+                           rows_at[0], index[rows_at[0]] * 1e-9, cleared=cleared, clock=row["clock_level"] or None)
         point.values = values
         points.append(point)
     return points
 
 
 def split_keys(keys: list | None) -> tuple:
-    """Constraint point keys and pulse width keys (PIN/min_pulse_width/TABLE/ROW/EDGE),
-    each None where no keys were given at all."""
+    """Constraint point keys and pulse width keys (PIN/min_pulse_width/TABLE/ROW/EDGE,
+    with /clock_LEVEL for a clear pin), each None where no keys were given at all."""
     if keys is None:
         return None, None
     widths = [key for key in keys if key.split("/")[1:2] == ["min_pulse_width"]]
@@ -435,6 +473,7 @@ def check_keys(cell, keys: list) -> None:
         parts = key.split("/")
         pins = (*cell.clocks, *cell.pulses)
         tables = [TABLES[level] for level in captures(cell, parts[0])[0]] if parts[0] in pins else []
-        if (len(parts) != 5 or parts[1] != "min_pulse_width" or parts[2] not in tables
-                or not parts[3].isdigit() or parts[4] not in ("rise", "fall")):
+        clocks = [f"clock_{level}" for level in clock_levels(cell, parts[0]) if level] if parts[0] in pins else []
+        if (len(parts) != 5 + bool(clocks) or parts[1] != "min_pulse_width" or parts[2] not in tables
+                or not parts[3].isdigit() or parts[4] not in ("rise", "fall") or (clocks and parts[5] not in clocks)):
             raise UsageError(f"unknown pulse width {key} of {cell.name}")

@@ -171,7 +171,7 @@ def pulse_groups(rows: list, criterion: str, fraction: float, cell, where: str) 
     rise_constraint and low ones as fall_constraint, indexed by the pin's slew."""
     groups = {}
     for pin in (*cell.clocks, *cell.pulses):
-        tables = pulse.widths(rows, criterion, pin, where, *pulse.captures(cell, pin))
+        tables = pulse.widths(rows, criterion, pin, where, *pulse.captures(cell, pin), pulse.clock_levels(cell, pin))
         group = {"related_pin": pin, "timing_type": "min_pulse_width", "index_1": next(iter(tables.values()))[0]}
         if criterion == "pushout":
             group["violation_delay_degrade_pct"] = round(100 * fraction, 6)

@@ -12,7 +12,7 @@ which removal of dfrtp_4 was searched again from other states of the cell, the l
 worked through, the search cost was recomputed, and a small design was timed in OpenSTA with the
 committed files beside the kit's Liberty. Row 36 comes from an independent check of the committed
 0.9 V tables made during that reading. Row 37 comes from a second simulation of the committed
-0.9 V pin capacitances.
+0.9 V pin capacitances, and row 38 from direct runs of the committed RESET_B pulse width.
 
 .. list-table::
    :header-rows: 1
@@ -326,3 +326,9 @@ committed files beside the kit's Liberty. Row 36 comes from an independent check
      - medium
      - The step is at most the full ramp over 100.
      - ``tests/test_capacitance.py``, ``tests/test_delay.py``
+   * - 38
+     - dfrtp_4 at tt_025C_1v80: RESET_B min_pulse_width was searched with CLK high alone. With CLK low
+       after capturing 1, Q needs 344.4 ps, not the tabled 309.3.
+     - high
+     - Both CLK levels are searched and checked, and the larger is written.
+     - ``tests/test_clear_width.py``, ``tests/test_clear.py``

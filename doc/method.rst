@@ -326,10 +326,16 @@ the relaxed round and the bisection rounds of the constraint search, with one ro
 the first brackets, and their results go to build/results/pulse/CORNER/CELL.csv.
 
 A clear pin (RESET_B of dfrtp_4) gets a min_pulse_width for its asserted level, as fall_constraint
-related to the pin itself. The clock first captures a 1 with the pin released, and the low pulse
-must then clear the output. D0 is the pin's clear delay with a pulse one time scale longer than its
-floor, measured in the same relaxed round as the clock's D0, and the pushout criterion measures the
-output's fall from the pulse's first edge.
+related to the pin itself. The clock first captures a 1 with the pin released and D at 1. It then
+either stays high or returns low, and 4 D0 later the low pulse must clear the output. Both clock
+levels are searched at every slew, because STA applies the one width whatever the clock does, and
+the Liberty takes the larger. With the clock high the reset only has to overturn the master latch,
+while with it low the master is transparent to D, so the slave alone must hold the cleared state
+after the release. Each clock level has its own D0, the pin's clear
+delay with a pulse one time scale longer than its floor, measured in the same relaxed round as the
+clock's D0, and the pushout criterion measures the output's fall from the pulse's first edge. The
+direct check runs both levels. ``tests/test_clear_width.py`` runs the committed width of RESET_B at
+the 0.01 ns slew in both clock levels and requires it to pass both criteria.
 
 Recovery and removal
 --------------------

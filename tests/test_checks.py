@@ -198,7 +198,7 @@ def pulse_rows(high_rise, high_fall, low_rise=0.09, low_fall=0.12):
                 else:
                     value = float(f"{slew / 0.6 + 0.0005:.7g}")
                 rows.append({"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "table": table,
-                             "level": level, "output_edge": edge, "related_slew_ns": slew,
+                             "level": level, "output_edge": edge, "clock_level": "", "related_slew_ns": slew,
                              "floor_ns": slew / 0.6 + 0.0005, "pass_fail_ns": value - 0.004, "pushout_ns": value,
                              "reference_delay_ns": 0.3, "transients_pass_fail": 9, "transients_pushout": 9})
     return rows
@@ -364,7 +364,7 @@ def test_reference_takes_hold_where_setup_is_left_out(tmp_path):
 def pulse_row(level, output_edge, slew, d0):
     return {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width",
             "table": "rise_constraint" if level == "high" else "fall_constraint", "level": level,
-            "output_edge": output_edge, "related_slew_ns": slew, "floor_ns": 0.0172, "pass_fail_ns": 0.15,
+            "output_edge": output_edge, "clock_level": "", "related_slew_ns": slew, "floor_ns": 0.0172, "pass_fail_ns": 0.15,
             "pushout_ns": 0.17, "reference_delay_ns": f"{d0 / NS:.9f}", "transients_pass_fail": 9,
             "transients_pushout": 9}
 

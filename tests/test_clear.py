@@ -126,54 +126,94 @@ def test_release_fall_rows_are_refused():
 def test_clear_pulse_points():
     points = pulse.table_points(stand_in())
     cleared = [chosen for chosen in points if chosen.cleared]
-    assert len(points) == 12 + 3
-    assert {(chosen.pin, chosen.level, chosen.edge) for chosen in cleared} == {("RESET_B", "low", "fall")}
-    assert {chosen.key for chosen in cleared} == {f"RESET_B/min_pulse_width/fall_constraint/{row}/fall"
-                                                  for row in range(3)}
+    assert len(points) == 12 + 2 * 3
+    assert {(chosen.pin, chosen.level, chosen.edge, chosen.clock) for chosen in cleared} == {
+        ("RESET_B", "low", "fall", "high"), ("RESET_B", "low", "fall", "low")}
+    assert {chosen.key for chosen in cleared} == {f"RESET_B/min_pulse_width/fall_constraint/{row}/fall/clock_{clock}"
+                                                  for row in range(3) for clock in ("high", "low")}
+    assert {chosen.clock for chosen in points if not chosen.cleared} == {None}
 
 
-def test_clear_pulse_timeline():
-    chosen = next(chosen for chosen in pulse.table_points(stand_in()) if chosen.cleared and chosen.row == 1)
+def test_clear_pulse_header_line():
+    [line] = pulse.clear_lines(CELL)
+    assert line.startswith("clear pulse: CLK captures a 1") and "RESET_B" in line
+    assert pulse.clear_lines(lookup("dfxtp_1")) == []
+
+
+@pytest.mark.parametrize("clock, level", [("high", 1), ("low", 0)])
+def test_clear_pulse_timeline(clock, level):
+    chosen = next(chosen for chosen in pulse.table_points(stand_in())
+                  if chosen.cleared and chosen.row == 1 and chosen.clock == clock)
     params, window, expected = pulse.timeline(chosen, 1.2 * NS, 0.3 * NS, 0.3 * NS)
     assert [params[f"c{index}"] for index in range(5)] == [1, 1, 1, 0, 1]
     times = [params["ta"], params["ta"] + params["rf"], params["tb"], params["tb"] + params["rf"],
              params["tc"], params["tc"] + params["rc"], params["td"], params["td"] + params["rc"]]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
-    # the clock captures a 1 before the pulse, and the output must then fall
-    assert (params["d0"], params["d1"]) == (0, 1)
-    assert params["t1"] + params["rd"] / 2 < params["tc"]
+    # the clock captures a 1, holds its level for the pulse, and the output must then fall
+    assert (params["d0"], params["d1"], params["d2"]) == (0, 1, level)
+    clock_edges = [params["t1"] - params["rd"] / 2, params["t1"] + params["rd"] / 2,
+                   params["t2"] - params["rd"] / 2, params["t2"] + params["rd"] / 2, params["tc"]]
+    assert all(later > earlier for earlier, later in zip(clock_edges, clock_edges[1:]))
+    assert params["t2"] - params["t1"] == pytest.approx(4 * 0.3 * NS)
+    assert params["tc"] - params["t2"] > 4 * 0.3 * NS
     assert (expected.old, expected.new) == (1, 0)
     assert expected.related_time == pytest.approx(params["tc"] + params["rc"] / 2)
     assert window["settled"] == pytest.approx(params["tc"])
     assert params["td"] - params["tc"] == pytest.approx(1.2 * NS)
 
     _, _, _, data = chosen.deck(False)
-    assert (data["clock"], data["data"]) == ("RESET_B", "CLK")
+    assert (data["clock"], data["data"], data["returns"]) == ("RESET_B", "CLK", True)
     assert data["tied"] == {"D": "VPWR"}
 
 
-def clear_rows(values):
+def clear_rows(values, clock):
     made = []
     for row, (slew, value) in enumerate(zip(SLEWS, values)):
         made.append({"pin": "RESET_B", "related_pin": "RESET_B", "timing_type": "min_pulse_width",
-                     "table": "fall_constraint", "level": "low", "output_edge": "fall",
+                     "table": "fall_constraint", "level": "low", "output_edge": "fall", "clock_level": clock,
                      "related_slew_ns": str(slew), "floor_ns": "0.017", "pass_fail_ns": str(value - 0.002),
                      "pushout_ns": str(value), "reference_delay_ns": "0.3",
                      "transients_pass_fail": "9", "transients_pushout": "9"})
     return made
 
 
-def test_clear_pulse_group():
-    groups = sheet.pulse_groups([*clear_rows([0.2, 0.9, 2.6])], "pushout", 0.1,
-                                CELL.__class__(**{**CELL.__dict__, "clocks": ()}), "here")
-    [group] = groups["RESET_B"]
-    assert group["fall_constraint"] == pytest.approx([0.2, 0.9, 2.6])
+UNCLOCKED = CELL.__class__(**{**CELL.__dict__, "clocks": ()})
+
+
+def test_clear_pulse_group_takes_the_wider_clock_level():
+    # each clock level is the wider at some slew
+    rows = [*clear_rows([0.2, 0.9, 2.6], "high"), *clear_rows([0.3, 0.8, 2.7], "low")]
+    [group] = sheet.pulse_groups(rows, "pushout", 0.1, UNCLOCKED, "here")["RESET_B"]
+    assert group["fall_constraint"] == pytest.approx([0.3, 0.9, 2.7])
     assert "rise_constraint" not in group
+    [group] = sheet.pulse_groups(rows[::-1], "pushout", 0.1, UNCLOCKED, "here")["RESET_B"]
+    assert group["fall_constraint"] == pytest.approx([0.3, 0.9, 2.7])
+
+
+def test_clear_pulse_group_refuses_bad_rows():
     with pytest.raises(RunError, match="output edge"):
-        bad = clear_rows([0.2, 0.9, 2.6])
+        bad = [*clear_rows([0.2, 0.9, 2.6], "high"), *clear_rows([0.2, 0.9, 2.6], "low")]
         bad[0]["output_edge"] = "rise"
-        sheet.pulse_groups(bad, "pushout", 0.1, CELL.__class__(**{**CELL.__dict__, "clocks": ()}), "here")
+        sheet.pulse_groups(bad, "pushout", 0.1, UNCLOCKED, "here")
+    with pytest.raises(RunError, match="lacks the low pulse of RESET_B at 0.01 ns with the output's fall and the clock low"):
+        sheet.pulse_groups(clear_rows([0.2, 0.9, 2.6], "high"), "pushout", 0.1, UNCLOCKED, "here")
+    for clock in ("", "middle"):
+        with pytest.raises(RunError, match="clock level"):
+            bad = [*clear_rows([0.2, 0.9, 2.6], "high"), *clear_rows([0.2, 0.9, 2.6], "low")]
+            bad[4]["clock_level"] = clock
+            sheet.pulse_groups(bad, "pushout", 0.1, UNCLOCKED, "here")
+    with pytest.raises(RunError, match="repeated"):
+        sheet.pulse_groups([*clear_rows([0.2, 0.9, 2.6], "high")] * 2, "pushout", 0.1, UNCLOCKED, "here")
+
+
+def test_clear_pulse_keys():
+    pulse.check_keys(CELL, ["RESET_B/min_pulse_width/fall_constraint/0/fall/clock_low",
+                            "CLK/min_pulse_width/rise_constraint/0/rise"])
+    for key in ("RESET_B/min_pulse_width/fall_constraint/0/fall", "RESET_B/min_pulse_width/fall_constraint/0/fall/clock_mid",
+                "CLK/min_pulse_width/rise_constraint/0/rise/clock_low"):
+        with pytest.raises(UsageError):
+            pulse.check_keys(CELL, [key])
 
 
 # recorded release cases

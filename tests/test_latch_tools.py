@@ -69,7 +69,7 @@ def write_results(root, cell, loads):
             for edge in edges:
                 for i, slew in enumerate(SLEWS):
                     widths.append({"pin": pin, "related_pin": pin, "timing_type": "min_pulse_width",
-                                   "table": pulse.TABLES[level], "level": level, "output_edge": edge,
+                                   "table": pulse.TABLES[level], "level": level, "output_edge": edge, "clock_level": "",
                                    "related_slew_ns": slew, "floor_ns": 0.017,
                                    "pass_fail_ns": 0.4 + 0.1 * i, "pushout_ns": 0.41 + 0.1 * i + (edge == "fall") * 0.02,
                                    "reference_delay_ns": 0.3, "transients_pass_fail": 9, "transients_pushout": 9})

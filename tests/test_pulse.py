@@ -180,7 +180,7 @@ def rows():
         for edge in ("rise", "fall"):
             for slew in ("0.01", "0.5", "1.5"):
                 made.append({"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "table": table,
-                             "level": level, "output_edge": edge, "related_slew_ns": slew, "floor_ns": "0.017",
+                             "level": level, "output_edge": edge, "clock_level": "", "related_slew_ns": slew, "floor_ns": "0.017",
                              "pass_fail_ns": "0.09", "pushout_ns": "0.1", "reference_delay_ns": "0.3",
                              "transients_pass_fail": "10", "transients_pushout": "10"})
     return made

@@ -189,7 +189,7 @@ def write_results(root):
     results.write_rows(results.capacitance_path(root, CORNER, CELL.name), [], delay.CAPACITANCE_COLUMNS,
                        capacitances)
     widths = [{"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "table": table, "level": level,
-               "output_edge": edge, "related_slew_ns": slew, "floor_ns": 0.017,
+               "output_edge": edge, "clock_level": "", "related_slew_ns": slew, "floor_ns": 0.017,
                "pass_fail_ns": 0.1 + 0.01 * i, "pushout_ns": 0.11 + 0.01 * i, "reference_delay_ns": 0.3,
                "transients_pass_fail": 10, "transients_pushout": 10}
               for level, table in pulse.TABLES.items() for edge in ("rise", "fall") for i, slew in enumerate(SLEWS)]

@@ -171,7 +171,7 @@ def pulse_rows():
             for i, slew in enumerate(SLEWS):
                 value = pulse_width(level, edge, i)
                 rows.append({"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "table": table,
-                             "level": level, "output_edge": edge, "related_slew_ns": slew, "floor_ns": 0.017,
+                             "level": level, "output_edge": edge, "clock_level": "", "related_slew_ns": slew, "floor_ns": 0.017,
                              "pass_fail_ns": value - 0.005, "pushout_ns": value, "reference_delay_ns": 0.3,
                              "transients_pass_fail": 10, "transients_pushout": 10})
     return rows
@@ -585,11 +585,13 @@ def write_dfrtp_results(root):
 
 
 def clear_pulse_rows():
+    # the clock held low needs 0.02 ns more than held high
     return [{"pin": "RESET_B", "related_pin": "RESET_B", "timing_type": "min_pulse_width",
-             "table": "fall_constraint", "level": "low", "output_edge": "fall", "related_slew_ns": slew,
-             "floor_ns": 0.017, "pass_fail_ns": 0.3 + 0.1 * i, "pushout_ns": 0.31 + 0.1 * i,
-             "reference_delay_ns": 0.28, "transients_pass_fail": 9, "transients_pushout": 9}
-            for i, slew in enumerate(SLEWS)]
+             "table": "fall_constraint", "level": "low", "output_edge": "fall", "clock_level": clock,
+             "related_slew_ns": slew, "floor_ns": 0.017, "pass_fail_ns": 0.3 + 0.1 * i + extra,
+             "pushout_ns": 0.31 + 0.1 * i + extra, "reference_delay_ns": 0.28, "transients_pass_fail": 9,
+             "transients_pushout": 9}
+            for clock, extra in (("high", 0.0), ("low", 0.02)) for i, slew in enumerate(SLEWS)]
 
 
 def test_dfrtp_model_reads_back(tmp_path, kit):
@@ -625,7 +627,7 @@ def test_dfrtp_model_reads_back(tmp_path, kit):
                if str(timing["timing_type"]).strip('"') == "min_pulse_width"]
     assert str(width["related_pin"]).strip('"') == "RESET_B"
     assert [group.group_name for group in width.groups] == ["fall_constraint"]
-    assert float(width.get_groups("fall_constraint")[0].get_array("values")[0][2]) == pytest.approx(0.51)
+    assert float(width.get_groups("fall_constraint")[0].get_array("values")[0][2]) == pytest.approx(0.53)
 
 
 def test_opensta_reads_dfrtp_model(tmp_path, kit):

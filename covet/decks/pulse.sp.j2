@@ -14,8 +14,13 @@ VVNB VNB VGND 0
 * clock: a settling edge and its return, then the pulse, whose edges have the tabled slew
 V{{ clock }} {{ clock }} 0 PWL(0 {c0*vdd} {ta} {c0*vdd} {ta+rf} {c1*vdd} {tb} {c1*vdd} {tb+rf} {c2*vdd} {tc} {c2*vdd} {tc+rc} {c3*vdd} {td} {c3*vdd} {td+rc} {c4*vdd})
 
+{% if returns %}
+* clock: a capture of 1, then the level it holds during the clear pulse
+V{{ data }} {{ data }} 0 PWL(0 {d0*vdd} {t1-rd/2} {d0*vdd} {t1+rd/2} {d1*vdd} {t2-rd/2} {d1*vdd} {t2+rd/2} {d2*vdd})
+{% else %}
 * data: one fast edge to the value the pulse must capture
 V{{ data }} {{ data }} 0 PWL(0 {d0*vdd} {t1-rd/2} {d0*vdd} {t1+rd/2} {d1*vdd})
+{% endif %}
 {% for pin, rail in tied.items() %}
 V{{ pin }} {{ pin }} {{ rail }} 0
 {% endfor %}
