@@ -331,7 +331,9 @@ either stays high or returns low, and 4 D0 later the low pulse must clear the ou
 levels are searched at every slew, because STA applies the one width whatever the clock does, and
 the Liberty takes the larger. With the clock high the reset only has to overturn the master latch,
 while with it low the master is transparent to D, so the slave alone must hold the cleared state
-after the release. Each clock level has its own D0, the pin's clear
+after the release. In the release run at 7ab048d (tt_025C_1v80, pushout) the clock low set the width
+at the three fastest slews, 344.5, 431.8 and 537.9 ps at 0.01, 0.1325 and 0.255 ns against 310.1,
+380.7 and 492.7 ps with it high, and both levels passed at the floor at the slower slews. Each clock level has its own D0, the pin's clear
 delay with a pulse one time scale longer than its floor, measured in the same relaxed round as the
 clock's D0, and the pushout criterion measures the output's fall from the pulse's first edge. The
 direct check runs both levels. ``tests/test_clear_width.py`` runs the committed width of RESET_B at

@@ -148,9 +148,10 @@ all 36. In the dfxtp_1 run, index_1 held its 7 points after the second round (1 
 0.1325 and 0.75 ns from the second); in the third round setup_rising at 1.8 V asked for 0.3775 ns on
 it, and in the fourth hold_rising at 1.8 V for 0.07125 ns, so both were left out, each by less than
 1 ps over its bound. sdfxtp_1 keeps the kit's grid (see signoff/pending for its left-out arcs).
-The committed edfxtp_1 and dfrtp_4 libs are still those released on the kit's grid at e701a35,
-without the arcs that missed there. No release has run on their grown grids yet, so their rows stay
-on signoff/pending with the errors measured on the kit's grid.
+The committed dfrtp_4 lib comes from the release at 7ab048d on its grown grid, without the three
+arcs that the growth left out. The committed edfxtp_1 lib is still the one released on the kit's grid
+at e701a35, without the arcs that missed there. No release has run on its grown grid yet, so its rows
+stay on signoff/pending with the errors measured on the kit's grid.
 
 | option of `python -m covet.grow` | meaning | default |
 |---|---|---|
@@ -238,7 +239,8 @@ signoff/covet.toml uses.
 
 dfxtp_1, dfrtp_4, edfxtp_1, sdfxtp_1, dlxtp_1 and dlclkp_1 are in the catalogue (covet/cells.py).
 dfrtp_4 adds recovery and removal of RESET_B, the clear arc from RESET_B to Q and the min_pulse_width
-of RESET_B. edfxtp_1 adds D when DE, and DE searched from both old values of Q with D at their
+of RESET_B, searched with CLK held high and held low after a capture of 1, whose larger width is
+written. edfxtp_1 adds D when DE, and DE searched from both old values of Q with D at their
 complement, whose larger value is written. sdfxtp_1 adds D when !SCE and SCD when SCE, each with the
 other data input at the complement of the value to capture, and SCE searched with D and SCD at both
 complementary levels, whose larger value is written. Each constraint arc with a condition is also
@@ -262,7 +264,8 @@ the Liberty of every listed cell at every corner that has constraint results in 
 with a sixth part for an arc searched both ways, the old value of Q for DE and the level of D for SCE.
 `constrain` searches them again and replaces their rows in the existing results, and `check --direct`
 checks only them. `check --direct` also takes pulse widths as `PIN/min_pulse_width/TABLE/ROW/EDGE`,
-EDGE being the output's edge (`CLK/min_pulse_width/rise_constraint/0/rise`). `check --offgrid`
+EDGE being the output's edge (`CLK/min_pulse_width/rise_constraint/0/rise`), with a sixth part
+`clock_high` or `clock_low` for a clear pin (`RESET_B/min_pulse_width/fall_constraint/0/fall/clock_low`). `check --offgrid`
 searches every constraint table again at the centre of each cell of its grid and fails where
 bilinear interpolation of the written table misses the searched value by more than the larger of
 5 % and 2 ps. With `--grow` it also searches the edges of each cell that misses and adds the index
