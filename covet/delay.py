@@ -22,8 +22,8 @@ DOUBLINGS = 6
 GUESS = 1e-9
 STEPS_PER_SCALE = 100.0
 CAPACITANCE_SLEW = 0.05e-9
-# the charge is integrated at this many steps a full input ramp at most, because a step of a time
-# scale over 100 is nearly the whole ramp at 0.9 V and left the rise charge 8 % low
+# the charge is integrated at this many steps a full input ramp at most, because at 0.9 V a time
+# scale over 100 is nearly the whole ramp and leaves the rise charge 8 % low
 STEPS_PER_RAMP = 100.0
 CASES_PER_DECK = 16
 
